@@ -1,0 +1,42 @@
+# brthold -- one Makefile that drives every step. Each area keeps its rules in
+# mk/<area>.mk and its scripts in scripts/<area>/.
+#   make study    build every cell from source and print the study table
+#   make test     all gates, fault cases and checker tests (what CI runs)
+#   make unmet    print the list of what is not built or not met
+SHELL      := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+ROOT       := $(CURDIR)
+BUILD      ?= $(ROOT)/build
+CELLS      ?= th23st
+PDK        ?= sky130A
+PDKPATH     = $(PDK_ROOT)/$(PDK)
+MAGICRC     = $(PDKPATH)/libs.tech/magic/sky130A.magicrc
+MAGIC      ?= magic
+NETGEN     ?= netgen
+KLAYOUT    ?= klayout
+NGSPICE    ?= ngspice
+OPENROAD   ?= openroad
+STA        ?= sta
+TCLSH      ?= tclsh
+JOBS       ?= $(shell nproc)
+
+# a cell's name from its definition
+cellname = $(shell $(TCLSH) $(ROOT)/scripts/lib/cellinfo.tcl $(ROOT)/cells/$(1)/cell.tcl name)
+
+.PHONY: all study test unmet check-env clean
+all: study
+
+check-env:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@test -d "$(PDKPATH)" || { echo "no process kit at $(PDKPATH)"; exit 1; }
+
+-include $(sort $(wildcard mk/*.mk))
+
+test: check-env
+	$(TCLSH) tests/run.tcl
+
+unmet:
+	@cat UNMET.md
+
+clean:
+	rm -rf $(BUILD)
