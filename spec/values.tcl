@@ -1,0 +1,51 @@
+# brthold -- the project's one file of specification values: corners and
+# their RC pairs, the block's SDC and derates, design limits, and the
+# tolerances of each gate. Every script and test reads these from here
+# (source spec/values.tcl; values are in the array `spec`).
+# Units: ns, pF, V, degrees C, um, unless a name says otherwise.
+
+# Corners. Each simulation corner pairs a model corner, temperature and
+# supply with the RC rule deck used for the block at that corner and the kit
+# Liberty file the block's kit cells are timed with.
+#   name   process temp vdd   rc   kit liberty corner
+set spec(corners) {
+    tt     tt      25   1.80  nom  tt_025C_1v80
+    ss     ss      100  1.60  max  ss_100C_1v60
+}
+# Corners at which the library has a Liberty file (the slow-corner Liberty
+# is on the unmet list).
+set spec(liberty_corners) {tt}
+# Corners at which the extracted cell is simulated against the Verilog model.
+set spec(sim_corners) {tt ss}
+
+# Block SDC and derates
+set spec(block_clock_name)    clk
+set spec(block_clock_port)    clk
+set spec(block_clock_period)  10.0
+set spec(block_input_delay)   2.0
+set spec(block_output_delay)  2.0
+set spec(block_input_transition) 0.10
+set spec(block_load)          0.005
+set spec(block_derate_early)  0.95
+set spec(block_derate_late)   1.05
+set spec(block_max_transition) 1.5
+set spec(block_max_capacitance) 0.2
+set spec(block_max_fanout)    10
+
+# Liberty characterisation grid (input transition in ns, load in pF)
+set spec(lib_slews) {0.01 0.05 0.15 0.5 1.5}
+set spec(lib_loads) {0.0005 0.002 0.006 0.02 0.06}
+set spec(lib_max_transition) 1.5
+
+# Gate tolerances
+set spec(lib_regen_rel)   0.01    ;# committed Liberty vs a fresh regeneration
+set spec(lib_regen_abs)   0.0005  ;# ns (0.5 ps), whichever is larger
+set spec(lib_resim_rel)   0.05    ;# one arc re-simulated vs its table
+set spec(lib_resim_abs)   0.002   ;# ns (2 ps), whichever is larger
+set spec(ci_minutes)      60      ;# CI ends within this
+# Sample times of the simulation gate lie this far after each stimulus step
+# ends, and the output must be within this fraction of VDD of its rail.
+set spec(sim_settle)      5.0     ;# ns after each input step
+set spec(sim_logic_frac)  0.1     ;# a 0 is below 10% of VDD, a 1 above 90%
+# A held state is judged after this long with all inputs at the hold level.
+set spec(hold_time_ms)    5.0
