@@ -23,7 +23,9 @@ JOBS       ?= $(shell nproc)
 # a cell's name from its definition
 cellname = $(shell $(TCLSH) $(ROOT)/scripts/lib/cellinfo.tcl $(ROOT)/cells/$(1)/cell.tcl name)
 
-.PHONY: all study test unmet check-env clean
+.PHONY: all study test unmet check-env clean print-cells
+print-cells:
+	@echo $(CELLS)
 all: study
 
 check-env:
