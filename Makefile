@@ -23,10 +23,13 @@ JOBS       ?= $(shell nproc)
 # a cell's name from its definition
 cellname = $(shell $(TCLSH) $(ROOT)/scripts/lib/cellinfo.tcl $(ROOT)/cells/$(1)/cell.tcl name)
 
-.PHONY: all study test unmet check-env clean print-cells
+.PHONY: all study test unmet setup check-env clean print-cells
 print-cells:
 	@echo $(CELLS)
 all: study
+
+setup:
+	@PDK=$(PDK) bash scripts/setup.sh
 
 check-env:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -34,7 +37,7 @@ check-env:
 
 -include $(sort $(wildcard mk/*.mk))
 
-test: check-env
+test: setup check-env
 	$(TCLSH) tests/run.tcl
 
 unmet:
