@@ -49,3 +49,10 @@ set spec(sim_settle)      5.0     ;# ns after each input step
 set spec(sim_logic_frac)  0.1     ;# a 0 is below 10% of VDD, a 1 above 90%
 # A held state is judged after this long with all inputs at the hold level.
 set spec(hold_time_ms)    5.0
+
+# Simulation gate (area sim): the stimulus's step period and input edge
+# (ns), the load on Z (pF), and the time step of the long hold run (ns).
+set spec(sim_step)        10.0    ;# ns from one input step to the next
+set spec(sim_edge)        0.1     ;# ns, 0-100% ramp of each input edge
+set spec(sim_load)        0.005   ;# pF on Z
+set spec(sim_hold_step)   1000.0  ;# ns, .tran step of the hold run

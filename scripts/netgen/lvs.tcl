@@ -37,7 +37,7 @@ switch -- $brt_mode {
     merged { set brt_setup $::env(LVS_SETUP) }
     strict {
         set brt_setup [file join $brt_out strict_setup.tcl]
-        set fi [open $::env(LVS_SETUP)]; set kit [read $fi]; close fi
+        set fi [open $::env(LVS_SETUP)]; set kit [read $fi]; close $fi
         set fo [open $brt_setup w]
         puts $fo $kit
         puts $fo {

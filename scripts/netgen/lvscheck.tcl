@@ -178,3 +178,27 @@ proc lvs::models {text} {
     }
     return [lsort $ms]
 }
+
+# Tolerances {w TOL l TOL} the kit's netgen set-up gives a device model: read
+# from its text, where each block lists models with `lappend devices NAME` and
+# then sets `property ... tolerance {w T} {l T}` in a loop over them. Errors when
+# the model has no tolerance there.
+proc lvs::kit_tolerance {text model} {
+    set devs {}
+    set tol [dict create]
+    foreach l [split $text \n] {
+        set l [string trim $l]
+        if {[regexp {^set devices \{\}} $l]} { set devs {} ; continue }
+        if {[regexp {^lappend devices (.+)$} $l -> names]} { lappend devs {*}$names; continue }
+        if {[regexp {tolerance\s+(.*)$} $l -> rest] && $model in $devs} {
+            foreach pair [regexp -all -inline {\{[^\}]*\}} $rest] {
+                set pair [string trim $pair "{}"]
+                dict set tol [lindex $pair 0] [lindex $pair 1]
+            }
+        }
+    }
+    foreach k {w l} {
+        if {![dict exists $tol $k]} { error "no tolerance on $k for $model in the set-up" }
+    }
+    return $tol
+}

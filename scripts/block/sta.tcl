@@ -1,0 +1,109 @@
+# sta.tcl -- OpenSTA timing of the routed block at one corner, with the
+# corner's OpenRCX parasitics:   sta -no_splash -exit sta.tcl
+# Environment: CORNER_TABLE (build/block/corners.txt), CORNER (its name),
+# STA_NETLIST (routed Verilog), STA_SDC, STA_SPEF, STA_TOP, STA_SUMMARY (the
+# summary the verdict reads), STA_REPORT (the readable report).
+# The corner's Liberty files come from the corner table: the kit's, and our
+# cell's (at ss our tt Liberty stands in; the summary says so).
+# The summary has one "endpoint setup|hold PIN SLACK" line an endpoint (ns),
+# OpenSTA's own "worst setup|hold WS", limit violation counts, and the
+# drivers without parasitics. scripts/block/verdict.tcl judges it.
+proc need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts stderr "sta.tcl: $name is not set"; exit 2
+    }
+    return $::env($name)
+}
+foreach v {CORNER_TABLE CORNER STA_NETLIST STA_SDC STA_SPEF STA_TOP STA_SUMMARY STA_REPORT} {
+    set $v [need $v]
+}
+foreach f [list $CORNER_TABLE $STA_NETLIST $STA_SDC $STA_SPEF] {
+    if {![file readable $f]} { puts stderr "sta.tcl: cannot read $f"; exit 2 }
+}
+file delete -force $STA_SUMMARY $STA_REPORT
+set row {}
+set fh [open $CORNER_TABLE]
+foreach line [split [read $fh] \n] {
+    if {[lindex $line 0] eq "corner" && [lindex $line 1] eq $CORNER} { set row [lrange $line 2 end] }
+}
+close $fh
+if {$row eq ""} { puts stderr "sta.tcl: corner $CORNER is not in $CORNER_TABLE"; exit 2 }
+foreach k {kitlib celllib celllib_corner} {
+    if {![dict exists $row $k]} { puts stderr "sta.tcl: corner $CORNER has no $k"; exit 2 }
+}
+read_liberty [dict get $row kitlib]
+read_liberty [dict get $row celllib]
+read_verilog $STA_NETLIST
+link_design $STA_TOP
+read_sdc $STA_SDC
+set_propagated_clock [all_clocks]
+read_spef $STA_SPEF
+
+set sum {}
+lappend sum "corner $CORNER"
+lappend sum "kitlib [file tail [dict get $row kitlib]]"
+lappend sum "celllib [file tail [dict get $row celllib]] celllib_corner [dict get $row celllib_corner]"
+lappend sum "spef [file tail $STA_SPEF]"
+foreach {role mm} {setup max hold min} {
+    foreach pe [find_timing_paths -path_delay $mm -group_path_count 100000 \
+                    -endpoint_path_count 1 -unique_paths_to_endpoint] {
+        set pin [get_full_name [[$pe vertex] pin]]
+        lappend sum "endpoint $role $pin [format %.5f [expr {[$pe slack] * 1e9}]]"
+    }
+    lappend sum "worst $role [format %.5f [worst_slack -$mm]]"
+}
+# limits from the SDC: report_check_types first (the count functions need it)
+set rep [open $STA_REPORT w]
+puts $rep "# OpenSTA, routed block $STA_TOP, corner $CORNER, parasitics [file tail $STA_SPEF]"
+puts $rep "# Liberty: [file tail [dict get $row kitlib]], [file tail [dict get $row celllib]]"
+if {[dict get $row celllib_corner] ne $CORNER} {
+    puts $rep "# NOTE: no $CORNER Liberty of the brthold cell exists (the slow-corner Liberty is on the"
+    puts $rep "# unmet list); its [dict get $row celllib_corner] Liberty stands in, so these figures are not a sign-off figure."
+}
+close $rep
+set rcmd [list report_check_types -max_slew -max_capacitance -max_fanout -violators]
+set out [{*}$rcmd]
+lappend sum "limit max_slew [sta::max_slew_violation_count]"
+lappend sum "limit max_capacitance [sta::max_capacitance_violation_count]"
+lappend sum "limit max_fanout [sta::max_fanout_violation_count]"
+# drivers left without parasitics: those of nets that have loads count
+set unann 0
+sta::redirect_string_begin
+report_parasitic_annotation -report_unannotated
+set txt [sta::redirect_string_end]
+set in_list 0
+foreach l [split $txt \n] {
+    if {[regexp {^Found (\d+) unannotated drivers} $l]} { set in_list 1; continue }
+    if {[regexp {^Found} $l]} { set in_list 0; continue }
+    if {!$in_list || [string trim $l] eq ""} continue
+    set d [string trim $l]
+    set pins [get_pins -quiet $d]
+    if {[llength $pins]} {
+        set nets [get_nets -quiet -of_objects $pins]
+    } else {
+        set nets [get_nets -quiet $d]
+    }
+    set loads 0
+    foreach n $nets {
+        foreach p [get_pins -quiet -of_objects $n] {
+            if {[get_property $p direction] eq "input"} { incr loads }
+        }
+    }
+    if {$loads} { incr unann; lappend sum "unannotated $d" }
+}
+lappend sum "unannotated_count $unann"
+set fh [open $STA_SUMMARY w]
+puts $fh [join $sum \n]
+close $fh
+# the readable report
+sta::redirect_file_append_begin $STA_REPORT
+report_checks -path_delay max -digits 3 -format full_clock_expanded
+report_checks -path_delay min -digits 3 -format full_clock_expanded
+puts "\n# worst path through a brthold__th23st_1 output"
+report_checks -path_delay max -digits 3 -through [get_pins -of_objects [get_cells -filter "ref_name == brthold__th23st_1"] -filter "direction == output"]
+report_check_types -max_slew -max_capacitance -max_fanout
+report_parasitic_annotation -report_unannotated
+report_tns
+report_wns
+sta::redirect_file_end
+puts "sta.tcl: corner $CORNER done"

@@ -1,0 +1,293 @@
+# verdict.tcl -- judges the reports of the block flow (gate 7).
+# Plain Tcl + tcllib json. The procs are tested directly by tests/t_block.tcl
+# on synthetic reports; the command line is what mk/block.mk runs:
+#   tclsh verdict.tcl magic-drc REPORT
+#   tclsh verdict.tcl klayout-drc LYRDB TOP
+#   tclsh verdict.tcl lvs REPORT JSON DONE CELL
+#   tclsh verdict.tcl sta SUMMARY GATE(0|1)
+#   tclsh verdict.tcl rails REPORT
+# Each prints one line and exits 0 on a pass, 1 on a miss; a report that is
+# missing, empty or has a line it cannot read is a miss.
+package require json
+
+namespace eval bv {}
+
+proc bv::read_file {path} {
+    if {![file exists $path]} { error "no report $path" }
+    set fh [open $path]; set t [read $fh]; close $fh
+    if {[string trim $t] eq ""} { error "empty report $path" }
+    return $t
+}
+
+# Magic DRC report written by scripts/block/drc_magic.tcl: "error ..." lines
+# then one "magic_drc_count N style S" line. Returns N; errors when the count
+# line is missing, repeated or disagrees with the error lines, when the style
+# is not drc(full), or when a line is neither.
+proc bv::magic_drc {text} {
+    set n_err 0
+    set count {}
+    foreach l [split [string map {\r ""} $text] \n] {
+        if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
+        if {[regexp {^error (.+)$} $l]} { incr n_err; continue }
+        if {[regexp {^magic_drc_count (\d+) style (\S+)$} $l -> n style]} {
+            if {$count ne ""} { error "more than one count line" }
+            if {$style ne "drc(full)"} { error "DRC style $style, not drc(full)" }
+            set count $n
+            continue
+        }
+        error "unparsed line in Magic DRC report: $l"
+    }
+    if {$count eq ""} { error "no count line in Magic DRC report" }
+    if {$count != $n_err} { error "count line says $count, report lists $n_err errors" }
+    return $count
+}
+
+# KLayout .lyrdb of sky130A_mr.drc. Returns the number of <item> entries.
+# Errors when it is not a report database, names another top cell, or lacks
+# the categories of a front-end rule (poly.1a) and a back-end rule (m1.1),
+# which show that the feol and beol groups ran.
+proc bv::klayout_drc {text top} {
+    if {![regexp {<report-database>} $text] || ![regexp {</report-database>} $text]} {
+        error "not a complete KLayout report database"
+    }
+    if {![regexp {<top-cell>([^<]*)</top-cell>} $text -> t]} { error "no top cell in the report" }
+    if {$t ne $top} { error "report is of top cell '$t', not '$top'" }
+    foreach rule {poly.1a m1.1} {
+        if {![regexp "<name>[string map {. \\.} $rule]</name>" $text]} {
+            error "no category $rule: the deck's rule groups did not run"
+        }
+    }
+    set items [regexp -all {<item>} $text]
+    set ends  [regexp -all {</item>} $text]
+    if {$items != $ends} { error "unbalanced <item> entries ($items open, $ends closed)" }
+    return $items
+}
+
+# netgen's report of the block comparison. Returns a dict:
+#   final   text after "Final result:"
+#   unique  1 when final is "Circuits match uniquely."
+#   properr 1 when "Property errors were found." occurs
+#   flattened  cells netgen flattened because they had no match
+# Errors when there is no "Final result:" line or more than one.
+proc bv::lvs_report {text} {
+    set lines [split [string map {\r ""} $text] \n]
+    set idx [lsearch -all -regexp $lines {^\s*Final result:}]
+    if {[llength $idx] == 0} { error "no 'Final result:' line in the LVS report" }
+    if {[llength $idx] > 1} { error "[llength $idx] 'Final result:' lines in the LVS report" }
+    set i [lindex $idx 0]
+    regexp {Final result:\s*(.*)$} [lindex $lines $i] -> final
+    set final [string trim $final]
+    if {$final eq ""} {
+        for {set j [expr {$i+1}]} {$j < [llength $lines]} {incr j} {
+            set t [string trim [lindex $lines $j]]
+            if {$t ne ""} { set final $t; break }
+        }
+    }
+    set flat {}
+    foreach l $lines {
+        if {[regexp {^Flattening unmatched subcell (\S+)} $l -> c]} { lappend flat $c }
+    }
+    return [dict create final $final \
+        unique [expr {$final eq "Circuits match uniquely."}] \
+        properr [expr {[string first "Property errors were found." $text] >= 0}] \
+        flattened [lsort -unique $flat]]
+}
+
+# netgen's -json output: a list of objects, one a compared cell. Returns the
+# problems found (bad nets, bad elements, property errors); an empty list
+# when none. Errors when the text is not a non-empty JSON list.
+proc bv::lvs_json {text} {
+    if {[catch {json::json2dict $text} d]} { error "LVS JSON does not parse: $d" }
+    if {![llength $d]} { error "LVS JSON is empty" }
+    set probs {}
+    set compared 0
+    foreach c $d {
+        if {[catch {dict size $c}]} { error "LVS JSON entry is not an object" }
+        if {[dict exists $c name]} { incr compared }
+        set nm [expr {[dict exists $c name] ? [lindex [dict get $c name] 0] : "?"}]
+        foreach k {badnets badelements} {
+            if {[dict exists $c $k] && [llength [dict get $c $k]]} {
+                lappend probs "$nm: $k [llength [dict get $c $k]]"
+            }
+        }
+        if {[dict exists $c properties] && [llength [dict get $c properties]]} {
+            lappend probs "$nm: property errors"
+        }
+    }
+    if {!$compared} { error "LVS JSON names no compared cell" }
+    return $probs
+}
+
+# The pass rule of the block LVS: unique match, no property error, nothing in
+# the JSON, and the library cell compared as a cell (not flattened because it
+# had no match on one side). Returns a list of reasons for a miss.
+proc bv::lvs_verdict {report json cell} {
+    set r [bv::lvs_report $report]
+    set why {}
+    if {![dict get $r unique]} { lappend why "final result: [dict get $r final]" }
+    if {[dict get $r properr]} { lappend why "property errors" }
+    if {[lsearch -exact [dict get $r flattened] $cell] >= 0} {
+        lappend why "$cell was flattened as unmatched"
+    }
+    lappend why {*}[bv::lvs_json $json]
+    return $why
+}
+
+# The summary written by scripts/block/sta.tcl for one corner. Returns a dict:
+#   corner, celllib_corner, setup/hold (least endpoint slack, computed here),
+#   ws_setup/ws_hold (OpenSTA's worst_slack), n_setup/n_hold (endpoints),
+#   worst_setup_pin/worst_hold_pin, limits (dict), unannotated
+# Errors on a line it cannot read, a missing item, or when the least endpoint
+# slack and OpenSTA's worst slack differ by more than 0.0001 ns.
+proc bv::sta_summary {text} {
+    set s [dict create limits {} n_setup 0 n_hold 0]
+    foreach l [split [string map {\r ""} $text] \n] {
+        if {[string trim $l] eq ""} continue
+        set w [regexp -all -inline {\S+} $l]
+        switch -- [lindex $w 0] {
+            corner - spef { dict set s [lindex $w 0] [lindex $w 1] }
+            kitlib { dict set s kitlib [lindex $w 1] }
+            celllib {
+                if {[llength $w] != 4 || [lindex $w 2] ne "celllib_corner"} { error "bad line: $l" }
+                dict set s celllib [lindex $w 1]
+                dict set s celllib_corner [lindex $w 3]
+            }
+            endpoint {
+                lassign $w - role pin slack
+                if {[llength $w] != 4 || $role ni {setup hold} || ![string is double -strict $slack]} {
+                    error "bad line: $l"
+                }
+                dict incr s n_$role
+                if {![dict exists $s $role] || $slack < [dict get $s $role]} {
+                    dict set s $role $slack
+                    dict set s worst_${role}_pin $pin
+                }
+            }
+            worst {
+                lassign $w - role ws
+                if {[llength $w] != 3 || $role ni {setup hold} || ![string is double -strict $ws]} {
+                    error "bad line: $l"
+                }
+                dict set s ws_$role $ws
+            }
+            limit {
+                lassign $w - kind n
+                if {[llength $w] != 3 || ![string is integer -strict $n]} { error "bad line: $l" }
+                dict set s limits $kind $n
+            }
+            unannotated { }
+            unannotated_count {
+                if {![string is integer -strict [lindex $w 1]]} { error "bad line: $l" }
+                dict set s unannotated [lindex $w 1]
+            }
+            default { error "unparsed line in STA summary: $l" }
+        }
+    }
+    foreach k {corner celllib_corner ws_setup ws_hold unannotated} {
+        if {![dict exists $s $k]} { error "STA summary has no $k" }
+    }
+    foreach role {setup hold} {
+        if {[dict get $s n_$role] == 0} { error "STA summary has no $role endpoint" }
+        if {abs([dict get $s $role] - [dict get $s ws_$role]) > 1e-4} {
+            error "least $role endpoint slack [dict get $s $role] differs from OpenSTA's worst slack [dict get $s ws_$role]"
+        }
+    }
+    foreach k {max_slew max_capacitance max_fanout} {
+        if {![dict exists $s limits $k]} { error "STA summary has no $k limit count" }
+    }
+    return $s
+}
+
+# Reasons for a timing miss at a gating corner: negative setup or hold slack,
+# a limit violation, a driver without parasitics, or a Liberty that stands in
+# for another corner.
+proc bv::sta_verdict {s} {
+    set why {}
+    if {[dict get $s setup] < 0} { lappend why "setup slack [dict get $s setup] ns at [dict get $s worst_setup_pin]" }
+    if {[dict get $s hold] < 0}  { lappend why "hold slack [dict get $s hold] ns at [dict get $s worst_hold_pin]" }
+    dict for {k n} [dict get $s limits] {
+        if {$n != 0} { lappend why "$n $k violations" }
+    }
+    if {[dict get $s unannotated] != 0} { lappend why "[dict get $s unannotated] drivers without parasitics" }
+    if {[dict get $s celllib_corner] ne [dict get $s corner]} {
+        lappend why "the brthold Liberty is the [dict get $s celllib_corner] one, not [dict get $s corner]"
+    }
+    return $why
+}
+
+# The rail check's report (scripts/openroad/check_rails.tcl). Returns a dict
+# ok, bad, shapes from its lines; errors without the summary line or when
+# the OK/BAD lines disagree with it.
+proc bv::rails_report {text} {
+    set ok 0; set bad 0; set sum {}
+    foreach l [split [string map {\r ""} $text] \n] {
+        if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
+        if {[string match "OK *" $l]} { incr ok; continue }
+        if {[string match "BAD *" $l]} { incr bad; continue }
+        if {[regexp {^rails: (\d+) instances, (\d+) supply pin shapes, (\d+) wrong$} $l -> ni ns nb]} {
+            if {$sum ne ""} { error "more than one summary line" }
+            set sum [list $ni $ns $nb]
+            continue
+        }
+        error "unparsed line in rail report: $l"
+    }
+    if {$sum eq ""} { error "no summary line in the rail report" }
+    lassign $sum ni ns nb
+    if {$nb != $bad} { error "summary says $nb wrong, report lists $bad" }
+    if {$ni == 0 || $ns == 0} { error "rail report judged nothing" }
+    return [dict create ok $ok bad $bad shapes $ns instances $ni]
+}
+
+proc bv::main {argv} {
+    set mode [lindex $argv 0]
+    set a [lrange $argv 1 end]
+    if {[catch {
+        switch -- $mode {
+            magic-drc {
+                set n [bv::magic_drc [bv::read_file [lindex $a 0]]]
+                set msg "Magic DRC drc(full): $n errors"
+                set ok [expr {$n == 0}]
+            }
+            klayout-drc {
+                set n [bv::klayout_drc [bv::read_file [lindex $a 0]] [lindex $a 1]]
+                set msg "KLayout sky130A_mr.drc (feol beol offgrid): $n items"
+                set ok [expr {$n == 0}]
+            }
+            lvs {
+                lassign $a rep json done cell
+                if {![file exists $done]} { error "netgen did not return from lvs (no $done)" }
+                set why [bv::lvs_verdict [bv::read_file $rep] [bv::read_file $json] $cell]
+                set ok [expr {![llength $why]}]
+                set msg [expr {$ok ? "LVS: Circuits match uniquely, no property errors" : "LVS: [join $why {; }]"}]
+            }
+            sta {
+                lassign $a sumf gate
+                set s [bv::sta_summary [bv::read_file $sumf]]
+                set fig "setup [dict get $s setup] ns ([dict get $s worst_setup_pin]), hold [dict get $s hold] ns ([dict get $s worst_hold_pin]), limits [dict get $s limits]"
+                set why [bv::sta_verdict $s]
+                if {$gate} {
+                    set ok [expr {![llength $why]}]
+                    set msg "STA [dict get $s corner] (gating): $fig[expr {$ok ? "" : " -- MISS: [join $why {; }]"}]"
+                } else {
+                    set ok 1
+                    set msg "STA [dict get $s corner] (reported, not gating): $fig[expr {[llength $why] ? " -- [join $why {; }]" : ""}]"
+                }
+            }
+            rails {
+                set r [bv::rails_report [bv::read_file [lindex $a 0]]]
+                set ok [expr {[dict get $r bad] == 0}]
+                set msg "rails: [dict get $r instances] instances, [dict get $r shapes] supply pin shapes, [dict get $r bad] wrong"
+            }
+            default { error "unknown mode '$mode'" }
+        }
+    } err]} {
+        puts "verdict $mode: MISS: $err"
+        return 1
+    }
+    puts "verdict $mode: [expr {$ok ? "PASS" : "MISS"}]: $msg"
+    return [expr {!$ok}]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [bv::main $::argv]
+}

@@ -1,0 +1,265 @@
+# LEF checker procs (plain Tcl), used by scripts/lef/verdict.tcl and tested
+# directly by tests/t_lef.tcl on synthetic inputs.
+#
+#   lef::normalize TEXT        lines with whitespace normalised (see below)
+#   lef::compare A B           "" when A and B are equal after lef::normalize,
+#                              else the first line that differs
+#   lef::parse TEXT            dict of MACROs (see lef::parse)
+#   lef::macro_checks M DEF SITEW   list of {term ok detail} on one macro
+#   lef::site_size TEXT NAME   {width height} of "SITE NAME ... SIZE w BY h"
+#
+# Whitespace normalisation is the only normalisation: each line has leading and
+# trailing blanks removed and each run of blanks inside made one space; empty
+# lines are dropped. Anything else (a number written differently, a comment, a
+# changed order) is a difference.
+
+namespace eval lef {}
+
+proc lef::normalize {text} {
+    set out {}
+    foreach l [split [string map {\r ""} $text] \n] {
+        set l [regsub -all {[ \t\f\v]+} [string trim $l] " "]
+        if {$l ne ""} { lappend out $l }
+    }
+    return $out
+}
+
+proc lef::compare {a b} {
+    set la [normalize $a]; set lb [normalize $b]
+    set n [expr {max([llength $la], [llength $lb])}]
+    for {set i 0} {$i < $n} {incr i} {
+        set x [lindex $la $i]; set y [lindex $lb $i]
+        if {$x ne $y} {
+            if {$i >= [llength $la]} { return "line [expr {$i+1}] (normalised): only in the second: '$y'" }
+            if {$i >= [llength $lb]} { return "line [expr {$i+1}] (normalised): only in the first: '$x'" }
+            return "line [expr {$i+1}] (normalised): '$x' vs '$y'"
+        }
+    }
+    return ""
+}
+
+# Tokens of a LEF text: words, with ';' a token of its own; '#' comments dropped;
+# quoted strings kept as one token.
+proc lef::tokens {text} {
+    set toks {}
+    foreach l [split [string map {\r ""} $text] \n] {
+        set i [string first # $l]
+        if {$i >= 0 && [string first \" $l] < 0} { set l [string range $l 0 [expr {$i-1}]] }
+        foreach w [regexp -all -inline {"[^"]*"|[^\s;]+|;} $l] { lappend toks $w }
+    }
+    return $toks
+}
+
+# Parse the MACROs of a LEF text. Returns a dict name -> macro dict:
+#   class {CORE ...} foreign NAME origin {x y} size {w h} symmetry {X Y ...}
+#   site NAME  pins {name -> {direction D use U shape S ports {{layer {x1 y1 x2 y2}} ...}}}
+#   obs {{layer rect} ...}  other {statements not understood}
+# Errors on a MACRO, PIN or PORT block that does not end, a PORT holding
+# something other than LAYER and RECT statements, or a RECT that is not four
+# numbers: a pin shape that is not read cannot be checked.
+proc lef::parse {text} {
+    set t [tokens $text]
+    set n [llength $t]
+    set macros [dict create]
+    set i 0
+    # read one statement (tokens up to ';') from index i
+    set stmt {apply {{t i} {
+        set s {}
+        while {$i < [llength $t] && [lindex $t $i] ne ";"} { lappend s [lindex $t $i]; incr i }
+        if {$i >= [llength $t]} { error "statement '[string range [join $s] 0 60]' has no ';'" }
+        return [list $s [expr {$i+1}]]
+    }}}
+    while {$i < $n} {
+        set w [lindex $t $i]
+        if {$w ne "MACRO"} { incr i; continue }
+        set mname [lindex $t [expr {$i+1}]]
+        if {$mname eq ""} { error "MACRO without a name" }
+        set i [expr {$i+2}]
+        set m [dict create class {} foreign {} origin {} size {} symmetry {} site {} \
+                   pins [dict create] obs {} other {}]
+        set closed 0
+        while {$i < $n} {
+            set w [lindex $t $i]
+            if {$w eq "END"} {
+                if {[lindex $t [expr {$i+1}]] ne $mname} { error "MACRO $mname: unexpected 'END [lindex $t [expr {$i+1}]]'" }
+                set i [expr {$i+2}]; set closed 1; break
+            }
+            if {$w eq "PIN"} {
+                set pname [lindex $t [expr {$i+1}]]
+                set i [expr {$i+2}]
+                set p [dict create direction {} use {} shape {} ports {} other {}]
+                set pclosed 0
+                while {$i < $n} {
+                    set w [lindex $t $i]
+                    if {$w eq "END"} {
+                        if {[lindex $t [expr {$i+1}]] ne $pname} { error "PIN $pname: unexpected 'END [lindex $t [expr {$i+1}]]'" }
+                        set i [expr {$i+2}]; set pclosed 1; break
+                    }
+                    if {$w eq "PORT"} {
+                        incr i
+                        set layer {}
+                        set portclosed 0
+                        while {$i < $n} {
+                            set w [lindex $t $i]
+                            if {$w eq "END"} { incr i; set portclosed 1; break }
+                            lassign [{*}$stmt $t $i] s i
+                            switch -- [lindex $s 0] {
+                                LAYER { set layer [lindex $s 1] }
+                                RECT {
+                                    set r [lrange $s 1 end]
+                                    if {[lindex $r 0] eq "MASK"} { set r [lrange $r 2 end] }
+                                    if {[llength $r] != 4} { error "PIN $pname: RECT '$r' is not four numbers" }
+                                    foreach v $r { if {![string is double -strict $v]} { error "PIN $pname: RECT '$r' is not four numbers" } }
+                                    if {$layer eq ""} { error "PIN $pname: RECT before any LAYER" }
+                                    dict lappend p ports [list $layer $r]
+                                }
+                                default { error "PIN $pname: PORT holds '[join $s]', which this check does not read" }
+                            }
+                        }
+                        if {!$portclosed} { error "PIN $pname: PORT does not end" }
+                        continue
+                    }
+                    lassign [{*}$stmt $t $i] s i
+                    switch -- [lindex $s 0] {
+                        DIRECTION { dict set p direction [lindex $s 1] }
+                        USE       { dict set p use [lindex $s 1] }
+                        SHAPE     { dict set p shape [lindex $s 1] }
+                        default   { dict lappend p other $s }
+                    }
+                }
+                if {!$pclosed} { error "PIN $pname does not end" }
+                if {[dict exists $m pins $pname]} { error "PIN $pname given twice" }
+                dict set m pins $pname $p
+                continue
+            }
+            if {$w eq "OBS"} {
+                incr i
+                set layer {}
+                set oclosed 0
+                while {$i < $n} {
+                    if {[lindex $t $i] eq "END"} { incr i; set oclosed 1; break }
+                    lassign [{*}$stmt $t $i] s i
+                    switch -- [lindex $s 0] {
+                        LAYER { set layer [lindex $s 1] }
+                        RECT  { dict lappend m obs [list $layer [lrange $s 1 end]] }
+                        default { dict lappend m other [concat OBS $s] }
+                    }
+                }
+                if {!$oclosed} { error "OBS of $mname does not end" }
+                continue
+            }
+            lassign [{*}$stmt $t $i] s i
+            switch -- [lindex $s 0] {
+                CLASS    { dict set m class [lrange $s 1 end] }
+                FOREIGN  { dict set m foreign [lindex $s 1] }
+                ORIGIN   { dict set m origin [lrange $s 1 2] }
+                SIZE     {
+                    if {[llength $s] != 4 || [lindex $s 2] ne "BY"} { error "MACRO $mname: SIZE '[join $s]' not read" }
+                    dict set m size [list [lindex $s 1] [lindex $s 3]]
+                }
+                SYMMETRY { dict set m symmetry [lrange $s 1 end] }
+                SITE     { dict set m site [lindex $s 1] }
+                default  { dict lappend m other $s }
+            }
+        }
+        if {!$closed} { error "MACRO $mname does not end" }
+        if {[dict exists $macros $mname]} { error "MACRO $mname given twice" }
+        dict set macros $mname $m
+    }
+    return $macros
+}
+
+# {width height} of a SITE in a LEF text (a tech LEF). Errors when missing.
+proc lef::site_size {text name} {
+    set t [tokens $text]
+    set i [lsearch -exact $t SITE]
+    while {$i >= 0} {
+        if {[lindex $t [expr {$i+1}]] eq $name} {
+            for {set j [expr {$i+2}]} {$j < [llength $t]} {incr j} {
+                if {[lindex $t $j] eq "END"} break
+                if {[lindex $t $j] eq "SIZE" && [lindex $t [expr {$j+2}]] eq "BY"} {
+                    return [list [lindex $t [expr {$j+1}]] [lindex $t [expr {$j+3}]]]
+                }
+            }
+            error "SITE $name has no SIZE"
+        }
+        set i [lsearch -exact -start [expr {$i+1}] $t SITE]
+    }
+    error "no SITE $name"
+}
+
+# What USE a supply kind of the cell definition needs in the LEF.
+proc lef::supply_use {kind} {
+    switch -- $kind {
+        power - nwell  { return POWER }
+        ground - pwell { return GROUND }
+        default { error "unknown supply kind '$kind'" }
+    }
+}
+
+# a is an integer multiple of b (um values, compared on a 1 nm grid)
+proc lef::multiple_of {a b} {
+    set an [expr {round($a*1000)}]; set bn [expr {round($b*1000)}]
+    return [expr {$bn > 0 && $an > 0 && $an % $bn == 0}]
+}
+
+# Checks of one macro against the cell definition (a dict as in cell.tcl).
+# sitew: width of the kit's unit site, of which the width must be a multiple.
+# Returns a list of {term ok detail}.
+proc lef::macro_checks {m def sitew} {
+    set r {}
+    set site [dict get $def site]
+    lappend r [list "SITE $site" [expr {[dict get $m site] eq $site}] "SITE '[dict get $m site]'"]
+    lappend r [list "CLASS CORE" [expr {[dict get $m class] eq "CORE"}] "CLASS '[dict get $m class]'"]
+    set sym [dict get $m symmetry]
+    set symok [expr {[llength $sym] > 0 && "X" in $sym && "Y" in $sym}]
+    foreach s $sym { if {$s ni {X Y R90}} { set symok 0 } }
+    lappend r [list "SYMMETRY (X and Y)" $symok "SYMMETRY '$sym'"]
+    lappend r [list "FOREIGN name" [expr {[dict get $m foreign] eq [dict get $def name]}] "FOREIGN '[dict get $m foreign]'"]
+    set org [dict get $m origin]
+    set orgok [expr {[llength $org] == 2 && [string is double -strict [lindex $org 0]] && [string is double -strict [lindex $org 1]] && [lindex $org 0] == 0 && [lindex $org 1] == 0}]
+    lappend r [list "ORIGIN 0 0" $orgok "ORIGIN '$org'"]
+    lassign [dict get $m size] w h
+    set szok [expr {[string is double -strict $w] && [string is double -strict $h]}]
+    if {$szok} {
+        set szok [expr {abs($h - [dict get $def height]) < 0.0005 && [multiple_of $w $sitew]}]
+    }
+    lappend r [list "SIZE" $szok "SIZE '$w BY $h', want height [dict get $def height] and width a multiple of $sitew"]
+    # pins: the same set as the definition's ports
+    set pins [dict keys [dict get $m pins]]
+    set ports [dict get $def ports]
+    set missing {}; set extra {}
+    foreach p $ports { if {$p ni $pins} { lappend missing $p } }
+    foreach p $pins { if {$p ni $ports} { lappend extra $p } }
+    lappend r [list "pins = ports" [expr {![llength $missing] && ![llength $extra]}] \
+                   "pins {$pins}; missing {$missing}; not ports {$extra}"]
+    # pins in the definition's port order (cell.tcl: the LEF keeps that order)
+    set inorder {}
+    foreach p $pins { if {$p in $ports} { lappend inorder $p } }
+    set want {}
+    foreach p $ports { if {$p in $pins} { lappend want $p } }
+    lappend r [list "pin order = port order" [expr {$inorder eq $want}] "pins in order {$inorder}"]
+    # each pin has geometry
+    set empty {}
+    foreach p $pins { if {![llength [dict get $m pins $p ports]]} { lappend empty $p } }
+    lappend r [list "pins have shapes" [expr {![llength $empty]}] "no RECT: {$empty}"]
+    # supplies: USE POWER/GROUND
+    set bad {}
+    foreach {s kind} [dict get $def supplies] {
+        if {![dict exists $m pins $s]} { lappend bad "$s missing"; continue }
+        set want [supply_use $kind]
+        set got [dict get $m pins $s use]
+        if {$got ne $want} { lappend bad "$s USE '$got', want $want" }
+    }
+    lappend r [list "supplies USE POWER/GROUND" [expr {![llength $bad]}] [expr {[llength $bad] ? [join $bad "; "] : [dict get $def supplies]}]]
+    # directions of signal pins
+    set bad {}
+    foreach p [dict get $def inputs] {
+        if {[dict exists $m pins $p] && [dict get $m pins $p direction] ne "INPUT"} { lappend bad "$p [dict get $m pins $p direction]" }
+    }
+    foreach p [dict get $def outputs] {
+        if {[dict exists $m pins $p] && [dict get $m pins $p direction] ne "OUTPUT"} { lappend bad "$p [dict get $m pins $p direction]" }
+    }
+    lappend r [list "signal pin directions" [expr {![llength $bad]}] [expr {[llength $bad] ? [join $bad "; "] : "inputs INPUT, outputs OUTPUT"}]]
+    return $r
+}

@@ -1,0 +1,184 @@
+# Shared procs of the Liberty area (characterisation, writer, gate).
+#   source scripts/liberty/common.tcl
+# Reads spec/values.tcl (array spec) and scripts/lib/spice.tcl; keeps no numbers
+# of its own except the timeline of the benches (documented where it is set).
+namespace eval lc {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable maxpar 3
+}
+source [file join $lc::root scripts lib spice.tcl]
+source [file join $lc::root spec values.tcl]
+
+# The cell definition dict of CELL (cells/CELL/cell.tcl).
+proc lc::celldef {cellname} {
+    variable root
+    set def [file join $root cells $cellname cell.tcl]
+    if {![file exists $def]} { error "no cell definition $def" }
+    set cell {}
+    source $def
+    return $cell
+}
+
+# Read a file whole; a missing file is an error naming it.
+proc lc::slurp {path} {
+    if {![file exists $path]} { error "missing file: $path" }
+    set fh [open $path]; set t [read $fh]; close $fh
+    return $t
+}
+proc lc::spit {path text} {
+    file mkdir [file dirname $path]
+    set fh [open $path w]; puts -nonewline $fh $text; close $fh
+}
+
+# Path relative to the project root when it lies inside it (for comments and
+# records: no machine paths in tracked files).
+proc lc::relpath {path} {
+    variable root
+    set p [file normalize $path]
+    if {[string first "$root/" $p] == 0} { return [string range $p [string length $root]+1 end] }
+    return [file tail $p]
+}
+
+# The subcircuit line of a netlist: returns its port list, raises if absent.
+proc lc::subckt_ports {netlist name} {
+    set text [lc::slurp $netlist]
+    # join continuation lines
+    regsub -all {\n\+} $text { } text
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$name\\s+(.*)$" $line -> rest]} {
+            set ports {}
+            foreach w $rest { if {[string first = $w] < 0} { lappend ports $w } }
+            return $ports
+        }
+    }
+    error "netlist $netlist has no .subckt $name"
+}
+
+# The deck header of a corner with this area's options.
+#   mode tran: default gmin; mode leak: gmin 1e-21, abstol 1e-22 (see the
+#   ngspice section of the tool-trap notes).
+proc lc::header {corner mode} {
+    if {$mode eq "leak"} {
+        set h [spice::header $corner 1e-21]
+        append h "\n.option abstol=1e-22"
+    } else {
+        set h [spice::header $corner]
+    }
+    return $h
+}
+
+# Instance line for the cell: pins by the port order of the netlist's .subckt
+# line (map: port -> node).
+proc lc::inst {iname cellname ports map} {
+    set nodes {}
+    foreach p $ports {
+        if {![dict exists $map $p]} { error "no node for port $p of $cellname" }
+        lappend nodes [dict get $map $p]
+    }
+    return "X$iname [join $nodes] $cellname"
+}
+
+# Check an ngspice log the way spice::run does (error lines, failed measures).
+proc lc::check_log {log sp} {
+    if {![file exists $log]} { error "ngspice wrote no log for $sp" }
+    set text [lc::slurp $log]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|.*fatal)} $line] || [regexp {failed} $line]} {
+            error "ngspice reported a problem in $sp: $line"
+        }
+    }
+    return $text
+}
+
+# Run decks in parallel, at most lc::maxpar at once (each ngspice one thread).
+#   jobs: list of {name dir decktext}
+# Returns dict name -> log text. Any failure raises after all have ended.
+proc lc::run_decks {jobs} {
+    variable maxpar
+    variable done
+    variable status
+    set done 0
+    array unset status
+    set total [llength $jobs]
+    set started 0
+    set queue $jobs
+    while {$done < $total} {
+        while {$started - $done < $maxpar && [llength $queue]} {
+            set queue [lassign $queue job]
+            lassign $job name dir deck
+            file mkdir $dir
+            lc::spit [file join $dir $name.sp] $deck
+            lc::spit [file join $dir .spiceinit] "set num_threads=1\n"
+            file delete -force [file join $dir $name.log]
+            set cmd [list sh -c "cd '$dir' && exec ngspice -b -o '$name.log' '$name.sp'"]
+            set ch [open |[concat $cmd [list 2>@1]] r]
+            fconfigure $ch -blocking 0
+            fileevent $ch readable [list lc::_reader $ch $name]
+            incr started
+        }
+        vwait lc::done
+    }
+    set results [dict create]
+    set errors {}
+    foreach job $jobs {
+        lassign $job name dir
+        set sp [file join $dir $name.sp]
+        if {$status($name) ne ""} {
+            lappend errors "ngspice failed on $sp: $status($name)"
+            continue
+        }
+        if {[catch {lc::check_log [file join $dir $name.log] $sp} text]} {
+            lappend errors $text
+            continue
+        }
+        dict set results $name $text
+    }
+    if {[llength $errors]} { error [join $errors \n] }
+    return $results
+}
+proc lc::_reader {ch name} {
+    variable status
+    variable done
+    read $ch
+    if {[eof $ch]} {
+        fconfigure $ch -blocking 1
+        if {[catch {close $ch} err]} { set status($name) $err } else { set status($name) "" }
+        incr done
+    }
+}
+
+# Measures of a log (names lower case). Raises on a measure the deck asked for
+# that has no value.
+proc lc::measures {text want} {
+    set m [spice::measures $text]
+    foreach w $want {
+        if {![dict exists $m [string tolower $w]]} { error "measure $w has no value in the log" }
+    }
+    return $m
+}
+
+# Bilinear interpolation (and extrapolation from the edge cells) of a table
+# values(i1 row, i2 column) at (x1, x2), the way NLDM tables are read.
+proc lc::interp2 {idx1 idx2 values x1 x2} {
+    lassign [lc::_bracket $idx1 $x1] i a
+    lassign [lc::_bracket $idx2 $x2] j b
+    set v00 [lindex $values $i $j];       set v01 [lindex $values $i [expr {$j+1}]]
+    set v10 [lindex $values [expr {$i+1}] $j]; set v11 [lindex $values [expr {$i+1}] [expr {$j+1}]]
+    return [expr {(1-$a)*(1-$b)*$v00 + (1-$a)*$b*$v01 + $a*(1-$b)*$v10 + $a*$b*$v11}]
+}
+proc lc::_bracket {idx x} {
+    set n [llength $idx]
+    if {$n < 2} { error "an index needs two points" }
+    set i 0
+    while {$i < $n-2 && $x > [lindex $idx [expr {$i+1}]]} { incr i }
+    set x0 [lindex $idx $i]; set x1 [lindex $idx [expr {$i+1}]]
+    return [list $i [expr {($x-$x0)/double($x1-$x0)}]]
+}
+
+# Tolerance band: the larger of rel*|ref| and abs.
+proc lc::tol {ref rel abs} {
+    return [expr {max($rel*abs($ref), $abs)}]
+}
+proc lc::within {got ref rel abs} {
+    return [expr {abs($got-$ref) <= [lc::tol $ref $rel $abs]}]
+}

@@ -1,0 +1,91 @@
+# brthold -- helpers for the Magic batch scripts (sourced inside Magic).
+#
+# Scripts are run as
+#   magic -dnull -noconsole -rcfile $(MAGICRC) scripts/magic/STEP.tcl </dev/null
+# with their arguments in environment variables:
+#   BR_ROOT   project root (absolute)
+#   BR_CELL   cell folder name under cells/ (e.g. th23st)
+#   BR_OUT    output folder (absolute; created if missing)
+#   BR_MAG    optional: the .mag to read instead of cells/<cell>/<name>.mag
+#
+# Magic swallows a Tcl error in a script and exits 0, so each script runs its
+# body through br::main, which turns any error into exit status 1.
+
+namespace eval br {}
+
+proc br::fail {msg} {
+    puts stderr "ERROR: $msg"
+    flush stdout; flush stderr
+    exit 1
+}
+
+proc br::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        br::fail "environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+proc br::main {body} {
+    if {[catch {uplevel #0 $body} err opts]} {
+        br::fail "$err\n[dict get $opts -errorinfo]"
+    }
+    flush stdout
+    exit 0
+}
+
+set br::root [br::env BR_ROOT]
+source [file join $br::root scripts magic magcheck.tcl]
+
+# The cell's definition (sets ::cell) and its name.
+proc br::definition {} {
+    set def [file join $br::root cells [br::env BR_CELL] cell.tcl]
+    if {![file exists $def]} { br::fail "no definition $def" }
+    uplevel #0 [list source $def]
+    return $def
+}
+
+# Check and load the cell's .mag; returns the cell name.  Fails on a missing
+# or damaged file and on ports that differ from the definition.
+proc br::open_cell {} {
+    set def [br::definition]
+    set name [dict get $::cell name]
+    if {[info exists ::env(BR_MAG)] && $::env(BR_MAG) ne ""} {
+        set mag $::env(BR_MAG)
+    } else {
+        set mag [file join $br::root cells [br::env BR_CELL] $name.mag]
+    }
+    set probs [br_magfile_problems $mag]
+    if {[llength $probs]} { br::fail "$mag: [join $probs {; }]" }
+    set probs [br_ports_problems $mag $def]
+    if {[llength $probs]} { br::fail "$mag: [join $probs {; }]" }
+    if {[file rootname [file tail $mag]] ne $name} { br::fail "$mag is not named $name.mag" }
+    load [file rootname $mag]
+    if {[cellname list self] ne $name} { br::fail "loaded [cellname list self], want $name" }
+    select top cell
+    if {[catch {property FIXED_BBOX} bb] || [llength $bb] != 4} { br::fail "$name has no FIXED_BBOX" }
+    set br::mag $mag
+    return $name
+}
+
+proc br::outdir {} {
+    set out [br::env BR_OUT]
+    file mkdir $out
+    return $out
+}
+
+# Wait for Magic's DRC to finish on the current top cell, then return
+# a list of {rule {llx lly urx ury}} in um (box coordinates are internal
+# units, 0.005 um with magscale 1 2).
+proc br::drc_errors {} {
+    drc catchup
+    set errs {}
+    foreach {why boxes} [drc listall why] {
+        foreach b $boxes {
+            set um {}
+            foreach v $b { lappend um [format %.3f [expr {$v * 0.005}]] }
+            lappend errs [list $why $um]
+        }
+    }
+    return $errs
+}

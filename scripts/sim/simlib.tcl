@@ -1,0 +1,525 @@
+# Procs of the simulation gate (area sim). Pure Tcl, no tool is run here
+# except in sim::run_verilog; the checker procs (level, judge, compare,
+# extreme, release_time, judge_hold, verdict) are tested directly on
+# synthetic inputs by tests/t_sim.tcl.
+#   source scripts/sim/simlib.tcl
+namespace eval sim {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable spec
+    source [file join $root spec values.tcl]
+}
+# the shared ngspice helpers (corners, header, run), in the global namespace
+namespace eval :: [list source [file join $sim::root scripts lib spice.tcl]]
+
+# ---------------------------------------------------------------------------
+# Cell definition and function
+
+proc sim::load_cell {celldir} {
+    set def [file join $celldir cell.tcl]
+    if {![file exists $def]} { error "no cell definition $def" }
+    set cell {}
+    source $def
+    foreach k {name ports inputs outputs function} {
+        if {![dict exists $cell $k]} { error "$def has no '$k'" }
+    }
+    if {[llength [dict get $cell outputs]] != 1} { error "$def: the sim gate handles one output" }
+    return $cell
+}
+
+# The cell's function as a Tcl expression over the array v (inputs and the
+# output's present value). Only names, & | ! ~ and parentheses are allowed.
+proc sim::fn_expr {cell} {
+    set f [dict get $cell function]
+    if {![regexp {^[A-Za-z0-9_&|!~() ]+$} $f]} { error "function '$f' has characters the sim gate does not read" }
+    set names [concat [dict get $cell inputs] [dict get $cell outputs]]
+    foreach w [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $f] {
+        if {$w ni $names} { error "function '$f' names '$w', which is no input or output" }
+    }
+    set e [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $f {$v(&)}]
+    return [string map {~ !} $e]
+}
+
+# Next output value from the function: z the present output (0/1), vec a
+# string of input values in the order of the cell's inputs.
+proc sim::next_z {cell z vec} {
+    set ins [dict get $cell inputs]
+    if {[string length $vec] != [llength $ins]} { error "vector '$vec' does not fit inputs $ins" }
+    foreach n $ins b [split $vec ""] { set v($n) $b }
+    set v([lindex [dict get $cell outputs] 0]) $z
+    return [expr {([expr [fn_expr $cell]]) ? 1 : 0}]
+}
+
+# ---------------------------------------------------------------------------
+# Stimulus
+
+# A list of vectors (strings of 0/1, one character an input). Raises an
+# error on a missing or empty file, a word that is not a vector of the
+# right width, or a first vector that is not NULL (all 0).
+proc sim::read_stimulus {path width} {
+    if {![file exists $path]} { error "stimulus file $path is missing" }
+    set fh [open $path]; set text [read $fh]; close $fh
+    set vecs {}
+    set ln 0
+    foreach line [split $text \n] {
+        incr ln
+        set i [string first # $line]
+        if {$i >= 0} { set line [string range $line 0 [expr {$i-1}]] }
+        foreach w [regexp -all -inline {\S+} $line] {
+            if {![regexp "^\[01\]{$width}\$" $w]} {
+                error "stimulus $path line $ln: '$w' is not a vector of $width inputs (0/1)"
+            }
+            lappend vecs $w
+        }
+    }
+    if {[llength $vecs] < 2} { error "stimulus $path has [llength $vecs] steps; it needs at least 2" }
+    if {[lindex $vecs 0] ne [string repeat 0 $width]} {
+        error "stimulus $path starts at [lindex $vecs 0]; it must start at NULL ([string repeat 0 $width])"
+    }
+    return $vecs
+}
+
+# Expected output after each step from the cell's function (Z=0 at NULL).
+proc sim::expected_fn {cell vecs} {
+    set z 0; set out {}
+    foreach v $vecs { set z [next_z $cell $z $v]; lappend out $z }
+    return $out
+}
+
+# Every change the stimulus must take: from each state reachable from
+# (Z=0, NULL), each change of one input, and each change of two or more
+# inputs that all move in the same direction. Returns a list of
+# {z from to}.
+proc sim::required_changes {cell} {
+    set w [llength [dict get $cell inputs]]
+    set start [list 0 [string repeat 0 $w]]
+    set seen [dict create $start 1]
+    set todo [list $start]
+    set req {}
+    while {[llength $todo]} {
+        set todo [lassign $todo st]
+        lassign $st z v
+        for {set m 1} {$m < (1<<$w)} {incr m} {
+            set bits {}
+            for {set i 0} {$i < $w} {incr i} {
+                if {$m & (1 << ($w-1-$i))} { lappend bits [string index $v $i] }
+            }
+            if {[llength [lsort -unique $bits]] != 1} continue
+            set nv ""
+            for {set i 0} {$i < $w} {incr i} {
+                set b [string index $v $i]
+                append nv [expr {($m & (1 << ($w-1-$i))) ? 1-$b : $b}]
+            }
+            lappend req [list $z $v $nv]
+            set nz [next_z $cell $z $nv]
+            if {![dict exists $seen [list $nz $nv]]} {
+                dict set seen [list $nz $nv] 1
+                lappend todo [list $nz $nv]
+            }
+        }
+    }
+    return $req
+}
+
+# Changes the stimulus takes, as {z from to} (z: output before the change).
+proc sim::taken_changes {cell vecs} {
+    set z 0; set prev [lindex $vecs 0]; set z [next_z $cell 0 $prev]
+    set out {}
+    foreach v [lrange $vecs 1 end] {
+        if {$v ne $prev} { lappend out [list $z $prev $v] }
+        set z [next_z $cell $z $v]; set prev $v
+    }
+    return $out
+}
+
+# Required changes the stimulus does not take (empty: full coverage).
+proc sim::coverage {cell vecs} {
+    set taken [dict create]
+    foreach t [taken_changes $cell $vecs] { dict set taken $t 1 }
+    set miss {}
+    foreach r [required_changes $cell] {
+        if {![dict exists $taken $r]} { lappend miss $r }
+    }
+    return $miss
+}
+
+# Timing of the main run (ns): step k (k >= 1) starts its input edge at
+# k*step; every step is sampled edge+settle after its edge starts.
+proc sim::timing {} {
+    variable spec
+    set step $spec(sim_step); set edge $spec(sim_edge); set settle $spec(sim_settle)
+    if {!($edge > 0 && $settle > 0 && $step > $edge + $settle)} {
+        error "spec: sim_step ($step) must exceed sim_edge ($edge) + sim_settle ($settle), all > 0"
+    }
+    return [dict create step $step edge $edge settle $settle]
+}
+proc sim::sample_time {k} {
+    set t [timing]
+    return [expr {$k*[dict get $t step] + [dict get $t edge] + [dict get $t settle]}]
+}
+
+# ---------------------------------------------------------------------------
+# Verilog model
+
+# Runs the model on the stimulus in Icarus; returns the list of Z values
+# (0/1/x/z as printed) at the sample times. defines: extra -D options.
+proc sim::run_verilog {cell vfile vecs dir {defines {}}} {
+    file mkdir $dir
+    set t [timing]
+    set name [dict get $cell name]
+    set ins [dict get $cell inputs]
+    set out [lindex [dict get $cell outputs] 0]
+    set pp [expr {"USE_POWER_PINS" in $defines}]
+    set tb "`timescale 1ns / 1ps\nmodule sim_tb;\n"
+    foreach n $ins { append tb "    reg $n;\n" }
+    append tb "    wire $out;\n"
+    append tb "    reg vpwr, vgnd;\n"
+    set conns {}
+    foreach p [dict get $cell ports] {
+        if {$p in $ins || $p eq $out} { lappend conns ".$p\($p\)"; continue }
+        if {!$pp} continue
+        set kind [dict get [dict get $cell supplies] $p]
+        lappend conns ".$p\([expr {$kind in {power nwell} ? "vpwr" : "vgnd"}]\)"
+    }
+    append tb "    $name dut ([join $conns {, }]);\n"
+    append tb "    initial begin\n        vpwr = 1'b1; vgnd = 1'b0;\n"
+    set k 0
+    foreach v $vecs {
+        set t0 [expr {$k*[dict get $t step]}]
+        append tb "        #([format %.6f [expr {$t0 - ($k ? ($k-1)*[dict get $t step] : 0)}]]);\n"
+        foreach n $ins b [split $v ""] { append tb "        $n = 1'b$b;\n" }
+        append tb "        fork #([format %.6f [expr {[dict get $t edge]+[dict get $t settle]}]]) \$display(\"SAMPLE $k %b\", $out); join_none\n"
+        incr k
+    }
+    append tb "        #([dict get $t step]) \$finish;\n    end\nendmodule\n"
+    set tbf [file join $dir sim_tb.v]
+    set fh [open $tbf w]; puts $fh $tb; close $fh
+    set tag [expr {$pp ? "pp" : "nopp"}]
+    set vvp [file join $dir sim_tb_$tag.vvp]
+    set dopts {}
+    foreach d $defines { lappend dopts -D$d }
+    if {[catch {exec -ignorestderr iverilog -g2012 -gspecify -Ttyp {*}$dopts -o $vvp $tbf $vfile 2>@1} msg]} {
+        error "iverilog failed on $vfile: $msg"
+    }
+    if {[catch {exec vvp -n $vvp 2>@1} text]} { error "vvp failed: $text" }
+    set z {}
+    set k 0
+    foreach line [split $text \n] {
+        if {[regexp {^SAMPLE (\d+) (\S+)$} $line -> i val]} {
+            if {$i != $k} { error "Verilog run: sample $i out of order (want $k)" }
+            lappend z $val; incr k
+        }
+    }
+    if {$k != [llength $vecs]} { error "Verilog run printed $k samples for [llength $vecs] steps:\n$text" }
+    return $z
+}
+
+# ---------------------------------------------------------------------------
+# Checker procs (tested on synthetic inputs)
+
+# Logic level of a voltage: 0 below frac*vdd, 1 above (1-frac)*vdd, else mid.
+proc sim::level {v vdd frac} {
+    if {$v < $frac*$vdd} { return 0 }
+    if {$v > (1.0-$frac)*$vdd} { return 1 }
+    return mid
+}
+
+# Empty if voltage v reads as exp (0/1); else the reason.
+proc sim::judge {exp v vdd frac} {
+    if {$exp ni {0 1}} { return "expected value '$exp' is not 0 or 1" }
+    if {![string is double -strict $v]} { return "no voltage ('$v')" }
+    set l [level $v $vdd $frac]
+    if {$l eq $exp} { return "" }
+    set lo [format %.4g [expr {$frac*$vdd}]]; set hi [format %.4g [expr {(1.0-$frac)*$vdd}]]
+    return "expected $exp got [format %.4f $v] V ([expr {$l eq "mid" ? "between $lo and $hi V" : "reads $l"}])"
+}
+
+# Linear interpolation of waveform (times, values: ascending times) at t.
+proc sim::value_at {times values t} {
+    set n [llength $times]
+    if {$n == 0} { error "empty waveform" }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "time $t is outside the waveform ([lindex $times 0] .. [lindex $times end])"
+    }
+    set lo 0; set hi [expr {$n-1}]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo+$hi)/2}]
+        if {[lindex $times $mid] <= $t} { set lo $mid } else { set hi $mid }
+    }
+    set t0 [lindex $times $lo]; set t1 [lindex $times $hi]
+    set v0 [lindex $values $lo]; set v1 [lindex $values $hi]
+    if {$t1 == $t0} { return $v1 }
+    return [expr {$v0 + ($v1-$v0)*($t-$t0)/($t1-$t0)}]
+}
+
+# Least (kind min) or greatest (kind max) value over [t0, t1], the ends
+# interpolated.
+proc sim::extreme {kind times values t0 t1} {
+    if {$kind ni {min max}} { error "extreme: kind '$kind' is not min or max" }
+    set best [value_at $times $values $t0]
+    set e [value_at $times $values $t1]
+    set best [expr {$kind eq "min" ? min($best,$e) : max($best,$e)}]
+    foreach t $times v $values {
+        if {$t > $t0 && $t < $t1} { set best [expr {$kind eq "min" ? min($best,$v) : max($best,$v)}] }
+    }
+    return $best
+}
+
+# First time in [t0, t1] at which a waveform held at level exp (0/1)
+# leaves its band (exp 1: falls below (1-frac)*vdd; exp 0: rises above
+# frac*vdd), interpolated; empty if it never does.
+proc sim::release_time {exp times values t0 t1 vdd frac} {
+    set lim [expr {$exp ? (1.0-$frac)*$vdd : $frac*$vdd}]
+    set pt $t0; set pv [value_at $times $values $t0]
+    set out [expr {$exp ? $pv < $lim : $pv > $lim}]
+    if {$out} { return $t0 }
+    set pts {}
+    foreach t $times v $values { if {$t > $t0 && $t < $t1} { lappend pts $t $v } }
+    lappend pts $t1 [value_at $times $values $t1]
+    foreach {t v} $pts {
+        if {$exp ? $v < $lim : $v > $lim} {
+            return [expr {$pt + ($t-$pt)*($lim-$pv)/double($v-$pv)}]
+        }
+        set pt $t; set pv $v
+    }
+    return ""
+}
+
+# Compares one corner's samples with the expected values.
+#   samples: list of {k t vec exp got}   (t in ns, got in V)
+# Returns a list of miss lines.
+proc sim::compare {corner vdd frac samples} {
+    set misses {}
+    foreach s $samples {
+        lassign $s k t vec exp got
+        set r [judge $exp $got $vdd $frac]
+        if {$r ne ""} {
+            lappend misses "corner $corner t=[format %.3f $t] ns step $k inputs $vec: $r"
+        }
+    }
+    return $misses
+}
+
+# Steady check: over a window in which the expected output does not change,
+# the output must stay in its band; judged on the window's least (exp 1) or
+# greatest (exp 0) value. Returns a miss line or "".
+proc sim::judge_steady {corner vdd frac what exp times values t0 t1} {
+    set kind [expr {$exp ? "min" : "max"}]
+    set x [extreme $kind $times $values $t0 $t1]
+    set r [judge $exp $x $vdd $frac]
+    if {$r eq ""} { return "" }
+    set rt [release_time $exp $times $values $t0 $t1 $vdd $frac]
+    set when [expr {$rt eq "" ? "" : ", first out of band [format %.4g [expr {$rt-$t0}]] ns after $t0 ns"}]
+    return "corner $corner $what: $kind of Z over [format %.4g $t0]..[format %.4g $t1] ns: $r$when"
+}
+
+# The verdict over corners: results is a dict corner -> list of miss lines.
+# Returns {pass|fail nmiss failing-corners}.
+proc sim::verdict {results} {
+    set n 0; set bad {}
+    dict for {c m} $results {
+        if {[llength $m]} { incr n [llength $m]; lappend bad $c }
+    }
+    return [list [expr {$n ? "fail" : "pass"}] $n $bad]
+}
+
+# ---------------------------------------------------------------------------
+# Hold states: each is {name sequence hold_vec final_vec}. The sequence's
+# vectors are applied at step, 2*step, ...; the last is the held vector. The
+# hold window starts edge+settle after the last sequence edge and lasts
+# spec(hold_time_ms); then the final vector is applied and sampled.
+proc sim::hold_states {cell} {
+    set w [llength [dict get $cell inputs]]
+    set ins [dict get $cell inputs]
+    set all1 [string repeat 1 $w]
+    set null [string repeat 0 $w]
+    set states {}
+    # every held state: output 1 with any non-NULL, non-set-by-itself vector
+    # after DATA, and output 0 with any vector that does not set it
+    for {set m 1} {$m < (1<<$w)} {incr m} {
+        set v [format %0${w}b $m]
+        if {$v eq $all1} continue
+        set tag [join [lmap n $ins b [split $v ""] {expr {$b ? $n : ""}}] ""]
+        # Z=1 held: set by DATA (all 1), then drop to v; final: NULL
+        lappend states [list held1_$tag [list $all1 $v] $null]
+        # Z=0 held: from NULL raise v, if v does not set Z; final: raise one
+        # more input (the first 0), which sets it
+        if {[next_z $cell 0 $v] == 0} {
+            set i [string first 0 $v]
+            set f [string replace $v $i $i 1]
+            lappend states [list held0_$tag [list $null $v] $f]
+        }
+    }
+    return $states
+}
+
+# Hold timing (ns) for a sequence of n vectors.
+proc sim::hold_timing {n} {
+    variable spec
+    set t [timing]
+    set w0 [expr {$n*[dict get $t step] + [dict get $t edge] + [dict get $t settle]}]
+    set w1 [expr {$w0 + $spec(hold_time_ms)*1e6}]
+    set tf [expr {$w1 + [dict get $t edge] + [dict get $t settle]}]
+    return [dict create w0 $w0 w1 $w1 final $w1 sample $tf stop [expr {$w1 + [dict get $t step]}]]
+}
+
+# Judges one held state: exp the held output, fexp the output after the
+# final vector. Returns {misses info}: info is a dict with the window's
+# extreme and the release time (ns after the window starts, or "").
+proc sim::judge_hold {corner vdd frac name exp fexp times values ht} {
+    set w0 [dict get $ht w0]; set w1 [dict get $ht w1]
+    set kind [expr {$exp ? "min" : "max"}]
+    set x [extreme $kind $times $values $w0 $w1]
+    set rt [release_time $exp $times $values $w0 $w1 $vdd $frac]
+    set misses {}
+    set r [judge $exp $x $vdd $frac]
+    if {$r ne ""} {
+        set rel [expr {$rt eq "" ? "" : ": Z left its band [format %.4g [expr {($rt-$w0)/1000.0}]] us after the hold began"}]
+        lappend misses "corner $corner hold $name (Z=$exp held [format %.4g [expr {($w1-$w0)/1e6}]] ms): $kind of Z $r$rel; the output released before all inputs returned to NULL"
+    }
+    set fv [value_at $times $values [dict get $ht sample]]
+    set r [judge $fexp $fv $vdd $frac]
+    if {$r ne ""} { lappend misses "corner $corner hold $name: after the hold, final step: $r" }
+    return [list $misses [dict create extreme $x kind $kind release [expr {$rt eq "" ? "" : $rt-$w0}]]]
+}
+
+# ---------------------------------------------------------------------------
+# Waveform files written by ngspice's wrdata with wr_singlescale and
+# wr_vecnames: a header line of names, then rows of numbers. Returns a dict
+# name -> list (the scale under the name "time"). Raises an error on a
+# missing file, no rows, or a row that does not parse.
+proc sim::read_wrdata {path} {
+    if {![file exists $path]} { error "waveform file $path is missing" }
+    set fh [open $path]; set text [read $fh]; close $fh
+    set lines [split [string trim $text] \n]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] < 2} { error "waveform file $path: no header of vector names" }
+    set names [lreplace $names 0 0 time]
+    foreach n $names { set col($n) {} }
+    set ln 1
+    foreach line [lrange $lines 1 end] {
+        incr ln
+        set f [regexp -all -inline {\S+} $line]
+        if {[llength $f] != [llength $names]} { error "waveform file $path line $ln: [llength $f] fields, want [llength $names]" }
+        foreach n $names x $f {
+            if {![string is double -strict $x]} { error "waveform file $path line $ln: '$x' is no number" }
+            lappend col($n) $x
+        }
+    }
+    if {[llength $col(time)] < 2} { error "waveform file $path has no data rows" }
+    set d [dict create]
+    foreach n $names { dict set d [string tolower $n] $col($n) }
+    return $d
+}
+
+# Port map of a subcircuit from a netlist file: the port names of
+# ".subckt NAME ..." (continuation lines joined). Raises an error if the
+# netlist or the subcircuit is missing.
+proc sim::subckt_ports {path name} {
+    if {![file exists $path]} { error "netlist $path is missing" }
+    set fh [open $path]; set text [read $fh]; close $fh
+    set joined [regsub -all {\n\+} $text " "]
+    foreach line [split $joined \n] {
+        set f [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $f 0]] eq ".subckt" && [lindex $f 1] eq $name} {
+            set ports {}
+            foreach p [lrange $f 2 end] {
+                if {[string first = $p] >= 0} break
+                lappend ports $p
+            }
+            return $ports
+        }
+    }
+    error "netlist $path has no .subckt $name"
+}
+
+# ---------------------------------------------------------------------------
+# ngspice deck of one corner: the main run (the stimulus on one instance)
+# and the hold run (one instance a held state), both in one ngspice load.
+
+# PWL source text for one input: vals is the list of 0/1 values at
+# times[i] (ns); the first is the value at t=0.
+proc sim::pwl {name node vdd times vals edge} {
+    set pts [list 0 [expr {[lindex $vals 0]*$vdd}]]
+    set prev [lindex $vals 0]
+    foreach t [lrange $times 1 end] v [lrange $vals 1 end] {
+        if {$v == $prev} continue
+        lappend pts "${t}n" [expr {$prev*$vdd}] "[expr {$t+$edge}]n" [expr {$v*$vdd}]
+        set prev $v
+    }
+    set lines [list "$name $node 0 PWL("]
+    foreach {t v} $pts { lappend lines "+ $t $v" }
+    lappend lines "+ )"
+    return [join $lines \n]
+}
+
+# An instance line of the cell with ports mapped by name: map is a dict
+# port -> node; nports the port order of the netlist's .subckt line.
+proc sim::instance {iname cellname nports map} {
+    set nodes {}
+    foreach p $nports {
+        if {![dict exists $map $p]} { error "netlist port '$p' of $cellname is not a port of the cell's definition" }
+        lappend nodes [dict get $map $p]
+    }
+    return "$iname $nodes $cellname"
+}
+
+proc sim::deck {cell cname netlist vecs} {
+    variable spec
+    set c [spice::corner $cname]
+    set vdd [dict get $c vdd]
+    set t [timing]
+    set step [dict get $t step]; set edge [dict get $t edge]
+    set name [dict get $cell name]
+    set ins [dict get $cell inputs]
+    set out [lindex [dict get $cell outputs] 0]
+    set nports [subckt_ports $netlist $name]
+    if {[lsort $nports] ne [lsort [dict get $cell ports]]} {
+        error "netlist $netlist: .subckt $name has ports {$nports}; the cell's definition has {[dict get $cell ports]}"
+    }
+    set supplies [dict get $cell supplies]
+    set L {}
+    lappend L "* brthold simulation gate: $name at corner $cname (scripts/sim)" [spice::header $cname]
+    lappend L ".include \"$netlist\"" "Vvpwr vpwr 0 $vdd"
+    # main run
+    set times {}
+    for {set k 0} {$k < [llength $vecs]} {incr k} { lappend times [expr {$k*$step}] }
+    set map [dict create $out z]
+    foreach n $ins {
+        set i [lsearch $ins $n]
+        set vals [lmap v $vecs {string index $v $i}]
+        set node [string tolower $n]
+        lappend L [pwl V$node $node $vdd $times $vals $edge]
+        dict set map $n $node
+    }
+    foreach {p kind} $supplies { dict set map $p [expr {$kind in {power nwell} ? "vpwr" : "0"}] }
+    lappend L [instance Xdut $name $nports $map] "Cz z 0 $spec(sim_load)p"
+    # hold run
+    set hnodes {}
+    foreach st [hold_states $cell] {
+        lassign $st hname seq fin
+        set ht [hold_timing [llength $seq]]
+        set htimes [list 0]; set hvecs [list [string repeat 0 [llength $ins]]]
+        set k 1
+        foreach v $seq { lappend htimes [expr {$k*$step}]; lappend hvecs $v; incr k }
+        lappend htimes [dict get $ht final]; lappend hvecs $fin
+        set hmap [dict create $out hz_$hname]
+        foreach n $ins {
+            set i [lsearch $ins $n]
+            set node h_${hname}_[string tolower $n]
+            lappend L [pwl Vh_${hname}_[string tolower $n] $node $vdd $htimes [lmap v $hvecs {string index $v $i}] $edge]
+            dict set hmap $n $node
+        }
+        foreach {p kind} $supplies { dict set hmap $p [expr {$kind in {power nwell} ? "vpwr" : "0"}] }
+        lappend L [instance Xh_$hname $name $nports $hmap] "Ch_$hname hz_$hname 0 $spec(sim_load)p"
+        lappend hnodes "v(hz_$hname)"
+        set hstop [dict get $ht stop]
+    }
+    set mstop [expr {[llength $vecs]*$step}]
+    lappend L ".control" "set wr_singlescale" "set wr_vecnames"
+    lappend L "tran [expr {$edge/5.0}]n ${mstop}n"
+    lappend L "wrdata main.txt v(z)"
+    lappend L "tran $spec(sim_hold_step)n ${hstop}n"
+    lappend L "wrdata hold.txt [join $hnodes]"
+    lappend L ".endc" ".end"
+    return [join $L \n]
+}
