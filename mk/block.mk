@@ -18,12 +18,13 @@
 BLOCK_DIR       ?= $(BUILD)/block
 BLOCK_TOP       ?= th23_block
 BLOCK_CELL      ?= th23st
-BLOCK_CELLNAME   = $(call cellname,$(BLOCK_CELL))
-BLOCK_SITE      ?= brthold_dbl
+BLOCK_CELLNAME  := $(call cellname,$(BLOCK_CELL))
+BLOCK_SITE      := $(shell $(TCLSH) $(ROOT)/scripts/lib/cellinfo.tcl $(ROOT)/cells/$(BLOCK_CELL)/cell.tcl site)
 BLOCK_V         ?= $(ROOT)/block/th23_block.v
 BLOCK_SDC       ?= $(ROOT)/block/th23_block.sdc
 BLOCK_SPEC      ?= $(ROOT)/spec/values.tcl
-# our cell's views (the stand-ins of development were never used here)
+# our cell's views: site LEF (tech/), GDS and LEF built by the layout area
+# (mk/cell.mk, `make gds lef`), hand schematic, Liberty (lib/)
 BLOCK_SITE_LEF  ?= $(ROOT)/tech/brthold.lef
 BLOCK_CELL_LEF  ?= $(BUILD)/cells/$(BLOCK_CELL)/$(BLOCK_CELLNAME).lef
 BLOCK_CELL_GDS  ?= $(BUILD)/cells/$(BLOCK_CELL)/$(BLOCK_CELLNAME).gds
@@ -106,7 +107,7 @@ block-rcx: check-env
 	  rm -f $(BLOCK_DIR)/$(BLOCK_TOP).$$c.spef; \
 	  run $(BLOCK_DIR)/rcx_$$c.log env BLOCK_ODB='$(BLOCK_ODB)' RCX_DECK="$$deck" RCX_CORNER=$$c \
 	    OUT_SPEF=$(BLOCK_DIR)/$(BLOCK_TOP).$$c.spef \
-	    $(OPENROAD) -no_splash -exit $(ROOT)/scripts/openroad/rcx.tcl || exit 1; \
+	    $(OPENROAD) -no_splash -exit $(ROOT)/scripts/openroad/rcx.tcl < /dev/null || exit 1; \
 	  echo "rcx: corner $$c rc $$rc deck $$(basename $$deck) -> $(BLOCK_TOP).$$c.spef" | tee -a $(BLOCK_DIR)/summary.txt; \
 	done < '$(BLOCK_CORNERS)'
 
@@ -120,7 +121,7 @@ block-sta: check-env
 	    STA_NETLIST='$(BLOCK_NETLIST)' STA_SDC='$(BLOCK_SDC)' \
 	    STA_SPEF=$(BLOCK_DIR)/$(BLOCK_TOP).$$c.spef STA_TOP=$(BLOCK_TOP) \
 	    STA_SUMMARY=$(BLOCK_DIR)/sta_$$c.sum STA_REPORT=$(BLOCK_DIR)/sta_$$c.rpt \
-	    $(STA) -no_splash -exit $(ROOT)/scripts/block/sta.tcl || { rc=1; continue; }; \
+	    $(STA) -no_splash -exit $(ROOT)/scripts/block/sta.tcl < /dev/null || { rc=1; continue; }; \
 	  $(BLOCK_VERDICT) sta $(BLOCK_DIR)/sta_$$c.sum $$gate | tee -a $(BLOCK_DIR)/summary.txt || rc=1; \
 	done < '$(BLOCK_CORNERS)'; exit $$rc
 
@@ -171,5 +172,9 @@ block-lvs: check-env
 
 block-summary:
 	@echo "== block summary ($(BLOCK_DIR)/summary.txt)"
+	@for f in '$(BLOCK_CELL_LEF)' '$(BLOCK_CELL_GDS)' '$(BLOCK_SITE_LEF)' '$(BLOCK_PNR_CELL_LIB)' \
+	          '$(BLOCK_CELL_SPICE)'; do \
+	  echo "view $$f md5 $$(md5sum < "$$f" | cut -c1-12) $$(date -r "$$f" '+%F %T')"; \
+	done >> $(BLOCK_DIR)/summary.txt
 	@grep -E '^(die_um|core_um2|cell_area|utilisation|route_viol|count)' $(BLOCK_DIR)/pnr_stats.txt >> $(BLOCK_DIR)/summary.txt
 	@cat $(BLOCK_DIR)/summary.txt

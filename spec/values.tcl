@@ -55,4 +55,27 @@ set spec(hold_time_ms)    5.0
 set spec(sim_step)        10.0    ;# ns from one input step to the next
 set spec(sim_edge)        0.1     ;# ns, 0-100% ramp of each input edge
 set spec(sim_load)        0.005   ;# pF on Z
-set spec(sim_hold_step)   1000.0  ;# ns, .tran step of the hold run
+set spec(sim_hold_step)   10000.0 ;# ns, .tran step of the hold run
+
+# Study bench (area study): conditions of the study table and the nfet sweep.
+set spec(study_corners)   {tt ss}  ;# corners of the table, tt first
+set spec(study_slew)      0.05     ;# ns, input transition 10-90 % (linear ramp slew/0.8 0-100 %)
+set spec(study_fanout)    4        ;# load on the output = fanout x ...
+set spec(study_load_cell) sky130_fd_sc_hd__inv_1 ;# ... pin A capacitance of this kit cell (kit tt Liberty)
+set spec(study_step)      3.0      ;# ns from one input edge to the next in the delay run
+set spec(study_gmin)      1e-21    ;# S, gmin of the leakage and hold runs
+set spec(study_abstol)    1e-22    ;# A, abstol of the leakage operating point
+set spec(study_kit_cell)  sky130_fd_sc_hd__maj3_1 ;# the kit's majority gate beside our cells
+set spec(sweep_l)         0.15     ;# um, channel length of the nfet width sweep
+set spec(sweep_w)         {0.42 3.0 0.02} ;# um, nfet width sweep: first last step
+
+# Liberty area: tolerances of the regeneration check for entries that are not
+# times (the relative term is lib_regen_rel), and of the comparison of each
+# Liberty entry type with the separate bench (times use lib_resim_rel/abs).
+set spec(lib_regen_abs_cap)    1e-6   ;# pF
+set spec(lib_regen_abs_leak)   1e-5   ;# nW
+set spec(lib_regen_abs_energy) 1e-5   ;# pJ
+set spec(lib_indep_energy_rel) 0.15   ;# internal energy of an event
+set spec(lib_indep_energy_abs) 0.0005 ;# pJ
+set spec(lib_indep_cap_rel)    0.15   ;# input capacitance (small-signal mean vs charge)
+set spec(lib_indep_leak_rel)   0.10   ;# leakage of a held state after hold_time_ms

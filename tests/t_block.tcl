@@ -482,3 +482,51 @@ test block/parse/rails-report {
         if {![catch {bv::rails_report $t}]} { error "accepted: $t" }
     }
 }
+
+# ================================================================ DRC: planted faults
+# pnr + merged GDS of a patched copy in a scratch folder
+proc ::tblk::patched_gds {case} {
+    set dir [tree_copy block_$case]
+    apply_case $dir block/$case.patch
+    set out [file join $::T(scratch) block $case]
+    file delete -force $out
+    ::tblk::make $dir block-pnr $out pass
+    ::tblk::make $dir block-gds $out pass
+    return [list $dir $out]
+}
+test block/drc/met3-spacing-both-decks {
+    lassign [::tblk::patched_gds drc_met3_spacing] dir out
+    set m [::tblk::make $dir block-drc-magic $out fail]
+    expect_true {[regexp {error Metal3 spacing[^\n]*\(met3\.2\)} $m]} "Magic names met3.2"
+    ::tblk::make $dir block-drc-klayout $out fail
+    set k [::tblk::slurp [file join $out drc klayout.lyrdb]]
+    expect_true {[regexp {<category>'m3\.2'</category>} $k]} "KLayout names m3.2"
+}
+test block/drc/untapped-nwell-magic-only {
+    lassign [::tblk::patched_gds drc_untapped_nwell] dir out
+    set m [::tblk::make $dir block-drc-magic $out fail]
+    expect_true {[regexp {\(nwell\.4\)} $m]} "Magic names nwell.4"
+    # the KLayout deck has no tap rules: this deck passes, the other fails
+    ::tblk::make $dir block-drc-klayout $out pass
+}
+test block/drc/klayout-without-feol {
+    set dir [tree_copy block_klayout_no_feol]
+    apply_case $dir block/klayout_no_feol.patch
+    set d [::tblk::stepdir klayout_no_feol [list $::tblk::top.gds]]
+    set k [::tblk::make $dir block-drc-klayout $d fail]
+    expect_true {[regexp {no category poly\.1a} $k]} "the missing front-end rules are named"
+    ::tblk::make $dir block-drc-magic $d pass
+}
+test block/drc/magic-fast-style {
+    set dir [tree_copy block_magic_fast_style]
+    apply_case $dir block/magic_fast_style.patch
+    set d [::tblk::stepdir magic_fast_style [list $::tblk::top.gds]]
+    ::tblk::make $dir block-drc-magic $d fail
+}
+
+# a kit that is not on this machine
+test block/step/pnr-nokit {
+    set d [::tblk::stepdir pnr_nokit {}]
+    set out [::tblk::make $::T(root) block-pnr $d fail PDK=nokit]
+    expect_true {[regexp {nokit} $out]} "the failure names the kit path"
+}

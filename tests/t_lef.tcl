@@ -231,6 +231,8 @@ test lef/pinshapes/synthetic {
     set cases {
         {A li1 0.2 0.5 0.5 1.5}          PASS {net labelled A}
         {A li1 0.25 0.6 0.45 1.4}        PASS {net labelled A}
+        {A li1 0.2 0.5 0.505 1.5}        FAIL {not on li1}
+        {A li1 0.195 0.5 0.5 1.5}        FAIL {not on li1}
         {A li1 1.0 0.5 1.3 1.5}          FAIL {labelled B}
         {A li1 0.2 0.5 0.6 1.5}          FAIL {not on li1}
         {C li1 1.6 0.5 1.9 1.5}          PASS {net labelled C}

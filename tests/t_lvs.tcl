@@ -335,6 +335,19 @@ test lvs/th23st/ports-swapped {
     ::tlvs::expect_term $out {^FAIL port order \(schematic\)}
     ::tlvs::expect_term $out {^PASS port order \(layout\)}
 }
+# The central cell has no parallel devices, so the twin W/L cases run on the
+# synthetic netlists above; on the cell itself, a device split into two
+# parallel halves in the schematic shows the merged run hiding what the strict
+# run sees.
+test lvs/th23st/split-into-twins {
+    set dir [tree_copy lvs-split-into-twins]
+    apply_case $dir lvs/split-into-twins.patch
+    set out [::tlvs::compare $dir fail]
+    ::tlvs::expect_term $out {^PASS merged: final result}
+    ::tlvs::expect_term $out {^PASS merged: no property errors}
+    ::tlvs::expect_term $out {^PASS merged: JSON bad nets/elements/props}
+    ::tlvs::expect_term $out {^FAIL strict: final result}
+}
 test lvs/th23st/schematic-garbled {
     set dir [tree_copy lvs-schematic-garbled]
     apply_case $dir lvs/schematic-garbled.patch
@@ -346,6 +359,11 @@ test lvs/th23st/schematic-removed {
     file delete [file join $dir cells $::tlvs::cell $name.spice]
     ::tlvs::compare $dir fail
 }
+test lvs/th23st/layout-removed {
+    set dir [tree_copy lvs-layout-removed]
+    file delete [file join $dir cells $::tlvs::cell [dict get [::tlvs::def $dir] name].mag]
+    must_fail make -C $dir --no-print-directory lvs CELL=$::tlvs::cell
+}
 test lvs/th23st/layout-netlist-garbled {
     set dir [tree_copy lvs-layout-garbled]
     set f [file join $::T(scratch) lvs-layout-garbled.spice]
@@ -355,16 +373,33 @@ test lvs/th23st/layout-netlist-garbled {
     must_fail make -C $dir --no-print-directory lvs-compare CELL=$::tlvs::cell LVS_LAYOUT=$f
 }
 
-# Layout faults: patches on the .mag, extracted in the copy.
+# Layout faults: patches on the .mag, extracted in the copy (make lvs).
 foreach {case what} {
     contact-removed "the only contact of a node removed"
     node-cut        "an inner node cut"
-    layout-ports-swapped "two port indices swapped in the layout"
 } {
     test lvs/th23st/$case [list apply {{case} {
         set dir [tree_copy lvs-$case]
         apply_case $dir lvs/$case.patch
         set out [must_fail make -C $dir --no-print-directory lvs CELL=$::tlvs::cell]
         ::tlvs::expect_term $out {^LVS verdict: FAIL}
+        ::tlvs::expect_term $out {^FAIL merged: final result}
+        ::tlvs::expect_term $out {^FAIL strict: final result}
+        if {$case eq "node-cut"} {
+            # the schematic's sn1 is the net left without a match
+            ::tlvs::expect_term $out {^FAIL merged: JSON bad nets.*badnets not empty.*\msn1\M}
+        }
     }} $case]
+}
+# A and B swapped in the layout's port indices. The layout area's extraction
+# step checks port indices against the definition and stops first; the gate's
+# own port-order term is the second line of defence. Either must fail it.
+test lvs/th23st/layout-ports-swapped {
+    set dir [tree_copy lvs-layout-ports-swapped]
+    apply_case $dir lvs/layout-ports-swapped.patch
+    set out [must_fail make -C $dir --no-print-directory lvs CELL=$::tlvs::cell]
+    if {![regexp -line {^FAIL port order \(layout\)} $out] &&
+        ![regexp {port A has index 2, want 1} $out]} {
+        error "neither the extraction's port check nor the port-order term named the swap"
+    }
 }

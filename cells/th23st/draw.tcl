@@ -49,7 +49,7 @@ proc r {layer x1 y1 x2 y2} {
     box values [u $x1] [u $y1] [u $x2] [u $y2]
     paint $layer
 }
-# horizontal-pitch contact stack: licons of 0.17 um at the given bottoms
+# a column of 0.17 um contacts at x, one for each bottom edge in ys
 proc cstack {type x ys} {
     foreach y $ys { r $type $x $y [expr {$x+0.17}] [expr {$y+0.17}] }
 }
@@ -57,13 +57,11 @@ proc cstack {type x ys} {
 set W  5.06   ;# cell width, 11 x 0.46
 set H  5.44   ;# two hd rows
 
+# draw into a new, empty cell (a name no file has), renamed before saving
 drc off
 units internal
 snap internal
-load $cellname
-box values -2000 -2000 4000 4000
-erase *
-erase labels
+load __th23st_draw__
 
 # ---------------------------------------------------------------- wells
 r nwell -0.19 1.305 [expr {$W+0.19}] 4.135
@@ -106,10 +104,13 @@ r poly 3.17 4.11 3.44 4.44          ;# Z  on c6
 # beside the Z column (0.08 clear of the MP10/MN10 diffusion)
 r poly 4.235 1.805 4.505 4.44
 r poly $c7 4.11 4.505 4.44          ;# ZB on c7, top row: bar to a pad right of Z
-# VGND strap: poly from the bottom rail to the top rail
-r poly 4.715 0.105 4.865 5.335
-r poly 4.625 0.105 4.955 0.375
-r poly 4.625 5.065 4.955 5.335
+# VGND strap: poly from the bottom rail to the top rail.  Its contacts sit
+# 0.235 um inside the cell's bottom/top edge and 0.235 um inside its right
+# edge, so the nitride poly cut (npc) Magic draws 0.1 um around them stays
+# 0.135 um inside the cell: half of npc.2 (0.27 um) to a mirrored neighbour.
+r poly 4.715 0.155 4.865 5.285
+r poly 4.605 0.155 4.875 0.485
+r poly 4.605 4.955 4.875 5.285
 
 # hvt gates of the top row pfets (TP)
 foreach c [list $c1 $c2 $c3 $c4 $c5 $c6] { r pfethvt $c 2.955 [expr {$c+0.15}] 3.375 }
@@ -166,8 +167,8 @@ r locali 4.285 4.11 4.455 4.44
 r locali 3.64 1.885 3.97 2.055
 r locali 4.285 1.805 4.455 2.135
 # VGND strap contacts
-r locali 4.705 0.0 4.875 0.405
-r locali 4.705 5.035 4.875 5.44
+r locali 4.655 0.0 4.825 0.485
+r locali 4.655 4.955 4.825 5.44
 
 # ---------------------------------------------------------------- contacts
 # BN
@@ -192,8 +193,8 @@ r polycont 3.22 4.19 3.39 4.36       ;# Z  c6
 r polycont 3.72 1.885 3.89 2.055     ;# ZB c7 bottom
 r polycont 4.285 1.885 4.455 2.055   ;# ZB jumper bottom
 r polycont 4.285 4.19 4.455 4.36     ;# ZB c7 top pad
-r polycont 4.705 0.155 4.875 0.325   ;# VGND strap bottom
-r polycont 4.705 5.115 4.875 5.285   ;# VGND strap top
+r polycont 4.655 0.235 4.825 0.405   ;# VGND strap bottom
+r polycont 4.655 5.035 4.825 5.205   ;# VGND strap top
 
 # ---------------------------------------------------------------- met1
 r metal1 0 -0.24 $W 0.24
@@ -273,6 +274,7 @@ property MASKHINTS_PSDM {*}[ib 0 1.355 $W 4.085]
 property MASKHINTS_HVTP {*}[ib 0 2.72 $W 4.19]
 
 select clear
+cellname rename __th23st_draw__ $cellname
 save [file join $outdir $cellname.mag]
 puts "wrote [file join $outdir $cellname.mag]"
 quit -noprompt

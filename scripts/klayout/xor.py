@@ -200,9 +200,11 @@ def run(args):
         if oname == best["orient"]:
             best["areas"].update(areas)
     lines = []
-    lines.append("xor: cell %s (%s), box %.3f x %.3f um, %d row(s) of %.3f um; placements %s"
-                 % (args.cell, args.gds, box.width() * NM, box.height() * NM, nrows,
-                    args.row, " ".join(p[0] for p in places)))
+    lines.append("xor: cell %s (%s), box %.3f x %.3f um (%s), %d row(s) of %.3f um; "
+                 "placements %s"
+                 % (args.cell, args.gds, box.width() * NM, box.height() * NM,
+                    "its boundary layer" if has_b else "no boundary layer: x from its shapes",
+                    nrows, args.row, " ".join(p[0] for p in places)))
     lines.append("xor: layers in the verdict: %s; reported only: %s"
                  % (", ".join("%s %d/%d" % x for x in LAYERS),
                     ", ".join("%s %d/%d" % x for x in INFO_LAYERS)))

@@ -43,6 +43,7 @@ proc spice::header {cname {gmin 1e-12}} {
 }
 
 proc spice::run {deck dir {name deck}} {
+    set dir [file normalize $dir]
     file mkdir $dir
     set sp [file join $dir $name.sp]
     set log [file join $dir $name.log]

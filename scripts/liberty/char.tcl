@@ -43,24 +43,37 @@ set slews $spec(lib_slews)
 set loads $spec(lib_loads)
 set inputs [dict get $cell inputs]
 
-# -- timeline of the arc bench (ns): fixed; each window is long enough for the
-# slowest ramp (1.5 ns 20-80 % is a 2.5 ns ramp) and the largest load to settle.
-set T(s_up)   1.0   ;# side input rises
-set T(p_up)   3.0   ;# related pin rises: Z rises
-set T(s_dn)  13.0   ;# side input falls: Z holds
-set T(p_dn)  16.0   ;# related pin falls: Z falls
-set T(end)   26.0
+# -- timeline of the arc bench (ns), set for each grid point from its slew and
+# load so that each run takes only the steps it needs. An event's window is the
+# input ramp plus 0.5 ns plus 25 ns a pF of load (the largest load settles
+# within 1.5 ns in the first runs: Z's 20-80 % transition there is under 0.7
+# ns). VPWR's current has a slow tail after an edge (inner nodes that float
+# settle on subthreshold currents: 87 nA 1.2 ns after an edge, 7 nA at 8.5 ns
+# in a first run, about 3 % of the event's charge over those 7 ns), so the
+# energy of an event is that of a window of this fixed rule. The largest time
+# step is a tenth of a first estimate of Z's transition, kept within 1 .. 20 ps
+# (Z's 50 % and 20/80 % crossings are read between time points).
+set T(s_up)  0.2    ;# side input rises (ns)
+set T(p_up)  0.5    ;# related pin rises: Z rises
+set T(gap)   0.5    ;# from the side input's fall (Z holds) to the related pin's fall
 set T(edge)  0.02   ;# full ramp of the side input's edges
-set T(maxstep) 0.005
-
 proc ramp {slew} { return [expr {$slew/0.6}] }   ;# 20-80 % time -> 0-100 % time
 proc n {x} { return [format %.6g $x] }
+proc timeline {slew load} {
+    global T
+    set r [ramp $slew]
+    set w [expr {$r + 0.5 + 25.0*$load}]
+    set tr_est [expr {0.03 + 11.0*$load}]
+    set tmax [expr {min(0.02, max(0.001, $tr_est/10.0))}]
+    set s_dn [expr {$T(p_up) + $w}]
+    set p_dn [expr {$s_dn + $T(gap)}]
+    set end  [expr {$p_dn + $w}]
+    return [dict create ramp $r s_up $T(s_up) p_up $T(p_up) s_dn $s_dn p_dn $p_dn end $end tmax $tmax edge $T(edge)]
+}
 
 set v50 [n [expr {0.5*$vdd}]]
 set v20 [n [expr {0.2*$vdd}]]
 set v80 [n [expr {0.8*$vdd}]]
-set vlo [n [expr {0.1*$vdd}]]
-set vhi [n [expr {0.9*$vdd}]]
 
 proc deckhead {title} {
     global netlist opt
@@ -70,40 +83,50 @@ proc deckhead {title} {
 set jobs {}
 set meta [dict create cell $cname corner $opt(-corner) vdd $vdd \
     netlist [lc::relpath $netlist] slews $slews loads $loads \
-    timeline [array get T]]
+    bench [array get T] \
+    window "the input's ramp, then 0.5 ns plus 25 ns a pF of load"]
 
-# -- arc decks
+# -- arc decks: one instance; a .control block runs each grid point in turn
+# (alterparam and reset set the slew, load and timeline of the point)
 foreach p $inputs {
     foreach s $inputs {
         if {$s eq $p} continue
         set third {}
         foreach q $inputs { if {$q ne $p && $q ne $s} { lappend third $q } }
         set d [deckhead "arc: related $p, side $s, $third held at 0"]
+        set map [dict create $p p $s s $third 0 VGND 0 VNB 0 VPB vp VPWR vp Z z]
+        append d ".param r=0.1 cl=0.001 sup=0.2 pup=0.5 sdn=2 pdn=3 ed=0.02\n"
+        append d "VDD vp 0 $vdd\n"
+        append d "VP p 0 PWL(0 0 {pup*1n} 0 {(pup+r)*1n} $vdd {pdn*1n} $vdd {(pdn+r)*1n} 0)\n"
+        append d "VS s 0 PWL(0 0 {sup*1n} 0 {(sup+ed)*1n} $vdd {sdn*1n} $vdd {(sdn+ed)*1n} 0)\n"
+        append d "[lc::inst 1 $cname $ports $map]\n"
+        append d "CL z 0 {cl*1p}\n"
+        append d ".control\n"
         set want {}
         for {set i 0} {$i < [llength $slews]} {incr i} {
-            set r [ramp [lindex $slews $i]]
             for {set j 0} {$j < [llength $loads]} {incr j} {
                 set k ${i}_$j
-                set map [dict create $p p_$k $s s_$k $third 0 VGND 0 VNB 0 VPB vp_$k VPWR vp_$k Z z_$k]
-                append d "VDD_$k vp_$k 0 $vdd\n"
-                append d "VP_$k p_$k 0 PWL(0 0 [n $T(p_up)]n 0 [n [expr {$T(p_up)+$r}]]n $vdd [n $T(p_dn)]n $vdd [n [expr {$T(p_dn)+$r}]]n 0)\n"
-                append d "VS_$k s_$k 0 PWL(0 0 [n $T(s_up)]n 0 [n [expr {$T(s_up)+$T(edge)}]]n $vdd [n $T(s_dn)]n $vdd [n [expr {$T(s_dn)+$T(edge)}]]n 0)\n"
-                append d "[lc::inst $k $cname $ports $map]\n"
-                append d "CL_$k z_$k 0 [lindex $loads $j]p\n"
-                append d ".meas tran dr_$k TRIG v(p_$k) VAL=$v50 RISE=1 TARG v(z_$k) VAL=$v50 RISE=1\n"
-                append d ".meas tran tr_$k TRIG v(z_$k) VAL=$v20 RISE=1 TARG v(z_$k) VAL=$v80 RISE=1\n"
-                append d ".meas tran df_$k TRIG v(p_$k) VAL=$v50 FALL=1 TARG v(z_$k) VAL=$v50 FALL=1\n"
-                append d ".meas tran tf_$k TRIG v(z_$k) VAL=$v80 FALL=1 TARG v(z_$k) VAL=$v20 FALL=1\n"
-                append d ".meas tran qr_$k INTEG i(VDD_$k) FROM=[n $T(p_up)]n TO=[n $T(s_dn)]n\n"
-                append d ".meas tran qf_$k INTEG i(VDD_$k) FROM=[n $T(p_dn)]n TO=[n $T(end)]n\n"
-                # Z levels: before P rises, after the rise, after S falls, at the end
-                foreach {m at} [list za $T(p_up) zb $T(s_dn) zc $T(p_dn) zd $T(end)] {
-                    append d ".meas tran ${m}_$k FIND v(z_$k) AT=[n [expr {$at-0.05}]]n\n"
+                set tl [timeline [lindex $slews $i] [lindex $loads $j]]
+                dict with tl {}
+                foreach {pn v} [list r $ramp cl [lindex $loads $j] sup $s_up pup $p_up sdn $s_dn pdn $p_dn ed $edge] {
+                    append d "alterparam $pn=[n $v]\n"
+                }
+                append d "reset\n"
+                append d "tran 1p [n $end]n 0 [n $tmax]n\n"
+                append d "meas tran dr_$k TRIG v(p) VAL=$v50 RISE=1 TARG v(z) VAL=$v50 RISE=1\n"
+                append d "meas tran tr_$k TRIG v(z) VAL=$v20 RISE=1 TARG v(z) VAL=$v80 RISE=1\n"
+                append d "meas tran df_$k TRIG v(p) VAL=$v50 FALL=1 TARG v(z) VAL=$v50 FALL=1\n"
+                append d "meas tran tf_$k TRIG v(z) VAL=$v80 FALL=1 TARG v(z) VAL=$v20 FALL=1\n"
+                append d "meas tran qr_$k INTEG i(VDD) FROM=[n $p_up]n TO=[n $s_dn]n\n"
+                append d "meas tran qf_$k INTEG i(VDD) FROM=[n $p_dn]n TO=[n $end]n\n"
+                # Z's level just before P rises, before S falls, before P falls, at the end
+                foreach {m at} [list za $p_up zb $s_dn zc $p_dn zd $end] {
+                    append d "meas tran ${m}_$k FIND v(z) AT=[n [expr {$at-0.01}]]n\n"
                 }
                 lappend want dr_$k tr_$k df_$k tf_$k qr_$k qf_$k za_$k zb_$k zc_$k zd_$k
             }
         }
-        append d ".tran 1p [n $T(end)]n 0 [n $T(maxstep)]n\n.end\n"
+        append d ".endc\n.end\n"
         lappend jobs [list arc_${p}_$s [file join $out spice] $d]
         set wanted(arc_${p}_$s) $want
     }
@@ -126,7 +149,7 @@ foreach p $inputs {
     append d ".meas tran zmax_$p MAX v(z_$p) FROM=0 TO=11n\n"
     lappend want qinr_$p qinf_$p zmax_$p
 }
-append d ".tran 1p 11n 0 [n $T(maxstep)]n\n.end\n"
+append d ".tran 1p 11n 0 0.005n\n.end\n"
 lappend jobs [list incap [file join $out spice] $d]
 set wanted(incap) $want
 dict set meta cap_slew $cslew
@@ -182,6 +205,17 @@ foreach job $jobs {
     set keep [dict create]
     foreach w $wanted($name) { dict set keep $w [dict get $m [string tolower $w]] }
     dict set raw decks $name $keep
+    # Z's level before and after each event of the arc benches
+    if {[string match arc_* $name]} {
+        dict for {k v} $keep {
+            set ok 1
+            switch -glob -- $k {
+                za_* - zd_* { set ok [expr {$v < 0.1*$vdd}] }
+                zb_* - zc_* { set ok [expr {$v > 0.9*$vdd}] }
+            }
+            if {!$ok} { error "char.tcl: $name: Z at the wrong level ($k = $v): the bench did not switch or hold as it should" }
+        }
+    }
 }
 set fh [open [file join $out raw.tcl] w]
 puts $fh "# raw measures of scripts/liberty/char.tcl; read by scripts/liberty/write_lib.tcl"

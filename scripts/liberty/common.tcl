@@ -4,7 +4,8 @@
 # of its own except the timeline of the benches (documented where it is set).
 namespace eval lc {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    variable maxpar 3
+    # ngspice runs at once (one thread each): LIB_JOBS, else 3
+    variable maxpar [expr {[info exists ::env(LIB_JOBS)] && [string is integer -strict $::env(LIB_JOBS)] && $::env(LIB_JOBS) > 0 ? $::env(LIB_JOBS) : 3}]
 }
 source [file join $lc::root scripts lib spice.tcl]
 source [file join $lc::root spec values.tcl]
@@ -57,10 +58,16 @@ proc lc::subckt_ports {netlist name} {
 # The deck header of a corner with this area's options.
 #   mode tran: default gmin; mode leak: gmin 1e-21, abstol 1e-22 (see the
 #   ngspice section of the tool-trap notes).
+#   mode hold: gmin 1e-21, abstol 1e-15 (a transient with abstol 1e-22 stops at
+#   its first step with "Timestep too small"; 1e-15 runs and gives the same
+#   currents as the operating point within 0.1 % in a first run).
 proc lc::header {corner mode} {
     if {$mode eq "leak"} {
         set h [spice::header $corner 1e-21]
         append h "\n.option abstol=1e-22"
+    } elseif {$mode eq "hold"} {
+        set h [spice::header $corner 1e-21]
+        append h "\n.option abstol=1e-15"
     } else {
         set h [spice::header $corner]
     }

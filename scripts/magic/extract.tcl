@@ -36,6 +36,8 @@ br::main {
     set rc  [file join $out $name.rc.spice]
     file delete -force $lvs $rc
 
+    # every work file (.ext .sim .nodes .res.ext) goes to $work
+    cd $work
     extract path $work
     extract all
     ext2spice lvs
@@ -45,11 +47,7 @@ br::main {
     ext2sim -p $work -o [file join $work $name.sim]
     extresist tolerance 10
     foreach n {VPB VNB VGND VPWR} { extresist ignore $n }
-    # extresist reads and writes next to the .ext files
-    set here [pwd]
-    cd $work
     extresist all
-    cd $here
     ext2spice format ngspice
     ext2spice subcircuit top on
     ext2spice cthresh 0

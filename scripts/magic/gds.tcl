@@ -1,8 +1,9 @@
 # brthold -- write the GDS of a cell from its .mag.
 #   env BR_ROOT BR_CELL BR_OUT  ->  $BR_OUT/<name>.gds
-# The GDS carries no date stamp, so a rewrite of an unchanged .mag gives the
-# same bytes.
+# The GDS carries fixed dates (creation date zero, modification date set to
+# it), so a rewrite of an unchanged .mag gives the same bytes.
 source [file join $::env(BR_ROOT) scripts magic lib.tcl]
+source [file join $::env(BR_ROOT) scripts magic gdscheck.tcl]
 br::main {
     set name [br::open_cell]
     set out [br::outdir]
@@ -12,5 +13,6 @@ br::main {
     file delete -force $f
     gds write $f
     if {![file exists $f] || [file size $f] < 100} { br::fail "GDS not written: $f" }
+    br_gds_fix_dates $f
     puts "wrote $f"
 }

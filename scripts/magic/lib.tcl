@@ -34,12 +34,12 @@ proc br::main {body} {
     exit 0
 }
 
-set br::root [br::env BR_ROOT]
-source [file join $br::root scripts magic magcheck.tcl]
+set ::br::root [br::env BR_ROOT]
+source [file join $::br::root scripts magic magcheck.tcl]
 
 # The cell's definition (sets ::cell) and its name.
 proc br::definition {} {
-    set def [file join $br::root cells [br::env BR_CELL] cell.tcl]
+    set def [file join $::br::root cells [br::env BR_CELL] cell.tcl]
     if {![file exists $def]} { br::fail "no definition $def" }
     uplevel #0 [list source $def]
     return $def
@@ -53,7 +53,7 @@ proc br::open_cell {} {
     if {[info exists ::env(BR_MAG)] && $::env(BR_MAG) ne ""} {
         set mag $::env(BR_MAG)
     } else {
-        set mag [file join $br::root cells [br::env BR_CELL] $name.mag]
+        set mag [file join $::br::root cells [br::env BR_CELL] $name.mag]
     }
     set probs [br_magfile_problems $mag]
     if {[llength $probs]} { br::fail "$mag: [join $probs {; }]" }
@@ -64,7 +64,7 @@ proc br::open_cell {} {
     if {[cellname list self] ne $name} { br::fail "loaded [cellname list self], want $name" }
     select top cell
     if {[catch {property FIXED_BBOX} bb] || [llength $bb] != 4} { br::fail "$name has no FIXED_BBOX" }
-    set br::mag $mag
+    set ::br::mag $mag
     return $name
 }
 

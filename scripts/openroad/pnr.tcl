@@ -175,10 +175,13 @@ set die  [$block getDieArea]
 set core [$block getCoreArea]
 proc um2 {r dbu} { expr {double([$r dx]) * [$r dy] / $dbu / $dbu} }
 set counts [dict create]
+set orients [dict create]
 set std_area 0.0
 foreach inst [$block getInsts] {
     set m [$inst getMaster]
     dict incr counts [$m getName]
+    set st [$m getSite]
+    if {$st ne "NULL" && [$st getName] eq $SITE_DBL} { dict incr orients [$inst getOrient] }
     set a [expr {double([$m getWidth]) * [$m getHeight] / $dbu / $dbu}]
     if {![string match ${KIT}__fill_* [$m getName]]} { set std_area [expr {$std_area + $a}] }
 }
@@ -190,6 +193,7 @@ puts $fh "cell_area_um2 [format %.2f $std_area]"
 puts $fh "utilisation_pct [format %.1f [expr {100.0*$std_area/[um2 $core $dbu]}]]"
 puts $fh "route_violations $drvs"
 puts $fh "rows [dict map {k v} $rs {llength $v}]"
+puts $fh "double_height_orients $orients"
 foreach m [lsort [dict keys $counts]] { puts $fh "count $m [dict get $counts $m]" }
 close $fh
 report_design_area

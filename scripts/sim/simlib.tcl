@@ -226,7 +226,8 @@ proc sim::level {v vdd frac} {
 # Empty if voltage v reads as exp (0/1); else the reason.
 proc sim::judge {exp v vdd frac} {
     if {$exp ni {0 1}} { return "expected value '$exp' is not 0 or 1" }
-    if {![string is double -strict $v]} { return "no voltage ('$v')" }
+    # a NaN passes "string is double" but no arithmetic
+    if {![string is double -strict $v] || [catch {expr {double($v)}}]} { return "no voltage ('$v')" }
     set l [level $v $vdd $frac]
     if {$l eq $exp} { return "" }
     set lo [format %.4g [expr {$frac*$vdd}]]; set hi [format %.4g [expr {(1.0-$frac)*$vdd}]]
@@ -352,14 +353,38 @@ proc sim::hold_states {cell} {
     return $states
 }
 
-# Hold timing (ns) for a sequence of n vectors.
-proc sim::hold_timing {n} {
+# The hold run's plan: the held states one after another on the same
+# instance, after the main stimulus (which ends at t_start ns). Each
+# segment starts at NULL, applies its sequence one step apart, holds the
+# last vector for spec(hold_time_ms), applies the final vector, and returns
+# to NULL one step later. Returns {segments events stop}: segments a list
+# of dicts (name seq fin exp fexp w0 w1 sample), events a list of
+# {t vector} (t in ns), stop the end time.
+proc sim::hold_plan {cell t_start} {
     variable spec
     set t [timing]
-    set w0 [expr {$n*[dict get $t step] + [dict get $t edge] + [dict get $t settle]}]
-    set w1 [expr {$w0 + $spec(hold_time_ms)*1e6}]
-    set tf [expr {$w1 + [dict get $t edge] + [dict get $t settle]}]
-    return [dict create w0 $w0 w1 $w1 final $w1 sample $tf stop [expr {$w1 + [dict get $t step]}]]
+    set step [dict get $t step]; set edge [dict get $t edge]; set settle [dict get $t settle]
+    set null [string repeat 0 [llength [dict get $cell inputs]]]
+    set T $t_start
+    set segs {}; set events {}
+    foreach st [hold_states $cell] {
+        lassign $st name seq fin
+        lappend events [list $T $null]
+        set k 1; set z 0
+        foreach v $seq {
+            lappend events [list [expr {$T + $k*$step}] $v]
+            set z [next_z $cell $z $v]
+            incr k
+        }
+        set w0 [expr {$T + [llength $seq]*$step + $edge + $settle}]
+        set w1 [expr {$w0 + $spec(hold_time_ms)*1e6}]
+        lappend events [list $w1 $fin]
+        lappend segs [dict create name $name seq $seq fin $fin exp $z \
+            fexp [next_z $cell $z $fin] w0 $w0 w1 $w1 sample [expr {$w1 + $edge + $settle}]]
+        set T [expr {$w1 + $step}]
+    }
+    lappend events [list $T $null]
+    return [list $segs $events [expr {$T + $step}]]
 }
 
 # Judges one held state: exp the held output, fexp the output after the
@@ -433,8 +458,10 @@ proc sim::subckt_ports {path name} {
 }
 
 # ---------------------------------------------------------------------------
-# ngspice deck of one corner: the main run (the stimulus on one instance)
-# and the hold run (one instance a held state), both in one ngspice load.
+# ngspice deck of one corner: one instance of the cell, driven by the
+# stimulus and then by the held states one after another (sim::hold_plan).
+# Two analyses in one ngspice load: the main run over the stimulus in small
+# steps, and the hold run over the whole input waveform in large steps.
 
 # PWL source text for one input: vals is the list of 0/1 values at
 # times[i] (ns); the first is the value at t=0.
@@ -480,46 +507,28 @@ proc sim::deck {cell cname netlist vecs} {
     set L {}
     lappend L "* brthold simulation gate: $name at corner $cname (scripts/sim)" [spice::header $cname]
     lappend L ".include \"$netlist\"" "Vvpwr vpwr 0 $vdd"
-    # main run
     set times {}
     for {set k 0} {$k < [llength $vecs]} {incr k} { lappend times [expr {$k*$step}] }
     set map [dict create $out z]
+    foreach n $ins { dict set map $n [string tolower $n] }
+    foreach {p kind} $supplies { dict set map $p [expr {$kind in {power nwell} ? "vpwr" : "0"}] }
+    lappend L [instance Xdut $name $nports $map] "Cz z 0 $spec(sim_load)p"
+    set mstop [expr {[llength $vecs]*$step}]
+    lassign [hold_plan $cell $mstop] segs events hstop
+    foreach e $events { lappend times [lindex $e 0]; lappend vecs [lindex $e 1] }
     foreach n $ins {
         set i [lsearch $ins $n]
         set vals [lmap v $vecs {string index $v $i}]
         set node [string tolower $n]
         lappend L [pwl V$node $node $vdd $times $vals $edge]
-        dict set map $n $node
     }
-    foreach {p kind} $supplies { dict set map $p [expr {$kind in {power nwell} ? "vpwr" : "0"}] }
-    lappend L [instance Xdut $name $nports $map] "Cz z 0 $spec(sim_load)p"
-    # hold run
-    set hnodes {}
-    foreach st [hold_states $cell] {
-        lassign $st hname seq fin
-        set ht [hold_timing [llength $seq]]
-        set htimes [list 0]; set hvecs [list [string repeat 0 [llength $ins]]]
-        set k 1
-        foreach v $seq { lappend htimes [expr {$k*$step}]; lappend hvecs $v; incr k }
-        lappend htimes [dict get $ht final]; lappend hvecs $fin
-        set hmap [dict create $out hz_$hname]
-        foreach n $ins {
-            set i [lsearch $ins $n]
-            set node h_${hname}_[string tolower $n]
-            lappend L [pwl Vh_${hname}_[string tolower $n] $node $vdd $htimes [lmap v $hvecs {string index $v $i}] $edge]
-            dict set hmap $n $node
-        }
-        foreach {p kind} $supplies { dict set hmap $p [expr {$kind in {power nwell} ? "vpwr" : "0"}] }
-        lappend L [instance Xh_$hname $name $nports $hmap] "Ch_$hname hz_$hname 0 $spec(sim_load)p"
-        lappend hnodes "v(hz_$hname)"
-        set hstop [dict get $ht stop]
-    }
-    set mstop [expr {[llength $vecs]*$step}]
     lappend L ".control" "set wr_singlescale" "set wr_vecnames"
-    lappend L "tran [expr {$edge/5.0}]n ${mstop}n"
+    # main run: the stimulus, steps no longer than one input edge
+    lappend L "tran ${edge}n ${mstop}n"
     lappend L "wrdata main.txt v(z)"
+    # hold run: from t=0 again, through the held states, in large steps
     lappend L "tran $spec(sim_hold_step)n ${hstop}n"
-    lappend L "wrdata hold.txt [join $hnodes]"
+    lappend L "wrdata hold.txt v(z)"
     lappend L ".endc" ".end"
     return [join $L \n]
 }

@@ -1,0 +1,89 @@
+# brthold -- layout steps of a cell, from its Magic .mag (the source):
+#   make gds     CELL=c   -> $(BUILD)/cells/c/<name>.gds
+#   make extract CELL=c   -> $(BUILD)/cells/c/<name>.lvs.spice, <name>.rc.spice
+#   make lef     CELL=c   -> $(BUILD)/cells/c/<name>.lef
+#   make drc     CELL=c   -> $(BUILD)/cells/c/drc/verdict.txt (the DRC gate),
+#                            then the rail check
+#   make rails   CELL=c   -> $(BUILD)/cells/c/rails/rails.txt
+#   make lef-update CELL=c   copy the regenerated LEF to cells/c/<name>.lef
+# CELL defaults to each of $(CELLS).  Magic runs as
+#   magic -dnull -noconsole -rcfile $(MAGICRC) scripts/magic/STEP.tcl
+# with its arguments in BR_* environment variables (see scripts/magic/lib.tcl).
+
+CELL ?=
+LAYOUT_CELLS := $(if $(CELL),$(CELL),$(CELLS))
+LAYOUT_TIMEOUT ?= 900
+MAGIC_LIB := $(ROOT)/scripts/magic/lib.tcl $(ROOT)/scripts/magic/magcheck.tcl
+KLAYOUT_DRC := $(ROOT)/scripts/klayout/drc_run.tcl $(ROOT)/scripts/klayout/drc_lyrdb.tcl
+
+# run a Magic batch script: $(call magic_step,cell,script,outdir,log,extra env)
+magic_step = mkdir -p $(3) && cd $(3) && \
+	BR_ROOT=$(ROOT) BR_CELL=$(1) BR_OUT=$(3) $(5) \
+	timeout $(LAYOUT_TIMEOUT) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	$(ROOT)/scripts/magic/$(2) </dev/null >$(4) 2>&1 \
+	|| { tail -n 30 $(4); echo "FAILED: magic $(2) for $(1), log $(4)"; exit 1; }
+
+.PHONY: gds extract lef drc rails lef-update
+
+define layout_rules
+$(1)_NAME := $$(call cellname,$(1))
+$(1)_OUT  := $(BUILD)/cells/$(1)
+$(1)_SRC  := $(ROOT)/cells/$(1)/$$($(1)_NAME).mag $(ROOT)/cells/$(1)/cell.tcl
+
+$$($(1)_OUT)/$$($(1)_NAME).gds: $$($(1)_SRC) $(ROOT)/scripts/magic/gds.tcl $(MAGIC_LIB) | check-env
+	@$$(call magic_step,$(1),gds.tcl,$$($(1)_OUT),$$($(1)_OUT)/gds.log)
+	@echo "gds: $$@"
+
+$$($(1)_OUT)/$$($(1)_NAME).lvs.spice: $$($(1)_SRC) $(ROOT)/scripts/magic/extract.tcl $(MAGIC_LIB) | check-env
+	@$$(call magic_step,$(1),extract.tcl,$$($(1)_OUT),$$($(1)_OUT)/extract.log)
+	@echo "extract: $$@ $$($(1)_OUT)/$$($(1)_NAME).rc.spice"
+
+$$($(1)_OUT)/$$($(1)_NAME).rc.spice: $$($(1)_OUT)/$$($(1)_NAME).lvs.spice
+	@test -s $$@ || { echo "missing $$@"; exit 1; }
+
+$$($(1)_OUT)/$$($(1)_NAME).lef: $$($(1)_SRC) $(ROOT)/scripts/magic/lef.tcl $(MAGIC_LIB) | check-env
+	@$$(call magic_step,$(1),lef.tcl,$$($(1)_OUT),$$($(1)_OUT)/lef.log)
+	@echo "lef: $$@"
+
+# DRC harnesses: the cell between kit taps, and an abutment array
+$$($(1)_OUT)/drc/harness_tap.gds: $$($(1)_SRC) $(ROOT)/scripts/magic/harness.tcl $(MAGIC_LIB) | check-env
+	@$$(call magic_step,$(1),harness.tcl,$$($(1)_OUT)/drc,$$($(1)_OUT)/drc/harness.log)
+$$($(1)_OUT)/drc/harness_array.gds: $$($(1)_OUT)/drc/harness_tap.gds
+	@test -s $$@ || { echo "missing $$@"; exit 1; }
+
+# Magic drc(full) of each harness
+$$($(1)_OUT)/drc/%.magic.rpt: $$($(1)_OUT)/drc/harness_%.gds $(ROOT)/scripts/magic/drc.tcl
+	@$$(call magic_step,$(1),drc.tcl,$$($(1)_OUT)/drc,$$($(1)_OUT)/drc/$$*.magic.log,BR_DRC_TARGET=$$($(1)_OUT)/drc/harness_$$*.mag BR_DRC_REPORT=$$@)
+	@echo "magic drc: $$@"
+
+# the kit's KLayout deck on each harness
+$$($(1)_OUT)/drc/%.lyrdb: $$($(1)_OUT)/drc/harness_%.gds $(KLAYOUT_DRC) | check-env
+	@KLAYOUT=$(KLAYOUT) BR_DRC_TIMEOUT=$(LAYOUT_TIMEOUT) $(TCLSH) $(ROOT)/scripts/klayout/drc_run.tcl \
+	  $$< harness_$$* $$@ $$($(1)_OUT)/drc/$$*.klayout.sum
+
+drc-$(1): $$(foreach h,tap array,$$($(1)_OUT)/drc/$$(h).magic.rpt $$($(1)_OUT)/drc/$$(h).lyrdb)
+	@st=0; $(TCLSH) $(ROOT)/scripts/magic/drc_gate.tcl $$($(1)_OUT)/drc || st=1; \
+	 $(MAKE) --no-print-directory rails-$(1) || st=1; exit $$$$st
+
+rails-$(1): | check-env
+	@rm -rf $$($(1)_OUT)/rails
+	@$$(call magic_step,$(1),rails.tcl,$$($(1)_OUT)/rails,$$($(1)_OUT)/rails/rails.log)
+	@cat $$($(1)_OUT)/rails/rails.txt
+
+gds-$(1): $$($(1)_OUT)/$$($(1)_NAME).gds
+extract-$(1): $$($(1)_OUT)/$$($(1)_NAME).lvs.spice $$($(1)_OUT)/$$($(1)_NAME).rc.spice
+lef-$(1): $$($(1)_OUT)/$$($(1)_NAME).lef
+lef-update-$(1): $$($(1)_OUT)/$$($(1)_NAME).lef
+	cp $$< $(ROOT)/cells/$(1)/$$($(1)_NAME).lef
+
+.PHONY: gds-$(1) extract-$(1) lef-$(1) drc-$(1) rails-$(1) lef-update-$(1)
+endef
+
+$(foreach c,$(sort $(CELLS) $(CELL)),$(eval $(call layout_rules,$(c))))
+
+gds:        $(foreach c,$(LAYOUT_CELLS),gds-$(c))
+extract:    $(foreach c,$(LAYOUT_CELLS),extract-$(c))
+lef:        $(foreach c,$(LAYOUT_CELLS),lef-$(c))
+drc:        $(foreach c,$(LAYOUT_CELLS),drc-$(c))
+rails:      $(foreach c,$(LAYOUT_CELLS),rails-$(c))
+lef-update: $(foreach c,$(LAYOUT_CELLS),lef-update-$(c))

@@ -1,0 +1,223 @@
+# Checks of the Liberty gate as procs (tested directly by tests/t_liberty.tcl).
+#   source scripts/liberty/checks.tcl   (after common.tcl and libparse.tcl)
+namespace eval lg {}
+
+# Tolerances of the regeneration check, by entry type: {rel abs}. Times use the
+# specification's lib_regen_rel and lib_regen_abs; other types the same rel and
+# an abs in their own unit (spec/values.tcl, Liberty area).
+proc lg::regen_tol {} {
+    global spec
+    set r $spec(lib_regen_rel)
+    return [dict create \
+        delay      [list $r $spec(lib_regen_abs)] \
+        transition [list $r $spec(lib_regen_abs)] \
+        cap        [list $r $spec(lib_regen_abs_cap)] \
+        leak       [list $r $spec(lib_regen_abs_leak)] \
+        energy     [list $r $spec(lib_regen_abs_energy)]]
+}
+# Tolerances of the comparison with the separate bench, by entry type.
+proc lg::indep_tol {} {
+    global spec
+    return [dict create \
+        delay      [list $spec(lib_resim_rel) $spec(lib_resim_abs)] \
+        transition [list $spec(lib_resim_rel) $spec(lib_resim_abs)] \
+        energy     [list $spec(lib_indep_energy_rel) $spec(lib_indep_energy_abs)] \
+        cap        [list $spec(lib_indep_cap_rel) 0.0] \
+        leak       [list $spec(lib_indep_leak_rel) 0.0]]
+}
+
+# The entry of greatest value among {key value ...}: returns {key value}.
+# Used for the side input that gives the worst (greatest) rise.
+proc lg::greatest {pairs} {
+    set bk ""; set bv ""
+    foreach {k v} $pairs {
+        if {$bv eq "" || $v > $bv} { set bk $k; set bv $v }
+    }
+    if {$bk eq ""} { error "lg::greatest of nothing" }
+    return [list $bk $bv]
+}
+
+# One comparison row: {what table bench tol ok}
+proc lg::row {what table bench rel abs} {
+    set t [expr {max($rel*abs($bench), $abs)}]
+    set ok [expr {abs($table-$bench) <= $t}]
+    return [list $what $table $bench $t $ok]
+}
+
+# Compare the Liberty tree with the separate bench's measures.
+# Returns a list of rows {what table bench tol ok}.
+proc lg::indep_rows {tree indep} {
+    set tol [lg::indep_tol]
+    set meta [dict get $indep meta]
+    set decks [dict get $indep decks]
+    set cname [dict get $meta cell]
+    set vdd [dict get $meta vdd]
+    set cellnode [lp::find [lindex $tree 0 3] cell $cname]
+    set inputs {}
+    foreach pn [lp::groups $cellnode pin] {
+        if {[lp::attr $pn direction] eq "input"} { lappend inputs [lindex $pn 2] }
+    }
+    set outpin ""
+    foreach pn [lp::groups $cellnode pin] {
+        if {[lp::attr $pn direction] eq "output"} { set outpin [lindex $pn 2] }
+    }
+    if {[llength $inputs] < 2 || $outpin eq ""} { error "cell $cname: no inputs or no output in the Liberty file" }
+    set rows {}
+    foreach {pt wn csh load} [dict get $meta points] {
+        set m [dict get $decks drive_$pt]
+        foreach p $inputs {
+            set tabs [dict create]
+            foreach t {cell_rise rise_transition rise_power cell_fall fall_transition fall_power} {
+                dict set tabs $t [lp::arc_table $tree $cname $outpin $p $t]
+            }
+            set dr {}; set tr {}; set er {}
+            foreach s $inputs {
+                if {$s eq $p} continue
+                set k [string tolower $p$s]
+                foreach z {zlo zhi zend} want {lo hi lo} {
+                    set v [dict get $m ${z}_$k]
+                    if {($want eq "lo" && $v > 0.1*$vdd) || ($want eq "hi" && $v < 0.9*$vdd)} {
+                        error "separate bench $pt, $p with $s: Z at the wrong level ($z = $v)"
+                    }
+                }
+                lappend dr $s [expr {[dict get $m dr_$k]*1e9}]
+                lappend tr $s [expr {[dict get $m tr_$k]*1e9}]
+                lappend er $s [expr {-[dict get $m qr_$k]*$vdd*1e12 - $load*$vdd*$vdd}]
+                set slr($s) [expr {[dict get $m slr_$k]*1e9}]
+                # fall: the same state whichever side rose before; both are checked
+                set slf [expr {[dict get $m slf_$k]*1e9}]
+                foreach {t v} [list cell_fall [expr {[dict get $m df_$k]*1e9}] \
+                                     fall_transition [expr {[dict get $m tf_$k]*1e9}] \
+                                     fall_power [expr {-[dict get $m qf_$k]*$vdd*1e12}]] {
+                    lassign [dict get $tabs $t] i1 i2 vals
+                    set kind [dict get {cell_fall delay fall_transition transition fall_power energy} $t]
+                    lassign [dict get $tol $kind] rel abs
+                    lappend rows [lg::row "$pt $p $t (after $s) slew [format %.4f $slf] load $load" \
+                        [lc::interp2 $i1 $i2 $vals $slf $load] $v $rel $abs]
+                }
+            }
+            # rise: the table holds the worst of the two side inputs
+            foreach {t lst kind} [list cell_rise $dr delay rise_transition $tr transition rise_power $er energy] {
+                lassign [lg::greatest $lst] s v
+                lassign [dict get $tabs $t] i1 i2 vals
+                lassign [dict get $tol $kind] rel abs
+                lappend rows [lg::row "$pt $p $t (worst side $s) slew [format %.4f $slr($s)] load $load" \
+                    [lc::interp2 $i1 $i2 $vals $slr($s) $load] $v $rel $abs]
+            }
+        }
+    }
+    # capacitance: mean of the small-signal values over the bias levels
+    set c [dict get $decks capac]
+    lassign [dict get $tol cap] rel abs
+    foreach p $inputs {
+        set sum 0.0; set n 0
+        foreach lv [dict get $meta levels] {
+            set k [string tolower ${p}_[string map {. p} $lv]]
+            set vz [dict get $c vz_$k]
+            if {$vz > 0.1*$vdd} { error "separate bench capac: Z at $vz V with $p at $lv V" }
+            set sum [expr {$sum + [dict get $c c_$k]}]; incr n
+        }
+        set cb [expr {$sum/$n*1e12}]
+        set pn [lp::find [lindex $cellnode 3] pin $p]
+        foreach a {capacitance rise_capacitance fall_capacitance} {
+            lappend rows [lg::row "pin $p $a" [lp::attr $pn $a] $cb $rel $abs]
+        }
+    }
+    # leakage of each held state, and the mean
+    set h [dict get $decks hold]
+    lassign [dict get $tol leak] rel abs
+    set lk [dict create]
+    foreach lg [lp::groups $cellnode leakage_power] { dict set lk [lp::attr $lg when] [lp::attr $lg value] }
+    set sum 0.0; set n 0
+    foreach st [dict get $meta states] {
+        lassign $st k bits z
+        set vz [dict get $h vz_$k]
+        if {($z && $vz < 0.9*$vdd) || (!$z && $vz > 0.1*$vdd)} { error "separate bench hold: state $bits Z=$z ends with Z at $vz V" }
+        set pw [expr {-$vdd*([dict get $h ipwr_$k]+[dict get $h ipb_$k])*1e9}]
+        set when [join [concat [lmap q $inputs b $bits {expr {$b ? $q : "!$q"}}] [list [expr {$z ? $outpin : "!$outpin"}]]] &]
+        if {![dict exists $lk $when]} { error "the Liberty file has no leakage_power when \"$when\"" }
+        lappend rows [lg::row "leakage $when" [dict get $lk $when] $pw $rel $abs]
+        set sum [expr {$sum+$pw}]; incr n
+    }
+    if {$n != [dict size $lk]} { error "the Liberty file has [dict size $lk] leakage states, the bench $n" }
+    lappend rows [lg::row "cell_leakage_power (mean)" [lp::attr $cellnode cell_leakage_power] [expr {$sum/$n}] $rel $abs]
+    return $rows
+}
+
+# OpenSTA's report_lib_cell text -> dict "FROM TO" -> list of edges ("^ -> ^")
+proc lg::sta_arcs {text} {
+    set arcs [dict create]
+    set in 0
+    set cur ""
+    foreach line [split $text \n] {
+        if {[regexp {^Timing arcs} $line]} { set in 1; continue }
+        if {!$in} continue
+        if {[regexp {^ (\S+) -> (\S+)\s*$} $line -> a b]} { set cur "$a $b"; dict set arcs $cur {}; continue }
+        if {$cur ne "" && [regexp {^  ([\^v]) -> ([\^v])\s*$} $line -> e1 e2]} { dict lappend arcs $cur "$e1 -> $e2"; continue }
+        if {[regexp {^  [a-z_]+\s*$} $line]} continue
+        if {[string trim $line] eq ""} { set in 0; continue }
+    }
+    return $arcs
+}
+# Expected arcs of a positive-unate cell: each input -> output, rise and fall.
+proc lg::sta_check {text inputs outpin} {
+    set problems {}
+    if {![regexp {Timing arcs} $text]} { return [list "no 'Timing arcs' section in the OpenSTA report"] }
+    set arcs [lg::sta_arcs $text]
+    foreach p $inputs {
+        if {![dict exists $arcs "$p $outpin"]} { lappend problems "no arc $p -> $outpin"; continue }
+        set e [lsort [dict get $arcs "$p $outpin"]]
+        if {$e ne [lsort {{^ -> ^} {v -> v}}]} { lappend problems "arc $p -> $outpin has edges {$e}, want rise->rise and fall->fall" }
+    }
+    dict for {k v} $arcs {
+        lassign $k a b
+        if {$a ni $inputs || $b ne $outpin} { lappend problems "unexpected arc $a -> $b" }
+    }
+    return $problems
+}
+# OpenSTA's report_dcalc text -> list of {from edge to edge delay slew}
+proc lg::sta_dcalc {text} {
+    set out {}
+    set cur ""
+    set d ""
+    foreach line [split $text \n] {
+        if {[regexp {^(\S+) ([\^v]) -> (\S+) ([\^v])\s*$} $line -> a ea b eb]} { set cur [list $a $ea $b $eb]; set d ""; continue }
+        if {$cur ne "" && [regexp {^Delay = ([-0-9.eE+]+)} $line -> d]} continue
+        if {$cur ne "" && $d ne "" && [regexp {^Slew = ([-0-9.eE+]+)} $line -> s]} { lappend out [concat $cur [list $d $s]]; set cur "" }
+    }
+    return $out
+}
+
+# The specify block of a Verilog model -> dict pin -> {rise fall} (typ values).
+# The block lies between "// BEGIN specify" and "// END specify".
+proc lg::verilog_delays {text} {
+    set in 0
+    set d [dict create]
+    set seen 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*// BEGIN specify} $line]} { set in 1; set seen 1; continue }
+        if {[regexp {^\s*// END specify} $line]} { set in 0; continue }
+        if {!$in} continue
+        if {[regexp {^\s*\(\s*(\w+)\s*\+?=>\s*(\w+)\s*\)\s*=\s*\(\s*([^,]+),\s*([^)]+)\)\s*;} $line -> a b r f]} {
+            set rt [split [string trim $r] :]; set ft [split [string trim $f] :]
+            set rv [lindex $rt [expr {[llength $rt] == 3 ? 1 : 0}]]
+            set fv [lindex $ft [expr {[llength $ft] == 3 ? 1 : 0}]]
+            dict set d $a [list $rv $fv [string trim $r] [string trim $f]]
+        }
+    }
+    if {!$seen} { error "no '// BEGIN specify' block in the Verilog model" }
+    return $d
+}
+
+# Liberty values written to the Verilog model: the table point of the middle
+# slew and the middle load. Returns dict pin -> {rise fall}.
+proc lg::lib_mid {tree cname outpin inputs} {
+    set d [dict create]
+    foreach p $inputs {
+        lassign [lp::arc_table $tree $cname $outpin $p cell_rise] i1 i2 r
+        lassign [lp::arc_table $tree $cname $outpin $p cell_fall] - - f
+        set a [expr {[llength $i1]/2}]; set b [expr {[llength $i2]/2}]
+        dict set d $p [list [lindex $r $a $b] [lindex $f $a $b] [lindex $i1 $a] [lindex $i2 $b]]
+    }
+    return $d
+}

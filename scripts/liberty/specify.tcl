@@ -1,0 +1,46 @@
+# Write the Liberty delays into the specify block of a cell's Verilog model.
+#   tclsh scripts/liberty/specify.tcl -cell th23st -lib LIB -verilog MODEL.v
+# The block lies between the lines "// BEGIN specify" and "// END specify"; its
+# lines "( P +=> Z ) = ( r:r:r , f:f:f ) ;" get, for each input P, cell_rise and
+# cell_fall of the arc P -> Z at the table point of the middle slew and the
+# middle load (the same value as min, typ and max: the file is one corner).
+# Only the delay numbers are changed; the rest of the file is left as it is.
+source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] libparse.tcl]
+source [file join [file dirname [info script]] checks.tcl]
+
+array set opt {-cell th23st -lib "" -verilog ""}
+array set opt $argv
+if {[catch {
+    set cell [lc::celldef $opt(-cell)]
+    set cname [dict get $cell name]
+    set inputs [dict get $cell inputs]
+    set outpin [lindex [dict get $cell outputs] 0]
+    set tree [lp::parse [lc::slurp $opt(-lib)]]
+    set mid [lg::lib_mid $tree $cname $outpin $inputs]
+    set text [lc::slurp $opt(-verilog)]
+    set lines [split $text \n]
+    set in 0; set done {}
+    set out {}
+    foreach line $lines {
+        if {[regexp {^\s*// BEGIN specify} $line]} { set in 1 }
+        if {[regexp {^\s*// END specify} $line]} { set in 0 }
+        if {$in && [regexp {^(\s*\(\s*)(\w+)(\s*\+?=>\s*)(\w+)(\s*\)\s*=\s*\().*$} $line -> a p b z c]} {
+            if {$z ne $outpin || ![dict exists $mid $p]} { error "specify line for $p => $z: not an arc of $cname" }
+            lassign [dict get $mid $p] r f
+            set line "$a$p$b$z$c $r:$r:$r , $f:$f:$f ) ;"
+            lappend done $p
+        }
+        lappend out $line
+    }
+    foreach p $inputs { if {$p ni $done} { error "the specify block has no line for $p" } }
+    set new [join $out \n]
+    if {$new ne $text} {
+        set fh [open $opt(-verilog) w]; puts -nonewline $fh $new; close $fh
+    }
+    lassign [dict get $mid [lindex $inputs 0]] - - s l
+    puts "specify.tcl: [lc::relpath $opt(-verilog)]: delays of slew $s ns, load $l pF"
+} err]} {
+    puts stderr "specify.tcl: $err"
+    exit 1
+}

@@ -1,0 +1,337 @@
+# Write the Liberty file of the library at one corner from the raw measures of
+# scripts/liberty/char.tcl (one raw.tcl a cell).
+#   tclsh scripts/liberty/write_lib.tcl -raw {RAW.tcl ...} -out LIB
+# The cell's area comes from its committed LEF (cells/<cell>/<name>.lef, SIZE);
+# units, thresholds and the grid are those of the kit's sky130_fd_sc_hd Liberty
+# files (time 1ns, capacitance 1pf, leakage 1nW, energy pJ = V^2 pF); nothing
+# that changes from run to run (no date, no machine path) is written.
+source [file join [file dirname [info script]] common.tcl]
+
+namespace eval wl {}
+
+# The greater of the two side inputs' values at one table point: a Z rise
+# through a related pin is characterised with each other input as the one at 1,
+# and the Liberty holds the worst (greatest) of the two.
+proc wl::worst {a b} {
+    return [expr {max($a, $b)}]
+}
+
+proc wl::f {x} { return [format %.10f $x] }
+proc wl::row {lst} {
+    set o {}
+    foreach x $lst { lappend o [wl::f $x] }
+    return "\"[join $o {, }]\""
+}
+proc wl::table {ind kind template idx1 idx2 m} {
+    set pad [string repeat " " $ind]
+    set s "$pad$kind (\"$template\") {\n"
+    append s "$pad    index_1([wl::row $idx1]);\n"
+    append s "$pad    index_2([wl::row $idx2]);\n"
+    set rows {}
+    foreach r $m { lappend rows [wl::row $r] }
+    append s "$pad    values([join $rows ", \\\n$pad        "]);\n"
+    append s "$pad}\n"
+    return $s
+}
+
+# Area from the SIZE line of a LEF macro.
+proc wl::lef_area {lef name} {
+    set text [lc::slurp $lef]
+    set in 0
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*MACRO\\s+$name\\s*\$" $line]} { set in 1 }
+        if {$in && [regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $line -> w h]} {
+            return [expr {$w*$h}]
+        }
+        if {$in && [regexp "^\\s*END\\s+$name\\s*\$" $line]} break
+    }
+    error "LEF $lef has no SIZE for macro $name"
+}
+
+# Matrix (rows: slews, columns: loads) of one measure of one arc deck.
+proc wl::matrix {decks deck pre ns nl scale {offset {}}} {
+    set m {}
+    for {set i 0} {$i < $ns} {incr i} {
+        set r {}
+        for {set j 0} {$j < $nl} {incr j} {
+            if {![dict exists $decks $deck ${pre}_${i}_$j]} { error "raw data has no $deck ${pre}_${i}_$j" }
+            set v [expr {[dict get $decks $deck ${pre}_${i}_$j]*$scale}]
+            if {$offset ne ""} { set v [expr {$v - [lindex $offset $j]}] }
+            lappend r $v
+        }
+        lappend m $r
+    }
+    return $m
+}
+proc wl::worst_matrix {a b} {
+    set m {}
+    foreach ra $a rb $b {
+        set r {}
+        foreach x $ra y $rb { lappend r [wl::worst $x $y] }
+        lappend m $r
+    }
+    return $m
+}
+# how many points of a are greater than those of b
+proc wl::count_greater {a b} {
+    set n 0
+    foreach ra $a rb $b { foreach x $ra y $rb { if {$x > $y} { incr n } } }
+    return $n
+}
+
+proc wl::when {inputs bits z} {
+    set t {}
+    foreach q $inputs b $bits { lappend t [expr {$b ? $q : "!$q"}] }
+    lappend t [expr {$z ? "Z" : "!Z"}]
+    return [join $t &]
+}
+
+# The cell group of one raw record; returns {text notes}
+proc wl::cell {raw lefdir} {
+    global spec
+    set meta [dict get $raw meta]
+    set decks [dict get $raw decks]
+    set cname [dict get $meta cell]
+    set cellkey [lindex [split [lc::relpath $lefdir] /] end]
+    set vdd [dict get $meta vdd]
+    set slews [dict get $meta slews]
+    set loads [dict get $meta loads]
+    set ns [llength $slews]; set nl [llength $loads]
+    set def [lc::celldef $cellkey]
+    set inputs [dict get $def inputs]
+    set out [lindex [dict get $def outputs] 0]
+    set area [wl::lef_area [file join $lefdir $cname.lef] $cname]
+
+    # C_load VDD^2 (pJ) of each load: the energy a Z rise takes to charge the load
+    set cv2 {}
+    foreach c $loads { lappend cv2 [expr {$c*$vdd*$vdd}] }
+    set notes {}
+    set timing ""
+    set power ""
+    foreach p $inputs {
+        set sides [lsearch -all -inline -not -exact $inputs $p]
+        lassign $sides s1 s2
+        # delays and transitions in ns; energies in pJ (charge from VPWR+VPB
+        # is negative in ngspice's sign: -q VDD is the energy drawn)
+        foreach s $sides {
+            set dr($s) [wl::matrix $decks arc_${p}_$s dr $ns $nl 1e9]
+            set tr($s) [wl::matrix $decks arc_${p}_$s tr $ns $nl 1e9]
+            set er($s) [wl::matrix $decks arc_${p}_$s qr $ns $nl [expr {-1e12*$vdd}] $cv2]
+        }
+        set cell_rise [wl::worst_matrix $dr($s1) $dr($s2)]
+        set rise_tr   [wl::worst_matrix $tr($s1) $tr($s2)]
+        set rise_pw   [wl::worst_matrix $er($s1) $er($s2)]
+        # the fall arc is the same state whichever side input rose before;
+        # the deck of the first side input is used
+        set cell_fall [wl::matrix $decks arc_${p}_$s1 df $ns $nl 1e9]
+        set fall_tr   [wl::matrix $decks arc_${p}_$s1 tf $ns $nl 1e9]
+        set fall_pw   [wl::matrix $decks arc_${p}_$s1 qf $ns $nl [expr {-1e12*$vdd}]]
+        set n1 [wl::count_greater $dr($s1) $dr($s2)]
+        lappend notes "$p: cell_rise with $s1 at 1 is the greater at $n1 of [expr {$ns*$nl}] points, with $s2 at 1 at [expr {$ns*$nl-$n1}]"
+
+        set ind "            "
+        append timing "        timing () {\n"
+        append timing "            related_pin : \"$p\";\n"
+        append timing "            timing_sense : \"positive_unate\";\n"
+        append timing "            timing_type : \"combinational\";\n"
+        append timing [wl::table 12 cell_rise del_${ns}x$nl $slews $loads $cell_rise]
+        append timing [wl::table 12 rise_transition del_${ns}x$nl $slews $loads $rise_tr]
+        append timing [wl::table 12 cell_fall del_${ns}x$nl $slews $loads $cell_fall]
+        append timing [wl::table 12 fall_transition del_${ns}x$nl $slews $loads $fall_tr]
+        append timing "        }\n"
+        append power "        internal_power () {\n"
+        append power "            related_pin : \"$p\";\n"
+        append power [wl::table 12 rise_power pwr_${ns}x$nl $slews $loads $rise_pw]
+        append power [wl::table 12 fall_power pwr_${ns}x$nl $slews $loads $fall_pw]
+        append power "        }\n"
+    }
+
+    # input capacitance (pF): charge through the input's source over one edge / VDD
+    set incap [dict get $decks incap]
+    set pins ""
+    foreach p $inputs {
+        set cr [expr {-[dict get $incap qinr_$p]/$vdd*1e12}]
+        set cf [expr {[dict get $incap qinf_$p]/$vdd*1e12}]
+        if {$cr <= 0 || $cf <= 0} { error "input $p: a capacitance is not positive (rise $cr, fall $cf pF)" }
+        set c [expr {($cr+$cf)/2.0}]
+        append pins "    pin (\"$p\") {\n"
+        append pins "        direction : \"input\";\n"
+        append pins "        capacitance : [wl::f $c];\n"
+        append pins "        rise_capacitance : [wl::f $cr];\n"
+        append pins "        fall_capacitance : [wl::f $cf];\n"
+        append pins "        max_transition : [wl::f $spec(lib_max_transition)];\n"
+        append pins "        related_ground_pin : \"VGND\";\n"
+        append pins "        related_power_pin : \"VPWR\";\n"
+        append pins "    }\n"
+    }
+
+    # leakage (nW): VDD (I(VPWR) + I(VPB)) of each vector and held state
+    set leak [dict get $decks leak]
+    set lk ""
+    set sum 0.0
+    set n 0
+    foreach st [dict get $meta leak_states] {
+        lassign $st k bits z
+        set vz [dict get $leak vz_$k]
+        if {($z && $vz < 0.9*$vdd) || (!$z && $vz > 0.1*$vdd)} {
+            error "leakage state $k ($bits, Z=$z): the operating point has Z at $vz V"
+        }
+        set p [expr {$vdd*([dict get $leak ipwr_$k]+[dict get $leak ipb_$k])*1e9}]
+        append lk "    leakage_power () {\n        value : [wl::f $p];\n        when : \"[wl::when $inputs $bits $z]\";\n    }\n"
+        set sum [expr {$sum+$p}]
+        incr n
+    }
+    set avg [expr {$sum/$n}]
+
+    set fn [dict get $def function]
+    set maxcap [lindex $loads end]
+    set s "cell (\"$cname\") {\n"
+    append s "    area : [wl::f $area];\n"
+    append s "    cell_footprint : \"[regsub {_[0-9]+$} $cname {}]\";\n"
+    append s "    cell_leakage_power : [wl::f $avg];\n"
+    append s "    dont_use : true;\n"
+    append s $lk
+    append s "    pg_pin (\"VGND\") {\n        pg_type : \"primary_ground\";\n        related_bias_pin : \"VNB\";\n        voltage_name : \"VGND\";\n    }\n"
+    append s "    pg_pin (\"VNB\") {\n        pg_type : \"pwell\";\n        physical_connection : \"device_layer\";\n        voltage_name : \"VNB\";\n    }\n"
+    append s "    pg_pin (\"VPB\") {\n        pg_type : \"nwell\";\n        physical_connection : \"device_layer\";\n        voltage_name : \"VPB\";\n    }\n"
+    append s "    pg_pin (\"VPWR\") {\n        pg_type : \"primary_power\";\n        related_bias_pin : \"VPB\";\n        voltage_name : \"VPWR\";\n    }\n"
+    append s $pins
+    append s "    pin (\"$out\") {\n"
+    append s "        direction : \"output\";\n"
+    append s "        function : \"$fn\";\n"
+    append s "        max_capacitance : [wl::f $maxcap];\n"
+    append s "        max_transition : [wl::f $spec(lib_max_transition)];\n"
+    append s "        related_ground_pin : \"VGND\";\n"
+    append s "        related_power_pin : \"VPWR\";\n"
+    append s "        power_down_function : \"(!VPWR + VGND)\";\n"
+    append s $power
+    append s $timing
+    append s "    }\n"
+    append s "}\n"
+    lappend notes "cell_leakage_power is the mean of the $n leakage_power entries"
+    return [list $s $notes $meta]
+}
+
+proc wl::library {raws} {
+    global spec
+    set cells ""
+    set allnotes {}
+    set meta0 {}
+    foreach r $raws {
+        set raw {}
+        source $r
+        # the cell's folder: the definition whose name is this cell
+        set cname [dict get $raw meta cell]
+        set dir ""
+        foreach d [lsort [glob -nocomplain -directory [file join $lc::root cells] -type d *]] {
+            if {[file exists [file join $d cell.tcl]] && [dict get [lc::celldef [file tail $d]] name] eq $cname} { set dir $d }
+        }
+        if {$dir eq ""} { error "no cell definition names $cname" }
+        lassign [wl::cell $raw $dir] text notes meta
+        append cells $text
+        lappend allnotes "$cname (from [dict get $meta netlist]):" {*}[lmap x $notes {string cat "  " $x}]
+        if {$meta0 eq ""} { set meta0 $meta } elseif {[dict get $meta0 slews] ne [dict get $meta slews] || [dict get $meta0 loads] ne [dict get $meta loads] || [dict get $meta0 corner] ne [dict get $meta corner]} {
+            error "raw files of one library differ in corner or grid"
+        }
+    }
+    set c [spice::corner [dict get $meta0 corner]]
+    set libname "brthold__[dict get $c kitlib]"
+    set vdd [dict get $c vdd]
+    set slews [dict get $meta0 slews]; set loads [dict get $meta0 loads]
+    set ns [llength $slews]; set nl [llength $loads]
+    set bench [dict get $meta0 bench]
+
+    set h "/* $libname -- Liberty file of the brthold library (NCL threshold gates on\n"
+    append h "   SKY130), corner [dict get $c name]: process [dict get $c process], [dict get $c temp] C, [dict get $c vdd] V.\n"
+    append h "   Written by scripts/liberty/write_lib.tcl from ngspice runs of\n"
+    append h "   scripts/liberty/char.tcl on the netlist named below for each cell\n"
+    append h "   (models: the kit's combined sky130 library, corner [dict get $c process]).\n"
+    append h "   Thresholds: delay from 50 % of VDD at the input to 50 % at the output;\n"
+    append h "   transition 20-80 % of VDD (as the kit's files state below).\n"
+    append h "   Inputs are linear ramps whose 20-80 % time is the table's input transition.\n"
+    append h "   Z rise (cell_rise, rise_transition, rise_power) of a related pin: the pin is\n"
+    append h "   the second input to rise, one other input at 1 and the third at 0. Each of\n"
+    append h "   the two other inputs was characterised as the one at 1; every table point\n"
+    append h "   holds the greatest (worst) of the two.\n"
+    append h "   Z fall (cell_fall, fall_transition, fall_power): the related pin is the last\n"
+    append h "   input to fall, the others at 0.\n"
+    append h "   Input capacitance: the charge through the input's source over one edge\n"
+    append h "   (the other inputs at 0, Z stays 0, input transition [dict get $meta0 cap_slew] ns) divided by\n"
+    append h "   VDD, for the rising and the falling edge; capacitance is their mean.\n"
+    append h "   Internal power (pJ an event): VDD times the charge drawn from VPWR and VPB\n"
+    append h "   over the event's window ([dict get $meta0 window]),\n"
+    append h "   less C_load VDD^2 for a Z rise (the energy that charges the load, which a\n"
+    append h "   power tool counts as switching power).\n"
+    append h "   Leakage (nW): VDD times the currents of VPWR and VPB at a DC operating\n"
+    append h "   point (gmin 1e-21, abstol 1e-22) for every input vector and each state of\n"
+    append h "   Z it can hold; cell_leakage_power is their mean.\n"
+    append h "   dont_use: the function feeds Z back (hysteresis); synthesis must not map to\n"
+    append h "   the cell, which is instanced by name.\n"
+    foreach n $allnotes { append h "   $n\n" }
+    append h "*/\n"
+
+    set s $h
+    append s "library (\"$libname\") {\n"
+    append s "    technology (\"cmos\");\n"
+    append s "    delay_model : \"table_lookup\";\n"
+    append s "    time_unit : \"1ns\";\n"
+    append s "    voltage_unit : \"1V\";\n"
+    append s "    current_unit : \"1mA\";\n"
+    append s "    leakage_power_unit : \"1nW\";\n"
+    append s "    pulling_resistance_unit : \"1kohm\";\n"
+    append s "    capacitive_load_unit (1.0000000000, \"pf\");\n"
+    append s "    revision : 1.0000000000;\n"
+    append s "    default_cell_leakage_power : 0.0000000000;\n"
+    append s "    default_fanout_load : 1.0000000000;\n"
+    append s "    default_inout_pin_cap : 0.0000000000;\n"
+    append s "    default_input_pin_cap : 0.0000000000;\n"
+    append s "    default_output_pin_cap : 0.0000000000;\n"
+    append s "    default_leakage_power_density : 0.0000000000;\n"
+    append s "    default_max_transition : [wl::f $spec(lib_max_transition)];\n"
+    append s "    default_operating_conditions : \"[dict get $c kitlib]\";\n"
+    append s "    operating_conditions (\"[dict get $c kitlib]\") {\n"
+    append s "        voltage : [wl::f $vdd];\n"
+    append s "        process : 1.0000000000;\n"
+    append s "        temperature : [wl::f [dict get $c temp]];\n"
+    append s "        tree_type : \"balanced_tree\";\n"
+    append s "    }\n"
+    append s "    nom_process : 1.0000000000;\n"
+    append s "    nom_temperature : [wl::f [dict get $c temp]];\n"
+    append s "    nom_voltage : [wl::f $vdd];\n"
+    append s "    voltage_map (\"VPWR\", [wl::f $vdd]);\n"
+    append s "    voltage_map (\"VPB\", [wl::f $vdd]);\n"
+    append s "    voltage_map (\"VGND\", 0.0000000000);\n"
+    append s "    voltage_map (\"VNB\", 0.0000000000);\n"
+    foreach k {input_threshold_pct_fall input_threshold_pct_rise output_threshold_pct_fall output_threshold_pct_rise} {
+        append s "    $k : 50.0000000000;\n"
+    }
+    foreach k {slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise} { append s "    $k : 20.0000000000;\n" }
+    foreach k {slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise} { append s "    $k : 80.0000000000;\n" }
+    append s "    slew_derate_from_library : 1.0000000000;\n"
+    append s "    lu_table_template (\"del_${ns}x$nl\") {\n"
+    append s "        variable_1 : \"input_net_transition\";\n"
+    append s "        variable_2 : \"total_output_net_capacitance\";\n"
+    append s "        index_1([wl::row $slews]);\n"
+    append s "        index_2([wl::row $loads]);\n"
+    append s "    }\n"
+    append s "    power_lut_template (\"pwr_${ns}x$nl\") {\n"
+    append s "        variable_1 : \"input_transition_time\";\n"
+    append s "        variable_2 : \"total_output_net_capacitance\";\n"
+    append s "        index_1([wl::row $slews]);\n"
+    append s "        index_2([wl::row $loads]);\n"
+    append s "    }\n"
+    # cells indented by four
+    regsub -all {(?m)^(.)} $cells {    \1} cells
+    append s $cells
+    append s "}\n"
+    return $s
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "write_lib.tcl"} {
+    array set opt {-raw "" -out ""}
+    array set opt $argv
+    if {$opt(-raw) eq "" || $opt(-out) eq ""} { puts stderr "usage: write_lib.tcl -raw {RAW ...} -out LIB"; exit 2 }
+    if {[catch {wl::library $opt(-raw)} text]} { puts stderr "write_lib.tcl: $text"; exit 1 }
+    lc::spit $opt(-out) $text
+    puts "write_lib.tcl: [lc::relpath $opt(-out)]"
+}

@@ -1,0 +1,382 @@
+# Gate 3, the simulation gate (mk/sim.mk, scripts/sim/): the checker procs
+# on synthetic inputs, the gate on the extracted netlist and on the hand
+# schematic, and each planted fault of tests/cases/sim/ on a tree copy.
+source [file join $::T(root) scripts sim simlib.tcl]
+
+namespace eval ::tsim {}
+set ::tsim::cell [sim::load_cell [file join $::T(root) cells th23st]]
+set ::tsim::name [dict get $::tsim::cell name]
+set ::tsim::stim [file join $::T(root) tests cases sim th23_stimulus.txt]
+set ::tsim::frac $sim::spec(sim_logic_frac)
+proc ::tsim::vdd {c} { return [dict get [spice::corner $c] vdd] }
+proc ::tsim::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+proc ::tsim::spit {f t} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $t; close $fh }
+# make TARGET in tree DIR, output in the scratch area. mode pass|fail
+proc ::tsim::make {dir mode tag args} {
+    set cmd [list make -C $dir --no-print-directory {*}$args SIM_DIR=[file join $::T(scratch) sim $tag]]
+    if {$mode eq "pass"} { return [sh {*}$cmd] }
+    return [must_fail {*}$cmd]
+}
+proc ::tsim::schematic {dir} { return [file join $dir cells th23st $::tsim::name.spice] }
+# The results line of a gate run
+proc ::tsim::result {out} {
+    foreach l [split $out \n] { if {[regexp {^sim: (sim \S+: .*)$} $l -> r]} { set res $r } }
+    if {![info exists res]} { error "no results line in the gate's output" }
+    return $res
+}
+proc ::tsim::misses {out re} {
+    return [llength [lsearch -all -regexp [split $out \n] "^sim: MISS .*$re"]]
+}
+
+# ================================================================ checker procs
+# A 0 sample just above frac*VDD fails and just below passes; a 1 sample
+# just below (1-frac)*VDD fails and just above passes; at both corners.
+test sim/judge-each-side-of-the-threshold {
+    foreach c $sim::spec(sim_corners) {
+        set vdd [::tsim::vdd $c]
+        set lo [expr {$::tsim::frac*$vdd}]; set hi [expr {(1.0-$::tsim::frac)*$vdd}]
+        expect_eq [sim::judge 0 [expr {$lo-0.001}] $vdd $::tsim::frac] "" "$c: 0 just below frac*VDD"
+        expect_true {[sim::judge 0 [expr {$lo+0.001}] $vdd $::tsim::frac] ne ""} "$c: 0 just above frac*VDD fails"
+        expect_eq [sim::judge 1 [expr {$hi+0.001}] $vdd $::tsim::frac] "" "$c: 1 just above (1-frac)*VDD"
+        expect_true {[sim::judge 1 [expr {$hi-0.001}] $vdd $::tsim::frac] ne ""} "$c: 1 just below (1-frac)*VDD fails"
+        # the wrong rail and a value between the limits
+        expect_true {[sim::judge 0 $vdd $vdd $::tsim::frac] ne ""} "$c: 0 at VDD fails"
+        expect_true {[sim::judge 1 0.0 $vdd $::tsim::frac] ne ""} "$c: 1 at 0 fails"
+        expect_true {[sim::judge 1 [expr {$vdd/2}] $vdd $::tsim::frac] ne ""} "$c: 1 at VDD/2 fails"
+        expect_true {[sim::judge x 0.0 $vdd $::tsim::frac] ne ""} "$c: an expected x fails"
+        expect_true {[sim::judge 0 nan $vdd $::tsim::frac] ne ""} "$c: no number fails"
+    }
+}
+
+# Synthetic samples: every sample of tt good; at ss one sample just past
+# the limit (each side in turn) -> only ss fails; just inside -> pass.
+test sim/compare-only-ss-fails {
+    foreach {exp d want} {0 +0.001 fail  0 -0.001 pass  1 -0.001 fail  1 +0.001 pass} {
+        set res [dict create]
+        foreach c {tt ss} {
+            set vdd [::tsim::vdd $c]
+            set lim [expr {$exp ? (1.0-$::tsim::frac)*$vdd : $::tsim::frac*$vdd}]
+            set samples [list [list 0 5.1 000 0 0.0] [list 1 15.1 110 1 $vdd]]
+            lappend samples [list 2 25.1 100 $exp [expr {$c eq "ss" ? $lim+$d : ($exp ? $vdd : 0.0)}]]
+            dict set res $c [sim::compare $c $vdd $::tsim::frac $samples]
+        }
+        lassign [sim::verdict $res] v n bad
+        expect_eq $v $want "exp $exp, ss sample at the limit $d V"
+        if {$want eq "fail"} {
+            expect_eq $bad ss "failing corners"
+            expect_eq $n 1 "misses"
+            set m [lindex [dict get $res ss] 0]
+            foreach w [list {corner ss} {t=25.100 ns} {inputs 100} "expected $exp"] {
+                expect_true {[string first $w $m] >= 0} "miss line names '$w': $m"
+            }
+            expect_eq [dict get $res tt] {} "tt misses"
+        }
+    }
+}
+
+test sim/value-at-interpolates {
+    set t {0 1 2 4}; set v {0.0 1.0 1.0 0.0}
+    expect_near [sim::value_at $t $v 0.5] 0.5 0 1e-12 "mid of first segment"
+    expect_near [sim::value_at $t $v 3.0] 0.5 0 1e-12 "mid of last segment"
+    expect_near [sim::value_at $t $v 4.0] 0.0 0 1e-12 "end"
+    expect_true {[catch {sim::value_at $t $v 4.5}]} "a time past the end is an error"
+    expect_true {[catch {sim::value_at {} {} 1}]} "an empty waveform is an error"
+}
+
+# min and max on unequal inputs, in both orders; a swap fails the test
+test sim/extreme-min-max-both-orders {
+    foreach {t v} {{0 1 2 3} {1.7 1.2 1.5 1.6}   {0 1 2 3} {1.6 1.5 1.2 1.7}} {
+        expect_near [sim::extreme min $t $v 0 3] 1.2 0 1e-12 "min of $v"
+        expect_near [sim::extreme max $t $v 0 3] 1.7 0 1e-12 "max of $v"
+    }
+    # the window's ends are interpolated, points outside it are not counted
+    expect_near [sim::extreme min {0 1 2 3} {0.0 1.0 1.0 0.0} 0.5 2.5] 0.5 0 1e-12 "min in window"
+    expect_near [sim::extreme max {0 1 2 3} {1.0 0.0 0.0 1.0} 0.5 2.5] 0.5 0 1e-12 "max in window"
+    expect_true {[catch {sim::extreme mean {0 1} {0 0} 0 1}]} "an unknown kind is an error"
+}
+
+# Z held at 1 with a dip below the limit (early, then late) fails, as does a
+# Z held at 0 with a bump above it; the same waveforms judged with min and
+# max swapped would pass, so a swap fails here.
+test sim/judge-hold-uses-the-right-extreme {
+    set vdd [::tsim::vdd tt]
+    set ht [dict create w0 10.0 w1 100.0 sample 110.0]
+    foreach {exp fexp times values} [list \
+        1 0 {0 10 20 30 100 105 110} [list $vdd $vdd 1.0 $vdd $vdd 0.0 0.0] \
+        1 0 {0 10 80 90 100 105 110} [list $vdd $vdd $vdd 1.0 $vdd 0.0 0.0] \
+        0 1 {0 10 20 30 100 105 110} [list 0.0 0.0 0.9 0.0 0.0 $vdd $vdd] \
+        0 1 {0 10 80 90 100 105 110} [list 0.0 0.0 0.0 0.9 0.0 $vdd $vdd]] {
+        lassign [sim::judge_hold tt $vdd $::tsim::frac h $exp $fexp $times $values $ht] m info
+        expect_eq [llength $m] 1 "misses of a held $exp with a glitch"
+        expect_true {[string match "*released before all inputs returned to NULL*" [lindex $m 0]]} "release named"
+        expect_eq [dict get $info kind] [expr {$exp ? "min" : "max"}] "extreme judged"
+        expect_near [dict get $info extreme] [expr {$exp ? 1.0 : 0.9}] 0 1e-9 "extreme value"
+    }
+    # a clean hold passes and reports no release
+    lassign [sim::judge_hold tt $vdd $::tsim::frac h 1 0 {0 100 105 110} [list $vdd $vdd 0.0 0.0] $ht] m info
+    expect_eq $m {} "clean hold"
+    expect_eq [dict get $info release] "" "no release"
+    # a wrong final value is a miss of its own
+    lassign [sim::judge_hold tt $vdd $::tsim::frac h 1 0 {0 100 105 110} [list $vdd $vdd $vdd $vdd] $ht] m info
+    expect_eq [llength $m] 1 "final step miss"
+}
+
+# the release time is the first crossing, interpolated
+test sim/release-time-first-crossing {
+    set vdd 1.8; set lim [expr {0.9*$vdd}]
+    # falls through the limit at t=15 (from 1.8 at 10 to 1.44 at 20), back up,
+    # and through it again at 35
+    set t {0 10 20 30 40 50}; set v [list 1.8 1.8 1.44 1.8 1.44 1.8]
+    expect_near [sim::release_time 1 $t $v 0 50 $vdd 0.1] 15.0 0 1e-9 "first crossing"
+    expect_near [sim::release_time 1 $t $v 27 50 $vdd 0.1] 35.0 0 1e-9 "first crossing after 27"
+    expect_near [sim::release_time 1 $t $v 22 50 $vdd 0.1] 22.0 0 1e-9 "out of band at 22"
+    expect_eq [sim::release_time 1 {0 50} {1.8 1.8} 0 50 $vdd 0.1] "" "never"
+    expect_near [sim::release_time 0 {0 10 20} {0.0 0.0 0.36} 0 20 $vdd 0.1] 15.0 0 1e-9 "a 0 rising"
+    expect_near [sim::release_time 1 {0 10} {1.0 1.0} 2 10 $vdd 0.1] 2.0 0 1e-9 "out of band at the start"
+}
+
+# Only the ss corner's held state releases: the verdict names ss alone.
+test sim/hold-only-ss-fails {
+    set ht [dict create w0 10.0 w1 100.0 sample 110.0]
+    set res [dict create]
+    foreach c {tt ss} {
+        set vdd [::tsim::vdd $c]
+        set lim [expr {(1.0-$::tsim::frac)*$vdd}]
+        set dip [expr {$c eq "ss" ? $lim-0.001 : $lim+0.001}]
+        lassign [sim::judge_hold $c $vdd $::tsim::frac held1_A 1 0 {0 10 50 100 105 110} [list $vdd $vdd $dip $vdd 0.0 0.0] $ht] m info
+        dict set res $c $m
+    }
+    lassign [sim::verdict $res] v n bad
+    expect_eq $v fail "verdict"
+    expect_eq $bad ss "failing corners"
+}
+
+# ================================================================ stimulus and model
+test sim/stimulus-read-errors {
+    set d [file join $::T(scratch) sim stimparse]
+    foreach {name text re} {
+        garbled  "000\n100 1x0\n"    {is not a vector}
+        wide     "000\n1000\n"       {is not a vector}
+        notnull  "100\n110\n"        {must start at NULL}
+        short    "000\n"             {needs at least 2}
+        empty    "# nothing\n"       {needs at least 2}
+    } {
+        ::tsim::spit [file join $d $name.txt] $text
+        expect_true {[catch {sim::read_stimulus [file join $d $name.txt] 3} err]} "$name must fail"
+        expect_true {[regexp $re $err]} "$name: message '$err'"
+    }
+    expect_true {[catch {sim::read_stimulus [file join $d none.txt] 3} err] && [regexp missing $err]} "missing file"
+}
+
+test sim/stimulus-covers-every-change {
+    set vecs [sim::read_stimulus $::tsim::stim 3]
+    set req [sim::required_changes $::tsim::cell]
+    # 33 one-input changes from the 11 reachable states, 17 of two or three
+    # inputs in the same direction
+    expect_eq [llength $req] 50 "required changes"
+    expect_eq [sim::coverage $::tsim::cell $vecs] {} "changes not taken"
+    # every order of raising the three inputs from NULL and of dropping them
+    # from DATA appears as consecutive steps
+    set s " [join $vecs { }] "
+    foreach p {{0 1 2} {0 2 1} {1 0 2} {1 2 0} {2 0 1} {2 1 0}} {
+        set v 000; set up {}; set dn {}
+        foreach i $p { set v [string replace $v $i $i 1]; lappend up $v }
+        set v 111
+        foreach i $p { set v [string replace $v $i $i 0]; lappend dn $v }
+        expect_true {[string first " 000 [join $up { }] " $s] >= 0} "rising order $p"
+        expect_true {[string first " 111 [join $dn { }] " $s] >= 0} "falling order $p"
+    }
+}
+
+test sim/stimulus-short-loses-coverage {
+    set dir [tree_copy sim_stim_short]
+    apply_case $dir sim/stimulus_short.patch
+    set vecs [sim::read_stimulus [file join $dir tests cases sim th23_stimulus.txt] 3]
+    expect_eq [sim::coverage $::tsim::cell $vecs] {{0 001 000}} "changes not taken"
+}
+
+test sim/function-and-held-states {
+    # Z+ = maj(A,B,C) | Z&(A|B|C), all 16 cases
+    foreach z {0 1} {
+        foreach v {000 001 010 011 100 101 110 111} {
+            set n [expr {[llength [lsearch -all [split $v ""] 1]]}]
+            set want [expr {$n >= 2 || ($z && $n >= 1)}]
+            expect_eq [sim::next_z $::tsim::cell $z $v] $want "next Z from Z=$z inputs $v"
+        }
+    }
+    set hs [sim::hold_states $::tsim::cell]
+    expect_eq [llength $hs] 9 "held states"
+    lassign [sim::hold_plan $::tsim::cell 0.0] segs events stop
+    set n1 0; set n0 0
+    foreach s $segs {
+        set ones [llength [lsearch -all [split [lindex [dict get $s seq] end] ""] 1]]
+        if {[dict get $s exp]} { incr n1; expect_true {$ones >= 1 && $ones <= 2} "Z=1 held with one or two inputs 1" }
+        if {![dict get $s exp]} { incr n0; expect_eq $ones 1 "Z=0 held with one input 1" }
+        expect_near [expr {[dict get $s w1]-[dict get $s w0]}] [expr {$sim::spec(hold_time_ms)*1e6}] 1e-9 0 "hold window"
+        expect_eq [dict get $s fexp] [expr {1-[dict get $s exp]}] "the final step changes Z"
+    }
+    expect_eq [list $n1 $n0] {6 3} "held at 1, held at 0"
+}
+
+# The model with and without USE_POWER_PINS agrees with the cell's function
+test sim/verilog-model-matches-function {
+    set vecs [sim::read_stimulus $::tsim::stim 3]
+    set vf [file join $::T(root) cells th23st $::tsim::name.v]
+    set d [file join $::T(scratch) sim verilog]
+    set fn [sim::expected_fn $::tsim::cell $vecs]
+    expect_eq [sim::run_verilog $::tsim::cell $vf $vecs $d] $fn "model without power pins"
+    expect_eq [sim::run_verilog $::tsim::cell $vf $vecs $d USE_POWER_PINS] $fn "model with power pins"
+}
+
+test sim/verilog-model-majority-differs {
+    set dir [tree_copy sim_model_fast]
+    apply_case $dir sim/model_majority.patch
+    set vecs [sim::read_stimulus $::tsim::stim 3]
+    set got [sim::run_verilog $::tsim::cell [file join $dir cells th23st $::tsim::name.v] $vecs [file join $::T(scratch) sim verilog_maj]]
+    expect_true {$got ne [sim::expected_fn $::tsim::cell $vecs]} "plain majority differs from the function"
+}
+
+test sim/wrdata-and-ports-parse {
+    set d [file join $::T(scratch) sim parse]
+    ::tsim::spit [file join $d ok.txt] " time v(z)\n 0 0.0\n 1e-9 1.8\n"
+    set w [sim::read_wrdata [file join $d ok.txt]]
+    expect_eq [dict get $w v(z)] {0.0 1.8} "values"
+    ::tsim::spit [file join $d bad.txt] " time v(z)\n 0 0.0\n 1e-9 x\n"
+    expect_true {[catch {sim::read_wrdata [file join $d bad.txt]}]} "a field that is no number"
+    ::tsim::spit [file join $d short.txt] " time v(z)\n 0 0.0\n 1e-9\n"
+    expect_true {[catch {sim::read_wrdata [file join $d short.txt]}]} "a short row"
+    expect_true {[catch {sim::read_wrdata [file join $d none.txt]}]} "a missing file"
+    # ports by name: a .subckt with its ports in another order (continued)
+    ::tsim::spit [file join $d n.spice] ".subckt $::tsim::name Z VPWR VPB\n+ VNB VGND C B A\n.ends\n"
+    set np [sim::subckt_ports [file join $d n.spice] $::tsim::name]
+    expect_eq $np {Z VPWR VPB VNB VGND C B A} "ports"
+    expect_eq [sim::instance X1 $::tsim::name $np {A a B b C c Z z VGND 0 VNB 0 VPB vp VPWR vp}] \
+        "X1 z vp vp 0 0 c b a $::tsim::name" "instance by name"
+    ::tsim::spit [file join $d m.spice] ".subckt $::tsim::name A B C VGND VPB VPWR Z\n.ends\n"
+    expect_true {[catch {sim::deck $::tsim::cell tt [file join $d m.spice] {000 100}} err] && [regexp {ports} $err]} "a missing port"
+    expect_true {[catch {sim::subckt_ports [file join $d m.spice] other}]} "no such subcircuit"
+}
+
+# ================================================================ the gate
+# on the extracted netlist with parasitics (make extract, then the gate)
+test sim/gate-extracted-passes {
+    set out [::tsim::make $::T(root) pass real sim CELL=th23st]
+    set r [::tsim::result $out]
+    expect_true {[string match "*PASS*" $r]} "results: $r"
+    expect_true {[regexp "netlist \\S*build/cells/th23st/$::tsim::name.rc.spice" $out]} "ran on the extracted netlist"
+    expect_true {[regexp {78 steps x 2 corners \(tt ss\), 9 held states x 5.0 ms} $r]} "steps, corners, held states"
+}
+
+test sim/gate-schematic-passes {
+    set out [::tsim::make $::T(root) pass schem sim CELL=th23st NETLIST=[::tsim::schematic $::T(root)]]
+    expect_true {[string match "*PASS*" [::tsim::result $out]]} "results"
+}
+
+# the gate without extraction on a tree with no extracted netlist
+test sim/gate-netlist-missing-fails {
+    set dir [tree_copy sim_nonetlist]
+    set out [::tsim::make $dir fail nonetlist sim-run CELL=th23st]
+    expect_true {[regexp {netlist \S+rc.spice is missing} $out]} "names the missing netlist"
+    set out [must_fail tclsh [file join $::T(root) scripts sim gate.tcl] [file join $::T(root) cells th23st] \
+        [file join $dir nonexistent.spice] $::tsim::stim [file join $::T(root) cells th23st $::tsim::name.v] \
+        [file join $::T(scratch) sim nonetlist2]]
+    expect_true {[regexp {missing} $out]} "gate.tcl on a missing netlist"
+}
+
+test sim/stimulus-removed-fails {
+    set dir [tree_copy sim_nostim]
+    file delete [file join $dir tests cases sim th23_stimulus.txt]
+    set out [::tsim::make $dir fail nostim sim CELL=th23st NETLIST=[::tsim::schematic $dir]]
+    expect_true {[regexp {stimulus file \S+ is missing} $out]} "names the missing stimulus"
+}
+
+test sim/stimulus-garbled-fails {
+    set dir [tree_copy sim_stim_garbled]
+    apply_case $dir sim/stimulus_garbled.patch
+    set out [::tsim::make $dir fail garbled sim CELL=th23st NETLIST=[::tsim::schematic $dir]]
+    expect_true {[regexp {'01x' is not a vector} $out]} "names the garbled word"
+}
+
+test sim/stimulus-short-fails {
+    set dir [tree_copy sim_stim_short2]
+    apply_case $dir sim/stimulus_short.patch
+    set out [::tsim::make $dir fail short sim CELL=th23st NETLIST=[::tsim::schematic $dir]]
+    expect_true {[::tsim::misses $out {stimulus: it does not take the change 001 -> 000 with Z=0}] == 1} "coverage miss"
+}
+
+test sim/model-majority-fails {
+    set dir [tree_copy sim_model_majority]
+    apply_case $dir sim/model_majority.patch
+    set out [::tsim::make $dir fail majority sim CELL=th23st NETLIST=[::tsim::schematic $dir]]
+    expect_true {[::tsim::misses $out {Verilog model: .*the model gives Z=0, the cell's function gives 1}] > 0} "model against function"
+    # ngspice holds Z=1 where the majority model expects 0, at both corners
+    foreach c {tt ss} {
+        expect_true {[::tsim::misses $out "corner $c t=\\S+ ns step \\d+ inputs \\d+: expected 0 got"] > 0} "$c: hold steps"
+    }
+}
+
+# a PATH with every tool the gate needs but ngspice
+test sim/ngspice-missing-fails {
+    set bin [file join $::T(scratch) sim nongspice_bin]
+    file delete -force $bin; file mkdir $bin
+    foreach t {make tclsh timeout sh bash tr iverilog vvp cat} {
+        set p [auto_execok $t]
+        if {$p eq ""} { error "no $t on PATH" }
+        file link -symbolic [file join $bin $t] [lindex $p 0]
+    }
+    set old $::env(PATH)
+    set ::env(PATH) $bin
+    set code [catch {::tsim::make $::T(root) fail nongspice sim CELL=th23st NETLIST=[::tsim::schematic $::T(root)]} out]
+    set ::env(PATH) $old
+    if {$code} { error $out }
+    expect_true {[regexp {ngspice} $out] && [regexp {did not run} $out]} "names ngspice"
+}
+
+test sim/timeout-fails {
+    set out [::tsim::make $::T(root) fail timeout sim-run CELL=th23st SIM_NETLIST=[::tsim::schematic $::T(root)] SIM_TIMEOUT=2]
+}
+
+# ================================================================ planted faults
+# The hold-network node hn1 cut in the layout: the stimulus alone does not
+# catch it (the cut node holds on stored charge for microseconds); the
+# hold check must, at both corners.
+test sim/fault-hold-cut-layout {
+    set dir [tree_copy sim_hold_cut_layout]
+    apply_case $dir sim/hold_cut_layout.patch
+    set out [::tsim::make $dir fail holdcutlay sim CELL=th23st]
+    expect_true {[regexp "netlist \\S*build/cells/th23st/$::tsim::name.rc.spice" $out]} "ran on the extracted netlist"
+    foreach c {tt ss} {
+        expect_true {[::tsim::misses $out "corner $c hold held1_.*released before all inputs returned to NULL"] > 0} "$c: release"
+    }
+    expect_eq [::tsim::misses $out {t=\S+ ns step}] 0 "sample misses on the stimulus"
+}
+
+test sim/fault-hold-cut-schematic {
+    set dir [tree_copy sim_hold_cut_schem]
+    apply_case $dir sim/hold_cut_schematic.patch
+    set out [::tsim::make $dir fail holdcutsch sim CELL=th23st NETLIST=[::tsim::schematic $dir]]
+    foreach c {tt ss} {
+        expect_true {[::tsim::misses $out "corner $c hold held1_.*released before all inputs returned to NULL"] > 0} "$c: release"
+    }
+    expect_eq [::tsim::misses $out {t=\S+ ns step}] 0 "sample misses on the stimulus"
+}
+
+test sim/fault-inner-cut-layout {
+    set dir [tree_copy sim_inner_cut_layout]
+    apply_case $dir sim/inner_cut_layout.patch
+    set out [::tsim::make $dir fail innercutlay sim CELL=th23st]
+    foreach c {tt ss} {
+        expect_true {[::tsim::misses $out "corner $c t=\\S+ ns step \\d+ inputs 101: expected 1 got"] > 0} "$c: A with C does not set"
+    }
+}
+
+test sim/fault-inner-cut-schematic {
+    set dir [tree_copy sim_inner_cut_schem]
+    apply_case $dir sim/inner_cut_schematic.patch
+    set out [::tsim::make $dir fail innercutsch sim CELL=th23st NETLIST=[::tsim::schematic $dir]]
+    foreach c {tt ss} {
+        foreach v {110 101} {
+            expect_true {[::tsim::misses $out "corner $c t=\\S+ ns step \\d+ inputs $v: expected 1 got"] > 0} "$c: $v does not set"
+        }
+    }
+}
