@@ -2,7 +2,7 @@
 #   make lvs      CELL=th23st   extract (mk/cell.mk), then netgen twice and a verdict
 #   make lefcheck CELL=th23st   regenerate the LEF (mk/cell.mk), compare, check pins on shapes
 #   make xor      CELL=th23st   KLayout XOR of diff, poly, met1 (tap reported) against every kit hd cell
-# The *-compare / *-check / *-run targets do the same on files already built, and
+# lvs-compare, lef-compare and xor-run do the same on files already built, and
 # take their inputs from the variables below (tests point them at other files).
 # Each exits non-zero on a miss; a missing input, tool or report is a miss.
 # Without CELL, lvs, lefcheck and xor run for each of $(CELLS).
