@@ -18,7 +18,7 @@
 #             each edge divided by VDD is its rise and fall capacitance.
 #   leak      every input vector with each state of Z it can hold (both where
 #             one input is 1), DC operating point with gmin 1e-21 and abstol
-#             1e-22, Z set by .nodeset; the currents of the VPWR and VPB sources
+#             1e-15 (see lc::header), Z set by .nodeset; the currents of the VPWR and VPB sources
 #             (each instance has its own VPWR, VPB, VGND and VNB source).
 source [file join [file dirname [info script]] common.tcl]
 

@@ -56,16 +56,17 @@ proc lc::subckt_ports {netlist name} {
 }
 
 # The deck header of a corner with this area's options.
-#   mode tran: default gmin; mode leak: gmin 1e-21, abstol 1e-22 (see the
-#   ngspice section of the tool-trap notes).
-#   mode hold: gmin 1e-21, abstol 1e-15 (a transient with abstol 1e-22 stops at
-#   its first step with "Timestep too small"; 1e-15 runs and gives the same
-#   currents as the operating point within 0.1 % in a first run).
+#   mode tran: default gmin.
+#   mode leak: gmin 1e-21 (the default gmin adds about 1.8 pA a junction; see
+#   the ngspice section of the tool-trap notes) and abstol 1e-15. With abstol
+#   1e-22 the operating point of the extracted netlist fails its direct Newton
+#   iteration, ngspice falls back to gmin stepping, which drops the .nodeset
+#   values: every held state came out with Z=1 in a first run; a transient with
+#   abstol 1e-22 stops at its first step ("Timestep too small"). With 1e-15 (and
+#   1e-14) the operating point converges directly and keeps each state, and the
+#   smallest supply current measured (3e-14 A) is 30 times abstol.
 proc lc::header {corner mode} {
     if {$mode eq "leak"} {
-        set h [spice::header $corner 1e-21]
-        append h "\n.option abstol=1e-22"
-    } elseif {$mode eq "hold"} {
         set h [spice::header $corner 1e-21]
         append h "\n.option abstol=1e-15"
     } else {

@@ -13,7 +13,7 @@
 #             chain's input rises (Z rises: the pin is the second input to rise),
 #             S falls, the chain's input falls (Z falls: the pin is the last to
 #             fall). The energy of an event is VDD times the charge from the
-#             cell's own VPWR+VPB source over a fixed 6 ns from the chain's edge.
+#             cell's own VPWR+VPB source over a fixed 3.5 ns from the chain's edge.
 #             Two operating points (chain sizing and load), one deck each.
 #   capac     small-signal input capacitance: .ac at 1 MHz with the pin biased
 #             at 9 levels from 0.1 to 1.7 V (others 0, Z 0); the mean over the
@@ -43,7 +43,7 @@ set points {
     p1 0.42 0.004 0.006
     p2 0.42 0.030 0.020
 }
-set ev {s_up 0.5 p_up 1.0 s_dn 7.0 p_dn 8.0 end 14.0}   ;# ns
+set ev {s_up 0.3 p_up 0.6 s_dn 4.1 p_dn 4.6 end 8.1}   ;# ns
 set v20 [n [expr {0.2*$vdd}]]; set v50 [n [expr {0.5*$vdd}]]; set v80 [n [expr {0.8*$vdd}]]
 
 set jobs {}
@@ -88,7 +88,7 @@ foreach {pt wn csh load} $points {
             lappend want slr_$k slf_$k dr_$k df_$k tr_$k tf_$k qr_$k qf_$k zlo_$k zhi_$k zend_$k
         }
     }
-    append d ".tran 1p [dict get $ev end]n 0 2p\n.end\n"
+    append d ".tran 1p [dict get $ev end]n 0 3p\n.end\n"
     lappend jobs [list drive_$pt [file join $out spice] $d]
     dict set wanted drive_$pt $want
 }
@@ -118,7 +118,7 @@ dict set wanted capac $want
 
 # -- held-state leakage (transient)
 set hold [expr {$spec(hold_time_ms)*1e-3}]
-set d "* separate bench: leakage of each held state after $spec(hold_time_ms) ms\n[lc::header $opt(-corner) hold]\n.include \"$netlist\"\n"
+set d "* separate bench: leakage of each held state after $spec(hold_time_ms) ms\n[lc::header $opt(-corner) leak]\n.include \"$netlist\"\n"
 set want {}
 set states {}
 set k 0

@@ -263,7 +263,7 @@ proc wl::library {raws} {
     append h "   less C_load VDD^2 for a Z rise (the energy that charges the load, which a\n"
     append h "   power tool counts as switching power).\n"
     append h "   Leakage (nW): VDD times the currents of VPWR and VPB at a DC operating\n"
-    append h "   point (gmin 1e-21, abstol 1e-22) for every input vector and each state of\n"
+    append h "   point (gmin 1e-21, abstol 1e-15) for every input vector and each state of\n"
     append h "   Z it can hold; cell_leakage_power is their mean.\n"
     append h "   dont_use: the function feeds Z back (hysteresis); synthesis must not map to\n"
     append h "   the cell, which is instanced by name.\n"

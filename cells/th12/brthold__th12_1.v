@@ -1,0 +1,73 @@
+// brthold__th12_1 -- TH12 threshold gate (OR2 of NCL), drive 1. A TH1n gate
+// needs no hysteresis. Behavioural model for simulation (Icarus Verilog,
+// -g2012).
+//
+// Function: Z = A + B
+//
+// Ports follow the cell's definition (cells/th12/cell.tcl):
+//   A B VGND VNB VPB VPWR Z
+// As in the kit's models, the supplies are ports only when USE_POWER_PINS is
+// defined; otherwise they are supply0/supply1 nets inside the module. With
+// power pins, Z is x unless VPWR is 1 and VGND is 0.
+//
+// The specify block's delays are written from the Liberty file by the
+// Liberty area.
+
+`ifndef BRTHOLD__TH12_1_V
+`define BRTHOLD__TH12_1_V
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module brthold__th12_1 (
+    A   ,
+    B   ,
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB ,
+    VPB ,
+    VPWR,
+`endif
+    Z
+);
+
+    // Module ports
+    input  A   ;
+    input  B   ;
+    output Z   ;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB ;
+    input  VPB ;
+    input  VPWR;
+`else
+    // Module supplies
+    supply0 VGND;
+    supply0 VNB ;
+    supply1 VPB ;
+    supply1 VPWR;
+`endif
+
+    // Local signals
+    wire th_out;
+    wire pwrgood;
+
+    or                     or0  (th_out, A, B);
+    assign pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    buf                    buf0 (Z, pwrgood ? th_out : 1'bx);
+
+// BEGIN specify -- delays (ns) written from the Liberty file by the Liberty
+// area: one line an input, ( min:typ:max rise , min:typ:max fall ). The
+// values below are placeholders until that area writes them.
+specify
+    ( A +=> Z ) = ( 0:0:0 , 0:0:0 ) ;
+    ( B +=> Z ) = ( 0:0:0 , 0:0:0 ) ;
+endspecify
+// END specify
+
+endmodule
+`endcelldefine
+
+`default_nettype wire
+`endif // BRTHOLD__TH12_1_V

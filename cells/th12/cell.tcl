@@ -1,0 +1,29 @@
+# brthold__th12_1 -- the definition of the cell, read by every step.
+# Ports in order (the order of the schematic's .subckt line, the extracted
+# netlist, the LEF and the Verilog model), function and device sizes.
+# A TH1n gate needs no hysteresis: its set condition (any input 1) and its
+# reset condition (all inputs 0) cover every input vector, so it is OR2.
+set cell [dict create \
+    name      brthold__th12_1 \
+    gate      TH12 \
+    topology  static \
+    drive     1 \
+    ports     {A B VGND VNB VPB VPWR Z} \
+    inputs    {A B} \
+    outputs   {Z} \
+    supplies  {VGND ground VNB pwell VPB nwell VPWR power} \
+    threshold 1 \
+    function  {A|B} \
+    set_when   {at least 1 of A B is 1} \
+    reset_when {A B all 0} \
+    height    5.44 \
+    site      brthold_dbl \
+]
+# Device groups and sizes (um); one line a device in brthold__th12_1.spice.
+#   group     model                       W     L     devices
+dict set cell sizes {
+    set_n     sky130_fd_pr__nfet_01v8     0.65  0.15  {MN1 MN2}
+    reset_p   sky130_fd_pr__pfet_01v8     1.00  0.15  {MP1 MP2}
+    out_n     sky130_fd_pr__nfet_01v8     0.65  0.15  {MN3}
+    out_p     sky130_fd_pr__pfet_01v8_hvt 1.00  0.15  {MP3}
+}

@@ -1,0 +1,95 @@
+// brthold__th22st_1 -- TH22 threshold gate (the C-element) with hysteresis,
+// static topology, drive 1. Behavioural model for simulation (Icarus
+// Verilog, -g2012).
+//
+// Function: Z rises when A and B are both 1 and falls only when both are 0;
+// otherwise Z holds its value.
+//   Z+ = AB + Z(A + B)
+//
+// Ports follow the cell's definition (cells/th22st/cell.tcl):
+//   A B VGND VNB VPB VPWR Z
+// As in the kit's models, the supplies are ports only when USE_POWER_PINS is
+// defined; otherwise they are supply0/supply1 nets inside the module. With
+// power pins, Z is x unless VPWR is 1 and VGND is 0.
+//
+// The specify block's delays are written from the Liberty file by the
+// Liberty area.
+
+`ifndef BRTHOLD__TH22ST_1_V
+`define BRTHOLD__TH22ST_1_V
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+`ifndef BRTHOLD__UDP_TH22_HYST_V
+`define BRTHOLD__UDP_TH22_HYST_V
+// Level-sensitive state table of TH22 with hysteresis. An x input gives a
+// defined output only where both of its values give the same one.
+primitive brthold__udp_th22_hyst (Q, A, B);
+    output Q;
+    input  A, B;
+    reg    Q;
+    table
+    //  A B : Q : Q+
+        1 1 : ? : 1 ;   // set: both inputs are 1
+        0 0 : ? : 0 ;   // reset: both inputs are 0
+        1 ? : 1 : 1 ;   // hold 1
+        ? 1 : 1 : 1 ;
+        0 ? : 0 : 0 ;   // hold 0
+        ? 0 : 0 : 0 ;
+    endtable
+endprimitive
+`endif
+
+`celldefine
+module brthold__th22st_1 (
+    A   ,
+    B   ,
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB ,
+    VPB ,
+    VPWR,
+`endif
+    Z
+);
+
+    // Module ports
+    input  A   ;
+    input  B   ;
+    output Z   ;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB ;
+    input  VPB ;
+    input  VPWR;
+`else
+    // Module supplies
+    supply0 VGND;
+    supply0 VNB ;
+    supply1 VPB ;
+    supply1 VPWR;
+`endif
+
+    // Local signals
+    wire th_out;
+    wire pwrgood;
+
+    brthold__udp_th22_hyst th0  (th_out, A, B);
+    assign pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    buf                    buf0 (Z, pwrgood ? th_out : 1'bx);
+
+// BEGIN specify -- delays (ns) written from the Liberty file by the Liberty
+// area: one line an input, ( min:typ:max rise , min:typ:max fall ). The
+// values below are placeholders until that area writes them.
+specify
+    ( A +=> Z ) = ( 0:0:0 , 0:0:0 ) ;
+    ( B +=> Z ) = ( 0:0:0 , 0:0:0 ) ;
+endspecify
+// END specify
+
+endmodule
+`endcelldefine
+
+`default_nettype wire
+`endif // BRTHOLD__TH22ST_1_V
