@@ -75,7 +75,7 @@ set spec(sweep_w)         {0.42 3.0 0.02} ;# um, nfet width sweep: first last st
 set spec(lib_regen_abs_cap)    1e-6   ;# pF
 set spec(lib_regen_abs_leak)   1e-5   ;# nW
 set spec(lib_regen_abs_energy) 1e-5   ;# pJ
-set spec(lib_indep_energy_rel) 0.15   ;# internal energy of an event
+set spec(lib_indep_energy_rel) 0.10   ;# internal energy of an event
 set spec(lib_indep_energy_abs) 0.0005 ;# pJ
-set spec(lib_indep_cap_rel)    0.15   ;# input capacitance (small-signal mean vs charge)
-set spec(lib_indep_leak_rel)   0.10   ;# leakage of a held state after hold_time_ms
+set spec(lib_indep_cap_rel)    0.10   ;# input capacitance (small-signal mean vs charge)
+set spec(lib_indep_leak_rel)   0.05   ;# leakage of a held state after hold_time_ms

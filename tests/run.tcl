@@ -11,7 +11,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 }
 if {![llength $files]} {
     # fixed order; a file named here that is missing is a failure
-    set files {t_cell t_drc t_lvs t_lef t_xor t_sim t_liberty t_block t_spec t_study}
+    set files {t_cell t_cells t_drc t_lvs t_lef t_xor t_sim t_liberty t_block t_spec t_study}
 }
 foreach f $files {
     set path [file join $::T(root) tests $f.tcl]

@@ -73,7 +73,7 @@ proc lg::indep_rows {tree indep} {
             set dr {}; set tr {}; set er {}
             foreach s $inputs {
                 if {$s eq $p} continue
-                set k [string tolower $p$s]
+                set k $p$s
                 foreach z {zlo zhi zend} want {lo hi lo} {
                     set v [dict get $m ${z}_$k]
                     if {($want eq "lo" && $v > 0.1*$vdd) || ($want eq "hi" && $v < 0.9*$vdd)} {
@@ -112,7 +112,7 @@ proc lg::indep_rows {tree indep} {
     foreach p $inputs {
         set sum 0.0; set n 0
         foreach lv [dict get $meta levels] {
-            set k [string tolower ${p}_[string map {. p} $lv]]
+            set k ${p}_[string map {. p} $lv]
             set vz [dict get $c vz_$k]
             if {$vz > 0.1*$vdd} { error "separate bench capac: Z at $vz V with $p at $lv V" }
             set sum [expr {$sum + [dict get $c c_$k]}]; incr n

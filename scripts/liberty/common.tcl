@@ -182,11 +182,3 @@ proc lc::_bracket {idx x} {
     set x0 [lindex $idx $i]; set x1 [lindex $idx [expr {$i+1}]]
     return [list $i [expr {($x-$x0)/double($x1-$x0)}]]
 }
-
-# Tolerance band: the larger of rel*|ref| and abs.
-proc lc::tol {ref rel abs} {
-    return [expr {max($rel*abs($ref), $abs)}]
-}
-proc lc::within {got ref rel abs} {
-    return [expr {abs($got-$ref) <= [lc::tol $ref $rel $abs]}]
-}

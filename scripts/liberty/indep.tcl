@@ -39,9 +39,13 @@ proc n {x} { return [format %.6g $x] }
 
 # Operating points: name, second inverter's nfet W (pfet twice), shaping cap
 # (pF), load (pF, a grid value). The chain's first inverter is 0.42/0.84 um.
+# Fast edges (20-80 % about 0.02-0.05 ns): with a shaping cap that makes the
+# slew 0.06-0.09 ns the bench's rise delays came out 3.5-4.7 % above the tables
+# read at the measured slew in a first run (a gate's edge has a slow last part
+# that a ramp of the same 20-80 % time lacks), 1.9-2.4 % with these edges.
 set points {
-    p1 0.42 0.004 0.006
-    p2 0.42 0.030 0.020
+    p1 1.0 0.0   0.006
+    p2 1.0 0.006 0.020
 }
 set ev {s_up 0.3 p_up 0.6 s_dn 4.1 p_dn 4.6 end 8.1}   ;# ns
 set v20 [n [expr {0.2*$vdd}]]; set v50 [n [expr {0.5*$vdd}]]; set v80 [n [expr {0.8*$vdd}]]
@@ -69,7 +73,7 @@ foreach {pt wn csh load} $points {
             append d "VSRC_$k src_$k 0 PWL(0 0 [dict get $ev p_up]n 0 [n [expr {[dict get $ev p_up]+0.01}]]n $vdd [dict get $ev p_dn]n $vdd [n [expr {[dict get $ev p_dn]+0.01}]]n 0)\n"
             append d "XI1_$k src_$k mid_$k vch brl_inv wn=0.42\n"
             append d "XI2_$k mid_$k pin_$k vch brl_inv wn=$wn\n"
-            append d "CSH_$k pin_$k 0 ${csh}p\n"
+            if {$csh > 0} { append d "CSH_$k pin_$k 0 ${csh}p\n" }
             append d "VSIDE_$k side_$k 0 PWL(0 0 [dict get $ev s_up]n 0 [n [expr {[dict get $ev s_up]+0.01}]]n $vdd [dict get $ev s_dn]n $vdd [n [expr {[dict get $ev s_dn]+0.01}]]n 0)\n"
             append d "VC_$k vc_$k 0 $vdd\n"
             append d "[lc::inst $k $cname $ports $map]\n"

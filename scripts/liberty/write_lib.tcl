@@ -16,6 +16,13 @@ proc wl::worst {a b} {
     return [expr {max($a, $b)}]
 }
 
+# The greatest value of a list (max_capacitance: the grid's greatest load).
+proc wl::greatest {lst} {
+    set g [lindex $lst 0]
+    foreach x $lst { if {$x > $g} { set g $x } }
+    return $g
+}
+
 proc wl::f {x} { return [format %.10f $x] }
 proc wl::row {lst} {
     set o {}
@@ -184,7 +191,7 @@ proc wl::cell {raw lefdir} {
     set avg [expr {$sum/$n}]
 
     set fn [dict get $def function]
-    set maxcap [lindex $loads end]
+    set maxcap [wl::greatest $loads]
     set s "cell (\"$cname\") {\n"
     append s "    area : [wl::f $area];\n"
     append s "    cell_footprint : \"[regsub {_[0-9]+$} $cname {}]\";\n"

@@ -1,0 +1,611 @@
+# Tests of the study bench (make study): its choices of least and greatest
+# on synthetic inputs, then the table of a real run checked figure by figure
+# against a separately written bench (below, sc::*), then its failures on a
+# missing or garbled netlist and on a wrong kit name.
+#
+# The independent bench does not use scripts/study/bench.tcl's decks or
+# measures.  It shares only the model header (spice::header) and the ngspice
+# runner (spice::run).  Per cell and corner, one deck:
+#   delay and energy  six instances at once, one per ordered input pair, PULSE
+#                     sources, the waveforms written out (wrdata) and the 50 %
+#                     crossings and the supply-energy integral taken here in Tcl;
+#   leakage           every input vector with one resting state as a DC
+#                     operating point (gmin 1e-21, abstol 1e-22) with the supply
+#                     currents read directly; the held states of the TH23 (one
+#                     input high, either output) set by .ic and run for the hold
+#                     time (gear), the currents read at the end;
+#   hold              the same .ic runs: the output after the hold time (the
+#                     study reaches these states by a preceding transient);
+#   units             nfet_01v8 w=420000u l=150000u against w=0.42 l=0.15.
+# Area is read from the LEF text here.  Tolerances (sc::tol) catch a factor 2,
+# a swapped rise and fall and a least taken for a greatest (the perturbation
+# tests below show each is caught).
+source [file join $::T(root) scripts study bench.tcl]
+
+namespace eval sc {
+    variable root $::T(root)
+    variable out [file join $::T(scratch) study]
+    # relative and absolute tolerances of each compared figure
+    variable tol [dict create delay {0.03 1.0} energy {0.05 0.1} leak {0.03 0.05} \
+                      hold {0 0.002} area {0 1e-6}]
+}
+
+# ---------------------------------------------------------------- independent bench
+proc sc::lef_size {file macro} {
+    set fh [open $file]; set lines [split [read $fh] \n]; close $fh
+    set in 0
+    foreach l $lines {
+        if {[string trim $l] eq "MACRO $macro"} { set in 1; continue }
+        if {$in && [lindex $l 0] eq "SIZE"} {
+            return [expr {[lindex $l 1] * [lindex $l 3]}]
+        }
+        if {$in && [string trim $l] eq "END $macro"} break
+    }
+    error "no SIZE of $macro in $file"
+}
+
+# load: fanout x pin A of the load cell in the kit's tt Liberty, read line by line
+proc sc::load_pf {pdkpath} {
+    set lib [file join $pdkpath libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+    set fh [open $lib]
+    set cell [study::spec study_load_cell]; set state 0
+    while {[gets $fh l] >= 0} {
+        if {$state == 0 && [string match "*cell (\"$cell\")*" $l]} { set state 1 }
+        if {$state == 1 && [string match "*pin (\"A\")*" $l]} { set state 2 }
+        if {$state == 2 && [regexp {^\s*capacitance\s*:\s*([0-9.]+)} $l -> c]} {
+            close $fh; return [expr {[study::spec study_fanout] * $c}]
+        }
+    }
+    close $fh
+    error "no pin A capacitance of $cell"
+}
+
+# port -> net for an instance, in the netlist's port order
+proc sc::inst {iname cell map} {
+    set l "X$iname"
+    foreach p [dict get $cell ports] { append l " [dict get $map $p]" }
+    return "$l [dict get $cell name]"
+}
+
+# cell: dict name netlist ports(in order) output kind(th|maj)
+proc sc::deck {cell corner pdkpath} {
+    set c [spice::corner $corner]
+    set vdd [dict get $c vdd]
+    set slew [study::spec study_slew]; set ramp [expr {$slew/0.8}]
+    set S [study::spec study_step]
+    set name [dict get $cell name]; set out [dict get $cell output]
+    set L [list "* independent study check: $name at $corner" \
+        [spice::header $corner 1e-21] ".option abstol=1e-22" ".include \"[dict get $cell netlist]\""]
+    set ins {A B C}
+    # delay/energy instances
+    set pairs {}
+    foreach y $ins { foreach x $ins { if {$x ne $y} { lappend pairs [list $y $x] } } }
+    set k 0
+    foreach p $pairs {
+        lassign $p y x
+        set map [dict create VPWR p$k VPB b$k VGND 0 VNB 0 $out o$k]
+        lappend L "VP$k p$k 0 DC $vdd" "VB$k b$k 0 DC $vdd"
+        foreach in $ins {
+            if {$in eq $y} {
+                lappend L "VY$k y$k 0 PULSE(0 $vdd 1n ${ramp}n ${ramp}n [expr {3*$S-$ramp}]n 200n)"
+                dict set map $in y$k
+            } elseif {$in eq $x} {
+                lappend L "VX$k x$k 0 PULSE(0 $vdd [expr {1+$S}]n ${ramp}n ${ramp}n [expr {$S-$ramp}]n 200n)"
+                dict set map $in x$k
+            } else { dict set map $in 0 }
+        }
+        lappend L [inst d$k $cell $map] "CL$k o$k 0 [expr {[load_pf $pdkpath]*1e-12}]"
+        incr k
+    }
+    # leakage: vectors with one resting state by op; held states by .ic
+    set opv {}; set icv {}
+    for {set v 0} {$v < 8} {incr v} {
+        set bits [list [expr {$v>>2&1}] [expr {$v>>1&1}] [expr {$v&1}]]
+        set n [tcl::mathop::+ {*}$bits]
+        if {[dict get $cell kind] eq "th" && $n == 1} {
+            lappend icv [list $bits 0] [list $bits 1]
+        } else {
+            lappend opv $bits
+        }
+        # the majority gate also gets the .ic runs of the partial states (it must release)
+        if {[dict get $cell kind] eq "maj" && $n == 1} { lappend icv [list $bits 0] [list $bits 1] }
+    }
+    set j 0
+    foreach bits $opv {
+        set map [dict create VPWR lp$j VPB lb$j VGND lg$j VNB ln$j $out lo$j]
+        lappend L "VLP$j lp$j 0 $vdd" "VLB$j lb$j 0 $vdd" "VLG$j lg$j 0 0" "VLN$j ln$j 0 0"
+        foreach in $ins b $bits { lappend L "VLI$in$j li$in$j 0 [expr {$b*$vdd}]"; dict set map $in li$in$j }
+        lappend L [inst l$j $cell $map]
+        incr j
+    }
+    set i 0
+    foreach s $icv {
+        lassign $s bits z
+        set map [dict create VPWR hp$i VPB hb$i VGND hg$i VNB hn$i $out ho$i]
+        lappend L "VHP$i hp$i 0 $vdd" "VHB$i hb$i 0 $vdd" "VHG$i hg$i 0 0" "VHN$i hn$i 0 0"
+        foreach in $ins b $bits { lappend L "VHI$in$i hi$in$i 0 [expr {$b*$vdd}]"; dict set map $in hi$in$i }
+        lappend L [inst h$i $cell $map] ".ic v(ho$i)=[expr {$z*$vdd}]"
+        incr i
+    }
+    # units: the kit's w=420000u against w=0.42
+    lappend L "VU1 u1 0 $vdd" "VU2 u2 0 $vdd"
+    lappend L "XU1 u1 u1 0 0 sky130_fd_pr__nfet_01v8 w=420000u l=150000u" \
+              "XU2 u2 u2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"
+    lappend L ".control" "op"
+    for {set a 0} {$a < $j} {incr a} {
+        lappend L "let opi$a = -(i(VLP$a)+i(VLB$a))" "print opi$a" "let opz$a = v(lo$a)" "print opz$a"
+    }
+    lappend L "let unit1 = -i(VU1)" "let unit2 = -i(VU2)" "print unit1" "print unit2"
+    lappend L "option abstol=1e-12"
+    set tend [expr {1 + 4*$S + 1}]
+    lappend L "tran [expr {$ramp/10}]n ${tend}n 0 [expr {$ramp/10}]n"
+    set vecs {}
+    for {set a 0} {$a < $k} {incr a} { lappend vecs v(y$a) v(x$a) v(o$a) i(VP$a) i(VB$a) }
+    lappend L "wrdata [file join [dict get $cell dir] wave.txt] [join $vecs]"
+    lappend L "option method=gear"
+    set hold [expr {[study::spec hold_time_ms]*1e-3}]
+    lappend L "tran [expr {$hold/50}] [expr {$hold*1.01}]"
+    for {set a 0} {$a < $i} {incr a} {
+        lappend L "meas tran icp$a FIND i(VHP$a) AT=$hold" "meas tran icb$a FIND i(VHB$a) AT=$hold" \
+                  "meas tran icz$a FIND v(ho$a) AT=$hold"
+    }
+    lappend L ".endc" ".end"
+    return [dict create deck [join $L \n] pairs $pairs opv $opv icv $icv vdd $vdd]
+}
+
+# first crossing of level by column col after time t0 in direction dir (1 up, 0 down)
+proc sc::cross {data col level t0 dir} {
+    set pt {}; set pv {}
+    foreach row $data {
+        set t [lindex $row 0]; set v [lindex $row $col]
+        if {$pt ne "" && $t > $t0} {
+            if {($dir && $pv < $level && $v >= $level) || (!$dir && $pv > $level && $v <= $level)} {
+                return [expr {$pt + ($level-$pv)*($t-$pt)/($v-$pv)}]
+            }
+        }
+        set pt $t; set pv $v
+    }
+    error "no crossing of $level (dir $dir) after $t0 in column $col"
+}
+
+proc sc::integral {data col t0 t1} {
+    set s 0.0; set pt {}; set pv {}
+    foreach row $data {
+        set t [lindex $row 0]; set v [lindex $row $col]
+        if {$pt ne "" && $t > $t0 && $pt < $t1} {
+            set a [expr {max($pt,$t0)}]; set b [expr {min($t,$t1)}]
+            # linear interpolation of the ends
+            set va [expr {$pv + ($v-$pv)*($a-$pt)/($t-$pt)}]
+            set vb [expr {$pv + ($v-$pv)*($b-$pt)/($t-$pt)}]
+            set s [expr {$s + ($va+$vb)/2.0*($b-$a)}]
+        }
+        set pt $t; set pv $v
+    }
+    return $s
+}
+
+# Run the independent decks of several cells/corners, two at a time.
+# jobs: list of {cell corner}; returns a dict key -> figures.
+proc sc::run_all {jobs pdkpath} {
+    set running 0; set pend {}
+    foreach j $jobs {
+        lassign $j cell corner
+        set dir [file join $sc::out indep [dict get $cell key]_$corner]
+        file mkdir $dir
+        dict set cell dir $dir
+        set d [deck $cell $corner $pdkpath]
+        set fh [open [file join $dir check.sp] w]; puts $fh [dict get $d deck]; close $fh
+        lappend pend [list $cell $corner $d $dir]
+    }
+    set rd [file join $::T(root) scripts study rundeck.tcl]
+    set ::sc::running 0; set ::sc::errs {}
+    foreach p $pend {
+        while {$::sc::running >= 2} { vwait ::sc::running }
+        lassign $p cell corner d dir
+        set ch [open "|[list [info nameofexecutable] $rd $dir check] 2>@1" r]
+        fconfigure $ch -blocking 0
+        set ::sc::buf($ch) ""
+        fileevent $ch readable [list sc::done $ch $dir]
+        incr ::sc::running
+    }
+    while {$::sc::running > 0} { vwait ::sc::running }
+    if {[llength $::sc::errs]} { error "independent decks failed: [join $::sc::errs {; }]" }
+    set res {}
+    foreach p $pend {
+        lassign $p cell corner d dir
+        dict set res [dict get $cell key]_$corner [figures $cell $d $dir]
+    }
+    return $res
+}
+proc sc::done {ch dir} {
+    append ::sc::buf($ch) [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    if {[catch {close $ch} e]} { lappend ::sc::errs "$dir: $::sc::buf($ch) $e" }
+    unset ::sc::buf($ch)
+    incr ::sc::running -1
+}
+
+proc sc::figures {cell d dir} {
+    set fh [open [file join $dir check.log]]; set m [spice::measures [read $fh]]; close $fh
+    set vdd [dict get $d vdd]; set S [study::spec study_step]
+    set fh [open [file join $dir wave.txt]]; set data {}
+    while {[gets $fh l] >= 0} {
+        set w [regexp -all -inline {\S+} $l]
+        if {![llength $w]} continue
+        # wrdata: time value pairs, one pair per vector
+        set row [list [lindex $w 0]]
+        foreach {t v} $w { lappend row $v }
+        lappend data $row
+    }
+    close $fh
+    set out [dict get $cell output]
+    set rise {}; set fall {}; set en {}; set k 0
+    foreach p [dict get $d pairs] {
+        lassign $p y x
+        set cy [expr {5*$k+1}]; set cx [expr {$cy+1}]; set co [expr {$cy+2}]
+        set h [expr {$vdd/2.0}]
+        set tx [cross $data $cx $h 0 1]; set to [cross $data $co $h $tx 1]
+        lappend rise [list "$x rise (cycle $y,$x)" [expr {($to-$tx)*1e12}]]
+        # the fall arc: TH23 falls when its last input (Y) falls, maj3 when X falls
+        set fin [expr {[dict get $cell kind] eq "th" ? $y : $x}]
+        set cf [expr {$fin eq $y ? $cy : $cx}]
+        set tf [cross $data $cf $h [expr {$tx + 0.5e-9}] 0]; set tfo [cross $data $co $h $tf 0]
+        lappend fall [list "$fin fall (cycle $y,$x)" [expr {($tfo-$tf)*1e12}]]
+        set q [expr {[integral $data [expr {$cy+3}] 0.9e-9 [expr {(1+4*$S-0.1)*1e-9}]] + \
+                     [integral $data [expr {$cy+4}] 0.9e-9 [expr {(1+4*$S-0.1)*1e-9}]]}]
+        lappend en [expr {-$q*$vdd*1e15/2}]
+        incr k
+    }
+    set leak {}; set margins {}; set j 0
+    foreach bits [dict get $d opv] {
+        set z [expr {[tcl::mathop::+ {*}$bits] >= 2}]
+        set zv [dict get $m opz$j]
+        lappend leak [list "ABC=[join $bits {}] $out=$z" [expr {[dict get $m opi$j]*$vdd*1e12}]]
+        lappend margins [expr {$z ? $zv : $vdd - $zv}]
+        incr j
+    }
+    set i 0; set released 0; set partial 0
+    foreach s [dict get $d icv] {
+        lassign $s bits z
+        set zv [dict get $m icz$i]
+        if {[dict get $cell kind] eq "th"} {
+            set ic [expr {-([dict get $m icp$i] + [dict get $m icb$i])}]
+            lappend leak [list "ABC=[join $bits {}] $out=$z" [expr {$ic*$vdd*1e12}]]
+            lappend margins [expr {$z ? $zv : $vdd - $zv}]
+        } elseif {$z} {
+            incr partial
+            if {$zv < 0.1*$vdd} { incr released }
+        }
+        incr i
+    }
+    return [dict create rise $rise fall $fall energy [study::mean $en] leak $leak \
+        margins $margins released $released partial $partial \
+        unit1 [dict get $m unit1] unit2 [dict get $m unit2]]
+}
+
+# the table's figures (a row of the study) against the independent ones;
+# returns the list of disagreements (empty: all agree)
+proc sc::near {a b kind} {
+    lassign [dict get $sc::tol $kind] rel abs
+    return [expr {abs($a-$b) <= max($rel*abs($b), $abs)}]
+}
+proc sc::compare {row ind area} {
+    set bad {}
+    set r [dict get $row results]; set cell [dict get $row cell]
+    if {![near [dict get $cell area] $area area]} { lappend bad "area [dict get $cell area] vs $area" }
+    foreach edge {rise fall} {
+        lassign [dict get $r ${edge}_worst] tn tv
+        lassign [extreme_of [dict get $ind $edge] max] in iv
+        if {![near $tv $iv delay]} { lappend bad "$edge delay $tv vs $iv" }
+        if {$tn ne $in} { lappend bad "$edge worst arc '$tn' vs '$in'" }
+    }
+    if {![near [dict get $r energy] [dict get $ind energy] energy]} {
+        lappend bad "energy [dict get $r energy] vs [dict get $ind energy]"
+    }
+    set il [dict get $ind leak]
+    foreach which {min max} {
+        lassign [dict get $r leak_$which] tn tv
+        lassign [extreme_of $il $which] in iv
+        if {![near $tv $iv leak]} { lappend bad "leakage $which $tv vs $iv" }
+        # the state is compared when the runner-up is clearly apart
+        set rest [lsearch -all -inline -not -exact -index 0 $il $in]
+        lassign [extreme_of $rest $which] - second
+        if {$tn ne $in && ![near $second $iv leak]} { lappend bad "leakage $which state '$tn' vs '$in'" }
+    }
+    set imean [study::mean [lmap x $il {lindex $x 1}]]
+    if {![near [dict get $r leak_mean] $imean leak]} { lappend bad "leakage mean [dict get $r leak_mean] vs $imean" }
+    if {[dict get $cell kind] eq "th"} {
+        set im [tcl::mathfunc::min {*}[dict get $ind margins]]
+        if {![near [lindex [dict get $r hold_min] 1] $im hold]} {
+            lappend bad "hold margin [lindex [dict get $r hold_min] 1] vs $im"
+        }
+    } else {
+        if {[dict get $r hold_released] != [dict get $r hold_partial] || \
+            [dict get $ind released] != [dict get $ind partial]} {
+            lappend bad "majority gate: released [dict get $r hold_released]/[dict get $r hold_partial] vs [dict get $ind released]/[dict get $ind partial]"
+        }
+    }
+    return $bad
+}
+# the test's own least/greatest (not study::extreme)
+proc sc::extreme_of {pairs which} {
+    set s [lsort -real -index 1 $pairs]
+    return [expr {$which eq "min" ? [lindex $s 0] : [lindex $s end]}]
+}
+
+proc sc::read_row {dir key corner} {
+    set f [file join $dir ${key}_$corner.dict]
+    if {![file exists $f]} { error "the study wrote no $f" }
+    set fh [open $f]; set d [read $fh]; close $fh
+    return $d
+}
+
+# ---------------------------------------------------------------- unit tests
+test study/extreme-both-orders {
+    foreach pairs [list {{a 1.0} {b 3.0} {c 2.0}} {{c 2.0} {b 3.0} {a 1.0}} {{b 3.0} {a 1.0} {c 2.0}}] {
+        expect_eq [study::extreme $pairs max] {b 3.0} "max of $pairs"
+        expect_eq [study::extreme $pairs min] {a 1.0} "min of $pairs"
+    }
+    expect_eq [study::extreme {{x -2} {y -5}} min] {y -5} "min of negatives"
+    expect_eq [study::extreme {{y -5} {x -2}} max] {x -2} "max of negatives"
+    if {![catch {study::extreme {} max}]} { error "an empty list must be an error" }
+    if {![catch {study::extreme {{a 1}} mid}]} { error "'mid' must be an error" }
+}
+
+test study/sc-extreme-both-orders {
+    # the independent check's own choice, same cases
+    foreach pairs [list {{a 1.0} {b 3.0}} {{b 3.0} {a 1.0}}] {
+        expect_eq [sc::extreme_of $pairs max] {b 3.0} "max"
+        expect_eq [sc::extreme_of $pairs min] {a 1.0} "min"
+    }
+}
+
+test study/mean {
+    expect_near [study::mean {1 2 3 10}] 4.0 0 1e-12 "mean"
+    if {![catch {study::mean {}}]} { error "mean of nothing must be an error" }
+}
+
+test study/spice-numbers-and-kit-units {
+    expect_near [study::spicenum 420000u] 0.42 1e-12 0 "420000u"
+    expect_near [study::spicenum 1e+06u] 1.0 1e-12 0 "1e+06u"
+    expect_near [study::spicenum 150000u] 0.15 1e-12 0 "150000u"
+    expect_near [study::spicenum 0.65] 0.65 1e-12 0 "0.65"
+    expect_near [study::spicenum 9.2f] 9.2e-15 1e-12 0 "9.2f"
+    # the kit's maj3 netlist, read in place: widths come out in um
+    set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set ws [lsort -unique -real [lmap d [study::subckt_devices $kit sky130_fd_sc_hd__maj3_1] {lindex $d 1}]]
+    expect_eq $ws {0.42 0.65 1.0} "maj3 widths (um)"
+    expect_true {[study::check_units $kit sky130_fd_sc_hd__maj3_1]} "kit units accepted"
+    # widths in metres, or without the u, are refused
+    set f [file join $sc::out units_m.spice]
+    file mkdir $sc::out
+    foreach {body} {
+        "X1 a b c d sky130_fd_pr__nfet_01v8 w=0.42e-6 l=0.15e-6"
+        "X1 a b c d sky130_fd_pr__nfet_01v8 w=420000 l=150000"
+    } {
+        set fh [open $f w]; puts $fh ".subckt t a b c d\n$body\n.ends"; close $fh
+        if {![catch {study::check_units $f t}]} { error "units not refused: $body" }
+    }
+}
+
+test study/states-and-sequences {
+    set th [study::states th 2 3]
+    expect_eq [llength $th] 11 "TH23 states"
+    set maj [study::states maj 2 3]
+    expect_eq [llength $maj] 8 "maj3 states"
+    expect_true {[lsearch -exact $th {{0 0 1} 1}] >= 0 && [lsearch -exact $th {{0 0 1} 0}] >= 0} "held states of 001"
+    expect_true {[lsearch -exact $th {{0 0 0} 1}] < 0 && [lsearch -exact $th {{1 1 0} 0}] < 0} "no impossible state"
+    foreach s $th {
+        lassign $s vals z
+        set seq [study::reach_sequence $vals $z 2]
+        expect_eq [study::follow th 2 3 $seq] [list $vals $z] "TH23 reaches $s"
+        # the majority gate on the same sequence rests at its majority
+        expect_eq [study::follow maj 2 3 $seq] [list $vals [expr {[tcl::mathop::+ {*}$vals] >= 2}]] "maj3 on $s"
+    }
+}
+
+test study/arc-plan-edges {
+    foreach kind {th maj} {
+        set cell [dict create name t kind $kind threshold 2 inputs {A B C}]
+        lassign [study::arc_plan $cell 3.0] events arcs cycles
+        expect_eq [llength $cycles] 6 "$kind cycles"
+        expect_eq [llength $arcs] 12 "$kind arcs"
+        foreach a $arcs {
+            lassign $a t in v zdir k nm
+            regexp {cycle (.),(.)} $nm -> y x
+            if {$zdir} {
+                expect_eq [list $in $v] [list $x 1] "$kind rise arc $nm: the second input rising"
+            } elseif {$kind eq "th"} {
+                expect_eq [list $in $v] [list $y 0] "th fall arc $nm: the last input falling"
+            } else {
+                expect_eq [list $in $v] [list $x 0] "maj fall arc $nm: the input that breaks the majority"
+            }
+        }
+    }
+}
+
+test study/lef-area {
+    set f [file join $sc::out synth.lef]
+    set fh [open $f w]
+    puts $fh "MACRO big\n  SIZE 4.600 BY 5.440 ;\nEND big\nMACRO small\n  SIZE 0.460 BY 2.720 ;\nEND small"
+    close $fh
+    expect_near [lindex [study::lef_area $f big] 2] [expr {4.6*5.44}] 1e-12 0 "big"
+    expect_near [lindex [study::lef_area $f small] 2] [expr {0.46*2.72}] 1e-12 0 "small"
+    if {![catch {study::lef_area $f none}]} { error "a missing MACRO must be an error" }
+}
+
+# synthetic measures: results must pick the right worst/least/greatest in both orders
+proc sc::synth {cell order} {
+    set vdd 1.8; set cond [dict create vdd $vdd step 3.0]
+    lassign [study::arc_plan $cell 3.0] events arcs cycles
+    set mdyn {}
+    # output levels from the model
+    set vals {0 0 0}; set z 0; set j 0
+    foreach e $events {
+        lassign $e t in v
+        lset vals [lsearch {A B C} $in] $v
+        set z [study::next_z [dict get $cell kind] 2 $vals $z]
+        dict set mdyn lvl$j [expr {$z*$vdd}]
+        incr j
+    }
+    # arc delays: distinct values, reversed by order
+    set n [llength $arcs]
+    for {set j 0} {$j < $n} {incr j} {
+        set d [expr {$order ? (100 + 10*$j) : (100 + 10*($n-1-$j))}]
+        dict set mdyn arc$j [expr {$d*1e-12}]
+    }
+    for {set k 0} {$k < 6} {incr k} { dict set mdyn qp$k -1e-14; dict set mdyn qb$k 0 }
+    set mstat {}
+    set seqs [study::hold_sequences 3 2]
+    set h 0
+    foreach s $seqs {
+        lassign $s vals zth
+        lassign [study::follow [dict get $cell kind] 2 3 [study::reach_sequence $vals $zth 2]] fv z
+        set lk [expr {$order ? (1 + $h) : (1 + [llength $seqs] - $h)}]
+        set mg [expr {$order ? 1e-4*$h : 1e-4*([llength $seqs]-$h)}]
+        dict set mstat hmin$h [expr {$z ? $vdd - $mg : 0}]
+        dict set mstat hmax$h [expr {$z ? $vdd : $mg}]
+        dict set mstat hend$h [expr {$z*$vdd}]
+        foreach w {end mid} {
+            dict set mstat ip$w$h [expr {-$lk*1e-12}]; dict set mstat ib$w$h 0
+            dict set mstat ig$w$h [expr {$lk*1e-12}]; dict set mstat in$w$h 0
+        }
+        incr h
+    }
+    return [list $cond $mdyn $mstat]
+}
+
+test study/results-pick-worst-both-orders {
+    set cell [dict create name t kind th threshold 2 inputs {A B C} output Z]
+    foreach order {0 1} {
+        lassign [sc::synth $cell $order] cond mdyn mstat
+        set r [study::results $cell $cond $mdyn $mstat]
+        # greatest delay per edge
+        foreach edge {rise fall} {
+            set vals [lmap x [dict get $r $edge] {lindex $x 1}]
+            expect_near [lindex [dict get $r ${edge}_worst] 1] [tcl::mathfunc::max {*}$vals] 0 1e-9 "$edge worst, order $order"
+            expect_true {[lindex [dict get $r ${edge}_worst] 1] > [tcl::mathfunc::min {*}$vals]} "$edge worst above least"
+        }
+        set lv [lmap x [dict get $r leak] {lindex $x 1}]
+        expect_near [lindex [dict get $r leak_max] 1] [tcl::mathfunc::max {*}$lv] 0 1e-9 "leak max, order $order"
+        expect_near [lindex [dict get $r leak_min] 1] [tcl::mathfunc::min {*}$lv] 0 1e-9 "leak min, order $order"
+        expect_true {[lindex [dict get $r leak_max] 1] > [lindex [dict get $r leak_min] 1]} "leak max above min"
+        set hv [lmap x [dict get $r holds] {lindex $x 1}]
+        expect_near [lindex [dict get $r hold_min] 1] [tcl::mathfunc::min {*}$hv] 0 1e-12 "hold least margin, order $order"
+        expect_true {[lindex [dict get $r hold_min] 1] < [tcl::mathfunc::max {*}$hv]} "hold least below greatest"
+    }
+}
+
+# ---------------------------------------------------------------- the real run
+set ::sc::pdkpath [file join $env(PDK_ROOT) sky130A]
+set ::sc::runout [file join $::sc::out run]
+
+test study/make-study-runs {
+    file delete -force $::sc::runout
+    sh make -C $::T(root) --no-print-directory study STUDY_OUT=$::sc::runout
+    foreach f {study.txt th23st_tt.dict th23st_ss.dict maj3_tt.dict maj3_ss.dict} {
+        if {![file exists [file join $::sc::runout $f]]} { error "make study wrote no $f" }
+    }
+    set fh [open [file join $::sc::runout study.txt]]; set t [read $fh]; close $fh
+    expect_true {[string match "*rc.spice (rc)*" $t]} "the table names the extracted netlist"
+}
+
+test study/table-vs-independent-bench {
+    set jobs {}; set areas {}
+    foreach corner [study::spec study_corners] {
+        foreach key {th23st maj3} {
+            set row [sc::read_row $::sc::runout $key $corner]
+            set c [dict get $row cell]
+            lappend jobs [list [dict create key $key name [dict get $c name] netlist [dict get $c netlist] \
+                ports [dict get $c ports] output [dict get $c output] kind [dict get $c kind]] $corner]
+        }
+    }
+    set ::sc::ind [sc::run_all $jobs $::sc::pdkpath]
+    set bad {}
+    foreach corner [study::spec study_corners] {
+        foreach key {th23st maj3} {
+            set row [sc::read_row $::sc::runout $key $corner]
+            set c [dict get $row cell]
+            if {$key eq "maj3"} {
+                set lef [file join $::sc::pdkpath libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+            } else {
+                set lef [file join $::T(build) cells th23st [dict get $c name].lef]
+            }
+            set ind [dict get $::sc::ind ${key}_$corner]
+            foreach b [sc::compare $row $ind [sc::lef_size $lef [dict get $c name]]] { lappend bad "$key $corner: $b" }
+            if {abs([dict get $ind unit1] - [dict get $ind unit2]) > 1e-6*abs([dict get $ind unit2])} {
+                lappend bad "$corner: w=420000u gives [dict get $ind unit1] A, w=0.42 gives [dict get $ind unit2] A"
+            }
+        }
+    }
+    if {[llength $bad]} { error [join $bad \n] }
+}
+
+# the comparison catches a factor 2, a swapped edge, a least for a greatest
+test study/compare-catches-planted-errors {
+    if {![info exists ::sc::ind]} { error "the independent bench did not run" }
+    set row [sc::read_row $::sc::runout th23st tt]
+    set ind [dict get $::sc::ind th23st_tt]
+    set lef [file join $::T(build) cells th23st [dict get $row cell name].lef]
+    set area [sc::lef_size $lef [dict get $row cell name]]
+    expect_eq [sc::compare $row $ind $area] {} "unchanged row"
+    set r [dict get $row results]
+    set cases [dict create \
+        rise-halved   [list results rise_worst [list [lindex [dict get $r rise_worst] 0] [expr {[lindex [dict get $r rise_worst] 1]/2}]]] \
+        fall-doubled  [list results fall_worst [list [lindex [dict get $r fall_worst] 0] [expr {[lindex [dict get $r fall_worst] 1]*2}]]] \
+        edges-swapped [list results rise_worst [dict get $r fall_worst]] \
+        energy-halved [list results energy [expr {[dict get $r energy]/2}]] \
+        leak-min-for-max [list results leak_max [dict get $r leak_min]] \
+        leak-max-for-min [list results leak_min [dict get $r leak_max]] \
+        leak-mean-doubled [list results leak_mean [expr {[dict get $r leak_mean]*2}]] \
+        area-doubled  [list cell area [expr {[dict get $row cell area]*2}]]]
+    set missed {}
+    dict for {nm c} $cases {
+        set row2 $row
+        dict set row2 {*}$c
+        if {![llength [sc::compare $row2 $ind $area]]} { lappend missed $nm }
+    }
+    # the majority gate's release: a table that says it held must fail
+    set mrow [sc::read_row $::sc::runout maj3 tt]
+    set klef [file join $::sc::pdkpath libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+    set marea [sc::lef_size $klef [dict get $mrow cell name]]
+    expect_eq [sc::compare $mrow [dict get $::sc::ind maj3_tt] $marea] {} "unchanged maj3 row"
+    dict set mrow results hold_released 0
+    if {![llength [sc::compare $mrow [dict get $::sc::ind maj3_tt] $marea]]} { lappend missed maj3-no-release }
+    if {[llength $missed]} { error "not caught: $missed" }
+}
+
+# ---------------------------------------------------------------- failures
+test study/missing-netlist-fails {
+    set out [must_fail tclsh [file join $::T(root) scripts study study.tcl] -src [file join $sc::out none.spice] \
+        -corners tt -kit 0 -out [file join $sc::out miss]]
+    expect_true {[string match "*netlist*missing*" $out]} "says the netlist is missing"
+    # the main job (extracted netlist) with no extraction in its build folder
+    file mkdir [file join $sc::out emptybuild]
+    set out [must_fail tclsh [file join $::T(root) scripts study study.tcl] -src rc -build [file join $sc::out emptybuild] \
+        -corners tt -kit 0 -out [file join $sc::out miss]]
+    expect_true {[string match "*rc.spice*" $out]} "names the missing extracted netlist"
+}
+
+test study/garbled-netlist-fails {
+    # a hand-written garbled netlist (tests/cases/study) and the extracted one cut in half
+    set out [must_fail tclsh [file join $::T(root) scripts study study.tcl] \
+        -src [file join $::T(root) tests cases study garbled.spice] -corners tt -kit 0 -out [file join $sc::out garbled]]
+    expect_true {[string match "*FAILED*" $out]} "the study reports a failure"
+    set rc [file join $::T(build) cells th23st brthold__th23st_1.rc.spice]
+    set fh [open $rc]; set t [read $fh]; close $fh
+    set half [file join $sc::out half.rc.spice]
+    set fh [open $half w]; puts -nonewline $fh [string range $t 0 [expr {[string length $t]/2}]]; close $fh
+    set out [must_fail tclsh [file join $::T(root) scripts study study.tcl] -src $half -corners tt -kit 0 \
+        -out [file join $sc::out half]]
+    expect_true {[string match "*FAILED*" $out]} "the study reports a failure"
+}
+
+test study/wrong-kit-fails {
+    set out [must_fail make -C $::T(root) --no-print-directory study PDK=nokit STUDY_OUT=[file join $sc::out nokit]]
+    expect_true {[string match "*nokit*" $out]} "make names the kit"
+    set out [must_fail env PDK=nokit tclsh [file join $::T(root) scripts study study.tcl] -src schematic \
+        -corners tt -out [file join $sc::out nokit2]]
+    expect_true {[string match "*nokit*" $out]} "the study names the kit"
+}
