@@ -6,6 +6,8 @@
 #   make liberty-lib    CELL=c  characterise and write $(BUILD)/liberty/<lib>.lib
 #   make liberty-commit CELL=c  liberty-lib, copy it to lib/<lib>.lib and write
 #                               its delays into the Verilog model's specify block
+#   make liberty-cases  CELL=c  rewrite tests/cases/liberty/*.patch from the
+#                               committed files (after each liberty-commit)
 # The netlist is the cell's extracted netlist with parasitics (make extract);
 # LIB_NETLIST may name another one for trials, but the gate fails unless the
 # committed file came from the .rc.spice netlist. ngspice runs LIB_JOBS decks
@@ -22,7 +24,7 @@ LIB_COMMITTED ?= $(ROOT)/lib/$(LIB_NAME).lib
 LIB_VERILOG  ?= $(ROOT)/cells/$(LIB_CELL)/$(LIB_CNAME).v
 LIB_TCL      := $(ROOT)/scripts/liberty
 
-.PHONY: liberty liberty-char liberty-indep liberty-lib liberty-commit
+.PHONY: liberty liberty-char liberty-indep liberty-lib liberty-commit liberty-cases
 
 liberty-char: check-env
 	@test -s $(LIB_NETLIST) || { echo "liberty: netlist $(LIB_NETLIST) is missing (make extract CELL=$(LIB_CELL))"; exit 1; }
@@ -41,11 +43,15 @@ liberty-commit: liberty-lib
 	cp $(LIB_FRESH) $(LIB_COMMITTED)
 	$(TCLSH) $(LIB_TCL)/specify.tcl -cell $(LIB_CELL) -lib $(LIB_COMMITTED) -verilog $(LIB_VERILOG)
 
+liberty-cases:
+	$(TCLSH) $(LIB_TCL)/make_cases.tcl -cell $(LIB_CELL) -corner $(LIB_CORNER)
+
 # the gate: the regeneration and the separate bench run one after the other
-# (each keeps LIB_JOBS ngspice runs going), then the checks
+# (each keeps LIB_JOBS ngspice runs going, also under make -j), then the checks
 liberty: check-env
 	@start=$$(date +%s); st=0; rm -f $(LIB_FRESH); \
-	 $(MAKE) --no-print-directory liberty-lib liberty-indep || st=1; \
+	 $(MAKE) --no-print-directory liberty-lib || st=1; \
+	 $(MAKE) --no-print-directory liberty-indep || st=1; \
 	 $(TCLSH) $(LIB_TCL)/gate.tcl -cell $(LIB_CELL) -lib $(LIB_COMMITTED) -fresh $(LIB_FRESH) \
 	   -indep $(LIB_RUN)/indep/indep.tcl -netlist $(LIB_NETLIST) -verilog $(LIB_VERILOG) \
 	   -sta $(STA) -out $(LIB_RUN)/gate || st=1; \

@@ -20,7 +20,7 @@ set ::tspec::pdkpath [file join $::env(PDK_ROOT) sky130A]
 proc ::tspec::make_spec {dir mode args} {
     set out [file join $::T(scratch) spec [file tail $dir]]
     file delete -force $out
-    set cmd [list make -C $dir --no-print-directory block-spec BLOCK_DIR=$out BLOCK_LIBDIR=/work/main/build/dev/block {*}$args]
+    set cmd [list make -C $dir --no-print-directory block-spec BLOCK_DIR=$out {*}$args]
     if {$mode eq "pass"} { return [sh {*}$cmd] }
     return [must_fail {*}$cmd]
 }

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797494987
+timestamp 1797495503
 << nwell >>
 rect -38 261 682 827
 << pwell >>
@@ -36,18 +36,24 @@ rect 468 982 479 1016
 rect 513 982 521 1016
 rect 468 957 521 982
 rect 189 911 242 957
-rect 27 101 80 177
-rect 27 67 35 101
-rect 69 67 80 101
-rect 27 47 80 67
+rect 27 165 80 177
+rect 27 131 35 165
+rect 69 131 80 165
+rect 27 97 80 131
+rect 27 63 35 97
+rect 69 63 80 97
+rect 27 47 80 63
 rect 110 101 166 177
 rect 110 67 121 101
 rect 155 67 166 101
 rect 110 47 166 67
-rect 196 101 266 177
-rect 196 67 221 101
-rect 255 67 266 101
-rect 196 47 266 67
+rect 196 165 266 177
+rect 196 131 221 165
+rect 255 131 266 165
+rect 196 97 266 131
+rect 196 63 221 97
+rect 255 63 266 97
+rect 196 47 266 63
 rect 296 101 352 177
 rect 296 67 307 101
 rect 341 67 352 101
@@ -88,9 +94,11 @@ rect 468 297 521 451
 rect 114 987 148 1021
 rect 200 987 234 1021
 rect 479 982 513 1016
-rect 35 67 69 101
+rect 35 131 69 165
+rect 35 63 69 97
 rect 121 67 155 101
-rect 221 67 255 101
+rect 221 131 255 165
+rect 221 63 255 97
 rect 307 67 341 101
 rect 479 67 513 101
 << pdiffc >>
@@ -107,16 +115,18 @@ rect 553 1041 607 1057
 rect 553 1007 563 1041
 rect 597 1007 607 1041
 rect 553 991 607 1007
+rect 268 931 468 957
 rect 159 888 189 911
 rect 159 872 226 888
 rect 159 838 182 872
 rect 216 838 226 872
 rect 159 822 226 838
 rect 159 791 189 822
-rect 268 756 468 957
-rect 268 722 320 756
-rect 354 722 468 756
-rect 268 675 468 722
+rect 268 756 339 931
+rect 268 722 289 756
+rect 323 722 339 756
+rect 268 701 339 722
+rect 268 675 468 701
 rect 159 565 189 591
 rect 268 565 468 591
 rect 266 497 296 523
@@ -163,7 +173,7 @@ rect 553 31 607 47
 << polycont >>
 rect 563 1007 597 1041
 rect 182 838 216 872
-rect 320 722 354 756
+rect 289 722 323 756
 rect 132 367 166 401
 rect 78 215 112 249
 rect 252 215 286 249
@@ -190,8 +200,8 @@ rect 182 872 216 888
 rect 479 872 513 982
 rect 216 838 513 872
 rect 182 822 216 838
-rect 114 722 320 756
-rect 354 722 370 756
+rect 114 722 289 756
+rect 323 722 339 756
 rect 114 717 148 722
 rect 114 649 148 683
 rect 114 599 148 615
@@ -217,19 +227,26 @@ rect 166 367 482 401
 rect 516 400 550 420
 rect 78 299 384 333
 rect 78 249 112 299
-rect 78 199 112 215
 rect 252 249 286 265
+rect 146 215 252 249
+rect 78 199 112 215
 rect 252 199 286 215
 rect 350 249 384 299
 rect 350 199 384 215
 rect 448 249 482 367
 rect 448 199 482 215
-rect 35 116 69 117
-rect 35 51 69 67
+rect 19 131 35 165
+rect 69 131 85 165
+rect 19 116 85 131
+rect 205 131 221 165
+rect 255 131 271 165
+rect 19 63 35 116
+rect 69 63 85 116
 rect 121 101 155 117
 rect 121 17 155 67
-rect 221 116 255 117
-rect 221 51 255 67
+rect 205 116 271 131
+rect 205 63 221 116
+rect 255 63 271 116
 rect 307 116 341 117
 rect 307 51 341 67
 rect 479 101 513 117
@@ -259,10 +276,10 @@ rect 305 527 339 561
 rect 397 527 431 561
 rect 581 527 615 561
 rect 516 420 550 454
-rect 35 101 69 116
-rect 35 82 69 101
-rect 221 101 255 116
-rect 221 82 255 101
+rect 35 97 69 116
+rect 35 82 69 97
+rect 221 97 255 116
+rect 221 82 255 97
 rect 307 101 341 116
 rect 307 82 341 101
 rect 29 -17 63 17

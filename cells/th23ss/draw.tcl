@@ -98,9 +98,12 @@ r poly 1.70 0.995 1.97 1.325            ;# B  on c4, row G
 r poly 2.19 0.995 2.46 1.325            ;# C  on c5, row G (right of c5)
 
 # ---------------------------------------------------------------- contacts
-# BN: one licon a node, low in the strip, so that the li1 above stays
-# 0.17 um below the gate-contact row
-foreach x {0.175 0.605 1.105 1.535 2.395} { c17 ndiffc $x 0.335 }
+# BN: sn1 (k0, k2) two licons each, their li1 0.08 wider at the sides and
+# flush with the licons at top and bottom; VGND (k1, k5) and ZB (k3) one
+# licon each, low in the strip, with li1 0.08 above and below it: either way
+# the li1 stays 0.17 um below the gate-contact pads of row G
+foreach x {0.175 1.105} { foreach y {0.315 0.655} { c17 ndiffc $x $y } }
+foreach x {0.605 1.535 2.395} { c17 ndiffc $x 0.335 }
 # BP: VPWR (k2) and ZB (k5), one licon each at the top of the strip, above
 # the P1/P2 tracks
 foreach x {1.105 2.395} { c17 pdiffc $x 2.255 }
@@ -112,17 +115,19 @@ c17 polycont 1.75 1.075                 ;# B c4
 c17 polycont 2.24 1.075                 ;# C c5
 
 # ---------------------------------------------------------------- li1
-r locali 0.175 0.255 0.345 0.585        ;# k0 sn1
+r locali 0.095 0.315 0.425 0.825        ;# k0 sn1
 r locali 0.605 0.0   0.775 0.585        ;# k1 VGND
-r locali 1.105 0.255 1.275 0.585        ;# k2 sn1
+r locali 1.025 0.315 1.355 0.825        ;# k2 sn1
 r locali 1.535 0.255 1.705 0.585        ;# k3 ZB
 r locali 2.395 0.0   2.565 0.585        ;# k5 VGND
 # B: c1 contact, up to P1, P1 to c4, down to the c4 contact
 r locali 0.39 0.995 0.56 1.665
 r locali 0.39 1.495 1.92 1.665
 r locali 1.75 0.995 1.92 1.665
-# A: its contact
+# A: its contact, and a bar along row G to the left (more room for the
+# router's via on the pin)
 r locali 1.26 0.995 1.43 1.325
+r locali 0.73 1.075 1.43 1.245
 # C: c2 contact on P2, P2 to c5, down to the c5 contact
 r locali 0.58 1.835 2.41 2.005
 r locali 2.24 0.995 2.41 2.005
@@ -155,7 +160,12 @@ r ndiff 1.21 4.785 2.605 5.205
 # ---------------------------------------------------------------- poly
 set zbg 0.795; set zg 1.34
 r poly $zbg 2.825 [expr {$zbg+0.15}] 5.335   ;# ZB: gate of MP5, MN7
-r poly $zg 2.825 [expr {$zg+1.0}] 5.335      ;# Z: gate of MP4, MN6 (L = 1)
+# Z: gate of MP4 and of MN6 (L = 1), joined by a narrow strip at its left
+# end that holds the contact (less poly under the ZB track and beside the ZB
+# column than a full 1 um wide run)
+r poly $zg 2.825 [expr {$zg+1.0}] 3.505
+r poly $zg 4.655 [expr {$zg+1.0}] 5.335
+r poly $zg 3.505 1.695 4.655
 r poly 0.86 4.11 1.13 4.44                   ;# ZB contact pad, between the strips
 # hvt gates of the top row pfets
 r pfethvt $zbg 2.955 [expr {$zbg+0.15}] 3.955
@@ -169,11 +179,11 @@ c17 ndiffc 0.57 4.935                            ;# Z   (MN7 drain)
 c17 ndiffc 1.00 4.935                            ;# VGND (MN7, MN6 source)
 c17 ndiffc 2.395 4.91                            ;# ZB  (MN6 drain)
 c17 polycont 0.91 4.19                           ;# ZB gate
-c17 polycont 1.60 3.61                           ;# Z gate
+c17 polycont 1.445 3.61                          ;# Z gate
 
 # ---------------------------------------------------------------- li1
 r locali 0.57 2.995 0.74 5.185          ;# Z column (drains of MP5 and MN7)
-r locali 0.57 3.61 1.85 3.78            ;# Z track to the keeper gate
+r locali 0.57 3.61 1.695 3.78           ;# Z track to the keeper gate
 r locali 1.00 2.72 1.17 3.325           ;# VPWR contact to the rail
 r locali 1.00 4.855 1.17 5.44           ;# VGND contact to the rail
 r locali 0.91 4.11 1.08 4.44            ;# ZB gate contact

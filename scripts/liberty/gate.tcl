@@ -141,7 +141,7 @@ proc indep_rows {} {
     global rows tree opt
     if {$rows eq ""} {
         needtree
-        need $opt(-indep) "the separate bench's results"
+        need $opt(-indep) "the separate bench's results file"
         set indep {}
         source $opt(-indep)
         set rows [lg::indep_rows $tree $indep]

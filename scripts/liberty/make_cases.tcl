@@ -60,7 +60,10 @@ proc scale_table {lines group pin table r c k} {
         if {$r eq "*" || $r == $i} {
             set nv {}
             set j 0
-            foreach x $v { lappend nv [expr {($r eq "*" || $c == $j) ? [f [expr {$x*$k}]] : $x}]; incr j }
+            foreach x $v {
+                if {$r eq "*" || $c == $j} { lappend nv [f [expr {$x*$k}]] } else { lappend nv $x }
+                incr j
+            }
             lset lines $ln [set_row [lindex $lines $ln] $nv]
         }
         incr i
@@ -89,7 +92,7 @@ proc patch {name rel newlines header} {
     file mkdir [file join $tmp a [file dirname $rel]] [file join $tmp b [file dirname $rel]]
     file copy [file join $root $rel] [file join $tmp a $rel]
     lc::spit [file join $tmp b $rel] [join $newlines \n]
-    set code [catch {exec sh -c "cd '$tmp' && diff -u 'a/$rel' 'b/$rel'"} d]
+    set code [catch {exec sh -c "cd '$tmp' && diff -u --label 'a/$rel' --label 'b/$rel' 'a/$rel' 'b/$rel'"} d]
     if {!$code || ![string match "--- a/*" $d]} { error "$name: the change made no difference" }
     # diff appends "child process exited abnormally" to the caught text
     regsub {\nchild process exited abnormally$} $d "" d
@@ -122,6 +125,8 @@ foreach {name k what} {
 # swapped edges
 patch lib_swapped_edge $librel [swap_tables $L timing $P cell_rise cell_fall] \
     "the cell_rise and cell_fall tables of the arc $P -> Z exchanged."
+patch lib_transition_swapped $librel [swap_tables $L timing $P rise_transition fall_transition] \
+    "the rise_transition and fall_transition tables of the arc $P -> Z exchanged."
 patch lib_power_swapped $librel [swap_tables $L internal_power $P rise_power fall_power] \
     "the rise_power and fall_power tables related to $P exchanged."
 
@@ -140,6 +145,19 @@ for {set i 0} {$i < [llength $cl]} {incr i} {
     }
 }
 patch lib_cap_doubled $librel $cl "the capacitance, rise_capacitance and fall_capacitance of pin $P doubled."
+set cl $L
+set inpin 0
+set at {}
+for {set i 0} {$i < [llength $cl]} {incr i} {
+    set l [lindex $cl $i]
+    if {[regexp {^\s*pin \("(\w+)"\)} $l -> p]} { set inpin [expr {$p eq $P}] }
+    if {$inpin && [regexp {^(\s*)(rise|fall)(_capacitance : [0-9.]+;)} $l -> a e b]} { dict set at $e [list $i $a $b] }
+}
+lassign [dict get $at rise] ir ar br
+lassign [dict get $at fall] if af bf
+lset cl $ir "${ar}rise$bf"
+lset cl $if "${af}fall$br"
+patch lib_cap_swapped $librel $cl "the rise_capacitance and fall_capacitance values of pin $P exchanged."
 set ll $L
 set when "![join [dict get $cell inputs] &!]&!Z"
 for {set i 0} {$i < [llength $ll]} {incr i} {

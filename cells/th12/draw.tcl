@@ -1,0 +1,198 @@
+# brthold__th12_1 -- Magic drawing script for the hand-placed layout.
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#         cells/th12/draw.tcl
+#
+# writes cells/th12/brthold__th12_1.mag (the source the flow reads).
+# Every shape is an explicit rectangle in um, converted to Magic internal
+# units (0.005 um, magscale 1 2).  Nothing is copied from a kit cell; rails,
+# wells and implants follow the conventions of cells/th23st/draw.tcl (rails
+# 0.48 um met1 centred on the rail line, li1 0.17 um under it, nwell 0.19 um
+# outside the cell sides, implant bands in MASKHINTS).
+#
+# Double height, 5.44 um: bottom row as an hd row (VGND at y=0, VPWR at
+# y=2.72), top row flipped (VGND at y=5.44).  One nwell across the middle
+# holds the pfets of both rows.
+#
+# Floor plan (columns of poly, x in um):
+#   col   x      bottom nfet  bottom pfet  top pfet (hvt)  top nfet
+#   A    0.40    MN1          MP1          -               -
+#   B    0.83    MN2          MP2          -               -
+#   ZBg  1.32    -            -            MP3 (W 1.0)     MN3 (W 0.65)
+# Diffusion nodes, left to right:
+#   bottom n    ZB | A | VGND | B | ZB         (the NOR's pull-down, W 0.65)
+#   bottom p    VPWR | A | rp1 | B | ZB        (the NOR's pull-up, W 1.0)
+#   top p       VPWR | ZBg | Z                 (output inverter, W 1.0)
+#   top n       VGND | ZBg | Z                 (W 0.65)
+# The NOR sits in the bottom row with the pins A and B; the inverter sits in
+# the top row above the right end of the NOR, its gate column running down
+# past the NOR's pfets (0.30 um wide below the top row) to a pad on the
+# bottom-row ZB met1.  Z is the li column at the inverter's right.  The two
+# VGND rails are joined by a poly strap at the right edge, contacted at the
+# bottom rail and in the top row's band (li up to the rail).  Poly contacts
+# stay 0.235 um inside the cell's sides so the nitride poly cut (npc) Magic
+# draws 0.1 um around them stays 0.135 um inside: half of npc.2 (0.27 um) to
+# a mirrored neighbour.
+#
+# To resize, edit the geometry below; tests and flow read only the .mag.
+
+set here [file dirname [file normalize [info script]]]
+if {[info exists ::env(TH12_MAG_DIR)]} { set outdir $::env(TH12_MAG_DIR) } else { set outdir $here }
+set cellname brthold__th12_1
+
+# ---------------------------------------------------------------- helpers
+proc u {x} { return [expr {int(round($x * 200.0))}] }
+proc r {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+# a column of 0.17 um contacts at x, one for each bottom edge in ys
+proc cstack {type x ys} {
+    foreach y $ys { r $type $x $y [expr {$x+0.17}] [expr {$y+0.17}] }
+}
+
+set W  2.30   ;# cell width, 5 x 0.46
+set H  5.44   ;# two hd rows
+
+# draw into a new, empty cell (a name no file has), renamed before saving
+drc off
+units internal
+snap internal
+load __th12_draw__
+
+# ---------------------------------------------------------------- wells
+r nwell -0.19 1.305 [expr {$W+0.19}] 4.135
+r pwell 0 -0.085 $W 1.10
+r pwell 0 4.34 $W 5.525
+
+# ---------------------------------------------------------------- diffusion
+r ndiff 0.135 0.235 1.245 0.885
+r pdiff 0.135 1.485 1.245 2.485
+r pdiff 1.055 2.955 1.735 3.955
+r ndiff 1.055 4.555 1.735 5.205
+
+# ---------------------------------------------------------------- poly
+set cA 0.40; set cB 0.83; set cZB 1.32
+r poly $cA 0.105 [expr {$cA+0.15}] 2.615
+r poly $cB 0.105 [expr {$cB+0.15}] 2.615
+# ZBg: from its pad in the bottom band to the top; 0.29 wide below the top row
+r poly $cZB 0.995 [expr {$cZB+0.15}] 5.335
+r poly $cZB 0.995 1.61 2.80
+# pads in the bottom band (0.05 um beside the licon, 0.08 um at its ends)
+r poly 0.28 0.995 0.55 1.325        ;# A
+r poly 0.83 0.995 1.10 1.325        ;# B
+# VGND strap at the right edge: pad at the bottom rail, pad in the top band
+r poly 1.875 0.155 2.025 4.44
+r poly 1.815 0.155 2.085 0.485
+r poly 1.815 4.11 2.085 4.44
+
+# hvt gate of the inverter's pfet
+r pfethvt $cZB 2.955 [expr {$cZB+0.15}] 3.955
+
+# ---------------------------------------------------------------- li1
+# rails
+r locali 0 -0.085 $W 0.085
+r locali 0 2.635 $W 2.805
+r locali 0 5.355 $W 5.525
+# bottom n: ZB, VGND, ZB
+r locali 0.095 0.295 0.425 0.805
+r locali 0.605 0.0 0.775 0.885
+r locali 0.955 0.295 1.285 0.805
+# bottom p: VPWR (left), ZB (right)
+r locali 0.175 1.545 0.345 2.72
+r locali 0.095 1.545 0.425 1.715
+r locali 1.035 1.545 1.205 2.395
+r locali 0.955 1.545 1.285 1.715
+r locali 0.955 2.225 1.285 2.395
+# pads: A, B, ZB
+r locali 0.25 1.075 0.58 1.245
+r locali 0.80 1.075 1.13 1.245
+r locali 1.39 0.995 1.56 1.325
+# top row: VPWR, VGND, Z
+r locali 1.095 2.72 1.265 3.965
+r locali 1.095 4.535 1.265 5.44
+r locali 1.525 3.035 1.695 5.125
+r locali 1.445 3.035 1.775 3.205
+r locali 1.445 4.955 1.775 5.125
+# strap
+r locali 1.865 0.0 2.035 0.485
+r locali 1.865 4.11 2.035 4.44
+r locali 1.945 4.11 2.115 5.44
+
+# ---------------------------------------------------------------- contacts
+foreach x {0.175 0.605 1.035} { cstack ndiffc $x {0.295 0.635} }
+foreach x {0.175 1.035} { cstack pdiffc $x {1.545 1.885 2.225} }
+foreach x {1.095 1.525} { cstack pdiffc $x {3.035 3.375 3.715} }
+foreach x {1.095 1.525} { cstack ndiffc $x {4.615 4.955} }
+r polycont 0.33 1.075 0.50 1.245     ;# A
+r polycont 0.88 1.075 1.05 1.245     ;# B
+r polycont 1.39 1.075 1.56 1.245     ;# ZB on ZBg
+r polycont 1.865 0.235 2.035 0.405   ;# VGND strap bottom
+r polycont 1.865 4.19 2.035 4.36     ;# VGND strap top
+
+# ---------------------------------------------------------------- met1
+r metal1 0 -0.24 $W 0.24
+r metal1 0 2.48 $W 2.96
+r metal1 0 5.20 $W 5.68
+# ZB: both pull-down drains -- the pull-up drain -- the ZBg pad
+r metal1 0.115 0.39 1.265 0.62
+r metal1 1.005 0.39 1.235 2.115
+r metal1 1.005 1.045 1.62 1.275
+
+# ---------------------------------------------------------------- mcon
+for {set i 0} {$i < 5} {incr i} {
+    set x [expr {0.145 + 0.46*$i}]
+    foreach y {-0.085 2.635 5.355} { r viali $x $y [expr {$x+0.17}] [expr {$y+0.17}] }
+}
+r viali 0.175 0.42 0.345 0.59        ;# ZB n left
+r viali 1.035 0.42 1.205 0.59        ;# ZB n right
+r viali 1.035 1.885 1.205 2.055      ;# ZB p
+r viali 1.39 1.075 1.56 1.245        ;# ZB pad
+
+# ---------------------------------------------------------------- labels and ports
+# port order and indices from cells/th12/cell.tcl
+source [file join $here cell.tcl]
+set idx 0
+foreach p [dict get $cell ports] { dict set portidx $p [incr idx] }
+
+# Each label is made a port as soon as it is placed, with the box on it
+# alone (port make refuses a box holding two labels), so no label box may
+# overlap another: the supply labels are small squares like the kit's.
+proc lab {name layer x1 y1 x2 y2 use class} {
+    global portidx
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    label $name FreeSans [u 0.1] 0 0 0 c $layer
+    port make [dict get $portidx $name]
+    port use $use
+    port class $class
+}
+foreach p [dict get $cell inputs]  { set cls($p) input }
+foreach p [dict get $cell outputs] { set cls($p) output }
+lab A     locali 0.33 1.075 0.50 1.245   signal $cls(A)
+lab B     locali 0.88 1.075 1.05 1.245   signal $cls(B)
+lab Z     locali 1.525 3.40 1.695 3.57   signal $cls(Z)
+lab VGND  metal1 0.605 -0.085 0.775 0.085 ground bidirectional
+lab VGND  metal1 0.605 5.355 0.775 5.525  ground bidirectional
+lab VPWR  metal1 0.605 2.635 0.775 2.805  power  bidirectional
+lab VPB   nwell  0.145 2.635 0.315 2.805  power  bidirectional
+lab VNB   pwell  0.145 -0.085 0.315 0.085 ground bidirectional
+lab VNB   pwell  0.145 5.355 0.315 5.525 ground bidirectional
+
+# ---------------------------------------------------------------- properties
+proc ib {args} { set o {}; foreach v $args { lappend o [u $v] }; return $o }
+property FIXED_BBOX [ib 0 0 $W $H]
+property LEFsite brthold_dbl
+property LEFclass CORE
+property LEFsymmetry "X Y"
+# implant and hvtp extents: full-width bands as in cells/th23st, mirrored for
+# the flipped top row; hvtp in the top row only (its one pfet is hvt, the
+# NOR's pfets in the bottom row are not).
+property MASKHINTS_NSDM {*}[ib 0 -0.19 $W 1.015] {*}[ib 0 4.425 $W 5.63]
+property MASKHINTS_PSDM {*}[ib 0 1.355 $W 4.085]
+property MASKHINTS_HVTP {*}[ib 0 2.72 $W 4.19]
+
+select clear
+cellname rename __th12_draw__ $cellname
+save [file join $outdir $cellname.mag]
+puts "wrote [file join $outdir $cellname.mag]"
+quit -noprompt

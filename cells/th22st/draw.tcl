@@ -1,0 +1,248 @@
+# brthold__th22st_1 -- Magic drawing script for the hand-placed layout.
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#         cells/th22st/draw.tcl
+#
+# writes cells/th22st/brthold__th22st_1.mag (the source the flow reads).
+# Every shape is an explicit rectangle in um, converted to Magic internal
+# units (0.005 um, magscale 1 2).  Nothing is copied from a kit cell; rails,
+# wells and implants follow the conventions of cells/th23st/draw.tcl (rails
+# 0.48 um met1 centred on the rail line, li1 0.17 um under it, nwell 0.19 um
+# outside the cell sides, implant bands in MASKHINTS).
+#
+# Double height, 5.44 um: bottom row as an hd row (VGND at y=0, VPWR at
+# y=2.72), top row flipped (VGND at y=5.44).  One nwell across the middle
+# holds the pfets of both rows.
+#
+# Floor plan (columns of poly, x in um; k* are the diffusion contacts):
+#   col   x      bottom nfet  bottom pfet  top pfet (hvt)  top nfet
+#   ZBg  0.40    -            -            MP6 (W 1.0)     MN6 (W 0.65)
+#   Zg   0.945   -            -            MP3             MN5
+#   A    1.425   MN1          MP1          MP4             MN3
+#   B    1.855   MN2          MP2          MP5             MN4
+# Diffusion nodes, left to right:
+#   bottom n            ZB | A | sn1 | B | VGND          (set, W 0.65)
+#   bottom p            VPWR | A | rp1 | B | ZB          (reset, W 1.0)
+#   top p    Z | ZBg | VPWR | Zg | hp1 | A | ZB | B | hp1   (jog 1.0 -> 0.42)
+#   top n    Z | ZBg | VGND | Zg | hn1 | A | ZB | B | hn1   (jog 0.65 -> 0.42)
+# The A and B columns run straight through both rows (pads in the bottom
+# band, where the pins are).  ZB: the ZBg column (the inverter's gate) runs
+# down into the bottom row, left of the set/reset strips, to a pad on the
+# bottom-row ZB met1; a second pad on it in the top row (between MP6 and
+# MN6) takes the hold networks' ZB (met1 from the ZB contact k3).  Z is the
+# li column at the left end of the top row, with a bar to the Zg pad.  hp1
+# and hn1 are met1 bars.  The two VGND rails are joined by a poly strap at
+# the right edge, contacted in the bottom band (li down to the set stack's
+# VGND contact and the rail) and in the top row's band (li up to the rail).
+# Poly contacts stay 0.235 um inside the cell's sides so the nitride poly
+# cut (npc) Magic draws 0.1 um around them stays 0.135 um inside: half of
+# npc.2 (0.27 um) to a mirrored neighbour.
+#
+# To resize, edit the geometry below; tests and flow read only the .mag.
+
+set here [file dirname [file normalize [info script]]]
+if {[info exists ::env(TH22ST_MAG_DIR)]} { set outdir $::env(TH22ST_MAG_DIR) } else { set outdir $here }
+set cellname brthold__th22st_1
+
+# ---------------------------------------------------------------- helpers
+proc u {x} { return [expr {int(round($x * 200.0))}] }
+proc r {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+# a column of 0.17 um contacts at x, one for each bottom edge in ys
+proc cstack {type x ys} {
+    foreach y $ys { r $type $x $y [expr {$x+0.17}] [expr {$y+0.17}] }
+}
+
+set W  2.76   ;# cell width, 6 x 0.46
+set H  5.44   ;# two hd rows
+
+# draw into a new, empty cell (a name no file has), renamed before saving
+drc off
+units internal
+snap internal
+load __th22st_draw__
+
+# ---------------------------------------------------------------- wells
+r nwell -0.19 1.305 [expr {$W+0.19}] 4.135
+r pwell 0 -0.085 $W 1.10
+r pwell 0 4.34 $W 5.525
+
+# ---------------------------------------------------------------- diffusion
+# bottom row: set stack (W 0.65) and reset stack (W 1.0) under A and B
+r ndiff 1.16 0.235 2.27 0.885
+r pdiff 1.16 1.485 2.27 2.485
+# top row: inverter (wide) left of the jog at x=0.815, hold networks (W 0.42)
+r pdiff 0.135 2.955 0.815 3.955
+r pdiff 0.815 2.955 2.27 3.375
+r ndiff 0.135 4.555 0.815 5.205
+r ndiff 0.815 4.785 2.27 5.205
+
+# ---------------------------------------------------------------- poly
+set cZB 0.40; set cZ 0.945; set cA 1.425; set cB 1.855
+# ZBg: from its bottom-row pad to the top; wider (0.30) below the top row
+r poly $cZB 1.805 [expr {$cZB+0.15}] 5.335
+r poly $cZB 1.805 0.70 2.80
+r poly $cZ 2.825 [expr {$cZ+0.15}] 5.335
+r poly $cA 0.105 [expr {$cA+0.15}] 5.335
+r poly $cB 0.105 [expr {$cB+0.15}] 5.335
+# pads (0.05 um beside the licon, 0.08 um at its ends)
+r poly 0.40 1.805 0.67 2.135        ;# ZB  on ZBg, bottom row
+r poly 0.40 4.11 0.735 4.44         ;# ZB  on ZBg, top row (hold networks)
+r poly 0.945 4.11 1.215 4.44        ;# Z   on Zg
+r poly 1.305 0.995 1.575 1.325      ;# A   bottom band
+r poly 1.795 0.995 2.065 1.325      ;# B   bottom band
+# VGND strap at the right edge, with a pad in each band
+r poly 2.365 0.995 2.515 4.44
+r poly 2.305 0.995 2.575 1.325
+r poly 2.305 4.11 2.575 4.44
+
+# hvt gates of the top row pfets
+r pfethvt $cZB 2.955 [expr {$cZB+0.15}] 3.955
+foreach c [list $cZ $cA $cB] { r pfethvt $c 2.955 [expr {$c+0.15}] 3.375 }
+
+# ---------------------------------------------------------------- li1
+# rails
+r locali 0 -0.085 $W 0.085
+r locali 0 2.635 $W 2.805
+r locali 0 5.355 $W 5.525
+# bottom n: ZB (left), VGND (right, joined to the strap's li)
+r locali 1.12 0.295 1.45 0.805
+r locali 2.06 0.0 2.525 0.315
+r locali 1.98 0.315 2.525 0.825
+r locali 2.355 0.0 2.525 1.325       ;# strap, bottom pad
+# bottom p: VPWR (left), ZB (right)
+r locali 1.20 1.545 1.37 2.72
+r locali 1.12 1.545 1.45 1.715
+r locali 2.06 1.545 2.23 2.395
+r locali 1.98 1.545 2.31 1.715
+r locali 1.98 2.225 2.31 2.395
+# A and B pads
+r locali 1.275 1.075 1.605 1.245
+r locali 1.845 0.995 2.015 1.325
+# ZB pad on ZBg, bottom row
+r locali 0.37 1.885 0.70 2.055
+# top p contacts
+r locali 0.605 2.72 0.775 3.625      ;# k1 VPWR
+r locali 1.15 2.99 1.32 3.32         ;# k2 hp1
+r locali 2.06 2.99 2.23 3.32         ;# k4 hp1
+r locali 1.63 2.99 1.80 5.18         ;# k3 ZB, top p to top n
+# Z: left column from the MP6 drain to the MN6 drain, jogging left beside
+# the ZBg pad, and a bar to the Zg pad
+r locali 0.175 3.035 0.345 4.02
+r locali 0.095 3.035 0.425 3.205
+r locali 0.095 3.85 0.265 4.70
+r locali 0.175 4.53 0.345 5.125
+r locali 0.095 4.955 0.425 5.125
+r locali 0.175 3.85 1.165 4.02
+r locali 0.995 3.85 1.165 4.44        ;# Zg pad
+# ZB pad on ZBg, top row
+r locali 0.435 4.19 0.765 4.36
+# top n contacts
+r locali 0.605 4.535 0.775 5.44      ;# k1 VGND
+r locali 1.15 4.85 1.32 5.18         ;# k2 hn1
+r locali 2.06 4.85 2.23 5.18         ;# k4 hn1
+# strap, top pad and li up to the rail
+r locali 2.355 4.11 2.525 4.44
+r locali 2.40 4.11 2.57 5.44
+
+# ---------------------------------------------------------------- contacts
+# bottom n
+cstack ndiffc 1.20 {0.295 0.635}
+cstack ndiffc 2.06 {0.315 0.655}
+# bottom p
+foreach x {1.20 2.06} { cstack pdiffc $x {1.545 1.885 2.225} }
+# top p: MP6 drain (Z) and source (VPWR), hold contacts
+cstack pdiffc 0.175 {3.035 3.375 3.715}
+cstack pdiffc 0.605 {3.035 3.375}
+foreach x {1.15 1.63 2.06} { cstack pdiffc $x {3.07} }
+# top n
+foreach x {0.175 0.605} { cstack ndiffc $x {4.615 4.955} }
+foreach x {1.15 1.63 2.06} { cstack ndiffc $x {4.93} }
+# poly contacts
+r polycont 0.45 1.885 0.62 2.055     ;# ZB  ZBg bottom
+r polycont 0.515 4.19 0.685 4.36     ;# ZB  ZBg top
+r polycont 0.995 4.19 1.165 4.36     ;# Z   Zg
+r polycont 1.355 1.075 1.525 1.245   ;# A
+r polycont 1.845 1.075 2.015 1.245   ;# B
+r polycont 2.355 1.075 2.525 1.245   ;# VGND strap bottom
+r polycont 2.355 4.19 2.525 4.36     ;# VGND strap top
+
+# ---------------------------------------------------------------- met1
+r metal1 0 -0.24 $W 0.24
+r metal1 0 2.48 $W 2.96
+r metal1 0 5.20 $W 5.68
+# ZB, bottom row: set stack contact -- ZBg pad -- reset stack contact
+r metal1 1.14 0.39 1.43 2.085
+r metal1 0.39 1.855 2.29 2.085
+# ZB, top row: ZBg top pad -- k3
+r metal1 0.455 4.16 1.86 4.39
+# hp1 and hn1 bars
+r metal1 1.09 3.10 2.29 3.33
+r metal1 1.09 4.83 2.29 5.06
+
+# ---------------------------------------------------------------- mcon
+# rails, one every 0.46 um
+for {set i 0} {$i < 6} {incr i} {
+    set x [expr {0.145 + 0.46*$i}]
+    foreach y {-0.085 2.635 5.355} { r viali $x $y [expr {$x+0.17}] [expr {$y+0.17}] }
+}
+r viali 1.20 0.42 1.37 0.59          ;# ZB bottom n
+r viali 0.45 1.885 0.62 2.055        ;# ZB ZBg bottom pad
+r viali 2.06 1.885 2.23 2.055        ;# ZB bottom p
+r viali 0.515 4.19 0.685 4.36        ;# ZB ZBg top pad
+r viali 1.63 4.19 1.80 4.36          ;# ZB k3
+r viali 1.15 3.13 1.32 3.30          ;# hp1
+r viali 2.06 3.13 2.23 3.30          ;# hp1
+r viali 1.15 4.86 1.32 5.03          ;# hn1
+r viali 2.06 4.86 2.23 5.03          ;# hn1
+
+# ---------------------------------------------------------------- labels and ports
+# port order and indices from cells/th22st/cell.tcl
+source [file join $here cell.tcl]
+set idx 0
+foreach p [dict get $cell ports] { dict set portidx $p [incr idx] }
+
+# Each label is made a port as soon as it is placed, with the box on it
+# alone (port make refuses a box holding two labels), so no label box may
+# overlap another: the supply labels are small squares like the kit's.
+proc lab {name layer x1 y1 x2 y2 use class} {
+    global portidx
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    label $name FreeSans [u 0.1] 0 0 0 c $layer
+    port make [dict get $portidx $name]
+    port use $use
+    port class $class
+}
+foreach p [dict get $cell inputs]  { set cls($p) input }
+foreach p [dict get $cell outputs] { set cls($p) output }
+lab A     locali 1.355 1.075 1.525 1.245 signal $cls(A)
+lab B     locali 1.845 1.075 2.015 1.245 signal $cls(B)
+lab Z     locali 0.175 3.40 0.345 3.57   signal $cls(Z)
+lab VGND  metal1 0.605 -0.085 0.775 0.085 ground bidirectional
+lab VGND  metal1 0.605 5.355 0.775 5.525  ground bidirectional
+lab VPWR  metal1 0.605 2.635 0.775 2.805  power  bidirectional
+lab VPB   nwell  0.145 2.635 0.315 2.805  power  bidirectional
+lab VNB   pwell  0.145 -0.085 0.315 0.085 ground bidirectional
+lab VNB   pwell  0.145 5.355 0.315 5.525 ground bidirectional
+
+# ---------------------------------------------------------------- properties
+proc ib {args} { set o {}; foreach v $args { lappend o [u $v] }; return $o }
+property FIXED_BBOX [ib 0 0 $W $H]
+property LEFsite brthold_dbl
+property LEFclass CORE
+property LEFsymmetry "X Y"
+# implant and hvtp extents: full-width bands as in cells/th23st (nsdm
+# -0.19..1.015, psdm 1.355..2.91, hvtp 1.25..2.72 in each row in the kit's hd
+# cells), mirrored for the flipped top row; hvtp in the top row only, whose
+# pfets are all hvt.
+property MASKHINTS_NSDM {*}[ib 0 -0.19 $W 1.015] {*}[ib 0 4.425 $W 5.63]
+property MASKHINTS_PSDM {*}[ib 0 1.355 $W 4.085]
+property MASKHINTS_HVTP {*}[ib 0 2.72 $W 4.19]
+
+select clear
+cellname rename __th22st_draw__ $cellname
+save [file join $outdir $cellname.mag]
+puts "wrote [file join $outdir $cellname.mag]"
+quit -noprompt
