@@ -74,8 +74,8 @@ proc sc::deck {cell corner pdkpath} {
     set slew [study::spec study_slew]; set ramp [expr {$slew/0.8}]
     set S [study::spec study_step]
     set name [dict get $cell name]; set out [dict get $cell output]
-    set L [list "* independent study check: $name at $corner" \
-        [spice::header $corner 1e-21] ".option abstol=1e-22" ".include \"[dict get $cell netlist]\""]
+    set L [list "* independent study check, delay and energy: $name at $corner" \
+        [spice::header $corner] ".include \"[dict get $cell netlist]\""]
     set ins {A B C}
     # delay/energy instances
     set pairs {}
@@ -97,7 +97,21 @@ proc sc::deck {cell corner pdkpath} {
         lappend L [inst d$k $cell $map] "CL$k o$k 0 [expr {[load_pf $pdkpath]*1e-12}]"
         incr k
     }
+    # units: the kit's w=420000u against w=0.42
+    lappend L "VU1 u1 0 $vdd" "VU2 u2 0 $vdd"
+    lappend L "XU1 u1 u1 0 0 sky130_fd_pr__nfet_01v8 w=420000u l=150000u" \
+              "XU2 u2 u2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"
+    lappend L ".control" "op" "let unit1 = -i(VU1)" "let unit2 = -i(VU2)" "print unit1" "print unit2"
+    set tend [expr {1 + 4*$S + 1}]
+    lappend L "tran [expr {$ramp/10}]n ${tend}n 0 [expr {$ramp/10}]n"
+    set vecs {}
+    for {set a 0} {$a < $k} {incr a} { lappend vecs v(y$a) v(x$a) v(o$a) i(VP$a) i(VB$a) }
+    lappend L "wrdata [file join [dict get $cell dir] wave.txt] [join $vecs]"
+    lappend L ".endc" ".end"
+    set dyn [join $L \n]
     # leakage: vectors with one resting state by op; held states by .ic
+    set L [list "* independent study check, leakage and hold: $name at $corner" \
+        [spice::header $corner 1e-21] ".option abstol=1e-22" ".include \"[dict get $cell netlist]\""]
     set opv {}; set icv {}
     for {set v 0} {$v < 8} {incr v} {
         set bits [list [expr {$v>>2&1}] [expr {$v>>1&1}] [expr {$v&1}]]
@@ -127,21 +141,11 @@ proc sc::deck {cell corner pdkpath} {
         lappend L [inst h$i $cell $map] ".ic v(ho$i)=[expr {$z*$vdd}]"
         incr i
     }
-    # units: the kit's w=420000u against w=0.42
-    lappend L "VU1 u1 0 $vdd" "VU2 u2 0 $vdd"
-    lappend L "XU1 u1 u1 0 0 sky130_fd_pr__nfet_01v8 w=420000u l=150000u" \
-              "XU2 u2 u2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"
     lappend L ".control" "op"
     for {set a 0} {$a < $j} {incr a} {
         lappend L "let opi$a = -(i(VLP$a)+i(VLB$a))" "print opi$a" "let opz$a = v(lo$a)" "print opz$a"
     }
-    lappend L "let unit1 = -i(VU1)" "let unit2 = -i(VU2)" "print unit1" "print unit2"
     lappend L "option abstol=1e-12"
-    set tend [expr {1 + 4*$S + 1}]
-    lappend L "tran [expr {$ramp/10}]n ${tend}n 0 [expr {$ramp/10}]n"
-    set vecs {}
-    for {set a 0} {$a < $k} {incr a} { lappend vecs v(y$a) v(x$a) v(o$a) i(VP$a) i(VB$a) }
-    lappend L "wrdata [file join [dict get $cell dir] wave.txt] [join $vecs]"
     lappend L "option method=gear"
     set hold [expr {[study::spec hold_time_ms]*1e-3}]
     lappend L "tran [expr {$hold/50}] [expr {$hold*1.01}]"
@@ -150,7 +154,7 @@ proc sc::deck {cell corner pdkpath} {
                   "meas tran icz$a FIND v(ho$a) AT=$hold"
     }
     lappend L ".endc" ".end"
-    return [dict create deck [join $L \n] pairs $pairs opv $opv icv $icv vdd $vdd]
+    return [dict create dyn $dyn static [join $L \n] pairs $pairs opv $opv icv $icv vdd $vdd]
 }
 
 # first crossing of level by column col after time t0 in direction dir (1 up, 0 down)
@@ -194,15 +198,17 @@ proc sc::run_all {jobs pdkpath} {
         file mkdir $dir
         dict set cell dir $dir
         set d [deck $cell $corner $pdkpath]
-        set fh [open [file join $dir check.sp] w]; puts $fh [dict get $d deck]; close $fh
-        lappend pend [list $cell $corner $d $dir]
+        foreach nm {dyn static} {
+            set fh [open [file join $dir $nm.sp] w]; puts $fh [dict get $d $nm]; close $fh
+            lappend pend [list $cell $corner $d $dir $nm]
+        }
     }
     set rd [file join $::T(root) scripts study rundeck.tcl]
     set ::sc::running 0; set ::sc::errs {}
     foreach p $pend {
         while {$::sc::running >= 2} { vwait ::sc::running }
-        lassign $p cell corner d dir
-        set ch [open "|[list [info nameofexecutable] $rd $dir check] 2>@1" r]
+        lassign $p cell corner d dir nm
+        set ch [open "|[list [info nameofexecutable] $rd $dir $nm] 2>@1" r]
         fconfigure $ch -blocking 0
         set ::sc::buf($ch) ""
         fileevent $ch readable [list sc::done $ch $dir]
@@ -212,8 +218,8 @@ proc sc::run_all {jobs pdkpath} {
     if {[llength $::sc::errs]} { error "independent decks failed: [join $::sc::errs {; }]" }
     set res {}
     foreach p $pend {
-        lassign $p cell corner d dir
-        dict set res [dict get $cell key]_$corner [figures $cell $d $dir]
+        lassign $p cell corner d dir nm
+        if {$nm eq "dyn"} { dict set res [dict get $cell key]_$corner [figures $cell $d $dir] }
     }
     return $res
 }
@@ -227,7 +233,10 @@ proc sc::done {ch dir} {
 }
 
 proc sc::figures {cell d dir} {
-    set fh [open [file join $dir check.log]]; set m [spice::measures [read $fh]]; close $fh
+    set m {}
+    foreach nm {dyn static} {
+        set fh [open [file join $dir $nm.log]]; set m [dict merge $m [spice::measures [read $fh]]]; close $fh
+    }
     set vdd [dict get $d vdd]; set S [study::spec study_step]
     set fh [open [file join $dir wave.txt]]; set data {}
     while {[gets $fh l] >= 0} {
@@ -295,10 +304,21 @@ proc sc::compare {row ind area} {
     set r [dict get $row results]; set cell [dict get $row cell]
     if {![near [dict get $cell area] $area area]} { lappend bad "area [dict get $cell area] vs $area" }
     foreach edge {rise fall} {
+        set il [dict get $ind $edge]
         lassign [dict get $r ${edge}_worst] tn tv
-        lassign [extreme_of [dict get $ind $edge] max] in iv
+        lassign [extreme_of $il max] in iv
         if {![near $tv $iv delay]} { lappend bad "$edge delay $tv vs $iv" }
-        if {$tn ne $in} { lappend bad "$edge worst arc '$tn' vs '$in'" }
+        # the arc is compared when the runner-up is clearly apart
+        set rest [lsearch -all -inline -not -exact -index 0 $il $in]
+        lassign [extreme_of $rest max] - second
+        if {$tn ne $in && ![near $second $iv delay]} { lappend bad "$edge worst arc '$tn' vs '$in'" }
+        # and every arc by name
+        foreach a [dict get $r $edge] {
+            lassign $a an av
+            set k [lsearch -exact -index 0 $il $an]
+            if {$k < 0} { lappend bad "$edge arc '$an' has no independent twin"; continue }
+            if {![near $av [lindex $il $k 1] delay]} { lappend bad "$edge arc '$an' $av vs [lindex $il $k 1]" }
+        }
     }
     if {![near [dict get $r energy] [dict get $ind energy] energy]} {
         lappend bad "energy [dict get $r energy] vs [dict get $ind energy]"
@@ -559,7 +579,8 @@ test study/compare-catches-planted-errors {
         leak-min-for-max [list results leak_max [dict get $r leak_min]] \
         leak-max-for-min [list results leak_min [dict get $r leak_max]] \
         leak-mean-doubled [list results leak_mean [expr {[dict get $r leak_mean]*2}]] \
-        area-doubled  [list cell area [expr {[dict get $row cell area]*2}]]]
+        area-doubled  [list cell area [expr {[dict get $row cell area]*2}]] \
+        hold-halved   [list results hold_min [list [lindex [dict get $r hold_min] 0] [expr {[lindex [dict get $r hold_min] 1]/2}]]]]
     set missed {}
     dict for {nm c} $cases {
         set row2 $row

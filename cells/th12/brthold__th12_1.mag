@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797495277
+timestamp 1797495743
 << nwell >>
 rect -38 261 498 827
 << pwell >>
@@ -199,14 +199,14 @@ rect 207 343 241 377
 rect 19 309 35 343
 rect 69 309 85 343
 rect 191 309 207 343
-rect 241 309 257 343
-rect 278 249 312 265
+rect 241 309 312 343
+rect 278 249 312 309
 rect 50 215 66 249
 rect 100 215 116 249
 rect 160 215 176 249
 rect 210 215 226 249
-rect 278 199 312 215
 rect 121 161 155 177
+rect 278 161 312 215
 rect 19 127 35 161
 rect 69 127 85 161
 rect 19 118 85 127
@@ -214,7 +214,7 @@ rect 19 59 35 118
 rect 69 59 85 118
 rect 121 93 155 127
 rect 191 127 207 161
-rect 241 127 257 161
+rect 241 127 312 161
 rect 191 118 257 127
 rect 191 59 207 118
 rect 241 59 257 118
@@ -238,8 +238,6 @@ rect 121 527 155 561
 rect 213 527 247 561
 rect 305 527 339 561
 rect 397 527 431 561
-rect 207 377 241 411
-rect 278 215 312 249
 rect 35 93 69 118
 rect 35 84 69 93
 rect 207 93 241 118
@@ -266,15 +264,6 @@ rect 247 527 305 561
 rect 339 527 397 561
 rect 431 527 460 561
 rect 0 496 460 527
-rect 201 411 247 423
-rect 201 377 207 411
-rect 241 377 247 411
-rect 201 255 247 377
-rect 201 249 324 255
-rect 201 215 278 249
-rect 312 215 324 249
-rect 201 209 324 215
-rect 201 124 247 209
 rect 23 118 253 124
 rect 23 84 35 118
 rect 69 84 207 118

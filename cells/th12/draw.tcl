@@ -26,13 +26,14 @@
 #   top n       VGND | ZBg | Z                 (W 0.65)
 # The NOR sits in the bottom row with the pins A and B; the inverter sits in
 # the top row above the right end of the NOR, its gate column running down
-# past the NOR's pfets (0.30 um wide below the top row) to a pad on the
-# bottom-row ZB met1.  Z is the li column at the inverter's right.  The two
-# VGND rails are joined by a poly strap at the right edge, contacted at the
+# past the NOR's pfets (0.29 um wide below the top row) to a pad in the
+# bottom band, on the bottom-row ZB li (met1 joins the two pull-down
+# drains).  Z is the li column at the inverter's right.  The two VGND
+# rails are joined by a poly strap at the right edge, contacted at the
 # bottom rail and in the top row's band (li up to the rail).  Poly contacts
 # stay 0.235 um inside the cell's sides so the nitride poly cut (npc) Magic
-# draws 0.1 um around them stays 0.135 um inside: half of npc.2 (0.27 um) to
-# a mirrored neighbour.
+# draws 0.1 um around them stays 0.135 um inside: half of npc.2 (0.27 um)
+# to a mirrored neighbour.  The input pins have no met1 over them.
 #
 # To resize, edit the geometry below; tests and flow read only the .mag.
 
@@ -98,6 +99,10 @@ r locali 0 5.355 $W 5.525
 r locali 0.095 0.295 0.425 0.805
 r locali 0.605 0.0 0.775 0.885
 r locali 0.955 0.295 1.285 0.805
+# ZB on li: right pull-down drain -- ZBg pad -- pull-up drain
+r locali 1.285 0.635 1.56 0.805
+r locali 1.39 0.635 1.56 1.715
+r locali 1.285 1.545 1.56 1.715
 # bottom p: VPWR (left), ZB (right)
 r locali 0.175 1.545 0.345 2.72
 r locali 0.095 1.545 0.425 1.715
@@ -134,10 +139,9 @@ r polycont 1.865 4.19 2.035 4.36     ;# VGND strap top
 r metal1 0 -0.24 $W 0.24
 r metal1 0 2.48 $W 2.96
 r metal1 0 5.20 $W 5.68
-# ZB: both pull-down drains -- the pull-up drain -- the ZBg pad
+# ZB: the two pull-down drains (the rest of ZB is li, so met1 leaves the
+# input pins free)
 r metal1 0.115 0.39 1.265 0.62
-r metal1 1.005 0.39 1.235 2.115
-r metal1 1.005 1.045 1.62 1.275
 
 # ---------------------------------------------------------------- mcon
 for {set i 0} {$i < 5} {incr i} {
@@ -146,8 +150,6 @@ for {set i 0} {$i < 5} {incr i} {
 }
 r viali 0.175 0.42 0.345 0.59        ;# ZB n left
 r viali 1.035 0.42 1.205 0.59        ;# ZB n right
-r viali 1.035 1.885 1.205 2.055      ;# ZB p
-r viali 1.39 1.075 1.56 1.245        ;# ZB pad
 
 # ---------------------------------------------------------------- labels and ports
 # port order and indices from cells/th12/cell.tcl

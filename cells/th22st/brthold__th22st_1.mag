@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797495108
+timestamp 1797495742
 << nwell >>
 rect -38 261 590 827
 << pwell >>
@@ -363,10 +363,11 @@ rect 78 377 90 411
 rect 124 377 412 411
 rect 446 377 458 411
 rect 78 371 458 377
-rect 228 118 286 371
-rect 228 84 240 118
+rect 84 124 130 371
+rect 84 118 286 124
+rect 84 84 240 118
 rect 274 84 286 118
-rect 228 78 286 84
+rect 84 78 286 84
 rect 0 17 552 48
 rect 0 -17 29 17
 rect 63 -17 121 17

@@ -28,7 +28,8 @@
 # The A and B columns run straight through both rows (pads in the bottom
 # band, where the pins are).  ZB: the ZBg column (the inverter's gate) runs
 # down into the bottom row, left of the set/reset strips, to a pad on the
-# bottom-row ZB met1; a second pad on it in the top row (between MP6 and
+# bottom-row ZB met1 (which runs left of the A and B pads, so the input
+# pins have no met1 over them); a second pad on it in the top row (between MP6 and
 # MN6) takes the hold networks' ZB (met1 from the ZB contact k3).  Z is the
 # li column at the left end of the top row, with a bar to the Zg pad.  hp1
 # and hn1 are met1 bars.  The two VGND rails are joined by a poly strap at
@@ -173,8 +174,10 @@ r polycont 2.355 4.19 2.525 4.36     ;# VGND strap top
 r metal1 0 -0.24 $W 0.24
 r metal1 0 2.48 $W 2.96
 r metal1 0 5.20 $W 5.68
-# ZB, bottom row: set stack contact -- ZBg pad -- reset stack contact
-r metal1 1.14 0.39 1.43 2.085
+# ZB, bottom row: set stack contact -- ZBg pad -- reset stack contact, run
+# left of the A and B pads so met1 leaves the input pins free
+r metal1 0.42 0.39 1.43 0.62
+r metal1 0.42 0.39 0.65 2.085
 r metal1 0.39 1.855 2.29 2.085
 # ZB, top row: ZBg top pad -- k3
 r metal1 0.455 4.16 1.86 4.39

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797495336
+timestamp 1797495963
 << nwell >>
 rect -38 261 866 827
 << pwell >>
@@ -325,8 +325,6 @@ rect 457 716 491 732
 rect 355 655 389 671
 rect 241 603 257 637
 rect 291 603 307 637
-rect 516 578 550 682
-rect 657 646 691 720
 rect 598 612 614 646
 rect 648 612 691 646
 rect 500 569 516 578
@@ -335,12 +333,13 @@ rect 550 544 566 578
 rect 296 510 312 544
 rect 346 535 566 544
 rect 346 510 362 535
-rect 657 501 691 612
 rect 216 462 250 478
+rect 216 412 250 428
+rect 312 412 346 510
+rect 657 501 691 612
 rect 398 467 414 501
 rect 448 485 691 501
 rect 448 467 657 485
-rect 216 412 250 428
 rect 571 417 605 433
 rect 148 249 182 315
 rect 257 349 291 365
@@ -373,7 +372,7 @@ rect 641 116 707 135
 rect 641 67 657 116
 rect 691 67 707 116
 rect 559 17 593 59
-rect 741 17 775 1071
+rect 759 17 793 1071
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -486,9 +485,9 @@ flabel locali 80 428 114 462 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
 flabel locali 216 428 250 462 0 FreeSans 160 0 0 0 B
 port 2 nsew signal input
-flabel locali 516 640 550 674 0 FreeSans 160 0 0 0 C
+flabel locali 400 535 434 569 0 FreeSans 160 0 0 0 C
 port 3 nsew signal input
-flabel locali 657 670 691 704 0 FreeSans 160 0 0 0 Z
+flabel viali 657 315 691 349 0 FreeSans 160 0 0 0 Z
 port 8 nsew signal output
 flabel metal1 121 -17 155 17 0 FreeSans 160 0 0 0 VGND
 port 4 nsew ground bidirectional

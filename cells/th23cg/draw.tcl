@@ -180,16 +180,16 @@ r locali 0.74  1.075 0.91  4.285     ;# k12 ZB, column up to the YP/YN gap
 r locali 1.285 1.495 1.455 1.825     ;# pp4
 r locali 2.855 1.495 3.025 2.165     ;# k56 VPWR
 # Z: column from XP k6e into the top row, track to the c4 pad, MN7 pad
-r locali 3.285 1.495 3.455 3.60
+r locali 3.285 1.495 3.455 3.23
 r locali 1.99  2.335 3.455 2.505
 r locali 2.99  3.06  3.455 3.23
-# channel: A, B pads; C link c3 -- c5, and up beside MN7 for access
+# channel: A, B pads; C link c3 -- c5, and a stub below the c3 pad
 r locali 0.40 2.06 0.57 2.39         ;# A
 r locali 1.08 2.06 1.25 2.39         ;# B
 r locali 1.48 2.55 1.81 2.72         ;# C c3 pad
 r locali 1.48 2.675 2.83 2.845       ;# C link
 r locali 2.50 2.72 2.83 2.89         ;# C c5 pad
-r locali 2.58 2.72 2.75 3.41         ;# C, up for pin access
+r locali 1.56 2.06 1.73 2.72         ;# C, down from the c3 pad for pin access
 # YP
 r locali 0.195 2.635 0.365 3.945     ;# k01 VPWR, down to the rail stub
 r locali 1.205 3.015 1.535 3.865     ;# k23 pp2 (wide)
@@ -204,7 +204,7 @@ r locali 2.285 4.83  2.455 5.44      ;# k45 VGND
 r locali 2.715 4.615 3.045 5.125     ;# k56 pn2 (wide)
 r locali 3.285 4.83  3.455 5.44      ;# k6e VGND
 # VGND rails joined at the right edge
-r locali 3.705 -0.085 3.875 5.525
+r locali 3.795 -0.085 3.965 5.525
 
 # ---------------------------------------------------------------- mcon
 set nsite [expr {int(round($W / 0.46))}]
@@ -257,8 +257,8 @@ foreach p [dict get $cell inputs]  { set cls($p) input }
 foreach p [dict get $cell outputs] { set cls($p) output }
 lab A     locali 0.40 2.14 0.57 2.31       signal $cls(A)
 lab B     locali 1.08 2.14 1.25 2.31       signal $cls(B)
-lab C     locali 2.58 3.20 2.75 3.37       signal $cls(C)
-lab Z     locali 3.285 3.35 3.455 3.52     signal $cls(Z)
+lab C     locali 2.00 2.675 2.17 2.845     signal $cls(C)
+lab Z     locali 3.285 1.575 3.455 1.745   signal $cls(Z)
 lab VGND  metal1 0.605 -0.085 0.775 0.085 ground bidirectional
 lab VGND  metal1 0.605 5.355 0.775 5.525  ground bidirectional
 lab VPWR  metal1 0.605 2.635 0.775 2.805  power  bidirectional

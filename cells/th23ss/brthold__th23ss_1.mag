@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797495503
+timestamp 1797495911
 << nwell >>
 rect -38 261 682 827
 << pwell >>

@@ -40,11 +40,13 @@
 # the VPWR rail gap into the top row.
 #
 # Top row, left to right: Z | ZB gate (MP5/MN7) | VPWR/VGND | Z gate, 1 um
-# (MP4/MN6) | ZB.  The keeper devices (W 0.42) sit at the outer edge of each
-# strip; the ZB column (x 2.395) carries ZB from the rail gap to both keeper
-# drains and, on a li1 track between the strips, to the ZB gate contact; Z
-# runs from the drain column (x 0.57, the Z pin) on a li1 track over MP5 to
-# the contact on the keeper gate, below the ZB track.
+# (MP4/MN6) | ZB.  The keeper devices (W 0.42) sit at the rail side of
+# their strips; the ZB column (x 2.395) carries ZB from the rail gap to both
+# keeper drains and, on a li1 track between the strips, to the ZB gate
+# contact; Z runs from the drain column (x 0.57, the Z pin) on a li1 track
+# over MP5 to the contact on the keeper gate, below the ZB track.  The keeper
+# gate is 1 um wide only over its two devices; a 0.355 um strip at its left
+# end joins them and holds its contact.
 #
 # The two VGND rails are joined by a poly strap at the right edge, contacted
 # onto both li1 rails (contacts 0.235 um inside the cell so that the npc Magic

@@ -1,104 +1,157 @@
-# Characterise one cell at one corner with ngspice and write the raw measures.
-#   tclsh scripts/liberty/char.tcl -cell th23st -netlist NETLIST -corner tt -out DIR
-# Writes DIR/raw.tcl (a Tcl dict: meta, and each deck's measures) and keeps the
-# decks and logs in DIR/spice/. The Liberty writer (write_lib.tcl) reads raw.tcl.
+# Characterise cells at one corner with ngspice and write the raw measures.
+#   tclsh scripts/liberty/char.tcl -cell {c1 c2 ...} -netlist {N1 N2 ...}
+#         -corner tt -out {DIR1 DIR2 ...}
+# One netlist and one output folder a cell. The decks of all cells run in one
+# pool of LIB_JOBS ngspice runs (scripts/liberty/bench.tcl runs them together
+# with the separate bench's). Writes DIR/raw.tcl for each cell (a Tcl dict:
+# meta, and each deck's measures) and keeps the decks and logs in DIR/spice/.
+# The Liberty writer (write_lib.tcl) reads raw.tcl. A cell whose decks fail
+# gets no raw.tcl; the script then exits 1 after the other cells are written.
 #
-# Benches (one deck holds one instance of the cell for each grid point, each
-# with its own supply source, so a deck is one ngspice load):
-#   arc_P_S   P is the related pin, S the side input, the third input held at 0.
-#             All inputs 0 (Z=0); S rises; P rises with the grid slew: Z rises
-#             (P is the second input to rise, S at 1). S falls (Z holds 1); P
-#             falls with the grid slew: Z falls (P is the last to fall, others 0).
+# The arcs come from the cell's function (scripts/liberty/arcs.tcl): for each
+# related pin P, each assignment of the other inputs under which P's rising
+# edge makes Z rise, and each under which P's falling edge makes Z fall.
+# Benches (one deck a bench; a .control block runs each grid point in turn,
+# alterparam and reset setting the slew, load and timeline of the point):
+#   arc_P_...  one instance. All inputs 0 (Z=0). The sides the rise assignment
+#             holds at 1 rise together (Z stays 0); P rises with the grid slew:
+#             Z rises. The sides are set to the fall assignment (those it
+#             wants at 1 rise first, the others fall after; Z holds 1); P falls
+#             with the grid slew: Z falls. A bench whose fall assignment an
+#             earlier bench of P already measured ends after its rise.
 #             Each input is an ideal linear ramp whose 20-80 % time is the slew.
 #             Measures a grid point: delay 50 %-50 %, Z's 20-80 % transition,
 #             the charge from VPWR+VPB over each event's window, and Z's level
 #             before and after each event (a wrong level is an error).
-#   incap     each input alone rises then falls (others 0, Z stays 0), slew the
-#             middle of the grid; the charge through the input's source over
-#             each edge divided by VDD is its rise and fall capacitance.
-#   leak      every input vector with each state of Z it can hold (both where
-#             one input is 1), DC operating point with gmin 1e-21 and abstol
-#             1e-15 (see lc::header), Z set by .nodeset; the currents of the VPWR and VPB sources
-#             (each instance has its own VPWR, VPB, VGND and VNB source).
+#   incap     each input alone rises then falls (others 0), slew the middle of
+#             the grid; the charge through the input's source over each edge
+#             divided by VDD is its rise and fall capacitance. Z does what the
+#             function says for that input alone (stays 0 in TH22 and TH23,
+#             follows the input in TH12); its level is checked.
+#   leak      every input vector with each state of Z the function holds for
+#             it, DC operating point with gmin 1e-21 and abstol 1e-15 (see
+#             lc::header), Z set by .nodeset; the currents of the VPWR and VPB
+#             sources (each instance has its own VPWR, VPB, VGND and VNB source).
 source [file join [file dirname [info script]] common.tcl]
 
-# -- arguments
-array set opt {-cell th23st -netlist "" -corner tt -out ""}
-array set opt $argv
-foreach k {-netlist -out} { if {$opt($k) eq ""} { puts stderr "char.tcl: $k is required"; exit 2 } }
-if {![file exists $opt(-netlist)]} {
-    puts stderr "char.tcl: netlist $opt(-netlist) does not exist"; exit 1
+namespace eval ch {
+    # -- timeline of the arc bench (ns), set for each grid point from its slew
+    # and load so that each run takes only the steps it needs. An event's
+    # window is the input ramp plus 0.5 ns plus 25 ns a pF of load (the
+    # largest load settles within 1.5 ns in the first runs: Z's 20-80 %
+    # transition there is under 0.7 ns). VPWR's current has a slow tail after
+    # an edge (inner nodes that float settle on subthreshold currents: 87 nA
+    # 1.2 ns after an edge, 7 nA at 8.5 ns in a first run, about 3 % of the
+    # event's charge over those 7 ns), so the energy of an event is that of a
+    # window of this fixed rule. The largest time step is a tenth of a first
+    # estimate of Z's transition, kept within 1 .. 20 ps (Z's 50 % and 20/80 %
+    # crossings are read between time points).
+    variable T
+    array set T {
+        s_up 0.2
+        p_up 0.5
+        gap  0.5
+        edge 0.02
+        lag  0.2
+    }
+    # s_up: the rise assignment's sides rise; p_up: the related pin rises (Z
+    # rises); gap: from the fall assignment's side edges to the related pin's
+    # fall; edge: full ramp of a side edge; lag: from the sides that rise to
+    # those that fall when a fall assignment needs both (none of TH12, TH22,
+    # TH23 does)
+    variable st
 }
-set cell [lc::celldef $opt(-cell)]
-set cname [dict get $cell name]
-set netlist [file normalize $opt(-netlist)]
-set ports [lc::subckt_ports $netlist $cname]
-if {$ports ne [dict get $cell ports]} {
-    puts stderr "char.tcl: ports of $netlist ($ports) differ from the definition ([dict get $cell ports])"; exit 1
-}
-set corner [spice::corner $opt(-corner)]
-set vdd [dict get $corner vdd]
-set out [file normalize $opt(-out)]
-set slews $spec(lib_slews)
-set loads $spec(lib_loads)
-set inputs [dict get $cell inputs]
 
-# -- timeline of the arc bench (ns), set for each grid point from its slew and
-# load so that each run takes only the steps it needs. An event's window is the
-# input ramp plus 0.5 ns plus 25 ns a pF of load (the largest load settles
-# within 1.5 ns in the first runs: Z's 20-80 % transition there is under 0.7
-# ns). VPWR's current has a slow tail after an edge (inner nodes that float
-# settle on subthreshold currents: 87 nA 1.2 ns after an edge, 7 nA at 8.5 ns
-# in a first run, about 3 % of the event's charge over those 7 ns), so the
-# energy of an event is that of a window of this fixed rule. The largest time
-# step is a tenth of a first estimate of Z's transition, kept within 1 .. 20 ps
-# (Z's 50 % and 20/80 % crossings are read between time points).
-set T(s_up)  0.2    ;# side input rises (ns)
-set T(p_up)  0.5    ;# related pin rises: Z rises
-set T(gap)   0.5    ;# from the side input's fall (Z holds) to the related pin's fall
-set T(edge)  0.02   ;# full ramp of the side input's edges
-proc ramp {slew} { return [expr {$slew/0.6}] }   ;# 20-80 % time -> 0-100 % time
-proc n {x} { return [format %.6g $x] }
-proc timeline {slew load} {
-    global T
+proc ch::ramp {slew} { return [expr {$slew/0.6}] }   ;# 20-80 % time -> 0-100 % time
+proc ch::n {x} { return [format %.6g $x] }
+proc ch::timeline {slew load use_fall lag} {
+    variable T
     set r [ramp $slew]
     set w [expr {$r + 0.5 + 25.0*$load}]
     set tr_est [expr {0.03 + 11.0*$load}]
     set tmax [expr {min(0.02, max(0.001, $tr_est/10.0))}]
     set s_dn [expr {$T(p_up) + $w}]
-    set p_dn [expr {$s_dn + $T(gap)}]
-    set end  [expr {$p_dn + $w}]
-    return [dict create ramp $r s_up $T(s_up) p_up $T(p_up) s_dn $s_dn p_dn $p_dn end $end tmax $tmax edge $T(edge)]
+    set s_dl [expr {$s_dn + ($lag ? $T(lag) : 0)}]
+    set p_dn [expr {$s_dl + $T(gap)}]
+    set end  [expr {$use_fall ? $p_dn + $w : $s_dn}]
+    return [dict create ramp $r s_up $T(s_up) p_up $T(p_up) s_dn $s_dn s_dn_lag $s_dl p_dn $p_dn end $end tmax $tmax edge $T(edge)]
 }
 
-set v50 [n [expr {0.5*$vdd}]]
-set v20 [n [expr {0.2*$vdd}]]
-set v80 [n [expr {0.8*$vdd}]]
-
-proc deckhead {title} {
-    global netlist opt
-    return "* $title\n[lc::header $opt(-corner) tran]\n.include \"$netlist\"\n"
+proc ch::deckhead {title netlist corner {mode tran}} {
+    return "* $title\n[lc::header $corner $mode]\n.include \"$netlist\"\n"
 }
 
-set jobs {}
-set meta [dict create cell $cname corner $opt(-corner) vdd $vdd \
-    netlist [lc::relpath $netlist] slews $slews loads $loads \
-    bench [array get T] \
-    window "the input's ramp, then 0.5 ns plus 25 ns a pF of load"]
+# PWL text of a side input from its steps (la::side_steps): parameters sup,
+# sdn, sdl (the lagging fall) and ed (the ramp)
+proc ch::side_pwl {steps vdd} {
+    set pts "0 0"
+    set lv 0
+    foreach st $steps {
+        lassign $st at to
+        set p [dict get {s_up sup s_dn sdn s_dn_lag sdl} $at]
+        set a [expr {$lv ? $vdd : 0}]; set b [expr {$to ? $vdd : 0}]
+        append pts " {${p}*1n} $a {(${p}+ed)*1n} $b"
+        set lv $to
+    }
+    return "PWL($pts)"
+}
 
-# -- arc decks: one instance; a .control block runs each grid point in turn
-# (alterparam and reset set the slew, load and timeline of the point)
-foreach p $inputs {
-    foreach s $inputs {
-        if {$s eq $p} continue
-        set third {}
-        foreach q $inputs { if {$q ne $p && $q ne $s} { lappend third $q } }
-        set d [deckhead "arc: related $p, side $s, $third held at 0"]
-        set map [dict create $p p $s s $third 0 VGND 0 VNB 0 VPB vp VPWR vp Z z]
-        append d ".param r=0.1 cl=0.001 sup=0.2 pup=0.5 sdn=2 pdn=3 ed=0.02\n"
+# The jobs of one cell; keeps what ch::finish needs in ch::st(OUT).
+proc ch::prepare {cellkey netlist corner out} {
+    global spec
+    variable T
+    variable st
+    set cell [lc::celldef $cellkey]
+    set cname [dict get $cell name]
+    if {![file exists $netlist]} { error "netlist $netlist does not exist" }
+    set netlist [file normalize $netlist]
+    set ports [lc::subckt_ports $netlist $cname]
+    if {$ports ne [dict get $cell ports]} {
+        error "ports of $netlist ($ports) differ from the definition ([dict get $cell ports])"
+    }
+    la::check $cell
+    set cdict [spice::corner $corner]
+    set vdd [dict get $cdict vdd]
+    set out [file normalize $out]
+    set sdir [file join $out spice]
+    set slews $spec(lib_slews)
+    set loads $spec(lib_loads)
+    set inputs [dict get $cell inputs]
+    set outpin [lindex [dict get $cell outputs] 0]
+    set fn [dict get $cell function]
+    set v50 [n [expr {0.5*$vdd}]]
+    set v20 [n [expr {0.2*$vdd}]]
+    set v80 [n [expr {0.8*$vdd}]]
+
+    set jobs {}
+    set wanted [dict create]
+    set decks [la::decks $cell]
+    set meta [dict create cell $cname cellkey $cellkey corner $corner vdd $vdd \
+        netlist [lc::relpath $netlist] slews $slews loads $loads \
+        bench [array get T] \
+        window "the input's ramp, then 0.5 ns plus 25 ns a pF of load" \
+        arcs $decks]
+
+    # -- arc decks
+    foreach dk $decks {
+        set p [dict get $dk pin]
+        set name [dict get $dk deck]
+        set uf [dict get $dk use_fall]
+        set lag 0
+        dict for {s b} [dict get $dk fall] { if {$b && ![dict get $dk rise $s]} { set lag 1 } }
+        set title "arc: related $p; Z rise with [la::desc [dict get $dk rise]]"
+        if {$uf} { append title "; Z fall with [la::desc [dict get $dk fall]]" }
+        set d [deckhead $title $netlist $corner]
+        set map [dict create $p p VGND 0 VNB 0 VPB vp VPWR vp $outpin z]
+        append d ".param r=0.1 cl=0.001 sup=0.2 pup=0.5 sdn=2 sdl=2 pdn=3 ed=0.02\n"
         append d "VDD vp 0 $vdd\n"
         append d "VP p 0 PWL(0 0 {pup*1n} 0 {(pup+r)*1n} $vdd {pdn*1n} $vdd {(pdn+r)*1n} 0)\n"
-        append d "VS s 0 PWL(0 0 {sup*1n} 0 {(sup+ed)*1n} $vdd {sdn*1n} $vdd {(sdn+ed)*1n} 0)\n"
+        foreach q [dict keys [dict get $dk rise]] {
+            set steps [la::side_steps $dk $q]
+            if {![llength $steps]} { dict set map $q 0; continue }
+            dict set map $q s_$q
+            append d "VS_$q s_$q 0 [side_pwl $steps $vdd]\n"
+        }
         append d "[lc::inst 1 $cname $ports $map]\n"
         append d "CL z 0 {cl*1p}\n"
         append d ".control\n"
@@ -106,129 +159,170 @@ foreach p $inputs {
         for {set i 0} {$i < [llength $slews]} {incr i} {
             for {set j 0} {$j < [llength $loads]} {incr j} {
                 set k ${i}_$j
-                set tl [timeline [lindex $slews $i] [lindex $loads $j]]
+                set tl [timeline [lindex $slews $i] [lindex $loads $j] $uf $lag]
                 dict with tl {}
-                foreach {pn v} [list r $ramp cl [lindex $loads $j] sup $s_up pup $p_up sdn $s_dn pdn $p_dn ed $edge] {
+                foreach {pn v} [list r $ramp cl [lindex $loads $j] sup $s_up pup $p_up sdn $s_dn sdl $s_dn_lag pdn $p_dn ed $edge] {
                     append d "alterparam $pn=[n $v]\n"
                 }
                 append d "reset\n"
                 append d "tran 1p [n $end]n 0 [n $tmax]n\n"
                 append d "meas tran dr_$k TRIG v(p) VAL=$v50 RISE=1 TARG v(z) VAL=$v50 RISE=1\n"
                 append d "meas tran tr_$k TRIG v(z) VAL=$v20 RISE=1 TARG v(z) VAL=$v80 RISE=1\n"
-                append d "meas tran df_$k TRIG v(p) VAL=$v50 FALL=1 TARG v(z) VAL=$v50 FALL=1\n"
-                append d "meas tran tf_$k TRIG v(z) VAL=$v80 FALL=1 TARG v(z) VAL=$v20 FALL=1\n"
                 append d "meas tran qr_$k INTEG i(VDD) FROM=[n $p_up]n TO=[n $s_dn]n\n"
-                append d "meas tran qf_$k INTEG i(VDD) FROM=[n $p_dn]n TO=[n $end]n\n"
-                # Z's level just before P rises, before S falls, before P falls, at the end
-                foreach {m at} [list za $p_up zb $s_dn zc $p_dn zd $end] {
-                    append d "meas tran ${m}_$k FIND v(z) AT=[n [expr {$at-0.01}]]n\n"
+                lappend want dr_$k tr_$k qr_$k
+                # Z's level just before P rises, before the sides change, and
+                # (with the fall) before P falls and at the end
+                set lv [list za $p_up zb $s_dn]
+                if {$uf} {
+                    append d "meas tran df_$k TRIG v(p) VAL=$v50 FALL=1 TARG v(z) VAL=$v50 FALL=1\n"
+                    append d "meas tran tf_$k TRIG v(z) VAL=$v80 FALL=1 TARG v(z) VAL=$v20 FALL=1\n"
+                    append d "meas tran qf_$k INTEG i(VDD) FROM=[n $p_dn]n TO=[n $end]n\n"
+                    lappend want df_$k tf_$k qf_$k
+                    lappend lv zc $p_dn zd $end
                 }
-                lappend want dr_$k tr_$k df_$k tf_$k qr_$k qf_$k za_$k zb_$k zc_$k zd_$k
+                foreach {m at} $lv {
+                    append d "meas tran ${m}_$k FIND v(z) AT=[n [expr {$at-0.01}]]n\n"
+                    lappend want ${m}_$k
+                }
             }
         }
         append d ".endc\n.end\n"
-        lappend jobs [list arc_${p}_$s [file join $out spice] $d]
-        set wanted(arc_${p}_$s) $want
+        lappend jobs [list $name $sdir $d]
+        dict set wanted $name $want
     }
-}
 
-# -- input capacitance deck
-set cslew [lindex $slews [expr {[llength $slews]/2}]]
-set r [ramp $cslew]
-set d [deckhead "input capacitance: each input alone rises then falls, slew $cslew ns"]
-set want {}
-foreach p $inputs {
-    set map [dict create VGND 0 VNB 0 VPB vp_$p VPWR vp_$p Z z_$p]
-    foreach q $inputs { dict set map $q [expr {$q eq $p ? "in_$p" : 0}] }
-    append d "VDD_$p vp_$p 0 $vdd\n"
-    append d "VIN_$p in_$p 0 PWL(0 0 1n 0 [n [expr {1+$r}]]n $vdd 6n $vdd [n [expr {6+$r}]]n 0)\n"
-    append d "[lc::inst $p $cname $ports $map]\n"
-    append d "CL_$p z_$p 0 [lindex $loads 0]p\n"
-    append d ".meas tran qinr_$p INTEG i(VIN_$p) FROM=1n TO=6n\n"
-    append d ".meas tran qinf_$p INTEG i(VIN_$p) FROM=6n TO=11n\n"
-    append d ".meas tran zmax_$p MAX v(z_$p) FROM=0 TO=11n\n"
-    lappend want qinr_$p qinf_$p zmax_$p
-}
-append d ".tran 1p 11n 0 0.005n\n.end\n"
-lappend jobs [list incap [file join $out spice] $d]
-set wanted(incap) $want
-dict set meta cap_slew $cslew
-
-# -- leakage deck
-proc states {inputs} {
-    # every input vector, with each Z it can hold: Z=1 when two or more are 1,
-    # Z=0 when none is, both when exactly one is (hysteresis)
-    set out {}
-    set n [llength $inputs]
-    for {set v 0} {$v < (1<<$n)} {incr v} {
-        set bits {}
-        set ones 0
-        for {set b 0} {$b < $n} {incr b} {
-            set x [expr {($v >> ($n-1-$b)) & 1}]
-            lappend bits $x; incr ones $x
-        }
-        if {$ones == 0} { set zs 0 } elseif {$ones == 1} { set zs {0 1} } else { set zs 1 }
-        foreach z $zs { lappend out [list $bits $z] }
+    # -- input capacitance deck
+    set cslew [lindex $slews [expr {[llength $slews]/2}]]
+    set r [ramp $cslew]
+    set d [deckhead "input capacitance: each input alone rises then falls, slew $cslew ns" $netlist $corner]
+    set want {}
+    set zalone [dict create]
+    foreach p $inputs {
+        set map [dict create VGND 0 VNB 0 VPB vp_$p VPWR vp_$p $outpin z_$p]
+        foreach q $inputs { dict set map $q [expr {$q eq $p ? "in_$p" : 0}] }
+        append d "VDD_$p vp_$p 0 $vdd\n"
+        append d "VIN_$p in_$p 0 PWL(0 0 1n 0 [n [expr {1+$r}]]n $vdd 6n $vdd [n [expr {6+$r}]]n 0)\n"
+        append d "[lc::inst $p $cname $ports $map]\n"
+        append d "CL_$p z_$p 0 [lindex $loads 0]p\n"
+        append d ".meas tran qinr_$p INTEG i(VIN_$p) FROM=1n TO=6n\n"
+        append d ".meas tran qinf_$p INTEG i(VIN_$p) FROM=6n TO=11n\n"
+        append d ".meas tran zmax_$p MAX v(z_$p) FROM=0 TO=11n\n"
+        append d ".meas tran zend_$p FIND v(z_$p) AT=11n\n"
+        lappend want qinr_$p qinf_$p zmax_$p zend_$p
+        # Z with this input alone at 1, from Z=0
+        dict set zalone $p [la::F $fn $inputs [lmap q $inputs {expr {$q eq $p}}] $outpin 0]
     }
-    return $out
-}
-set d [deckhead "leakage: every input vector and held Z; DC operating point"]
-set d [string map [list [lc::header $opt(-corner) tran] [lc::header $opt(-corner) leak]] $d]
-set ctl ""
-set lstates {}
-set k 0
-foreach st [states $inputs] {
-    lassign $st bits z
-    set map [dict create VGND g_$k VNB b_$k VPB w_$k VPWR vp_$k Z z_$k]
-    foreach q $inputs b $bits { dict set map $q in_${k}_$q }
-    append d "VPWR_$k vp_$k 0 $vdd\nVPB_$k w_$k 0 $vdd\nVGND_$k g_$k 0 0\nVNB_$k b_$k 0 0\n"
-    foreach q $inputs b $bits { append d "VI_${k}_$q in_${k}_$q 0 [expr {$b ? $vdd : 0}]\n" }
-    append d "[lc::inst $k $cname $ports $map]\n"
-    append d ".nodeset v(z_$k)=[expr {$z ? $vdd : 0}]\n"
-    append ctl "let ipwr_$k = -i(VPWR_$k)\nlet ipb_$k = -i(VPB_$k)\nlet vz_$k = v(z_$k)\n"
-    append ctl "print ipwr_$k ipb_$k vz_$k\n"
-    lappend lstates [list $k $bits $z]
-    lappend wanted(leak) ipwr_$k ipb_$k vz_$k
-    incr k
-}
-append d ".control\nop\n$ctl.endc\n.end\n"
-lappend jobs [list leak [file join $out spice] $d]
-dict set meta leak_states $lstates
+    append d ".tran 1p 11n 0 0.005n\n.end\n"
+    lappend jobs [list incap $sdir $d]
+    dict set wanted incap $want
+    dict set meta cap_slew $cslew
+    dict set meta cap_zalone $zalone
 
-# -- run
-set t0 [clock milliseconds]
-set logs [lc::run_decks $jobs]
-set raw [dict create meta $meta]
-foreach job $jobs {
-    set name [lindex $job 0]
-    set m [lc::measures [dict get $logs $name] $wanted($name)]
-    set keep [dict create]
-    foreach w $wanted($name) { dict set keep $w [dict get $m [string tolower $w]] }
-    dict set raw decks $name $keep
-    # Z's level before and after each event of the arc benches
-    if {[string match arc_* $name]} {
-        dict for {k v} $keep {
-            set ok 1
-            switch -glob -- $k {
-                za_* - zd_* { set ok [expr {$v < 0.1*$vdd}] }
-                zb_* - zc_* { set ok [expr {$v > 0.9*$vdd}] }
+    # -- leakage deck
+    set d [deckhead "leakage: every input vector and held Z; DC operating point" $netlist $corner leak]
+    set ctl ""
+    set lstates {}
+    set want {}
+    set k 0
+    foreach s [la::states $cell] {
+        lassign $s bits z
+        set map [dict create VGND g_$k VNB b_$k VPB w_$k VPWR vp_$k $outpin z_$k]
+        foreach q $inputs b $bits { dict set map $q in_${k}_$q }
+        append d "VPWR_$k vp_$k 0 $vdd\nVPB_$k w_$k 0 $vdd\nVGND_$k g_$k 0 0\nVNB_$k b_$k 0 0\n"
+        foreach q $inputs b $bits { append d "VI_${k}_$q in_${k}_$q 0 [expr {$b ? $vdd : 0}]\n" }
+        append d "[lc::inst $k $cname $ports $map]\n"
+        append d ".nodeset v(z_$k)=[expr {$z ? $vdd : 0}]\n"
+        append ctl "let ipwr_$k = -i(VPWR_$k)\nlet ipb_$k = -i(VPB_$k)\nlet vz_$k = v(z_$k)\n"
+        append ctl "print ipwr_$k ipb_$k vz_$k\n"
+        lappend lstates [list $k $bits $z]
+        lappend want ipwr_$k ipb_$k vz_$k
+        incr k
+    }
+    append d ".control\nop\n$ctl.endc\n.end\n"
+    lappend jobs [list leak $sdir $d]
+    dict set wanted leak $want
+    dict set meta leak_states $lstates
+
+    set st($out) [dict create cellkey $cellkey meta $meta wanted $wanted sdir $sdir vdd $vdd]
+    return $jobs
+}
+
+# Read the logs of one cell's decks (results of lc::run_pool) and write
+# OUT/raw.tcl; raises on a failed deck, a missing measure or a wrong level.
+proc ch::finish {out results} {
+    variable st
+    set out [file normalize $out]
+    set s $st($out)
+    set vdd [dict get $s vdd]
+    set meta [dict get $s meta]
+    set raw [dict create meta $meta]
+    set errors {}
+    dict for {name want} [dict get $s wanted] {
+        set key [file join [dict get $s sdir] $name]
+        lassign [dict get $results $key] status text
+        if {$status ne "ok"} { lappend errors $text; continue }
+        if {[catch {lc::measures $text $want} m]} { lappend errors "$name: $m"; continue }
+        set keep [dict create]
+        foreach w $want { dict set keep $w [dict get $m [string tolower $w]] }
+        dict set raw decks $name $keep
+        # Z's level before and after each event of the arc benches
+        if {[string match arc_* $name]} {
+            dict for {k v} $keep {
+                set ok 1
+                switch -glob -- $k {
+                    za_* - zd_* { set ok [expr {$v < 0.1*$vdd}] }
+                    zb_* - zc_* { set ok [expr {$v > 0.9*$vdd}] }
+                }
+                if {!$ok} { lappend errors "$name: Z at the wrong level ($k = $v): the bench did not switch or hold as it should"; break }
             }
-            if {!$ok} { error "char.tcl: $name: Z at the wrong level ($k = $v): the bench did not switch or hold as it should" }
+        }
+        if {$name eq "incap"} {
+            dict for {p z} [dict get $meta cap_zalone] {
+                set zm [dict get $keep zmax_$p]; set ze [dict get $keep zend_$p]
+                if {$ze > 0.1*$vdd || ($z ? $zm < 0.9*$vdd : $zm > 0.1*$vdd)} {
+                    lappend errors "incap: with $p alone Z reached $zm V and ended at $ze V; the function says Z [expr {$z ? {rises then falls} : {stays 0}}]"
+                }
+            }
         }
     }
+    if {[llength $errors]} { error "[dict get $s cellkey]: [join $errors "\n  "]" }
+    lc::write_dict [file join $out raw.tcl] raw \
+        "raw measures of scripts/liberty/char.tcl; read by scripts/liberty/write_lib.tcl" $raw
+    return [file join $out raw.tcl]
 }
-set fh [open [file join $out raw.tcl] w]
-puts $fh "# raw measures of scripts/liberty/char.tcl; read by scripts/liberty/write_lib.tcl"
-puts $fh "set raw {"
-dict for {k v} $raw {
-    if {$k eq "decks"} {
-        puts $fh "  decks {"
-        dict for {dn dv} $v { puts $fh "    $dn {$dv}" }
-        puts $fh "  }"
-    } else {
-        puts $fh "  $k {$v}"
+
+# Options: -cell -netlist -out lists of equal length, -corner.
+proc ch::options {argv script} {
+    array set opt {-cell th23st -netlist "" -corner tt -out ""}
+    foreach {k v} $argv {
+        if {![info exists opt($k)]} { error "$script: unknown option $k" }
+        set opt($k) $v
     }
+    foreach k {-netlist -out} { if {$opt($k) eq ""} { error "$script: $k is required" } }
+    lc::percell $opt(-cell) -netlist $opt(-netlist)
+    lc::percell $opt(-cell) -out $opt(-out)
+    return [array get opt]
 }
-puts $fh "}"
-close $fh
-puts "char.tcl: [llength $jobs] decks, [expr {([clock milliseconds]-$t0)/1000.0}] s -> [file join $out raw.tcl]"
+
+if {[info exists argv0] && [file tail $argv0] eq "char.tcl"} {
+    if {[catch {ch::options $argv char.tcl} o]} { puts stderr $o; exit 2 }
+    array set opt $o
+    set jobs {}
+    set fail 0
+    set ready {}
+    foreach c $opt(-cell) nl $opt(-netlist) od $opt(-out) {
+        if {[catch {ch::prepare $c $nl $opt(-corner) $od} j]} {
+            puts stderr "char.tcl: $c: $j"; set fail 1; continue
+        }
+        lappend jobs {*}$j
+        lappend ready $c $od
+    }
+    set t0 [clock milliseconds]
+    set res [lc::run_pool [lc::order $jobs]]
+    foreach {c od} $ready {
+        if {[catch {ch::finish $od $res} r]} { puts stderr "char.tcl: $r"; set fail 1; continue }
+        puts "char.tcl: $c -> $r"
+    }
+    puts "char.tcl: [llength $jobs] decks, [expr {([clock milliseconds]-$t0)/1000.0}] s"
+    exit $fail
+}

@@ -9,6 +9,7 @@ namespace eval lc {
 }
 source [file join $lc::root scripts lib spice.tcl]
 source [file join $lc::root spec values.tcl]
+source [file join $lc::root scripts liberty arcs.tcl]
 
 # The cell definition dict of CELL (cells/CELL/cell.tcl).
 proc lc::celldef {cellname} {
@@ -99,9 +100,13 @@ proc lc::check_log {log sp} {
 }
 
 # Run decks in parallel, at most lc::maxpar at once (each ngspice one thread).
-#   jobs: list of {name dir decktext}
-# Returns dict name -> log text. Any failure raises after all have ended.
-proc lc::run_decks {jobs} {
+#   jobs: list of {name dir decktext}; a job's key is DIR/NAME (decks of
+#   several cells may share a name)
+# The jobs start in the order given (put the longest first).
+# lc::run_pool returns dict key -> {ok LOGTEXT} or {error MESSAGE}, after all
+# have ended; lc::run_decks returns dict key -> log text and raises on any
+# failure.
+proc lc::run_pool {jobs} {
     variable maxpar
     variable done
     variable status
@@ -114,6 +119,7 @@ proc lc::run_decks {jobs} {
         while {$started - $done < $maxpar && [llength $queue]} {
             set queue [lassign $queue job]
             lassign $job name dir deck
+            set key [file join $dir $name]
             file mkdir $dir
             lc::spit [file join $dir $name.sp] $deck
             lc::spit [file join $dir .spiceinit] "set num_threads=1\n"
@@ -121,38 +127,70 @@ proc lc::run_decks {jobs} {
             set cmd [list sh -c "cd '$dir' && exec ngspice -b -o '$name.log' '$name.sp'"]
             set ch [open |[concat $cmd [list 2>@1]] r]
             fconfigure $ch -blocking 0
-            fileevent $ch readable [list lc::_reader $ch $name]
+            fileevent $ch readable [list lc::_reader $ch $key]
             incr started
         }
         vwait lc::done
     }
     set results [dict create]
-    set errors {}
     foreach job $jobs {
         lassign $job name dir
-        set sp [file join $dir $name.sp]
-        if {$status($name) ne ""} {
-            lappend errors "ngspice failed on $sp: $status($name)"
-            continue
+        set key [file join $dir $name]
+        set sp $key.sp
+        if {$status($key) ne ""} {
+            dict set results $key [list error "ngspice failed on $sp: $status($key)"]
+        } elseif {[catch {lc::check_log $key.log $sp} text]} {
+            dict set results $key [list error $text]
+        } else {
+            dict set results $key [list ok $text]
         }
-        if {[catch {lc::check_log [file join $dir $name.log] $sp} text]} {
-            lappend errors $text
-            continue
-        }
-        dict set results $name $text
     }
-    if {[llength $errors]} { error [join $errors \n] }
     return $results
 }
-proc lc::_reader {ch name} {
+proc lc::run_decks {jobs} {
+    set errors {}
+    set out [dict create]
+    dict for {k r} [lc::run_pool $jobs] {
+        lassign $r st text
+        if {$st ne "ok"} { lappend errors $text } else { dict set out $k $text }
+    }
+    if {[llength $errors]} { error [join $errors \n] }
+    return $out
+}
+proc lc::_reader {ch key} {
     variable status
     variable done
     read $ch
     if {[eof $ch]} {
         fconfigure $ch -blocking 1
-        if {[catch {close $ch} err]} { set status($name) $err } else { set status($name) "" }
+        if {[catch {close $ch} err]} { set status($key) $err } else { set status($key) "" }
         incr done
     }
+}
+
+# Write a results dict (meta, decks) as a Tcl file setting VAR.
+proc lc::write_dict {path var title d} {
+    set s "# $title\nset $var {\n"
+    dict for {k v} $d {
+        if {$k eq "decks"} {
+            append s "  decks {\n"
+            dict for {dn dv} $v { append s "    $dn {$dv}\n" }
+            append s "  }\n"
+        } else {
+            append s "  $k {$v}\n"
+        }
+    }
+    append s "}\n"
+    lc::spit $path $s
+}
+
+# Command-line options that name one value a cell: -opt {v1 v2 ...} with as
+# many values as cells (one value for one cell).
+proc lc::percell {cells optname values} {
+    if {[llength $values] != [llength $cells]} {
+        error "$optname has [llength $values] values for [llength $cells] cells ($cells)"
+    }
+    return $values
 }
 
 # Measures of a log (names lower case). Raises on a measure the deck asked for
@@ -181,4 +219,26 @@ proc lc::_bracket {idx x} {
     while {$i < $n-2 && $x > [lindex $idx [expr {$i+1}]]} { incr i }
     set x0 [lindex $idx $i]; set x1 [lindex $idx [expr {$i+1}]]
     return [list $i [expr {($x-$x0)/double($x1-$x0)}]]
+}
+
+# Jobs in the order to start them (lsort is stable): the longest first, so that the pool's last
+# runs are short ones. The weights are rough run times of the kinds of deck in
+# first runs (an arc bench with both edges about twice one with its rise only).
+proc lc::weight {job} {
+    lassign $job name dir deck
+    switch -glob -- $name {
+        arc_* { return [expr {[string first "meas tran df_" $deck] >= 0 ? 30 : 16}] }
+        drive_* { return 25 }
+        capac { return 12 }
+        incap { return 10 }
+        hold { return 9 }
+        leak { return 6 }
+    }
+    return 1
+}
+proc lc::order {jobs} {
+    set w {}
+    set i 0
+    foreach j $jobs { lappend w [list [lc::weight $j] $i $j]; incr i }
+    return [lmap x [lsort -integer -decreasing -index 0 $w] {lindex $x 2}]
 }
