@@ -120,7 +120,7 @@ proc study::ourcell {key src build} {
                     set lef [file join $build cells $key $name.lef] }
         schematic { set net [file join $study::root cells $key $name.spice]
                     set lef [file join $study::root cells $key $name.lef] }
-        default   { set net $src
+        default   { set net [file normalize $src]
                     set lef [file join $study::root cells $key $name.lef] }
     }
     if {![file exists $net]} {
