@@ -613,14 +613,14 @@ test study/garbled-netlist-fails {
     # a hand-written garbled netlist (tests/cases/study) and the extracted one cut in half
     set out [must_fail tclsh [file join $::T(root) scripts study study.tcl] \
         -src [file join $::T(root) tests cases study garbled.spice] -corners tt -kit 0 -out [file join $sc::out garbled]]
-    expect_true {[string match "*FAILED*" $out]} "the study reports a failure"
+    expect_true {[string match "*FAILED*" $out] && [string match "*unknown subckt*" $out]} "the study reports ngspice's error"
     set rc [file join $::T(build) cells th23st brthold__th23st_1.rc.spice]
     set fh [open $rc]; set t [read $fh]; close $fh
     set half [file join $sc::out half.rc.spice]
     set fh [open $half w]; puts -nonewline $fh [string range $t 0 [expr {[string length $t]/2}]]; close $fh
     set out [must_fail tclsh [file join $::T(root) scripts study study.tcl] -src $half -corners tt -kit 0 \
         -out [file join $sc::out half]]
-    expect_true {[string match "*FAILED*" $out]} "the study reports a failure"
+    expect_true {[string match "*FAILED*" $out] && [string match -nocase "*error*" $out]} "the study reports ngspice's error"
 }
 
 test study/wrong-kit-fails {
@@ -629,4 +629,35 @@ test study/wrong-kit-fails {
     set out [must_fail env PDK=nokit tclsh [file join $::T(root) scripts study study.tcl] -src schematic \
         -corners tt -out [file join $sc::out nokit2]]
     expect_true {[string match "*nokit*" $out]} "the study names the kit"
+}
+
+# ---------------------------------------------------------------- nfet sweep
+# make nfet-sweep, then a separately written deck: three off devices (the
+# reported width of least leakage, the next width of the sweep and 1 um),
+# their drain currents read at one operating point.
+test study/nfet-sweep-vs-independent {
+    set out [file join $sc::out sweep]
+    file delete -force $out
+    set txt [sh make -C $::T(root) --no-print-directory nfet-sweep SWEEP_OUT=$out]
+    if {![regexp {least leakage per device: W = ([0-9.]+) um, ([0-9.]+) pA} $txt -> wmin imin]} {
+        error "nfet-sweep printed no width of least leakage"
+    }
+    lassign [study::spec sweep_w] w0 w1 dw
+    set wnext [expr {$wmin + $dw <= $w1 ? $wmin + $dw : $wmin - $dw}]
+    set c [spice::corner tt]; set vdd [dict get $c vdd]
+    set L [list "* independent nfet leakage check" [spice::header tt 1e-21] ".option abstol=1e-22"]
+    set k 0
+    foreach w [list $wmin $wnext 1.0] {
+        set ad [expr {0.275*$w}]; set pd [expr {2*($w+0.275)}]
+        lappend L "Vd$k d$k 0 $vdd" \
+            "X$k d$k 0 0 0 sky130_fd_pr__nfet_01v8 w=$w l=[study::spec sweep_l] ad=$ad as=$ad pd=$pd ps=$pd"
+        incr k
+    }
+    lappend L ".control" "op" "let i0 = -i(Vd0)" "let i1 = -i(Vd1)" "let i2 = -i(Vd2)" \
+        "print i0" "print i1" "print i2" ".endc" ".end"
+    set m [spice::measures [spice::run [join $L \n] [file join $sc::out sweepcheck] check]]
+    set i0 [expr {[dict get $m i0]*1e12}]
+    expect_near $imin $i0 0.02 0.0002 "leakage at the reported width (pA)"
+    expect_true {$i0 < [dict get $m i1]*1e12 && $i0 < [dict get $m i2]*1e12} \
+        "the reported width leaks less than W=$wnext and W=1.0 ($i0 pA vs [dict get $m i1], [dict get $m i2] A)"
 }

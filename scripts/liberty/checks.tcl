@@ -63,46 +63,62 @@ proc lg::indep_rows {tree indep} {
     }
     if {[llength $inputs] < 2 || $outpin eq ""} { error "cell $cname: no inputs or no output in the Liberty file" }
     set rows {}
+    set insts [dict get $meta instances]
     foreach {pt wn csh load} [dict get $meta points] {
         set m [dict get $decks drive_$pt]
-        foreach p $inputs {
+        foreach p [dict get $meta pins] {
             set tabs [dict create]
             foreach t {cell_rise rise_transition rise_power cell_fall fall_transition fall_power} {
                 dict set tabs $t [lp::arc_table $tree $cname $outpin $p $t]
             }
-            set dr {}; set tr {}; set er {}
-            foreach s $inputs {
-                if {$s eq $p} continue
-                set k $p$s
+            # per instance: {rise-desc fall-desc dr tr er slr df tf ef slf}
+            set per {}
+            foreach in $insts {
+                if {[dict get $in pin] ne $p} continue
+                set k [dict get $in key]
                 foreach z {zlo zhi zend} want {lo hi lo} {
                     set v [dict get $m ${z}_$k]
                     if {($want eq "lo" && $v > 0.1*$vdd) || ($want eq "hi" && $v < 0.9*$vdd)} {
-                        error "separate bench $pt, $p with $s: Z at the wrong level ($z = $v)"
+                        error "separate bench $pt, $p with [la::desc [dict get $in rise]]: Z at the wrong level ($z = $v)"
                     }
                 }
-                lappend dr $s [expr {[dict get $m dr_$k]*1e9}]
-                lappend tr $s [expr {[dict get $m tr_$k]*1e9}]
-                lappend er $s [expr {-[dict get $m qr_$k]*$vdd*1e12 - $load*$vdd*$vdd}]
-                set slr($s) [expr {[dict get $m slr_$k]*1e9}]
-                # fall: the same state whichever side rose before; both are checked
-                set slf [expr {[dict get $m slf_$k]*1e9}]
-                foreach {t v} [list cell_fall [expr {[dict get $m df_$k]*1e9}] \
-                                     fall_transition [expr {[dict get $m tf_$k]*1e9}] \
-                                     fall_power [expr {-[dict get $m qf_$k]*$vdd*1e12}]] {
+                lappend per [list [la::desc [dict get $in rise]] [la::desc [dict get $in fall]] \
+                    [expr {[dict get $m dr_$k]*1e9}] [expr {[dict get $m tr_$k]*1e9}] \
+                    [expr {-[dict get $m qr_$k]*$vdd*1e12 - $load*$vdd*$vdd}] [expr {[dict get $m slr_$k]*1e9}] \
+                    [expr {[dict get $m df_$k]*1e9}] [expr {[dict get $m tf_$k]*1e9}] \
+                    [expr {-[dict get $m qf_$k]*$vdd*1e12}] [expr {[dict get $m slf_$k]*1e9}]]
+            }
+            if {![llength $per]} { error "the separate bench has no instance related to $p" }
+            set rdescs [lsort -unique [lmap x $per {lindex $x 0}]]
+            set fdescs [lsort -unique [lmap x $per {lindex $x 1}]]
+            # fall: for each rise that came before, the worst (greatest) over
+            # the fall assignments (one in TH12, TH22, TH23: each is checked)
+            foreach rd $rdescs {
+                set sub [lsearch -all -inline -exact -index 0 $per $rd]
+                foreach {t idx kind} {cell_fall 6 delay fall_transition 7 transition fall_power 8 energy} {
+                    set lst {}
+                    foreach x $sub { lappend lst [list [lindex $x 1] [lindex $x 9]] [lindex $x $idx] }
+                    lassign [lg::greatest $lst] fs v
+                    lassign $fs fd slf
                     lassign [dict get $tabs $t] i1 i2 vals
-                    set kind [dict get {cell_fall delay fall_transition transition fall_power energy} $t]
                     lassign [dict get $tol $kind] rel abs
-                    lappend rows [lg::row "$pt $p $t (after $s) slew [format %.4f $slf] load $load" \
+                    lappend rows [lg::row "$pt $p $t (with $fd, after a rise with $rd) slew [format %.4f $slf] load $load" \
                         [lc::interp2 $i1 $i2 $vals $slf $load] $v $rel $abs]
                 }
             }
-            # rise: the table holds the worst of the two side inputs
-            foreach {t lst kind} [list cell_rise $dr delay rise_transition $tr transition rise_power $er energy] {
-                lassign [lg::greatest $lst] s v
-                lassign [dict get $tabs $t] i1 i2 vals
-                lassign [dict get $tol $kind] rel abs
-                lappend rows [lg::row "$pt $p $t (worst side $s) slew [format %.4f $slr($s)] load $load" \
-                    [lc::interp2 $i1 $i2 $vals $slr($s) $load] $v $rel $abs]
+            # rise: the table holds the worst of the rise assignments
+            foreach fd $fdescs {
+                set sub [lsearch -all -inline -exact -index 1 $per $fd]
+                foreach {t idx kind} {cell_rise 2 delay rise_transition 3 transition rise_power 4 energy} {
+                    set lst {}
+                    foreach x $sub { lappend lst [list [lindex $x 0] [lindex $x 5]] [lindex $x $idx] }
+                    lassign [lg::greatest $lst] rs v
+                    lassign $rs rd slr
+                    lassign [dict get $tabs $t] i1 i2 vals
+                    lassign [dict get $tol $kind] rel abs
+                    lappend rows [lg::row "$pt $p $t (worst side $rd) slew [format %.4f $slr] load $load" \
+                        [lc::interp2 $i1 $i2 $vals $slr $load] $v $rel $abs]
+                }
             }
         }
     }
@@ -111,10 +127,17 @@ proc lg::indep_rows {tree indep} {
     lassign [dict get $tol cap] rel abs
     foreach p $inputs {
         set sum 0.0; set n 0
-        foreach lv [dict get $meta levels] {
+        # Z stays 0 at every level where the input alone does not set it;
+        # else it is 0 at the lowest level and 1 at the highest
+        set lvs [dict get $meta levels $p]
+        set z1 [dict get $meta zalone $p]
+        foreach lv $lvs {
             set k ${p}_[string map {. p} $lv]
             set vz [dict get $c vz_$k]
-            if {$vz > 0.1*$vdd} { error "separate bench capac: Z at $vz V with $p at $lv V" }
+            set want [expr {$z1 ? ($lv == [lindex $lvs 0] ? 0 : ($lv == [lindex $lvs end] ? 1 : "")) : 0}]
+            if {($want eq "0" && $vz > 0.1*$vdd) || ($want eq "1" && $vz < 0.9*$vdd)} {
+                error "separate bench capac: Z at $vz V with $p at $lv V"
+            }
             set sum [expr {$sum + [dict get $c c_$k]}]; incr n
         }
         set cb [expr {$sum/$n*1e12}]

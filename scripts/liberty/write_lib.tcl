@@ -1,6 +1,10 @@
 # Write the Liberty file of the library at one corner from the raw measures of
 # scripts/liberty/char.tcl (one raw.tcl a cell).
-#   tclsh scripts/liberty/write_lib.tcl -raw {RAW.tcl ...} -out LIB
+#   tclsh scripts/liberty/write_lib.tcl -raw {RAW.tcl ...} ?-keep LIB? -out LIB
+# With -keep, the cells of that (committed) file that have no raw file here
+# are copied into the new file as they are, with their notes (one cell
+# recharacterised, the others kept). Cells are written in a fixed order (by
+# name), whatever the order of the raw files.
 # The cell's area comes from its committed LEF (cells/<cell>/<name>.lef, SIZE);
 # units, thresholds and the grid are those of the kit's sky130_fd_sc_hd Liberty
 # files (time 1ns, capacitance 1pf, leakage 1nW, energy pJ = V^2 pF); nothing
@@ -79,6 +83,28 @@ proc wl::worst_matrix {a b} {
     }
     return $m
 }
+# The worst (greatest) of several tables, point by point (one table: itself).
+proc wl::worst_of {matrices} {
+    set m [lindex $matrices 0]
+    foreach o [lrange $matrices 1 end] { set m [wl::worst_matrix $m $o] }
+    return $m
+}
+# For each table of a list, at how many points it is the greatest (a tie goes
+# to the earlier table).
+proc wl::argmax_counts {matrices} {
+    set counts [lrepeat [llength $matrices] 0]
+    set m0 [lindex $matrices 0]
+    for {set i 0} {$i < [llength $m0]} {incr i} {
+        for {set j 0} {$j < [llength [lindex $m0 $i]]} {incr j} {
+            set best 0
+            for {set k 1} {$k < [llength $matrices]} {incr k} {
+                if {[lindex $matrices $k $i $j] > [lindex $matrices $best $i $j]} { set best $k }
+            }
+            lset counts $best [expr {[lindex $counts $best]+1}]
+        }
+    }
+    return $counts
+}
 # how many points of a are greater than those of b
 proc wl::count_greater {a b} {
     set n 0
@@ -115,26 +141,51 @@ proc wl::cell {raw lefdir} {
     set notes {}
     set timing ""
     set power ""
+    # the arc benches of the raw file (scripts/liberty/arcs.tcl, la::decks)
+    if {![dict exists $meta arcs]} { error "$cname: the raw file names no arc benches" }
+    set arcs [dict get $meta arcs]
+    if {$arcs ne [la::decks $def]} { error "$cname: the raw file's arc benches are not those of the cell's function now (characterise again)" }
     foreach p $inputs {
-        set sides [lsearch -all -inline -not -exact $inputs $p]
-        lassign $sides s1 s2
-        # delays and transitions in ns; energies in pJ (charge from VPWR+VPB
-        # is negative in ngspice's sign: -q VDD is the energy drawn)
-        foreach s $sides {
-            set dr($s) [wl::matrix $decks arc_${p}_$s dr $ns $nl 1e9]
-            set tr($s) [wl::matrix $decks arc_${p}_$s tr $ns $nl 1e9]
-            set er($s) [wl::matrix $decks arc_${p}_$s qr $ns $nl [expr {-1e12*$vdd}] $cv2]
+        set rdecks {}; set fdecks {}
+        foreach dk $arcs {
+            if {[dict get $dk pin] ne $p} continue
+            if {[dict get $dk use_rise]} { lappend rdecks $dk }
+            if {[dict get $dk use_fall]} { lappend fdecks $dk }
         }
-        set cell_rise [wl::worst_matrix $dr($s1) $dr($s2)]
-        set rise_tr   [wl::worst_matrix $tr($s1) $tr($s2)]
-        set rise_pw   [wl::worst_matrix $er($s1) $er($s2)]
-        # the fall arc is the same state whichever side input rose before;
-        # the deck of the first side input is used
-        set cell_fall [wl::matrix $decks arc_${p}_$s1 df $ns $nl 1e9]
-        set fall_tr   [wl::matrix $decks arc_${p}_$s1 tf $ns $nl 1e9]
-        set fall_pw   [wl::matrix $decks arc_${p}_$s1 qf $ns $nl [expr {-1e12*$vdd}]]
-        set n1 [wl::count_greater $dr($s1) $dr($s2)]
-        lappend notes "$p: cell_rise with $s1 at 1 is the greater at $n1 of [expr {$ns*$nl}] points, with $s2 at 1 at [expr {$ns*$nl-$n1}]"
+        if {![llength $rdecks] || ![llength $fdecks]} { error "$cname: no Z rise or no Z fall bench related to $p" }
+        # delays and transitions in ns; energies in pJ (charge from VPWR+VPB
+        # is negative in ngspice's sign: -q VDD is the energy drawn); every
+        # table point holds the worst (greatest) over the side assignments
+        set dr {}; set tr {}; set er {}
+        foreach dk $rdecks {
+            set dn [dict get $dk deck]
+            lappend dr [wl::matrix $decks $dn dr $ns $nl 1e9]
+            lappend tr [wl::matrix $decks $dn tr $ns $nl 1e9]
+            lappend er [wl::matrix $decks $dn qr $ns $nl [expr {-1e12*$vdd}] $cv2]
+        }
+        set df {}; set tf {}; set ef {}
+        foreach dk $fdecks {
+            set dn [dict get $dk deck]
+            lappend df [wl::matrix $decks $dn df $ns $nl 1e9]
+            lappend tf [wl::matrix $decks $dn tf $ns $nl 1e9]
+            lappend ef [wl::matrix $decks $dn qf $ns $nl [expr {-1e12*$vdd}]]
+        }
+        set cell_rise [wl::worst_of $dr]
+        set rise_tr   [wl::worst_of $tr]
+        set rise_pw   [wl::worst_of $er]
+        set cell_fall [wl::worst_of $df]
+        set fall_tr   [wl::worst_of $tf]
+        set fall_pw   [wl::worst_of $ef]
+        foreach e {rise fall} dks [list $rdecks $fdecks] ms [list $dr $df] {
+            set txt "$p $e: with [join [lmap dk $dks {la::desc [dict get $dk $e]}] {; }]"
+            if {[llength $dks] > 1} {
+                set cnt [wl::argmax_counts $ms]
+                append txt " (each point the greatest; cell_$e the greatest with "
+                append txt [join [lmap dk $dks c $cnt {string cat [la::desc [dict get $dk $e]] " at $c"}] ", "]
+                append txt " of [expr {$ns*$nl}] points)"
+            }
+            lappend notes $txt
+        }
 
         set ind "            "
         append timing "        timing () {\n"
@@ -219,34 +270,87 @@ proc wl::cell {raw lefdir} {
     return [list $s $notes $meta]
 }
 
-proc wl::library {raws} {
+# The cell folder whose definition names CNAME (cells/<key>/cell.tcl).
+proc wl::celldir {cname} {
+    foreach d [lsort [glob -nocomplain -directory [file join $lc::root cells] -type d *]] {
+        if {[file exists [file join $d cell.tcl]] && [dict get [lc::celldef [file tail $d]] name] eq $cname} { return $d }
+    }
+    error "no cell definition names $cname"
+}
+
+# Split a file this writer wrote into its cells: dict name -> {notes text},
+# notes the lines of the header's block of the cell, text its cell group
+# (indented as in the file). Raises when the file is not of this writer's form.
+proc wl::split_lib {text} {
+    set lines [split $text \n]
+    set res [dict create]
+    set cur ""
+    set inhdr 1
+    set notes [dict create]
+    foreach l $lines {
+        if {$inhdr} {
+            if {[string match "*/" [string trim $l]]} { set inhdr 0; set cur ""; continue }
+            if {[regexp {^   (\S+) \(from \S+\):$} $l -> n]} { set cur $n; dict set notes $n [list $l]; continue }
+            if {$cur ne "" && [string match "     *" $l]} { dict lappend notes $cur $l; continue }
+            set cur ""
+            continue
+        }
+        if {[regexp {^    cell \("([^"]+)"\) \{$} $l -> n]} { set cur $n; set body [list $l]; continue }
+        if {$cur ne ""} {
+            lappend body $l
+            if {$l eq "    \}"} {
+                if {![dict exists $notes $cur]} { error "cell $cur has no notes in the file's header" }
+                if {[dict exists $res $cur]} { error "cell $cur is twice in the file" }
+                dict set res $cur [list [dict get $notes $cur] [join $body \n]]
+                set cur ""
+            }
+        }
+    }
+    if {$cur ne ""} { error "cell $cur does not end" }
+    return $res
+}
+
+# The same grid in a kept cell as in this run: every index_1 and index_2 of
+# its tables equals the run's slews and loads.
+proc wl::check_grid {name text slews loads} {
+    set i1 [wl::row $slews]; set i2 [wl::row $loads]
+    foreach {- a} [regexp -all -inline {index_1\(("[^"]*")\)} $text] { if {$a ne $i1} { error "kept cell $name has another grid (index_1 $a)" } }
+    foreach {- a} [regexp -all -inline {index_2\(("[^"]*")\)} $text] { if {$a ne $i2} { error "kept cell $name has another grid (index_2 $a)" } }
+}
+
+proc wl::library {raws {keep ""}} {
     global spec
-    set cells ""
-    set allnotes {}
+    set cells [dict create]
     set meta0 {}
     foreach r $raws {
         set raw {}
         source $r
-        # the cell's folder: the definition whose name is this cell
         set cname [dict get $raw meta cell]
-        set dir ""
-        foreach d [lsort [glob -nocomplain -directory [file join $lc::root cells] -type d *]] {
-            if {[file exists [file join $d cell.tcl]] && [dict get [lc::celldef [file tail $d]] name] eq $cname} { set dir $d }
+        if {[dict exists $cells $cname]} { error "two raw files of $cname" }
+        lassign [wl::cell $raw [wl::celldir $cname]] text notes meta
+        set nl [list "   $cname (from [dict get $meta netlist]):"]
+        foreach x $notes { lappend nl "     $x" }
+        regsub -all {(?m)^(.)} $text {    \1} text
+        dict set cells $cname [list $nl [string trimright $text \n]]
+        if {$meta0 eq ""} { set meta0 $meta } elseif {[dict get $meta0 slews] ne [dict get $meta slews] || [dict get $meta0 loads] ne [dict get $meta loads] || [dict get $meta0 corner] ne [dict get $meta corner] || [dict get $meta0 cap_slew] ne [dict get $meta cap_slew] || [dict get $meta0 window] ne [dict get $meta window]} {
+            error "raw files of one library differ in corner, grid or bench"
         }
-        if {$dir eq ""} { error "no cell definition names $cname" }
-        lassign [wl::cell $raw $dir] text notes meta
-        append cells $text
-        lappend allnotes "$cname (from [dict get $meta netlist]):" {*}[lmap x $notes {string cat "  " $x}]
-        if {$meta0 eq ""} { set meta0 $meta } elseif {[dict get $meta0 slews] ne [dict get $meta slews] || [dict get $meta0 loads] ne [dict get $meta loads] || [dict get $meta0 corner] ne [dict get $meta corner]} {
-            error "raw files of one library differ in corner or grid"
+    }
+    if {$meta0 eq ""} { error "no raw file" }
+    set slews [dict get $meta0 slews]; set loads [dict get $meta0 loads]
+    set kept {}
+    if {$keep ne "" && [file exists $keep]} {
+        dict for {cname nt} [wl::split_lib [lc::slurp $keep]] {
+            if {[dict exists $cells $cname]} continue
+            wl::check_grid $cname [lindex $nt 1] $slews $loads
+            dict set cells $cname $nt
+            lappend kept $cname
         }
     }
     set c [spice::corner [dict get $meta0 corner]]
     set libname "brthold__[dict get $c kitlib]"
     set vdd [dict get $c vdd]
-    set slews [dict get $meta0 slews]; set loads [dict get $meta0 loads]
     set ns [llength $slews]; set nl [llength $loads]
-    set bench [dict get $meta0 bench]
 
     set h "/* $libname -- Liberty file of the brthold library (NCL threshold gates on\n"
     append h "   SKY130), corner [dict get $c name]: process [dict get $c process], [dict get $c temp] C, [dict get $c vdd] V.\n"
@@ -256,25 +360,32 @@ proc wl::library {raws} {
     append h "   Thresholds: delay from 50 % of VDD at the input to 50 % at the output;\n"
     append h "   transition 20-80 % of VDD (as the kit's files state below).\n"
     append h "   Inputs are linear ramps whose 20-80 % time is the table's input transition.\n"
-    append h "   Z rise (cell_rise, rise_transition, rise_power) of a related pin: the pin is\n"
-    append h "   the second input to rise, one other input at 1 and the third at 0. Each of\n"
-    append h "   the two other inputs was characterised as the one at 1; every table point\n"
-    append h "   holds the greatest (worst) of the two.\n"
-    append h "   Z fall (cell_fall, fall_transition, fall_power): the related pin is the last\n"
-    append h "   input to fall, the others at 0.\n"
+    append h "   Arcs, from each cell's function (Z may appear in it: Z holds): a Z rise\n"
+    append h "   (cell_rise, rise_transition, rise_power) of a related pin is the pin's\n"
+    append h "   rising edge under an assignment of the other inputs where Z=0 holds with\n"
+    append h "   the pin at 0 and not with it at 1; a Z fall (cell_fall, fall_transition,\n"
+    append h "   fall_power) its falling edge where Z=1 holds with the pin at 1 and not at 0.\n"
+    append h "   Each such assignment was characterised; where a pin has several, every\n"
+    append h "   table point holds the greatest (worst) of them. The assignments of each\n"
+    append h "   pin and edge are listed below with the cell.\n"
     append h "   Input capacitance: the charge through the input's source over one edge\n"
-    append h "   (the other inputs at 0, Z stays 0, input transition [dict get $meta0 cap_slew] ns) divided by\n"
-    append h "   VDD, for the rising and the falling edge; capacitance is their mean.\n"
+    append h "   (the other inputs at 0, input transition [dict get $meta0 cap_slew] ns; Z does what the function\n"
+    append h "   says for that input alone) divided by VDD, for the rising and the falling\n"
+    append h "   edge; capacitance is their mean.\n"
     append h "   Internal power (pJ an event): VDD times the charge drawn from VPWR and VPB\n"
     append h "   over the event's window ([dict get $meta0 window]),\n"
     append h "   less C_load VDD^2 for a Z rise (the energy that charges the load, which a\n"
     append h "   power tool counts as switching power).\n"
     append h "   Leakage (nW): VDD times the currents of VPWR and VPB at a DC operating\n"
     append h "   point (gmin 1e-21, abstol 1e-15) for every input vector and each state of\n"
-    append h "   Z it can hold; cell_leakage_power is their mean.\n"
-    append h "   dont_use: the function feeds Z back (hysteresis); synthesis must not map to\n"
-    append h "   the cell, which is instanced by name.\n"
-    foreach n $allnotes { append h "   $n\n" }
+    append h "   Z the function holds for it; cell_leakage_power is their mean.\n"
+    append h "   dont_use: the cells are instanced by name; a function that feeds Z back\n"
+    append h "   (hysteresis) is one synthesis must not map to.\n"
+    append h "   Cells, in the order of their names, each with the netlist it was\n"
+    append h "   characterised from:\n"
+    foreach cname [lsort [dict keys $cells]] {
+        foreach n [lindex [dict get $cells $cname] 0] { append h "$n\n" }
+    }
     append h "*/\n"
 
     set s $h
@@ -327,18 +438,19 @@ proc wl::library {raws} {
     append s "        index_1([wl::row $slews]);\n"
     append s "        index_2([wl::row $loads]);\n"
     append s "    }\n"
-    # cells indented by four
-    regsub -all {(?m)^(.)} $cells {    \1} cells
-    append s $cells
+    foreach cname [lsort [dict keys $cells]] {
+        append s "[lindex [dict get $cells $cname] 1]\n"
+    }
     append s "}\n"
-    return $s
+    return [list $s $kept]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "write_lib.tcl"} {
-    array set opt {-raw "" -out ""}
+    array set opt {-raw "" -out "" -keep ""}
     array set opt $argv
-    if {$opt(-raw) eq "" || $opt(-out) eq ""} { puts stderr "usage: write_lib.tcl -raw {RAW ...} -out LIB"; exit 2 }
-    if {[catch {wl::library $opt(-raw)} text]} { puts stderr "write_lib.tcl: $text"; exit 1 }
+    if {$opt(-raw) eq "" || $opt(-out) eq ""} { puts stderr "usage: write_lib.tcl -raw {RAW ...} ?-keep LIB? -out LIB"; exit 2 }
+    if {[catch {wl::library $opt(-raw) $opt(-keep)} res]} { puts stderr "write_lib.tcl: $res"; exit 1 }
+    lassign $res text kept
     lc::spit $opt(-out) $text
-    puts "write_lib.tcl: [lc::relpath $opt(-out)]"
+    puts "write_lib.tcl: [lc::relpath $opt(-out)][expr {[llength $kept] ? " (kept from [lc::relpath $opt(-keep)]: [join $kept {, }])" : ""}]"
 }
