@@ -1,58 +1,92 @@
-# brthold -- Liberty of the library at the specification's Liberty corner (tt):
-#   make liberty        CELL=c  the Liberty gate: characterise afresh, run the
-#                               separate bench, write the fresh file, then
-#                               scripts/liberty/gate.tcl (OpenSTA, regeneration,
-#                               re-simulated arc, entry types, Verilog delays)
-#   make liberty-lib    CELL=c  characterise and write $(BUILD)/liberty/<lib>.lib
-#   make liberty-commit CELL=c  liberty-lib, copy it to lib/<lib>.lib and write
-#                               its delays into the Verilog model's specify block
-#   make liberty-cases  CELL=c  rewrite tests/cases/liberty/*.patch from the
-#                               committed files (after each liberty-commit)
-# The netlist is the cell's extracted netlist with parasitics (make extract);
-# LIB_NETLIST may name another one for trials, but the gate fails unless the
-# committed file came from the .rc.spice netlist. ngspice runs LIB_JOBS decks
-# at once (one thread each).
-LIB_CELL     ?= $(if $(CELL),$(CELL),$(firstword $(CELLS)))
+# brthold -- Liberty of the library at the specification's Liberty corner (tt).
+# Each target works on the cells of $(CELLS), or on CELL=c alone:
+#   make liberty          the Liberty gate: characterise afresh and run the
+#                         separate bench (one pool of LIB_JOBS ngspice runs
+#                         over all the cells), write the fresh file, then
+#                         scripts/liberty/gate.tcl (per cell: netlist, OpenSTA,
+#                         regeneration, re-simulated arc, entry types, Verilog)
+#   make liberty-lib      characterise and write $(BUILD)/liberty/<lib>.lib
+#                         (the cells of the run only)
+#   make liberty-commit   liberty-lib, then write lib/<lib>.lib: the cells of
+#                         the run, and the other cells of the committed file
+#                         as they are, in the order of their names; and write
+#                         each cell's delays into its Verilog model's specify
+#                         block
+#   make liberty-cases    rewrite tests/cases/liberty/*.patch from the
+#                         committed files (after each liberty-commit); the
+#                         planted faults are on LIB_FAULT_CELL (th23st)
+# The netlist of a cell is its extracted netlist with parasitics (make
+# extract). For trials, LIB_NETLIST names another one (one cell only),
+# LIB_NETLIST_<c> one for cell c, LIB_SOURCE=schematic the hand schematics
+# of all; the gate fails unless the committed file came from the .rc.spice
+# netlists. LIB_PINS=first makes the separate bench drive the first input of
+# each cell only (all by default).
+LIB_CELLS    ?= $(if $(CELL),$(CELL),$(CELLS))
 LIB_CORNER   ?= tt
 LIB_JOBS     ?= 3
-LIB_CNAME     = $(call cellname,$(LIB_CELL))
+LIB_PINS     ?= all
+LIB_SOURCE   ?= extracted
+LIB_FAULT_CELL ?= th23st
 LIB_NAME      = brthold__$(shell $(TCLSH) $(ROOT)/scripts/liberty/libname.tcl $(LIB_CORNER))
-LIB_NETLIST  ?= $(BUILD)/cells/$(LIB_CELL)/$(LIB_CNAME).rc.spice
-LIB_RUN      ?= $(BUILD)/liberty/$(LIB_CELL)
 LIB_FRESH     = $(BUILD)/liberty/$(LIB_NAME).lib
 LIB_COMMITTED ?= $(ROOT)/lib/$(LIB_NAME).lib
-LIB_VERILOG  ?= $(ROOT)/cells/$(LIB_CELL)/$(LIB_CNAME).v
 LIB_TCL      := $(ROOT)/scripts/liberty
+
+# per cell: netlist, Verilog model, output folders
+lib_cname    = $(call cellname,$(1))
+lib_netlist  = $(strip $(or $(LIB_NETLIST_$(1)),$(LIB_NETLIST),\
+                 $(if $(filter schematic,$(LIB_SOURCE)),$(ROOT)/cells/$(1)/$(call lib_cname,$(1)).spice,\
+                 $(BUILD)/cells/$(1)/$(call lib_cname,$(1)).rc.spice)))
+LIB_NETLISTS  = $(foreach c,$(LIB_CELLS),$(call lib_netlist,$(c)))
+LIB_VERILOGS  = $(foreach c,$(LIB_CELLS),$(ROOT)/cells/$(c)/$(call lib_cname,$(c)).v)
+LIB_CHARDIRS  = $(foreach c,$(LIB_CELLS),$(BUILD)/liberty/$(c)/char)
+LIB_INDEPDIRS = $(foreach c,$(LIB_CELLS),$(BUILD)/liberty/$(c)/indep)
+LIB_RAWS      = $(addsuffix /raw.tcl,$(LIB_CHARDIRS))
+LIB_INDEPS    = $(addsuffix /indep.tcl,$(LIB_INDEPDIRS))
+
+# shell: name each missing netlist (the run goes on with the other cells)
+define lib_netlist_check
+for n in $(LIB_NETLISTS); do test -s $$n || { echo "liberty: netlist $$n is missing (make extract CELL=...)"; st=1; }; done; \
+test -z "$(LIB_NETLIST)" || test $(words $(LIB_CELLS)) -eq 1 || { echo "liberty: LIB_NETLIST names one netlist for $(words $(LIB_CELLS)) cells; use LIB_NETLIST_<cell>"; exit 2; }
+endef
+# shell: the raw files the run wrote, in $$raws
+define lib_found_raws
+raws=""; for r in $(LIB_RAWS); do test -f $$r && raws="$$raws $$r"; done
+endef
 
 .PHONY: liberty liberty-char liberty-indep liberty-lib liberty-commit liberty-cases
 
 liberty-char: check-env
-	@test -s $(LIB_NETLIST) || { echo "liberty: netlist $(LIB_NETLIST) is missing (make extract CELL=$(LIB_CELL))"; exit 1; }
-	@rm -rf $(LIB_RUN)/char
-	LIB_JOBS=$(LIB_JOBS) $(TCLSH) $(LIB_TCL)/char.tcl -cell $(LIB_CELL) -netlist $(LIB_NETLIST) -corner $(LIB_CORNER) -out $(LIB_RUN)/char
+	@st=0; $(lib_netlist_check); rm -rf $(LIB_CHARDIRS); \
+	 echo "liberty-char: $(LIB_CELLS)"; \
+	 LIB_JOBS=$(LIB_JOBS) $(TCLSH) $(LIB_TCL)/bench.tcl -cell "$(LIB_CELLS)" -netlist "$(LIB_NETLISTS)" \
+	   -corner $(LIB_CORNER) -char "$(LIB_CHARDIRS)" || st=1; exit $$st
 
 liberty-indep: check-env
-	@test -s $(LIB_NETLIST) || { echo "liberty: netlist $(LIB_NETLIST) is missing (make extract CELL=$(LIB_CELL))"; exit 1; }
-	@rm -rf $(LIB_RUN)/indep
-	LIB_JOBS=$(LIB_JOBS) $(TCLSH) $(LIB_TCL)/indep.tcl -cell $(LIB_CELL) -netlist $(LIB_NETLIST) -corner $(LIB_CORNER) -out $(LIB_RUN)/indep
+	@st=0; $(lib_netlist_check); rm -rf $(LIB_INDEPDIRS); \
+	 LIB_JOBS=$(LIB_JOBS) $(TCLSH) $(LIB_TCL)/indep.tcl -cell "$(LIB_CELLS)" -netlist "$(LIB_NETLISTS)" \
+	   -corner $(LIB_CORNER) -out "$(LIB_INDEPDIRS)" -pins $(LIB_PINS) || st=1; exit $$st
 
 liberty-lib: liberty-char
-	$(TCLSH) $(LIB_TCL)/write_lib.tcl -raw $(LIB_RUN)/char/raw.tcl -out $(LIB_FRESH)
+	$(TCLSH) $(LIB_TCL)/write_lib.tcl -raw "$(LIB_RAWS)" -out $(LIB_FRESH)
 
 liberty-commit: liberty-lib
-	cp $(LIB_FRESH) $(LIB_COMMITTED)
-	$(TCLSH) $(LIB_TCL)/specify.tcl -cell $(LIB_CELL) -lib $(LIB_COMMITTED) -verilog $(LIB_VERILOG)
+	$(TCLSH) $(LIB_TCL)/write_lib.tcl -raw "$(LIB_RAWS)" -keep $(LIB_COMMITTED) -out $(LIB_COMMITTED)
+	$(TCLSH) $(LIB_TCL)/specify.tcl -cell "$(LIB_CELLS)" -lib $(LIB_COMMITTED) -verilog "$(LIB_VERILOGS)"
 
 liberty-cases:
-	$(TCLSH) $(LIB_TCL)/make_cases.tcl -cell $(LIB_CELL) -corner $(LIB_CORNER)
+	$(TCLSH) $(LIB_TCL)/make_cases.tcl -cell $(LIB_FAULT_CELL) -corner $(LIB_CORNER)
 
-# the gate: the regeneration and the separate bench run one after the other
-# (each keeps LIB_JOBS ngspice runs going, also under make -j), then the checks
+# the gate: characterisation and separate bench in one pool, then the checks
 liberty: check-env
-	@start=$$(date +%s); st=0; rm -f $(LIB_FRESH); \
-	 $(MAKE) --no-print-directory liberty-lib || st=1; \
-	 $(MAKE) --no-print-directory liberty-indep || st=1; \
-	 $(TCLSH) $(LIB_TCL)/gate.tcl -cell $(LIB_CELL) -lib $(LIB_COMMITTED) -fresh $(LIB_FRESH) \
-	   -indep $(LIB_RUN)/indep/indep.tcl -netlist $(LIB_NETLIST) -verilog $(LIB_VERILOG) \
-	   -sta $(STA) -out $(LIB_RUN)/gate || st=1; \
+	@start=$$(date +%s); st=0; $(lib_netlist_check); \
+	 rm -f $(LIB_FRESH); rm -rf $(LIB_CHARDIRS) $(LIB_INDEPDIRS); \
+	 echo "liberty: cells $(LIB_CELLS), at most $(LIB_JOBS) ngspice runs at once"; \
+	 LIB_JOBS=$(LIB_JOBS) $(TCLSH) $(LIB_TCL)/bench.tcl -cell "$(LIB_CELLS)" -netlist "$(LIB_NETLISTS)" \
+	   -corner $(LIB_CORNER) -char "$(LIB_CHARDIRS)" -indep "$(LIB_INDEPDIRS)" -pins $(LIB_PINS) || st=1; \
+	 $(lib_found_raws); \
+	 if test -n "$$raws"; then $(TCLSH) $(LIB_TCL)/write_lib.tcl -raw "$$raws" -out $(LIB_FRESH) || st=1; else st=1; fi; \
+	 $(TCLSH) $(LIB_TCL)/gate.tcl -cell "$(LIB_CELLS)" -lib $(LIB_COMMITTED) -fresh $(LIB_FRESH) \
+	   -indep "$(LIB_INDEPS)" -netlist "$(LIB_NETLISTS)" -verilog "$(LIB_VERILOGS)" \
+	   -sta $(STA) -out $(BUILD)/liberty/gate || st=1; \
 	 echo "liberty: $$(( $$(date +%s) - start )) s"; exit $$st

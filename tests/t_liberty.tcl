@@ -1,7 +1,9 @@
-# Gate 4, the Liberty gate (mk/liberty.mk, scripts/liberty/): the checker and
-# writer procs on synthetic inputs, the gate on the committed file (one fresh
-# regeneration and one run of the separate bench), then each planted fault of
-# tests/cases/liberty/ on a tree copy, judged against that one regeneration.
+# Gate 4, the Liberty gate (mk/liberty.mk, scripts/liberty/): the arc
+# derivation, checker and writer procs on synthetic inputs, the gate on the
+# committed file for every cell of $(CELLS) (one fresh regeneration and one run
+# of the separate bench), then each planted fault of tests/cases/liberty/ on a
+# tree copy, judged against that one regeneration. The faults are planted in
+# brthold__th23st_1.
 source [file join $::T(root) scripts liberty common.tcl]
 source [file join $::T(root) scripts liberty libparse.tcl]
 source [file join $::T(root) scripts liberty checks.tcl]
@@ -17,6 +19,9 @@ set ::tlib::raw     [file join $::T(build) liberty $::tlib::cellkey char raw.tcl
 set ::tlib::indep   [file join $::T(build) liberty $::tlib::cellkey indep indep.tcl]
 set ::tlib::netlist [file join $::T(build) cells $::tlib::cellkey $::tlib::cname.rc.spice]
 set ::tlib::gate_ok 0
+# the cells of the library ($(CELLS) of the Makefile) and the committed file
+set ::tlib::cells [split [exec make -s -C $::T(root) --no-print-directory print-cells] " "]
+set ::tlib::committed [file join $::T(root) lib $::tlib::libname.lib]
 
 # The gate of a tree copy DIR against the one fresh regeneration and bench run.
 #   mode pass|fail; extra gate.tcl options in args
@@ -100,13 +105,57 @@ proc ::tlib::cmp {got ref} {
 
 # ================================================================ reader
 test liberty/parse-reads-the-committed-file {
-    set tree [lp::parse [lc::slurp [file join $::T(root) lib $::tlib::libname.lib]]]
+    set tree [lp::parse [lc::slurp $::tlib::committed]]
     set c [lp::find [lindex $tree 0 3] cell $::tlib::cname]
     set z [lp::find [lindex $c 3] pin Z]
     expect_eq [llength [lp::groups $z timing]] 3 "timing groups"
     expect_eq [llength [lp::groups $z internal_power]] 3 "internal_power groups"
     expect_eq [llength [lp::groups $c leakage_power]] 11 "leakage states"
     expect_eq [lp::attr $z function] {(A&B)|(A&C)|(B&C)|(Z&(A|B|C))} "function"
+}
+
+# every cell of the committed file: one timing and one internal_power group an
+# input, one leakage state for each input vector and Z the function holds, the
+# function of its definition; every cell of $(CELLS) is in the file; the cells
+# are in the writer's fixed order
+test liberty/committed-file-holds-each-cell {
+    set tree [lp::parse [lc::slurp $::tlib::committed]]
+    set names {}
+    foreach nd [lindex $tree 0 3] { if {[lindex $nd 1] eq "cell"} { lappend names [lindex $nd 2] } }
+    expect_eq [lg::cell_order $names] {} "order of the cells"
+    foreach key $::tlib::cells {
+        set n [dict get [lc::celldef $key] name]
+        expect_true {$n in $names} "$n (of CELLS) in the committed file"
+    }
+    foreach n $names {
+        set def [lc::celldef [file tail [wl::celldir $n]]]
+        set c [lp::find [lindex $tree 0 3] cell $n]
+        set z [lp::find [lindex $c 3] pin [lindex [dict get $def outputs] 0]]
+        set rel [lsort [lmap g [lp::groups $z timing] {lp::attr $g related_pin}]]
+        expect_eq $rel [lsort [dict get $def inputs]] "$n: related pins of the timing groups"
+        expect_eq [llength [lp::groups $z internal_power]] [llength [dict get $def inputs]] "$n: internal_power groups"
+        set whens [lmap g [lp::groups $c leakage_power] {lp::attr $g when}]
+        set want [lmap st [la::states $def] {wl::when [dict get $def inputs] {*}$st}]
+        expect_eq $whens $want "$n: leakage states"
+        expect_eq [lp::attr $z function] [dict get $def function] "$n: function"
+    }
+}
+
+# the side inputs named in the committed file's notes are those the function
+# gives: TH12 rises and falls with the other input at 0, TH22 rises with the
+# other at 1 and falls with it at 0, TH23 rises with one other at 1
+test liberty/committed-file-arcs-of-th12-th22-th23 {
+    set text [lc::slurp $::tlib::committed]
+    foreach {n lines} {
+        brthold__th12_1   {{A rise: with B=0} {A fall: with B=0} {B rise: with A=0} {B fall: with A=0}}
+        brthold__th22st_1 {{A rise: with B=1} {A fall: with B=0} {B rise: with A=1} {B fall: with A=0}}
+        brthold__th23st_1 {{A rise: with B=1 C=0; B=0 C=1 } {A fall: with B=0 C=0}}
+    } {
+        if {![regexp "\n   $n \\(from \\S+\\):\n((?:     \[^\n\]*\n)+)" $text -> block]} { error "no notes of $n in the committed file" }
+        foreach l $lines {
+            expect_true {[string first "     $l" $block] >= 0} "$n: note '$l' in\n$block"
+        }
+    }
 }
 
 test liberty/parse-unreadable-text-fails {

@@ -631,6 +631,15 @@ test study/wrong-kit-fails {
     expect_true {[string match "*nokit*" $out]} "the study names the kit"
 }
 
+# the hold column means something: a copy whose hold network is cut fails the study
+test study/hold-cut-fails {
+    set dir [tree_copy study_hold_cut]
+    apply_case $dir study/hold_cut.patch
+    set out [must_fail tclsh [file join $dir scripts study study.tcl] -src schematic -corners tt -kit 0 \
+        -out [file join $sc::out holdcut]]
+    expect_true {[string match "*should rest at 1*" $out]} "the study names the released state"
+}
+
 # ---------------------------------------------------------------- nfet sweep
 # make nfet-sweep, then a separately written deck: three off devices (the
 # reported width of least leakage, the next width of the sweep and 1 um),

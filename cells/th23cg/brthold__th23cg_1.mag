@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797495963
+timestamp 1797496153
 << nwell >>
 rect -38 261 866 827
 << pwell >>

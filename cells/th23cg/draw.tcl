@@ -20,15 +20,15 @@
 # Columns of poly (x of the left edge, um) and what each strip holds:
 #   col  x     XN (bottom n)  XP (bottom p, hvt)  YP (top p)     YN (top n)
 #   c1   0.42  A  MN1         A  MP7              A  MP1         -
-#   c2   1.10  B  MN2         B  MP8              B  MP2         B  MN5
-#   c3   1.56  -              -                   C  MP3         C  MN8
-#   c4   2.07  Z  MN4 (0.42)  Z  MP6              Z  MP4 (hvt)   Z  MN9 (0.42)
-#   c5   2.58  C  MN3         C  MP5              -              C  MN6
-#   c6   3.20  ZB MN10        ZB MP9 (1.0)        -              Z  MN7 (0.42)
+#   c2   1.08  B  MN2         B  MP8              B  MP2         B  MN5
+#   c3   1.57  -              -                   C  MP3         C  MN8
+#   c4   2.08  Z  MN4 (0.42)  Z  MP6              Z  MP4 (hvt)   Z  MN9 (0.42)
+#   c5   2.59  C  MN3         C  MP5              -              C  MN6
+#   c6   3.08  ZB MN10        ZB MP9 (1.0)        -              Z  MN7 (0.42)
 # A, B, C and Z each cross between the rows on their own gate column, which
 # runs straight through the channel under the VPWR rail; each column is
-# contacted once, in the channel, next to the pfets it drives.  Diffusion
-# nodes, left to right:
+# contacted once, in that channel, next to the pfets it drives (C twice: c3
+# and c5, joined by li1).  Diffusion nodes, left to right:
 #   XN  ZB | pn1 | VGND (wide, over c3) | pn1 | VGND | Z
 #   XP  pp4 | ZB | pp4 (wide, over c3) | pp3 (no contact) | VPWR | Z
 #   YP  VPWR | pp1 (no contact) | pp2 | ZB | pp2
@@ -38,15 +38,21 @@
 #     at the left edge, so li1 can cross between the rows.
 #   ZB   li1 bus across the XN/XP gap (XN contact, XP contact, MN10/MP9 gate
 #        pad), a li1 column from the XP ZB contact up over the uncontacted
-#        pp1 of YP, and a li1 track across the YP/YN gap to the YN and YP
-#        ZB contacts.
-#   Z    li1 column at the right end (XN and XP output contacts) up into the
-#        top row, a li1 track in the channel to the c4 pad, and the MN7 pad.
-#   C    li1 link in the channel from the c3 pad to the c5 pad.
+#        pp1 of YP (between the A and B columns, which is why c1--c2 is
+#        0.66), and a li1 track across the YP/YN gap to the YN and YP ZB
+#        contacts.
+#   Z    met1 from the XN output contact to the XP one; from the XP one a
+#        li1 column up to the MN7 pad and a li1 track in the channel to the
+#        c4 pad.
+#   C    li1 link in the channel from the c3 pad to the c5 pad, with a stub
+#        below the c3 pad that leaves the VPWR rail's shadow (pin access).
 #   pn1, pp4, pp2, pn2 (each a node of two contacts with another contact
 #        between them): a met1 strap over their strip.
 #   VPWR of XP: a met1 stub from its contact up to the rail.
 #   VGND rails: joined by a li1 column at the right edge.
+# Rules that set the channel: a poly licon keeps 0.235 um from p diffusion
+# (licon.9 + psdm.5a, Magic), so the pads sit between y 2.14 and 2.72 where
+# both pfet strips are present; the c5 pad sits 0.235 above MP9 instead.
 #
 # To resize, edit the geometry below; tests and flow read only the .mag.
 

@@ -1,21 +1,27 @@
 # gds_merge.tcl -- the block's merged GDS, with Magic:
 #   magic -dnull -noconsole -rcfile $MAGICRC gds_merge.tcl
 # Environment: TECH_LEF (via definitions the DEF uses), KIT_GDS (kit cells),
-# CELL_GDS (our cell's GDS), BLOCK_DEF (routed DEF), BLOCK_TOP, OUT_GDS.
-# The kit and our cell are read as read-only GDS first, so the DEF's
+# CELL_GDSS (the library cells' GDS files, a space-separated list), BLOCK_DEF
+# (routed DEF), BLOCK_TOP, OUT_GDS.
+# The kit and the library cells are read as read-only GDS first, so the DEF's
 # components bind to their full layout (not to LEF abstracts), and `gds write`
 # copies them unchanged. Exits 1 when a DEF component has no GDS cell.
 # (Magic: `quit` exits 0 whatever came before; `exit N` sets the status)
 proc brt_fail {msg} { puts stderr "gds_merge: $msg"; exit 1 }
-foreach v {TECH_LEF KIT_GDS CELL_GDS BLOCK_DEF BLOCK_TOP OUT_GDS} {
+foreach v {TECH_LEF KIT_GDS CELL_GDSS BLOCK_DEF BLOCK_TOP OUT_GDS} {
     if {![info exists ::env($v)] || $::env($v) eq ""} { brt_fail "$v is not set" }
 }
-foreach v {TECH_LEF KIT_GDS CELL_GDS BLOCK_DEF} {
+foreach v {TECH_LEF KIT_GDS BLOCK_DEF} {
     if {![file readable $::env($v)]} { brt_fail "cannot read $v $::env($v)" }
+}
+foreach f $::env(CELL_GDSS) {
+    if {![file readable $f]} { brt_fail "cannot read cell GDS $f" }
 }
 source [file join [file dirname [file normalize [info script]]] whole.tcl]
 if {[catch {gds_whole $::env(KIT_GDS)} e]} { brt_fail $e }
-if {[catch {gds_whole $::env(CELL_GDS)} e]} { brt_fail $e }
+foreach f $::env(CELL_GDSS) {
+    if {[catch {gds_whole $f} e]} { brt_fail $e }
+}
 if {[catch {def_whole_file $::env(BLOCK_DEF)} whole]} { brt_fail "$::env(BLOCK_DEF): $whole" }
 set top $::env(BLOCK_TOP)
 if {[dict get $whole design] ne $top} { brt_fail "the DEF is of design [dict get $whole design], not $top" }
@@ -23,7 +29,7 @@ drc off
 gds readonly true
 gds rescale false
 gds read $::env(KIT_GDS)
-gds read $::env(CELL_GDS)
+foreach f $::env(CELL_GDSS) { gds read $f }
 set have [cellname list allcells]
 lef read $::env(TECH_LEF)
 def read $::env(BLOCK_DEF)

@@ -244,3 +244,35 @@ proc lg::lib_mid {tree cname outpin inputs} {
     }
     return $d
 }
+
+# The cells of a library in the writer's fixed order (by name), each once.
+# Returns a list of problems.
+proc lg::cell_order {names} {
+    set p {}
+    if {[llength [lsort -unique $names]] != [llength $names]} { lappend p "a cell is in the file more than once: $names" }
+    if {$names ne [lsort $names]} { lappend p "the cells are not in the order of their names: $names" }
+    return $p
+}
+
+# Compare one cell of two Liberty trees, with the library's own entries
+# (everything but the cell groups): {problems worst} as lp::compare.
+proc lg::regen_compare {got ref cname tol} {
+    set sub {}
+    foreach t [list $got $ref] {
+        set lib [lindex $t 0]
+        set body {}
+        set found 0
+        foreach nd [lindex $lib 3] {
+            if {[lindex $nd 0] eq "group" && [lindex $nd 1] eq "cell"} {
+                if {[lindex $nd 2] eq $cname} { lappend body $nd; incr found }
+                continue
+            }
+            lappend body $nd
+        }
+        lappend sub [list [lreplace $lib 3 3 $body]] $found
+    }
+    lassign $sub g ng r nr
+    if {$nr != 1} { return [list [list "the fresh regeneration holds $nr cell groups $cname"] {0 "" "" "" ""}] }
+    if {$ng != 1} { return [list [list "the committed file holds $ng cell groups $cname"] {0 "" "" "" ""}] }
+    return [lp::compare $g $r $tol]
+}

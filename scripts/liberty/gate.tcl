@@ -1,20 +1,25 @@
-# The Liberty gate of one cell.
-#   tclsh scripts/liberty/gate.tcl -cell th23st -lib COMMITTED.lib -fresh FRESH.lib
-#         -indep INDEP.tcl -netlist RC.spice -verilog MODEL.v -out DIR
-#         ?-sta sta? ?-checks {netlist sta regen resim indep verilog}?
-# Checks (each reports PASS or FAIL; a check that cannot run fails):
+# The Liberty gate of the cells of one run.
+#   tclsh scripts/liberty/gate.tcl -cell {c1 ...} -lib COMMITTED.lib -fresh FRESH.lib
+#         -indep {INDEP.tcl ...} -netlist {RC.spice ...} -verilog {MODEL.v ...}
+#         -out DIR ?-sta sta? ?-checks {netlist sta regen resim indep verilog}?
+# -indep, -netlist and -verilog name one file a cell, in the order of -cell.
+# Checks, each for each cell (each reports PASS or FAIL with the cell's name;
+# a check that cannot run fails):
 #   netlist  the extracted netlist exists, and both Liberty files name it (by
-#            file name) as the netlist they were characterised from
+#            file name) as the netlist the cell was characterised from
 #   sta      OpenSTA reads the committed file; report_lib_cell lists each input
 #            -> output arc with rise->rise and fall->fall and no other arc;
 #            report_dcalc on a one-instance netlist at the grid's middle point
 #            gives each arc's table value
-#   regen    the committed file equals the fresh regeneration entry by entry,
-#            same structure, numbers within max(lib_regen_rel*|fresh|, abs)
+#   regen    the cell group and the library's own entries of the committed
+#            file equal the fresh regeneration's entry by entry, same
+#            structure, numbers within max(lib_regen_rel*|fresh|, abs); the
+#            committed file holds each cell once, in the order of the names
 #   resim    one arc (the first input's Z rise at the separate bench's first
 #            operating point) within max(lib_resim_rel*|bench|, lib_resim_abs)
 #   indep    every entry type against the separate bench (indep.tcl)
 #   verilog  the specify delays of the model equal the Liberty's middle point
+# Cells of the committed file that are not in -cell are named, not checked.
 # Ends with "liberty gate: N checks, M failed" and exits 1 when M > 0.
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] libparse.tcl]
@@ -24,30 +29,30 @@ array set opt {-cell th23st -lib "" -fresh "" -indep "" -netlist "" -verilog "" 
                -checks {netlist sta regen resim indep verilog}}
 array set opt $argv
 foreach k {-lib -out} { if {$opt($k) eq ""} { puts stderr "gate.tcl: $k is required"; exit 2 } }
+set cells $opt(-cell)
+foreach k {-indep -netlist -verilog} {
+    if {$opt($k) eq ""} { set opt($k) [lrepeat [llength $cells] ""] }
+    if {[llength $opt($k)] != [llength $cells]} { puts stderr "gate.tcl: $k has [llength $opt($k)] values for [llength $cells] cells"; exit 2 }
+}
 file mkdir $opt(-out)
 set report [open [file join $opt(-out) gate.txt] w]
 set nchk 0; set nfail 0
 proc say {msg} { global report; puts $msg; puts $report $msg; flush $report }
 proc check {name body} {
-    global nchk nfail opt
+    global nchk nfail opt cname
     if {$name ni $opt(-checks)} return
     incr nchk
     set code [catch {uplevel #0 $body} msg]
     if {$code == 1} {
         incr nfail
-        say "FAIL ($name) [string trim $msg]"
+        say "FAIL ($name) $cname: [string trim $msg]"
     } else {
-        say "PASS ($name) [string trim $msg]"
+        say "PASS ($name) $cname: [string trim $msg]"
     }
 }
 proc need {path what} {
     if {$path eq "" || ![file exists $path]} { error "$what is missing: '$path'" }
 }
-
-set cell [lc::celldef $opt(-cell)]
-set cname [dict get $cell name]
-set inputs [dict get $cell inputs]
-set outpin [lindex [dict get $cell outputs] 0]
 
 # the committed file must read; without it no check can pass
 set tree ""
@@ -60,16 +65,45 @@ if {[catch {
     incr nchk; incr nfail
 }
 proc needtree {} { global tree; if {$tree eq ""} { error "the committed Liberty file did not read" } }
+set ftree ""
+proc freshtree {} {
+    global ftree opt
+    if {$ftree eq ""} {
+        need $opt(-fresh) "the fresh regeneration"
+        set ftree [lp::parse [lc::slurp $opt(-fresh)]]
+    }
+    return $ftree
+}
 
 proc netlist_note {text} {
     global cname
-    if {![regexp "$cname \\(from (\\S+)\\):" $text -> n]} { error "no note naming the netlist of $cname" }
+    if {![regexp "\n   $cname \\(from (\\S+)\\):" $text -> n]} { error "no note naming the netlist of $cname" }
     return $n
 }
+
+# the committed file's cells: names in file order
+set libcells {}
+if {$tree ne ""} {
+    foreach nd [lindex $tree 0 3] { if {[lindex $nd 0] eq "group" && [lindex $nd 1] eq "cell"} { lappend libcells [lindex $nd 2] } }
+}
+set cnames {}
+
+foreach cellkey $cells netlist $opt(-netlist) verilog $opt(-verilog) indepf $opt(-indep) {
+    if {[catch {lc::celldef $cellkey} cell]} {
+        set cname $cellkey
+        foreach n $opt(-checks) { check $n [list error $cell] }
+        continue
+    }
+    set cname [dict get $cell name]
+    lappend cnames $cname
+    set inputs [dict get $cell inputs]
+    set outpin [lindex [dict get $cell outputs] 0]
+    set rows ""
+
 check netlist {
     needtree
-    need $opt(-netlist) "the extracted netlist"
-    set want [file tail $opt(-netlist)]
+    need $netlist "the extracted netlist"
+    set want [file tail $netlist]
     if {![string match *.rc.spice $want]} { error "$want is not an extracted netlist with parasitics (.rc.spice)" }
     set got [netlist_note $libtext]
     if {[file tail $got] ne $want} { error "the committed file was characterised from $got, not $want" }
@@ -83,7 +117,7 @@ check sta {
     needtree
     if {[auto_execok $opt(-sta)] eq ""} { error "OpenSTA '$opt(-sta)' is not on the PATH" }
     set libname [lindex $tree 0 2]
-    set dir [file join $opt(-out) sta]
+    set dir [file join $opt(-out) sta_$cellkey]
     file mkdir $dir
     set conn [join [lmap p [concat $inputs [list $outpin]] {string cat ".$p\(" [string tolower $p] "\)"}] ", "]
     set ports [join [lmap p [concat $inputs [list $outpin]] {string tolower $p}] ", "]
@@ -127,23 +161,23 @@ check sta {
 
 check regen {
     needtree
-    need $opt(-fresh) "the fresh regeneration"
-    lassign [lp::compare $tree [lc::slurp $opt(-fresh)] [lg::regen_tol]] problems worst
+    set problems [lg::cell_order $libcells]
+    lassign [lg::regen_compare $tree [freshtree] $cname [lg::regen_tol]] p2 worst
+    lappend problems {*}$p2
     if {[llength $problems]} {
-        error "[llength $problems] entries differ from the fresh regeneration:\n     [join [lrange $problems 0 19] "\n     "]"
+        error "[llength $problems] problems against the fresh regeneration:\n     [join [lrange $problems 0 19] "\n     "]"
     }
     lassign $worst ratio key idx got ref
     return "every entry within tolerance of the fresh regeneration; largest |diff|/tolerance [format %.3g $ratio]"
 }
 
-set rows ""
 proc indep_rows {} {
-    global rows tree opt
+    global rows tree indepf
     if {$rows eq ""} {
         needtree
-        need $opt(-indep) "the separate bench's results file"
+        need $indepf "the separate bench's results file"
         set indep {}
-        source $opt(-indep)
+        source $indepf
         set rows [lg::indep_rows $tree $indep]
     }
     return $rows
@@ -160,7 +194,6 @@ check resim {
 }
 check indep {
     set bad {}
-    set kinds [dict create]
     foreach r [indep_rows] {
         if {![lindex $r 4]} { lappend bad [fmt_row $r] }
     }
@@ -171,8 +204,8 @@ check indep {
 
 check verilog {
     needtree
-    need $opt(-verilog) "the Verilog model"
-    set v [lg::verilog_delays [lc::slurp $opt(-verilog)]]
+    need $verilog "the Verilog model"
+    set v [lg::verilog_delays [lc::slurp $verilog]]
     set mid [lg::lib_mid $tree $cname $outpin $inputs]
     set problems {}
     foreach p $inputs {
@@ -187,7 +220,10 @@ check verilog {
     lassign [dict get $mid [lindex $inputs 0]] - - s l
     return "specify delays equal cell_rise/cell_fall at slew $s ns, load $l pF"
 }
+}
 
+set others [lmap c $libcells {expr {$c in $cnames ? [continue] : $c}}]
+if {[llength $others]} { say "note: cells of the committed file not in this run, not checked: [join $others {, }]" }
 say "liberty gate: $nchk checks, $nfail failed"
 close $report
 exit [expr {$nfail > 0}]

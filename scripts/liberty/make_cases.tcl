@@ -21,12 +21,23 @@ set tmp [file join $root build liberty cases]
 
 proc lines_of {rel} { return [split [lc::slurp [file join $::root $rel]] \n] }
 
+# The first and last line of the cell group of CNAME in the Liberty lines
+# (the file holds several cells; every change below is made inside this one).
+proc cell_range {lines cname} {
+    set a [lsearch -exact $lines "    cell (\"$cname\") \{"]
+    if {$a < 0} { error "the committed file has no cell $cname" }
+    set b [lsearch -exact -start $a $lines "    \}"]
+    if {$b < 0} { error "cell $cname does not end" }
+    return [list $a $b]
+}
+
 # Line numbers of the value rows of TABLE in the GROUP (timing or
 # internal_power) related to PIN.
 proc rows {lines group pin table} {
+    global crange
     set cur ""; set curpin ""
-    set n [llength $lines]
-    for {set i 0} {$i < $n} {incr i} {
+    lassign $crange first n
+    for {set i $first} {$i < $n} {incr i} {
         set l [lindex $lines $i]
         if {[regexp {^\s*(timing|internal_power) \(\) \{} $l -> g]} { set cur $g; set curpin ""; continue }
         if {[regexp {^\s*related_pin : "(\w+)";} $l -> p]} { set curpin $p; continue }
@@ -103,6 +114,8 @@ proc patch {name rel newlines header} {
 }
 
 set L [lines_of $librel]
+set crange [cell_range $L $cname]
+lassign $crange c0 c1
 set P [lindex [dict get $cell inputs] 0]
 
 # a Liberty delay halved: cell_rise of the first input, slew index 1, load index 2
@@ -137,7 +150,7 @@ patch lib_power_doubled $librel [scale_table $L internal_power $P rise_power * *
     "every rise_power entry related to $P doubled."
 set cl $L
 set inpin 0
-for {set i 0} {$i < [llength $cl]} {incr i} {
+for {set i $c0} {$i < $c1} {incr i} {
     set l [lindex $cl $i]
     if {[regexp {^\s*pin \("(\w+)"\)} $l -> p]} { set inpin [expr {$p eq $P}] }
     if {$inpin && [regexp {^(\s*(?:rise_|fall_)?capacitance : )([0-9.]+);} $l -> a x]} {
@@ -148,7 +161,7 @@ patch lib_cap_doubled $librel $cl "the capacitance, rise_capacitance and fall_ca
 set cl $L
 set inpin 0
 set at {}
-for {set i 0} {$i < [llength $cl]} {incr i} {
+for {set i $c0} {$i < $c1} {incr i} {
     set l [lindex $cl $i]
     if {[regexp {^\s*pin \("(\w+)"\)} $l -> p]} { set inpin [expr {$p eq $P}] }
     if {$inpin && [regexp {^(\s*)(rise|fall)(_capacitance : [0-9.]+;)} $l -> a e b]} { dict set at $e [list $i $a $b] }
@@ -160,7 +173,7 @@ lset cl $if "${af}fall$br"
 patch lib_cap_swapped $librel $cl "the rise_capacitance and fall_capacitance values of pin $P exchanged."
 set ll $L
 set when "![join [dict get $cell inputs] &!]&!Z"
-for {set i 0} {$i < [llength $ll]} {incr i} {
+for {set i $c0} {$i < $c1} {incr i} {
     if {[string match "*when : \"$when\";*" [lindex $ll $i]]} {
         set j [expr {$i-1}]
         regexp {^(\s*value : )([0-9.]+);} [lindex $ll $j] -> a x
@@ -171,13 +184,13 @@ patch lib_leak_doubled $librel $ll "the leakage_power value of the state $when d
 
 # unreadable line
 set gl $L
-set i [lsearch -regexp $gl {^\s*area : }]
+set i [lsearch -regexp -start $c0 $gl {^\s*area : }]
 set gl [linsert $gl $i "        area is not an attribute line"]
 patch lib_garbled $librel $gl "a line that is not Liberty (no ':' or '(' after its first word) put in the cell group."
 
 # committed from the hand schematic: the note names another netlist
 set sl $L
-set i [lsearch -regexp $sl "$cname \\(from "]
+set i [lsearch -regexp $sl "^   $cname \\(from "]
 lset sl $i [regsub {\(from [^)]*\)} [lindex $sl $i] "(from cells/$opt(-cell)/$cname.spice)"]
 patch lib_from_schematic $librel $sl "the note of the committed file names the hand schematic as the netlist it was characterised from."
 

@@ -1,5 +1,6 @@
-# Write the Liberty delays into the specify block of a cell's Verilog model.
-#   tclsh scripts/liberty/specify.tcl -cell th23st -lib LIB -verilog MODEL.v
+# Write the Liberty delays into the specify blocks of cells' Verilog models.
+#   tclsh scripts/liberty/specify.tcl -cell {c1 ...} -lib LIB -verilog {MODEL.v ...}
+# (one model a cell, in the order of -cell)
 # The block lies between the lines "// BEGIN specify" and "// END specify"; its
 # lines "( P +=> Z ) = ( r:r:r , f:f:f ) ;" get, for each input P, cell_rise and
 # cell_fall of the arc P -> Z at the table point of the middle slew and the
@@ -11,14 +12,19 @@ source [file join [file dirname [info script]] checks.tcl]
 
 array set opt {-cell th23st -lib "" -verilog ""}
 array set opt $argv
+if {[llength $opt(-cell)] != [llength $opt(-verilog)]} {
+    puts stderr "specify.tcl: -verilog has [llength $opt(-verilog)] files for [llength $opt(-cell)] cells"; exit 2
+}
+if {[catch {lp::parse [lc::slurp $opt(-lib)]} tree]} { puts stderr "specify.tcl: $tree"; exit 1 }
+set fail 0
+foreach cellkey $opt(-cell) vfile $opt(-verilog) {
 if {[catch {
-    set cell [lc::celldef $opt(-cell)]
+    set cell [lc::celldef $cellkey]
     set cname [dict get $cell name]
     set inputs [dict get $cell inputs]
     set outpin [lindex [dict get $cell outputs] 0]
-    set tree [lp::parse [lc::slurp $opt(-lib)]]
     set mid [lg::lib_mid $tree $cname $outpin $inputs]
-    set text [lc::slurp $opt(-verilog)]
+    set text [lc::slurp $vfile]
     set lines [split $text \n]
     set in 0; set done {}
     set out {}
@@ -36,11 +42,13 @@ if {[catch {
     foreach p $inputs { if {$p ni $done} { error "the specify block has no line for $p" } }
     set new [join $out \n]
     if {$new ne $text} {
-        set fh [open $opt(-verilog) w]; puts -nonewline $fh $new; close $fh
+        set fh [open $vfile w]; puts -nonewline $fh $new; close $fh
     }
     lassign [dict get $mid [lindex $inputs 0]] - - s l
-    puts "specify.tcl: [lc::relpath $opt(-verilog)]: delays of slew $s ns, load $l pF"
+    puts "specify.tcl: [lc::relpath $vfile]: delays of slew $s ns, load $l pF"
 } err]} {
-    puts stderr "specify.tcl: $err"
-    exit 1
+    puts stderr "specify.tcl: $cellkey: $err"
+    set fail 1
 }
+}
+exit $fail

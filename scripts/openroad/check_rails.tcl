@@ -1,7 +1,8 @@
 # check_rails.tcl -- check every supply pin of the routed block against the
 # rail it sits on, from the routed DEF (not from the flow's own report).
 #   openroad -no_splash -exit check_rails.tcl
-# Environment: TECH_LEF KIT_LEF SITE_LEF CELL_LEF (LEF views), RAIL_DEF (the
+# Environment: TECH_LEF KIT_LEF SITE_LEF (LEF views), CELL_LEFS (the library
+# cells' LEFs, a space-separated list), RAIL_DEF (the
 # routed DEF to check), RAIL_REPORT (report file to write).
 # Each VGND/VPWR pin shape of every instance (both VGND rails of a
 # double-height cell included) must lie on a met1 rail of its own net and
@@ -16,15 +17,19 @@ proc need {name} {
     }
     return $::env($name)
 }
-foreach v {TECH_LEF KIT_LEF SITE_LEF CELL_LEF RAIL_DEF} {
+foreach v {TECH_LEF KIT_LEF SITE_LEF RAIL_DEF} {
     set f [need $v]
     if {![file exists $f]} { puts stderr "check_rails: missing $v file $f"; exit 2 }
+}
+foreach f [need CELL_LEFS] {
+    if {![file exists $f]} { puts stderr "check_rails: missing cell LEF $f"; exit 2 }
 }
 set report [need RAIL_REPORT]
 if {[catch {def_whole_file $::env(RAIL_DEF)} whole]} {
     puts stderr "check_rails: $::env(RAIL_DEF): $whole"; exit 2
 }
-foreach v {TECH_LEF KIT_LEF SITE_LEF CELL_LEF} { read_lef $::env($v) }
+foreach v {TECH_LEF KIT_LEF SITE_LEF} { read_lef $::env($v) }
+foreach f $::env(CELL_LEFS) { read_lef $f }
 if {[catch {read_def $::env(RAIL_DEF)} err]} {
     puts stderr "check_rails: cannot read $::env(RAIL_DEF): $err"; exit 2
 }

@@ -1,9 +1,10 @@
-# pnr.tcl -- place and route the block of gate 7 (th23_block) with OpenROAD.
+# pnr.tcl -- place and route the block of gate 7 (ncl_reg4) with OpenROAD.
 # Run by mk/block.mk (`make block-pnr`):  openroad -no_splash -exit pnr.tcl
 # Inputs come from the environment (set by mk/block.mk):
-#   TECH_LEF KIT_LEF SITE_LEF CELL_LEF  LEF views (kit tech and cells, the
-#                                       project's SITE LEF, our cell's LEF)
-#   KIT_LIB CELL_LIB                    tt Liberty of the kit and of our cell
+#   TECH_LEF KIT_LEF SITE_LEF CELL_LEFS LEF views (kit tech and cells, the
+#                                       project's SITE LEF, the LEF of each
+#                                       library cell: a space-separated list)
+#   KIT_LIB CELL_LIB                    tt Liberty of the kit and of the library
 #   BLOCK_V BLOCK_SDC BLOCK_TOP         structural Verilog, SDC, top module
 #   SITE_DBL                            the double-height site (brthold_dbl)
 #   FLOW_HOME                           OpenROAD-flow-scripts (sky130hd tracks, RC)
@@ -25,9 +26,11 @@ proc need_file {path} {
 }
 proc fail {msg} { puts stderr "pnr.tcl: FAIL: $msg"; exit 1 }
 
-foreach v {TECH_LEF KIT_LEF SITE_LEF CELL_LEF KIT_LIB CELL_LIB BLOCK_V BLOCK_SDC} {
+foreach v {TECH_LEF KIT_LEF SITE_LEF KIT_LIB CELL_LIB BLOCK_V BLOCK_SDC} {
     set $v [need_file [need_env $v]]
 }
+set CELL_LEFS {}
+foreach f [need_env CELL_LEFS] { lappend CELL_LEFS [need_file $f] }
 set TOP      [need_env BLOCK_TOP]
 set SITE_DBL [need_env SITE_DBL]
 set FLOW     [need_env FLOW_HOME]
@@ -44,7 +47,7 @@ set CLKBUF ${KIT}__clkbuf_4
 read_lef $TECH_LEF
 read_lef $KIT_LEF
 read_lef $SITE_LEF
-read_lef $CELL_LEF
+foreach f $CELL_LEFS { read_lef $f }
 read_liberty $KIT_LIB
 read_liberty $CELL_LIB
 read_verilog $BLOCK_V

@@ -563,8 +563,8 @@ proc study::table {rows} {
         lassign [dict get $res leak_max] xn xv
         if {[dict get $c kind] eq "th"} {
             lassign [dict get $res hold_min] hn hv
-            set hold [format "%.4f (%s), %d/%d states held" $hv $hn \
-                [dict get $res hold_follow] [dict get $res hold_n]]
+            set hold [format "%.4f (%s; %.3g uV from its rail), %d/%d states held" $hv $hn \
+                [expr {([dict get $cond vdd] - $hv)*1e6}] [dict get $res hold_follow] [dict get $res hold_n]]
         } else {
             set hold [format "none (no hysteresis); follows majority in %d/%d, released %d/%d partial returns" \
                 [dict get $res hold_follow] [dict get $res hold_n] \
