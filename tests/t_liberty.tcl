@@ -40,7 +40,9 @@ proc ::tlib::gate {dir mode args} {
 proc ::tlib::verdicts {out} {
     set v [dict create]
     foreach l [split $out \n] {
-        if {[regexp {^(PASS|FAIL) \((\w+)\)} $l -> r n]} { dict set v $n $r }
+        if {[regexp {^(PASS|FAIL) \((\w+)\)} $l -> r n]} {
+            if {![dict exists $v $n] || $r eq "FAIL"} { dict set v $n $r }
+        }
     }
     return $v
 }
@@ -249,6 +251,312 @@ test liberty/writer-worst-both-orders {
     expect_eq [wl::count_greater {{1 5}} {{3 2}}] 1 "points where the first is greater"
 }
 
+# ================================================================ arcs from the function
+# The Z-rise and Z-fall side assignments of each pin, from the function text
+proc ::tlib::arcs_text {def} {
+    set out {}
+    dict for {p a} [la::arcs $def] {
+        foreach e {rise fall} { lappend out "$p $e: [join [lmap x [dict get $a $e] {la::desc $x}] {; }]" }
+    }
+    return $out
+}
+proc ::tlib::expect_lines {got want what} { expect_eq $got [lrange $want 0 end] $what }
+proc ::tlib::fdef {name inputs fn} {
+    return [dict create name $name inputs $inputs outputs Z function $fn]
+}
+set ::tlib::arcs_test_body {
+    # the cells of the library, from their definitions
+    ::tlib::expect_lines [::tlib::arcs_text [lc::celldef th23st]] {
+        {A rise: B=1 C=0; B=0 C=1} {A fall: B=0 C=0}
+        {B rise: A=1 C=0; A=0 C=1} {B fall: A=0 C=0}
+        {C rise: A=1 B=0; A=0 B=1} {C fall: A=0 B=0}} "TH23"
+    foreach c {th23ss th23cg} { ::tlib::expect_lines [::tlib::arcs_text [lc::celldef $c]] [::tlib::arcs_text [lc::celldef th23st]] $c }
+    # TH22 (C-element): rises when the second input rises, falls when the last falls
+    ::tlib::expect_lines [::tlib::arcs_text [lc::celldef th22st]] {{A rise: B=1} {A fall: B=0} {B rise: A=1} {B fall: A=0}} "TH22"
+    # TH12 (OR2): rises with the other input at 0 (at 1, Z is 1 already)
+    ::tlib::expect_lines [::tlib::arcs_text [lc::celldef th12]] {{A rise: B=0} {A fall: B=0} {B rise: A=0} {B fall: A=0}} "TH12"
+    # a gate that is not in the library: TH34w2 (A weighs 2), no code change
+    set th34w2 [::tlib::fdef th34w2 {A B C D} {(A&B)|(A&C)|(A&D)|(B&C&D)|(Z&(A|B|C|D))}]
+    ::tlib::expect_lines [::tlib::arcs_text $th34w2] {
+        {A rise: B=1 C=0 D=0; B=0 C=1 D=0; B=1 C=1 D=0; B=0 C=0 D=1; B=1 C=0 D=1; B=0 C=1 D=1} {A fall: B=0 C=0 D=0}
+        {B rise: A=1 C=0 D=0; A=0 C=1 D=1} {B fall: A=0 C=0 D=0}
+        {C rise: A=1 B=0 D=0; A=0 B=1 D=1} {C fall: A=0 B=0 D=0}
+        {D rise: A=1 B=0 C=0; A=0 B=1 C=1} {D fall: A=0 B=0 C=0}} "TH34w2"
+    # TH22 without hysteresis (AND2): rises with the other at 1, falls with it at 1
+    ::tlib::expect_lines [::tlib::arcs_text [::tlib::fdef and2 {A B} {A&B}]] {{A rise: B=1} {A fall: B=1} {B rise: A=1} {B fall: A=1}} "AND2"
+    # the other spellings of Liberty functions read the same
+    ::tlib::expect_lines [::tlib::arcs_text [::tlib::fdef th22b {A B} {A*B + Z*(A+B)}]] [::tlib::arcs_text [lc::celldef th22st]] "TH22 written with * and +"
+    foreach {fn vals want} {{A'|B} {A 1 B 0} 0  {(A&B)'} {A 1 B 1} 0  {(A&B)'} {A 1 B 0} 1  {!A^B} {A 0 B 1} 0} {
+        expect_eq [la::eval $fn $vals] $want "$fn at $vals"
+    }
+}
+test liberty/arcs-derived-from-the-function $::tlib::arcs_test_body
+# the test above with its helper procs, as a script (run on a patched copy)
+proc ::tlib::unit_test_text {} {
+    set s "namespace eval ::tlib {}\n"
+    foreach p {::tlib::arcs_text ::tlib::expect_lines ::tlib::fdef} {
+        append s [list proc $p [info args $p] [info body $p]] "\n"
+    }
+    append s [list test liberty/arcs-derived-from-the-function $::tlib::arcs_test_body] "\n"
+    return $s
+}
+
+test liberty/arcs-bench-decks-and-side-waveforms {
+    # TH23: two benches a pin; the second one's fall repeats the first's and is not run
+    set d [la::decks [lc::celldef th23st]]
+    expect_eq [lmap x $d {dict get $x deck}] {arc_A_B arc_A_C arc_B_A arc_B_C arc_C_A arc_C_B} "TH23 benches"
+    expect_eq [lmap x $d {dict get $x use_fall}] {1 0 1 0 1 0} "TH23 benches with a fall"
+    expect_eq [la::side_steps [lindex $d 0] B] {{s_up 1} {s_dn 0}} "TH23 A with B: B rises, then falls"
+    expect_eq [la::side_steps [lindex $d 0] C] {} "TH23 A with B: C stays 0"
+    # TH12: one bench a pin, the other input held at 0 throughout
+    set d [la::decks [lc::celldef th12]]
+    expect_eq [lmap x $d {dict get $x deck}] {arc_A_0 arc_B_0} "TH12 benches"
+    expect_eq [la::side_steps [lindex $d 0] B] {} "TH12 A: B stays 0"
+    # TH22: the other input rises before and falls before the pin
+    set d [la::decks [lc::celldef th22st]]
+    expect_eq [la::side_steps [lindex $d 1] A] {{s_up 1} {s_dn 0}} "TH22 B with A"
+    # AND2: the other input rises and stays at 1 for the fall
+    set d [la::decks [::tlib::fdef and2 {A B} {A&B}]]
+    expect_eq [la::side_steps [lindex $d 0] B] {{s_up 1}} "AND2 A with B"
+    # a fall assignment that needs a side to rise and another to fall: the
+    # rise first, the fall after a lag (Z held by the rise)
+    set dk [dict create deck x pin A rise {B 1 C 0} fall {B 0 C 1} use_rise 1 use_fall 1]
+    expect_eq [list [la::side_steps $dk B] [la::side_steps $dk C]] {{{s_up 1} {s_dn_lag 0}} {{s_dn 1}}} "side steps with a lag"
+}
+
+test liberty/arcs-leakage-states {
+    expect_eq [la::states [lc::celldef th23st]] {{{0 0 0} 0} {{0 0 1} 0} {{0 0 1} 1} {{0 1 0} 0} {{0 1 0} 1} {{0 1 1} 1} {{1 0 0} 0} {{1 0 0} 1} {{1 0 1} 1} {{1 1 0} 1} {{1 1 1} 1}} "TH23"
+    expect_eq [la::states [lc::celldef th22st]] {{{0 0} 0} {{0 1} 0} {{0 1} 1} {{1 0} 0} {{1 0} 1} {{1 1} 1}} "TH22"
+    expect_eq [la::states [lc::celldef th12]] {{{0 0} 0} {{0 1} 1} {{1 0} 1} {{1 1} 1}} "TH12"
+    expect_eq [llength [la::states [::tlib::fdef th34w2 {A B C D} {(A&B)|(A&C)|(A&D)|(B&C&D)|(Z&(A|B|C|D))}]]] 23 "TH34w2"
+}
+
+test liberty/arcs-refuse-what-the-benches-cannot-run {
+    foreach {what fn} {
+        "not positive unate"           {A&!B|Z&A}
+        "Z not 0 with all inputs at 0" {A|B|Z}
+        "Z never rises"                {Z&A}
+        "a name that is not a pin"     {A&X}
+        "implicit AND"                 {A B}
+        "unreadable"                   {A&(B}
+    } {
+        if {![catch {la::check [::tlib::fdef bad {A B} $fn]} err]} { error "$what ($fn): accepted" }
+    }
+    foreach c {th23st th23ss th23cg th22st th12} { la::check [lc::celldef $c] }
+}
+
+# the planted fault of the derivation (Z's level before the edge not
+# checked): the arcs of TH12 and TH23 come out wrong, and the arc bench of
+# such an arc stops (Z is high before the related pin rises)
+test liberty/fault/arcs-rise-side-wrong {
+    set dir [::tlib::copy_with arcs_side arcs_rise_side_wrong.patch]
+    set script [file join $dir build arcs_th12.tcl]
+    file mkdir [file dirname $script]
+    lc::spit $script "source [list [file join $dir scripts liberty common.tcl]]
+foreach c {th12 th23st} { dict for {p a} \[la::arcs \[lc::celldef \$c\]\] { puts \"\$c \$p rise: \[lmap x \[dict get \$a rise\] {la::desc \$x}\]\" } }\n"
+    set out [sh tclsh $script]
+    expect_true {[string match "*th12 A rise: B=0 B=1*" $out]} "TH12 A gets the side B=1 too: $out"
+    expect_true {[string match "*th23st A rise: {B=1 C=0} {B=0 C=1} {B=1 C=1}*" $out]} "TH23 A gets B=1 C=1 too: $out"
+    # the unit test of the derivation, run on the copy, fails
+    set t [file join $dir build arcs_test.tcl]
+    lc::spit $t "source [list [file join $dir tests lib harness.tcl]]\n::T::load_misses\nsource [list [file join $dir scripts liberty common.tcl]]\nsource [list [file join $dir scripts liberty write_lib.tcl]]\n[::tlib::unit_test_text]\n::T::summary\nexit \[expr {\$::T(fail) > 0}\]\n"
+    set out [must_fail tclsh $t]
+    expect_true {[regexp {FAIL liberty/arcs-derived-from-the-function} $out]} "the derivation's test fails on the copy"
+}
+
+# ================================================================ writer on synthetic measures
+# A raw record of CELLKEY as char.tcl writes it, with made-up measures: each
+# arc bench's delays are BASE(i,j) x its factor (dict deck -> factor, or a
+# list of factors by point: {f00 f01 ...}), transitions and energies alike.
+proc ::tlib::synth_raw {cellkey factors path} {
+    global spec
+    set def [lc::celldef $cellkey]
+    set slews $spec(lib_slews); set loads $spec(lib_loads)
+    set ns [llength $slews]; set nl [llength $loads]
+    set arcs [la::decks $def]
+    set meta [dict create cell [dict get $def name] cellkey $cellkey corner tt vdd 1.8 \
+        netlist synthetic.rc.spice slews $slews loads $loads bench {} \
+        window "synthetic" arcs $arcs cap_slew 0.15 cap_zalone {}]
+    set decks [dict create]
+    foreach dk $arcs {
+        set n [dict get $dk deck]
+        set f [expr {[dict exists $factors $n] ? [dict get $factors $n] : 1.0}]
+        set m [dict create]
+        for {set i 0} {$i < $ns} {incr i} {
+            for {set j 0} {$j < $nl} {incr j} {
+                set k [expr {[llength $f] > 1 ? [lindex $f [expr {$i*$nl+$j}]] : $f}]
+                set b [expr {(0.1 + 0.05*$i + 2.0*[lindex $loads $j])*$k}]
+                dict set m dr_${i}_$j [expr {$b*1e-9}]
+                dict set m tr_${i}_$j [expr {0.5*$b*1e-9}]
+                dict set m qr_${i}_$j [expr {-(0.01*$k + [lindex $loads $j]*1.8)*1e-12/1.8}]
+                dict set m df_${i}_$j [expr {1.5*$b*1e-9}]
+                dict set m tf_${i}_$j [expr {0.6*$b*1e-9}]
+                dict set m qf_${i}_$j [expr {-0.02*$k*1e-12/1.8}]
+            }
+        }
+        dict set decks $n $m
+    }
+    set inc [dict create]
+    foreach p [dict get $def inputs] { dict set inc qinr_$p -3.6e-18; dict set inc qinf_$p 3.6e-18 }
+    dict set decks incap $inc
+    set lk [dict create]; set ls {}; set k 0
+    foreach st [la::states $def] {
+        lassign $st bits z
+        dict set lk ipwr_$k 1e-12; dict set lk ipb_$k 1e-13; dict set lk vz_$k [expr {$z ? 1.8 : 0.0}]
+        lappend ls [list $k $bits $z]; incr k
+    }
+    dict set decks leak $lk
+    dict set meta leak_states $ls
+    lc::write_dict $path raw "synthetic raw measures (tests/t_liberty.tcl)" [dict create meta $meta decks $decks]
+    return $path
+}
+# Write the Liberty of synthetic raw files with the writer of ROOT; returns its tree.
+proc ::tlib::synth_lib {root raws name} {
+    set out [file join $::T(scratch) liberty_synth $name.lib]
+    file mkdir [file dirname $out]
+    sh tclsh [file join $root scripts liberty write_lib.tcl] -raw $raws -out $out
+    return [list [lp::parse [lc::slurp $out]] [lc::slurp $out]]
+}
+
+# TH12 and TH22: one timing and one internal_power group a pin, with the
+# tables of that pin's one bench; the notes name the side inputs
+test liberty/writer-arcs-of-th12-and-th22 {
+    set dir [file join $::T(scratch) liberty_synth]
+    file mkdir $dir
+    set r1 [::tlib::synth_raw th12 {arc_A_0 1.0 arc_B_0 2.0} [file join $dir th12.raw.tcl]]
+    set r2 [::tlib::synth_raw th22st {arc_A_B 1.0 arc_B_A 3.0} [file join $dir th22.raw.tcl]]
+    lassign [::tlib::synth_lib $::T(root) [list $r2 $r1] th12_th22] tree text
+    set names {}
+    foreach nd [lindex $tree 0 3] { if {[lindex $nd 1] eq "cell"} { lappend names [lindex $nd 2] } }
+    expect_eq $names {brthold__th12_1 brthold__th22st_1} "cells in the order of their names"
+    foreach {cn pin k} {brthold__th12_1 A 1.0 brthold__th12_1 B 2.0 brthold__th22st_1 A 1.0 brthold__th22st_1 B 3.0} {
+        lassign [lp::arc_table $tree $cn Z $pin cell_rise] - - m
+        expect_near [lindex $m 0 0] [expr {(0.1 + 2.0*0.0005)*$k}] 1e-9 0 "$cn $pin cell_rise\[0,0\]"
+        lassign [lp::arc_table $tree $cn Z $pin cell_fall] - - m
+        expect_near [lindex $m 0 0] [expr {1.5*(0.1 + 2.0*0.0005)*$k}] 1e-9 0 "$cn $pin cell_fall\[0,0\]"
+    }
+    foreach l {"     A rise: with B=0" "     B fall: with A=0" "     A rise: with B=1" "     A fall: with B=0"} {
+        expect_true {[string first $l $text] >= 0} "note '$l'"
+    }
+}
+
+# TH23: each table point holds the greatest of the two side assignments. The
+# greater side changes from point to point (B=1 at even points, C=1 at odd
+# ones), then the other way round: min for max gives the lesser everywhere.
+proc ::tlib::alternating {hi lo first} {
+    set l {}
+    for {set x 0} {$x < 25} {incr x} { lappend l [expr {($x % 2) == $first ? $hi : $lo}] }
+    return $l
+}
+proc ::tlib::rise_is_worst {root name} {
+    set dir [file join $::T(scratch) liberty_synth]
+    file mkdir $dir
+    set res {}
+    foreach first {0 1} {
+        set f [dict create arc_A_B [::tlib::alternating 2.0 1.0 $first] arc_A_C [::tlib::alternating 2.0 1.0 [expr {1-$first}]]]
+        set r [::tlib::synth_raw th23st $f [file join $dir $name.$first.raw.tcl]]
+        lassign [::tlib::synth_lib $root [list $r] $name.$first] tree text
+        lassign [lp::arc_table $tree brthold__th23st_1 Z A cell_rise] - i2 m
+        set x 0
+        foreach row $m {
+            foreach v $row {
+                set want [expr {(0.1 + 0.05*($x/5) + 2.0*[lindex $i2 [expr {$x%5}]])*2.0}]
+                if {abs($v-$want) > 1e-9} { lappend res "order $first point $x: cell_rise $v, want the greater $want" }
+                incr x
+            }
+        }
+        set cB [expr {$first == 0 ? 13 : 12}]
+        set want "(each point the greatest; cell_rise the greatest with B=1 C=0 at $cB, B=0 C=1 at [expr {25-$cB}] of 25 points)"
+        if {[string first $want $text] < 0} { lappend res "order $first: no note '$want'" }
+    }
+    return $res
+}
+test liberty/writer-worst-side-per-point-both-orders {
+    expect_eq [::tlib::rise_is_worst $::T(root) worst] {} "problems"
+}
+# the planted fault of the writer (the least of the side inputs): the same
+# check sees the lesser side chosen at every point
+test liberty/fault/writer-min-for-max-side-per-point {
+    set dir [::tlib::copy_with min_for_max_synth writer_min_for_max.patch]
+    set p [::tlib::rise_is_worst $dir minmax]
+    expect_true {[llength $p] >= 50} "the min-for-max writer is caught at each point of both orders ([llength $p] problems)"
+}
+
+test liberty/writer-worst-of-many-all-orders {
+    set a {{1 9} {5 0}}; set b {{4 2} {5 7}}; set c {{3 3} {6 1}}
+    foreach ord {{a b c} {a c b} {b a c} {b c a} {c a b} {c b a}} {
+        set ms [lmap x $ord {set $x}]
+        expect_eq [wl::worst_of $ms] {{4 9} {6 7}} "worst of $ord"
+    }
+    expect_eq [wl::worst_of [list $a]] $a "worst of one table"
+    expect_eq [wl::argmax_counts [list $a $b $c]] {1 2 1} "argmax counts"
+    expect_eq [wl::argmax_counts [list $c $a $b]] {1 1 2} "argmax counts, other order"
+    set d {{4 0} {0 0}}
+    expect_eq [wl::argmax_counts [list $b $d]] {4 0} "a tie goes to the earlier table"
+    expect_eq [wl::argmax_counts [list $d $b]] {1 3} "a tie goes to the earlier table, other order"
+}
+
+# one cell recharacterised, the others kept: the kept cell groups are copied
+# as they are, all in the order of their names; a kept cell on another grid
+# is refused
+test liberty/writer-keeps-the-other-cells {
+    set dir [file join $::T(scratch) liberty_synth]
+    file mkdir $dir
+    set r1 [::tlib::synth_raw th12 {} [file join $dir keep_th12.raw.tcl]]
+    set r2 [::tlib::synth_raw th23st {} [file join $dir keep_th23st.raw.tcl]]
+    set r3 [::tlib::synth_raw th22st {arc_A_B 2.0} [file join $dir keep_th22.raw.tcl]]
+    lassign [::tlib::synth_lib $::T(root) [list $r2 $r1] keep_base] - base
+    set keep [file join $dir keep_base.lib]
+    lc::spit $keep $base
+    set out [file join $dir keep_new.lib]
+    sh tclsh [file join $::T(root) scripts liberty write_lib.tcl] -raw $r3 -keep $keep -out $out
+    set new [lc::slurp $out]
+    set sb [wl::split_lib $base]; set sn [wl::split_lib $new]
+    expect_eq [dict keys $sn] {brthold__th12_1 brthold__th22st_1 brthold__th23st_1} "cells of the merged file, in order"
+    foreach n {brthold__th12_1 brthold__th23st_1} { expect_eq [dict get $sn $n] [dict get $sb $n] "$n kept as it was" }
+    # the merged file is what one run of all three writes
+    lassign [::tlib::synth_lib $::T(root) [list $r3 $r2 $r1] keep_all] - all
+    expect_eq $new $all "merged file vs one run of the three"
+    # a kept cell on another grid
+    lc::spit $keep [string map {"0.0600000000\");" "0.0700000000\");"} $base]
+    must_fail tclsh [file join $::T(root) scripts liberty write_lib.tcl] -raw $r3 -keep $keep -out $out
+}
+
+# the regeneration check of one cell among several: an entry off in another
+# cell's group does not fail it, one in its own group or in the library's own
+# entries does; the cells' order
+test liberty/regen-one-cell-of-many {
+    set dir [file join $::T(scratch) liberty_synth]
+    file mkdir $dir
+    set raws {}
+    foreach c {th12 th22st th23st} { lappend raws [::tlib::synth_raw $c {} [file join $dir regen_$c.raw.tcl]] }
+    lassign [::tlib::synth_lib $::T(root) $raws regen_ref] ref reftext
+    set sp [wl::split_lib $reftext]
+    # th22st's first cell_rise entry 2 % up
+    set t22 [lindex [dict get $sp brthold__th22st_1] 1]
+    regexp {cell_rise \("del_5x5"\) \{\n[^\n]*\n[^\n]*\n\s*values\("([0-9.]+)} $t22 -> v
+    set bad [string map [list $t22 [regsub "values\\(\"$v" $t22 "values(\"[format %.10f [expr {$v*1.02}]]"]] $reftext]
+    expect_true {$bad ne $reftext} "the change was made"
+    set got [lp::parse $bad]
+    foreach {cn want} {brthold__th12_1 0 brthold__th22st_1 1 brthold__th23st_1 0} {
+        lassign [lg::regen_compare $got $ref $cn [lg::regen_tol]] p
+        expect_eq [expr {[llength $p] > 0}] $want "$cn with th22st's entry off: problems $p"
+    }
+    # a library entry off fails every cell
+    set got [lp::parse [string map {"nom_voltage : 1.8000000000;" "nom_voltage : 1.9000000000;"} $reftext]]
+    foreach cn {brthold__th12_1 brthold__th22st_1 brthold__th23st_1} {
+        lassign [lg::regen_compare $got $ref $cn [lg::regen_tol]] p
+        expect_true {[llength $p] == 1} "$cn with nom_voltage off: $p"
+    }
+    # a cell missing from the committed file
+    lassign [lg::regen_compare $ref $ref brthold__th23ss_1 [lg::regen_tol]] p
+    expect_true {[llength $p] == 1} "a cell in neither file"
+    expect_eq [lg::cell_order {a b c}] {} "names in order"
+    expect_eq [llength [lg::cell_order {a c b}]] 1 "names out of order"
+    expect_eq [llength [lg::cell_order {b a}]] 1 "names out of order, two"
+    expect_eq [llength [lg::cell_order {a b b}]] 1 "a name twice"
+}
+
 test liberty/bench-greatest-side-both-orders {
     expect_eq [lg::greatest {B 0.21 C 0.24}] {C 0.24} "second greater"
     expect_eq [lg::greatest {B 0.24 C 0.21}] {B 0.24} "first greater"
@@ -296,20 +604,28 @@ test liberty/verilog-specify-parse {
 
 # ================================================================ the gate
 test liberty/gate {
-    # the extracted netlist (the layout area's target; made or brought up to date)
-    sh make -C $::T(root) --no-print-directory extract CELL=$::tlib::cellkey
+    # the extracted netlists (the layout area's target; made or brought up to date)
+    foreach c $::tlib::cells { sh make -C $::T(root) --no-print-directory extract CELL=$c }
     set t0 [clock seconds]
-    set out [sh make -C $::T(root) --no-print-directory liberty CELL=$::tlib::cellkey]
+    set out [sh make -C $::T(root) --no-print-directory liberty]
     ::tlib::expect_fails $out {}
-    expect_true {[regexp {liberty gate: 6 checks, 0 failed} $out]} "results line"
+    set n [expr {6*[llength $::tlib::cells]}]
+    expect_true {[regexp "liberty gate: $n checks, 0 failed" $out]} "results line ($n checks for $::tlib::cells)"
+    foreach c $::tlib::cells {
+        set cn [dict get [lc::celldef $c] name]
+        foreach k {netlist sta regen resim indep verilog} {
+            expect_true {[regexp "(?n)^PASS \\($k\\) $cn:" $out]} "$k passed for $cn"
+        }
+    }
     set ::tlib::gate_ok 1
-    puts "     liberty gate: [expr {[clock seconds]-$t0}] s"
+    puts "     liberty gate: [expr {[clock seconds]-$t0}] s for $::tlib::cells"
 }
 
 # the writer gives the same file from the same measures
 test liberty/writer-reproduces-the-fresh-file {
     set out [file join $::T(scratch) liberty_rewrite.lib]
-    sh tclsh [file join $::T(root) scripts liberty write_lib.tcl] -raw $::tlib::raw -out $out
+    set raws [lmap c $::tlib::cells {file join $::T(build) liberty $c char raw.tcl}]
+    sh tclsh [file join $::T(root) scripts liberty write_lib.tcl] -raw $raws -out $out
     expect_true {[lc::slurp $out] eq [lc::slurp $::tlib::fresh]} "the rewritten file equals the fresh one"
 }
 

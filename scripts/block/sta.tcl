@@ -6,8 +6,17 @@
 # The corner's Liberty files come from the corner table: the kit's, and our
 # cell's (at ss our tt Liberty stands in; the summary says so).
 # The summary has one "endpoint setup|hold PIN SLACK" line an endpoint (ns),
-# OpenSTA's own "worst setup|hold WS", limit violation counts, and the
-# drivers without parasitics. scripts/block/verdict.tcl judges it.
+# OpenSTA's own "worst setup|hold WS", limit violation counts, the drivers
+# without parasitics, and the NCL paths' delays (ns, from OpenSTA's JSON path
+# reports):
+#   ncl_path ENDPOINT DELAY SLACK STAGES   the worst max path to each setup
+#       endpoint whose path passes a brthold cell: DELAY is its data arrival
+#       less the arrival at its first point (the launching flop's Q), STAGES
+#       the brthold instances on it (inst:master, comma-separated)
+#   ncl_through MASTER ARC INST DELAY SLACK   the worst max path through an
+#       output of any instance of MASTER: ARC is that instance's input-to-Z
+#       delay on the path, DELAY and SLACK as above
+# scripts/block/verdict.tcl judges it.
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         puts stderr "sta.tcl: $name is not set"; exit 2
@@ -31,6 +40,7 @@ if {$row eq ""} { puts stderr "sta.tcl: corner $CORNER is not in $CORNER_TABLE";
 foreach k {kitlib celllib celllib_corner} {
     if {![dict exists $row $k]} { puts stderr "sta.tcl: corner $CORNER has no $k"; exit 2 }
 }
+package require json
 read_liberty [dict get $row kitlib]
 read_liberty [dict get $row celllib]
 read_verilog $STA_NETLIST
@@ -51,6 +61,66 @@ foreach {role mm} {setup max hold min} {
         lappend sum "endpoint $role $pin [format %.5f [expr {[$pe slack] * 1e9}]]"
     }
     lappend sum "worst $role [format %.5f [worst_slack -$mm]]"
+}
+# NCL paths: OpenSTA's JSON report of one path (report_checks ARGS)
+proc path_json {args} {
+    sta::redirect_string_begin
+    set code [catch {report_checks {*}$args -path_delay max -format json} err]
+    set t [sta::redirect_string_end]
+    if {$code} { error "report_checks $args: $err" }
+    set checks [dict get [json::json2dict $t] checks]
+    if {[llength $checks] != 1} { error "report_checks $args gave [llength $checks] paths, not 1" }
+    return [lindex $checks 0]
+}
+# {delay slack stages arcs} of a JSON path; arcs: inst -> {master in->Z delay}
+proc ncl_of {p} {
+    set pts [dict get $p source_path]
+    if {![llength $pts]} { error "a path with no points" }
+    set t0 [dict get [lindex $pts 0] arrival]
+    set delay [expr {([dict get $p data_arrival_time] - $t0) * 1e9}]
+    set stages {}
+    set arcs [dict create]
+    set prev {}
+    foreach pt $pts {
+        set cell [dict get $pt cell]
+        set inst [dict get $pt instance]
+        if {[string match brthold__* $cell]} {
+            if {$prev ne "" && [dict get $prev instance] eq $inst} {
+                dict set arcs $inst [list $cell [expr {([dict get $pt arrival] - [dict get $prev arrival]) * 1e9}]]
+                lappend stages $inst:$cell
+            }
+        }
+        set prev $pt
+    }
+    return [list $delay [expr {[dict get $p slack] * 1e9}] $stages $arcs]
+}
+if {[catch {
+    set masters {}
+    foreach c [get_cells *] {
+        set m [get_property $c ref_name]
+        if {[string match brthold__* $m] && $m ni $masters} { lappend masters $m }
+    }
+    set masters [lsort $masters]
+    foreach pe [find_timing_paths -path_delay max -group_path_count 100000 \
+                    -endpoint_path_count 1 -unique_paths_to_endpoint] {
+        set pin [get_full_name [[$pe vertex] pin]]
+        lassign [ncl_of [path_json -to [get_pins -quiet $pin]]] delay slack stages
+        if {![llength $stages]} continue
+        lappend sum [format "ncl_path %s %.5f %.5f %s" $pin $delay $slack [join $stages ,]]
+    }
+    foreach m $masters {
+        set outs [get_pins -of_objects [get_cells -filter "ref_name == $m"] -filter "direction == output"]
+        lassign [ncl_of [path_json -through $outs]] delay slack stages arcs
+        set best {}
+        dict for {inst a} $arcs {
+            lassign $a am ad
+            if {$am eq $m && ($best eq "" || $ad > [lindex $best 1])} { set best [list $inst $ad] }
+        }
+        if {$best eq ""} { error "the worst path through $m has no $m stage" }
+        lappend sum [format "ncl_through %s %.5f %s %.5f %.5f" $m [lindex $best 1] [lindex $best 0] $delay $slack]
+    }
+} err]} {
+    puts stderr "sta.tcl: NCL path report: $err"; exit 2
 }
 # limits from the SDC: report_check_types first (the count functions need it)
 set rep [open $STA_REPORT w]
@@ -99,8 +169,10 @@ close $fh
 sta::redirect_file_append_begin $STA_REPORT
 report_checks -path_delay max -digits 3 -format full_clock_expanded
 report_checks -path_delay min -digits 3 -format full_clock_expanded
-puts "\n# worst path through a brthold__th23st_1 output"
-report_checks -path_delay max -digits 3 -through [get_pins -of_objects [get_cells -filter "ref_name == brthold__th23st_1"] -filter "direction == output"]
+foreach m $masters {
+    puts "\n# worst path through a $m output"
+    report_checks -path_delay max -digits 3 -through [get_pins -of_objects [get_cells -filter "ref_name == $m"] -filter "direction == output"]
+}
 report_check_types -max_slew -max_capacitance -max_fanout
 report_parasitic_annotation -report_unannotated
 report_tns

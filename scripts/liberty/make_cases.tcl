@@ -207,5 +207,16 @@ set W [lines_of $wrel]
 set i [lsearch -exact $W {    return [expr {max($a, $b)}]}]
 if {$i < 0} { error "write_lib.tcl: wl::worst's max line not found" }
 lset W $i {    return [expr {min($a, $b)}]}
-patch writer_min_for_max $wrel $W "the writer takes the least, not the greatest, of the two side inputs' values at each table point."
+patch writer_min_for_max $wrel $W "the writer takes the least, not the greatest, of the side inputs' values at each table point."
+
+# the arc derivation forgets that Z must be 0 before the related pin rises:
+# it also takes side assignments under which Z is 1 already (TH12 with the
+# other input at 1, TH23 with both others at 1)
+set arel scripts/liberty/arcs.tcl
+set A [lines_of $arel]
+set want {            if {[la::F $fn $inputs $b0 $out 0] == 0 && [la::F $fn $inputs $b1 $out 0] == 1} { lappend rise $a }}
+set i [lsearch -exact $A $want]
+if {$i < 0} { error "arcs.tcl: la::arcs's rise line not found" }
+lset A $i {            if {[la::F $fn $inputs $b1 $out 0] == 1} { lappend rise $a }}
+patch arcs_rise_side_wrong $arel $A "the arc derivation takes every side assignment under which Z is 1 with the related pin at 1, also those where Z is 1 before the pin rises."
 file delete -force $tmp
