@@ -92,8 +92,8 @@ block: check-env
 # instanced, no other brthold cell instanced, one site
 block-cells: check-env
 	@mkdir -p $(BLOCK_DIR)
-	@$(TCLSH) $(ROOT)/scripts/block/cells_check.tcl verilog '$(BLOCK_V)' '$(ROOT)' $(BLOCK_CELLS) \
-	  > $(BLOCK_DIR)/cells.rpt; rc=$$?; cat $(BLOCK_DIR)/cells.rpt; \
+	@rc=0; $(TCLSH) $(ROOT)/scripts/block/cells_check.tcl verilog '$(BLOCK_V)' '$(ROOT)' $(BLOCK_CELLS) \
+	  > $(BLOCK_DIR)/cells.rpt || rc=$$?; cat $(BLOCK_DIR)/cells.rpt; \
 	  grep '^cells_check:' $(BLOCK_DIR)/cells.rpt >> $(BLOCK_DIR)/summary.txt || true; exit $$rc
 
 # every cell's GDS and LEF (the layout area's `gds lef`), its hand schematic

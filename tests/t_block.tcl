@@ -1,10 +1,16 @@
-# Gate 7, the routed block (mk/block.mk): `make block` on the real tree; the
-# supply-rail check on planted faults (tests/cases/block/) and synthetic
-# inputs; each step on a removed or damaged input; the report parsers
-# (scripts/block/verdict.tcl) on synthetic reports.
+# Gate 7, the routed block (mk/block.mk): `make block` on the real tree (the
+# 4-bit dual-rail NCL register block/ncl_reg4.v over every cell of $(CELLS));
+# the library-list check, the supply-rail check and the functional check on
+# planted faults (tests/cases/block/) and synthetic inputs; each step on a
+# removed or damaged input; the report parsers (scripts/block/verdict.tcl,
+# scripts/block/cells_check.tcl) on synthetic reports.
+# The library list is the top Makefile's $(CELLS) (or CELLS from the
+# environment): the block gate fails while a cell the block instances is not
+# in it.
 source [file join $::T(root) scripts block verdict.tcl]
 source [file join $::T(root) scripts block railcheck.tcl]
 source [file join $::T(root) scripts block whole.tcl]
+source [file join $::T(root) scripts block cells_check.tcl]
 
 namespace eval ::tblk {}
 proc ::tblk::slurp {f} { set fh [open $f]; fconfigure $fh -translation binary; set t [read $fh]; close $fh; return $t }
@@ -14,12 +20,18 @@ proc ::tblk::spit {f t} {
 }
 # outputs of `make block` on the real tree
 set ::tblk::out [file join $::T(root) build block]
-set ::tblk::top th23_block
-# our cell's views, built in the real tree (a tree copy has no build folder)
+set ::tblk::top ncl_reg4
+set ::tblk::v [file join $::T(root) block ncl_reg4.v]
+# the library list make uses, and the brthold instances of the block's Verilog
+set ::tblk::cells [string trim [exec make -s -C $::T(root) --no-print-directory print-cells]]
+set ::tblk::used [bc::verilog_instances [::tblk::slurp $::tblk::v]]
+set ::tblk::brt_insts {}
+foreach l [split [::tblk::slurp $::tblk::v] \n] {
+    if {[regexp {^\s*(brthold__\S+)\s+(\S+)\s*\(} $l -> m i]} { lappend ::tblk::brt_insts $i }
+}
+# the cells' built views, in the real tree (a tree copy has no build folder)
 proc ::tblk::views {} {
-    set b [file join $::T(root) build cells th23st]
-    return [list BLOCK_CELL_LEF=[file join $b brthold__th23st_1.lef] \
-                 BLOCK_CELL_GDS=[file join $b brthold__th23st_1.gds]]
+    return [list BLOCK_VIEWS=[file join $::T(root) build cells]]
 }
 
 # a scratch output folder holding copies of the named outputs of the real run
@@ -58,25 +70,116 @@ test block/make-block {
     set out [sh make -C $::T(root) --no-print-directory block]
     set sum [::tblk::slurp [file join $::tblk::out summary.txt]]
     foreach re {
+        {cells_check: PASS}
         {verdict rails: PASS}
+        {verdict func: PASS: functional: \d+ NCL handshake steps, 0 mismatches}
         {verdict sta: PASS: STA tt \(gating\)}
         {verdict magic-drc: PASS: Magic DRC drc\(full\): 0 errors}
         {verdict klayout-drc: PASS: KLayout sky130A_mr.drc \(feol beol offgrid\): 0 items}
         {verdict lvs: PASS: LVS: Circuits match uniquely}
-        {count brthold__th23st_1 4}
         {route_violations 0}
     } {
         if {![regexp -line $re $sum]} { error "summary lacks /$re/" }
     }
+    # every library cell of the list is placed as often as the Verilog instances it
+    set n 0
+    dict for {m k} $::tblk::used {
+        if {![string match brthold__* $m]} continue
+        incr n
+        if {![regexp -line "^count $m $k\$" $sum]} { error "summary lacks 'count $m $k'" }
+        if {![regexp -line "^ncl_through $m " $sum]} { error "summary has no NCL path through $m" }
+    }
+    expect_eq $n [llength $::tblk::cells] "library cells in the block"
+    expect_true {[regexp -line "LVS: .* $n library cells compared as subcircuits" $sum]} "LVS names the $n cells"
+    expect_true {[regexp -line {^ncl_path rko/D } $sum]} "the completion path to ko is reported"
     # the ss figures are reported and say which Liberty stood in
     if {![regexp -line {STA ss \(reported, not gating\).*the brthold Liberty is the tt one} $sum]} {
         error "the ss line does not say the tt Liberty stood in"
     }
 }
 
+# ================================================================ the library list
+test block/cells/listed-cells-pass {
+    set d [::tblk::stepdir cells_pass {}]
+    set out [::tblk::make $::T(root) block-cells $d pass]
+    expect_true {[regexp {cells_check: PASS} $out]} "pass line"
+}
+# the block's Verilog leaves one cell of the list unused: the block gate fails
+# at its first step, naming the cell
+test block/cells/one-cell-unused {
+    set dir [tree_copy block_cell_unused]
+    apply_case $dir block/cell_unused.patch
+    set out [file join $::T(scratch) block cell_unused]
+    file delete -force $out
+    set o [::tblk::make $dir block $out fail]
+    expect_true {[regexp {block: MISS at block-cells} $o]} "the chain stops at block-cells"
+    expect_true {[regexp {brthold__th23ss_1 is in the library list but not instanced} $o]} "th23ss named"
+    expect_true {![file exists [file join $out $::tblk::top.odb]]} "nothing was routed"
+}
+# the list lacks a cell the Verilog instances: fails, naming the cell
+test block/cells/one-cell-not-listed {
+    set d [::tblk::stepdir cells_not_listed {}]
+    set short [lsearch -all -inline -not -exact $::tblk::cells th23cg]
+    expect_eq [llength $short] [expr {[llength $::tblk::cells] - 1}] "th23cg left out of the list"
+    set o [::tblk::make $::T(root) block-cells $d fail CELLS=$short]
+    expect_true {[regexp {brthold__th23cg_1 \(2 instances\) is not in the library list} $o]} "th23cg named"
+}
+test block/cells/empty-list {
+    set d [::tblk::stepdir cells_empty {}]
+    ::tblk::make $::T(root) block-cells $d fail CELLS=
+}
+test block/cells/verilog-removed-or-cut {
+    set d [::tblk::stepdir cells_v {}]
+    ::tblk::make $::T(root) block-cells $d fail BLOCK_V=[file join $d none.v]
+    file copy $::tblk::v [file join $d cut.v]
+    ::tblk::truncate [file join $d cut.v]
+    set o [::tblk::make $::T(root) block-cells $d fail BLOCK_V=[file join $d cut.v]]
+    expect_true {[regexp {no endmodule} $o]} "the cut file is named as such"
+}
+# procs on synthetic Verilog
+test block/cells-proc/instances {
+    set t "// brthold__th12_1 ux (.A(a));\nmodule m (a, z);\n  input a; output z;\n  /* brthold__th22st_1 uy (.A(a)); */\n  brthold__th23st_1 u0 (.A(a), .B(a), .C(a), .Z(z));\n  brthold__th23st_1 \\u1\[0\]  (.A(a), .B(a), .C(a), .Z());\n  sky130_fd_sc_hd__inv_1 i0 (.A(a), .Y());\n  wire w;\n  assign w = a;\nendmodule\n"
+    set u [bc::verilog_instances $t]
+    expect_eq [lsort -stride 2 -index 0 $u] {brthold__th23st_1 2 sky130_fd_sc_hd__inv_1 1} "instances (comments left out)"
+    foreach bad [list "module m (a);\n brthold__th12_1 u (.A(a);\nendmodule\n" \
+                     "module m (a);\n brthold__th12_1 u (.A(a));\n" "brthold__th12_1 u (.A(a));\nendmodule\n"] {
+        if {![catch {bc::verilog_instances $bad}]} { error "accepted: $bad" }
+    }
+}
+test block/cells-proc/verdict {
+    set u [dict create brthold__a_1 2 brthold__b_1 1 sky130_fd_sc_hd__inv_1 1]
+    expect_eq [bc::cells_verdict $u {brthold__a_1 brthold__b_1} brthold__] {} "all listed, all used"
+    expect_eq [bc::cells_verdict $u {brthold__a_1 brthold__b_1 brthold__c_1} brthold__] \
+        {{brthold__c_1 is in the library list but not instanced}} "one unused"
+    expect_eq [bc::cells_verdict $u {brthold__a_1} brthold__] \
+        {{brthold__b_1 (1 instances) is not in the library list}} "one not listed"
+    expect_eq [llength [bc::cells_verdict $u {} brthold__]] 3 "empty list"
+}
+test block/cells-proc/liberty {
+    set lib "/* cell (\"brthold__x_1\") \{ in a comment */\nlibrary (l) {\n cell (\"brthold__a_1\") {\n  pin (A) { }\n }\n cell (brthold__b_1) { }\n}\n"
+    expect_eq [bc::liberty_cells $lib] {brthold__a_1 brthold__b_1} "cell groups"
+    if {![catch {bc::liberty_cells [string range $lib 0 end-3]}]} { error "a cut Liberty was accepted" }
+    if {![catch {bc::liberty_cells "cell (a) { }"}]} { error "a text without a library group was accepted" }
+}
+# the library's Liberty lacks one listed cell: block-views' Liberty check fails
+test block/cells/liberty-lacks-one-cell {
+    set d [file join $::T(scratch) block liberty_lacks]
+    file delete -force $d; file mkdir $d
+    set lib [file join $::T(root) lib brthold__tt_025C_1v80.lib]
+    if {[info exists ::env(BLOCK_LIBDIR)]} { set lib [file join $::env(BLOCK_LIBDIR) brthold__tt_025C_1v80.lib] }
+    set t [::tblk::slurp $lib]
+    set cs [file join $::T(root) scripts block cells_check.tcl]
+    sh tclsh $cs liberty $lib $::T(root) {*}$::tblk::cells
+    expect_eq [regsub {cell \("brthold__th12_1"\)} $t {cell ("brthold__th12x_1")} t] 1 "renamed cell groups"
+    ::tblk::spit [file join $d l.lib] $t
+    set o [must_fail tclsh $cs liberty [file join $d l.lib] $::T(root) {*}$::tblk::cells]
+    expect_true {[regexp {no cell group brthold__th12_1} $o]} "th12 named"
+}
+
 # ================================================================ rails: planted faults
 # pdngen with the double-height rows present: VPWR on every second VGND rail.
-# Each TH23 then has one VGND shape on a wrong rail and one on a right one.
+# Each double-height brthold instance then has one VGND shape on a wrong rail
+# and one on a right one.
 test block/rails/pdn-rows-not-hidden {
     set dir [tree_copy block_pdn_unhidden]
     apply_case $dir block/pdn_rows_not_hidden.patch
@@ -88,7 +191,8 @@ test block/rails/pdn-rows-not-hidden {
     set bad [regexp -all -line {^BAD } $rep]
     set ok  [regexp -all -line {^OK } $rep]
     expect_true {$bad > 0 && $ok > $bad} "some supply pins wrong, most right ($bad bad, $ok ok)"
-    foreach u {uth0 uth1 uth2 uth3} {
+    expect_eq [llength $::tblk::brt_insts] 19 "brthold instances of the block"
+    foreach u $::tblk::brt_insts {
         set b [regexp -all -line "^BAD  $u VGND met1 .*touches rail of VPWR" $rep]
         set g [regexp -all -line "^OK   $u VGND met1 " $rep]
         if {$b != 1 || $g != 1} { error "$u: want one VGND shape on a wrong rail and one right, got $b wrong, $g right" }
@@ -107,9 +211,9 @@ test block/rails/one-instance-moved {
     foreach l [split $rep \n] {
         if {[regexp {^BAD\s+(\S+)} $l -> i]} { lappend badinst $i }
     }
-    expect_eq [lsort -unique $badinst] uth0 "instances with a wrong supply pin"
-    expect_true {[regexp -all -line {^BAD  uth0 (VGND|VPWR) met1 } $rep] == 3} "uth0's three rail shapes are wrong"
-    expect_true {[regexp -all -line {^OK   uth1 VGND met1 } $rep] == 2} "uth1's two VGND shapes pass"
+    expect_eq [lsort -unique $badinst] um0t "instances with a wrong supply pin"
+    expect_true {[regexp -all -line {^BAD  um0t (VGND|VPWR) met1 } $rep] == 3} "um0t's three rail shapes are wrong"
+    expect_true {[regexp -all -line {^OK   um0f VGND met1 } $rep] == 2} "um0f's two VGND shapes pass"
 }
 
 # ================================================================ rails: the verdict proc
@@ -200,12 +304,37 @@ test block/rails-proc/no-rail-under-pin {
     expect_eq [dict get $v bad] 1 "wrong pins"
     expect_true {[string match "*d1 VGND*no VGND rail under it*" [lindex [::tblk::badlines $v] 0]]} "named"
 }
+# a VPWR strap of a pin from the middle rail into the cell (as the complex-gate
+# TH23 has), abutting the rail and touching no other rail: an inner shape, OK
+test block/rails-proc/inner-strap-passes {
+    lassign [::tblk::rails_base] i p r
+    lappend p {d1 VPWR VPWR met1 3000 1855 3230 2480}
+    set v [::tblk::rv $i $p $r]
+    expect_eq [dict get $v bad] 0 "wrong pins"
+    expect_true {[lsearch -glob [dict get $v lines] "OK   d1 VPWR met1 (3000 1855 3230 2480)*inner shape*"] >= 0} "reported as an inner shape"
+}
+# the same strap reaching 1 dbu into the VGND rail at y=240: it touches VGND
+test block/rails-proc/inner-strap-touches-other-rail {
+    lassign [::tblk::rails_base] i p r
+    lappend p {d1 VPWR VPWR met1 3000 239 3230 2480}
+    set v [::tblk::rv $i $p $r]
+    expect_eq [dict get $v bad] 1 "wrong pins"
+    expect_true {[string match "BAD  d1 VPWR met1 (3000 239 3230 2480)*touches rail of VGND*" [lindex [::tblk::badlines $v] 0]]} "named"
+}
+# an off-rail shape of a pin on the wrong net is still a miss
+test block/rails-proc/inner-strap-wrong-net {
+    lassign [::tblk::rails_base] i p r
+    lappend p {d1 VPWR VGND met1 3000 1855 3230 2480}
+    set v [::tblk::rv $i $p $r]
+    expect_eq [dict get $v bad] 1 "wrong pins"
+}
 test block/rails-proc/empty-inputs-fail {
     lassign [::tblk::rails_base] i p r
     foreach args [list [list {} $p $r] [list $i {} $r] [list $i $p {}]] {
         if {![catch {::tblk::rv {*}$args}]} { error "empty input accepted" }
     }
     if {![catch {::tblk::rv $i [list {u1 VGND VGND met1 0 x 2000 240}] $r}]} { error "malformed pin accepted" }
+    if {![catch {::tblk::rv $i [list {zz VGND VGND met1 0 -240 2000 240}] $r}]} { error "a pin of an unknown instance was accepted" }
 }
 
 # ================================================================ DEF wholeness
@@ -230,9 +359,20 @@ test block/step/pnr-verilog-removed {
 }
 test block/step/pnr-verilog-garbled {
     set d [::tblk::stepdir pnr_v_garbled {}]
-    file copy [file join $::T(root) block th23_block.v] [file join $d th23_block.v]
-    ::tblk::truncate [file join $d th23_block.v]
-    ::tblk::make $::T(root) block-pnr $d fail BLOCK_V=[file join $d th23_block.v]
+    file copy $::tblk::v [file join $d ncl_reg4.v]
+    ::tblk::truncate [file join $d ncl_reg4.v]
+    ::tblk::make $::T(root) block-pnr $d fail BLOCK_V=[file join $d ncl_reg4.v]
+}
+# pnr: one cell's LEF missing from the list of LEFs
+test block/step/pnr-cell-lef-removed {
+    set d [::tblk::stepdir pnr_lef_removed {}]
+    set lefs {}
+    foreach c $::tblk::cells {
+        set n [exec tclsh [file join $::T(root) scripts lib cellinfo.tcl] [file join $::T(root) cells $c cell.tcl] name]
+        lappend lefs [file join $::T(root) build cells $c $n.lef]
+    }
+    lset lefs end [file join $d none.lef]
+    ::tblk::make $::T(root) block-pnr $d fail BLOCK_CELL_LEFS=$lefs
 }
 # rails: the routed DEF
 test block/step/rails-def-removed {
@@ -249,6 +389,64 @@ test block/step/rails-def-component-dropped {
     ::tblk::drop_line [file join $d $::tblk::top.def] {^\s+- \S+ brthold__th23st_1 }
     ::tblk::make $::T(root) block-rails $d fail
 }
+# func: the routed netlist, the test bench, a cell model
+set ::tblk::func_files [list $::tblk::top.v]
+test block/step/func-netlist-removed {
+    set d [::tblk::stepdir func_nonet {}]
+    ::tblk::make $::T(root) block-func $d fail
+}
+test block/step/func-netlist-truncated {
+    set d [::tblk::stepdir func_trunc $::tblk::func_files]
+    ::tblk::truncate [file join $d $::tblk::top.v]
+    ::tblk::make $::T(root) block-func $d fail
+}
+test block/step/func-netlist-instance-dropped {
+    # the completion tree's last TH22 is gone: the netlist still compiles
+    # (its output net is left undriven) and ko is wrong
+    set d [::tblk::stepdir func_drop $::tblk::func_files]
+    set f [file join $d $::tblk::top.v]
+    set t [::tblk::slurp $f]
+    expect_eq [regsub {\n\s*brthold__th22st_1 ucall \([^;]*;} $t "" t] 1 "instance removed"
+    ::tblk::spit $f $t
+    set o [::tblk::make $::T(root) block-func $d fail]
+    expect_true {[regexp {verdict func: MISS} $o]} "the functional verdict is a miss"
+}
+test block/step/func-tb-removed {
+    set d [::tblk::stepdir func_notb $::tblk::func_files]
+    ::tblk::make $::T(root) block-func $d fail BLOCK_TB=[file join $d none_tb.v]
+}
+test block/step/func-cell-model-removed {
+    set d [::tblk::stepdir func_nomodel $::tblk::func_files]
+    set models {}
+    foreach c $::tblk::cells {
+        set n [exec tclsh [file join $::T(root) scripts lib cellinfo.tcl] [file join $::T(root) cells $c cell.tcl] name]
+        lappend models [file join $::T(root) cells $c $n.v]
+    }
+    lset models 0 [file join $d none.v]
+    ::tblk::make $::T(root) block-func $d fail BLOCK_CELL_MODELS=$models
+}
+# the rails of one bit swapped in the block's Verilog: routes, fails the
+# functional check (and only on the steps where bit 2 holds DATA)
+test block/func/rails-swapped {
+    set dir [tree_copy block_func_rails_swapped]
+    apply_case $dir block/func_rails_swapped.patch
+    set out [file join $::T(scratch) block func_rails_swapped]
+    file delete -force $out
+    ::tblk::make $dir block-pnr $out pass
+    set o [::tblk::make $dir block-func $out fail]
+    expect_true {[regexp {verdict func: MISS: functional: 18 NCL handshake steps, 8 mismatches} $o]} "8 of 18 steps miss"
+    set log [::tblk::slurp [file join $out func func.log]]
+    foreach l [split $log \n] {
+        if {[regexp {MISMATCH \S+ got q_t=(\S+) q_f=(\S+) ko=(\S) mj=(\S) want q_t=(\S+) q_f=(\S+) ko=(\S) mj=(\S)} $l -> gt gf gk gm wt wf wk wm]} {
+            # only bit 2 differs
+            foreach {g w} [list $gt $wt $gf $wf] {
+                if {[string replace $g 1 1 .] ne [string replace $w 1 1 .]} { error "a bit other than bit 2 differs: $l" }
+            }
+            if {$gk ne $wk || $gm ne $wm} { error "ko or mj differs: $l" }
+        }
+    }
+}
+
 # rcx: the routed database
 test block/step/rcx-odb-removed {
     set d [::tblk::stepdir rcx_removed [list corners.txt]]
@@ -322,17 +520,57 @@ test block/step/lvs-netlist-truncated {
     ::tblk::make $::T(root) block-lvs $d fail
 }
 test block/step/lvs-netlist-two-inputs-swapped {
-    # rin0 and rin1 take each other's input: a netlist that reads, but differs
+    # rxt0 and rxt1 take each other's input: a netlist that reads, but differs
     set d [::tblk::stepdir lvs_swap [list $::tblk::top.gds ${::tblk::top}_pwr.v]]
     set f [file join $d ${::tblk::top}_pwr.v]
     set t [::tblk::slurp $f]
-    set n [regsub {(sky130_fd_sc_hd__dfxtp_1 rin0 \([^;]*?\.D\()din\[0\]} $t {\1@SWAP@} t]
-    incr n [regsub {(sky130_fd_sc_hd__dfxtp_1 rin1 \([^;]*?\.D\()din\[1\]} $t {\1din[0]} t]
-    set t [string map {@SWAP@ din[1]} $t]
+    set n [regsub {(sky130_fd_sc_hd__dfxtp_1 rxt0 \([^;]*?\.D\()x_t\[0\]} $t {\1@SWAP@} t]
+    incr n [regsub {(sky130_fd_sc_hd__dfxtp_1 rxt1 \([^;]*?\.D\()x_t\[1\]} $t {\1x_t[0]} t]
+    set t [string map {@SWAP@ x_t[1]} $t]
     expect_eq $n 2 "substitutions"
     ::tblk::spit $f $t
     set out [::tblk::make $::T(root) block-lvs $d fail]
     expect_true {[regexp {verdict lvs: MISS} $out]} "the LVS verdict is a miss"
+}
+# one library cell's schematic differs (one device twice as wide): that
+# cell's subcircuit comparison fails while the other cells match
+test block/step/lvs-one-cell-schematic-changed {
+    set d [::tblk::stepdir lvs_one_cell [list $::tblk::top.gds ${::tblk::top}_pwr.v]]
+    set spices {}
+    foreach c $::tblk::cells {
+        set n [exec tclsh [file join $::T(root) scripts lib cellinfo.tcl] [file join $::T(root) cells $c cell.tcl] name]
+        set f [file join $::T(root) cells $c $n.spice]
+        if {$c eq "th12"} {
+            set t [::tblk::slurp $f]
+            # the first nfet line: its w doubled
+            set lines [split $t \n]
+            set i [lsearch -regexp $lines {(?i)^X\S+ .*sky130_fd_pr__nfet_01v8 .*w=}]
+            if {$i < 0} { error "no nfet line in $f" }
+            set l [lindex $lines $i]
+            if {![regexp -nocase {w=([0-9.]+)} $l -> w]} { error "no w= in $l" }
+            regsub -nocase {w=[0-9.]+} $l "w=[expr {2*$w}]" l
+            lset lines $i $l
+            set f [file join $d $n.spice]
+            ::tblk::spit $f [join $lines \n]
+        }
+        lappend spices $f
+    }
+    set out [::tblk::make $::T(root) block-lvs $d fail BLOCK_CELL_SPICES=$spices]
+    expect_true {[regexp {verdict lvs: MISS} $out]} "the LVS verdict is a miss"
+    set j [json::json2dict [::tblk::slurp [file join $d lvs lvs.json]]]
+    set badcells {}
+    foreach c $j {
+        if {![dict exists $c name]} continue
+        set probs 0
+        foreach k {badnets badelements properties} {
+            if {[dict exists $c $k] && [llength [dict get $c $k]]} { set probs 1 }
+        }
+        if {$probs} { lappend badcells [lindex [dict get $c name] 0] }
+    }
+    expect_true {[lsearch -exact $badcells brthold__th12_1] >= 0} "brthold__th12_1 has a difference (cells with one: $badcells)"
+    foreach c $badcells {
+        if {[string match brthold__* $c] && $c ne "brthold__th12_1"} { error "another library cell differs: $c" }
+    }
 }
 test block/step/lvs-gds-removed {
     set d [::tblk::stepdir lvs_nogds [list ${::tblk::top}_pwr.v]]
@@ -360,7 +598,7 @@ test block/parse/magic-unparsable {
     must_fail tclsh [file join $::T(root) scripts block verdict.tcl] magic-drc [file join $::T(scratch) block parse none.rpt]
 }
 # KLayout report database
-proc ::tblk::lyrdb {items {cats {poly.1a m1.1}} {top th23_block}} {
+proc ::tblk::lyrdb {items {cats {poly.1a m1.1}} {top ncl_reg4}} {
     set c ""
     foreach n $cats { append c "  <category>\n   <name>$n</name>\n  </category>\n" }
     set it ""
@@ -369,23 +607,23 @@ proc ::tblk::lyrdb {items {cats {poly.1a m1.1}} {top th23_block}} {
     }
     return "<?xml version=\"1.0\" encoding=\"utf-8\"?>\n<report-database>\n <top-cell>$top</top-cell>\n <categories>\n$c </categories>\n <items>\n$it </items>\n</report-database>\n"
 }
-test block/parse/klayout-zero { expect_eq [bv::klayout_drc [::tblk::lyrdb 0] th23_block] 0 items }
+test block/parse/klayout-zero { expect_eq [bv::klayout_drc [::tblk::lyrdb 0] ncl_reg4] 0 items }
 test block/parse/klayout-one {
-    expect_eq [bv::klayout_drc [::tblk::lyrdb 1] th23_block] 1 items
+    expect_eq [bv::klayout_drc [::tblk::lyrdb 1] ncl_reg4] 1 items
     set f [file join $::T(scratch) block parse k1.lyrdb]
     ::tblk::spit $f [::tblk::lyrdb 1]
-    must_fail tclsh [file join $::T(root) scripts block verdict.tcl] klayout-drc $f th23_block
+    must_fail tclsh [file join $::T(root) scripts block verdict.tcl] klayout-drc $f ncl_reg4
 }
 test block/parse/klayout-unparsable {
     foreach t [list "not xml at all" [string range [::tblk::lyrdb 0] 0 80] \
                    [::tblk::lyrdb 0 {m1.1}] [::tblk::lyrdb 0 {poly.1a}] \
                    [::tblk::lyrdb 0 {poly.1a m1.1} other_top]] {
-        if {![catch {bv::klayout_drc $t th23_block}]} { error "accepted: [string range $t 0 80]" }
+        if {![catch {bv::klayout_drc $t ncl_reg4}]} { error "accepted: [string range $t 0 80]" }
     }
 }
 # netgen report and JSON
-set ::tblk::lvs_ok "Flattening unmatched subcell sky130_fd_sc_hd__fill_1 in circuit th23_block (1)(3 instances)\nNetlists match uniquely.\n\nFinal result: Circuits match uniquely.\n.\n"
-set ::tblk::json_ok {[{"name": ["th23_block", "th23_block"], "devices": [[], []], "nets": [1, 1], "badnets": [], "badelements": [], "pins": [[], []]}]}
+set ::tblk::lvs_ok "Flattening unmatched subcell sky130_fd_sc_hd__fill_1 in circuit ncl_reg4 (1)(3 instances)\nNetlists match uniquely.\n\nFinal result: Circuits match uniquely.\n.\n"
+set ::tblk::json_ok {[{"name": ["brthold__th23st_1", "brthold__th23st_1"], "badnets": [], "badelements": []}, {"name": ["brthold__th12_1", "brthold__th12_1"], "badnets": [], "badelements": []}, {"name": ["ncl_reg4", "ncl_reg4"], "devices": [[], []], "nets": [1, 1], "badnets": [], "badelements": [], "pins": [[], []]}]}
 test block/parse/lvs-match {
     expect_eq [bv::lvs_verdict $::tblk::lvs_ok $::tblk::json_ok brthold__th23st_1] {} reasons
 }
@@ -398,14 +636,29 @@ test block/parse/lvs-property-errors {
     expect_eq $r {{property errors}} reasons
 }
 test block/parse/lvs-cell-flattened {
-    set r [bv::lvs_verdict "Flattening unmatched subcell brthold__th23st_1 in circuit th23_block (1)(4 instances)\nFinal result: Circuits match uniquely.\n" $::tblk::json_ok brthold__th23st_1]
+    set r [bv::lvs_verdict "Flattening unmatched subcell brthold__th23st_1 in circuit ncl_reg4 (1)(4 instances)\nFinal result: Circuits match uniquely.\n" $::tblk::json_ok brthold__th23st_1]
     expect_eq $r {{brthold__th23st_1 was flattened as unmatched}} reasons
 }
+test block/parse/lvs-several-cells {
+    # both cells compared: pass; a cell with no comparison of its own: miss
+    expect_eq [bv::lvs_verdict $::tblk::lvs_ok $::tblk::json_ok {brthold__th23st_1 brthold__th12_1}] {} reasons
+    expect_eq [bv::lvs_verdict $::tblk::lvs_ok $::tblk::json_ok {brthold__th23st_1 brthold__th12_1 brthold__th22st_1}] \
+        {{brthold__th22st_1 was not compared as its own subcircuit}} reasons
+    # one of two cells flattened (the other compared)
+    set r [bv::lvs_verdict "Flattening unmatched subcell brthold__th12_1 in circuit ncl_reg4 (1)(4 instances)\nFinal result: Circuits match uniquely.\n" \
+               $::tblk::json_ok {brthold__th23st_1 brthold__th12_1}]
+    expect_eq $r {{brthold__th12_1 was flattened as unmatched}} reasons
+    # one cell's comparison has a bad element, the other's none
+    set j [string map {{"name": ["brthold__th12_1", "brthold__th12_1"], "badnets": [], "badelements": []} {"name": ["brthold__th12_1", "brthold__th12_1"], "badnets": [], "badelements": [[1]]}} $::tblk::json_ok]
+    expect_eq [bv::lvs_verdict $::tblk::lvs_ok $j {brthold__th23st_1 brthold__th12_1}] {{brthold__th12_1: badelements 1}} reasons
+    if {![catch {bv::lvs_verdict $::tblk::lvs_ok $::tblk::json_ok {}}]} { error "an empty cell list was accepted" }
+}
 test block/parse/lvs-json-bad {
-    set j {[{"name": ["th23_block", "th23_block"], "badnets": [[["a"],["b"]]], "badelements": []}]}
-    expect_eq [bv::lvs_verdict $::tblk::lvs_ok $j brthold__th23st_1] {{th23_block: badnets 1}} reasons
-    set j {[{"name": ["th23_block", "th23_block"], "badnets": [], "badelements": [], "properties": [{"a": 1}]}]}
-    expect_eq [bv::lvs_verdict $::tblk::lvs_ok $j brthold__th23st_1] {{th23_block: property errors}} reasons
+    set c {{"name": ["brthold__th23st_1", "brthold__th23st_1"], "badnets": [], "badelements": []}}
+    set j "\[$c, {\"name\": \[\"ncl_reg4\", \"ncl_reg4\"\], \"badnets\": \[\[\[\"a\"\],\[\"b\"\]\]\], \"badelements\": \[\]}\]"
+    expect_eq [bv::lvs_verdict $::tblk::lvs_ok $j brthold__th23st_1] {{ncl_reg4: badnets 1}} reasons
+    set j "\[$c, {\"name\": \[\"ncl_reg4\", \"ncl_reg4\"\], \"badnets\": \[\], \"badelements\": \[\], \"properties\": \[{\"a\": 1}\]}\]"
+    expect_eq [bv::lvs_verdict $::tblk::lvs_ok $j brthold__th23st_1] {{ncl_reg4: property errors}} reasons
 }
 test block/parse/lvs-unparsable {
     foreach {rep json} [list "no final line" $::tblk::json_ok \
@@ -426,7 +679,7 @@ test block/parse/lvs-not-returned {
     must_fail tclsh [file join $::T(root) scripts block verdict.tcl] lvs [file join $d lvs.rpt] [file join $d lvs.json] [file join $d lvs.rpt.done] brthold__th23st_1
 }
 # STA summary
-proc ::tblk::stasum {setup hold {limits {0 0 0}} {unann 0} {cc tt}} {
+proc ::tblk::stasum {setup hold {limits {0 0 0}} {unann 0} {cc tt} {ncl {rko/D 1.8 rqt0/D 0.4}}} {
     set t "corner tt\nkitlib k.lib\ncelllib c.lib celllib_corner $cc\nspef x.spef\n"
     set ws 1e9
     foreach {p s} $setup { append t "endpoint setup $p $s\n"; set ws [expr {min($ws,$s)}] }
@@ -436,6 +689,8 @@ proc ::tblk::stasum {setup hold {limits {0 0 0}} {unann 0} {cc tt}} {
     append t "worst hold $wh\n"
     lassign $limits a b c
     append t "limit max_slew $a\nlimit max_capacitance $b\nlimit max_fanout $c\nunannotated_count $unann\n"
+    foreach {ep d} $ncl { append t "ncl_path $ep $d 7.0 ur0t:brthold__th22st_1,uc0:brthold__th12_1\n" }
+    append t "ncl_through brthold__th22st_1 0.35 ur0t 1.8 7.8\n"
     return $t
 }
 test block/parse/sta-least-slack-either-order {
@@ -466,9 +721,20 @@ test block/parse/sta-one-limit-or-annotation {
     expect_eq [llength [bv::sta_verdict [bv::sta_summary [::tblk::stasum {a 1} {a 1} {0 0 0} 1]]]] 1 "an unannotated driver"
     expect_eq [llength [bv::sta_verdict [bv::sta_summary [::tblk::stasum {a 1} {a 1} {0 0 0} 0 ss]]]] 1 "a stand-in Liberty"
 }
+test block/parse/sta-longest-ncl-path-either-order {
+    foreach order {{rko/D 1.8 rqt0/D 0.4} {rqt0/D 0.4 rko/D 1.8}} {
+        set s [bv::sta_summary [::tblk::stasum {a 1} {a 1} {0 0 0} 0 tt $order]]
+        expect_eq [dict get $s ncl_worst] {rko/D 1.8} "longest NCL path ($order)"
+    }
+}
 test block/parse/sta-unparsable {
-    foreach t [list "" "corner tt\nnonsense line\n" [string map {"limit max_fanout 0\n" ""} [::tblk::stasum {a 1} {a 1}]] \
-                   [string map {"endpoint hold a 1\n" ""} [::tblk::stasum {a 1} {a 1}]]] {
+    set ok [::tblk::stasum {a 1} {a 1}]
+    foreach t [list "" "corner tt\nnonsense line\n" [string map {"limit max_fanout 0\n" ""} $ok] \
+                   [string map {"endpoint hold a 1\n" ""} $ok] \
+                   [::tblk::stasum {a 1} {a 1} {0 0 0} 0 tt {}] \
+                   [regsub -all -line {^ncl_through .*$} $ok ""] \
+                   [string map {"ncl_path rko/D 1.8" "ncl_path rko/D x1.8"} $ok] \
+                   "$ok[regsub -all -line {^(?!ncl_through).*$} $ok {}]"] {
         if {![catch {bv::sta_summary $t}]} { error "accepted: [string range $t 0 60]" }
     }
 }
@@ -481,6 +747,49 @@ test block/parse/rails-report {
                    "rails: 0 instances, 0 supply pin shapes, 0 wrong\n"] {
         if {![catch {bv::rails_report $t}]} { error "accepted: $t" }
     }
+}
+
+# functional log
+proc ::tblk::funclog {n {bad {}} {done {}}} {
+    set t "VCD info: none\nFUNC steps $n\n"
+    for {set i 0} {$i < $n} {incr i} {
+        if {$i in $bad} {
+            append t "FUNC step $i MISMATCH s$i got q_t=0001 q_f=0000 ko=1 mj=0 want q_t=0000 q_f=0000 ko=1 mj=0\n"
+        } else {
+            append t "FUNC step $i ok s$i\n"
+        }
+    }
+    if {$done eq ""} { set done "FUNC done steps $n mismatches [llength $bad]" }
+    append t "$done\n"
+    return $t
+}
+test block/parse/func-all-ok {
+    set r [bv::func_log [::tblk::funclog 18]]
+    expect_eq [dict get $r mismatches] 0 mismatches
+    expect_eq [dict get $r steps] 18 steps
+}
+test block/parse/func-one-step-wrong {
+    # one step of 18 misses, the rest pass: the verdict is a miss
+    foreach k {0 9 17} {
+        set f [file join $::T(scratch) block parse func1.log]
+        ::tblk::spit $f [::tblk::funclog 18 $k]
+        expect_eq [dict get [bv::func_log [::tblk::slurp $f]] mismatches] 1 "mismatches (step $k)"
+        must_fail tclsh [file join $::T(root) scripts block verdict.tcl] func $f
+    }
+}
+test block/parse/func-unparsable {
+    set ok [::tblk::funclog 4]
+    foreach t [list "" "nothing\n" [::tblk::funclog 4 {} " "] \
+                   [string map {"FUNC step 2 ok s2\n" ""} $ok] \
+                   [string map {"FUNC step 1 ok s1\nFUNC step 2 ok s2\n" "FUNC step 2 ok s2\nFUNC step 1 ok s1\n"} $ok] \
+                   [::tblk::funclog 4 {} "FUNC done steps 4 mismatches 1"] \
+                   [::tblk::funclog 4 {} "FUNC done steps 5 mismatches 0"] \
+                   [string map {"FUNC steps 4\n" ""} $ok] \
+                   "FUNC steps 0\nFUNC done steps 0 mismatches 0\n" \
+                   "$ok\nFUNC garbage\n"] {
+        if {![catch {bv::func_log $t}]} { error "accepted: [string range $t 0 80]" }
+    }
+    must_fail tclsh [file join $::T(root) scripts block verdict.tcl] func [file join $::T(scratch) block parse none.log]
 }
 
 # ================================================================ DRC: planted faults

@@ -375,7 +375,7 @@ proc ::tlib::synth_raw {cellkey factors path} {
     set ns [llength $slews]; set nl [llength $loads]
     set arcs [la::decks $def]
     set meta [dict create cell [dict get $def name] cellkey $cellkey corner tt vdd 1.8 \
-        netlist synthetic.rc.spice slews $slews loads $loads bench {} \
+        netlist synthetic.rc.spice slews $slews loads $loads bench {} settle 0.5 probe_delay 0.2 \
         window "synthetic" arcs $arcs cap_slew 0.15 cap_zalone {}]
     set decks [dict create]
     foreach dk $arcs {

@@ -37,7 +37,7 @@ proc ::tspec::diffs {out} {
 
 # ---------------------------------------------------------------- real tree
 test spec/sdc-parses-and-equals-spec {
-    set sdc [sc::sdc_parse [::tspec::slurp [file join $::T(root) block th23_block.sdc]]]
+    set sdc [sc::sdc_parse [::tspec::slurp [file join $::T(root) block ncl_reg4.sdc]]]
     set rows [sc::sdc_compare $sdc [::tspec::spec_of $::T(root)]]
     expect_eq [llength $rows] 14 "compared items"
     foreach r $rows {
@@ -96,7 +96,7 @@ foreach case {sdc_garbled sdc_unread_command} {
 }
 test spec/sdc-removed {
     set dir [tree_copy spec_sdc_removed]
-    file delete [file join $dir block th23_block.sdc]
+    file delete [file join $dir block ncl_reg4.sdc]
     set out [::tspec::make_spec $dir fail]
     expect_true {[regexp {MISS: cannot read} $out]} "the missing SDC is reported"
 }

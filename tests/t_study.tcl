@@ -76,22 +76,20 @@ proc sc::deck {cell corner pdkpath} {
     set name [dict get $cell name]; set out [dict get $cell output]
     set L [list "* independent study check, delay and energy: $name at $corner" \
         [spice::header $corner] ".include \"[dict get $cell netlist]\""]
-    set ins {A B C}
-    # delay/energy instances
-    set pairs {}
-    foreach y $ins { foreach x $ins { if {$x ne $y} { lappend pairs [list $y $x] } } }
+    set ins [dict get $cell inputs]; set m [dict get $cell threshold]
+    # delay/energy instances: one per ordered selection of m inputs; the i-th
+    # of a selection rises at 1 + i S ns and falls at 1 + (2m-1-i) S ns
+    set pairs [study::orderings $ins $m]
     set k 0
     foreach p $pairs {
-        lassign $p y x
         set map [dict create VPWR p$k VPB b$k VGND 0 VNB 0 $out o$k]
         lappend L "VP$k p$k 0 DC $vdd" "VB$k b$k 0 DC $vdd"
         foreach in $ins {
-            if {$in eq $y} {
-                lappend L "VY$k y$k 0 PULSE(0 $vdd 1n ${ramp}n ${ramp}n [expr {3*$S-$ramp}]n 200n)"
-                dict set map $in y$k
-            } elseif {$in eq $x} {
-                lappend L "VX$k x$k 0 PULSE(0 $vdd [expr {1+$S}]n ${ramp}n ${ramp}n [expr {$S-$ramp}]n 200n)"
-                dict set map $in x$k
+            set i [lsearch -exact $p $in]
+            if {$i >= 0} {
+                set td [expr {1 + $i*$S}]; set pw [expr {(2*$m-1-2*$i)*$S - $ramp}]
+                lappend L "VS${in}_$k s${in}_$k 0 PULSE(0 $vdd ${td}n ${ramp}n ${ramp}n ${pw}n 200n)"
+                dict set map $in s${in}_$k
             } else { dict set map $in 0 }
         }
         lappend L [inst d$k $cell $map] "CL$k o$k 0 [expr {[load_pf $pdkpath]*1e-12}]"
@@ -102,10 +100,15 @@ proc sc::deck {cell corner pdkpath} {
     lappend L "XU1 u1 u1 0 0 sky130_fd_pr__nfet_01v8 w=420000u l=150000u" \
               "XU2 u2 u2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"
     lappend L ".control" "op" "let unit1 = -i(VU1)" "let unit2 = -i(VU2)" "print unit1" "print unit2"
-    set tend [expr {1 + 4*$S + 1}]
+    set tend [expr {1 + 2*$m*$S + 1}]
     lappend L "tran [expr {$ramp/10}]n ${tend}n 0 [expr {$ramp/10}]n"
-    set vecs {}
-    for {set a 0} {$a < $k} {incr a} { lappend vecs v(y$a) v(x$a) v(o$a) i(VP$a) i(VB$a) }
+    # per instance: each input of its selection, the output, the two supplies
+    set vecs {}; set a 0
+    foreach p $pairs {
+        foreach in $p { lappend vecs v(s${in}_$a) }
+        lappend vecs v(o$a) i(VP$a) i(VB$a)
+        incr a
+    }
     lappend L "wrdata [file join [dict get $cell dir] wave.txt] [join $vecs]"
     lappend L ".endc" ".end"
     set dyn [join $L \n]
@@ -113,22 +116,25 @@ proc sc::deck {cell corner pdkpath} {
     set L [list "* independent study check, leakage and hold: $name at $corner" \
         [spice::header $corner 1e-21] ".option abstol=1e-22" ".include \"[dict get $cell netlist]\""]
     set opv {}; set icv {}
-    for {set v 0} {$v < 8} {incr v} {
-        set bits [list [expr {$v>>2&1}] [expr {$v>>1&1}] [expr {$v&1}]]
-        set n [tcl::mathop::+ {*}$bits]
-        if {[dict get $cell kind] eq "th" && $n == 1} {
+    set n [llength $ins]
+    for {set v 0} {$v < (1 << $n)} {incr v} {
+        set bits {}
+        for {set b [expr {$n-1}]} {$b >= 0} {incr b -1} { lappend bits [expr {$v>>$b&1}] }
+        set c [tcl::mathop::+ {*}$bits]
+        # a threshold gate holds either output with 1 .. m-1 inputs high
+        if {[dict get $cell kind] eq "th" && $c >= 1 && $c < $m} {
             lappend icv [list $bits 0] [list $bits 1]
         } else {
             lappend opv $bits
         }
-        # the majority gate also gets the .ic runs of the partial states (it must release)
-        if {[dict get $cell kind] eq "maj" && $n == 1} { lappend icv [list $bits 0] [list $bits 1] }
+        # the majority gate also gets the .ic runs of those vectors (it must release)
+        if {[dict get $cell kind] eq "maj" && $c >= 1 && $c < $m} { lappend icv [list $bits 0] [list $bits 1] }
     }
     set j 0
     foreach bits $opv {
         set map [dict create VPWR lp$j VPB lb$j VGND lg$j VNB ln$j $out lo$j]
         lappend L "VLP$j lp$j 0 $vdd" "VLB$j lb$j 0 $vdd" "VLG$j lg$j 0 0" "VLN$j ln$j 0 0"
-        foreach in $ins b $bits { lappend L "VLI$in$j li$in$j 0 [expr {$b*$vdd}]"; dict set map $in li$in$j }
+        foreach in $ins b $bits { lappend L "VLI${in}_$j li${in}_$j 0 [expr {$b*$vdd}]"; dict set map $in li${in}_$j }
         lappend L [inst l$j $cell $map]
         incr j
     }
@@ -137,7 +143,7 @@ proc sc::deck {cell corner pdkpath} {
         lassign $s bits z
         set map [dict create VPWR hp$i VPB hb$i VGND hg$i VNB hn$i $out ho$i]
         lappend L "VHP$i hp$i 0 $vdd" "VHB$i hb$i 0 $vdd" "VHG$i hg$i 0 0" "VHN$i hn$i 0 0"
-        foreach in $ins b $bits { lappend L "VHI$in$i hi$in$i 0 [expr {$b*$vdd}]"; dict set map $in hi$in$i }
+        foreach in $ins b $bits { lappend L "VHI${in}_$i hi${in}_$i 0 [expr {$b*$vdd}]"; dict set map $in hi${in}_$i }
         lappend L [inst h$i $cell $map] ".ic v(ho$i)=[expr {$z*$vdd}]"
         incr i
     }
@@ -233,9 +239,9 @@ proc sc::done {ch dir} {
 }
 
 proc sc::figures {cell d dir} {
-    set m {}
+    set mm {}
     foreach nm {dyn static} {
-        set fh [open [file join $dir $nm.log]]; set m [dict merge $m [spice::measures [read $fh]]]; close $fh
+        set fh [open [file join $dir $nm.log]]; set mm [dict merge $mm [spice::measures [read $fh]]]; close $fh
     }
     set vdd [dict get $d vdd]; set S [study::spec study_step]
     set fh [open [file join $dir wave.txt]]; set data {}
@@ -249,38 +255,42 @@ proc sc::figures {cell d dir} {
     }
     close $fh
     set out [dict get $cell output]
-    set rise {}; set fall {}; set en {}; set k 0
+    set m [dict get $cell threshold]
+    set rise {}; set fall {}; set en {}; set k 0; set col 1
+    set h [expr {$vdd/2.0}]; set tcyc [expr {(1+2*$m*$S-0.1)*1e-9}]
     foreach p [dict get $d pairs] {
-        lassign $p y x
-        set cy [expr {5*$k+1}]; set cx [expr {$cy+1}]; set co [expr {$cy+2}]
-        set h [expr {$vdd/2.0}]
-        set tx [cross $data $cx $h 0 1]; set to [cross $data $co $h $tx 1]
-        lappend rise [list "$x rise (cycle $y,$x)" [expr {($to-$tx)*1e12}]]
-        # the fall arc: TH23 falls when its last input (Y) falls, maj3 when X falls
-        set fin [expr {[dict get $cell kind] eq "th" ? $y : $x}]
-        set cf [expr {$fin eq $y ? $cy : $cx}]
-        set tf [cross $data $cf $h [expr {$tx + 0.5e-9}] 0]; set tfo [cross $data $co $h $tf 0]
-        lappend fall [list "$fin fall (cycle $y,$x)" [expr {($tfo-$tf)*1e12}]]
-        set q [expr {[integral $data [expr {$cy+3}] 0.9e-9 [expr {(1+4*$S-0.1)*1e-9}]] + \
-                     [integral $data [expr {$cy+4}] 0.9e-9 [expr {(1+4*$S-0.1)*1e-9}]]}]
+        # columns of this instance: its inputs in selection order, output, supplies
+        set cin {}
+        foreach in $p { dict set cin $in $col; incr col }
+        set co $col; set cp [expr {$col+1}]; set cb [expr {$col+2}]; incr col 3
+        set x [lindex $p end]; set cname "cycle [join $p ,]"
+        set tx [cross $data [dict get $cin $x] $h 0 1]; set to [cross $data $co $h $tx 1]
+        lappend rise [list "$x rise ($cname)" [expr {($to-$tx)*1e12}]]
+        # the fall: a threshold gate falls when its last input (the first raised)
+        # falls, the majority gate when X falls
+        set fin [expr {[dict get $cell kind] eq "th" ? [lindex $p 0] : $x}]
+        set tf [cross $data [dict get $cin $fin] $h [expr {$tx + 0.5e-9}] 0]; set tfo [cross $data $co $h $tf 0]
+        lappend fall [list "$fin fall ($cname)" [expr {($tfo-$tf)*1e12}]]
+        set q [expr {[integral $data $cp 0.9e-9 $tcyc] + [integral $data $cb 0.9e-9 $tcyc]}]
         lappend en [expr {-$q*$vdd*1e15/2}]
         incr k
     }
     set leak {}; set margins {}; set j 0
+    set ins [dict get $cell inputs]
     foreach bits [dict get $d opv] {
-        set z [expr {[tcl::mathop::+ {*}$bits] >= 2}]
-        set zv [dict get $m opz$j]
-        lappend leak [list "ABC=[join $bits {}] $out=$z" [expr {[dict get $m opi$j]*$vdd*1e12}]]
+        set z [expr {[tcl::mathop::+ {*}$bits] >= $m}]
+        set zv [dict get $mm opz$j]
+        lappend leak [list "[join $ins {}]=[join $bits {}] $out=$z" [expr {[dict get $mm opi$j]*$vdd*1e12}]]
         lappend margins [expr {$z ? $zv : $vdd - $zv}]
         incr j
     }
     set i 0; set released 0; set partial 0
     foreach s [dict get $d icv] {
         lassign $s bits z
-        set zv [dict get $m icz$i]
+        set zv [dict get $mm icz$i]
         if {[dict get $cell kind] eq "th"} {
-            set ic [expr {-([dict get $m icp$i] + [dict get $m icb$i])}]
-            lappend leak [list "ABC=[join $bits {}] $out=$z" [expr {$ic*$vdd*1e12}]]
+            set ic [expr {-([dict get $mm icp$i] + [dict get $mm icb$i])}]
+            lappend leak [list "[join $ins {}]=[join $bits {}] $out=$z" [expr {$ic*$vdd*1e12}]]
             lappend margins [expr {$z ? $zv : $vdd - $zv}]
         } elseif {$z} {
             incr partial
@@ -290,7 +300,7 @@ proc sc::figures {cell d dir} {
     }
     return [dict create rise $rise fall $fall energy [study::mean $en] leak $leak \
         margins $margins released $released partial $partial \
-        unit1 [dict get $m unit1] unit2 [dict get $m unit2]]
+        unit1 [dict get $mm unit1] unit2 [dict get $mm unit2]]
 }
 
 # the table's figures (a row of the study) against the independent ones;
@@ -445,6 +455,24 @@ test study/arc-plan-edges {
     }
 }
 
+test study/m-of-n-plans {
+    expect_eq [study::orderings {A B C} 2] {{A B} {A C} {B A} {B C} {C A} {C B}} "ordered pairs"
+    expect_eq [llength [study::states th 2 2]] 6 "TH22 states"
+    expect_eq [llength [study::states th 1 2]] 4 "TH12 states (no hysteresis)"
+    # TH22: rise when the second input rises, fall when the first-raised falls
+    lassign [study::arc_plan [dict create name t kind th threshold 2 inputs {A B}] 3.0] events arcs cycles
+    expect_eq [lmap a $arcs {lindex $a 5}] {{B rise (cycle A,B)} {A fall (cycle A,B)} {A rise (cycle B,A)} {B fall (cycle B,A)}} "TH22 arcs"
+    # TH12: each input alone
+    lassign [study::arc_plan [dict create name t kind th threshold 1 inputs {A B}] 3.0] events arcs cycles
+    expect_eq [lmap a $arcs {lindex $a 5}] {{A rise (cycle A)} {A fall (cycle A)} {B rise (cycle B)} {B fall (cycle B)}} "TH12 arcs"
+    foreach {m n} {2 2 1 2} {
+        foreach st [study::states th $m $n] {
+            lassign $st vals z
+            expect_eq [study::follow th $m $n [study::reach_sequence $vals $z $m]] $st "TH$m$n reaches $st"
+        }
+    }
+}
+
 test study/lef-area {
     set f [file join $sc::out synth.lef]
     set fh [open $f w]
@@ -521,10 +549,16 @@ test study/results-pick-worst-both-orders {
 set ::sc::pdkpath [file join $env(PDK_ROOT) sky130A]
 set ::sc::runout [file join $::sc::out run]
 
+set ::sc::cells [sh make -s -C $::T(root) --no-print-directory print-cells]
 test study/make-study-runs {
+    if {![llength $::sc::cells]} { error "make print-cells names no cell" }
     file delete -force $::sc::runout
     sh make -C $::T(root) --no-print-directory study STUDY_OUT=$::sc::runout
-    foreach f {study.txt th23st_tt.dict th23st_ss.dict maj3_tt.dict maj3_ss.dict} {
+    set want study.txt
+    foreach key [concat $::sc::cells maj3] {
+        foreach corner [study::spec study_corners] { lappend want ${key}_$corner.dict }
+    }
+    foreach f $want {
         if {![file exists [file join $::sc::runout $f]]} { error "make study wrote no $f" }
     }
     set fh [open [file join $::sc::runout study.txt]]; set t [read $fh]; close $fh
@@ -534,23 +568,24 @@ test study/make-study-runs {
 test study/table-vs-independent-bench {
     set jobs {}; set areas {}
     foreach corner [study::spec study_corners] {
-        foreach key {th23st maj3} {
+        foreach key [concat $::sc::cells maj3] {
             set row [sc::read_row $::sc::runout $key $corner]
             set c [dict get $row cell]
             lappend jobs [list [dict create key $key name [dict get $c name] netlist [dict get $c netlist] \
-                ports [dict get $c ports] output [dict get $c output] kind [dict get $c kind]] $corner]
+                ports [dict get $c ports] output [dict get $c output] kind [dict get $c kind] \
+                inputs [dict get $c inputs] threshold [dict get $c threshold]] $corner]
         }
     }
     set ::sc::ind [sc::run_all $jobs $::sc::pdkpath]
     set bad {}
     foreach corner [study::spec study_corners] {
-        foreach key {th23st maj3} {
+        foreach key [concat $::sc::cells maj3] {
             set row [sc::read_row $::sc::runout $key $corner]
             set c [dict get $row cell]
             if {$key eq "maj3"} {
                 set lef [file join $::sc::pdkpath libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
             } else {
-                set lef [file join $::T(build) cells th23st [dict get $c name].lef]
+                set lef [file join $::T(build) cells $key [dict get $c name].lef]
             }
             set ind [dict get $::sc::ind ${key}_$corner]
             foreach b [sc::compare $row $ind [sc::lef_size $lef [dict get $c name]]] { lappend bad "$key $corner: $b" }

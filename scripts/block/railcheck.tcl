@@ -9,7 +9,11 @@
 #   rails  list of {net layer x0 y0 x1 y1}              (special-wire shapes)
 #   expect dict pin-name -> the block net it must be on (VGND -> VGND ...)
 #   rail_layers  layers that carry rails (met1); a pin shape on one of them
-#          must lie on a rail of its expected net and touch no other net's rail
+#          must touch no other net's rail; one that crosses a row boundary
+#          of its instance, or overlaps a rail of its expected net, must lie
+#          on a rail of that net (covered along x); one that does neither
+#          overlaps no rail at all: an inner shape of the pin off the rails
+#          (a strap from the rail into the cell), reported OK as such
 #   row_h  unit row height (dbu): each instance must have a supply pin shape
 #          on every row boundary it spans (bottom, top, and for a
 #          double-height cell the middle), so both VGND rails of a
@@ -50,8 +54,14 @@ proc rail_verdict {insts pins rails expect rail_layers row_h} {
     set bad 0
     set checked 0
     set bypin [dict create]
+    set boxes [dict create]
+    foreach i $insts {
+        lassign $i inst master bx0 by0 bx1 by1
+        dict set boxes $inst [list $by0 $by1]
+    }
     foreach p $pins {
         lassign $p inst pn net layer x0 y0 x1 y1
+        if {![dict exists $boxes $inst]} { error "rail check: pin of an unknown instance: $p" }
         dict lappend bypin $inst $p
         incr checked
         set why {}
@@ -74,15 +84,28 @@ proc rail_verdict {insts pins rails expect rail_layers row_h} {
                     }
                 }
                 if {[llength $others]} { lappend why "touches rail of [join $others ,]" }
+                # does the shape cross a row boundary of its instance?
+                lassign [dict get $boxes $inst] by0 by1
+                set onb 0
+                for {set yb $by0} {$yb <= $by1} {incr yb $row_h} {
+                    if {$y0 < $yb && $y1 > $yb} { set onb 1 }
+                }
                 if {![llength $ivs]} {
-                    lappend why "no $want rail under it"
+                    if {$onb} {
+                        lappend why "no $want rail under it"
+                    } elseif {![llength $why]} {
+                        set inner 1
+                    }
                 } elseif {![rc_covered $x0 $x1 $ivs]} {
                     lappend why "$want rail does not cover it"
                 }
             }
         }
         set rect "($x0 $y0 $x1 $y1)"
-        if {[llength $why]} {
+        if {[info exists inner]} {
+            unset inner
+            lappend lines "OK   $inst $pn $layer $rect net=$net (inner shape, off the rails)"
+        } elseif {[llength $why]} {
             incr bad
             lappend lines "BAD  $inst $pn $layer $rect net=$net: [join $why {; }]"
         } else {

@@ -101,10 +101,15 @@ if {[catch {
         if {[string match brthold__* $m] && $m ni $masters} { lappend masters $m }
     }
     set masters [lsort $masters]
+    # the endpoints first: report_checks frees the path ends found here
+    set eps {}
     foreach pe [find_timing_paths -path_delay max -group_path_count 100000 \
                     -endpoint_path_count 1 -unique_paths_to_endpoint] {
-        set pin [get_full_name [[$pe vertex] pin]]
-        lassign [ncl_of [path_json -to [get_pins -quiet $pin]]] delay slack stages
+        lappend eps [[$pe vertex] pin]
+    }
+    foreach pobj $eps {
+        set pin [get_full_name $pobj]
+        lassign [ncl_of [path_json -to $pobj]] delay slack stages
         if {![llength $stages]} continue
         lappend sum [format "ncl_path %s %.5f %.5f %s" $pin $delay $slack [join $stages ,]]
     }

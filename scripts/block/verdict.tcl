@@ -3,9 +3,10 @@
 # on synthetic reports; the command line is what mk/block.mk runs:
 #   tclsh verdict.tcl magic-drc REPORT
 #   tclsh verdict.tcl klayout-drc LYRDB TOP
-#   tclsh verdict.tcl lvs REPORT JSON DONE CELL
+#   tclsh verdict.tcl lvs REPORT JSON DONE CELLS   (CELLS: one word, space-separated)
 #   tclsh verdict.tcl sta SUMMARY GATE(0|1)
 #   tclsh verdict.tcl rails REPORT
+#   tclsh verdict.tcl func LOG
 # Each prints one line and exits 0 on a pass, 1 on a miss; a report that is
 # missing, empty or has a line it cannot read is a miss.
 package require json
@@ -94,9 +95,11 @@ proc bv::lvs_report {text} {
 }
 
 # netgen's -json output: a list of objects, one a compared cell. Returns the
-# problems found (bad nets, bad elements, property errors); an empty list
-# when none. Errors when the text is not a non-empty JSON list.
-proc bv::lvs_json {text} {
+# problems found (bad nets, bad elements, property errors, and each cell of
+# CELLS that was not compared as its own subcircuit: no entry named
+# [cell, cell]); an empty list when none. Errors when the text is not a
+# non-empty JSON list.
+proc bv::lvs_json {text {cells {}}} {
     if {[catch {json::json2dict $text} d]} { error "LVS JSON does not parse: $d" }
     if {![llength $d]} { error "LVS JSON is empty" }
     set probs {}
@@ -115,32 +118,47 @@ proc bv::lvs_json {text} {
         }
     }
     if {!$compared} { error "LVS JSON names no compared cell" }
+    foreach cell $cells {
+        set found 0
+        foreach c $d {
+            if {[dict exists $c name] && [dict get $c name] eq [list $cell $cell]} { set found 1 }
+        }
+        if {!$found} { lappend probs "$cell was not compared as its own subcircuit" }
+    }
     return $probs
 }
 
 # The pass rule of the block LVS: unique match, no property error, nothing in
-# the JSON, and the library cell compared as a cell (not flattened because it
-# had no match on one side). Returns a list of reasons for a miss.
-proc bv::lvs_verdict {report json cell} {
+# the JSON, and each library cell of CELLS compared as its own subcircuit
+# (not flattened because it had no match on one side). Returns a list of
+# reasons for a miss. Errors when CELLS is empty.
+proc bv::lvs_verdict {report json cells} {
+    if {![llength $cells]} { error "no library cells named for the LVS verdict" }
     set r [bv::lvs_report $report]
     set why {}
     if {![dict get $r unique]} { lappend why "final result: [dict get $r final]" }
     if {[dict get $r properr]} { lappend why "property errors" }
-    if {[lsearch -exact [dict get $r flattened] $cell] >= 0} {
-        lappend why "$cell was flattened as unmatched"
+    foreach cell $cells {
+        if {[lsearch -exact [dict get $r flattened] $cell] >= 0} {
+            lappend why "$cell was flattened as unmatched"
+        }
     }
-    lappend why {*}[bv::lvs_json $json]
+    lappend why {*}[bv::lvs_json $json $cells]
     return $why
 }
 
 # The summary written by scripts/block/sta.tcl for one corner. Returns a dict:
 #   corner, celllib_corner, setup/hold (least endpoint slack, computed here),
 #   ws_setup/ws_hold (OpenSTA's worst_slack), n_setup/n_hold (endpoints),
-#   worst_setup_pin/worst_hold_pin, limits (dict), unannotated
-# Errors on a line it cannot read, a missing item, or when the least endpoint
-# slack and OpenSTA's worst slack differ by more than 0.0001 ns.
+#   worst_setup_pin/worst_hold_pin, limits (dict), unannotated,
+#   ncl_paths (list of {endpoint delay slack stages}), ncl_through (dict
+#   master -> {arc inst delay slack}), ncl_worst ({endpoint delay}: the
+#   greatest NCL path delay)
+# Errors on a line it cannot read, a missing item, no NCL path or NCL
+# through line, or when the least endpoint slack and OpenSTA's worst slack
+# differ by more than 0.0001 ns.
 proc bv::sta_summary {text} {
-    set s [dict create limits {} n_setup 0 n_hold 0]
+    set s [dict create limits {} n_setup 0 n_hold 0 ncl_paths {} ncl_through {}]
     foreach l [split [string map {\r ""} $text] \n] {
         if {[string trim $l] eq ""} continue
         set w [regexp -all -inline {\S+} $l]
@@ -175,6 +193,25 @@ proc bv::sta_summary {text} {
                 if {[llength $w] != 3 || ![string is integer -strict $n]} { error "bad line: $l" }
                 dict set s limits $kind $n
             }
+            ncl_path {
+                lassign $w - ep delay slack stages
+                if {[llength $w] != 5 || ![string is double -strict $delay] || ![string is double -strict $slack]} {
+                    error "bad line: $l"
+                }
+                dict lappend s ncl_paths [list $ep $delay $slack [split $stages ,]]
+                if {![dict exists $s ncl_worst] || $delay > [lindex [dict get $s ncl_worst] 1]} {
+                    dict set s ncl_worst [list $ep $delay]
+                }
+            }
+            ncl_through {
+                lassign $w - m arc inst delay slack
+                if {[llength $w] != 6 || ![string is double -strict $arc] || ![string is double -strict $delay]
+                    || ![string is double -strict $slack]} {
+                    error "bad line: $l"
+                }
+                if {[dict exists $s ncl_through $m]} { error "two ncl_through lines of $m" }
+                dict set s ncl_through $m [list $arc $inst $delay $slack]
+            }
             unannotated { }
             unannotated_count {
                 if {![string is integer -strict [lindex $w 1]]} { error "bad line: $l" }
@@ -195,6 +232,8 @@ proc bv::sta_summary {text} {
     foreach k {max_slew max_capacitance max_fanout} {
         if {![dict exists $s limits $k]} { error "STA summary has no $k limit count" }
     }
+    if {![llength [dict get $s ncl_paths]]} { error "STA summary has no NCL path" }
+    if {![dict size [dict get $s ncl_through]]} { error "STA summary has no ncl_through line" }
     return $s
 }
 
@@ -238,6 +277,42 @@ proc bv::rails_report {text} {
     return [dict create ok $ok bad $bad shapes $ns instances $ni]
 }
 
+# The functional check's log (block/<top>_tb.v run by vvp): "FUNC steps N",
+# one "FUNC step I ok|MISMATCH ..." line a step (I = 0..N-1 in order), and
+# "FUNC done steps N mismatches M". Returns a dict steps, mismatches, bad
+# (the MISMATCH lines). Errors when a line is missing, repeated, out of
+# order, disagrees with the counts, or the run did not reach its end.
+proc bv::func_log {text} {
+    set steps {}
+    set next 0
+    set bad {}
+    set done {}
+    foreach l [split [string map {\r ""} $text] \n] {
+        if {![string match "FUNC *" $l]} continue
+        if {[regexp {^FUNC steps (\d+)$} $l -> n]} {
+            if {$steps ne ""} { error "two 'FUNC steps' lines" }
+            set steps $n
+        } elseif {[regexp {^FUNC step (\d+) (ok|MISMATCH) (\S+)} $l -> i v label]} {
+            if {$steps eq ""} { error "a step before the 'FUNC steps' line" }
+            if {$i != $next} { error "step $i where step $next was due" }
+            incr next
+            if {$v eq "MISMATCH"} { lappend bad $l }
+        } elseif {[regexp {^FUNC done steps (\d+) mismatches (\d+)$} $l -> n m]} {
+            if {$done ne ""} { error "two 'FUNC done' lines" }
+            set done [list $n $m]
+        } else {
+            error "unparsed line in the functional log: $l"
+        }
+    }
+    if {$steps eq ""} { error "no 'FUNC steps' line (the simulation did not start)" }
+    if {$done eq ""} { error "no 'FUNC done' line (the simulation did not end)" }
+    if {$steps == 0} { error "the sequence has no step" }
+    lassign $done n m
+    if {$n != $steps || $next != $steps} { error "$next step lines, $steps steps declared, done line says $n" }
+    if {$m != [llength $bad]} { error "done line says $m mismatches, log lists [llength $bad]" }
+    return [dict create steps $steps mismatches $m bad $bad]
+}
+
 proc bv::main {argv} {
     set mode [lindex $argv 0]
     set a [lrange $argv 1 end]
@@ -254,16 +329,16 @@ proc bv::main {argv} {
                 set ok [expr {$n == 0}]
             }
             lvs {
-                lassign $a rep json done cell
+                lassign $a rep json done cells
                 if {![file exists $done]} { error "netgen did not return from lvs (no $done)" }
-                set why [bv::lvs_verdict [bv::read_file $rep] [bv::read_file $json] $cell]
+                set why [bv::lvs_verdict [bv::read_file $rep] [bv::read_file $json] $cells]
                 set ok [expr {![llength $why]}]
-                set msg [expr {$ok ? "LVS: Circuits match uniquely, no property errors" : "LVS: [join $why {; }]"}]
+                set msg [expr {$ok ? "LVS: Circuits match uniquely, no property errors, [llength $cells] library cells compared as subcircuits" : "LVS: [join $why {; }]"}]
             }
             sta {
                 lassign $a sumf gate
                 set s [bv::sta_summary [bv::read_file $sumf]]
-                set fig "setup [dict get $s setup] ns ([dict get $s worst_setup_pin]), hold [dict get $s hold] ns ([dict get $s worst_hold_pin]), limits [dict get $s limits]"
+                set fig "setup [dict get $s setup] ns ([dict get $s worst_setup_pin]), hold [dict get $s hold] ns ([dict get $s worst_hold_pin]), limits [dict get $s limits], longest NCL path [lindex [dict get $s ncl_worst] 1] ns ([lindex [dict get $s ncl_worst] 0])"
                 set why [bv::sta_verdict $s]
                 if {$gate} {
                     set ok [expr {![llength $why]}]
@@ -272,6 +347,11 @@ proc bv::main {argv} {
                     set ok 1
                     set msg "STA [dict get $s corner] (reported, not gating): $fig[expr {[llength $why] ? " -- [join $why {; }]" : ""}]"
                 }
+            }
+            func {
+                set r [bv::func_log [bv::read_file [lindex $a 0]]]
+                set ok [expr {[dict get $r mismatches] == 0}]
+                set msg "functional: [dict get $r steps] NCL handshake steps, [dict get $r mismatches] mismatches"
             }
             rails {
                 set r [bv::rails_report [bv::read_file [lindex $a 0]]]

@@ -25,9 +25,9 @@ set fail 0
 set i 0
 foreach c $opt(-cell) nl $opt(-netlist) {
     set cd [lindex $opt(-char) $i]
-    if {[catch {ch::prepare $c $nl $opt(-corner) $cd} j]} {
+    if {[catch {ch::probe $c $nl $opt(-corner) $cd} j]} {
         puts stderr "bench.tcl: char $c: $j"; set fail 1
-    } else { lappend jobs {*}$j; lappend todo ch $c $cd }
+    } else { lappend jobs $j; lappend todo ch $c $cd }
     if {$opt(-indep) ne ""} {
         set id [lindex $opt(-indep) $i]
         if {[catch {ib::prepare $c $nl $opt(-corner) $id $opt(-pins)} j]} {
@@ -37,11 +37,11 @@ foreach c $opt(-cell) nl $opt(-netlist) {
     incr i
 }
 set t0 [clock milliseconds]
-puts "bench.tcl: [llength $jobs] decks of [llength $opt(-cell)] cells, at most $lc::maxpar at once"
-set res [lc::run_pool [lc::order $jobs]]
+puts "bench.tcl: [llength $opt(-cell)] cells, at most $lc::maxpar ngspice runs at once"
+set res [lc::run_pool $jobs]
 foreach {ns c dir} $todo {
     if {[catch {${ns}::finish $dir $res} r]} { puts stderr "bench.tcl: $r"; set fail 1; continue }
     puts "bench.tcl: $c -> [lc::relpath $r]"
 }
-puts "bench.tcl: [llength $jobs] decks, [expr {([clock milliseconds]-$t0)/1000.0}] s"
+puts "bench.tcl: [dict size $res] decks, [expr {([clock milliseconds]-$t0)/1000.0}] s"
 exit $fail

@@ -37,9 +37,14 @@ source [file join [file dirname [info script]] common.tcl]
 namespace eval ch {
     # -- timeline of the arc bench (ns), set for each grid point from its slew
     # and load so that each run takes only the steps it needs. An event's
-    # window is the input ramp plus 0.5 ns plus 25 ns a pF of load (the
-    # largest load settles within 1.5 ns in the first runs: Z's 20-80 %
-    # transition there is under 0.7 ns). VPWR's current has a slow tail after
+    # window is the input ramp plus the cell's settling time S plus 25 ns a
+    # pF of load (the largest load settles within 1.5 ns in the first runs:
+    # Z's 20-80 % transition there is under 0.7 ns). S is twice the cell's
+    # greatest delay at the smallest slew and load (a probe run, ch::probe),
+    # at least 0.5 ns, rounded up to 0.1 ns: 0.5 ns was enough for TH23
+    # static, whose delays there are under 0.26 ns, but the semi-static TH23's
+    # Z falls 0.8 ns after its last input (its reset network fights the
+    # keeper) and 1.8-2.5 ns at the largest load. VPWR's current has a slow tail after
     # an edge (inner nodes that float settle on subthreshold currents: 87 nA
     # 1.2 ns after an edge, 7 nA at 8.5 ns in a first run, about 3 % of the
     # event's charge over those 7 ns), so the energy of an event is that of a
@@ -60,14 +65,16 @@ namespace eval ch {
     # those that fall when a fall assignment needs both (none of TH12, TH22,
     # TH23 does)
     variable st
+    # settling of the probe run (ns): long enough for any cell of the library
+    variable probe_settle 5.0
 }
 
 proc ch::ramp {slew} { return [expr {$slew/0.6}] }   ;# 20-80 % time -> 0-100 % time
 proc ch::n {x} { return [format %.6g $x] }
-proc ch::timeline {slew load use_fall lag} {
+proc ch::timeline {slew load use_fall lag settle} {
     variable T
     set r [ramp $slew]
-    set w [expr {$r + 0.5 + 25.0*$load}]
+    set w [expr {$r + $settle + 25.0*$load}]
     set tr_est [expr {0.03 + 11.0*$load}]
     set tmax [expr {min(0.02, max(0.001, $tr_est/10.0))}]
     set s_dn [expr {$T(p_up) + $w}]
@@ -97,7 +104,7 @@ proc ch::side_pwl {steps vdd} {
 }
 
 # The jobs of one cell; keeps what ch::finish needs in ch::st(OUT).
-proc ch::prepare {cellkey netlist corner out} {
+proc ch::prepare {cellkey netlist corner out {settle 0.5} {probe_delay ""} {orig ""}} {
     global spec
     variable T
     variable st
@@ -126,10 +133,11 @@ proc ch::prepare {cellkey netlist corner out} {
     set jobs {}
     set wanted [dict create]
     set decks [la::decks $cell]
+    if {$orig eq ""} { set orig $netlist }
     set meta [dict create cell $cname cellkey $cellkey corner $corner vdd $vdd \
-        netlist [lc::relpath $netlist] slews $slews loads $loads \
-        bench [array get T] \
-        window "the input's ramp, then 0.5 ns plus 25 ns a pF of load" \
+        netlist [lc::relpath $orig] slews $slews loads $loads \
+        bench [array get T] settle $settle probe_delay $probe_delay \
+        window "the input's ramp, then $settle ns plus 25 ns a pF of load" \
         arcs $decks]
 
     # -- arc decks
@@ -159,7 +167,7 @@ proc ch::prepare {cellkey netlist corner out} {
         for {set i 0} {$i < [llength $slews]} {incr i} {
             for {set j 0} {$j < [llength $loads]} {incr j} {
                 set k ${i}_$j
-                set tl [timeline [lindex $slews $i] [lindex $loads $j] $uf $lag]
+                set tl [timeline [lindex $slews $i] [lindex $loads $j] $uf $lag $settle]
                 dict with tl {}
                 foreach {pn v} [list r $ramp cl [lindex $loads $j] sup $s_up pup $p_up sdn $s_dn sdl $s_dn_lag pdn $p_dn ed $edge] {
                     append d "alterparam $pn=[n $v]\n"
@@ -247,11 +255,88 @@ proc ch::prepare {cellkey netlist corner out} {
     return $jobs
 }
 
+# The probe of a cell: one deck with one instance of each arc bench at the
+# smallest slew and load and a long settling time; its greatest delay sets
+# the cell's settling time S (see the timeline above). Returns a job whose
+# follow-up (ch::after_probe) returns the cell's characterisation jobs.
+proc ch::probe {cellkey netlist corner out} {
+    global spec
+    variable T
+    variable st
+    variable probe_settle
+    set cell [lc::celldef $cellkey]
+    set cname [dict get $cell name]
+    if {![file exists $netlist]} { error "netlist $netlist does not exist" }
+    set netlist [file normalize $netlist]
+    set ports [lc::subckt_ports $netlist $cname]
+    if {$ports ne [dict get $cell ports]} {
+        error "ports of $netlist ($ports) differ from the definition ([dict get $cell ports])"
+    }
+    la::check $cell
+    set vdd [dict get [spice::corner $corner] vdd]
+    set out [file normalize $out]
+    set outpin [lindex [dict get $cell outputs] 0]
+    # the decks include a copy made now; the notes name the netlist given
+    set orig $netlist
+    set netlist [lc::snapshot $netlist [file join $out netlist]]
+    set slew [lindex $spec(lib_slews) 0]; set load [lindex $spec(lib_loads) 0]
+    set v50 [n [expr {0.5*$vdd}]]
+    set d [deckhead "probe: every arc bench at slew $slew ns, load $load pF, settling $probe_settle ns" $netlist $corner]
+    append d "VDD vp 0 $vdd\n"
+    set tl [timeline $slew $load 1 1 $probe_settle]
+    set at [dict create s_up [dict get $tl s_up] s_dn [dict get $tl s_dn] s_dn_lag [dict get $tl s_dn_lag]]
+    set r [dict get $tl ramp]; set e [dict get $tl edge]
+    set pu [dict get $tl p_up]; set pd [dict get $tl p_dn]
+    set want {}
+    set i 0
+    foreach dk [la::decks $cell] {
+        set p [dict get $dk pin]
+        set map [dict create $p p_$i VGND 0 VNB 0 VPB vp VPWR vp $outpin z_$i]
+        append d "VP_$i p_$i 0 PWL(0 0 [n $pu]n 0 [n [expr {$pu+$r}]]n $vdd [n $pd]n $vdd [n [expr {$pd+$r}]]n 0)\n"
+        foreach q [dict keys [dict get $dk rise]] {
+            set steps [la::side_steps [dict set dk use_fall 1] $q]
+            if {![llength $steps]} { dict set map $q 0; continue }
+            dict set map $q s_${i}_$q
+            set pts "0 0"; set lv 0
+            foreach stp $steps {
+                lassign $stp when to
+                set t [dict get $at $when]
+                append pts " [n $t]n [expr {$lv ? $vdd : 0}] [n [expr {$t+$e}]]n [expr {$to ? $vdd : 0}]"
+                set lv $to
+            }
+            append d "VS_${i}_$q s_${i}_$q 0 PWL($pts)\n"
+        }
+        append d "[lc::inst $i $cname $ports $map]\n"
+        append d "CL_$i z_$i 0 ${load}p\n"
+        append d ".meas tran dr_$i TRIG v(p_$i) VAL=$v50 RISE=1 TARG v(z_$i) VAL=$v50 RISE=1\n"
+        append d ".meas tran df_$i TRIG v(p_$i) VAL=$v50 FALL=1 TARG v(z_$i) VAL=$v50 FALL=1\n"
+        lappend want dr_$i df_$i
+        incr i
+    }
+    append d ".tran 1p [n [dict get $tl end]]n 0 [n [dict get $tl tmax]]n\n.end\n"
+    set st(probe,$out) [list $cellkey [list $orig $netlist] $corner $out $want]
+    return [list probe [file join $out spice] $d [list ch::after_probe $out]]
+}
+proc ch::after_probe {out key result} {
+    variable st
+    lassign $st(probe,$out) cellkey netlist corner out want
+    lassign $result status text
+    if {$status ne "ok"} { set st(perr,$out) "probe: $text"; return {} }
+    if {[catch {lc::measures $text $want} m]} { set st(perr,$out) "probe: $m"; return {} }
+    set d0 0.0
+    foreach w $want { set d0 [expr {max($d0, [dict get $m $w]*1e9)}] }
+    set settle [expr {max(0.5, ceil(2.0*$d0*10.0 - 1e-9)/10.0)}]
+    lassign $netlist orig copy
+    return [ch::prepare $cellkey $copy $corner $out [format %.1f $settle] [format %.4f $d0] $orig]
+}
+
 # Read the logs of one cell's decks (results of lc::run_pool) and write
 # OUT/raw.tcl; raises on a failed deck, a missing measure or a wrong level.
 proc ch::finish {out results} {
     variable st
     set out [file normalize $out]
+    if {[info exists st(perr,$out)]} { error "[lindex $st(probe,$out) 0]: $st(perr,$out)" }
+    if {![info exists st($out)]} { error "$out: no characterisation was run" }
     set s $st($out)
     set vdd [dict get $s vdd]
     set meta [dict get $s meta]
@@ -311,18 +396,18 @@ if {[info exists argv0] && [file tail $argv0] eq "char.tcl"} {
     set fail 0
     set ready {}
     foreach c $opt(-cell) nl $opt(-netlist) od $opt(-out) {
-        if {[catch {ch::prepare $c $nl $opt(-corner) $od} j]} {
+        if {[catch {ch::probe $c $nl $opt(-corner) $od} j]} {
             puts stderr "char.tcl: $c: $j"; set fail 1; continue
         }
-        lappend jobs {*}$j
+        lappend jobs $j
         lappend ready $c $od
     }
     set t0 [clock milliseconds]
-    set res [lc::run_pool [lc::order $jobs]]
+    set res [lc::run_pool $jobs]
     foreach {c od} $ready {
         if {[catch {ch::finish $od $res} r]} { puts stderr "char.tcl: $r"; set fail 1; continue }
         puts "char.tcl: $c -> $r"
     }
-    puts "char.tcl: [llength $jobs] decks, [expr {([clock milliseconds]-$t0)/1000.0}] s"
+    puts "char.tcl: [dict size $res] decks, [expr {([clock milliseconds]-$t0)/1000.0}] s"
     exit $fail
 }

@@ -100,9 +100,10 @@ proc lc::check_log {log sp} {
 }
 
 # Run decks in parallel, at most lc::maxpar at once (each ngspice one thread).
-#   jobs: list of {name dir decktext}; a job's key is DIR/NAME (decks of
-#   several cells may share a name)
-# The jobs start in the order given (put the longest first).
+#   jobs: list of {name dir decktext ?then?}; a job's key is DIR/NAME (decks
+#   of several cells may share a name). THEN, when given, is a command called
+#   with the job's key and result when it ends; it returns more jobs, which
+#   join the queue (the whole queue is kept longest first, lc::order).
 # lc::run_pool returns dict key -> {ok LOGTEXT} or {error MESSAGE}, after all
 # have ended; lc::run_decks returns dict key -> log text and raises on any
 # failure.
@@ -110,13 +111,16 @@ proc lc::run_pool {jobs} {
     variable maxpar
     variable done
     variable status
+    variable ended
     set done 0
+    set ended {}
     array unset status
-    set total [llength $jobs]
-    set started 0
-    set queue $jobs
-    while {$done < $total} {
-        while {$started - $done < $maxpar && [llength $queue]} {
+    set queue [lc::order $jobs]
+    set all $jobs
+    set running 0
+    set results [dict create]
+    while {[llength $queue] || $running} {
+        while {$running < $maxpar && [llength $queue]} {
             set queue [lassign $queue job]
             lassign $job name dir deck
             set key [file join $dir $name]
@@ -128,24 +132,37 @@ proc lc::run_pool {jobs} {
             set ch [open |[concat $cmd [list 2>@1]] r]
             fconfigure $ch -blocking 0
             fileevent $ch readable [list lc::_reader $ch $key]
-            incr started
+            incr running
         }
         vwait lc::done
-    }
-    set results [dict create]
-    foreach job $jobs {
-        lassign $job name dir
-        set key [file join $dir $name]
-        set sp $key.sp
-        if {$status($key) ne ""} {
-            dict set results $key [list error "ngspice failed on $sp: $status($key)"]
-        } elseif {[catch {lc::check_log $key.log $sp} text]} {
-            dict set results $key [list error $text]
-        } else {
-            dict set results $key [list ok $text]
+        while {[llength $ended]} {
+            set ended [lassign $ended key]
+            incr running -1
+            set job [lsearch -inline -exact -index 0 [lmap j $all {list [file join [lindex $j 1] [lindex $j 0]] $j}] $key]
+            set job [lindex $job 1]
+            set sp $key.sp
+            if {$status($key) ne ""} {
+                set r [list error "ngspice failed on $sp: $status($key)"]
+            } elseif {[catch {lc::check_log $key.log $sp} text]} {
+                set r [list error $text]
+            } else {
+                set r [list ok $text]
+            }
+            dict set results $key $r
+            if {[llength $job] > 3 && [lindex $job 3] ne ""} {
+                if {[catch {{*}[lindex $job 3] $key $r} more]} {
+                    puts stderr "liberty: after $key: $more"
+                    set more {}
+                }
+                lappend all {*}$more
+                set queue [lc::order [concat $queue $more]]
+            }
         }
     }
-    return $results
+    # results in the order the jobs were given (and added)
+    set out [dict create]
+    foreach j $all { set k [file join [lindex $j 1] [lindex $j 0]]; dict set out $k [dict get $results $k] }
+    return $out
 }
 proc lc::run_decks {jobs} {
     set errors {}
@@ -160,10 +177,12 @@ proc lc::run_decks {jobs} {
 proc lc::_reader {ch key} {
     variable status
     variable done
+    variable ended
     read $ch
     if {[eof $ch]} {
         fconfigure $ch -blocking 1
         if {[catch {close $ch} err]} { set status($key) $err } else { set status($key) "" }
+        lappend ended $key
         incr done
     }
 }
@@ -227,6 +246,7 @@ proc lc::_bracket {idx x} {
 proc lc::weight {job} {
     lassign $job name dir deck
     switch -glob -- $name {
+        probe { return 100 }
         arc_* { return [expr {[string first "meas tran df_" $deck] >= 0 ? 30 : 16}] }
         drive_* { return 25 }
         capac { return 12 }
@@ -241,4 +261,13 @@ proc lc::order {jobs} {
     set i 0
     foreach j $jobs { lappend w [list [lc::weight $j] $i $j]; incr i }
     return [lmap x [lsort -integer -decreasing -index 0 $w] {lindex $x 2}]
+}
+
+# A copy of NETLIST in DIR that every deck of one run includes (the layout
+# areas may extract a cell again while the decks run); returns its path.
+proc lc::snapshot {netlist dir} {
+    file mkdir $dir
+    set copy [file join $dir [file tail $netlist]]
+    file copy -force $netlist $copy
+    return $copy
 }

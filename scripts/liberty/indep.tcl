@@ -87,6 +87,9 @@ proc ib::prepare {cellkey netlist corner out {pins all}} {
     set vdd [dict get $cdict vdd]
     set out [file normalize $out]
     set sdir [file join $out spice]
+    # the decks include a copy made now; the results name the netlist given
+    set orig $netlist
+    set netlist [lc::snapshot $netlist [file join $out netlist]]
     set inputs [dict get $cell inputs]
     set outpin [lindex [dict get $cell outputs] 0]
     set fn [dict get $cell function]
@@ -139,6 +142,8 @@ proc ib::prepare {cellkey netlist corner out {pins all}} {
             append d "VC_$k vc_$k 0 $vdd\n"
             append d "[lc::inst $k $cname $ports $map]\n"
             append d "CL_$k z_$k 0 ${load}p\n"
+            # every input at 0 at the operating point: Z is 0
+            append d ".nodeset v(z_$k)=0\n"
             append d ".meas tran slr_$k TRIG v(pin_$k) VAL=$v20 RISE=1 TARG v(pin_$k) VAL=$v80 RISE=1\n"
             append d ".meas tran slf_$k TRIG v(pin_$k) VAL=$v80 FALL=1 TARG v(pin_$k) VAL=$v20 FALL=1\n"
             append d ".meas tran dr_$k TRIG v(pin_$k) VAL=$v50 RISE=1 TARG v(z_$k) VAL=$v50 RISE=1\n"
@@ -224,7 +229,7 @@ proc ib::prepare {cellkey netlist corner out {pins all}} {
     lappend jobs [list hold $sdir $d]
     dict set wanted hold $want
 
-    set meta [dict create cell $cname cellkey $cellkey corner $corner vdd $vdd netlist [lc::relpath $netlist] \
+    set meta [dict create cell $cname cellkey $cellkey corner $corner vdd $vdd netlist [lc::relpath $orig] \
         points $points events $ev pins $bpins instances $insts levels $levels zalone $zalone states $states]
     set st($out) [dict create cellkey $cellkey meta $meta wanted $wanted sdir $sdir]
     return $jobs
@@ -264,7 +269,7 @@ if {[info exists argv0] && [file tail $argv0] eq "indep.tcl"} {
         lappend ready $c $od
     }
     set t0 [clock milliseconds]
-    set res [lc::run_pool [lc::order $jobs]]
+    set res [lc::run_pool $jobs]
     foreach {c od} $ready {
         if {[catch {ib::finish $od $res} r]} { puts stderr "indep.tcl: $r"; set fail 1; continue }
         puts "indep.tcl: $c -> $r"

@@ -267,6 +267,9 @@ proc wl::cell {raw lefdir} {
     append s "    }\n"
     append s "}\n"
     lappend notes "cell_leakage_power is the mean of the $n leakage_power entries"
+    if {[dict exists $meta settle]} {
+        lappend notes "settling time S [dict get $meta settle] ns (greatest delay in the probe run [dict get $meta probe_delay] ns)"
+    }
     return [list $s $notes $meta]
 }
 
@@ -332,7 +335,7 @@ proc wl::library {raws {keep ""}} {
         foreach x $notes { lappend nl "     $x" }
         regsub -all {(?m)^(.)} $text {    \1} text
         dict set cells $cname [list $nl [string trimright $text \n]]
-        if {$meta0 eq ""} { set meta0 $meta } elseif {[dict get $meta0 slews] ne [dict get $meta slews] || [dict get $meta0 loads] ne [dict get $meta loads] || [dict get $meta0 corner] ne [dict get $meta corner] || [dict get $meta0 cap_slew] ne [dict get $meta cap_slew] || [dict get $meta0 window] ne [dict get $meta window]} {
+        if {$meta0 eq ""} { set meta0 $meta } elseif {[dict get $meta0 slews] ne [dict get $meta slews] || [dict get $meta0 loads] ne [dict get $meta loads] || [dict get $meta0 corner] ne [dict get $meta corner] || [dict get $meta0 cap_slew] ne [dict get $meta cap_slew]} {
             error "raw files of one library differ in corner, grid or bench"
         }
     }
@@ -373,9 +376,12 @@ proc wl::library {raws {keep ""}} {
     append h "   says for that input alone) divided by VDD, for the rising and the falling\n"
     append h "   edge; capacitance is their mean.\n"
     append h "   Internal power (pJ an event): VDD times the charge drawn from VPWR and VPB\n"
-    append h "   over the event's window ([dict get $meta0 window]),\n"
-    append h "   less C_load VDD^2 for a Z rise (the energy that charges the load, which a\n"
-    append h "   power tool counts as switching power).\n"
+    append h "   over the event's window (the input's ramp, then the cell's settling time S\n"
+    append h "   plus 25 ns a pF of load; S is twice the cell's greatest delay at the\n"
+    append h "   smallest slew and load in a probe run, at least 0.5 ns, rounded up to\n"
+    append h "   0.1 ns, and is given with the cell below), less C_load VDD^2 for a Z rise\n"
+    append h "   (the energy that charges the load, which a power tool counts as\n"
+    append h "   switching power). The simulation of a grid point ends with its windows.\n"
     append h "   Leakage (nW): VDD times the currents of VPWR and VPB at a DC operating\n"
     append h "   point (gmin 1e-21, abstol 1e-15) for every input vector and each state of\n"
     append h "   Z the function holds for it; cell_leakage_power is their mean.\n"

@@ -126,8 +126,9 @@ proc study::ourcell {key src build} {
     if {![file exists $net]} {
         error "netlist of $name missing: $net (the main job needs the extracted netlist: make extract CELL=$key)"
     }
-    if {[dict get $cell gate] ni {TH23} || [dict get $cell threshold] != 2 || [llength [dict get $cell inputs]] != 3} {
-        error "the study bench handles 3-input threshold-2 cells; $name is [dict get $cell gate]"
+    set n [llength [dict get $cell inputs]]; set m [dict get $cell threshold]
+    if {[dict exists $cell weights] || ![string is integer -strict $m] || $m < 1 || $m > $n} {
+        error "the study bench handles unweighted m-of-n threshold gates; $name is [dict get $cell gate]"
     }
     set ports [subckt_ports $net $name]
     check_ports $name $ports [dict get $cell ports]
@@ -135,8 +136,9 @@ proc study::ourcell {key src build} {
     lassign [lef_area $lef $name] w h area
     return [dict create key $key name $name netlist $net include $net ports $ports \
         inputs [dict get $cell inputs] output [lindex [dict get $cell outputs] 0] \
-        kind th threshold 2 area $area area_from "[file tail $lef] SIZE $w x $h" \
-        supplies [dict get $cell supplies] source $src]
+        kind th threshold $m area $area area_from "[file tail $lef] SIZE $w x $h" \
+        supplies [dict get $cell supplies] source $src \
+        label "[dict get $cell gate] [dict get $cell topology]"]
 }
 
 proc study::kitcell {pdkpath} {
@@ -151,7 +153,7 @@ proc study::kitcell {pdkpath} {
     return [dict create key maj3 name $name netlist $net include $net ports $ports \
         inputs {A B C} output X kind maj threshold 2 area $area \
         area_from "kit LEF SIZE $w x $h" \
-        supplies {VGND ground VNB pwell VPB nwell VPWR power} source kit]
+        supplies {VGND ground VNB pwell VPB nwell VPWR power} source kit label "kit majority"]
 }
 
 # Same port names (order may differ: instances connect by the netlist's order).
@@ -221,43 +223,55 @@ proc study::follow {kind threshold ninputs steps} {
     return [list $vals $z]
 }
 
-# The delay/energy stimulus: for each ordered pair (Y, X) of inputs, the
-# others held at 0, one cycle  Y rises, X rises, X falls, Y falls  with `step`
-# ns between edges.  Returns {events arcs cycles}: events {t input dir}; arcs
-# (the events after which the model's output changes) {t input dir zdir
-# cycle name}; cycles {t0 t1 name}.
+# Ordered selections of k distinct items of a list.
+proc study::orderings {items k} {
+    if {$k == 0} { return [list {}] }
+    set out {}
+    foreach it $items {
+        set rest [lsearch -all -inline -not -exact $items $it]
+        foreach tail [orderings $rest [expr {$k-1}]] { lappend out [concat [list $it] $tail] }
+    }
+    return $out
+}
+
+# The delay/energy stimulus of an m-of-n gate: for each ordered selection
+# (Y1 .. Ym-1, X) of m inputs, the others held at 0, one cycle
+#   Y1 rise .. Ym-1 rise, X rise, X fall, Ym-1 fall .. Y1 fall
+# with `step` ns between edges (TH23 and maj3: Y rise, X rise, X fall, Y fall).
+# The output rises at X rise; a threshold gate falls at Y1 fall (its last
+# input falling), the majority gate at X fall.  Returns {events arcs cycles}:
+# events {t input dir}; arcs (the events after which the model's output
+# changes) {t input dir zdir cycle name}; cycles {t0 t1 name}.
 proc study::arc_plan {cell step} {
     set ins [dict get $cell inputs]
     set kind [dict get $cell kind]; set thr [dict get $cell threshold]
     set events {}; set arcs {}; set cycles {}
     set vals [lrepeat [llength $ins] 0]; set z 0
     set t 1.0; set k 0
-    foreach y $ins {
-        foreach x $ins {
-            if {$x eq $y} continue
-            set t0 $t
-            set seq [list [list $y 1] [list $x 1] [list $x 0] [list $y 0]]
-            set nrise 0; set nfall 0
-            foreach e $seq {
-                lassign $e in v
-                lset vals [lsearch $ins $in] $v
-                set nz [next_z $kind $thr $vals $z]
-                lappend events [list $t $in $v]
-                if {$nz != $z} {
-                    set other [expr {$in eq $x ? $y : $x}]
-                    set nm "$in [expr {$v ? {rise} : {fall}}] (cycle $y,$x)"
-                    lappend arcs [list $t $in $v $nz $k $nm]
-                    if {$nz} { incr nrise } else { incr nfall }
-                }
-                set z $nz
-                set t [expr {$t + $step}]
+    foreach sel [orderings $ins $thr] {
+        set t0 $t
+        set seq {}
+        foreach in $sel { lappend seq [list $in 1] }
+        foreach in [lreverse $sel] { lappend seq [list $in 0] }
+        set cname "cycle [join $sel ,]"
+        set nrise 0; set nfall 0
+        foreach e $seq {
+            lassign $e in v
+            lset vals [lsearch $ins $in] $v
+            set nz [next_z $kind $thr $vals $z]
+            lappend events [list $t $in $v]
+            if {$nz != $z} {
+                lappend arcs [list $t $in $v $nz $k "$in [expr {$v ? {rise} : {fall}}] ($cname)"]
+                if {$nz} { incr nrise } else { incr nfall }
             }
-            if {$nrise != 1 || $nfall != 1} {
-                error "cycle $y,$x of [dict get $cell name] gives $nrise output rises and $nfall falls, not one each"
-            }
-            lappend cycles [list $t0 $t "cycle $y,$x"]
-            incr k
+            set z $nz
+            set t [expr {$t + $step}]
         }
+        if {$nrise != 1 || $nfall != 1} {
+            error "$cname of [dict get $cell name] gives $nrise output rises and $nfall falls, not one each"
+        }
+        lappend cycles [list $t0 $t $cname]
+        incr k
     }
     return [list $events $arcs $cycles]
 }
@@ -563,14 +577,17 @@ proc study::table {rows} {
         lassign [dict get $res leak_max] xn xv
         if {[dict get $c kind] eq "th"} {
             lassign [dict get $res hold_min] hn hv
-            set hold [format "%.4f (%s; %.3g uV from its rail), %d/%d states held" $hv $hn \
-                [expr {([dict get $cond vdd] - $hv)*1e6}] [dict get $res hold_follow] [dict get $res hold_n]]
+            # the log's measures carry 7 digits: about 1 uV at these levels
+            set droop [expr {[dict get $cond vdd] - $hv}]
+            set dtext [expr {$droop < 2e-6 ? "< 2 uV" : [format "%.3g mV" [expr {$droop*1e3}]]}]
+            set hold [format "%.4f (%s; %s from its rail), %d/%d states held" $hv $hn $dtext \
+                [dict get $res hold_follow] [dict get $res hold_n]]
         } else {
             set hold [format "none (no hysteresis); follows majority in %d/%d, released %d/%d partial returns" \
                 [dict get $res hold_follow] [dict get $res hold_n] \
                 [dict get $res hold_released] [dict get $res hold_partial]]
         }
-        lappend lines [list [dict get $c name] "[dict get $cond corner] [format %.2fV [dict get $cond vdd]] [dict get $cond temp]C" \
+        lappend lines [list "[dict get $c name] ([dict get $c label])" "[dict get $cond corner] [format %.2fV [dict get $cond vdd]] [dict get $cond temp]C" \
             [format %.3f [dict get $c area]] [format "%.1f (%s)" $rv $rn] [format "%.1f (%s)" $fv $fn] \
             [format %.2f [dict get $res energy]] [format "%.2f (%s)" $lv $ln] [format %.2f [dict get $res leak_mean]] \
             [format "%.2f (%s)" $xv $xn] $hold]

@@ -115,10 +115,10 @@ foreach c $cells {
 lappend head [format "conditions: input slew %.3f ns 10-90 %% (linear ramp %.4f ns 0-100 %%), load %.2f fF = %d x pin A of %s (kit tt Liberty); edges %.1f ns apart" \
     [dict get $cond slew] [dict get $cond ramp] [expr {[dict get $cond load]*1000}] [study::spec study_fanout] \
     [study::spec study_load_cell] [dict get $cond step]]
-lappend head "delay: 50 % input to 50 % output of the edge that makes the output change (rise: second input rising; fall: TH23 last input falling, maj3 the fall that breaks the majority) in 6 cycles, one per ordered input pair Y,X (Y rise, X rise, X fall, Y fall; third input 0); the worst arc is named"
-lappend head "energy: supply energy (VPWR + VPB) over one cycle Y rise, X rise, X fall, Y fall (one output rise and fall) / 2, mean of the 6 cycles; input drivers not counted"
-lappend head "leakage: VDD x (I(VPWR) + I(VPB)) of each resting state at the end of the hold run below (gmin [dict get $cond gmin]; the current a fifth of the hold earlier agrees within 2 %, and the VGND + VNB current within 2 %); states: TH23 8 vectors x the output states its hysteresis allows = 11, maj3 its 8 vectors; mean = plain mean over those states"
-lappend head "hold: each state of the TH23 reached by a preceding transient from NULL (no .ic or .nodeset), then held [dict get $cond hold_ms] ms with inputs unchanged (gear integration); margin = least distance of the output from the rail it would release to, over the hold, least over the states; the maj3 gets the same 11 input sequences"
+lappend head "delay: 50 % input to 50 % output of the edge that makes the output change (rise: the threshold-th input rising; fall: a threshold gate's last input falling, maj3 the fall that breaks the majority), in one cycle per ordered selection of threshold-many inputs (TH23 and maj3: cycle Y,X = Y rise, X rise, X fall, Y fall, third input 0; 6 cycles); the worst arc is named"
+lappend head "energy: supply energy (VPWR + VPB) over one such cycle (one output rise and fall) / 2, mean over the cycles; input drivers not counted"
+lappend head "leakage: VDD x (I(VPWR) + I(VPB)) of each resting state at the end of the hold run below (gmin [dict get $cond gmin]; the current a fifth of the hold earlier agrees within 2 %, and the VGND + VNB current within 2 %); states: every input vector x the output states the cell's hysteresis allows (TH23 8 x ... = 11, TH22 6, TH12 4), maj3 its 8 vectors; mean = plain mean over those states"
+lappend head "hold: each state of a threshold gate reached by a preceding transient from NULL (no .ic or .nodeset), then held [dict get $cond hold_ms] ms with inputs unchanged (gear integration); margin = least distance of the output from the rail it would release to, over the hold, least over the states; the maj3 gets the TH23's 11 input sequences"
 set text "[join $head \n]\n\n[study::table $rows]"
 set fh [open [file join $out study.txt] w]; puts $fh $text; close $fh
 puts $text
