@@ -26,7 +26,9 @@ BLOCK_TOP       ?= ncl_reg4
 # instance each of them and no other brthold cell (block-cells)
 BLOCK_CELLS     ?= $(CELLS)
 BLOCK_CELLNAMES := $(foreach c,$(BLOCK_CELLS),$(call cellname,$(c)))
-BLOCK_SITE      := $(shell $(TCLSH) $(ROOT)/scripts/lib/cellinfo.tcl $(ROOT)/cells/$(firstword $(BLOCK_CELLS))/cell.tcl site)
+# the double-height site, from the first cell (block-cells checks that every
+# cell of the list has the same one)
+BLOCK_SITE      := $(if $(BLOCK_CELLS),$(shell $(TCLSH) $(ROOT)/scripts/lib/cellinfo.tcl $(ROOT)/cells/$(firstword $(BLOCK_CELLS))/cell.tcl site))
 BLOCK_V         ?= $(ROOT)/block/$(BLOCK_TOP).v
 BLOCK_SDC       ?= $(ROOT)/block/$(BLOCK_TOP).sdc
 BLOCK_TB        ?= $(ROOT)/block/$(BLOCK_TOP)_tb.v

@@ -635,6 +635,14 @@ test block/parse/lvs-property-errors {
     set r [bv::lvs_verdict "Final result: Circuits match uniquely.\nProperty errors were found.\n" $::tblk::json_ok brthold__th23st_1]
     expect_eq $r {{property errors}} reasons
 }
+test block/parse/lvs-subcell-property-errors {
+    # netgen's hierarchical report: a subcell matched with property errors,
+    # the final line still "Circuits match uniquely."
+    foreach t [list "Netlists match uniquely with property errors.\nFinal result: Circuits match uniquely.\n" \
+                   "Final result: Circuits match uniquely.\n\nThe following cells had property errors:\n brthold__th12_1\n"] {
+        expect_eq [bv::lvs_verdict $t $::tblk::json_ok brthold__th23st_1] {{property errors}} reasons
+    }
+}
 test block/parse/lvs-cell-flattened {
     set r [bv::lvs_verdict "Flattening unmatched subcell brthold__th23st_1 in circuit ncl_reg4 (1)(4 instances)\nFinal result: Circuits match uniquely.\n" $::tblk::json_ok brthold__th23st_1]
     expect_eq $r {{brthold__th23st_1 was flattened as unmatched}} reasons

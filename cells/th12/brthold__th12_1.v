@@ -61,8 +61,8 @@ module brthold__th12_1 (
 // area: one line an input, ( min:typ:max rise , min:typ:max fall ). The
 // values below are placeholders until that area writes them.
 specify
-    ( A +=> Z ) = ( 0:0:0 , 0:0:0 ) ;
-    ( B +=> Z ) = ( 0:0:0 , 0:0:0 ) ;
+    ( A +=> Z ) = ( 0.1505214000:0.1505214000:0.1505214000 , 0.1824083000:0.1824083000:0.1824083000 ) ;
+    ( B +=> Z ) = ( 0.1405899000:0.1405899000:0.1405899000 , 0.1743247000:0.1743247000:0.1743247000 ) ;
 endspecify
 // END specify
 

@@ -83,8 +83,8 @@ module brthold__th22st_1 (
 // area: one line an input, ( min:typ:max rise , min:typ:max fall ). The
 // values below are placeholders until that area writes them.
 specify
-    ( A +=> Z ) = ( 0:0:0 , 0:0:0 ) ;
-    ( B +=> Z ) = ( 0:0:0 , 0:0:0 ) ;
+    ( A +=> Z ) = ( 0.1991918000:0.1991918000:0.1991918000 , 0.2161458000:0.2161458000:0.2161458000 ) ;
+    ( B +=> Z ) = ( 0.2035755000:0.2035755000:0.2035755000 , 0.2014300000:0.2014300000:0.2014300000 ) ;
 endspecify
 // END specify
 

@@ -5,7 +5,7 @@
 # files), one line a corner:
 #   corner NAME rc RC deck FILE kitlib FILE celllib FILE celllib_corner C
 # deck: the kit's OpenRCX rule deck rules.openrcx.<PDK>.<rc>.calibre;
-# kitlib: the kit's sky130_fd_sc_hd__<liberty corner>.lib; celllib: our cell's
+# kitlib: the kit's sky130_fd_sc_hd__<liberty corner>.lib; celllib: the library's
 # Liberty at that corner when spec(liberty_corners) has it, else our tt
 # Liberty, named as a stand-in (celllib_corner tt) -- the slow-corner Liberty
 # is on the unmet list, and the timing report says so.

@@ -132,7 +132,7 @@ set rep [open $STA_REPORT w]
 puts $rep "# OpenSTA, routed block $STA_TOP, corner $CORNER, parasitics [file tail $STA_SPEF]"
 puts $rep "# Liberty: [file tail [dict get $row kitlib]], [file tail [dict get $row celllib]]"
 if {[dict get $row celllib_corner] ne $CORNER} {
-    puts $rep "# NOTE: no $CORNER Liberty of the brthold cell exists (the slow-corner Liberty is on the"
+    puts $rep "# NOTE: no $CORNER Liberty of the brthold cells exists (the slow-corner Liberty is on the"
     puts $rep "# unmet list); its [dict get $row celllib_corner] Liberty stands in, so these figures are not a sign-off figure."
 }
 close $rep

@@ -67,7 +67,10 @@ proc bv::klayout_drc {text top} {
 # netgen's report of the block comparison. Returns a dict:
 #   final   text after "Final result:"
 #   unique  1 when final is "Circuits match uniquely."
-#   properr 1 when "Property errors were found." occurs
+#   properr 1 when "Property errors were found." occurs, or (a hierarchical
+#           comparison, whose final line still says the circuits match)
+#           a subcell's "Netlists match uniquely with property errors." or
+#           the closing "The following cells had property errors:"
 #   flattened  cells netgen flattened because they had no match
 # Errors when there is no "Final result:" line or more than one.
 proc bv::lvs_report {text} {
@@ -90,7 +93,9 @@ proc bv::lvs_report {text} {
     }
     return [dict create final $final \
         unique [expr {$final eq "Circuits match uniquely."}] \
-        properr [expr {[string first "Property errors were found." $text] >= 0}] \
+        properr [expr {[string first "Property errors were found." $text] >= 0
+                       || [string first "match uniquely with property errors" $text] >= 0
+                       || [string first "had property errors" $text] >= 0}] \
         flattened [lsort -unique $flat]]
 }
 
