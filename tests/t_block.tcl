@@ -11,6 +11,7 @@ source [file join $::T(root) scripts block verdict.tcl]
 source [file join $::T(root) scripts block railcheck.tcl]
 source [file join $::T(root) scripts block whole.tcl]
 source [file join $::T(root) scripts block cells_check.tcl]
+source [file join $::T(root) scripts block nclpath.tcl]
 
 namespace eval ::tblk {}
 proc ::tblk::slurp {f} { set fh [open $f]; fconfigure $fh -translation binary; set t [read $fh]; close $fh; return $t }
@@ -174,6 +175,28 @@ test block/cells/liberty-lacks-one-cell {
     ::tblk::spit [file join $d l.lib] $t
     set o [must_fail tclsh $cs liberty [file join $d l.lib] $::T(root) {*}$::tblk::cells]
     expect_true {[regexp {no cell group brthold__th12_1} $o]} "th12 named"
+}
+
+# block-views: one cell's hand schematic missing; the Liberty cut short
+test block/step/views-schematic-removed {
+    set d [::tblk::stepdir views_nospice {}]
+    set spices {}
+    foreach c $::tblk::cells {
+        set n [exec tclsh [file join $::T(root) scripts lib cellinfo.tcl] [file join $::T(root) cells $c cell.tcl] name]
+        lappend spices [file join $::T(root) cells $c $n.spice]
+    }
+    lset spices 1 [file join $d none.spice]
+    set o [::tblk::make $::T(root) block-views $d fail BLOCK_CELL_SPICES=$spices]
+    expect_true {[regexp {block-views: missing \S*none\.spice} $o]} "the missing schematic is named"
+}
+test block/step/views-liberty-cut {
+    set d [::tblk::stepdir views_libcut {}]
+    set lib [file join $::T(root) lib brthold__tt_025C_1v80.lib]
+    if {[info exists ::env(BLOCK_LIBDIR)]} { set lib [file join $::env(BLOCK_LIBDIR) brthold__tt_025C_1v80.lib] }
+    file mkdir [file join $d lib]
+    file copy $lib [file join $d lib brthold__tt_025C_1v80.lib]
+    ::tblk::truncate [file join $d lib brthold__tt_025C_1v80.lib]
+    ::tblk::make $::T(root) block-views $d fail BLOCK_LIBDIR=[file join $d lib]
 }
 
 # ================================================================ rails: planted faults
@@ -746,6 +769,43 @@ test block/parse/sta-unparsable {
         if {![catch {bv::sta_summary $t}]} { error "accepted: [string range $t 0 60]" }
     }
 }
+# NCL path figures from OpenSTA's JSON paths (scripts/block/nclpath.tcl)
+proc ::tblk::pt {inst cell pin t} { return [dict create instance $inst cell $cell pin $pin arrival $t] }
+proc ::tblk::jpath {} {
+    return [dict create data_arrival_time 1.5e-9 slack 8.0e-9 source_path [list \
+        [::tblk::pt rx sky130_fd_sc_hd__dfxtp_1 rx/Q 0.3e-9] \
+        [::tblk::pt ua brthold__th22st_1 ua/A 0.3e-9] [::tblk::pt ua brthold__th22st_1 ua/Z 0.5e-9] \
+        [::tblk::pt uc brthold__th12_1 uc/B 0.5e-9] [::tblk::pt uc brthold__th12_1 uc/Z 0.6e-9] \
+        [::tblk::pt ub brthold__th22st_1 ub/A 0.6e-9] [::tblk::pt ub brthold__th22st_1 ub/Z 1.5e-9] \
+        [::tblk::pt ry sky130_fd_sc_hd__dfxtp_1 ry/D 1.5e-9]]]
+}
+test block/parse/ncl-path {
+    lassign [ncl::of_path [::tblk::jpath]] delay slack stages arcs
+    expect_near $delay 1.2 1e-9 1e-9 "NCL delay: data arrival less the launch Q arrival"
+    expect_near $slack 8.0 1e-9 1e-9 slack
+    expect_eq $stages {ua:brthold__th22st_1 uc:brthold__th12_1 ub:brthold__th22st_1} stages
+    expect_near [lindex [dict get $arcs uc] 1] 0.1 1e-9 1e-9 "uc arc"
+}
+test block/parse/ncl-greatest-arc-either-order {
+    # ua 0.2 ns, ub 0.9 ns: the greatest arc of th22st is ub's, in both orders
+    lassign [ncl::of_path [::tblk::jpath]] - - - arcs
+    set rev [dict create]
+    foreach k [lreverse [dict keys $arcs]] { dict set rev $k [dict get $arcs $k] }
+    foreach a [list $arcs $rev] {
+        lassign [ncl::worst_arc $a brthold__th22st_1] inst d
+        expect_eq $inst ub "greatest th22st arc ([dict keys $a])"
+        expect_near $d 0.9 1e-9 1e-9 "its delay"
+    }
+    expect_eq [ncl::worst_arc $arcs brthold__th23st_1] {} "a master not on the path"
+}
+test block/parse/ncl-path-malformed {
+    set p [::tblk::jpath]
+    foreach bad [list [dict remove $p slack] [dict set p source_path {}] \
+                     [dict set p source_path [list [dict create instance a cell b]]]] {
+        if {![catch {ncl::of_path $bad}]} { error "accepted: $bad" }
+    }
+}
+
 # rail report
 test block/parse/rails-report {
     set r [bv::rails_report "# h\nOK   a VGND met1 (0 0 1 1) net=VGND\nBAD  b VPWR met1 (0 0 1 1) net=VPWR: x\nrails: 2 instances, 2 supply pin shapes, 1 wrong\n"]

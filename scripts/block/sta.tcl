@@ -3,8 +3,8 @@
 # Environment: CORNER_TABLE (build/block/corners.txt), CORNER (its name),
 # STA_NETLIST (routed Verilog), STA_SDC, STA_SPEF, STA_TOP, STA_SUMMARY (the
 # summary the verdict reads), STA_REPORT (the readable report).
-# The corner's Liberty files come from the corner table: the kit's, and our
-# cell's (at ss our tt Liberty stands in; the summary says so).
+# The corner's Liberty files come from the corner table: the kit's, and the
+# library's (at ss its tt Liberty stands in; the summary says so).
 # The summary has one "endpoint setup|hold PIN SLACK" line an endpoint (ns),
 # OpenSTA's own "worst setup|hold WS", limit violation counts, the drivers
 # without parasitics, and the NCL paths' delays (ns, from OpenSTA's JSON path
@@ -72,28 +72,7 @@ proc path_json {args} {
     if {[llength $checks] != 1} { error "report_checks $args gave [llength $checks] paths, not 1" }
     return [lindex $checks 0]
 }
-# {delay slack stages arcs} of a JSON path; arcs: inst -> {master in->Z delay}
-proc ncl_of {p} {
-    set pts [dict get $p source_path]
-    if {![llength $pts]} { error "a path with no points" }
-    set t0 [dict get [lindex $pts 0] arrival]
-    set delay [expr {([dict get $p data_arrival_time] - $t0) * 1e9}]
-    set stages {}
-    set arcs [dict create]
-    set prev {}
-    foreach pt $pts {
-        set cell [dict get $pt cell]
-        set inst [dict get $pt instance]
-        if {[string match brthold__* $cell]} {
-            if {$prev ne "" && [dict get $prev instance] eq $inst} {
-                dict set arcs $inst [list $cell [expr {([dict get $pt arrival] - [dict get $prev arrival]) * 1e9}]]
-                lappend stages $inst:$cell
-            }
-        }
-        set prev $pt
-    }
-    return [list $delay [expr {[dict get $p slack] * 1e9}] $stages $arcs]
-}
+source [file join [file dirname [file normalize [info script]]] nclpath.tcl]
 if {[catch {
     set masters {}
     foreach c [get_cells *] {
@@ -109,18 +88,14 @@ if {[catch {
     }
     foreach pobj $eps {
         set pin [get_full_name $pobj]
-        lassign [ncl_of [path_json -to $pobj]] delay slack stages
+        lassign [ncl::of_path [path_json -to $pobj]] delay slack stages
         if {![llength $stages]} continue
         lappend sum [format "ncl_path %s %.5f %.5f %s" $pin $delay $slack [join $stages ,]]
     }
     foreach m $masters {
         set outs [get_pins -of_objects [get_cells -filter "ref_name == $m"] -filter "direction == output"]
-        lassign [ncl_of [path_json -through $outs]] delay slack stages arcs
-        set best {}
-        dict for {inst a} $arcs {
-            lassign $a am ad
-            if {$am eq $m && ($best eq "" || $ad > [lindex $best 1])} { set best [list $inst $ad] }
-        }
+        lassign [ncl::of_path [path_json -through $outs]] delay slack stages arcs
+        set best [ncl::worst_arc $arcs $m]
         if {$best eq ""} { error "the worst path through $m has no $m stage" }
         lappend sum [format "ncl_through %s %.5f %s %.5f %.5f" $m [lindex $best 1] [lindex $best 0] $delay $slack]
     }

@@ -165,6 +165,7 @@ proc ib::prepare {cellkey netlist corner out {pins all}} {
     # -- small-signal capacitance
     set d "* separate bench: small-signal input capacitance at 1 MHz\n[lc::header $corner tran]\n.include \"$netlist\"\n"
     set ctl ""
+    set opctl ""
     set want {}
     set nodeset {}
     set levels [dict create]
@@ -180,7 +181,8 @@ proc ib::prepare {cellkey netlist corner out {pins all}} {
             append d "VIN_$k in_$k 0 DC $lv AC 1\n"
             append d "[lc::inst $k $cname $ports $map]\n"
             append d "CL_$k z_$k 0 0.001p\n"
-            append ctl "let c_$k = -imag(i(VIN_$k))/(2*pi*1e6)\nlet vz_$k = real(v(z_$k))\nprint c_$k vz_$k\n"
+            append opctl "let vz_$k = v(z_$k)\nprint vz_$k\n"
+            append ctl "let c_$k = -imag(i(VIN_$k))/(2*pi*1e6)\nprint c_$k\n"
             lappend want c_$k vz_$k
             # Z held at 0 where the input alone does not set it (hysteresis)
             if {!$z1} { lappend nodeset "v(z_$k)=0" }
@@ -188,7 +190,8 @@ proc ib::prepare {cellkey netlist corner out {pins all}} {
     }
     append d "VDD vdd 0 $vdd\n"
     if {[llength $nodeset]} { append d ".nodeset [join $nodeset { }]\n" }
-    append d ".control\nac lin 1 1e6 1e6\n$ctl.endc\n.end\n"
+    # Z at the DC operating point (op), then the small-signal current (ac)
+    append d ".control\nop\n${opctl}ac lin 1 1e6 1e6\n$ctl.endc\n.end\n"
     lappend jobs [list capac $sdir $d]
     dict set wanted capac $want
 
