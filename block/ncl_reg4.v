@@ -13,7 +13,7 @@
 //            d_f0 = TH23(x_f0, x_f1, x_f2)  brthold__th23ss_1 (semi-static)
 //   bit 1  d1 = MAJ3(x3, x4, x5):
 //            d_t1 = TH23(x_t3, x_t4, x_t5)  brthold__th23cg_1 (complex gate)
-//            d_f1 = TH23(x_f3, x_f4, x_f5)  brthold__th23cg_1
+//            d_f1 = TH23(x_f3, x_f4, x_f5)  brthold__th23cglp_1 (complex gate, leakage-sized)
 //   bit 2  d2 = x6      bit 3  d3 = x7
 //   register, each bit and rail: o_r = TH22(d_r, ki)   brthold__th22st_1
 //   completion: c_i = TH12(o_t_i, o_f_i)                brthold__th12_1
@@ -66,7 +66,7 @@ module ncl_reg4 (clk, x_t, x_f, ki, q_t, q_f, ko, mj);
   brthold__th23st_1 um0t (.A(xt0), .B(xt1), .C(xt2), .Z(d_t0));
   brthold__th23ss_1 um0f (.A(xf0), .B(xf1), .C(xf2), .Z(d_f0));
   brthold__th23cg_1 um1t (.A(xt3), .B(xt4), .C(xt5), .Z(d_t1));
-  brthold__th23cg_1 um1f (.A(xf3), .B(xf4), .C(xf5), .Z(d_f1));
+  brthold__th23cglp_1 um1f (.A(xf3), .B(xf4), .C(xf5), .Z(d_f1));
 
   // ---------------------------------------------------------- the register
   brthold__th22st_1 ur0t (.A(d_t0), .B(kr), .Z(o_t0));

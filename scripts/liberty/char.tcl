@@ -37,9 +37,12 @@ source [file join [file dirname [info script]] common.tcl]
 namespace eval ch {
     # -- timeline of the arc bench (ns), set for each grid point from its slew
     # and load so that each run takes only the steps it needs. An event's
-    # window is the input ramp plus the cell's settling time S plus 25 ns a
-    # pF of load (the largest load settles within 1.5 ns in the first runs:
-    # Z's 20-80 % transition there is under 0.7 ns). S is twice the cell's
+    # window is the input ramp plus the cell's settling time S plus K ns a
+    # pF of load. K is 25 (the largest load settles within 1.5 ns in the
+    # first runs: Z's 20-80 % transition there is under 0.7 ns) unless the
+    # probe run finds the cell's greatest delay at the largest load needs
+    # more: the window there is at least twice that delay (the leakage-sized
+    # TH23, all devices at minimum width, needs it). S is twice the cell's
     # greatest delay at the smallest slew and load (a probe run, ch::probe),
     # at least 0.5 ns, rounded up to 0.1 ns: 0.5 ns was enough for TH23
     # static, whose delays there are under 0.26 ns, but the semi-static TH23's
@@ -71,10 +74,10 @@ namespace eval ch {
 
 proc ch::ramp {slew} { return [expr {$slew/0.6}] }   ;# 20-80 % time -> 0-100 % time
 proc ch::n {x} { return [format %.6g $x] }
-proc ch::timeline {slew load use_fall lag settle} {
+proc ch::timeline {slew load use_fall lag settle {kload 25.0}} {
     variable T
     set r [ramp $slew]
-    set w [expr {$r + $settle + 25.0*$load}]
+    set w [expr {$r + $settle + $kload*$load}]
     set tr_est [expr {0.03 + 11.0*$load}]
     set tmax [expr {min(0.02, max(0.001, $tr_est/10.0))}]
     set s_dn [expr {$T(p_up) + $w}]
@@ -104,7 +107,7 @@ proc ch::side_pwl {steps vdd} {
 }
 
 # The jobs of one cell; keeps what ch::finish needs in ch::st(OUT).
-proc ch::prepare {cellkey netlist corner out {settle 0.5} {probe_delay ""} {orig ""}} {
+proc ch::prepare {cellkey netlist corner out {settle 0.5} {probe_delay ""} {orig ""} {kload 25}} {
     global spec
     variable T
     variable st
@@ -136,8 +139,8 @@ proc ch::prepare {cellkey netlist corner out {settle 0.5} {probe_delay ""} {orig
     if {$orig eq ""} { set orig $netlist }
     set meta [dict create cell $cname cellkey $cellkey corner $corner vdd $vdd \
         netlist [lc::relpath $orig] slews $slews loads $loads \
-        bench [array get T] settle $settle probe_delay $probe_delay \
-        window "the input's ramp, then $settle ns plus 25 ns a pF of load" \
+        bench [array get T] settle $settle probe_delay $probe_delay kload $kload \
+        window "the input's ramp, then $settle ns plus $kload ns a pF of load" \
         arcs $decks]
 
     # -- arc decks
@@ -167,7 +170,7 @@ proc ch::prepare {cellkey netlist corner out {settle 0.5} {probe_delay ""} {orig
         for {set i 0} {$i < [llength $slews]} {incr i} {
             for {set j 0} {$j < [llength $loads]} {incr j} {
                 set k ${i}_$j
-                set tl [timeline [lindex $slews $i] [lindex $loads $j] $uf $lag $settle]
+                set tl [timeline [lindex $slews $i] [lindex $loads $j] $uf $lag $settle $kload]
                 dict with tl {}
                 foreach {pn v} [list r $ramp cl [lindex $loads $j] sup $s_up pup $p_up sdn $s_dn sdl $s_dn_lag pdn $p_dn ed $edge] {
                     append d "alterparam $pn=[n $v]\n"
@@ -287,8 +290,12 @@ proc ch::probe {cellkey netlist corner out} {
     set at [dict create s_up [dict get $tl s_up] s_dn [dict get $tl s_dn] s_dn_lag [dict get $tl s_dn_lag]]
     set r [dict get $tl ramp]; set e [dict get $tl edge]
     set pu [dict get $tl p_up]; set pd [dict get $tl p_dn]
-    set want {}
+    # every arc at the smallest load (the settling time S) and again at the
+    # largest (the window's time per pF of load, see ch::after_probe)
+    set lbig [lindex $spec(lib_loads) end]
+    set want {}; set wantbig {}
     set i 0
+    foreach pload [list $load $lbig] {
     foreach dk [la::decks $cell] {
         set p [dict get $dk pin]
         set map [dict create $p p_$i VGND 0 VNB 0 VPB vp VPWR vp $outpin z_$i]
@@ -307,27 +314,34 @@ proc ch::probe {cellkey netlist corner out} {
             append d "VS_${i}_$q s_${i}_$q 0 PWL($pts)\n"
         }
         append d "[lc::inst $i $cname $ports $map]\n"
-        append d "CL_$i z_$i 0 ${load}p\n"
+        append d "CL_$i z_$i 0 ${pload}p\n"
         append d ".meas tran dr_$i TRIG v(p_$i) VAL=$v50 RISE=1 TARG v(z_$i) VAL=$v50 RISE=1\n"
         append d ".meas tran df_$i TRIG v(p_$i) VAL=$v50 FALL=1 TARG v(z_$i) VAL=$v50 FALL=1\n"
-        lappend want dr_$i df_$i
+        if {$pload == $load} { lappend want dr_$i df_$i } else { lappend wantbig dr_$i df_$i }
         incr i
     }
+    }
     append d ".tran 1p [n [dict get $tl end]]n 0 [n [dict get $tl tmax]]n\n.end\n"
-    set st(probe,$out) [list $cellkey [list $orig $netlist] $corner $out $want]
+    set st(probe,$out) [list $cellkey [list $orig $netlist] $corner $out $want $wantbig $lbig]
     return [list probe [file join $out spice] $d [list ch::after_probe $out]]
 }
 proc ch::after_probe {out key result} {
     variable st
-    lassign $st(probe,$out) cellkey netlist corner out want
+    lassign $st(probe,$out) cellkey netlist corner out want wantbig lbig
     lassign $result status text
     if {$status ne "ok"} { set st(perr,$out) "probe: $text"; return {} }
-    if {[catch {lc::measures $text $want} m]} { set st(perr,$out) "probe: $m"; return {} }
+    if {[catch {lc::measures $text [concat $want $wantbig]} m]} { set st(perr,$out) "probe: $m"; return {} }
     set d0 0.0
     foreach w $want { set d0 [expr {max($d0, [dict get $m $w]*1e9)}] }
+    set dbig 0.0
+    foreach w $wantbig { set dbig [expr {max($dbig, [dict get $m $w]*1e9)}] }
     set settle [expr {max(0.5, ceil(2.0*$d0*10.0 - 1e-9)/10.0)}]
+    # time per pF of load in the window: 25 ns, or more where the cell's
+    # greatest delay at the largest load needs it (the window there must be
+    # at least twice that delay), rounded up to 5 ns
+    set kload [expr {max(25, int(ceil((2.0*$dbig - $settle)/$lbig/5.0 - 1e-9))*5)}]
     lassign $netlist orig copy
-    return [ch::prepare $cellkey $copy $corner $out [format %.1f $settle] [format %.4f $d0] $orig]
+    return [ch::prepare $cellkey $copy $corner $out [format %.1f $settle] [format %.4f $d0] $orig $kload]
 }
 
 # Read the logs of one cell's decks (results of lc::run_pool) and write

@@ -270,6 +270,9 @@ proc wl::cell {raw lefdir} {
     if {[dict exists $meta settle]} {
         lappend notes "settling time S [dict get $meta settle] ns (greatest delay in the probe run [dict get $meta probe_delay] ns)"
     }
+    if {[dict exists $meta kload]} {
+        lappend notes "window time per pF of load K [dict get $meta kload] ns"
+    }
     return [list $s $notes $meta]
 }
 
@@ -377,9 +380,11 @@ proc wl::library {raws {keep ""}} {
     append h "   edge; capacitance is their mean.\n"
     append h "   Internal power (pJ an event): VDD times the charge drawn from VPWR and VPB\n"
     append h "   over the event's window (the input's ramp, then the cell's settling time S\n"
-    append h "   plus 25 ns a pF of load; S is twice the cell's greatest delay at the\n"
+    append h "   plus K ns a pF of load; S is twice the cell's greatest delay at the\n"
     append h "   smallest slew and load in a probe run, at least 0.5 ns, rounded up to\n"
-    append h "   0.1 ns, and is given with the cell below), less C_load VDD^2 for a Z rise\n"
+    append h "   0.1 ns; K is 25, or more where twice the cell's greatest delay at the\n"
+    append h "   largest load in the probe run needs it, rounded up to 5; both are given\n"
+    append h "   with the cell below), less C_load VDD^2 for a Z rise\n"
     append h "   (the energy that charges the load, which a power tool counts as\n"
     append h "   switching power). The simulation of a grid point ends with its windows.\n"
     append h "   Leakage (nW): VDD times the currents of VPWR and VPB at a DC operating\n"
