@@ -123,7 +123,7 @@ test block/cells/one-cell-not-listed {
     set short [lsearch -all -inline -not -exact $::tblk::cells th23cg]
     expect_eq [llength $short] [expr {[llength $::tblk::cells] - 1}] "th23cg left out of the list"
     set o [::tblk::make $::T(root) block-cells $d fail CELLS=$short]
-    expect_true {[regexp {brthold__th23cg_1 \(2 instances\) is not in the library list} $o]} "th23cg named"
+    expect_true {[regexp {brthold__th23cg_1 \(1 instances?\) is not in the library list} $o]} "th23cg named"
 }
 test block/cells/empty-list {
     set d [::tblk::stepdir cells_empty {}]

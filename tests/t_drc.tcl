@@ -222,13 +222,13 @@ test drc/gate_verdict_items {
     lassign [gate_dir allzero {{tap magic} 0 {tap klayout} 0 {array magic} 0 {array klayout} 0}] pass lines
     expect_eq $pass 1 "all zero passes"
     foreach k {{tap magic} {tap klayout} {array magic} {array klayout}} {
-        set spec {{tap magic} 0 {tap klayout} 0 {array magic} 0 {array klayout} 0}
-        dict set spec $k 1
-        lassign [gate_dir one $spec] pass lines
+        set items {{tap magic} 0 {tap klayout} 0 {array magic} 0 {array klayout} 0}
+        dict set items $k 1
+        lassign [gate_dir one $items] pass lines
         expect_eq $pass 0 "one error in ($k) fails the gate"
         expect_eq [llength [lsearch -all -regexp $lines {^\s+\S+\s+\S+\s+\S+\s+FAIL}]] 1 "only ($k) fails: $lines"
-        dict set spec $k missing
-        lassign [gate_dir missing $spec] pass lines
+        dict set items $k missing
+        lassign [gate_dir missing $items] pass lines
         expect_eq $pass 0 "missing report for ($k) fails the gate"
     }
     # a report of the other harness does not count

@@ -41,8 +41,9 @@ namespace eval ch {
     # pF of load. K is 25 (the largest load settles within 1.5 ns in the
     # first runs: Z's 20-80 % transition there is under 0.7 ns) unless the
     # probe run finds the cell's greatest delay at the largest load needs
-    # more: the window there is at least twice that delay (the leakage-sized
-    # TH23, all devices at minimum width, needs it). S is twice the cell's
+    # more: the window there is at least three times that delay (with twice,
+    # the leakage-sized TH23, all devices at minimum width, lost most of its
+    # rise energy at the largest load: 3 fJ against 19 fJ). S is twice the cell's
     # greatest delay at the smallest slew and load (a probe run, ch::probe),
     # at least 0.5 ns, rounded up to 0.1 ns: 0.5 ns was enough for TH23
     # static, whose delays there are under 0.26 ns, but the semi-static TH23's
@@ -338,8 +339,8 @@ proc ch::after_probe {out key result} {
     set settle [expr {max(0.5, ceil(2.0*$d0*10.0 - 1e-9)/10.0)}]
     # time per pF of load in the window: 25 ns, or more where the cell's
     # greatest delay at the largest load needs it (the window there must be
-    # at least twice that delay), rounded up to 5 ns
-    set kload [expr {max(25, int(ceil((2.0*$dbig - $settle)/$lbig/5.0 - 1e-9))*5)}]
+    # at least three times that delay), rounded up to 5 ns
+    set kload [expr {max(25, int(ceil((3.0*$dbig - $settle)/$lbig/5.0 - 1e-9))*5)}]
     lassign $netlist orig copy
     return [ch::prepare $cellkey $copy $corner $out [format %.1f $settle] [format %.4f $d0] $orig $kload]
 }

@@ -382,7 +382,7 @@ proc wl::library {raws {keep ""}} {
     append h "   over the event's window (the input's ramp, then the cell's settling time S\n"
     append h "   plus K ns a pF of load; S is twice the cell's greatest delay at the\n"
     append h "   smallest slew and load in a probe run, at least 0.5 ns, rounded up to\n"
-    append h "   0.1 ns; K is 25, or more where twice the cell's greatest delay at the\n"
+    append h "   0.1 ns; K is 25, or more where three times the cell's greatest delay at the\n"
     append h "   largest load in the probe run needs it, rounded up to 5; both are given\n"
     append h "   with the cell below), less C_load VDD^2 for a Z rise\n"
     append h "   (the energy that charges the load, which a power tool counts as\n"
