@@ -42,33 +42,12 @@
 # To resize, edit the geometry below; tests and flow read only the .mag.
 
 set here [file dirname [file normalize [info script]]]
-if {[info exists ::env(TH22ST_MAG_DIR)]} { set outdir $::env(TH22ST_MAG_DIR) } else { set outdir $here }
-set cellname brthold__th22st_1
-
-# ---------------------------------------------------------------- helpers
-proc u {x} { return [expr {int(round($x * 200.0))}] }
-proc r {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
-# a column of 0.17 um contacts at x, one for each bottom edge in ys
-proc cstack {type x ys} {
-    foreach y $ys { r $type $x $y [expr {$x+0.17}] [expr {$y+0.17}] }
-}
+source [file join $here .. .. scripts magic draw_lib.tcl]
 
 set W  2.76   ;# cell width, 6 x 0.46
-set H  5.44   ;# two hd rows
 
-# draw into a new, empty cell (a name no file has), renamed before saving
-drc off
-units internal
-snap internal
-load __th22st_draw__
-
-# ---------------------------------------------------------------- wells
-r nwell -0.19 1.305 [expr {$W+0.19}] 4.135
-r pwell 0 -0.085 $W 1.10
-r pwell 0 4.34 $W 5.525
+# the cell's definition (cell.tcl: name, ports, height), scratch cell, wells
+draw_begin $here $W
 
 # ---------------------------------------------------------------- diffusion
 # bottom row: set stack (W 0.65) and reset stack (W 1.0) under A and B
@@ -105,9 +84,7 @@ foreach c [list $cZ $cA $cB] { r pfethvt $c 2.955 [expr {$c+0.15}] 3.375 }
 
 # ---------------------------------------------------------------- li1
 # rails
-r locali 0 -0.085 $W 0.085
-r locali 0 2.635 $W 2.805
-r locali 0 5.355 $W 5.525
+rail_li $W
 # bottom n: ZB (left), VGND (right, joined to the strap's li)
 r locali 1.12 0.295 1.45 0.805
 r locali 2.06 0.0 2.525 0.315
@@ -171,9 +148,7 @@ r polycont 2.355 1.075 2.525 1.245   ;# VGND strap bottom
 r polycont 2.355 4.19 2.525 4.36     ;# VGND strap top
 
 # ---------------------------------------------------------------- met1
-r metal1 0 -0.24 $W 0.24
-r metal1 0 2.48 $W 2.96
-r metal1 0 5.20 $W 5.68
+rail_met1 $W
 # ZB, bottom row: set stack contact -- ZBg pad -- reset stack contact, run
 # left of the A and B pads so met1 leaves the input pins free
 r metal1 0.42 0.39 1.43 0.62
@@ -187,10 +162,7 @@ r metal1 1.09 4.83 2.29 5.06
 
 # ---------------------------------------------------------------- mcon
 # rails, one every 0.46 um
-for {set i 0} {$i < 6} {incr i} {
-    set x [expr {0.145 + 0.46*$i}]
-    foreach y {-0.085 2.635 5.355} { r viali $x $y [expr {$x+0.17}] [expr {$y+0.17}] }
-}
+rail_mcon $W
 r viali 1.20 0.42 1.37 0.59          ;# ZB bottom n
 r viali 0.45 1.885 0.62 2.055        ;# ZB ZBg bottom pad
 r viali 2.06 1.885 2.23 2.055        ;# ZB bottom p
@@ -202,50 +174,15 @@ r viali 1.15 4.86 1.32 5.03          ;# hn1
 r viali 2.06 4.86 2.23 5.03          ;# hn1
 
 # ---------------------------------------------------------------- labels and ports
-# port order and indices from cells/th22st/cell.tcl
-source [file join $here cell.tcl]
-set idx 0
-foreach p [dict get $cell ports] { dict set portidx $p [incr idx] }
-
-# Each label is made a port as soon as it is placed, with the box on it
-# alone (port make refuses a box holding two labels), so no label box may
-# overlap another: the supply labels are small squares like the kit's.
-proc lab {name layer x1 y1 x2 y2 use class} {
-    global portidx
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name FreeSans [u 0.1] 0 0 0 c $layer
-    port make [dict get $portidx $name]
-    port use $use
-    port class $class
-}
-foreach p [dict get $cell inputs]  { set cls($p) input }
-foreach p [dict get $cell outputs] { set cls($p) output }
+# (port indices and classes from cell.tcl, read by draw_begin)
 lab A     locali 1.355 1.075 1.525 1.245 signal $cls(A)
 lab B     locali 1.845 1.075 2.015 1.245 signal $cls(B)
 lab Z     locali 0.175 3.40 0.345 3.57   signal $cls(Z)
-lab VGND  metal1 0.605 -0.085 0.775 0.085 ground bidirectional
-lab VGND  metal1 0.605 5.355 0.775 5.525  ground bidirectional
-lab VPWR  metal1 0.605 2.635 0.775 2.805  power  bidirectional
-lab VPB   nwell  0.145 2.635 0.315 2.805  power  bidirectional
-lab VNB   pwell  0.145 -0.085 0.315 0.085 ground bidirectional
-lab VNB   pwell  0.145 5.355 0.315 5.525 ground bidirectional
+supply_labels
 
 # ---------------------------------------------------------------- properties
-proc ib {args} { set o {}; foreach v $args { lappend o [u $v] }; return $o }
-property FIXED_BBOX [ib 0 0 $W $H]
-property LEFsite brthold_dbl
-property LEFclass CORE
-property LEFsymmetry "X Y"
 # implant and hvtp extents: full-width bands as in cells/th23st (nsdm
 # -0.19..1.015, psdm 1.355..2.91, hvtp 1.25..2.72 in each row in the kit's hd
 # cells), mirrored for the flipped top row; hvtp in the top row only, whose
 # pfets are all hvt.
-property MASKHINTS_NSDM {*}[ib 0 -0.19 $W 1.015] {*}[ib 0 4.425 $W 5.63]
-property MASKHINTS_PSDM {*}[ib 0 1.355 $W 4.085]
-property MASKHINTS_HVTP {*}[ib 0 2.72 $W 4.19]
-
-select clear
-cellname rename __th22st_draw__ $cellname
-save [file join $outdir $cellname.mag]
-puts "wrote [file join $outdir $cellname.mag]"
-quit -noprompt
+draw_end $W 2.72 4.19

@@ -68,36 +68,15 @@
 # To resize, edit the geometry below; tests and flow read only the .mag.
 
 set here [file dirname [file normalize [info script]]]
-if {[info exists ::env(TH23CGLP_MAG_DIR)]} { set outdir $::env(TH23CGLP_MAG_DIR) } else { set outdir $here }
-set cellname brthold__th23cglp_1
-
-# ---------------------------------------------------------------- helpers
-proc u {x} { return [expr {int(round($x * 200.0))}] }
-proc r {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
-# 0.17 um contact squares at x, one for each bottom edge in ys
-proc cstack {type x ys} {
-    foreach y $ys { r $type $x $y [expr {$x+0.17}] [expr {$y+0.17}] }
-}
+source [file join $here .. .. scripts magic draw_lib.tcl]
 
 set W  4.14   ;# cell width, 9 x 0.46
-set H  5.44   ;# two hd rows
 
 # columns (left edge of each 0.15 um poly)
 set c1 0.42; set c2 1.08; set c3 1.57; set c4 2.08; set c5 2.59; set c6 3.08
 
-# draw into a new, empty cell (a name no file has), renamed before saving
-drc off
-units internal
-snap internal
-load __th23cglp_draw__
-
-# ---------------------------------------------------------------- wells
-r nwell -0.19 1.305 [expr {$W+0.19}] 4.135
-r pwell 0 -0.085 $W 1.10
-r pwell 0 4.34 $W 5.525
+# the cell's definition (cell.tcl: name, ports, height), scratch cell, wells
+draw_begin $here $W
 
 # ---------------------------------------------------------------- diffusion
 # one W = 0.42 strip a row
@@ -167,9 +146,7 @@ r polycont 3.07 1.075 3.24 1.245    ;# ZB c6 (MN10, MP9)
 
 # ---------------------------------------------------------------- li1
 # rails (VGND bottom and top); VPWR li1 only as a stub at the left edge
-r locali 0 -0.085 $W 0.085
-r locali 0 5.355 $W 5.525
-r locali 0 2.635 0.445 2.805
+rail_li $W {{0 0.445}}
 # XN
 r locali 0.195 0.255 0.365 1.245     ;# k01 ZB, up into the ZB bus
 r locali 0.74  0.28  0.91  0.61      ;# k12 pn1
@@ -212,11 +189,7 @@ r locali 3.285 4.83  3.455 5.44      ;# k6e VGND
 r locali 3.795 -0.085 3.965 5.525
 
 # ---------------------------------------------------------------- mcon
-set nsite [expr {int(round($W / 0.46))}]
-for {set i 0} {$i < $nsite} {incr i} {
-    set x [expr {0.145 + 0.46*$i}]
-    foreach y {-0.085 5.355} { r viali $x $y [expr {$x+0.17}] [expr {$y+0.17}] }
-}
+rail_mcon $W {-0.085 5.355}
 r viali 0.145 2.635 0.315 2.805      ;# VPWR stub
 r viali 0.74  0.41 0.91  0.58        ;# pn1 XN k12
 r viali 2.285 0.41 2.455 0.58        ;# pn1 XN k45
@@ -231,9 +204,7 @@ r viali 0.855 4.86 1.025 5.03        ;# pn2 YN k12
 r viali 2.795 4.86 2.965 5.03        ;# pn2 YN k56
 
 # ---------------------------------------------------------------- met1
-r metal1 0 -0.24 $W 0.24
-r metal1 0 2.48 $W 2.96
-r metal1 0 5.20 $W 5.68
+rail_met1 $W
 r metal1 0.68  0.38 2.515 0.61       ;# pn1
 r metal1 0.135 1.58  1.515 1.81      ;# pp4
 r metal1 2.825 1.855 3.055 2.48      ;# VPWR stub of XP k56
@@ -242,51 +213,16 @@ r metal1 1.225 3.665 2.515 3.895     ;# pp2
 r metal1 0.795 4.83 3.025 5.06       ;# pn2
 
 # ---------------------------------------------------------------- labels and ports
-# port order and indices from cells/th23cglp/cell.tcl
-source [file join $here cell.tcl]
-set idx 0
-foreach p [dict get $cell ports] { dict set portidx $p [incr idx] }
-
-# Each label is made a port as soon as it is placed, with the box on it
-# alone (port make refuses a box holding two labels), so no label box may
-# overlap another.
-proc lab {name layer x1 y1 x2 y2 use class} {
-    global portidx
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name FreeSans [u 0.1] 0 0 0 c $layer
-    port make [dict get $portidx $name]
-    port use $use
-    port class $class
-}
-foreach p [dict get $cell inputs]  { set cls($p) input }
-foreach p [dict get $cell outputs] { set cls($p) output }
+# (port indices and classes from cell.tcl, read by draw_begin)
 lab A     locali 0.40 2.14 0.57 2.31       signal $cls(A)
 lab B     locali 1.08 2.14 1.25 2.31       signal $cls(B)
 lab C     locali 2.00 2.675 2.17 2.845     signal $cls(C)
 lab Z     locali 3.285 1.95 3.455 2.12   signal $cls(Z)
-lab VGND  metal1 0.605 -0.085 0.775 0.085 ground bidirectional
-lab VGND  metal1 0.605 5.355 0.775 5.525  ground bidirectional
-lab VPWR  metal1 0.605 2.635 0.775 2.805  power  bidirectional
-lab VPB   nwell  1.065 2.635 1.235 2.805  power  bidirectional
-lab VNB   pwell  0.145 -0.085 0.315 0.085 ground bidirectional
-lab VNB   pwell  0.145 5.355 0.315 5.525  ground bidirectional
+supply_labels 1.065
 
 # ---------------------------------------------------------------- properties
-proc ib {args} { set o {}; foreach v $args { lappend o [u $v] }; return $o }
-property FIXED_BBOX [ib 0 0 $W $H]
-property LEFsite brthold_dbl
-property LEFclass CORE
-property LEFsymmetry "X Y"
 # implant bands as in the kit's hd cells (nsdm -0.19..1.015, psdm
 # 1.355..2.91 in each row, mirrored for the flipped top row); hvtp over the
 # bottom row's pfets (all hvt) as the kit's hvtp band (1.25..2.72); the top
 # row's one hvt pfet (MP4) gets the hvtp Magic grows around its gate.
-property MASKHINTS_NSDM {*}[ib 0 -0.19 $W 1.015] {*}[ib 0 4.425 $W 5.63]
-property MASKHINTS_PSDM {*}[ib 0 1.355 $W 4.085]
-property MASKHINTS_HVTP {*}[ib 0 1.25 $W 2.72]
-
-select clear
-cellname rename __th23cglp_draw__ $cellname
-save [file join $outdir $cellname.mag]
-puts "wrote [file join $outdir $cellname.mag]"
-quit -noprompt
+draw_end $W 1.25 2.72

@@ -55,30 +55,12 @@
 # To resize, edit the geometry below; tests and flow read only the .mag.
 
 set here [file dirname [file normalize [info script]]]
-if {[info exists ::env(TH23SS_MAG_DIR)]} { set outdir $::env(TH23SS_MAG_DIR) } else { set outdir $here }
-set cellname brthold__th23ss_1
-
-# ---------------------------------------------------------------- helpers
-proc u {x} { return [expr {int(round($x * 200.0))}] }
-proc r {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
-# a 0.17 um contact with its lower left corner at x y
-proc c17 {type x y} { r $type $x $y [expr {$x+0.17}] [expr {$y+0.17}] }
+source [file join $here .. .. scripts magic draw_lib.tcl]
 
 set W  3.22   ;# cell width, 7 x 0.46
-set H  5.44   ;# two hd rows
 
-drc off
-units internal
-snap internal
-load __th23ss_draw__
-
-# ---------------------------------------------------------------- wells
-r nwell -0.19 1.305 [expr {$W+0.19}] 4.135
-r pwell 0 -0.085 $W 1.10
-r pwell 0 4.34 $W 5.525
+# the cell's definition (cell.tcl: name, ports, height), scratch cell, wells
+draw_begin $here $W
 
 # ================================================================ bottom row
 # ---------------------------------------------------------------- diffusion
@@ -192,18 +174,10 @@ r locali 0.91 4.11 1.08 4.44            ;# ZB gate contact
 r locali 0.91 4.19 2.565 4.36           ;# ZB track from the ZB column
 
 # ================================================================ rails
-r locali 0 -0.085 $W 0.085              ;# VGND
-r locali 0 5.355 $W 5.525               ;# VGND
-r locali 0 2.635 2.225 2.805            ;# VPWR, left of the ZB crossing
-r locali 2.735 2.635 $W 2.805           ;# VPWR, right of it
-r metal1 0 -0.24 $W 0.24
-r metal1 0 2.48 $W 2.96
-r metal1 0 5.20 $W 5.68
-for {set i 0} {$i < 7} {incr i} {
-    set x [expr {0.145 + 0.46*$i}]
-    foreach y {-0.085 5.355} { c17 viali $x $y }
-    if {$i != 5} { c17 viali $x 2.635 }        ;# i = 5 is over the ZB gap
-}
+# VPWR li1 left and right of the ZB crossing
+rail_li $W [list {0 2.225} [list 2.735 $W]]
+rail_met1 $W
+rail_mcon $W {-0.085 5.355 2.635} {{5 2.635}}   ;# site 5 is over the ZB gap
 
 # VGND strap: poly from the bottom rail to the top rail, right edge
 r poly 2.825 0.155 2.975 5.285
@@ -215,50 +189,15 @@ r locali 2.815 0.0 2.985 0.485
 r locali 2.815 4.955 2.985 5.44
 
 # ---------------------------------------------------------------- labels and ports
-# port order and indices from cells/th23ss/cell.tcl
-source [file join $here cell.tcl]
-set idx 0
-foreach p [dict get $cell ports] { dict set portidx $p [incr idx] }
-
-# Each label is made a port as soon as it is placed, with the box on it
-# alone (port make refuses a box holding two labels), so no label box may
-# overlap another: the supply labels are small squares like the kit's.
-proc lab {name layer x1 y1 x2 y2 use class} {
-    global portidx
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name FreeSans [u 0.1] 0 0 0 c $layer
-    port make [dict get $portidx $name]
-    port use $use
-    port class $class
-}
-foreach p [dict get $cell inputs]  { set cls($p) input }
-foreach p [dict get $cell outputs] { set cls($p) output }
+# (port indices and classes from cell.tcl, read by draw_begin)
 lab A     locali 1.26 1.075 1.43 1.245    signal $cls(A)
 lab B     locali 1.00 1.495 1.17 1.665    signal $cls(B)
 lab C     locali 1.40 1.835 1.57 2.005    signal $cls(C)
 lab Z     locali 0.57 4.00 0.74 4.17      signal $cls(Z)
-lab VGND  metal1 0.605 -0.085 0.775 0.085 ground bidirectional
-lab VGND  metal1 0.605 5.355 0.775 5.525  ground bidirectional
-lab VPWR  metal1 0.605 2.635 0.775 2.805  power  bidirectional
-lab VPB   nwell  0.145 2.635 0.315 2.805  power  bidirectional
-lab VNB   pwell  0.145 -0.085 0.315 0.085 ground bidirectional
-lab VNB   pwell  0.145 5.355 0.315 5.525  ground bidirectional
+supply_labels
 
 # ---------------------------------------------------------------- properties
-proc ib {args} { set o {}; foreach v $args { lappend o [u $v] }; return $o }
-property FIXED_BBOX [ib 0 0 $W $H]
-property LEFsite brthold_dbl
-property LEFclass CORE
-property LEFsymmetry "X Y"
 # implant and hvtp extents: full-width bands as in the kit's hd cells (nsdm
 # -0.19..1.015, psdm 1.355..2.91, hvtp 1.25..2.72 in each row), mirrored for
 # the flipped top row; only the top row's pfets are hvt.
-property MASKHINTS_NSDM {*}[ib 0 -0.19 $W 1.015] {*}[ib 0 4.425 $W 5.63]
-property MASKHINTS_PSDM {*}[ib 0 1.355 $W 4.085]
-property MASKHINTS_HVTP {*}[ib 0 2.72 $W 4.19]
-
-select clear
-cellname rename __th23ss_draw__ $cellname
-save [file join $outdir $cellname.mag]
-puts "wrote [file join $outdir $cellname.mag]"
-quit -noprompt
+draw_end $W 2.72 4.19

@@ -40,33 +40,12 @@
 # To resize, edit the geometry below; tests and flow read only the .mag.
 
 set here [file dirname [file normalize [info script]]]
-if {[info exists ::env(TH23ST_MAG_DIR)]} { set outdir $::env(TH23ST_MAG_DIR) } else { set outdir $here }
-set cellname brthold__th23st_1
-
-# ---------------------------------------------------------------- helpers
-proc u {x} { return [expr {int(round($x * 200.0))}] }
-proc r {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
-# a column of 0.17 um contacts at x, one for each bottom edge in ys
-proc cstack {type x ys} {
-    foreach y $ys { r $type $x $y [expr {$x+0.17}] [expr {$y+0.17}] }
-}
+source [file join $here .. .. scripts magic draw_lib.tcl]
 
 set W  5.06   ;# cell width, 11 x 0.46
-set H  5.44   ;# two hd rows
 
-# draw into a new, empty cell (a name no file has), renamed before saving
-drc off
-units internal
-snap internal
-load __th23st_draw__
-
-# ---------------------------------------------------------------- wells
-r nwell -0.19 1.305 [expr {$W+0.19}] 4.135
-r pwell 0 -0.085 $W 1.10
-r pwell 0 4.34 $W 5.525
+# the cell's definition (cell.tcl: name, ports, height), scratch cell, wells
+draw_begin $here $W
 
 # ---------------------------------------------------------------- diffusion
 # BN: W=0.65 nfets, bottom row
@@ -118,9 +97,7 @@ r pfethvt $c7 2.955 [expr {$c7+0.15}] 3.955
 
 # ---------------------------------------------------------------- li1
 # rails
-r locali 0 -0.085 $W 0.085
-r locali 0 2.635 $W 2.805
-r locali 0 5.355 $W 5.525
+rail_li $W
 # BN contacts (licons at y 0.315 and 0.655; k3 one licon at 0.335).
 # A licon at a strip end is 0.04 inside the diffusion sideways, so it sits
 # 0.06 inside at top and bottom; li beside a licon reaches 0.08 past it
@@ -197,9 +174,7 @@ r polycont 4.655 0.235 4.825 0.405   ;# VGND strap bottom
 r polycont 4.655 5.035 4.825 5.205   ;# VGND strap top
 
 # ---------------------------------------------------------------- met1
-r metal1 0 -0.24 $W 0.24
-r metal1 0 2.48 $W 2.96
-r metal1 0 5.20 $W 5.68
+rail_met1 $W
 # sn1: BN k0 -- BN k2
 r metal1 0.115 0.39 1.305 0.62
 # ZB, bottom row: BP k0 -- BN k3 -- c7 bottom contact
@@ -214,10 +189,7 @@ r metal1 4.225 4.16 4.515 5.06
 
 # ---------------------------------------------------------------- mcon
 # rails, one every 0.46 um
-for {set i 0} {$i < 11} {incr i} {
-    set x [expr {0.145 + 0.46*$i}]
-    foreach y {-0.085 2.635 5.355} { r viali $x $y [expr {$x+0.17}] [expr {$y+0.17}] }
-}
+rail_mcon $W
 r viali 0.175 0.42 0.345 0.59        ;# sn1 k0
 r viali 1.075 0.42 1.245 0.59        ;# sn1 k2
 r viali 1.525 0.42 1.695 0.59        ;# ZB BN k3
@@ -231,50 +203,15 @@ r viali 2.025 4.86 2.195 5.03        ;# ZB TN k4
 r viali 4.285 4.19 4.455 4.36        ;# ZB c7 top pad
 
 # ---------------------------------------------------------------- labels and ports
-# port order and indices from cells/th23st/cell.tcl
-source [file join $here cell.tcl]
-set idx 0
-foreach p [dict get $cell ports] { dict set portidx $p [incr idx] }
-
-# Each label is made a port as soon as it is placed, with the box on it
-# alone (port make refuses a box holding two labels), so no label box may
-# overlap another: the supply labels are small squares like the kit's.
-proc lab {name layer x1 y1 x2 y2 use class} {
-    global portidx
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name FreeSans [u 0.1] 0 0 0 c $layer
-    port make [dict get $portidx $name]
-    port use $use
-    port class $class
-}
-foreach p [dict get $cell inputs]  { set cls($p) input }
-foreach p [dict get $cell outputs] { set cls($p) output }
+# (port indices and classes from cell.tcl, read by draw_begin)
 lab A     locali 1.30 1.075 1.47 1.245     signal $cls(A)
 lab B     locali 1.30 4.16 1.47 4.33      signal $cls(B)
 lab C     locali 1.30 3.82 1.47 3.99      signal $cls(C)
 lab Z     locali 3.945 3.40 4.115 3.57    signal $cls(Z)
-lab VGND  metal1 0.605 -0.085 0.775 0.085 ground bidirectional
-lab VGND  metal1 0.605 5.355 0.775 5.525  ground bidirectional
-lab VPWR  metal1 0.605 2.635 0.775 2.805  power  bidirectional
-lab VPB   nwell  0.145 2.635 0.315 2.805  power  bidirectional
-lab VNB   pwell  0.145 -0.085 0.315 0.085 ground bidirectional
-lab VNB   pwell  0.145 5.355 0.315 5.525 ground bidirectional
+supply_labels
 
 # ---------------------------------------------------------------- properties
-proc ib {args} { set o {}; foreach v $args { lappend o [u $v] }; return $o }
-property FIXED_BBOX [ib 0 0 $W $H]
-property LEFsite brthold_dbl
-property LEFclass CORE
-property LEFsymmetry "X Y"
 # implant and hvtp extents: full-width bands as in the kit's hd cells (nsdm
 # -0.19..1.015, psdm 1.355..2.91, hvtp 1.25..2.72 in each row), mirrored for
 # the flipped top row, so the cell abuts the kit tap and its own mirror.
-property MASKHINTS_NSDM {*}[ib 0 -0.19 $W 1.015] {*}[ib 0 4.425 $W 5.63]
-property MASKHINTS_PSDM {*}[ib 0 1.355 $W 4.085]
-property MASKHINTS_HVTP {*}[ib 0 2.72 $W 4.19]
-
-select clear
-cellname rename __th23st_draw__ $cellname
-save [file join $outdir $cellname.mag]
-puts "wrote [file join $outdir $cellname.mag]"
-quit -noprompt
+draw_end $W 2.72 4.19
