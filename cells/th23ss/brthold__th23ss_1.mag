@@ -1,15 +1,15 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797502076
+timestamp 1797495911
 << nwell >>
-rect -38 261 774 827
+rect -38 261 682 827
 << pwell >>
-rect 0 868 736 1105
-rect 0 -17 736 220
+rect 0 868 644 1105
+rect 0 -17 644 220
 << nmos >>
-rect 80 911 110 1041
-rect 175 957 575 1041
+rect 159 911 189 1041
+rect 268 957 468 1041
 rect 80 47 110 177
 rect 166 47 196 177
 rect 266 47 296 177
@@ -20,22 +20,22 @@ rect 266 297 296 497
 rect 352 297 382 497
 rect 438 297 468 497
 << pmoshvt >>
-rect 80 591 110 791
+rect 159 591 189 791
 rect 268 591 468 675
 << ndiff >>
-rect 27 1021 80 1041
-rect 27 987 35 1021
-rect 69 987 80 1021
-rect 27 911 80 987
-rect 110 1021 175 1041
-rect 110 987 121 1021
-rect 155 987 175 1021
-rect 110 957 175 987
-rect 575 1016 628 1041
-rect 575 982 586 1016
-rect 620 982 628 1016
-rect 575 957 628 982
-rect 110 911 160 957
+rect 106 1021 159 1041
+rect 106 987 114 1021
+rect 148 987 159 1021
+rect 106 911 159 987
+rect 189 1021 268 1041
+rect 189 987 200 1021
+rect 234 987 268 1021
+rect 189 957 268 987
+rect 468 1016 521 1041
+rect 468 982 479 1016
+rect 513 982 521 1016
+rect 468 957 521 982
+rect 189 911 242 957
 rect 27 165 80 177
 rect 27 131 35 165
 rect 69 131 80 165
@@ -64,18 +64,18 @@ rect 468 67 479 101
 rect 513 67 521 101
 rect 468 47 521 67
 << pdiff >>
-rect 27 717 80 791
-rect 27 683 35 717
-rect 69 683 80 717
-rect 27 649 80 683
-rect 27 615 35 649
-rect 69 615 80 649
-rect 27 591 80 615
-rect 110 675 163 791
-rect 110 649 268 675
-rect 110 615 121 649
-rect 155 615 268 649
-rect 110 591 268 615
+rect 106 717 159 791
+rect 106 683 114 717
+rect 148 683 159 717
+rect 106 649 159 683
+rect 106 615 114 649
+rect 148 615 159 649
+rect 106 591 159 615
+rect 189 675 242 791
+rect 189 649 268 675
+rect 189 615 200 649
+rect 234 615 268 649
+rect 189 591 268 615
 rect 468 650 521 675
 rect 468 616 479 650
 rect 513 616 521 650
@@ -91,9 +91,9 @@ rect 468 451 479 485
 rect 513 451 521 485
 rect 468 297 521 451
 << ndiffc >>
-rect 35 987 69 1021
-rect 121 987 155 1021
-rect 586 982 620 1016
+rect 114 987 148 1021
+rect 200 987 234 1021
+rect 479 982 513 1016
 rect 35 131 69 165
 rect 35 63 69 97
 rect 121 67 155 101
@@ -102,32 +102,32 @@ rect 221 63 255 97
 rect 307 67 341 101
 rect 479 67 513 101
 << pdiffc >>
-rect 35 683 69 717
-rect 35 615 69 649
-rect 121 615 155 649
+rect 114 683 148 717
+rect 114 615 148 649
+rect 200 615 234 649
 rect 479 616 513 650
 rect 221 451 255 485
 rect 479 451 513 485
 << poly >>
-rect 80 1041 110 1067
-rect 175 1041 575 1067
-rect 175 931 575 957
-rect 80 888 110 911
-rect 80 872 147 888
-rect 80 838 103 872
-rect 137 838 147 872
-rect 80 822 147 838
-rect 80 791 110 822
+rect 159 1041 189 1067
+rect 268 1041 468 1067
+rect 553 1041 607 1057
+rect 553 1007 563 1041
+rect 597 1007 607 1041
+rect 553 991 607 1007
+rect 268 931 468 957
+rect 159 888 189 911
+rect 159 872 226 888
+rect 159 838 182 872
+rect 216 838 226 872
+rect 159 822 226 838
+rect 159 791 189 822
 rect 268 756 339 931
-rect 645 872 699 888
-rect 645 838 655 872
-rect 689 838 699 872
-rect 645 822 699 838
 rect 268 722 289 756
 rect 323 722 339 756
 rect 268 701 339 722
 rect 268 675 468 701
-rect 80 565 110 591
+rect 159 565 189 591
 rect 268 565 468 591
 rect 266 497 296 523
 rect 352 497 382 523
@@ -160,26 +160,26 @@ rect 438 199 492 215
 rect 266 177 296 199
 rect 352 177 382 199
 rect 438 177 468 199
-rect 657 97 687 822
-rect 645 81 699 97
-rect 645 47 655 81
-rect 689 47 699 81
+rect 565 97 595 991
+rect 553 81 607 97
+rect 553 47 563 81
+rect 597 47 607 81
 rect 80 21 110 47
 rect 166 21 196 47
 rect 266 21 296 47
 rect 352 21 382 47
 rect 438 21 468 47
-rect 645 31 699 47
+rect 553 31 607 47
 << polycont >>
-rect 103 838 137 872
-rect 655 838 689 872
+rect 563 1007 597 1041
+rect 182 838 216 872
 rect 289 722 323 756
 rect 132 367 166 401
 rect 78 215 112 249
 rect 252 215 286 249
 rect 350 215 384 249
 rect 448 215 482 249
-rect 655 47 689 81
+rect 563 47 597 81
 << locali >>
 rect 0 1071 29 1105
 rect 63 1071 121 1105
@@ -188,28 +188,26 @@ rect 247 1071 305 1105
 rect 339 1071 397 1105
 rect 431 1071 489 1105
 rect 523 1071 581 1105
-rect 615 1071 673 1105
-rect 707 1071 736 1105
-rect 35 1021 69 1037
-rect 35 756 69 987
-rect 121 1021 155 1071
-rect 121 971 155 987
-rect 103 872 137 888
-rect 479 872 513 1032
-rect 586 1016 620 1032
-rect 586 872 620 982
-rect 137 838 620 872
-rect 655 872 689 1071
-rect 103 822 137 838
-rect 35 722 289 756
+rect 615 1071 644 1105
+rect 114 1021 148 1037
+rect 114 756 148 987
+rect 200 1021 234 1071
+rect 563 1041 597 1071
+rect 200 971 234 987
+rect 479 1016 513 1032
+rect 563 991 597 1007
+rect 182 872 216 888
+rect 479 872 513 982
+rect 216 838 513 872
+rect 182 822 216 838
+rect 114 722 289 756
 rect 323 722 339 756
-rect 35 717 69 722
-rect 35 649 69 683
-rect 35 599 69 615
-rect 121 649 155 665
-rect 121 561 155 615
+rect 114 717 148 722
+rect 114 649 148 683
+rect 114 599 148 615
+rect 200 649 234 665
+rect 200 561 234 615
 rect 479 650 513 838
-rect 655 822 689 838
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -219,8 +217,7 @@ rect 431 527 445 561
 rect 221 485 255 527
 rect 479 485 513 616
 rect 547 527 581 561
-rect 615 527 673 561
-rect 707 527 736 561
+rect 615 527 644 561
 rect 463 451 479 485
 rect 513 454 550 485
 rect 513 451 516 454
@@ -254,8 +251,8 @@ rect 307 116 341 117
 rect 307 51 341 67
 rect 479 101 513 117
 rect 479 17 513 67
-rect 655 81 689 97
-rect 655 17 689 47
+rect 563 81 597 97
+rect 563 17 597 47
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -263,8 +260,7 @@ rect 247 -17 305 17
 rect 339 -17 397 17
 rect 431 -17 489 17
 rect 523 -17 581 17
-rect 615 -17 673 17
-rect 707 -17 736 17
+rect 615 -17 644 17
 << viali >>
 rect 29 1071 63 1105
 rect 121 1071 155 1105
@@ -273,14 +269,12 @@ rect 305 1071 339 1105
 rect 397 1071 431 1105
 rect 489 1071 523 1105
 rect 581 1071 615 1105
-rect 673 1071 707 1105
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
 rect 305 527 339 561
 rect 397 527 431 561
 rect 581 527 615 561
-rect 673 527 707 561
 rect 516 420 550 454
 rect 35 97 69 116
 rect 35 82 69 97
@@ -295,9 +289,8 @@ rect 305 -17 339 17
 rect 397 -17 431 17
 rect 489 -17 523 17
 rect 581 -17 615 17
-rect 673 -17 707 17
 << metal1 >>
-rect 0 1105 736 1136
+rect 0 1105 644 1136
 rect 0 1071 29 1105
 rect 63 1071 121 1105
 rect 155 1071 213 1105
@@ -305,19 +298,17 @@ rect 247 1071 305 1105
 rect 339 1071 397 1105
 rect 431 1071 489 1105
 rect 523 1071 581 1105
-rect 615 1071 673 1105
-rect 707 1071 736 1105
-rect 0 1040 736 1071
-rect 0 561 736 592
+rect 615 1071 644 1105
+rect 0 1040 644 1071
+rect 0 561 644 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
 rect 247 527 305 561
 rect 339 527 397 561
 rect 431 527 581 561
-rect 615 527 673 561
-rect 707 527 736 561
-rect 0 496 736 527
+rect 615 527 644 561
+rect 0 496 644 527
 rect 504 454 562 460
 rect 504 420 516 454
 rect 550 420 562 454
@@ -331,7 +322,7 @@ rect 295 116 562 122
 rect 295 82 307 116
 rect 341 82 562 116
 rect 295 76 562 82
-rect 0 17 736 48
+rect 0 17 644 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -339,9 +330,8 @@ rect 247 -17 305 17
 rect 339 -17 397 17
 rect 431 -17 489 17
 rect 523 -17 581 17
-rect 615 -17 673 17
-rect 707 -17 736 17
-rect 0 -48 736 -17
+rect 615 -17 644 17
+rect 0 -48 644 -17
 << labels >>
 flabel locali 252 215 286 249 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
@@ -349,7 +339,7 @@ flabel locali 200 299 234 333 0 FreeSans 160 0 0 0 B
 port 2 nsew signal input
 flabel locali 280 367 314 401 0 FreeSans 160 0 0 0 C
 port 3 nsew signal input
-flabel locali 35 800 69 834 0 FreeSans 160 0 0 0 Z
+flabel locali 114 800 148 834 0 FreeSans 160 0 0 0 Z
 port 8 nsew signal output
 flabel metal1 121 -17 155 17 0 FreeSans 160 0 0 0 VGND
 port 4 nsew ground bidirectional
@@ -364,11 +354,11 @@ port 5 nsew ground bidirectional
 flabel pwell 29 1071 63 1105 0 FreeSans 160 0 0 0 VNB
 port 5 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 736 1088
+string FIXED_BBOX 0 0 644 1088
 string LEFclass CORE
 string LEFsite brthold_dbl
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 544 736 838
-string MASKHINTS_NSDM 0 885 736 1126 0 -38 736 203
-string MASKHINTS_PSDM 0 271 736 817
+string MASKHINTS_HVTP 0 544 644 838
+string MASKHINTS_NSDM 0 885 644 1126 0 -38 644 203
+string MASKHINTS_PSDM 0 271 644 817
 << end >>

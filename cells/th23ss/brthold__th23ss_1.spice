@@ -5,7 +5,7 @@
 * drives ZB; a weak inverter from Z back to ZB (long channel) keeps its state.
 *   set    AB + AC + BC = A(B+C) + BC pulls ZB low    MN1..MN5
 *   reset  A'B'C' (three pfet_01v8 in series) pulls ZB high  MP1..MP3
-*   keeper Z -> ZB, weak (L = 2 um MN6, 1 um MP4)     MN6, MP4
+*   keeper Z -> ZB, weak (L = 1 um)                   MN6, MP4
 *   output inverter ZB -> Z                           MN7, MP5
 .subckt brthold__th23ss_1 A B C VGND VNB VPB VPWR Z
 * set network
@@ -19,7 +19,7 @@ XMP1 rp1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMP2 rp2 B rp1 VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMP3 ZB C rp2 VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 * weak keeper
-XMN6 ZB Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=2
+XMN6 ZB Z VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
 XMP4 ZB Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1
 * output inverter
 XMN7 Z ZB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

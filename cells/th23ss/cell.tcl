@@ -22,7 +22,7 @@ set cell [dict create \
 dict set cell sizes {
     set_n     sky130_fd_pr__nfet_01v8     0.65  0.15  {MN1 MN2 MN3 MN4 MN5}
     reset_p   sky130_fd_pr__pfet_01v8     1.00  0.15  {MP1 MP2 MP3}
-    keep_n    sky130_fd_pr__nfet_01v8     0.42  2.00  {MN6}
+    keep_n    sky130_fd_pr__nfet_01v8     0.42  1.00  {MN6}
     keep_p    sky130_fd_pr__pfet_01v8_hvt 0.42  1.00  {MP4}
     out_n     sky130_fd_pr__nfet_01v8     0.65  0.15  {MN7}
     out_p     sky130_fd_pr__pfet_01v8_hvt 1.00  0.15  {MP5}

@@ -18,7 +18,7 @@
 # Floor plan.  The bottom row holds every device an input drives (set
 # network MN1..MN5 and reset network MP1..MP3), so the inputs stay in that
 # row and are contacted next to their gates; the top row holds the keeper
-# (MN6 L = 2 um, MP4 L = 1 um) and the output inverter (MN7, MP5).  Only ZB crosses
+# (MN6, MP4, L = 1 um) and the output inverter (MN7, MP5).  Only ZB crosses
 # between the rows, on li1 (the VPWR li1 rail has a gap there; the met1 rail
 # passes over it).
 #
@@ -39,29 +39,25 @@
 # nfet drain (k3) to the pfet drain (k5), whose li1 column goes up through
 # the VPWR rail gap into the top row.
 #
-# Top row, left to right: Z | ZB gate (MP5/MN7) | VPWR/VGND | Z gate
-# (MP4 1 um, MN6 2 um) | ZB, from x = 0.135: the cell is one site wider
-# (3.68 um) than it was with MN6 at L = 1 um, as MN6's 2 um gate needs the
-# row in line (no fingers).  The keeper devices (W 0.42) sit at the rail
-# side of their strips; the ZB column (x 2.395) carries ZB from the rail gap
-# to MP4's drain and, on a li1 track between the strips, to the ZB gate
-# contact and right to MN6's drain column (x 2.93); Z runs from the drain
-# column (x 0.175, the Z pin) on a li1 track over MP5 to the contact on the
-# keeper gate, below the ZB track.  The two keeper gates are joined by a
-# 0.355 um strip at the left end of MP4's gate that holds their contact.
+# Top row, left to right: Z | ZB gate (MP5/MN7) | VPWR/VGND | Z gate, 1 um
+# (MP4/MN6) | ZB.  The keeper devices (W 0.42) sit at the rail side of
+# their strips; the ZB column (x 2.395) carries ZB from the rail gap to both
+# keeper drains and, on a li1 track between the strips, to the ZB gate
+# contact; Z runs from the drain column (x 0.57, the Z pin) on a li1 track
+# over MP5 to the contact on the keeper gate, below the ZB track.  The keeper
+# gate is 1 um wide only over its two devices; a 0.355 um strip at its left
+# end joins them and holds its contact.
 #
 # The two VGND rails are joined by a poly strap at the right edge, contacted
-# onto the bottom li1 rail and, in the top row's band between the strips
-# (MN6 fills the nfet strip to x 3.14), onto a li1 column up to the top rail
-# (contacts 0.235 um inside the cell so that the npc Magic draws round them
-# stays 0.135 um inside the cell: half of npc.2).
+# onto both li1 rails (contacts 0.235 um inside the cell so that the npc Magic
+# draws round them stays 0.135 um inside the cell: half of npc.2).
 #
 # To resize, edit the geometry below; tests and flow read only the .mag.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. scripts magic draw_lib.tcl]
 
-set W  3.68   ;# cell width, 8 x 0.46 (one site wider than 3.22 for MN6, L 2 um)
+set W  3.22   ;# cell width, 7 x 0.46
 
 # the cell's definition (cell.tcl: name, ports, height), scratch cell, wells
 draw_begin $here $W
@@ -137,58 +133,45 @@ r viali 1.535 0.41 1.705 0.58
 r viali 2.58 2.10 2.75 2.27
 
 # ================================================================ top row
-# Keeper lengths (cell.tcl, keep_n / keep_p): MN6 2 um, MP4 1 um.  Left to
-# right the row is Z | ZB gate (MP5/MN7) | VPWR/VGND | keeper gate | ZB,
-# near the least spacings from x = 0.135 so that MN6's 2 um gate fits in line.
-set zc 0.175                    ;# Z contact column (MP5, MN7 drains)
-set zbg 0.40                    ;# ZB gate: MP5, MN7 (L 0.15)
-set sc 0.605                    ;# VPWR / VGND contact column (sources)
-set ng 0.875; set Ln 2.0        ;# MN6 gate (Z), channel along x
-set pg 1.34; set Lp 1.0         ;# MP4 gate (Z), channel along x
-set zbn [expr {$ng+$Ln+0.055}]  ;# ZB contact of MN6 (2.93)
 # ---------------------------------------------------------------- diffusion
-# TP: MP5 (W 1.0) round the Z and VPWR contacts, MP4 (W 0.42) right of them;
-# MP4's source runs from the VPWR contact to its gate
-r pdiff 0.135 2.955 0.815 3.955
-r pdiff 0.815 2.955 2.605 3.375
-# TN: MN7 (W 0.65) round the Z and VGND contacts, to 0.25 um past MN7's
-# gate; MN6 (W 0.42) right of it, its gate end cap 0.075 um from that step
-r ndiff 0.135 4.555 0.80 5.205
-r ndiff 0.80 4.785 [expr {$zbn+0.21}] 5.205
+# TP: MP5 (W 1.0) left of the VPWR contact, MP4 (W 0.42) right of it
+r pdiff 0.53 2.955 1.21 3.955
+r pdiff 1.21 2.955 2.605 3.375
+# TN: MN7 (W 0.65) and MN6 (W 0.42)
+r ndiff 0.53 4.555 1.21 5.205
+r ndiff 1.21 4.785 2.605 5.205
 
 # ---------------------------------------------------------------- poly
+set zbg 0.795; set zg 1.34
 r poly $zbg 2.825 [expr {$zbg+0.15}] 5.335   ;# ZB: gate of MP5, MN7
-# Z: gate of MP4 (L 1) and of MN6 (L 2), joined by a narrow strip at the
-# left end of MP4's gate that holds the contact
-r poly $pg 2.825 [expr {$pg+$Lp}] 3.505
-r poly $ng 4.655 [expr {$ng+$Ln}] 5.335
-r poly $pg 3.505 1.695 4.655
-r poly 0.465 4.11 0.735 4.44                 ;# ZB contact pad, between the strips
+# Z: gate of MP4 and of MN6 (L = 1), joined by a narrow strip at its left
+# end that holds the contact (less poly under the ZB track and beside the ZB
+# column than a full 1 um wide run)
+r poly $zg 2.825 [expr {$zg+1.0}] 3.505
+r poly $zg 4.655 [expr {$zg+1.0}] 5.335
+r poly $zg 3.505 1.695 4.655
+r poly 0.86 4.11 1.13 4.44                   ;# ZB contact pad, between the strips
 # hvt gates of the top row pfets
 r pfethvt $zbg 2.955 [expr {$zbg+0.15}] 3.955
-r pfethvt $pg 2.955 [expr {$pg+$Lp}] 3.375
+r pfethvt $zg 2.955 [expr {$zg+1.0}] 3.375
 
 # ---------------------------------------------------------------- contacts
-foreach y {3.075 3.415} { c17 pdiffc $zc $y }    ;# Z   (MP5 drain)
-c17 pdiffc $sc 3.075                             ;# VPWR (MP5, MP4 source)
+foreach y {3.075 3.415} { c17 pdiffc 0.57 $y }   ;# Z   (MP5 drain)
+c17 pdiffc 1.00 3.075                            ;# VPWR (MP5, MP4 source)
 c17 pdiffc 2.395 3.08                            ;# ZB  (MP4 drain)
-c17 ndiffc $zc 4.935                             ;# Z   (MN7 drain)
-c17 ndiffc $sc 4.935                             ;# VGND (MN7, MN6 source)
-c17 ndiffc $zbn 4.91                             ;# ZB  (MN6 drain)
-c17 polycont 0.515 4.19                          ;# ZB gate
+c17 ndiffc 0.57 4.935                            ;# Z   (MN7 drain)
+c17 ndiffc 1.00 4.935                            ;# VGND (MN7, MN6 source)
+c17 ndiffc 2.395 4.91                            ;# ZB  (MN6 drain)
+c17 polycont 0.91 4.19                           ;# ZB gate
 c17 polycont 1.445 3.61                          ;# Z gate
 
 # ---------------------------------------------------------------- li1
-r locali $zc 2.995 [expr {$zc+0.17}] 5.185       ;# Z column (drains of MP5 and MN7)
-r locali $zc 3.61 1.695 3.78                     ;# Z track to the keeper gate
-r locali $sc 2.72 [expr {$sc+0.17}] 3.325        ;# VPWR contact to the rail
-r locali $sc 4.855 [expr {$sc+0.17}] 5.44        ;# VGND contact to the rail
-r locali 0.515 4.11 0.685 4.44                   ;# ZB gate contact
-# ZB: the column from the bottom row (MP4 drain on it), the track to the ZB
-# gate contact, a jog right and up to MN6's drain
-r locali 2.395 2.255 2.565 4.36
-r locali 0.515 4.19 [expr {$zbn+0.17}] 4.36
-r locali $zbn 4.19 [expr {$zbn+0.17}] 5.16
+r locali 0.57 2.995 0.74 5.185          ;# Z column (drains of MP5 and MN7)
+r locali 0.57 3.61 1.695 3.78           ;# Z track to the keeper gate
+r locali 1.00 2.72 1.17 3.325           ;# VPWR contact to the rail
+r locali 1.00 4.855 1.17 5.44           ;# VGND contact to the rail
+r locali 0.91 4.11 1.08 4.44            ;# ZB gate contact
+r locali 0.91 4.19 2.565 4.36           ;# ZB track from the ZB column
 
 # ================================================================ rails
 # VPWR li1 left and right of the ZB crossing
@@ -196,25 +179,21 @@ rail_li $W [list {0 2.225} [list 2.735 $W]]
 rail_met1 $W
 rail_mcon $W {-0.085 5.355 2.635} {{5 2.635}}   ;# site 5 is over the ZB gap
 
-# VGND strap: poly at the right edge from the bottom rail up to the top
-# row's band between the strips (MN6 fills the nfet strip), contacted there
-# and joined on li1 to the top rail; contacts 0.235 um inside the cell.
-set sx [expr {$W-0.395}]
-r poly $sx 0.155 [expr {$sx+0.15}] 4.44
-r poly [expr {$sx-0.06}] 0.155 [expr {$sx+0.21}] 0.485
-r poly [expr {$sx-0.06}] 4.11 [expr {$sx+0.21}] 4.44
-c17 polycont [expr {$sx-0.01}] 0.235
-c17 polycont [expr {$sx-0.01}] 4.19
-r locali [expr {$sx-0.01}] 0.0 [expr {$sx+0.16}] 0.485
-r locali [expr {$sx-0.01}] 4.11 [expr {$sx+0.16}] 5.44
-
+# VGND strap: poly from the bottom rail to the top rail, right edge
+r poly 2.825 0.155 2.975 5.285
+r poly 2.765 0.155 3.035 0.485
+r poly 2.765 4.955 3.035 5.285
+c17 polycont 2.815 0.235
+c17 polycont 2.815 5.035
+r locali 2.815 0.0 2.985 0.485
+r locali 2.815 4.955 2.985 5.44
 
 # ---------------------------------------------------------------- labels and ports
 # (port indices and classes from cell.tcl, read by draw_begin)
 lab A     locali 1.26 1.075 1.43 1.245    signal $cls(A)
 lab B     locali 1.00 1.495 1.17 1.665    signal $cls(B)
 lab C     locali 1.40 1.835 1.57 2.005    signal $cls(C)
-lab Z     locali 0.175 4.00 0.345 4.17    signal $cls(Z)
+lab Z     locali 0.57 4.00 0.74 4.17      signal $cls(Z)
 supply_labels
 
 # ---------------------------------------------------------------- properties

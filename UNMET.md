@@ -8,7 +8,7 @@ when all are built and met; no release is cut while it holds a row.
 - TH34w2 and the other weighted gates: the specification puts them in the next release.
 
 ## Study rows not built
-- Sizing of each rival for minimum delay by a sweep: the static and complex-gate rivals have a first sizing only (cells/<cell>/cell.tcl), no sweep was run. The semi-static rival's keeper was swept (keeper nfet L 1 to 4 um, keeper pfet L 1 and 2 um, on copies of its hand schematic, then confirmed on its extracted netlist): the keeper nfet is now drawn at L = 2 um, the least worst delay of the sweep with every held state holding; its set and reset networks were not swept.
+- Sizing of each rival for minimum delay by a sweep: each rival has a first sizing only (cells/<cell>/cell.tcl), no sweep was run. The semi-static rival's keeper (nfet L = 1 um) slows its fall: 1012 ps at tt against 250 ps rise on the study bench; a trial on a copy of its extracted netlist with the keeper nfet at L = 2 um gave 468 ps, but that keeper is not drawn (it does not fit the top row unless turned).
 
 ## Release rows not built
 - Slow-corner Liberty (ss): only the tt Liberty is written; the simulation gate runs at tt and ss.
