@@ -51,7 +51,7 @@ LEF files.
 | cell | gate | topology | devices | size (um) |
 |---|---|---|---|---|
 | `brthold__th23st_1` | TH23 | static: set and hold networks | 20 | 5.06 x 5.44 |
-| `brthold__th23ss_1` | TH23 | semi-static: weak feedback keeper (keeper nfet L = 2 um, pfet L = 1 um) | 12 | 3.68 x 5.44 |
+| `brthold__th23ss_1` | TH23 | semi-static: weak feedback keeper (L = 1 um) | 12 | 3.22 x 5.44 |
 | `brthold__th23cg_1` | TH23 | complex gate plus feedback: the 2-of-4 gate of A, B, C and Z | 19 | 4.14 x 5.44 |
 | `brthold__th23cglp_1` | TH23 | th23cg redrawn by the leakage method: every device at W = 0.42 um | 19 | 4.14 x 5.44 |
 | `brthold__th22st_1` | TH22 | static (the C-element) | 12 | 2.76 x 5.44 |
