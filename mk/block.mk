@@ -113,6 +113,8 @@ block-spec: check-env
 	$(TCLSH) $(ROOT)/scripts/block/spec_check.tcl '$(BLOCK_SPEC)' '$(BLOCK_SDC)' '$(BLOCK_CORNERS)' \
 	  '$(PDK)' '$(PDKPATH)' | tee $(BLOCK_DIR)/spec_check.rpt
 
+# a stalled router is a failure, not a wait (limit in seconds)
+BLOCK_PNR_TIMEOUT ?= 900
 block-pnr: check-env
 	@mkdir -p $(BLOCK_DIR)
 	@rm -f $(BLOCK_ODB) $(BLOCK_DEF) $(BLOCK_NETLIST) $(BLOCK_PWR_NETLIST)
@@ -120,7 +122,7 @@ block-pnr: check-env
 	  KIT_LIB='$(BLOCK_PNR_KIT_LIB)' CELL_LIB='$(BLOCK_PNR_CELL_LIB)' \
 	  BLOCK_V='$(BLOCK_V)' BLOCK_SDC='$(BLOCK_SDC)' BLOCK_TOP=$(BLOCK_TOP) \
 	  SITE_DBL=$(BLOCK_SITE) OUT='$(BLOCK_DIR)' \
-	  $(OPENROAD) -no_splash -exit $(ROOT)/scripts/openroad/pnr.tcl
+	  timeout $(BLOCK_PNR_TIMEOUT) $(OPENROAD) -no_splash -exit $(ROOT)/scripts/openroad/pnr.tcl
 	@grep -E '^(die_um|core_um2|cell_area|utilisation|route_viol|rows)' $(BLOCK_DIR)/pnr_stats.txt
 
 block-rails: check-env

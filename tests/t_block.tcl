@@ -907,3 +907,11 @@ test block/step/pnr-nokit {
     set out [::tblk::make $::T(root) block-pnr $d fail PDK=nokit]
     expect_true {[regexp {nokit} $out]} "the failure names the kit path"
 }
+
+# A router that stalls is a failure within a limit, never a wait: the same
+# place-and-route step with a 2 s limit must fail, saying it stopped.
+test block/step/pnr-time-limit-fails {
+    set d [::tblk::stepdir pnr_limit {}]
+    set o [::tblk::make $::T(root) block-pnr $d fail BLOCK_PNR_TIMEOUT=2]
+    expect_true {[regexp {step failed} $o]} "the step names its failure"
+}

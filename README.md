@@ -95,7 +95,46 @@ of four kit `inv_1` inputs (9.21 fF); energy a transition; leakage over every
 input vector and each held state, held for 5 ms with gmin 1e-21; and the hold
 of every held state. The table is written to `build/study/study.txt`.
 
-STUDY_TABLE_PLACEHOLDER
+Figures of the run `make study` at commit 7c45b42 on 2026-12-17 09:57 UTC
+(the cells as committed now; `brthold__th23ss_1` has not changed since), tt is
+25 C 1.80 V and ss 100 C 1.60 V. Each figure of the table is checked against a
+separately written ngspice bench by `tests/t_study.tcl`.
+
+| cell | corner | area um2 | rise ps (worst arc) | fall ps (worst arc) | energy/transition fJ | leakage min / mean / max pW (worst state) | hold |
+|---|---|---|---|---|---|---|---|
+| `brthold__th23st_1` | tt | 27.526 | 264.7 (B rise) | 342.5 (A fall) | 42.52 | 2.77 / 90.56 / 512.99 (ABC=001 Z=1) | 11/11 states held 5 ms |
+| `brthold__th23ss_1` | tt | 17.517 | 249.7 (B rise) | 1012.3 (A fall) | 76.14 | 2.91 / 86.79 / 505.80 (ABC=001 Z=1) | 11/11 states held 5 ms |
+| `brthold__th23cg_1` | tt | 22.522 | 261.1 (C rise) | 307.9 (A fall) | 44.10 | 2.77 / 91.70 / 508.81 (ABC=001 Z=1) | 11/11 states held 5 ms |
+| `brthold__th23cglp_1` | tt | 22.522 | 437.7 (C rise) | 476.6 (A fall) | 38.19 | 4.08 / 13.71 / 27.00 (ABC=001 Z=1) | 11/11 states held 5 ms |
+| `brthold__th22st_1` | tt | 15.014 | 197.7 (B rise) | 201.8 (A fall) | 34.04 | 2.73 / 125.05 / 508.90 (AB=01 Z=1) | 6/6 states held 5 ms |
+| `brthold__th12_1` | tt | 12.512 | 139.5 (A rise) | 162.8 (A fall) | 27.83 | 3.12 / 182.03 / 504.60 (AB=01 Z=1) | 4/4 states held 5 ms |
+| `sky130_fd_sc_hd__maj3_1` | tt | 10.010 | 157.8 (B rise) | 301.6 (C fall) | 23.82 | 2.84 / 6.22 / 12.43 (ABC=011 X=1) | none (no hysteresis): follows the majority, releases on partial returns |
+| `brthold__th23st_1` | ss | 27.526 | 408.3 (B rise) | 492.5 (A fall) | 33.95 | 12.64 / 626.07 / 2722.84 (ABC=001 Z=1) | 11/11 states held 5 ms |
+| `brthold__th23ss_1` | ss | 17.517 | 373.4 (B rise) | 831.3 (A fall) | 45.64 | 15.72 / 621.67 / 2712.99 (ABC=001 Z=1) | 11/11 states held 5 ms |
+| `brthold__th23cg_1` | ss | 22.522 | 390.0 (C rise) | 444.4 (A fall) | 35.20 | 13.90 / 625.83 / 2718.80 (ABC=001 Z=1) | 11/11 states held 5 ms |
+| `brthold__th23cglp_1` | ss | 22.522 | 721.1 (C rise) | 759.0 (A fall) | 30.22 | 6.26 / 75.61 / 202.48 (ABC=001 Z=1) | 11/11 states held 5 ms |
+| `brthold__th22st_1` | ss | 15.014 | 297.4 (B rise) | 285.8 (A fall) | 27.23 | 8.72 / 775.81 / 2716.54 (AB=01 Z=1) | 6/6 states held 5 ms |
+| `brthold__th12_1` | ss | 12.512 | 198.3 (A rise) | 230.8 (A fall) | 22.40 | 16.99 / 1155.18 / 2711.66 (AB=01 Z=1) | 4/4 states held 5 ms |
+| `sky130_fd_sc_hd__maj3_1` | ss | 10.010 | 243.8 (B rise) | 499.2 (C fall) | 18.81 | 1.29 / 4.22 / 7.68 (ABC=011 X=1) | none (no hysteresis): follows the majority, releases on partial returns |
+
+What the table says, at tt and ss alike:
+- Fastest TH23 after extraction: the complex gate plus feedback (`th23cg`),
+  worst edge 307.9 ps at tt, then the static rival (342.5 ps). The semi-static
+  rival rises fastest (249.7 ps) but falls slowest (1012.3 ps): its reset stack
+  of three pfets fights the keeper. A keeper sweep (on the unmet list with its
+  figures) puts its fall near 470 ps with a keeper nfet of L = 2 um; that
+  layout is not in the library yet.
+- Every threshold gate's worst leakage state is a held 1 with one input high,
+  where one pfet_01v8 of the reset stack (W = 1 um, standard threshold) is
+  off; the kit's maj3, all high-threshold pfets, leaks far less on average
+  (its SPICE gives no junction areas, so its junction leakage is not counted,
+  while the extracted netlists of this library carry theirs).
+- The leakage-sized `th23cglp` cuts mean leakage from 91.7 to 13.7 pW at tt
+  (85 %) for 55-68 % more delay. At tt the kit's `pfet_01v8_hvt` leaks more at
+  W = 0.42 um than at 0.65 or 1.0 um (2.25 against 1.44 and 1.50 pA in a
+  one-device check made while drawing th23cglp), so "pfet at minimum width"
+  is not least-leakage for the high-threshold pfets of this kit at tt; its
+  Z=0 states leak slightly more than th23cg's (4.1 against 2.8 pW).
 
 `make nfet-sweep` sweeps `nfet_01v8` at L = 0.15 um from W = 0.42 to 3.0 um at
 tt: leakage per device and per um of width rise with W from the minimum width
@@ -103,3 +142,30 @@ up, with no inverse narrow-width effect, so the width of least leakage on
 SKY130 is the minimum, 0.42 um (the paper's 90 nm process had its least
 leakage above its minimum width). `brthold__th23cglp_1` is th23cg with every
 pfet at minimum width and every nfet at that width.
+
+## The block
+
+`block/ncl_reg4.v` is the 4-bit dual-rail NCL register with completion
+detection: each rail of each bit through a TH22 with the acknowledge input,
+a TH12 a bit and a TH22 tree for completion, and a kit inverter for `ko`;
+bits 0 and 1 have a dual-rail MAJ3 stage in front built from the TH23 rivals
+(static and semi-static on bit 0, complex gate and its leakage-sized redraw on
+bit 1), with kit flip-flops at the edges so that OpenSTA has a clock. Figures
+of `make block` in the test run at commit 4604991 (2026-12-17, 10:30 UTC,
+`build/block/summary.txt`): die 64.41 x 64.41 um, cell area 943.4 um2
+(utilisation 34.2 %), 9 double-height and 19 unit rows, 0 route violations,
+1860 supply pin shapes on their rails and 0 wrong, 18 handshake steps of the
+routed netlist in Icarus with 0 mismatches, setup slack 7.263 ns and hold
+slack 0.487 ns at tt, longest NCL path 1.789 ns (to `ko`), Magic `drc(full)`
+0 errors, KLayout deck 0 items, LVS "Circuits match uniquely" with each
+library cell compared as its own subcircuit. The ss timing is reported, not
+gated: the library has no ss Liberty yet (on the unmet list).
+
+## Notes
+
+- Tool traps met on this machine are in the closing notes of each issue;
+  those seen before are in the shared notes on SKY130 tool traps.
+- Where a package named in the specification is not served here, the nearest
+  one that is would be named in this section; every tool the specification
+  names (Magic, Netgen, KLayout, ngspice, OpenROAD, OpenSTA) is on this kind
+  of machine, so none was replaced.
