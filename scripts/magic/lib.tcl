@@ -13,6 +13,12 @@
 
 namespace eval br {}
 
+# Several Magic runs may read one .mag at once (make -j, the test lanes). With
+# Magic's file locking on, the second reader gets the cell read-only and
+# `cellname list self` comes back empty (seen under make -j8). No step here
+# saves a cell over its source, so locking is switched off.
+locking disable
+
 proc br::fail {msg} {
     puts stderr "ERROR: $msg"
     flush stdout; flush stderr
