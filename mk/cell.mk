@@ -2,8 +2,10 @@
 #   make gds     CELL=c   -> $(BUILD)/cells/c/<name>.gds
 #   make extract CELL=c   -> $(BUILD)/cells/c/<name>.lvs.spice, <name>.rc.spice
 #   make lef     CELL=c   -> $(BUILD)/cells/c/<name>.lef
-#   make drc     CELL=c   -> $(BUILD)/cells/c/drc/verdict.txt (the DRC gate),
-#                            then the rail check
+#   make drc     CELL=c   -> $(BUILD)/cells/c/drc/verdict.txt (the DRC gate:
+#                            Magic drc(full) and the kit's KLayout deck on three
+#                            harnesses: tap, array and kit neighbours), then
+#                            the rail check
 #   make rails   CELL=c   -> $(BUILD)/cells/c/rails/rails.txt
 #   make lef-update CELL=c   copy the regenerated LEF to cells/c/<name>.lef
 # CELL defaults to each of $(CELLS).  Magic runs as
@@ -15,6 +17,13 @@ LAYOUT_CELLS := $(if $(CELL),$(CELL),$(CELLS))
 LAYOUT_TIMEOUT ?= 900
 MAGIC_LIB := $(ROOT)/scripts/magic/lib.tcl $(ROOT)/scripts/magic/magcheck.tcl
 KLAYOUT_DRC := $(ROOT)/scripts/klayout/drc_run.tcl $(ROOT)/scripts/klayout/drc_lyrdb.tcl
+# the DRC harnesses of every cell (scripts/magic/drc_gate.tcl judges each
+# with both decks): tap (between kit taps), array (abutment array), kit
+# (beside every kit logic cell; KIT_NEIGHBOURS, a list of kit cell names,
+# keeps only those, for tests)
+DRC_HARNESSES := tap array kit
+KIT_NEIGHBOURS ?=
+KIT_HARNESS := $(ROOT)/scripts/magic/harness_kit.tcl $(ROOT)/scripts/lib/kitcells.tcl
 
 # run a Magic batch script: $(call magic_step,cell,script,outdir,log,extra env)
 magic_step = mkdir -p $(3) && cd $(3) && \
@@ -23,7 +32,7 @@ magic_step = mkdir -p $(3) && cd $(3) && \
 	$(ROOT)/scripts/magic/$(2) </dev/null >$(4) 2>&1 \
 	|| { tail -n 30 $(4); echo "FAILED: magic $(2) for $(1), log $(4)"; exit 1; }
 
-.PHONY: gds extract lef drc rails lef-update
+.PHONY: gds extract lef drc drc-reports rails lef-update
 
 define layout_rules
 $(1)_NAME := $$(call cellname,$(1))
@@ -45,11 +54,14 @@ $$($(1)_OUT)/$$($(1)_NAME).lef: $$($(1)_SRC) $(ROOT)/scripts/magic/lef.tcl $(MAG
 	@$$(call magic_step,$(1),lef.tcl,$$($(1)_OUT),$$($(1)_OUT)/lef.log)
 	@echo "lef: $$@"
 
-# DRC harnesses: the cell between kit taps, and an abutment array
+# DRC harnesses: the cell between kit taps, an abutment array, and the cell
+# beside every kit logic cell (scripts/magic/harness_kit.tcl)
 $$($(1)_OUT)/drc/harness_tap.gds: $$($(1)_SRC) $(ROOT)/scripts/magic/harness.tcl $(MAGIC_LIB) | check-env
 	@$$(call magic_step,$(1),harness.tcl,$$($(1)_OUT)/drc,$$($(1)_OUT)/drc/harness.log)
 $$($(1)_OUT)/drc/harness_array.gds: $$($(1)_OUT)/drc/harness_tap.gds
 	@test -s $$@ || { echo "missing $$@"; exit 1; }
+$$($(1)_OUT)/drc/harness_kit.gds: $$($(1)_SRC) $(KIT_HARNESS) $(MAGIC_LIB) | check-env
+	@$$(call magic_step,$(1),harness_kit.tcl,$$($(1)_OUT)/drc,$$($(1)_OUT)/drc/harness_kit.log,BR_KIT_ONLY='$(KIT_NEIGHBOURS)')
 
 # Magic drc(full) of each harness
 $$($(1)_OUT)/drc/%.magic.rpt: $$($(1)_OUT)/drc/harness_%.gds $(ROOT)/scripts/magic/drc.tcl
@@ -61,7 +73,7 @@ $$($(1)_OUT)/drc/%.lyrdb: $$($(1)_OUT)/drc/harness_%.gds $(KLAYOUT_DRC) | check-
 	@KLAYOUT=$(KLAYOUT) BR_DRC_TIMEOUT=$(LAYOUT_TIMEOUT) $(TCLSH) $(ROOT)/scripts/klayout/drc_run.tcl \
 	  $$< harness_$$* $$@ $$($(1)_OUT)/drc/$$*.klayout.sum
 
-drc-$(1): $$(foreach h,tap array,$$($(1)_OUT)/drc/$$(h).magic.rpt $$($(1)_OUT)/drc/$$(h).lyrdb)
+drc-$(1): $$(foreach h,$(DRC_HARNESSES),$$($(1)_OUT)/drc/$$(h).magic.rpt $$($(1)_OUT)/drc/$$(h).lyrdb)
 	@st=0; $(TCLSH) $(ROOT)/scripts/magic/drc_gate.tcl $$($(1)_OUT)/drc || st=1; \
 	 $(MAKE) --no-print-directory rails-$(1) || st=1; exit $$$$st
 
@@ -81,6 +93,9 @@ endef
 
 $(foreach c,$(sort $(CELLS) $(CELL)),$(eval $(call layout_rules,$(c))))
 
+# every DRC report of every harness (both decks), without the verdict: the
+# test run builds them at once with make -j before the per-cell gates judge
+drc-reports: $(foreach c,$(LAYOUT_CELLS),$(foreach h,$(DRC_HARNESSES),$($(c)_OUT)/drc/$(h).magic.rpt $($(c)_OUT)/drc/$(h).lyrdb))
 gds:        $(foreach c,$(LAYOUT_CELLS),gds-$(c))
 extract:    $(foreach c,$(LAYOUT_CELLS),extract-$(c))
 lef:        $(foreach c,$(LAYOUT_CELLS),lef-$(c))

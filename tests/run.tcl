@@ -2,7 +2,8 @@
 # Runs the test files: first every cell's views are built from source, then
 # the test files run in lanes that share no build output, one process a lane:
 #   lane 1  the cells' sign-off gates and their planted faults
-#   lane 2  the Liberty gate        lane 3  the routed block and its SDC
+#   lane 2  the Liberty gate        lane 3  the routed block, the flow
+#                                           drop-in (OpenROAD-flow-scripts), SDC
 #   lane 4  the study table
 #   tclsh tests/run.tcl                     all lanes, at once
 #   tclsh tests/run.tcl -serial             all files, one after another
@@ -13,7 +14,7 @@ source [file join [file dirname [info script]] lib harness.tcl]
 set lanes {
     {t_cell t_cells t_drc t_lvs t_lef t_xor t_sim}
     {t_liberty}
-    {t_block t_spec}
+    {t_block t_orfs t_spec}
     {t_study}
 }
 set files {}; set result {}; set serial 0

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797495743
+timestamp 1797521987
 << nwell >>
 rect -38 261 498 827
 << pwell >>
@@ -121,10 +121,10 @@ rect 207 309 241 343
 << poly >>
 rect 264 1041 294 1067
 rect 264 791 294 911
-rect 363 872 417 888
-rect 363 838 373 872
-rect 407 838 417 872
-rect 363 822 417 838
+rect 363 873 417 889
+rect 363 839 373 873
+rect 407 839 417 873
+rect 363 823 417 839
 rect 264 560 294 591
 rect 80 497 110 523
 rect 166 497 196 523
@@ -144,19 +144,19 @@ rect 264 215 278 249
 rect 312 215 322 249
 rect 264 199 322 215
 rect 166 177 196 199
-rect 375 97 405 822
-rect 363 81 417 97
-rect 363 47 373 81
-rect 407 47 417 81
+rect 375 97 405 823
+rect 341 81 417 97
+rect 341 47 351 81
+rect 385 47 417 81
 rect 80 21 110 47
 rect 166 21 196 47
-rect 363 31 417 47
+rect 341 31 417 47
 << polycont >>
-rect 373 838 407 872
+rect 373 839 407 873
 rect 66 215 100 249
 rect 176 215 210 249
 rect 278 215 312 249
-rect 373 47 407 81
+rect 351 47 385 81
 << locali >>
 rect 0 1071 29 1105
 rect 63 1071 121 1105
@@ -174,10 +174,11 @@ rect 219 777 253 793
 rect 219 709 253 743
 rect 219 641 253 675
 rect 305 777 339 923
-rect 389 888 423 1071
-rect 373 872 423 888
-rect 407 838 423 872
-rect 373 822 423 838
+rect 389 889 423 1071
+rect 373 873 423 889
+rect 407 839 423 873
+rect 373 823 423 839
+rect 389 822 423 823
 rect 305 709 339 743
 rect 305 641 339 675
 rect 289 607 305 641
@@ -218,9 +219,10 @@ rect 241 127 312 161
 rect 191 118 257 127
 rect 191 59 207 118
 rect 241 59 257 118
-rect 373 81 407 97
+rect 351 81 407 97
 rect 121 17 155 59
-rect 373 17 407 47
+rect 385 47 407 81
+rect 351 17 407 47
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -302,6 +304,7 @@ string LEFclass CORE
 string LEFsite brthold_dbl
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 544 460 838
+string MASKHINTS_NPC 0 819 460 893 54 818 406 819 0 195 460 269
 string MASKHINTS_NSDM 0 885 460 1126 0 -38 460 203
 string MASKHINTS_PSDM 0 271 460 817
 << end >>

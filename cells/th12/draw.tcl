@@ -30,10 +30,10 @@
 # bottom band, on the bottom-row ZB li (met1 joins the two pull-down
 # drains).  Z is the li column at the inverter's right.  The two VGND
 # rails are joined by a poly strap at the right edge, contacted at the
-# bottom rail and in the top row's band (li up to the rail).  Poly contacts
-# stay 0.235 um inside the cell's sides so the nitride poly cut (npc) Magic
-# draws 0.1 um around them stays 0.135 um inside: half of npc.2 (0.27 um)
-# to a mirrored neighbour.  The input pins have no met1 over them.
+# bottom rail and in the top row's band (li up to the rail).  The nitride
+# poly cut (npc) follows the kit's convention (bands to both side edges;
+# see draw_props in scripts/magic/draw_lib.tcl and the end of this file), so
+# the cell abuts any kit cell.  The input pins have no met1 over them.
 #
 # To resize, edit the geometry below; tests and flow read only the .mag.
 
@@ -63,8 +63,8 @@ r poly 0.28 0.995 0.55 1.325        ;# A
 r poly 0.83 0.995 1.10 1.325        ;# B
 # VGND strap at the right edge: pad at the bottom rail, pad in the top band
 r poly 1.875 0.155 2.025 4.44
-r poly 1.815 0.155 2.085 0.485
-r poly 1.815 4.11 2.085 4.44
+r poly 1.705 0.155 2.085 0.485     ;# pad reaching left to the contact
+r poly 1.815 4.115 2.085 4.445
 
 # hvt gate of the inverter's pfet
 r pfethvt $cZB 2.955 [expr {$cZB+0.15}] 3.955
@@ -97,8 +97,8 @@ r locali 1.525 3.035 1.695 5.125
 r locali 1.445 3.035 1.775 3.205
 r locali 1.445 4.955 1.775 5.125
 # strap
-r locali 1.865 0.0 2.035 0.485
-r locali 1.865 4.11 2.035 4.44
+r locali 1.755 0.0 2.035 0.485
+r locali 1.865 4.115 2.035 4.445
 r locali 1.945 4.11 2.115 5.44
 
 # ---------------------------------------------------------------- contacts
@@ -109,8 +109,8 @@ foreach x {1.095 1.525} { cstack ndiffc $x {4.615 4.955} }
 r polycont 0.33 1.075 0.50 1.245     ;# A
 r polycont 0.88 1.075 1.05 1.245     ;# B
 r polycont 1.39 1.075 1.56 1.245     ;# ZB on ZBg
-r polycont 1.865 0.235 2.035 0.405   ;# VGND strap bottom
-r polycont 1.865 4.19 2.035 4.36     ;# VGND strap top
+r polycont 1.755 0.235 1.925 0.405   ;# VGND strap bottom, npc 0.275 inside the right edge
+r polycont 1.865 4.195 2.035 4.365   ;# VGND strap top, npc on the band
 
 # ---------------------------------------------------------------- met1
 rail_met1 $W
@@ -134,4 +134,10 @@ supply_labels
 # implant and hvtp extents: full-width bands as in cells/th23st, mirrored for
 # the flipped top row; hvtp in the top row only (its one pfet is hvt, the
 # NOR's pfets in the bottom row are not).
+# npc: the bands of scripts/magic/draw_lib.tcl (draw_props).  The VGND
+# strap's bottom poly contact stands 0.375 um inside the right edge, so its
+# npc stays 0.275 um inside (the kit's cells draw npc to their edge from
+# y 0.685 in some cells, and 0.255 um inside it from y 0.135 in conb_1: a
+# shape joined to the edge there fails beside one or the other); the top
+# one sits in the band, its npc equal to the band.
 draw_end $W 2.72 4.19

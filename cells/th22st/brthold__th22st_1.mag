@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797495742
+timestamp 1797521987
 << nwell >>
 rect -38 261 590 827
 << pwell >>
@@ -161,10 +161,10 @@ rect 80 791 110 822
 rect 189 675 219 822
 rect 285 675 315 957
 rect 371 675 401 957
-rect 461 872 515 888
-rect 461 838 471 872
-rect 505 838 515 872
-rect 461 822 515 838
+rect 461 873 515 889
+rect 461 839 471 873
+rect 505 839 515 873
+rect 461 823 515 839
 rect 80 560 110 591
 rect 189 565 219 591
 rect 80 411 140 560
@@ -175,7 +175,7 @@ rect 124 377 140 411
 rect 80 361 140 377
 rect 285 265 315 297
 rect 371 265 401 297
-rect 473 265 503 822
+rect 473 265 503 823
 rect 261 249 315 265
 rect 261 215 271 249
 rect 305 215 315 249
@@ -195,7 +195,7 @@ rect 371 21 401 47
 << polycont >>
 rect 103 838 137 872
 rect 199 838 233 872
-rect 471 838 505 872
+rect 471 839 505 873
 rect 90 377 124 411
 rect 271 215 305 249
 rect 369 215 403 249
@@ -230,7 +230,7 @@ rect 69 770 233 777
 rect 326 872 360 986
 rect 412 1020 446 1036
 rect 412 970 446 972
-rect 480 888 514 1071
+rect 480 889 514 1071
 rect 35 709 69 743
 rect 35 641 69 675
 rect 121 709 155 725
@@ -241,9 +241,9 @@ rect 121 561 155 607
 rect 230 660 264 664
 rect 230 598 264 614
 rect 326 648 360 838
-rect 471 872 514 888
-rect 505 838 514 872
-rect 471 822 514 838
+rect 471 873 514 889
+rect 505 839 514 873
+rect 471 823 514 839
 rect 326 598 360 614
 rect 412 660 446 664
 rect 412 598 446 614
@@ -402,6 +402,7 @@ string LEFclass CORE
 string LEFsite brthold_dbl
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 544 552 838
+string MASKHINTS_NPC 0 819 552 893 54 818 498 819 0 195 552 269
 string MASKHINTS_NSDM 0 885 552 1126 0 -38 552 203
 string MASKHINTS_PSDM 0 271 552 817
 << end >>

@@ -35,9 +35,9 @@
 # and hn1 are met1 bars.  The two VGND rails are joined by a poly strap at
 # the right edge, contacted in the bottom band (li down to the set stack's
 # VGND contact and the rail) and in the top row's band (li up to the rail).
-# Poly contacts stay 0.235 um inside the cell's sides so the nitride poly
-# cut (npc) Magic draws 0.1 um around them stays 0.135 um inside: half of
-# npc.2 (0.27 um) to a mirrored neighbour.
+# The nitride poly cut (npc) follows the kit's convention: bands to both
+# side edges in each row's poly-contact band (draw_props in
+# scripts/magic/draw_lib.tcl), which take in the contacts near the edges.
 #
 # To resize, edit the geometry below; tests and flow read only the .mag.
 
@@ -74,9 +74,9 @@ r poly 0.945 4.11 1.215 4.44        ;# Z   on Zg
 r poly 1.305 0.995 1.575 1.325      ;# A   bottom band
 r poly 1.795 0.995 2.065 1.325      ;# B   bottom band
 # VGND strap at the right edge, with a pad in each band
-r poly 2.365 0.995 2.515 4.44
+r poly 2.365 0.995 2.515 4.445
 r poly 2.305 0.995 2.575 1.325
-r poly 2.305 4.11 2.575 4.44
+r poly 2.305 4.115 2.575 4.445
 
 # hvt gates of the top row pfets
 r pfethvt $cZB 2.955 [expr {$cZB+0.15}] 3.955
@@ -122,8 +122,8 @@ r locali 0.605 4.535 0.775 5.44      ;# k1 VGND
 r locali 1.15 4.85 1.32 5.18         ;# k2 hn1
 r locali 2.06 4.85 2.23 5.18         ;# k4 hn1
 # strap, top pad and li up to the rail
-r locali 2.355 4.11 2.525 4.44
-r locali 2.40 4.11 2.57 5.44
+r locali 2.355 4.115 2.525 4.445
+r locali 2.40 4.115 2.57 5.44
 
 # ---------------------------------------------------------------- contacts
 # bottom n
@@ -145,7 +145,7 @@ r polycont 0.995 4.19 1.165 4.36     ;# Z   Zg
 r polycont 1.355 1.075 1.525 1.245   ;# A
 r polycont 1.845 1.075 2.015 1.245   ;# B
 r polycont 2.355 1.075 2.525 1.245   ;# VGND strap bottom
-r polycont 2.355 4.19 2.525 4.36     ;# VGND strap top
+r polycont 2.355 4.195 2.525 4.365   ;# VGND strap top: npc equal to the band (0.135 um from the edge)
 
 # ---------------------------------------------------------------- met1
 rail_met1 $W

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797495911
+timestamp 1797522231
 << nwell >>
 rect -38 261 682 827
 << pwell >>
@@ -111,10 +111,6 @@ rect 479 451 513 485
 << poly >>
 rect 159 1041 189 1067
 rect 268 1041 468 1067
-rect 553 1041 607 1057
-rect 553 1007 563 1041
-rect 597 1007 607 1041
-rect 553 991 607 1007
 rect 268 931 468 957
 rect 159 888 189 911
 rect 159 872 226 888
@@ -123,6 +119,10 @@ rect 216 838 226 872
 rect 159 822 226 838
 rect 159 791 189 822
 rect 268 756 339 931
+rect 553 873 607 889
+rect 553 839 563 873
+rect 597 839 607 873
+rect 553 823 607 839
 rect 268 722 289 756
 rect 323 722 339 756
 rect 268 701 339 722
@@ -145,6 +145,7 @@ rect 166 177 196 351
 rect 266 265 296 297
 rect 352 265 382 297
 rect 438 265 468 297
+rect 565 265 595 823
 rect 242 249 296 265
 rect 242 215 252 249
 rect 286 215 296 249
@@ -157,29 +158,28 @@ rect 438 249 492 265
 rect 438 215 448 249
 rect 482 215 492 249
 rect 438 199 492 215
+rect 553 249 607 265
+rect 553 215 563 249
+rect 597 215 607 249
+rect 553 199 607 215
 rect 266 177 296 199
 rect 352 177 382 199
 rect 438 177 468 199
-rect 565 97 595 991
-rect 553 81 607 97
-rect 553 47 563 81
-rect 597 47 607 81
 rect 80 21 110 47
 rect 166 21 196 47
 rect 266 21 296 47
 rect 352 21 382 47
 rect 438 21 468 47
-rect 553 31 607 47
 << polycont >>
-rect 563 1007 597 1041
 rect 182 838 216 872
+rect 563 839 597 873
 rect 289 722 323 756
 rect 132 367 166 401
 rect 78 215 112 249
 rect 252 215 286 249
 rect 350 215 384 249
 rect 448 215 482 249
-rect 563 47 597 81
+rect 563 215 597 249
 << locali >>
 rect 0 1071 29 1105
 rect 63 1071 121 1105
@@ -192,10 +192,8 @@ rect 615 1071 644 1105
 rect 114 1021 148 1037
 rect 114 756 148 987
 rect 200 1021 234 1071
-rect 563 1041 597 1071
 rect 200 971 234 987
 rect 479 1016 513 1032
-rect 563 991 597 1007
 rect 182 872 216 888
 rect 479 872 513 982
 rect 216 838 513 872
@@ -208,6 +206,8 @@ rect 114 599 148 615
 rect 200 649 234 665
 rect 200 561 234 615
 rect 479 650 513 838
+rect 563 873 597 1071
+rect 563 823 597 839
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -235,6 +235,7 @@ rect 350 249 384 299
 rect 350 199 384 215
 rect 448 249 482 367
 rect 448 199 482 215
+rect 563 249 597 265
 rect 19 131 35 165
 rect 69 131 85 165
 rect 19 116 85 131
@@ -251,8 +252,7 @@ rect 307 116 341 117
 rect 307 51 341 67
 rect 479 101 513 117
 rect 479 17 513 67
-rect 563 81 597 97
-rect 563 17 597 47
+rect 563 17 597 215
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -359,6 +359,7 @@ string LEFclass CORE
 string LEFsite brthold_dbl
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 544 644 838
+string MASKHINTS_NPC 0 819 644 893 54 818 590 819 323 776 343 818 0 195 644 269
 string MASKHINTS_NSDM 0 885 644 1126 0 -38 644 203
 string MASKHINTS_PSDM 0 271 644 817
 << end >>

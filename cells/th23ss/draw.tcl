@@ -49,8 +49,8 @@
 # end joins them and holds its contact.
 #
 # The two VGND rails are joined by a poly strap at the right edge, contacted
-# onto both li1 rails (contacts 0.235 um inside the cell so that the npc Magic
-# draws round them stays 0.135 um inside the cell: half of npc.2).
+# onto both li1 rails: its contacts sit in the poly-contact bands (their
+# nitride poly cut is the band's) with li down and up to the rails.
 #
 # To resize, edit the geometry below; tests and flow read only the .mag.
 
@@ -180,13 +180,13 @@ rail_met1 $W
 rail_mcon $W {-0.085 5.355 2.635} {{5 2.635}}   ;# site 5 is over the ZB gap
 
 # VGND strap: poly from the bottom rail to the top rail, right edge
-r poly 2.825 0.155 2.975 5.285
-r poly 2.765 0.155 3.035 0.485
-r poly 2.765 4.955 3.035 5.285
-c17 polycont 2.815 0.235
-c17 polycont 2.815 5.035
-r locali 2.815 0.0 2.985 0.485
-r locali 2.815 4.955 2.985 5.44
+r poly 2.825 0.995 2.975 4.445
+r poly 2.765 0.995 3.035 1.325     ;# pads in the poly-contact bands
+r poly 2.765 4.115 3.035 4.445
+c17 polycont 2.815 1.075           ;# npc on the bottom band
+c17 polycont 2.815 4.195           ;# npc on the top band
+r locali 2.815 0.0 2.985 1.325     ;# li down to the bottom rail
+r locali 2.815 4.115 2.985 5.44    ;# li up to the top rail
 
 # ---------------------------------------------------------------- labels and ports
 # (port indices and classes from cell.tcl, read by draw_begin)
@@ -200,4 +200,10 @@ supply_labels
 # implant and hvtp extents: full-width bands as in the kit's hd cells (nsdm
 # -0.19..1.015, psdm 1.355..2.91, hvtp 1.25..2.72 in each row), mirrored for
 # the flipped top row; only the top row's pfets are hvt.
-draw_end $W 2.72 4.19
+# npc: the bands of scripts/magic/draw_lib.tcl (draw_props).  The VGND
+# strap's poly contacts sit in the poly-contact bands, so their npc is the
+# band's (a contact at the rails, 0.135 um inside the edge, fails npc.2
+# beside kit cells that draw npc to their edge from y 0.685).  One
+# rectangle fills the 0.1 x 0.21 um notch that the top band leaves above
+# the Z gate contact's npc (npc.2 inside the cell).
+draw_end $W 2.72 4.19 {{1.615 3.88 1.715 4.09}}

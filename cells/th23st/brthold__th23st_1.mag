@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797493889
+timestamp 1797521988
 << nwell >>
 rect -38 261 1050 827
 << pwell >>
@@ -205,7 +205,7 @@ rect 362 1041 392 1067
 rect 452 1041 482 1067
 rect 646 1041 676 1067
 rect 746 1041 776 1067
-rect 921 1041 975 1057
+rect 893 1041 975 1057
 rect 164 866 218 882
 rect 164 832 174 866
 rect 208 832 218 866
@@ -225,9 +225,9 @@ rect 346 816 400 832
 rect 362 675 392 816
 rect 452 814 482 957
 rect 646 888 676 957
-rect 921 1007 931 1041
-rect 965 1007 975 1041
-rect 921 991 975 1007
+rect 893 1007 903 1041
+rect 937 1007 975 1041
+rect 893 991 975 1007
 rect 746 888 776 911
 rect 634 872 688 888
 rect 634 838 644 872
@@ -268,27 +268,27 @@ rect 847 377 857 411
 rect 891 377 901 411
 rect 847 361 901 377
 rect 943 97 973 991
-rect 921 81 975 97
-rect 921 47 931 81
-rect 965 47 975 81
+rect 893 81 975 97
+rect 893 47 903 81
+rect 937 47 975 81
 rect 82 21 112 47
 rect 172 21 202 47
 rect 262 21 292 47
 rect 362 21 392 47
 rect 452 21 482 47
-rect 921 31 975 47
+rect 893 31 975 47
 << polycont >>
 rect 174 832 208 866
 rect 74 764 108 798
 rect 356 832 390 866
-rect 931 1007 965 1041
+rect 903 1007 937 1041
 rect 644 838 678 872
 rect 857 838 891 872
 rect 454 764 488 798
 rect 260 215 294 249
 rect 744 377 778 411
 rect 857 377 891 411
-rect 931 47 965 81
+rect 903 47 937 81
 << locali >>
 rect 0 1071 29 1105
 rect 63 1071 121 1105
@@ -312,10 +312,11 @@ rect 547 1020 581 1036
 rect 547 934 581 986
 rect 305 900 581 934
 rect 699 1025 733 1071
-rect 931 1041 965 1071
+rect 903 1041 965 1071
 rect 773 991 789 1025
 rect 823 991 839 1025
-rect 931 991 965 1007
+rect 937 1007 965 1041
+rect 903 991 965 1007
 rect 699 957 733 991
 rect 699 907 733 923
 rect 789 957 823 991
@@ -407,8 +408,9 @@ rect 125 17 159 63
 rect 305 51 339 67
 rect 495 97 529 131
 rect 495 17 529 63
-rect 931 81 965 97
-rect 931 17 965 47
+rect 903 81 965 97
+rect 937 47 965 81
+rect 903 17 965 47
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -574,6 +576,7 @@ string LEFclass CORE
 string LEFsite brthold_dbl
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 544 1012 838
+string MASKHINTS_NPC 0 819 1012 893 54 818 958 819 0 195 1012 269
 string MASKHINTS_NSDM 0 885 1012 1126 0 -38 1012 203
 string MASKHINTS_PSDM 0 271 1012 817
 << end >>

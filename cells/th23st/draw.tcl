@@ -85,11 +85,11 @@ r poly 4.235 1.805 4.505 4.44
 r poly $c7 4.11 4.505 4.44          ;# ZB on c7, top row: bar to a pad right of Z
 # VGND strap: poly from the bottom rail to the top rail.  Its contacts sit
 # 0.235 um inside the cell's bottom/top edge and 0.235 um inside its right
-# edge, so the nitride poly cut (npc) Magic draws 0.1 um around them stays
-# 0.135 um inside the cell: half of npc.2 (0.27 um) to a mirrored neighbour.
+# edge; their nitride poly cut (npc) stays 0.275 um inside the right edge
+# (see the end of this file).
 r poly 4.715 0.155 4.865 5.285
-r poly 4.605 0.155 4.875 0.485
-r poly 4.605 4.955 4.875 5.285
+r poly 4.465 0.155 4.875 0.485     ;# pads reaching left to the contacts
+r poly 4.465 4.955 4.875 5.285
 
 # hvt gates of the top row pfets (TP)
 foreach c [list $c1 $c2 $c3 $c4 $c5 $c6] { r pfethvt $c 2.955 [expr {$c+0.15}] 3.375 }
@@ -144,8 +144,8 @@ r locali 4.285 4.11 4.455 4.44
 r locali 3.64 1.885 3.97 2.055
 r locali 4.285 1.805 4.455 2.135
 # VGND strap contacts
-r locali 4.655 0.0 4.825 0.485
-r locali 4.655 4.955 4.825 5.44
+r locali 4.515 0.0 4.825 0.485
+r locali 4.515 4.955 4.825 5.44
 
 # ---------------------------------------------------------------- contacts
 # BN
@@ -170,8 +170,8 @@ r polycont 3.22 4.19 3.39 4.36       ;# Z  c6
 r polycont 3.72 1.885 3.89 2.055     ;# ZB c7 bottom
 r polycont 4.285 1.885 4.455 2.055   ;# ZB jumper bottom
 r polycont 4.285 4.19 4.455 4.36     ;# ZB c7 top pad
-r polycont 4.655 0.235 4.825 0.405   ;# VGND strap bottom
-r polycont 4.655 5.035 4.825 5.205   ;# VGND strap top
+r polycont 4.515 0.235 4.685 0.405   ;# VGND strap bottom, npc 0.275 inside the right edge
+r polycont 4.515 5.035 4.685 5.205   ;# VGND strap top, likewise
 
 # ---------------------------------------------------------------- met1
 rail_met1 $W
@@ -214,4 +214,9 @@ supply_labels
 # implant and hvtp extents: full-width bands as in the kit's hd cells (nsdm
 # -0.19..1.015, psdm 1.355..2.91, hvtp 1.25..2.72 in each row), mirrored for
 # the flipped top row, so the cell abuts the kit tap and its own mirror.
+# npc: the bands of scripts/magic/draw_lib.tcl (draw_props).  The VGND
+# strap's poly contacts stand 0.375 um inside the right edge, so their npc
+# stays 0.275 um inside (the kit's cells draw npc to their edge from y 0.685
+# in some cells, and 0.255 um inside it from y 0.135 in conb_1: a shape
+# joined to the edge there fails beside one or the other).
 draw_end $W 2.72 4.19

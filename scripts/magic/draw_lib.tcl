@@ -55,11 +55,11 @@ proc draw_begin {here W} {
     load __${draw::key}_draw__
     draw_wells $W
 }
-# draw_end W HVT1 HVT2: the properties (see draw_props), then save the
+# draw_end W HVT1 HVT2 ?NPC?: the properties (see draw_props), then save the
 # scratch cell as the cell's name and quit Magic.
-proc draw_end {W hvt1 hvt2} {
+proc draw_end {W hvt1 hvt2 {npc {}}} {
     global cell
-    draw_props $W [dict get $cell height] $hvt1 $hvt2
+    draw_props $W [dict get $cell height] $hvt1 $hvt2 $npc
     set name [dict get $cell name]
     select clear
     cellname rename __${draw::key}_draw__ $name
@@ -143,7 +143,26 @@ proc supply_labels {{vpbx 0.145}} {
 # row, so the cell abuts the kit tap and its own mirror.  The hvtp band runs
 # from y hvt1 to hvt2: 2.72..4.19 covers the top row's pfets (the kit's
 # 1.25..2.72 mirrored), 1.25..2.72 the bottom row's.
-proc draw_props {W H hvt1 hvt2} {
+#
+# Nitride poly cut (npc): Magic draws it 0.1 um around each poly contact.
+# The kit's hd logic cells draw it to both side edges in the poly-contact
+# band of a row, y 0.975..1.345 (some cells wider, every one of them
+# covering that band, one of them 0.005 um past its edge), so a neighbour's
+# npc that stops short of the edge within 0.27 um of it breaks npc.2.  The
+# convention here: an npc band across the whole cell at y 0.975..1.345 in
+# the bottom row and 4.095..4.465 in the flipped top row (the kit's band
+# mirrored; from 4.09 where it is 0.27 um or more inside the side edges,
+# to take in the npc of this library's top-row contacts, which stand at
+# 4.19..4.36), which meets any kit neighbour's band and merges with it (a
+# sliver past the band's y range within 0.27 um of a side edge fails beside
+# a kit cell whose npc leaves the edge there, such as and2_0); every other
+# npc shape stays 0.275
+# um or more from the side edges.  A cell's draw.tcl may add rectangles of
+# npc (a list of {x1 y1 x2 y2} in um); none may run to a side edge off the
+# band: the kit draws npc to its edge from y 0.685 in some cells and 0.255 um
+# inside it from y 0.135 in conb_1, so a shape joined to the edge off the
+# band fails beside one or the other.
+proc draw_props {W H hvt1 hvt2 {npc {}}} {
     global cell
     property FIXED_BBOX [ib 0 0 $W $H]
     property LEFsite [dict get $cell site]
@@ -152,4 +171,11 @@ proc draw_props {W H hvt1 hvt2} {
     property MASKHINTS_NSDM {*}[ib 0 -0.19 $W 1.015] {*}[ib 0 4.425 $W 5.63]
     property MASKHINTS_PSDM {*}[ib 0 1.355 $W 4.085]
     property MASKHINTS_HVTP {*}[ib 0 $hvt1 $W $hvt2]
+    set hints [concat [ib 0 0.975 $W 1.345] [ib 0 [expr {$H-1.345}] $W [expr {$H-0.975}]] \
+                   [ib 0.27 [expr {$H-1.35}] [expr {$W-0.27}] [expr {$H-0.975}]]]
+    foreach r $npc {
+        if {[llength $r] != 4} { error "npc rectangle '$r' is not x1 y1 x2 y2" }
+        lappend hints {*}[ib {*}$r]
+    }
+    property MASKHINTS_NPC {*}$hints
 }

@@ -1,20 +1,25 @@
 #!/usr/bin/env tclsh
-# brthold -- the DRC gate of a cell: reads the four DRC results of the cell's
+# brthold -- the DRC gate of a cell: reads the six DRC results of the cell's
 # harnesses and gives one verdict.
 #   tclsh scripts/magic/drc_gate.tcl DRCDIR
-# DRCDIR (build/cells/<cell>/drc) holds, for each harness H in {tap, array}:
+# DRCDIR (build/cells/<cell>/drc) holds, for each harness H in {tap, array,
+# kit}:
 #   H.magic.rpt   Magic drc(full) of harness_H (scripts/magic/drc.tcl)
 #   H.lyrdb       the kit KLayout deck's report on harness_H.gds
 #                 (scripts/klayout/drc_run.tcl)
+# and harness_kit.map, where each kit neighbour stands in harness_kit.
 # Each (harness x deck) item passes only when its report is there, can be
 # read whole, is for that harness, and counts zero errors.  A missing or
-# unreadable report fails its item.  Writes DRCDIR/verdict.txt; exits 1
-# unless all four items pass.
+# unreadable report (or map) fails its item.  For the kit harness the
+# detail names the kit neighbours beside which the errors lie (and their
+# side), and DRCDIR/kit.neighbours.txt lists them all.  Writes
+# DRCDIR/verdict.txt; exits 1 unless all six items pass.
 set here [file dirname [file normalize [info script]]]
 source [file join $here drcreport.tcl]
 source [file join $here .. klayout drc_lyrdb.tcl]
+source [file join $here kitmap.tcl]
 
-set ::br_harnesses {tap array}
+set ::br_harnesses {tap array kit}
 set ::br_decks {magic klayout}
 
 # One item: returns dict harness deck ok count detail
@@ -30,7 +35,12 @@ proc br_drc_item {dir harness deck} {
         }
         set n [dict get $d count]
         set rules [dict create]
-        foreach e [dict get $d errors] { dict incr rules [lindex $e 0] }
+        set pts {}
+        foreach e [dict get $d errors] {
+            dict incr rules [lindex $e 0]
+            lassign [lindex $e 1] x1 y1 x2 y2
+            lappend pts [list [lindex $e 0] [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}]]
+        }
         set det {}
         dict for {k v} $rules { lappend det "$v x $k" }
     } else {
@@ -43,6 +53,23 @@ proc br_drc_item {dir harness deck} {
         set n [llength $cats]
         set det {}
         dict for {k v} [br_lyrdb_summary $cats] { lappend det "$v x $k" }
+        if {$harness eq "kit" && $n} {
+            if {[catch {br_lyrdb_points $f} pts]} { dict set r detail $pts; return $r }
+        }
+    }
+    # the kit harness: which neighbours the errors lie beside
+    if {$harness eq "kit"} {
+        if {[catch {br_kitmap_read [file join $dir harness_kit.map]} segs]} {
+            dict set r detail $segs; return $r
+        }
+        dict set r segs [llength $segs]
+        if {$n} {
+            set tab [br_kit_neighbour_table $segs $pts]
+            dict set r table $tab
+            set where {}
+            foreach k [lsort [dict keys $tab]] { lappend where "[string map {sky130_fd_sc_hd__ {}} $k]: [dict get $tab $k]" }
+            set det [concat [list "[dict size $tab] places: [join [lrange $where 0 5] {, }][expr {[llength $where] > 6 ? ", ..." : ""}]"] $det]
+        }
     }
     dict set r count $n
     dict set r ok [expr {$n == 0}]
@@ -62,7 +89,7 @@ proc br_drc_verdict {items} {
         if {[dict get $it detail] ne ""} { append line "  ([dict get $it detail])" }
         lappend lines $line
     }
-    set pass [expr {[llength $items] == 4 && $npass == [llength $items]}]
+    set pass [expr {[llength $items] == 2*[llength $::br_harnesses] && $npass == [llength $items]}]
     lappend lines [expr {$pass ? "PASS: $npass of [llength $items] items are zero" \
                                : "FAIL: $npass of [llength $items] items are zero"}]
     return [list $pass $lines]
@@ -73,15 +100,25 @@ proc br_drc_gate {dir} {
     foreach h $::br_harnesses {
         foreach d $::br_decks { lappend items [br_drc_item $dir $h $d] }
     }
-    return [br_drc_verdict $items]
+    return [list {*}[br_drc_verdict $items] $items]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 1} { puts stderr "usage: drc_gate.tcl DRCDIR"; exit 1 }
     set dir [file normalize [lindex $argv 0]]
     if {![file isdirectory $dir]} { puts stderr "ERROR: no DRC folder $dir"; exit 1 }
-    lassign [br_drc_gate $dir] pass lines
+    lassign [br_drc_gate $dir] pass lines items
     set text "DRC verdict ($dir)\n[join $lines \n]"
+    # every error of the kit harness by the neighbour it lies beside
+    set fh [open [file join $dir kit.neighbours.txt] w]
+    foreach it $items {
+        if {[dict get $it harness] ne "kit"} continue
+        puts $fh "# [dict get $it deck]: [dict get $it count] errors, [expr {[dict exists $it segs] ? [dict get $it segs] : "?"}] kit neighbour places"
+        if {[dict exists $it table]} {
+            dict for {k v} [dict get $it table] { puts $fh "[dict get $it deck] $k $v" }
+        }
+    }
+    close $fh
     puts $text
     set fh [open [file join $dir verdict.txt] w]; puts $fh $text; close $fh
     exit [expr {!$pass}]
