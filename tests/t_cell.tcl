@@ -55,3 +55,16 @@ test cell/cellinfo-missing-key-fails {
 test cell/wrong-kit-name-fails {
     must_fail make -s -C $::T(root) --no-print-directory check-env PDK=nokit
 }
+
+# The committed LEF holds no NOWIREEXTENSIONATPIN (obsolete since LEF 5.6;
+# scripts/magic/lef.tcl takes out the line Magic writes, and the LEF gate
+# compares the committed file with the regenerated one).
+foreach c $::cells {
+    test cell/$c/lef-no-obsolete-statement [list apply {{c} {
+        set cell [::cell_def $c]
+        set f [file join $::T(root) cells $c [dict get $cell name].lef]
+        set fh [open $f]; set t [read $fh]; close $fh
+        if {[string first NOWIREEXTENSIONATPIN $t] >= 0} { error "$f holds NOWIREEXTENSIONATPIN" }
+        if {![string match "VERSION 5.7 ;*" $t]} { error "$f does not start with VERSION 5.7" }
+    }} $c]
+}

@@ -48,6 +48,19 @@ SITE `brthold_dbl` (0.46 x 5.44 um, CLASS CORE, SYMMETRY X Y, defined in
 `tech/brthold.lef`). Signal pins are on li1. Sizes are read from the committed
 LEF files.
 
+Every cell abuts every logic cell of `sky130_fd_sc_hd`, on either side, in
+either row, either way round (the DRC gate's kit-neighbour harness, below).
+The edges follow the kit's convention: implant and hvtp bands across the
+whole cell, and the nitride poly cut (npc) drawn to both side edges in each
+row's poly-contact band (y 0.975..1.345, mirrored 4.095..4.465 in the top
+row), where every kit cell that draws npc at its edge has it too; every
+other npc shape stays 0.27 um or more inside the side edges
+(`draw_props` in `scripts/magic/draw_lib.tcl`). The kit's own cells do not
+all agree: `o32ai_2` draws its band 0.005 um past its right edge, and
+`conb_1` keeps npc 0.255 um inside its edges below and above the band, so a
+cell's npc may neither stop short of the edge in the band nor reach the edge
+off it.
+
 | cell | gate | topology | devices | size (um) |
 |---|---|---|---|---|
 | `brthold__th23st_1` | TH23 | static: set and hold networks | 20 | 5.06 x 5.44 |
@@ -71,7 +84,7 @@ cell, by default every cell of `CELLS`.
 
 | target | what it checks |
 |---|---|
-| `make drc` | Magic `drc(full)` and the kit's KLayout deck (`sky130A_mr.drc`, front-end, back-end and off-grid rules switched on) report zero on the cell between the kit's tap cells in both rows and on an abutment array of 3 columns x 2 double rows with mirrored and flipped neighbours; then the rail check (the two VGND rails are one net inside the cell) |
+| `make drc` | Magic `drc(full)` and the kit's KLayout deck (`sky130A_mr.drc`, front-end, back-end and off-grid rules switched on) report zero on three harnesses: the cell between the kit's tap cells in both rows; an abutment array of 3 columns x 2 double rows with mirrored and flipped neighbours; and the kit-neighbour harness (below). Then the rail check (the two VGND rails are one net inside the cell) |
 | `make lvs` | Netgen against the hand schematic with the kit's set-up, once as set up and once with parallel merging off; "Circuits match uniquely", no property errors, empty JSON lists, and the same port order on both `.subckt` lines as the definition |
 | `make lefcheck` | the committed LEF equals the regenerated one (white space only normalised), and every pin rectangle lies on a shape of its own net in the GDS |
 | `make xor` | KLayout XOR of diffusion, poly and met1 against every `sky130_fd_sc_hd` cell, in all 8 orientations, whole cell and each row: no kit cell is equal |
@@ -80,10 +93,34 @@ cell, by default every cell of `CELLS`.
 | `make block` | the 4-bit dual-rail NCL register with completion detection (`block/ncl_reg4.v`), which instances every cell of `CELLS`, placed and routed by OpenROAD with `initialize_floorplan -additional_sites brthold_dbl`; 0 route violations, every supply pin on its rail, a functional run of the routed netlist, OpenSTA at tt, Magic `drc(full)` and the KLayout deck zero on the merged GDS, Magic extraction and Netgen LVS against the routed netlist with supply pins |
 | `make study` | the study table below |
 
+The kit-neighbour harness (`scripts/magic/harness_kit.tcl`, written to
+`build/cells/<c>/drc/harness_kit.gds`) places the cell beside every logic
+cell of `sky130_fd_sc_hd` (408 of the kit's 437 cells): each kit cell stands
+between two copies of the cell in both rows of a double row, once as drawn
+(R0 below, MX above) and once mirrored (MY below, R180 above), so it meets
+the cell's right edge with its left side and the cell's left edge with its
+right side; kit rows lie above and below every double row. Kit tap cells
+stand between copies of the cell at most 25.76 um apart, so the harness is
+tap-legal and both decks check the same layout; Magic writes its GDS with its
+subcell-interaction shapes off. The 29 cells left out, each with its reason,
+are listed in `scripts/lib/kitcells.tcl` and at the head of
+`harness_kit.map`: fillers, taps, decoupling capacitors, the antenna diode,
+the level shifters (two rows, a second supply and an isolated well) and the
+two probe cells (a met5 pad each; two of them in neighbouring rows break
+met5.2 and via4.1 between themselves). The gate names, for each error, the
+kit neighbour and its side that it lies beside (`kit.neighbours.txt`). One
+cell's harness is about 211 x 430 um; on this machine (8 cores) the harness
+takes 17 s to write, Magic `drc(full)` about 63 s and the KLayout deck about
+47 s (a run of `make drc CELL=th12` while nothing else ran); `make -j12 drc`
+over the six cells took 3 to 4 minutes.
+
 The planted faults (each a patch in `tests/cases/<area>/` applied by a test to
 a copy of the tree) are applied to `brthold__th23st_1`; the other cells run
-every gate clean. Tool traps met on the way are listed in the closing notes of
-each issue.
+every gate clean. Among the DRC cases: the npc band pulled in from the right
+edge 0.265 um (fails beside every kit neighbour on that side) and 0.270 um
+(passes beside every kit neighbour but the mirrored `o32ai_2`, the one that
+fails, on that one side). Tool traps met on the way are listed in the closing
+notes of each issue.
 
 ## The study
 
@@ -160,6 +197,96 @@ slack 0.487 ns at tt, longest NCL path 1.789 ns (to `ko`), Magic `drc(full)`
 0 errors, KLayout deck 0 items, LVS "Circuits match uniquely" with each
 library cell compared as its own subcircuit. The ss timing is reported, not
 gated: the library has no ss Liberty yet (on the unmet list).
+
+## Using brthold in OpenROAD-flow-scripts
+
+The cells run in OpenROAD-flow-scripts (`$FLOW_HOME`, platform `sky130hd`).
+First build the views in this tree:
+
+    make orfs-views    # each cell's GDS and LEF (build/cells/<c>/<name>.gds, .lef,
+                       # the same as `make gds lef`) and the CDL netlist
+                       # build/orfs/brthold.cdl (`make orfs-cdl`)
+
+Then add one line to the design's `config.mk`, after `DESIGN_NAME` and
+`PLATFORM`:
+
+    include <brthold tree>/orfs/brthold.mk
+
+`orfs/brthold.mk` takes the cell list from this Makefile's `CELLS` (`make
+print-cells`; `BRTHOLD_CELLS` overrides it) and each cell's name and site
+from `cells/<c>/cell.tcl`, stops with "missing views" when a view is not
+built, and sets, in this order:
+
+| variable | value | what for |
+|---|---|---|
+| `ADDITIONAL_LEFS` | `tech/brthold.lef`, then each cell's LEF from `make lef` (`build/cells/<c>/<name>.lef`; the committed `cells/<c>/<name>.lef` are equal to them, which `make lefcheck` checks) | the site file defines `SITE brthold_dbl`, which the cells' MACROs name; without it the floorplan stops with IFP-0018 |
+| `ADDITIONAL_LIBS` | `lib/brthold__tt_025C_1v80.lib` | timing at tt; the cells are `dont_use`, so synthesis never picks them: instance them by name in the Verilog |
+| `ADDITIONAL_GDS` | each cell's GDS from `make gds` (`build/cells/<c>/<name>.gds`) | the cells' layout in the merged final GDS (without it the merge fails) |
+| `ADDITIONAL_SITES` | `brthold_dbl` | the floorplan calls `initialize_floorplan -additional_sites brthold_dbl`, which adds the double-height rows (R0 and MX) over the unit rows |
+| `PDN_TCL` | `orfs/pdn.tcl` | the platform's own `pdn.tcl`, sourced unchanged, with every row of a site other than `unithd` hidden while `pdngen` runs |
+| `POST_PDN_TCL` | `orfs/pdn_post.tcl` | creates the hidden rows again after `pdngen` and stops the flow if they differ from those before |
+
+Why the power-grid hook: the platform's `pdn.tcl` draws its met1 rails with
+`-followpins`, which follow every row. With the double-height rows present,
+the stock grid puts VDD on every second VSS rail; the router still reports 0
+violations. In a run of `orfs/design` with the stock grid (a test case), 139
+supply-pin shapes lay on the wrong rail, the top VGND rail of the brthold
+cells among them; that run stopped at the flow's own power-grid analysis in
+the final report (PSM-0069, "Check connectivity failed on VSS"), after the
+final DEF was written. The platform's tap-cell script and the flow's filler
+placement need no hook: run with the double-height rows present, `tapcell`
+placed the same 28 taps as with them hidden, and the fillers closed every
+gap of the unit rows, with no overlap.
+
+The power-grid scripts source `scripts/orfs/rows.tcl`, so keep `orfs/` and
+`scripts/orfs/` together in the tree.
+
+### The demo design and its checks
+
+`orfs/design/` is a small design (Verilog, SDC from `spec/values.tcl`,
+`config.mk`) that instances each cell of `CELLS` by name beside kit
+flip-flops and logic.
+
+    make orfs-flow     # synthesis to 6_final.gds, WORK_HOME = build/orfs/run
+    make orfs-check    # the four checks below, each one's verdict in build/orfs/check/summary.txt
+
+| target | what it checks |
+|---|---|
+| `orfs-check-route` | the router's count is 0 in the flow's route metrics (`5_2_route.json`), its violation report (`5_route_drc.rpt`) and the last count of its log, and the three agree |
+| `orfs-check-rails` | every supply pin of every instance on a met1 rail of its own net: VGND on both outer rails of our cells, VPWR in the middle (the block's `scripts/openroad/check_rails.tcl` on the final DEF, whose VDD/VSS nets `scripts/orfs/rail_def.tcl` renames to the kit pin names VPWR/VGND the check expects) |
+| `orfs-check-klayout` | the kit's KLayout deck `sky130A_mr.drc` (feol, beol, offgrid) on `6_final.gds`: zero items |
+| `orfs-check-lvs` | Magic extraction of `6_final.gds` and Netgen against the final netlist with supply pins, each brthold cell compared as its own subcircuit |
+
+### Netlists for LVS
+
+- A netlist with supply pins: `write_verilog -include_pwr_gnd` from
+  `6_final.odb` (`scripts/orfs/pwr_netlist.tcl`; `make orfs-check-lvs`
+  writes `build/orfs/check/lvs/<top>_pwr.v`).
+- CDL: `build/orfs/brthold.cdl` from the hand schematics, one `.SUBCKT` a
+  cell, device lines in the form the kit's CDL uses
+  (`MMN1 ZB A sn1 VNB nfet_01v8 m=1 w=0.65 l=0.15 mult=1`).
+
+The flow's own `make lvs` fails as installed on this machine: its KLayout
+LVS deck stops while reading the platform's CDL (`sky130hd.cdl`, at
+`sky130_fd_sc_hd__macro_sparecell`: "Pin count mismatch between circuit
+definition and circuit call"), with or without our cells. (To give it our
+cells, concatenate the platform's CDL and `build/orfs/brthold.cdl` and pass
+`CDL_FILE=` on the make command line; the platform's `config.mk` sets
+`CDL_FILE` after the design's.) Do LVS as the block does:
+
+1. Magic (`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`):
+   `gds read 6_final.gds`, `load <top>`, `extract all`, `ext2spice lvs`.
+2. Netgen (`netgen -batch`): `readnet spice` the extracted netlist as one
+   circuit; `readnet spice` the kit's `sky130_fd_sc_hd.spice` and each
+   `cells/<c>/<name>.spice`, then `readnet verilog` the netlist with supply
+   pins, as the other; `lvs` on `<top>` with the kit's
+   `$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl`, with `-json`.
+
+`make orfs-check-lvs` runs exactly these steps (`scripts/block/extract.tcl`,
+`scripts/block/lvs_netgen.tcl`) and judges the report with
+`scripts/block/verdict.tcl`: "Circuits match uniquely.", no property errors,
+empty JSON lists (netgen exits 0 on a mismatch, so its exit code says
+nothing).
 
 ## Notes
 
