@@ -108,11 +108,14 @@ are listed in `scripts/lib/kitcells.tcl` and at the head of
 the level shifters (two rows, a second supply and an isolated well) and the
 two probe cells (a met5 pad each; two of them in neighbouring rows break
 met5.2 and via4.1 between themselves). The gate names, for each error, the
-kit neighbour and its side that it lies beside (`kit.neighbours.txt`). One
-cell's harness is about 211 x 430 um; on this machine (8 cores) the harness
-takes 17 s to write, Magic `drc(full)` about 63 s and the KLayout deck about
-47 s (a run of `make drc CELL=th12` while nothing else ran); `make -j12 drc`
-over the six cells took 3 to 4 minutes.
+kit neighbour and its side that it lies beside (`kit.neighbours.txt`). The
+harnesses run from 211 x 419 um (`th12`) to 213 x 669 um (`th23st`). On this
+machine (8 cores) a first harness of `th12` (410 neighbours, the probe cells
+still in) took 17 s to write, Magic `drc(full)` 63 s and the KLayout deck
+47 s, the two decks running side by side and nothing else;
+`make -j12 drc` over the six cells took 3 to 4 minutes, and in the test run
+at commit 3a72c51 (the other three lanes running beside it) building and
+checking every harness of every cell (`cells/drc-reports`) took 265 s.
 
 The planted faults (each a patch in `tests/cases/<area>/` applied by a test to
 a copy of the tree) are applied to `brthold__th23st_1`; the other cells run
@@ -132,32 +135,32 @@ of four kit `inv_1` inputs (9.21 fF); energy a transition; leakage over every
 input vector and each held state, held for 5 ms with gmin 1e-21; and the hold
 of every held state. The table is written to `build/study/study.txt`.
 
-Figures of the run `make study` at commit 7c45b42 on 2026-12-17 09:57 UTC
-(the cells as committed now; `brthold__th23ss_1` has not changed since), tt is
-25 C 1.80 V and ss 100 C 1.60 V. Each figure of the table is checked against a
+Figures of the run of `make study` inside the test run (`tclsh tests/run.tcl`,
+case study/make-study-runs) at commit 3a72c51 on 2026-12-17 15:58 UTC, the
+cells as committed now; tt is 25 C 1.80 V and ss 100 C 1.60 V. Each figure of the table is checked against a
 separately written ngspice bench by `tests/t_study.tcl`.
 
 | cell | corner | area um2 | rise ps (worst arc) | fall ps (worst arc) | energy/transition fJ | leakage min / mean / max pW (worst state) | hold |
 |---|---|---|---|---|---|---|---|
-| `brthold__th23st_1` | tt | 27.526 | 264.7 (B rise) | 342.5 (A fall) | 42.52 | 2.77 / 90.56 / 512.99 (ABC=001 Z=1) | 11/11 states held 5 ms |
-| `brthold__th23ss_1` | tt | 17.517 | 249.7 (B rise) | 1012.3 (A fall) | 76.14 | 2.91 / 86.79 / 505.80 (ABC=001 Z=1) | 11/11 states held 5 ms |
+| `brthold__th23st_1` | tt | 27.526 | 264.8 (B rise) | 342.7 (A fall) | 42.53 | 2.76 / 90.55 / 512.99 (ABC=001 Z=1) | 11/11 states held 5 ms |
+| `brthold__th23ss_1` | tt | 17.517 | 250.3 (B rise) | 1016.9 (A fall) | 76.37 | 2.91 / 86.79 / 505.79 (ABC=001 Z=1) | 11/11 states held 5 ms |
 | `brthold__th23cg_1` | tt | 22.522 | 261.1 (C rise) | 307.9 (A fall) | 44.10 | 2.77 / 91.70 / 508.81 (ABC=001 Z=1) | 11/11 states held 5 ms |
 | `brthold__th23cglp_1` | tt | 22.522 | 437.7 (C rise) | 476.6 (A fall) | 38.19 | 4.08 / 13.71 / 27.00 (ABC=001 Z=1) | 11/11 states held 5 ms |
 | `brthold__th22st_1` | tt | 15.014 | 197.7 (B rise) | 201.8 (A fall) | 34.04 | 2.73 / 125.05 / 508.90 (AB=01 Z=1) | 6/6 states held 5 ms |
 | `brthold__th12_1` | tt | 12.512 | 139.5 (A rise) | 162.8 (A fall) | 27.83 | 3.12 / 182.03 / 504.60 (AB=01 Z=1) | 4/4 states held 5 ms |
 | `sky130_fd_sc_hd__maj3_1` | tt | 10.010 | 157.8 (B rise) | 301.6 (C fall) | 23.82 | 2.84 / 6.22 / 12.43 (ABC=011 X=1) | none (no hysteresis): follows the majority, releases on partial returns |
-| `brthold__th23st_1` | ss | 27.526 | 408.3 (B rise) | 492.5 (A fall) | 33.95 | 12.64 / 626.07 / 2722.84 (ABC=001 Z=1) | 11/11 states held 5 ms |
-| `brthold__th23ss_1` | ss | 17.517 | 373.4 (B rise) | 831.3 (A fall) | 45.64 | 15.72 / 621.67 / 2712.99 (ABC=001 Z=1) | 11/11 states held 5 ms |
+| `brthold__th23st_1` | ss | 27.526 | 408.4 (B rise) | 492.6 (A fall) | 33.96 | 12.65 / 626.07 / 2722.84 (ABC=001 Z=1) | 11/11 states held 5 ms |
+| `brthold__th23ss_1` | ss | 17.517 | 374.5 (B rise) | 835.8 (A fall) | 45.77 | 15.72 / 621.67 / 2712.99 (ABC=001 Z=1) | 11/11 states held 5 ms |
 | `brthold__th23cg_1` | ss | 22.522 | 390.0 (C rise) | 444.4 (A fall) | 35.20 | 13.90 / 625.83 / 2718.80 (ABC=001 Z=1) | 11/11 states held 5 ms |
 | `brthold__th23cglp_1` | ss | 22.522 | 721.1 (C rise) | 759.0 (A fall) | 30.22 | 6.26 / 75.61 / 202.48 (ABC=001 Z=1) | 11/11 states held 5 ms |
 | `brthold__th22st_1` | ss | 15.014 | 297.4 (B rise) | 285.8 (A fall) | 27.23 | 8.72 / 775.81 / 2716.54 (AB=01 Z=1) | 6/6 states held 5 ms |
-| `brthold__th12_1` | ss | 12.512 | 198.3 (A rise) | 230.8 (A fall) | 22.40 | 16.99 / 1155.18 / 2711.66 (AB=01 Z=1) | 4/4 states held 5 ms |
+| `brthold__th12_1` | ss | 12.512 | 198.3 (A rise) | 230.9 (A fall) | 22.40 | 16.99 / 1155.18 / 2711.66 (AB=01 Z=1) | 4/4 states held 5 ms |
 | `sky130_fd_sc_hd__maj3_1` | ss | 10.010 | 243.8 (B rise) | 499.2 (C fall) | 18.81 | 1.29 / 4.22 / 7.68 (ABC=011 X=1) | none (no hysteresis): follows the majority, releases on partial returns |
 
 What the table says, at tt and ss alike:
 - Fastest TH23 after extraction: the complex gate plus feedback (`th23cg`),
-  worst edge 307.9 ps at tt, then the static rival (342.5 ps). The semi-static
-  rival rises fastest (249.7 ps) but falls slowest (1012.3 ps): its reset stack
+  worst edge 307.9 ps at tt, then the static rival (342.7 ps). The semi-static
+  rival rises fastest (250.3 ps) but falls slowest (1016.9 ps): its reset stack
   of three pfets fights the keeper. A keeper sweep (on the unmet list with its
   figures) puts its fall near 470 ps with a keeper nfet of L = 2 um; that
   layout is not in the library yet.
@@ -188,10 +191,10 @@ a TH12 a bit and a TH22 tree for completion, and a kit inverter for `ko`;
 bits 0 and 1 have a dual-rail MAJ3 stage in front built from the TH23 rivals
 (static and semi-static on bit 0, complex gate and its leakage-sized redraw on
 bit 1), with kit flip-flops at the edges so that OpenSTA has a clock. Figures
-of `make block` in the test run at commit 4604991 (2026-12-17, 10:30 UTC,
+of `make block` in the test run at commit 3a72c51 (2026-12-17, 15:58 UTC,
 `build/block/summary.txt`): die 64.41 x 64.41 um, cell area 943.4 um2
 (utilisation 34.2 %), 9 double-height and 19 unit rows, 0 route violations,
-1860 supply pin shapes on their rails and 0 wrong, 18 handshake steps of the
+1864 supply pin shapes on their rails and 0 wrong, 18 handshake steps of the
 routed netlist in Icarus with 0 mismatches, setup slack 7.263 ns and hold
 slack 0.487 ns at tt, longest NCL path 1.789 ns (to `ko`), Magic `drc(full)`
 0 errors, KLayout deck 0 items, LVS "Circuits match uniquely" with each
@@ -256,6 +259,14 @@ flip-flops and logic.
 | `orfs-check-rails` | every supply pin of every instance on a met1 rail of its own net: VGND on both outer rails of our cells, VPWR in the middle (the block's `scripts/openroad/check_rails.tcl` on the final DEF, whose VDD/VSS nets `scripts/orfs/rail_def.tcl` renames to the kit pin names VPWR/VGND the check expects) |
 | `orfs-check-klayout` | the kit's KLayout deck `sky130A_mr.drc` (feol, beol, offgrid) on `6_final.gds`: zero items |
 | `orfs-check-lvs` | Magic extraction of `6_final.gds` and Netgen against the final netlist with supply pins, each brthold cell compared as its own subcircuit |
+
+In the test run at commit 3a72c51 (`tests/t_orfs.tcl`, lane 3): the flow took
+83 s; 312 instances on a 49 x 49 um die, 8 double-height and 17 unit rows;
+0 route violations; 1327 supply pin shapes on their rails and 0 wrong; the
+KLayout deck 0 items; LVS "Circuits match uniquely" with the six cells as
+subcircuits. The planted case (the platform's `pdn.tcl` used as is) put 139
+supply pin shapes on the wrong rail, while the router reported 0. The whole
+test file took 197 s.
 
 ### Netlists for LVS
 
