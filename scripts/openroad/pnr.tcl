@@ -34,6 +34,7 @@ foreach f [need_env CELL_LEFS] { lappend CELL_LEFS [need_file $f] }
 set TOP      [need_env BLOCK_TOP]
 set SITE_DBL [need_env SITE_DBL]
 set FLOW     [need_env FLOW_HOME]
+source [file join [file dirname [file normalize [info script]]] .. orfs rows.tcl]
 set OUT      [need_env OUT]
 set PLAT     $FLOW/platforms/sky130hd
 file mkdir $OUT
@@ -71,18 +72,8 @@ proc row_summary {block} {
     }
     return $s
 }
-# every row, sorted: site, origin, orientation, site count (to compare the
-# rows before and after they were hidden)
-proc row_list {block} {
-    set l {}
-    foreach row [$block getRows] {
-        lappend l [list [[$row getSite] getName] {*}[$row getOrigin] \
-            [$row getOrient] [$row getSiteCount] [$row getSpacing]]
-    }
-    return [lsort $l]
-}
 set rs [row_summary $block]
-set rl [row_list $block]
+set rl [brt_rows::list $block]
 puts "rows: [dict map {k v} $rs {llength $v}]"
 if {![dict exists $rs $SITE_DBL]} { fail "no rows of site $SITE_DBL" }
 foreach o {R0 MX} {
@@ -92,24 +83,13 @@ foreach o {R0 MX} {
 }
 
 # Hide (destroy) every row whose site is not unithd, run BODY, and create the
-# same rows again. pdngen's followpins take rails from every row; a 5.44 um
-# row would put VPWR on every second VGND rail (see the tool-traps notes).
+# same rows again (scripts/orfs/rows.tcl, shared with the flow drop-in).
+# pdngen's followpins take rails from every row; a 5.44 um row would put VPWR
+# on every second VGND rail (see the tool-traps notes).
 proc with_unithd_rows_only {block body} {
-    set saved {}
-    foreach row [$block getRows] {
-        set site [$row getSite]
-        if {[$site getName] eq "unithd"} continue
-        lassign [$row getOrigin] x y
-        lappend saved [list [$row getName] $site $x $y [$row getOrient] \
-            [$row getDirection] [$row getSiteCount] [$row getSpacing]]
-        odb::dbRow_destroy $row
-    }
+    set saved [brt_rows::hide $block unithd]
     set code [catch {uplevel 1 $body} msg opts]
-    foreach r $saved {
-        lassign $r name site x y orient dir n sp
-        odb::dbRow_create $block $name $site $x $y $orient $dir $n $sp
-    }
-    puts "restored [llength $saved] double-height rows"
+    brt_rows::restore $block $saved
     return -options $opts $msg
 }
 
@@ -133,7 +113,7 @@ add_pdn_connect -grid grid -layers {met1 met4}
 with_unithd_rows_only $block {
     pdngen
 }
-if {[row_list $block] ne $rl} { fail "rows after pdngen differ from rows before" }
+if {[brt_rows::list $block] ne $rl} { fail "rows after pdngen differ from rows before" }
 
 # ---------------------------------------------------------------- place
 source $PLAT/setRC.tcl
@@ -155,7 +135,7 @@ with_unithd_rows_only $block {
     filler_placement $FILLS
 }
 if {[catch {check_placement -verbose} msg]} { fail "check_placement after fill: $msg" }
-if {[row_list $block] ne $rl} { fail "rows after filler placement differ from rows before" }
+if {[brt_rows::list $block] ne $rl} { fail "rows after filler placement differ from rows before" }
 # cells added after the first global_connect (clock buffers, fillers) get
 # their supply pins connected here
 global_connect

@@ -1,8 +1,8 @@
 # rows.tcl -- hide the rows of every site but the platform's unit site while
 # pdngen runs, and create the same rows again after. Sourced inside OpenROAD
 # by the OpenROAD-flow-scripts hooks orfs/pdn.tcl (PDN_TCL) and
-# orfs/pdn_post.tcl (POST_PDN_TCL); the block flow (scripts/openroad/pnr.tcl)
-# does the same inside one script. Why: with the double-height rows of
+# orfs/pdn_post.tcl (POST_PDN_TCL), and by the block flow
+# (scripts/openroad/pnr.tcl) around tapcell, pdngen and filler placement. Why: with the double-height rows of
 # brthold_dbl present, the followpins of the platform's grid take a rail from
 # every row, and a 5.44 um row puts the power net on every second ground rail
 # (the tool-traps notes, OpenROAD section).

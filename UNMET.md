@@ -14,7 +14,7 @@ when all are built and met; no release is cut while it holds a row.
 - Slow-corner Liberty (ss): only the tt Liberty is written; the simulation gate runs at tt and ss.
 - The block's timing at ss: reported only, not gated, because the library's cells have no ss Liberty and their tt Liberty stands in for it there.
 - Sequential views of the hysteresis cells: the Liberty file writes each threshold gate as a cell whose function has Z fed back, with delay arcs from the inputs; no statetable (OpenSTA reads one but uses none of its contents, and Yosys's read_liberty fails on internal_node). No cell has latch or flip-flop arcs.
-- Planted faults on every cell: the fixed fault list (DRC, LVS, LEF, Liberty and simulation faults) is applied to brthold__th23st_1 only; the other cells run every clean gate but no planted fault, because each fault is a patch written for one layout.
+- Planted faults on every cell: the fixed fault list (DRC, LVS, LEF, Liberty and simulation faults, and the kit-neighbour cases of the DRC gate) is applied to brthold__th23st_1 only; the other cells run every clean gate but no planted fault, because each fault is a patch written for one layout.
 
 ## Faults of the specification not built
 - Swap the inputs of a weighted TH34w2, LVS must fail: TH34w2 does not exist yet.
