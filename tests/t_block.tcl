@@ -142,6 +142,9 @@ test block/cells-proc/instances {
     set t "// brthold__th12_1 ux (.A(a));\nmodule m (a, z);\n  input a; output z;\n  /* brthold__th22st_1 uy (.A(a)); */\n  brthold__th23st_1 u0 (.A(a), .B(a), .C(a), .Z(z));\n  brthold__th23st_1 \\u1\[0\]  (.A(a), .B(a), .C(a), .Z());\n  sky130_fd_sc_hd__inv_1 i0 (.A(a), .Y());\n  wire w;\n  assign w = a;\nendmodule\n"
     set u [bc::verilog_instances $t]
     expect_eq [lsort -stride 2 -index 0 $u] {brthold__th23st_1 2 sky130_fd_sc_hd__inv_1 1} "instances (comments left out)"
+    # an instance after a behavioural block (after its end, endcase or join)
+    set t2 "module m (clk, a, z);\n input clk, a; output z; reg q;\n always @(posedge clk) begin\n  case (a) 1'b1: q <= 1'b1; default: q <= 1'b0; endcase\n end\n brthold__th12_1 u2 (.A(q), .B(a), .Z(z));\n sky130_fd_sc_hd__inv_1 i1 (.A(a), .Y());\nendmodule\n"
+    expect_eq [lsort -stride 2 -index 0 [bc::verilog_instances $t2]] {brthold__th12_1 1 sky130_fd_sc_hd__inv_1 1} "instances after an always block"
     foreach bad [list "module m (a);\n brthold__th12_1 u (.A(a);\nendmodule\n" \
                      "module m (a);\n brthold__th12_1 u (.A(a));\n" "brthold__th12_1 u (.A(a));\nendmodule\n"] {
         if {![catch {bc::verilog_instances $bad}]} { error "accepted: $bad" }

@@ -34,8 +34,11 @@ proc bc::verilog_instances {text} {
     set used [dict create]
     foreach st [split $t ";"] {
         set st [string trim $st]
-        # an endmodule ends the statement before the next module's header
+        # an endmodule ends the statement before the next module's header; an
+        # end (of an always block), endcase, endgenerate, join or begin may
+        # stand before the next statement too
         regsub {^endmodule\s*} $st "" st
+        regsub {^(?:(?:end\w*|begin|join|fork)\s+)+} $st "" st
         if {$st eq ""} continue
         if {[regexp -all {\(} $st] != [regexp -all {\)} $st]} {
             error "unbalanced parentheses in: [string range $st 0 80]"
