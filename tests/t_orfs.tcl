@@ -135,6 +135,20 @@ test orfs/stock-pdn {
     expect_true {[regexp -line {^BAD  u_th\S+ VGND met1 .*touches rail of VPWR} $rpt]} "a library cell's VGND rail under VPWR"
 }
 
+# orfs/pdn.tcl without its restore step (POST_PDN_TCL unset): the flow stops
+# at the power-grid step with orfs/pdn.tcl's own message
+test orfs/no-post-pdn {
+    set dir [tree_copy orfs_no_post_pdn]
+    apply_case $dir orfs/no_post_pdn.patch
+    set out [file join $::T(scratch) orfs no_post_pdn]
+    file delete -force $out
+    set o [must_fail make -C $dir --no-print-directory orfs-flow ORFS_DIR=$out ORFS_VIEWS=$::torfs::views]
+    set log [file join $out run logs sky130hd $::torfs::top base 2_4_floorplan_pdn.log]
+    expect_true {[file exists $log]} "the flow reached its pdn step"
+    expect_true {[string match "*POST_PDN_TCL must be*" [::torfs::slurp $log]]} "orfs/pdn.tcl names the missing restore step"
+    expect_true {![file exists [file join $out run results sky130hd $::torfs::top base 6_final.def]]} "no final DEF"
+}
+
 # ================================================================ removed or damaged inputs
 test orfs/input/route-metrics-removed {
     set d [::torfs::inputs route_nojson]
