@@ -156,8 +156,9 @@ proc supply_labels {{vpbx 0.145}} {
 # 4.19..4.36), which meets any kit neighbour's band and merges with it (a
 # sliver past the band's y range within 0.27 um of a side edge fails beside
 # a kit cell whose npc leaves the edge there, such as and2_0); every other
-# npc shape stays 0.275
-# um or more from the side edges.  A cell's draw.tcl may add rectangles of
+# npc shape stays 0.27 um or more from the side edges (off the band no kit
+# npc lies past its cell's edge; the VGND strap contacts moved off the edges keep
+# 0.275 um).  A cell's draw.tcl may add rectangles of
 # npc (a list of {x1 y1 x2 y2} in um); none may run to a side edge off the
 # band: the kit draws npc to its edge from y 0.685 in some cells and 0.255 um
 # inside it from y 0.135 in conb_1, so a shape joined to the edge off the

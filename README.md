@@ -34,6 +34,7 @@ Debian packages the project uses when they are missing):
 | `scripts/<step>/` | one short script a tool step: Magic (GDS, extraction, LEF, DRC), Netgen (LVS), KLayout (DRC, XOR), ngspice benches, the Liberty writer, OpenROAD |
 | `mk/<area>.mk` | the Makefile's rules, one file an area |
 | `block/` | the block placed and routed by OpenROAD to show the cells route |
+| `orfs/` | the library in OpenROAD-flow-scripts: the config fragment a design includes, the power-grid hooks, and a demo design (see "Using brthold in OpenROAD-flow-scripts") |
 | `tests/` | `run.tcl` and the test files `t_*.tcl`; `tests/cases/` holds inputs the project writes (planted faults as patches), `tests/fixtures/` files taken from elsewhere; `tests/misses.txt` lists failing cases kept in |
 | `UNMET.md` | every row, cell and fault of the specification not built yet and every figure not met |
 
