@@ -14,20 +14,15 @@ source [file join $::T(root) scripts block cells_check.tcl]
 source [file join $::T(root) scripts block nclpath.tcl]
 
 namespace eval ::tblk {}
-proc ::tblk::slurp {f} { set fh [open $f]; fconfigure $fh -translation binary; set t [read $fh]; close $fh; return $t }
-proc ::tblk::spit {f t} {
-    file mkdir [file dirname $f]
-    set fh [open $f w]; fconfigure $fh -translation binary; puts -nonewline $fh $t; close $fh
-}
 # outputs of `make block` on the real tree
 set ::tblk::out [file join $::T(root) build block]
 set ::tblk::top ncl_reg4
 set ::tblk::v [file join $::T(root) block ncl_reg4.v]
 # the library list make uses, and the brthold instances of the block's Verilog
 set ::tblk::cells [string trim [exec make -s -C $::T(root) --no-print-directory print-cells]]
-set ::tblk::used [bc::verilog_instances [::tblk::slurp $::tblk::v]]
+set ::tblk::used [bc::verilog_instances [slurp $::tblk::v]]
 set ::tblk::brt_insts {}
-foreach l [split [::tblk::slurp $::tblk::v] \n] {
+foreach l [split [slurp $::tblk::v] \n] {
     if {[regexp {^\s*(brthold__\S+)\s+(\S+)\s*\(} $l -> m i]} { lappend ::tblk::brt_insts $i }
 }
 # the cells' built views, in the real tree (a tree copy has no build folder)
@@ -53,23 +48,11 @@ proc ::tblk::make {dir target out mode args} {
     if {$mode eq "pass"} { return [sh {*}$cmd] }
     return [must_fail {*}$cmd]
 }
-# damage a file: keep its first half (text or binary)
-proc ::tblk::truncate {f} {
-    set t [::tblk::slurp $f]
-    ::tblk::spit $f [string range $t 0 [expr {[string length $t] / 2}]]
-}
-# damage a text file: drop the first line matching RE
-proc ::tblk::drop_line {f re} {
-    set lines [split [::tblk::slurp $f] \n]
-    set i [lsearch -regexp $lines $re]
-    if {$i < 0} { error "no line matching $re in $f" }
-    ::tblk::spit $f [join [lreplace $lines $i $i] \n]
-}
 
 # ================================================================ the real run
 test block/make-block {
     set out [sh make -C $::T(root) --no-print-directory block]
-    set sum [::tblk::slurp [file join $::tblk::out summary.txt]]
+    set sum [slurp [file join $::tblk::out summary.txt]]
     foreach re {
         {cells_check: PASS}
         {verdict rails: PASS}
@@ -133,7 +116,7 @@ test block/cells/verilog-removed-or-cut {
     set d [::tblk::stepdir cells_v {}]
     ::tblk::make $::T(root) block-cells $d fail BLOCK_V=[file join $d none.v]
     file copy $::tblk::v [file join $d cut.v]
-    ::tblk::truncate [file join $d cut.v]
+    truncate [file join $d cut.v]
     set o [::tblk::make $::T(root) block-cells $d fail BLOCK_V=[file join $d cut.v]]
     expect_true {[regexp {no endmodule} $o]} "the cut file is named as such"
 }
@@ -171,11 +154,11 @@ test block/cells/liberty-lacks-one-cell {
     file delete -force $d; file mkdir $d
     set lib [file join $::T(root) lib brthold__tt_025C_1v80.lib]
     if {[info exists ::env(BLOCK_LIBDIR)]} { set lib [file join $::env(BLOCK_LIBDIR) brthold__tt_025C_1v80.lib] }
-    set t [::tblk::slurp $lib]
+    set t [slurp $lib]
     set cs [file join $::T(root) scripts block cells_check.tcl]
     sh tclsh $cs liberty $lib $::T(root) {*}$::tblk::cells
     expect_eq [regsub {cell \("brthold__th12_1"\)} $t {cell ("brthold__th12x_1")} t] 1 "renamed cell groups"
-    ::tblk::spit [file join $d l.lib] $t
+    spit [file join $d l.lib] $t
     set o [must_fail tclsh $cs liberty [file join $d l.lib] $::T(root) {*}$::tblk::cells]
     expect_true {[regexp {no cell group brthold__th12_1} $o]} "th12 named"
 }
@@ -198,7 +181,7 @@ test block/step/views-liberty-cut {
     if {[info exists ::env(BLOCK_LIBDIR)]} { set lib [file join $::env(BLOCK_LIBDIR) brthold__tt_025C_1v80.lib] }
     file mkdir [file join $d lib]
     file copy $lib [file join $d lib brthold__tt_025C_1v80.lib]
-    ::tblk::truncate [file join $d lib brthold__tt_025C_1v80.lib]
+    truncate [file join $d lib brthold__tt_025C_1v80.lib]
     ::tblk::make $::T(root) block-views $d fail BLOCK_LIBDIR=[file join $d lib]
 }
 
@@ -213,7 +196,7 @@ test block/rails/pdn-rows-not-hidden {
     file delete -force $out
     ::tblk::make $dir block-pnr $out pass
     ::tblk::make $dir block-rails $out fail
-    set rep [::tblk::slurp [file join $out rails.rpt]]
+    set rep [slurp [file join $out rails.rpt]]
     set bad [regexp -all -line {^BAD } $rep]
     set ok  [regexp -all -line {^OK } $rep]
     expect_true {$bad > 0 && $ok > $bad} "some supply pins wrong, most right ($bad bad, $ok ok)"
@@ -232,7 +215,7 @@ test block/rails/one-instance-moved {
     file delete -force $out
     ::tblk::make $dir block-pnr $out pass
     ::tblk::make $dir block-rails $out fail
-    set rep [::tblk::slurp [file join $out rails.rpt]]
+    set rep [slurp [file join $out rails.rpt]]
     set badinst {}
     foreach l [split $rep \n] {
         if {[regexp {^BAD\s+(\S+)} $l -> i]} { lappend badinst $i }
@@ -368,7 +351,7 @@ test block/defcheck/whole-and-damaged {
     set def [file join $::tblk::out $::tblk::top.def]
     set w [def_whole_file $def]
     expect_eq [dict get $w design] $::tblk::top design
-    set t [::tblk::slurp $def]
+    set t [slurp $def]
     # one component line dropped
     set lines [split $t \n]
     set i [lsearch -regexp $lines {^\s+- \S+ brthold__th23st_1 }]
@@ -386,7 +369,7 @@ test block/step/pnr-verilog-removed {
 test block/step/pnr-verilog-garbled {
     set d [::tblk::stepdir pnr_v_garbled {}]
     file copy $::tblk::v [file join $d ncl_reg4.v]
-    ::tblk::truncate [file join $d ncl_reg4.v]
+    truncate [file join $d ncl_reg4.v]
     ::tblk::make $::T(root) block-pnr $d fail BLOCK_V=[file join $d ncl_reg4.v]
 }
 # pnr: one cell's LEF missing from the list of LEFs
@@ -407,12 +390,12 @@ test block/step/rails-def-removed {
 }
 test block/step/rails-def-truncated {
     set d [::tblk::stepdir rails_trunc [list $::tblk::top.def]]
-    ::tblk::truncate [file join $d $::tblk::top.def]
+    truncate [file join $d $::tblk::top.def]
     ::tblk::make $::T(root) block-rails $d fail
 }
 test block/step/rails-def-component-dropped {
     set d [::tblk::stepdir rails_drop [list $::tblk::top.def]]
-    ::tblk::drop_line [file join $d $::tblk::top.def] {^\s+- \S+ brthold__th23st_1 }
+    drop_line [file join $d $::tblk::top.def] {^\s+- \S+ brthold__th23st_1 }
     ::tblk::make $::T(root) block-rails $d fail
 }
 # func: the routed netlist, the test bench, a cell model
@@ -423,7 +406,7 @@ test block/step/func-netlist-removed {
 }
 test block/step/func-netlist-truncated {
     set d [::tblk::stepdir func_trunc $::tblk::func_files]
-    ::tblk::truncate [file join $d $::tblk::top.v]
+    truncate [file join $d $::tblk::top.v]
     ::tblk::make $::T(root) block-func $d fail
 }
 test block/step/func-netlist-instance-dropped {
@@ -431,9 +414,9 @@ test block/step/func-netlist-instance-dropped {
     # (its output net is left undriven) and ko is wrong
     set d [::tblk::stepdir func_drop $::tblk::func_files]
     set f [file join $d $::tblk::top.v]
-    set t [::tblk::slurp $f]
+    set t [slurp $f]
     expect_eq [regsub {\n\s*brthold__th22st_1 ucall \([^;]*;} $t "" t] 1 "instance removed"
-    ::tblk::spit $f $t
+    spit $f $t
     set o [::tblk::make $::T(root) block-func $d fail]
     expect_true {[regexp {verdict func: MISS} $o]} "the functional verdict is a miss"
 }
@@ -461,7 +444,7 @@ test block/func/rails-swapped {
     ::tblk::make $dir block-pnr $out pass
     set o [::tblk::make $dir block-func $out fail]
     expect_true {[regexp {verdict func: MISS: functional: 18 NCL handshake steps, 8 mismatches} $o]} "8 of 18 steps miss"
-    set log [::tblk::slurp [file join $out func func.log]]
+    set log [slurp [file join $out func func.log]]
     foreach l [split $log \n] {
         if {[regexp {MISMATCH \S+ got q_t=(\S+) q_f=(\S+) ko=(\S) mj=(\S) want q_t=(\S+) q_f=(\S+) ko=(\S) mj=(\S)} $l -> gt gf gk gm wt wf wk wm]} {
             # only bit 2 differs
@@ -480,7 +463,7 @@ test block/step/rcx-odb-removed {
 }
 test block/step/rcx-odb-truncated {
     set d [::tblk::stepdir rcx_trunc [list corners.txt $::tblk::top.odb]]
-    ::tblk::truncate [file join $d $::tblk::top.odb]
+    truncate [file join $d $::tblk::top.odb]
     ::tblk::make $::T(root) block-rcx $d fail
 }
 test block/step/rcx-corner-table-removed {
@@ -496,7 +479,7 @@ test block/step/sta-netlist-removed {
 }
 test block/step/sta-netlist-truncated {
     set d [::tblk::stepdir sta_trunc $::tblk::sta_files]
-    ::tblk::truncate [file join $d $::tblk::top.v]
+    truncate [file join $d $::tblk::top.v]
     ::tblk::make $::T(root) block-sta $d fail
 }
 test block/step/sta-tt-spef-removed {
@@ -505,7 +488,7 @@ test block/step/sta-tt-spef-removed {
 }
 test block/step/sta-tt-spef-truncated {
     set d [::tblk::stepdir sta_spef_trunc $::tblk::sta_files]
-    ::tblk::truncate [file join $d $::tblk::top.tt.spef]
+    truncate [file join $d $::tblk::top.tt.spef]
     ::tblk::make $::T(root) block-sta $d fail
 }
 # gds: the routed DEF
@@ -515,12 +498,12 @@ test block/step/gds-def-removed {
 }
 test block/step/gds-def-truncated {
     set d [::tblk::stepdir gds_trunc [list $::tblk::top.def]]
-    ::tblk::truncate [file join $d $::tblk::top.def]
+    truncate [file join $d $::tblk::top.def]
     ::tblk::make $::T(root) block-gds $d fail
 }
 test block/step/gds-def-component-dropped {
     set d [::tblk::stepdir gds_drop [list $::tblk::top.def]]
-    ::tblk::drop_line [file join $d $::tblk::top.def] {^\s+- \S+ sky130_fd_sc_hd__dfxtp_1 }
+    drop_line [file join $d $::tblk::top.def] {^\s+- \S+ sky130_fd_sc_hd__dfxtp_1 }
     ::tblk::make $::T(root) block-gds $d fail
 }
 # drc: the merged GDS, each tool
@@ -531,7 +514,7 @@ foreach tool {magic klayout} {
     }} $tool]
     test block/step/drc-$tool-gds-truncated [list apply {{tool} {
         set d [::tblk::stepdir drc_${tool}_trunc [list $::tblk::top.gds]]
-        ::tblk::truncate [file join $d $::tblk::top.gds]
+        truncate [file join $d $::tblk::top.gds]
         ::tblk::make $::T(root) block-drc-$tool $d fail
     }} $tool]
 }
@@ -542,19 +525,19 @@ test block/step/lvs-netlist-removed {
 }
 test block/step/lvs-netlist-truncated {
     set d [::tblk::stepdir lvs_trunc [list $::tblk::top.gds ${::tblk::top}_pwr.v]]
-    ::tblk::truncate [file join $d ${::tblk::top}_pwr.v]
+    truncate [file join $d ${::tblk::top}_pwr.v]
     ::tblk::make $::T(root) block-lvs $d fail
 }
 test block/step/lvs-netlist-two-inputs-swapped {
     # rxt0 and rxt1 take each other's input: a netlist that reads, but differs
     set d [::tblk::stepdir lvs_swap [list $::tblk::top.gds ${::tblk::top}_pwr.v]]
     set f [file join $d ${::tblk::top}_pwr.v]
-    set t [::tblk::slurp $f]
+    set t [slurp $f]
     set n [regsub {(sky130_fd_sc_hd__dfxtp_1 rxt0 \([^;]*?\.D\()x_t\[0\]} $t {\1@SWAP@} t]
     incr n [regsub {(sky130_fd_sc_hd__dfxtp_1 rxt1 \([^;]*?\.D\()x_t\[1\]} $t {\1x_t[0]} t]
     set t [string map {@SWAP@ x_t[1]} $t]
     expect_eq $n 2 "substitutions"
-    ::tblk::spit $f $t
+    spit $f $t
     set out [::tblk::make $::T(root) block-lvs $d fail]
     expect_true {[regexp {verdict lvs: MISS} $out]} "the LVS verdict is a miss"
 }
@@ -567,7 +550,7 @@ test block/step/lvs-one-cell-schematic-changed {
         set n [exec tclsh [file join $::T(root) scripts lib cellinfo.tcl] [file join $::T(root) cells $c cell.tcl] name]
         set f [file join $::T(root) cells $c $n.spice]
         if {$c eq "th12"} {
-            set t [::tblk::slurp $f]
+            set t [slurp $f]
             # the first nfet line: its w doubled
             set lines [split $t \n]
             set i [lsearch -regexp $lines {(?i)^X\S+ .*sky130_fd_pr__nfet_01v8 .*w=}]
@@ -577,13 +560,13 @@ test block/step/lvs-one-cell-schematic-changed {
             regsub -nocase {w=[0-9.]+} $l "w=[expr {2*$w}]" l
             lset lines $i $l
             set f [file join $d $n.spice]
-            ::tblk::spit $f [join $lines \n]
+            spit $f [join $lines \n]
         }
         lappend spices $f
     }
     set out [::tblk::make $::T(root) block-lvs $d fail BLOCK_CELL_SPICES=$spices]
     expect_true {[regexp {verdict lvs: MISS} $out]} "the LVS verdict is a miss"
-    set j [json::json2dict [::tblk::slurp [file join $d lvs lvs.json]]]
+    set j [json::json2dict [slurp [file join $d lvs lvs.json]]]
     set badcells {}
     foreach c $j {
         if {![dict exists $c name]} continue
@@ -611,7 +594,7 @@ test block/parse/magic-zero {
 test block/parse/magic-one {
     expect_eq [bv::magic_drc "error Metal1 spacing < 0.14um (met1.2) 1.0 1.0 1.1 1.1\nmagic_drc_count 1 style drc(full)\n"] 1 count
     set f [file join $::T(scratch) block parse magic1.rpt]
-    ::tblk::spit $f "error Metal1 spacing < 0.14um (met1.2) 1.0 1.0 1.1 1.1\nmagic_drc_count 1 style drc(full)\n"
+    spit $f "error Metal1 spacing < 0.14um (met1.2) 1.0 1.0 1.1 1.1\nmagic_drc_count 1 style drc(full)\n"
     must_fail tclsh [file join $::T(root) scripts block verdict.tcl] magic-drc $f
 }
 test block/parse/magic-unparsable {
@@ -637,7 +620,7 @@ test block/parse/klayout-zero { expect_eq [bv::klayout_drc [::tblk::lyrdb 0] ncl
 test block/parse/klayout-one {
     expect_eq [bv::klayout_drc [::tblk::lyrdb 1] ncl_reg4] 1 items
     set f [file join $::T(scratch) block parse k1.lyrdb]
-    ::tblk::spit $f [::tblk::lyrdb 1]
+    spit $f [::tblk::lyrdb 1]
     must_fail tclsh [file join $::T(root) scripts block verdict.tcl] klayout-drc $f ncl_reg4
 }
 test block/parse/klayout-unparsable {
@@ -707,8 +690,8 @@ test block/parse/lvs-not-returned {
     # netgen never got back from lvs: no .done file
     set d [file join $::T(scratch) block parse lvsnd]
     file mkdir $d
-    ::tblk::spit [file join $d lvs.rpt] $::tblk::lvs_ok
-    ::tblk::spit [file join $d lvs.json] $::tblk::json_ok
+    spit [file join $d lvs.rpt] $::tblk::lvs_ok
+    spit [file join $d lvs.json] $::tblk::json_ok
     file delete -force [file join $d lvs.rpt.done]
     must_fail tclsh [file join $::T(root) scripts block verdict.tcl] lvs [file join $d lvs.rpt] [file join $d lvs.json] [file join $d lvs.rpt.done] brthold__th23st_1
 }
@@ -843,8 +826,8 @@ test block/parse/func-one-step-wrong {
     # one step of 18 misses, the rest pass: the verdict is a miss
     foreach k {0 9 17} {
         set f [file join $::T(scratch) block parse func1.log]
-        ::tblk::spit $f [::tblk::funclog 18 $k]
-        expect_eq [dict get [bv::func_log [::tblk::slurp $f]] mismatches] 1 "mismatches (step $k)"
+        spit $f [::tblk::funclog 18 $k]
+        expect_eq [dict get [bv::func_log [slurp $f]] mismatches] 1 "mismatches (step $k)"
         must_fail tclsh [file join $::T(root) scripts block verdict.tcl] func $f
     }
 }
@@ -879,7 +862,7 @@ test block/drc/met3-spacing-both-decks {
     set m [::tblk::make $dir block-drc-magic $out fail]
     expect_true {[regexp {error Metal3 spacing[^\n]*\(met3\.2\)} $m]} "Magic names met3.2"
     ::tblk::make $dir block-drc-klayout $out fail
-    set k [::tblk::slurp [file join $out drc klayout.lyrdb]]
+    set k [slurp [file join $out drc klayout.lyrdb]]
     expect_true {[regexp {<category>'m3\.2'</category>} $k]} "KLayout names m3.2"
 }
 test block/drc/untapped-nwell-magic-only {

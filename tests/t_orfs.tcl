@@ -9,11 +9,6 @@ source [file join $::T(root) scripts orfs checks.tcl]
 source [file join $::T(root) scripts lib schematic.tcl]
 
 namespace eval ::torfs {}
-proc ::torfs::slurp {f} { set fh [open $f]; fconfigure $fh -translation binary; set t [read $fh]; close $fh; return $t }
-proc ::torfs::spit {f t} {
-    file mkdir [file dirname $f]
-    set fh [open $f w]; fconfigure $fh -translation binary; puts -nonewline $fh $t; close $fh
-}
 set ::torfs::top brt_orfs_demo
 set ::torfs::out [file join $::T(root) build orfs]
 set ::torfs::res [file join $::torfs::out run results sky130hd $::torfs::top base]
@@ -58,16 +53,6 @@ proc ::torfs::vars {d} {
         ORFS_FINAL_ODB=[file join $d 6_final.odb] ORFS_ROUTE_JSON=[file join $d 5_2_route.json] \
         ORFS_ROUTE_LOG=[file join $d 5_2_route.log] ORFS_ROUTE_DRC=[file join $d 5_route_drc.rpt]]
 }
-proc ::torfs::truncate {f} {
-    set t [::torfs::slurp $f]
-    ::torfs::spit $f [string range $t 0 [expr {[string length $t] / 2}]]
-}
-proc ::torfs::drop_line {f re} {
-    set lines [split [::torfs::slurp $f] \n]
-    set i [lsearch -regexp $lines $re]
-    if {$i < 0} { error "no line matching $re in $f" }
-    ::torfs::spit $f [join [lreplace $lines $i $i] \n]
-}
 
 # ================================================================ the real run
 test orfs/flow {
@@ -77,7 +62,7 @@ test orfs/flow {
         expect_true {[file size [file join $::torfs::res $f]] > 0} "$f written"
     }
     # each library cell is placed in the final design
-    set def [::torfs::slurp [file join $::torfs::res 6_final.def]]
+    set def [slurp [file join $::torfs::res 6_final.def]]
     foreach n [::torfs::names] {
         expect_true {[regexp -line "^\\s*- \\S+ $n \\+ PLACED" $def]} "$n placed"
     }
@@ -85,7 +70,7 @@ test orfs/flow {
     expect_true {[regexp -line {^ROW \S+ brthold_dbl \d+ \d+ N } $def]} "an N brthold_dbl row"
     expect_true {[regexp -line {^ROW \S+ brthold_dbl \d+ \d+ FS } $def]} "an FS brthold_dbl row"
     # the grid was built with the rows hidden, and they came back
-    set pdnlog [::torfs::slurp [file join $::torfs::logs 2_4_floorplan_pdn.log]]
+    set pdnlog [slurp [file join $::torfs::logs 2_4_floorplan_pdn.log]]
     expect_true {[regexp {brt_rows: hid (\d+) rows.*brt_rows: restored \1 rows} $pdnlog]} "rows hidden and restored in the pdn step"
 }
 test orfs/check-route {
@@ -96,7 +81,7 @@ test orfs/check-rails {
     set o [::torfs::make orfs-check-rails pass]
     expect_true {[regexp {verdict rails: PASS: rails: (\d+) instances, (\d+) supply pin shapes, 0 wrong} $o -> ni ns]} "rails verdict"
     # every library cell's pins were judged: both VGND rails and the VPWR rail
-    set rpt [::torfs::slurp [file join $::torfs::out check rails.rpt]]
+    set rpt [slurp [file join $::torfs::out check rails.rpt]]
     foreach i {u_th23st u_th23ss u_th23cg u_th23cglp u_th22st u_th12} {
         set b [regexp -all -line "^OK   $i \\(\\S+\\): boundary y=\\d+ has " $rpt]
         expect_eq $b 3 "$i: row boundaries with a supply pin"
@@ -126,12 +111,12 @@ test orfs/stock-pdn {
     set fh [open [::T::logfile orfs/stock-pdn] a]; puts $fh $flow; close $fh
     set def [file join $out run results sky130hd $::torfs::top base 6_final.def]
     expect_true {[file exists $def]} "the planted run wrote its final DEF"
-    set pdnlog [::torfs::slurp [file join $out run logs sky130hd $::torfs::top base 2_4_floorplan_pdn.log]]
+    set pdnlog [slurp [file join $out run logs sky130hd $::torfs::top base 2_4_floorplan_pdn.log]]
     expect_true {![regexp {brt_rows:} $pdnlog]} "no rows hidden in the planted run"
     sh make -C $dir --no-print-directory orfs-check-route {*}$v
     set o [must_fail make -C $dir --no-print-directory orfs-check-rails {*}$v]
     expect_true {[regexp {verdict rails: MISS: rails: \d+ instances, \d+ supply pin shapes, ([1-9]\d*) wrong} $o]} "pins on the wrong rail counted"
-    set rpt [::torfs::slurp [file join $out check rails.rpt]]
+    set rpt [slurp [file join $out check rails.rpt]]
     expect_true {[regexp -line {^BAD  u_th\S+ VGND met1 .*touches rail of VPWR} $rpt]} "a library cell's VGND rail under VPWR"
 }
 
@@ -145,7 +130,7 @@ test orfs/no-post-pdn {
     set o [must_fail make -C $dir --no-print-directory orfs-flow ORFS_DIR=$out ORFS_VIEWS=$::torfs::views]
     set log [file join $out run logs sky130hd $::torfs::top base 2_4_floorplan_pdn.log]
     expect_true {[file exists $log]} "the flow reached its pdn step"
-    expect_true {[string match "*POST_PDN_TCL must be*" [::torfs::slurp $log]]} "orfs/pdn.tcl names the missing restore step"
+    expect_true {[string match "*POST_PDN_TCL must be*" [slurp $log]]} "orfs/pdn.tcl names the missing restore step"
     expect_true {![file exists [file join $out run results sky130hd $::torfs::top base 6_final.def]]} "no final DEF"
 }
 
@@ -158,61 +143,46 @@ test orfs/input/route-metrics-removed {
 }
 test orfs/input/route-metrics-garbled {
     set d [::torfs::inputs route_badjson]
-    ::torfs::truncate [file join $d 5_2_route.json]
-    ::torfs::make orfs-check-route fail {*}[::torfs::vars $d]
-}
-test orfs/input/route-report-removed {
-    set d [::torfs::inputs route_norpt]
-    file delete [file join $d 5_route_drc.rpt]
+    truncate [file join $d 5_2_route.json]
     ::torfs::make orfs-check-route fail {*}[::torfs::vars $d]
 }
 test orfs/input/route-log-cut {
     set d [::torfs::inputs route_logcut]
-    set t [::torfs::slurp [file join $d 5_2_route.log]]
-    ::torfs::spit [file join $d 5_2_route.log] [string range $t 0 [string first "Number of violations" $t]-1]
+    set t [slurp [file join $d 5_2_route.log]]
+    spit [file join $d 5_2_route.log] [string range $t 0 [string first "Number of violations" $t]-1]
     ::torfs::make orfs-check-route fail {*}[::torfs::vars $d]
-}
-test orfs/input/rails-def-removed {
-    set d [::torfs::inputs rails_nodef]
-    file delete [file join $d 6_final.def]
-    ::torfs::make orfs-check-rails fail {*}[::torfs::vars $d]
 }
 test orfs/input/rails-def-garbled {
     set d [::torfs::inputs rails_defline]
     # one component line dropped: OpenROAD would read the rest
-    ::torfs::drop_line [file join $d 6_final.def] {^\s*- u_th12 }
+    drop_line [file join $d 6_final.def] {^\s*- u_th12 }
     set o [::torfs::make orfs-check-rails fail {*}[::torfs::vars $d]]
     expect_true {[regexp {COMPONENTS declares \d+ items, holds \d+} $o]} "the dropped line is found"
 }
-test orfs/input/rails-def-cut {
-    set d [::torfs::inputs rails_defcut]
-    ::torfs::truncate [file join $d 6_final.def]
-    ::torfs::make orfs-check-rails fail {*}[::torfs::vars $d]
-}
-test orfs/input/klayout-gds-removed {
-    set d [::torfs::inputs kl_nogds]
-    file delete [file join $d 6_final.gds]
-    ::torfs::make orfs-check-klayout fail {*}[::torfs::vars $d]
-}
-test orfs/input/klayout-gds-cut {
-    set d [::torfs::inputs kl_gdscut]
-    ::torfs::truncate [file join $d 6_final.gds]
-    ::torfs::make orfs-check-klayout fail {*}[::torfs::vars $d]
-}
-test orfs/input/lvs-gds-removed {
-    set d [::torfs::inputs lvs_nogds]
-    file delete [file join $d 6_final.gds]
-    ::torfs::make orfs-check-lvs fail {*}[::torfs::vars $d]
+# each check with one input removed or cut in half: the check must fail
+foreach {name check file damage} {
+    route-report-removed   orfs-check-route    5_route_drc.rpt  removed
+    rails-def-removed      orfs-check-rails    6_final.def      removed
+    rails-def-cut          orfs-check-rails    6_final.def      cut
+    klayout-gds-removed    orfs-check-klayout  6_final.gds      removed
+    klayout-gds-cut        orfs-check-klayout  6_final.gds      cut
+    lvs-gds-removed        orfs-check-lvs      6_final.gds      removed
+} {
+    test orfs/input/$name [list apply {{name check file damage} {
+        set d [::torfs::inputs $name]
+        if {$damage eq "removed"} { file delete [file join $d $file] } else { truncate [file join $d $file] }
+        ::torfs::make $check fail {*}[::torfs::vars $d]
+    }} $name $check $file $damage]
 }
 test orfs/input/lvs-gds-cut {
     set d [::torfs::inputs lvs_gdscut]
-    ::torfs::truncate [file join $d 6_final.gds]
+    truncate [file join $d 6_final.gds]
     set o [::torfs::make orfs-check-lvs fail {*}[::torfs::vars $d]]
     expect_true {[regexp {cut short|bad record length} $o]} "the cut GDS is named as such"
 }
 test orfs/input/lvs-odb-garbled {
     set d [::torfs::inputs lvs_badodb]
-    ::torfs::truncate [file join $d 6_final.odb]
+    truncate [file join $d 6_final.odb]
     ::torfs::make orfs-check-lvs fail {*}[::torfs::vars $d]
 }
 # the umbrella target fails when one check fails, and still runs the others
@@ -273,7 +243,7 @@ test orfs/cdl/against-schematics {
     file mkdir [file dirname $out]
     sh make -C $::T(root) --no-print-directory orfs-cdl ORFS_CDL=$out
     # read the CDL back: one .SUBCKT a cell; ports, terminals, model, W, L
-    set text [::torfs::slurp $out]
+    set text [slurp $out]
     foreach c $::torfs::cells n [::torfs::names] {
         set sch [schematic::load [file join $::T(root) cells $c $n.spice] $n]
         if {![regexp "\\.SUBCKT $n (\[^\n\]*)\n\\*\\.PININFO (\[^\n\]*)\n(.*?)\n\\.ENDS $n" $text -> ports info body]} {
@@ -307,9 +277,9 @@ test orfs/cdl/schematic-ports-swapped {
     set n [lindex [::torfs::names] 0]
     file mkdir [file join $root cells $c]
     file copy [file join $::T(root) cells $c cell.tcl] [file join $root cells $c cell.tcl]
-    set t [::torfs::slurp [file join $::T(root) cells $c $n.spice]]
+    set t [slurp [file join $::T(root) cells $c $n.spice]]
     expect_eq [regsub "(\\.subckt $n) A B " $t {\1 B A } t] 1 "ports swapped"
-    ::torfs::spit [file join $root cells $c $n.spice] $t
+    spit [file join $root cells $c $n.spice] $t
     set o [must_fail tclsh [file join $::T(root) scripts orfs cdl.tcl] [file join $root out.cdl] $root $c]
     expect_true {[regexp {differ from the definition} $o]} "named"
     expect_true {![file exists [file join $root out.cdl]]} "nothing written"

@@ -7,6 +7,7 @@
 #   tree_copy NAME        a fresh copy of the project's tracked files in
 #                         $::T(scratch)/NAME; returns its path
 #   apply_case DIR PATCH  apply a patch from tests/cases to a copy (patch -p1)
+#   slurp spit truncate drop_line          read, write and damage files
 #   expect_eq / expect_near / expect_true   small assertions
 #
 # Results: PASS, FAIL, or MISS (a failing case listed in tests/misses.txt,
@@ -112,6 +113,26 @@ proc apply_case {dir patch} {
     set p [file join $::T(root) tests cases $patch]
     if {![file exists $p]} { error "no such case: tests/cases/$patch" }
     sh patch -d $dir -p1 --no-backup-if-mismatch -i $p
+}
+
+# Files of a test, read and written whole (binary, so GDS and text alike):
+#   slurp F / spit F TEXT      read / write (spit makes the folder)
+#   truncate F                 damage F: keep its first half
+#   drop_line F RE             damage a text file: drop the first line matching RE
+proc slurp {f} { set fh [open $f]; fconfigure $fh -translation binary; set t [read $fh]; close $fh; return $t }
+proc spit {f t} {
+    file mkdir [file dirname $f]
+    set fh [open $f w]; fconfigure $fh -translation binary; puts -nonewline $fh $t; close $fh
+}
+proc truncate {f} {
+    set t [slurp $f]
+    spit $f [string range $t 0 [expr {[string length $t] / 2}]]
+}
+proc drop_line {f re} {
+    set lines [split [slurp $f] \n]
+    set i [lsearch -regexp $lines $re]
+    if {$i < 0} { error "no line matching $re in $f" }
+    spit $f [join [lreplace $lines $i $i] \n]
 }
 
 proc expect_eq {got want {what value}} {
