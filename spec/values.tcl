@@ -125,6 +125,14 @@ set spec(lib_indep_energy_abs) 0.0005 ;# pJ
 set spec(lib_indep_cap_rel)    0.10   ;# input capacitance (small-signal mean vs charge)
 set spec(lib_indep_leak_rel)   0.05   ;# leakage of a held state after hold_time_ms
 
+# Extraction (area cell): each net of an R+C netlist must carry the total
+# capacitance of the same net in the C-only extraction of the same layout
+# (every capacitor between the net and another net), within this fraction or
+# this many fF, whichever is larger (the tolerance of the issue that found
+# the R+C netlist counting wire capacitance twice; scripts/lib/rccap.tcl).
+set spec(rc_cap_rel)          0.03
+set spec(rc_cap_abs)          0.01   ;# fF
+
 # Sizing sweep (make size CELL=<rival>, scripts/study/size.tcl).
 set spec(size_w_min)         0.42   ;# um, least width (the kit's least hd width in use)
 set spec(size_finger_max_n)  0.65   ;# um, widest nfet finger a row of our cells holds (diffusion between the rail's li1 and the poly-contact band)

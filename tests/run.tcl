@@ -16,7 +16,7 @@
 source [file join [file dirname [info script]] lib harness.tcl]
 ::T::load_misses
 set lanes {
-    {t_cell t_cells t_drc t_lvs t_lef t_xor t_sim}
+    {t_cell t_extract t_cells t_drc t_lvs t_lef t_xor t_sim}
     {t_liberty t_faults}
     {t_block t_orfs t_spec t_pins}
     {t_study t_supply}

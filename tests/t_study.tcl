@@ -133,6 +133,12 @@ proc sc::deck {cell corner pdkpath} {
     if {![regexp -line "^\\.subckt $drv (.*)\$" $kt -> dports]} { error "no $drv in the kit SPICE" }
     set dports [regexp -all -inline {\S+} $dports]
     lappend L "VDRV drv 0 DC $vdd"
+    # the load: study_fanout kit load cells, input A on the output, outputs
+    # open, their own supply (the README's "four kit inv_1 inputs")
+    set lc [study::spec study_load_cell]
+    if {![regexp -line "^\\.subckt $lc (.*)\$" $kt -> lports]} { error "no $lc in the kit SPICE" }
+    set lports [regexp -all -inline {\S+} $lports]
+    lappend L "VLD ld 0 DC $vdd"
     set ins [dict get $cell inputs]; set m [dict get $cell threshold]
     # delay/energy instances: one per cycle (sc::cycles); each input of the
     # cycle is a PULSE into [study::spec study_drive_stages] kit inverters
@@ -157,7 +163,11 @@ proc sc::deck {cell corner pdkpath} {
                 dict set map $in s${in}_$k
             } else { dict set map $in 0 }
         }
-        lappend L [inst d$k $cell $map] "CL$k o$k 0 [expr {[load_pf $pdkpath]*1e-12}]"
+        lappend L [inst d$k $cell $map]
+        for {set f 1} {$f <= [study::spec study_fanout]} {incr f} {
+            set lm [dict create A o$k Y ly${f}_$k VPWR ld VPB ld VGND 0 VNB 0]
+            lappend L "XL${f}_$k [lmap pp $lports {dict get $lm $pp}] $lc"
+        }
         incr k
     }
     # units: the kit's w=420000u against w=0.42
@@ -1203,6 +1213,79 @@ test study/make-study-runs {
     set fh [open $::sc::report]; set r [read $fh]; close $fh
     expect_true {[regexp {\n# run at commit [0-9a-f]{7,}[^\n]* on [0-9]{4}-[0-9]{2}-[0-9]{2} [0-9]{2}:[0-9]{2} UTC\n} $r]} "the report's commit and date"
     expect_true {[string first [string range $t [string first "\ncell | " $t] end] $r] > 0} "the report holds the table"
+}
+
+# The load on Z: the deck, the table's head, the committed report and the
+# README must all say the same. The deck is read here line by line: exactly
+# study_fanout instances of the load cell with their A on the output, and no
+# capacitor on the output.
+test study/load-deck-head-readme-agree {
+    set cond [study::conditions tt $::sc::pdkpath]
+    set cell [study::ourcell th23st rc $::T(build)]
+    set deck [study::dyn_deck $cell $cond]
+    set kit [file join $::sc::pdkpath libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set fh [open $kit]; set kt [read $fh]; close $fh
+    set lc [study::spec study_load_cell]
+    if {![regexp -line "^\\.subckt $lc (.*)\$" $kt -> lports]} { error "no $lc in the kit SPICE" }
+    set ai [lsearch -exact [regexp -all -inline {\S+} $lports] A]
+    set n 0
+    foreach l [split $deck \n] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[string match -nocase x* [lindex $w 0]] && [lindex $w end] eq $lc && [lindex $w [expr {$ai+1}]] eq "dz"} { incr n }
+        if {[string match -nocase c* [lindex $w 0]] && "dz" in [lrange $w 1 2]} { error "a capacitor on the output: $l" }
+    }
+    expect_eq $n [study::spec study_fanout] "load cells on the output in the deck"
+    set words [study::load_words $cond]
+    expect_true {[string match "[study::spec study_fanout] kit $lc inputs *" $words]} "the load's words name the count and the cell: $words"
+    expect_true {[string match [format "*%.2f fF*" [expr {[sc::load_pf $::sc::pdkpath]*1000}]] $words]} "the load's words give the kit Liberty's figure"
+    foreach {what f} [list "the test run's table" [file join $::sc::runout study.txt] "the committed report" [file join $::T(root) reports study study.txt] README [file join $::T(root) README.md]] {
+        if {![file exists $f]} { error "$what is missing: $f" }
+        set fh [open $f]; set t [read $fh]; close $fh
+        regsub -all {\s+} $t { } t
+        expect_true {[string first $words $t] >= 0} "$what says the load as the deck has it ($words)"
+    }
+}
+
+# The case c-05 (tests/fixtures/c-05): the study's stage bench with the load
+# the README names, on Magic's own R+C netlists (extract/<name>.rcraw.spice,
+# what the .rc.spice of commit c2b3945 was) must give the case's worst stage
+# delays within 2 %: six dynamic decks of the study's bench.
+test study/c-05-stage-delays {
+    set fh [open [file join $::T(root) tests fixtures c-05 stage_delays.csv]]; set rows [lrange [split [string trim [read $fh]] \n] 1 end]; close $fh
+    set want {}
+    foreach r $rows {
+        lassign [split $r ,] name corner net load ps
+        if {$load eq "four kit inv_1 A inputs"} { lappend want [list $name $corner $ps] }
+    }
+    expect_eq [llength $want] 6 "rows of the case with the inverter load"
+    set dir [file join $::T(scratch) study c05]
+    file delete -force $dir
+    set chans {}
+    foreach w $want {
+        lassign $w name corner ps
+        set key [string map {brthold__ "" _1 ""} $name]
+        set raw [file join $::T(build) cells $key extract $name.rcraw.spice]
+        set cell [study::ourcell $key $raw $::T(build)]
+        set d [file join $dir $key $corner]
+        file mkdir $d
+        set fh [open [file join $d dyn.sp] w]; puts $fh [study::dyn_deck $cell [study::conditions $corner $::sc::pdkpath]]; close $fh
+        set fh [open [file join $d .spiceinit] w]; puts $fh "set num_threads=1"; close $fh
+        lappend chans [open "|sh -c {cd '$d' && exec ngspice -b -o dyn.log dyn.sp} 2>@1" r] [list $w $cell $d]
+    }
+    foreach {ch job} $chans { read $ch; if {[catch {close $ch} e]} { error "ngspice failed on [lindex $job 2]: $e" } }
+    set bad {}
+    foreach {ch job} $chans {
+        lassign $job w cell d
+        lassign $w name corner ps
+        set fh [open [file join $d dyn.log]]; set log [read $fh]; close $fh
+        foreach l [split $log \n] { if {[regexp -nocase {^\s*(error|.*fatal)} $l] || [regexp {failed} $l]} { error "ngspice reported a problem in $d: $l" } }
+        lassign [study::delays $cell [study::conditions $corner $::sc::pdkpath] [spice::measures $log]] r f
+        set got [lindex [study::extreme [concat $r $f] max] 1]
+        set line [format "%s %s: %.1f ps, the case %.1f ps" $name $corner $got $ps]
+        puts "     $line"
+        if {abs($got - $ps) > 0.02 * $ps} { lappend bad $line }
+    }
+    if {[llength $bad]} { error [join $bad \n] }
 }
 
 test study/table-vs-independent-bench {

@@ -3,11 +3,14 @@
 #   env BR_ROOT BR_CELL BR_OUT BR_SUPPLY_NETLIST [BR_MAG]
 #     -> $BR_SUPPLY_NETLIST           (<name>.rcs.spice: devices, R and C)
 #        $BR_OUT/extract/             work files: the copy of the .mag, .ext,
-#                                     .sim, .nodes, .res.ext, the netlist before
+#                                     .sim, .nodes, .res.ext, the C-only netlist
+#                                     (<name>.c.spice), Magic's R+C output
+#                                     (<name>.rcs_raw.spice), the netlist before
 #                                     the rails are joined (<name>.rcs_point.spice)
 #                                     and rail_nodes.txt (each node joined)
 #
-# As scripts/magic/extract.tcl (extresist tolerance 10, cthresh 0), except
+# As scripts/magic/extract.tcl (extresist tolerance 10, cthresh 0, the
+# capacitors of the C-only extraction placed on the resistor network), except
 # that extresist also runs on the supplies of cell.tcl's class ground and
 # power (VGND, VPWR); the well nets VPB and VNB are still ignored (otherwise
 # extresist makes well resistors that are not there).
@@ -71,16 +74,22 @@ br::main {
     extract all
     ext2sim labels on
     ext2sim -p $work -o [file join $work $name.sim]
-    extresist tolerance 10
-    foreach n $wells { extresist ignore $n }
-    extresist all
     ext2spice format ngspice
     ext2spice subcircuit top on
     ext2spice cthresh 0
+    ext2spice extresist off
+    set plain [file join $work $name.c.spice]
+    ext2spice -p $work -o $plain
+    extresist tolerance 10
+    foreach n $wells { extresist ignore $n }
+    extresist all
     ext2spice extresist on
+    set raw [file join $work $name.rcs_raw.spice]
+    ext2spice -p $work -o $raw
+    # the capacitors of the C-only extraction on Magic's resistor network
+    # (Magic's own R+C output counts coupling twice: scripts/lib/rccap.tcl)
     set point [file join $work $name.rcs_point.spice]
-    ext2spice -p $work -o $point
-    if {![file exists $point]} { br::fail "ext2spice wrote no $point" }
+    br::write_rc $name $raw $plain $point
     set resext [file join $work $name.res.ext]
     if {![file exists $resext]} { br::fail "extresist wrote no $resext" }
 

@@ -98,12 +98,17 @@ proc br::drc_errors {} {
 
 # The extraction of a loaded top cell NAME, every work file (.ext .sim
 # .nodes .res.ext) in WORK: LVS, the devices-only netlist; RC, devices with
-# R and C.  The R+C netlist: extresist on every signal net, capacitance to
-# substrate and coupling down to 0 fF (cthresh 0); extresist ignores the well
-# nets VPB and VNB and the supply nets VGND and VPWR (scripts/magic/extract.tcl
-# says why).  `ext2spice lvs` also sets options the R+C netlist keeps.  Our
-# cells (extract.tcl) and the kit's cells (extract_kit.tcl) go through this
-# one procedure, so both sides of the study carry the same extraction.
+# R and C.  The R+C netlist: extresist on every signal net; extresist ignores
+# the well nets VPB and VNB and the supply nets VGND and VPWR
+# (scripts/magic/extract.tcl says why).  Its capacitors are those of the
+# C-only extraction of the same .ext (cthresh 0, no extresist; WORK/NAME.c.spice),
+# placed on the resistor network by rccap::rebuild (scripts/lib/rccap.tcl):
+# Magic's own R+C output (kept as WORK/NAME.rcraw.spice) counts each
+# coupling capacitance twice (Magic issue 550).  The netlist is written only
+# when every net carries the C-only extraction's total capacitance.
+# `ext2spice lvs` also sets options the R+C netlist keeps.  Our cells
+# (extract.tcl) and the kit's cells (extract_kit.tcl) go through this one
+# procedure, so both sides of the study carry the same extraction.
 # The extraction's files of cell NAME under the output folder: a fresh work
 # folder OUT/extract, and OUT/NAME.lvs.spice and OUT/NAME.rc.spice with any
 # earlier copy removed.  Returns {work lvs rc}.
@@ -126,12 +131,31 @@ proc br::extract_netlists {name work lvs rc} {
     ext2spice -p $work -o $lvs
     ext2sim labels on
     ext2sim -p $work -o [file join $work $name.sim]
-    extresist tolerance 10
-    foreach n {VPB VNB VGND VPWR} { extresist ignore $n }
-    extresist all
     ext2spice format ngspice
     ext2spice subcircuit top on
     ext2spice cthresh 0
+    ext2spice extresist off
+    set plain [file join $work $name.c.spice]
+    ext2spice -p $work -o $plain
+    extresist tolerance 10
+    foreach n {VPB VNB VGND VPWR} { extresist ignore $n }
+    extresist all
     ext2spice extresist on
-    ext2spice -p $work -o $rc
+    set raw [file join $work $name.rcraw.spice]
+    ext2spice -p $work -o $raw
+    br::write_rc $name $raw $plain $rc
+}
+
+# RC from Magic's R+C netlist RAW with the capacitors of the C-only netlist
+# PLAIN (scripts/lib/rccap.tcl); fails when a file is missing or a net's total
+# capacitance would differ from PLAIN's.
+proc br::write_rc {name raw plain rc} {
+    source [file join $::br::root scripts lib rccap.tcl]
+    foreach f [list $raw $plain] {
+        if {![file exists $f] || [file size $f] == 0} { br::fail "ext2spice wrote no $f" }
+    }
+    set fh [open $raw]; set rt [read $fh]; close $fh
+    set fh [open $plain]; set pt [read $fh]; close $fh
+    if {[catch {rccap::rebuild $rt $pt $name} text]} { br::fail "$rc not written: $text" }
+    set fh [open $rc w]; puts $fh $text; close $fh
 }

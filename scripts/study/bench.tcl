@@ -331,6 +331,16 @@ proc study::instance {iname cell nets} {
     return "$line [dict get $cell name]"
 }
 
+# The load on the output: spec(study_fanout) instances of spec(study_load_cell)
+# from the kit's SPICE, each with its input A on the cell's output, its output
+# open and its own supply (not counted in the cell's energy). load_pf is the
+# same count of the kit tt Liberty's pin A capacitance, written beside it in
+# the table for reference only: the decks carry the instances, not a capacitor.
+proc study::load_words {cond} {
+    return [format "%d kit %s inputs (pin A, the kit's SPICE, outputs open, own supply; %.2f fF by the kit tt Liberty's pin A capacitance)" \
+        [dict get $cond load_count] [dict get $cond load_cell] [expr {[dict get $cond load]*1000}]]
+}
+
 proc study::load_pf {pdkpath} {
     set lib [file join $pdkpath libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
     set c [lib_pincap $lib [spec study_load_cell] A]
@@ -347,7 +357,9 @@ proc study::conditions {corner pdkpath} {
         slew $slew ramp [expr {$slew / 0.8}] load [load_pf $pdkpath] step [spec study_step] \
         hold_ms [spec hold_time_ms] gmin [spec study_gmin] abstol [spec study_abstol] \
         drive stage drive_cell $drv drive_stages [spec study_drive_stages] \
-        kitspice $kitspice drive_ports [subckt_ports $kitspice $drv]]
+        kitspice $kitspice drive_ports [subckt_ports $kitspice $drv] \
+        load_cell [spec study_load_cell] load_count [spec study_fanout] \
+        load_ports [subckt_ports $kitspice [spec study_load_cell]]]
 }
 
 # Dynamic deck: one instance, the arc stimulus, delays (.meas), output levels
@@ -361,12 +373,13 @@ proc study::dyn_deck {cell cond} {
     lappend L [spice::header [dict get $cond corner]]
     lappend L ".include \"[dict get $cell include]\""
     set stage [expr {[dict get $cond drive] eq "stage"}]
-    if {$stage && [dict get $cond kitspice] ne [dict get $cell include]} {
+    if {[dict get $cond kitspice] ne [dict get $cell include]} {
         lappend L ".include \"[dict get $cond kitspice]\""
     }
     lappend L "Vdut_p dvp 0 $vdd" "Vdut_b dvb 0 $vdd"
-    # the drivers' own supply: their energy is not the cell's
+    # the drivers' and the load's own supplies: their energy is not the cell's
     if {$stage} { lappend L "Vdrv_p drvp 0 $vdd" }
+    lappend L "Vld_p ldp 0 $vdd"
     set nets [dict create VPWR dvp VPB dvb VGND 0 VNB 0 [dict get $cell output] dz]
     foreach in [dict get $cell inputs] {
         set edges {}
@@ -395,7 +408,16 @@ proc study::dyn_deck {cell cond} {
         dict set nets $in d_$in
     }
     lappend L [instance dut $cell $nets]
-    lappend L "CLOAD dz 0 [fmt [dict get $cond load]]p"
+    # the load: kit cells' inputs on Z (study::load_words)
+    for {set k 1} {$k <= [dict get $cond load_count]} {incr k} {
+        set ln [dict create A dz Y ld_y$k VPWR ldp VPB ldp VGND 0 VNB 0]
+        set ll "Xload$k"
+        foreach p [dict get $cond load_ports] {
+            if {![dict exists $ln $p]} { error "load cell [dict get $cond load_cell] has port $p" }
+            append ll " [dict get $ln $p]"
+        }
+        lappend L "$ll [dict get $cond load_cell]"
+    }
     set tend [expr {[lindex $cycles end 1] + 1.0}]
     # the largest step divides the edge spacing and the ramp (ideal PWL edges
     # otherwise can stop the run with "timestep too small")
@@ -529,10 +551,14 @@ proc study::mean {vals} {
 }
 
 # Figures of one cell at one corner from the two logs' measures (dicts).
-proc study::results {cell cond mdyn mstat} {
+# The delays of the dynamic deck's log (measures MDYN): the output levels
+# after every edge must follow the cell's model; returns {rise fall prise
+# pfall}, each a list of {arc ps}: stage delays (from the ramp) of the
+# output's rising and falling arcs, then the pin-to-pin delays.
+proc study::delays {cell cond mdyn} {
     set vdd [dict get $cond vdd]; set step [dict get $cond step]
     set frac [spec sim_logic_frac]
-    set ins [dict get $cell inputs]; set outn [dict get $cell output]
+    set ins [dict get $cell inputs]
     lassign [arc_plan $cell $step] events arcs cycles
     # output levels after every edge follow the cell's model
     set vals [lrepeat [llength $ins] 0]; set z 0; set j 0
@@ -556,6 +582,15 @@ proc study::results {cell cond mdyn mstat} {
         if {$zdir} { lappend rise [list $nm $d]; lappend prise [list $nm $p] } else { lappend fall [list $nm $d]; lappend pfall [list $nm $p] }
         incr j
     }
+    return [list $rise $fall $prise $pfall]
+}
+
+proc study::results {cell cond mdyn mstat} {
+    set vdd [dict get $cond vdd]; set step [dict get $cond step]
+    set frac [spec sim_logic_frac]
+    set ins [dict get $cell inputs]; set outn [dict get $cell output]
+    lassign [arc_plan $cell $step] events arcs cycles
+    lassign [delays $cell $cond $mdyn] rise fall prise pfall
     set energies {}; set k 0
     foreach c $cycles {
         set q [expr {[need $mdyn qp$k] + [need $mdyn qb$k]}]

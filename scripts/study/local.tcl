@@ -58,9 +58,18 @@ if {[catch {
 } err]} { lfail $err }
 
 file delete -force $out; file mkdir $out
-# every point: its netlist, the stage bench at tt (dyn deck) and the gate
+# every point: its netlist and the stage bench at tt (dyn deck); the
+# simulation gate on the drawn point. The gate's verdict decides only the
+# drawn point and a step better than the limit, so it runs there alone, once
+# the delays are known (a step not better than the limit is "ok" whatever the
+# gate would say).
 set cmds {}; set k 0
 set tcl [info nameofexecutable]
+proc gate_cmd {d} {
+    global tcl key stim vmodel
+    return [list $tcl [file join $study::root scripts sim gate.tcl] \
+        [file join $study::root cells $key] [dict get $d net] $stim $vmodel [file join [dict get $d dir] sim]]
+}
 foreach pt $points {
     lassign $pt label p
     set dir [file join $out s$k]; file mkdir $dir
@@ -77,27 +86,19 @@ foreach pt $points {
     set c [study::ourcell $key $net $out]
     set f [open [file join $dir dyn.sp] w]; puts $f [study::dyn_deck $c $cond]; close $f
     lappend cmds [list $tcl [file join $study::root scripts study rundeck.tcl] $dir dyn]
-    lappend cmds [list $tcl [file join $study::root scripts sim gate.tcl] \
-        [file join $study::root cells $key] $net $stim $vmodel [file join $dir sim]]
-    dict set info $k [dict create label $label cell $c dir $dir]
+    dict set info $k [dict create label $label cell $c dir $dir net $net]
     incr k
 }
+lappend cmds [gate_cmd [dict get $info 0]]
 set res [size::run_pool $cmds [dict get $opt -jobs]]
-set lines {}; set misses {}; set undecided {}; set basew ""
-set k 0
-foreach pt $points {
+set gates [dict create 0 [lindex $res end]]
+# the delays of every point
+set worst [dict create]
+for {set k 0} {$k < [llength $points]} {incr k} {
     set d [dict get $info $k]
-    lassign [lindex $res [expr {2*$k}]] cdyn odyn
-    lassign [lindex $res [expr {2*$k+1}]] cgate ogate
+    lassign [lindex $res $k] cdyn odyn
     if {$cdyn} { lfail "[dict get $d label]: the stage bench did not run: $odyn" }
     set fh [open [file join [dict get $d dir] dyn.log]]; set m [spice::measures [read $fh]]; close $fh
-    # delays only: the static deck is not run here.  The gate passes (ok 1),
-    # or names a miss of the cell (ok 0); a gate that ends without a miss
-    # line (ngspice's own failure, a crash) could not run, and the check
-    # cannot decide that point: it fails
-    lassign [size::gate_outcome $cgate $ogate] gkind gtext
-    if {$gkind eq "norun" && $k == 0} { lfail "the drawn point: the simulation gate did not run: $gtext" }
-    set ok [expr {$gkind eq "pass"}]
     if {[catch {
         lassign [study::arc_plan [dict get $d cell] [dict get $cond step]] events arcs cycles
         set ds {}; set j 0
@@ -107,15 +108,41 @@ foreach pt $points {
             lappend ds [list [lindex $a 5] $v]
             incr j
         }
-        lassign [study::extreme $ds max] wn wv
+        dict set worst $k [study::extreme $ds max]
     } err]} { lfail "[dict get $d label]: $err" }
+}
+# the gate on each step better than the limit
+set basew [lindex [dict get $worst 0] 1]
+set lim [study::spec size_local_gain]
+set cmds {}; set need {}
+for {set k 1} {$k < [llength $points]} {incr k} {
+    set gain [expr {($basew - [lindex [dict get $worst $k] 1]) / $basew}]
+    if {$gain > $lim} { lappend need $k; lappend cmds [gate_cmd [dict get $info $k]] }
+}
+if {[llength $cmds]} {
+    foreach k $need r [size::run_pool $cmds [dict get $opt -jobs]] { dict set gates $k $r }
+}
+set lines {}; set misses {}; set undecided {}
+set k 0
+foreach pt $points {
+    set d [dict get $info $k]
+    lassign [dict get $worst $k] wn wv
+    # the gate passes (ok 1), or names a miss of the cell (ok 0); a gate that
+    # ends without a miss line (ngspice's own failure, a crash) could not
+    # run, and the check cannot decide that point: it fails
+    if {[dict exists $gates $k]} {
+        lassign [dict get $gates $k] cgate ogate
+        lassign [size::gate_outcome $cgate $ogate] gkind gtext
+    } else {
+        set gkind notrun; set gtext ""
+    }
+    set ok [expr {$gkind eq "pass"}]
     if {$k == 0} {
+        if {$gkind eq "norun"} { lfail "the drawn point: the simulation gate did not run: $gtext" }
         if {!$ok} { lfail "the drawn point fails the simulation gate on $netf" }
-        set basew $wv
         lappend lines [format "local: drawn: worst stage delay %.1f ps (%s)" $wv $wn]
     } else {
         set gain [expr {($basew - $wv) / $basew}]
-        set lim [study::spec size_local_gain]
         # the gate's verdict matters only for a step better than the limit;
         # where it could not run there, the check cannot decide (a failure)
         if {$gain <= $lim} {
@@ -130,13 +157,14 @@ foreach pt $points {
             set verdict "better, but the cell fails there (not a miss)"
         }
         lappend lines [format "local: %-28s worst %.1f ps (%+.2f %% against drawn), gate %s: %s" \
-            [dict get $d label] $wv [expr {-100.0*$gain}] [dict get {pass pass miss fail norun "did not run"} $gkind] $verdict]
+            [dict get $d label] $wv [expr {-100.0*$gain}] \
+            [dict get {pass pass miss fail norun "did not run" notrun "not run (not needed: not better than the limit)"} $gkind] $verdict]
     }
     incr k
 }
 regsub "^[file normalize $study::root]/" $netf {} rel
 set head [list "# local check of $name after extraction, [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC, [expr {[clock seconds]-$t0}] s" \
-    "# netlist: $rel; each device group one width-grid step up and down (W edited in that netlist); stage bench at tt; limit: a step may not lower the worst stage delay by more than [expr {[study::spec size_local_gain]*100}] % where the simulation gate passes"]
+    "# netlist: $rel; each device group one width-grid step up and down (W edited in that netlist); stage bench at tt; limit: a step may not lower the worst stage delay by more than [expr {[study::spec size_local_gain]*100}] % where the simulation gate passes (the gate runs on the drawn point and on each step better than the limit, the only points whose verdict it decides)"]
 if {[llength $misses]} {
     set verdict "local: FAIL: [llength $misses] steps better by more than the limit: $misses"
 } elseif {[llength $undecided]} {

@@ -262,9 +262,9 @@ if {[llength $used]} {
     regsub "^[file normalize $study::root]/" $kitdir {} kd
     lappend head "kit extractions: [join [lmap k $used {string cat $kd/$k/$k.rc.spice}] {, }] (make kit-extract: scripts/magic/extract_kit.tcl on \$PDK_ROOT/$pdk/libs.ref/sky130_fd_sc_hd/mag/<cell>.mag, read in place)"
 }
-lappend head [format "conditions: input slew %.3f ns 10-90 %% (linear ramp %.4f ns 0-100 %%), load %.2f fF = %d x pin A of %s (kit tt Liberty); edges %.1f ns apart" \
-    [dict get $cond slew] [dict get $cond ramp] [expr {[dict get $cond load]*1000}] [study::spec study_fanout] \
-    [study::spec study_load_cell] [dict get $cond step]]
+lappend head [format "conditions: input slew %.3f ns 10-90 %% (linear ramp %.4f ns 0-100 %%) through %d kit %s in series (the kit's SPICE, own supply); load: %s; edges %.1f ns apart" \
+    [dict get $cond slew] [dict get $cond ramp] [dict get $cond drive_stages] [dict get $cond drive_cell] \
+    [study::load_words $cond] [dict get $cond step]]
 lappend head "delay: 50 % input to 50 % output of the edge that makes the output change (rise: the threshold-th input rising; fall: a threshold gate's last input falling, maj3 the fall that breaks the majority), in one cycle per ordered selection of threshold-many inputs (TH23 and maj3: cycle Y,X = Y rise, X rise, X fall, Y fall, third input 0; 6 cycles); the worst arc is named"
 lappend head "energy: supply energy (VPWR + VPB) over one such cycle (one output rise and fall) / 2, mean over the cycles; input drivers not counted"
 lappend head "leakage: VDD x (I(VPWR) + I(VPB)) of each resting state at the end of the hold run below (gmin [dict get $cond gmin]; the current a fifth of the hold earlier agrees within 2 %, and the VGND + VNB current within 2 %); states: every input vector x the output states the cell's hysteresis allows (TH23 8 x ... = 11, TH22 6, TH12 4), maj3 its 8 vectors; mean = plain mean over those states"

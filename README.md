@@ -78,7 +78,43 @@ off it.
 
 The Liberty file `lib/brthold__tt_025C_1v80.lib` holds every cell at tt
 (25 C, 1.80 V), characterised by ngspice from each cell's Magic-extracted
-netlist with parasitics. Each hysteresis gate is written with its output fed
+netlist with parasitics (below).
+
+### The extracted netlist with parasitics
+
+`make extract` writes, for each cell, the devices-only netlist for LVS
+(`build/cells/<c>/<name>.lvs.spice`) and the netlist with R and C
+(`<name>.rc.spice`) that the simulation gate, the Liberty file, the study and
+the sizing read. Magic's own R+C output (`extresist` on every signal net,
+then `ext2spice extresist on`) counts wire capacitance twice: `extresist`
+adds every coupling capacitance of a net to its capacitance to substrate and
+spreads it over the net's resistor nodes, while `ext2spice` keeps the
+original coupling capacitors and the port node's lumped capacitance too
+(Magic issue 550, open at the Magic 8.3.629 of this machine). Up to commit
+c2b3945 the library was characterised from that output: every port net
+carried 1.47 to 1.78 times its wiring capacitance, and the Liberty input
+capacitances were 6 to 31 % high (the case c-01, `tests/fixtures/c-01/`).
+
+Now the extraction keeps only Magic's resistor network from that output
+(`build/cells/<c>/extract/<name>.rcraw.spice`, kept for reference) and puts
+on it the capacitors of the C-only extraction of the same `.ext`
+(`ext2spice cthresh 0` without extresist, `extract/<name>.c.spice`),
+`scripts/lib/rccap.tcl`: a capacitor to a net without resistor nodes (the
+substrate, the wells, the supplies) is spread over the net's resistor nodes
+in proportion to the share extresist gave each node; a capacitor between two
+resistive nets joins their main nodes (the port node where there is one,
+else the node of greatest share). Every net then carries exactly the C-only
+extraction's total, split between substrate and each other net as that
+extraction splits it. The extraction step fails when a net's total differs
+from the C-only extraction's by more than spec(rc_cap_rel) or
+spec(rc_cap_abs) (3 % or 0.01 fF), and `tests/t_extract.tcl` checks every
+net of every cell again with a reader of its own, the port nets against the
+case c-01's figures (made apart from this project), each Liberty input
+capacitance within 10 % of the case's, the comparison just past and just
+inside each side and term of its limit, and a planted bug (Magic's own R+C
+output written as it is) that must fail. The same procedure makes the kit
+cells' extractions of the study (`make kit-extract`) and the netlists that
+keep supply resistance (`make extract-supply`). Each hysteresis gate is written with its output fed
 back in its `function` (for example `(A&B)|(A&C)|(B&C)|(Z&(A|B|C))`) and
 `dont_use : true`: a block instances the cells by name. TH34w2 and the other
 weighted gates are on the unmet list.
