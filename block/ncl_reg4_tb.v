@@ -1,37 +1,79 @@
 // ncl_reg4_tb -- functional check of the routed block (gate 7, `make
 // block-func`): Icarus Verilog runs the routed netlist of ncl_reg4 with the
-// brthold cells' Verilog models and the kit's models through one fixed NCL
+// brthold cells' Verilog models and the kit's models through an NCL
 // handshake sequence. Each step sets the dual-rail inputs x_t/x_f and the
 // acknowledge ki, waits two clock edges (input flops, then output flops) and
-// compares q_t, q_f, ko and mj with the values written in its row below (a
-// fixed table, not a model). An x or z on an output is a mismatch.
-// Output lines (read by scripts/block/verdict.tcl, mode func):
+// compares q_t, q_f, ko and mj with the values it wants. An x or z on an
+// output is a mismatch. The sequence has two parts:
+//   steps 0..17   a fixed table written below, row by row (not a model);
+//   steps 18..    the completion of each bit alone, made from the bit count
+//                 NB: for every bit b and every data word w (the values of
+//                 all NB bits, 2^NB words, so bit b takes both values under
+//                 every pattern of the others) eight steps, from all bits
+//                 NULL with ko 1 (NB * 2^NB * 8 steps, 512 at 4 bits):
+//     data_missing      ki 1, every bit DATA (its value in w) but b (NULL):
+//                       ko waits (stays 1)
+//     data_missing_rfn  ki falls to 0, b still NULL: the other bits hold,
+//                       ko waits
+//     data_refused      ki 0, b's DATA arrives: the register does not take
+//                       it while ki asks for NULL, ko waits
+//     data_complete     ki 1: b taken, all bits DATA, ko falls
+//     null_missing      ki 0, every bit NULL but b (still DATA): ko waits (0)
+//     null_missing_rfd  ki rises to 1, b still DATA: ko waits
+//     null_refused      ki 1, b goes NULL: not taken while ki asks for DATA,
+//                       ko waits
+//     null_complete     ki 0: b NULL, all bits NULL, ko rises
+//   The outputs these steps want come from the NCL register's rule, not from
+//   the design: each rail of a bit takes DATA only while ki is 1 and NULL
+//   only while ki is 0 (it holds otherwise), and ko changes only when every
+//   bit has changed (ko 0 when all bits hold DATA, 1 when all are NULL, held
+//   in between); mj is MAJ3 of x_t[0..2]. No step moves ki and a bit's
+//   inputs in opposite directions at once (ki falling as DATA arrives, or
+//   rising as NULL arrives): both pass the same clock edge of the input
+//   flops, and the register's TH22 would race, so the rule gives no answer;
+//   the rule stops the run ($fatal) on such a step. The run also stops at
+//   its start when the block's q_t or q_f is not NB bits wide.
+// Output lines (read by scripts/block/verdict.tcl, mode func, which also
+// fails when a bit below NB lacks one of the eight per-bit steps for a word):
 //   FUNC steps N
+//   FUNC bits NB
 //   FUNC step I ok LABEL  |  FUNC step I MISMATCH LABEL got ... want ...
 //   FUNC done steps N mismatches M
+//   (per-bit labels: bit<b>_w<w>_<kind>, w in binary with NB digits, bit
+//   NB-1 first, e.g. bit2_w1011_null_missing)
 //
 // Bits: bit 0 = MAJ3(x0,x1,x2), bit 1 = MAJ3(x3,x4,x5), bit 2 = x6,
 // bit 3 = x7; DATA v puts x_t = v, x_f = ~v; NULL puts both rails at 0.
+// A bit is DATA v in the per-bit steps when every input of it (BIT_IN) is
+// DATA v, and NULL when every one is NULL.
 `timescale 1ns / 1ps
 module ncl_reg4_tb;
   reg        clk = 1'b0;
   reg  [7:0] x_t = 8'h00;
   reg  [7:0] x_f = 8'h00;
   reg        ki  = 1'b0;
-  wire [3:0] q_t, q_f;
-  wire       ko, mj;
+  // the register's bits, and the inputs of each bit (a mask of x, bit b in
+  // BIT_IN[8*b +: 8])
+  localparam NB = 4;
+  localparam [8*NB-1:0] BIT_IN = {8'h80, 8'h40, 8'h38, 8'h07};
+  wire [NB-1:0] q_t, q_f;
+  wire          ko, mj;
 
   ncl_reg4 dut (.clk(clk), .x_t(x_t), .x_f(x_f), .ki(ki),
                 .q_t(q_t), .q_f(q_f), .ko(ko), .mj(mj));
 
   always #5 clk = ~clk;
 
-  localparam N = 18;
+  localparam NT = 18;                // the fixed table's steps
+  localparam NK = 8;                 // per-bit steps for each bit and word
+  localparam NW = 1 << NB;           // data words
+  localparam N  = NT + NB * NW * NK;
   integer bad = 0;
+  integer ib, iw, ik;
 
   task step(input integer i, input [8*48-1:0] label,
             input k, input [7:0] xt, input [7:0] xf,
-            input [3:0] wqt, input [3:0] wqf, input wko, input wmj);
+            input [NB-1:0] wqt, input [NB-1:0] wqf, input wko, input wmj);
     begin
       @(negedge clk);
       ki = k; x_t = xt; x_f = xf;
@@ -47,8 +89,90 @@ module ncl_reg4_tb;
     end
   endtask
 
+  // ------------------------------------------------ the register's rule
+  // State of the rule, by bit: r_has[b] the register holds DATA on bit b,
+  // r_val[b] its value; r_ko the completion output the rule wants; r_k and
+  // r_din the ki and the bits offered as DATA on the step before. It starts
+  // from step 17's state: ki 0, every bit NULL, ko 1.
+  reg [NB-1:0] r_has = {NB{1'b0}};
+  reg [NB-1:0] r_val = {NB{1'b0}};
+  reg          r_ko  = 1'b1;
+  reg          r_k   = 1'b0;
+  reg [NB-1:0] r_din = {NB{1'b0}};
+
+  // one step of the rule: ki k, the bits din offered as DATA (values dval),
+  // every other bit offered as NULL
+  task rule(input k, input [NB-1:0] din, input [NB-1:0] dval);
+    integer b;
+    begin
+      for (b = 0; b < NB; b = b + 1) begin
+        if (r_k && !k && din[b] && !r_din[b])
+          $fatal(1, "rule: ki falls as DATA arrives on bit %0d (a race, no answer)", b);
+        if (!r_k && k && !din[b] && r_din[b])
+          $fatal(1, "rule: ki rises as NULL arrives on bit %0d (a race, no answer)", b);
+        if (k && din[b]) begin
+          if (r_has[b] && r_val[b] !== dval[b])
+            $fatal(1, "rule: DATA over other DATA on bit %0d: the sequence is wrong", b);
+          r_has[b] = 1'b1; r_val[b] = dval[b];
+        end else if (!k && !din[b]) begin
+          r_has[b] = 1'b0; r_val[b] = 1'b0;
+        end
+      end
+      if (&r_has)       r_ko = 1'b0;
+      else if (~|r_has) r_ko = 1'b1;
+      r_k = k; r_din = din;
+    end
+  endtask
+
+  // the dual-rail inputs that offer bits din as DATA dval, the rest NULL
+  task offer(input [NB-1:0] din, input [NB-1:0] dval, output [7:0] xt, output [7:0] xf);
+    integer b;
+    begin
+      xt = 8'h00; xf = 8'h00;
+      for (b = 0; b < NB; b = b + 1)
+        if (din[b]) begin
+          if (dval[b]) xt = xt | BIT_IN[8*b +: 8];
+          else         xf = xf | BIT_IN[8*b +: 8];
+        end
+    end
+  endtask
+
+  // step i: kind kn (0..NK-1) of bit b with data word w
+  task bitstep(input integer i, input integer b, input [NB-1:0] w, input integer kn);
+    reg [NB-1:0] one, all, din, dval, wqt, wqf;
+    reg [7:0] xt, xf;
+    reg k;
+    reg [8*48-1:0] label;
+    reg [8*16-1:0] kind;
+    begin
+      one  = {{(NB-1){1'b0}}, 1'b1} << b;
+      all  = {NB{1'b1}};
+      dval = w;
+      case (kn)
+        0: begin k = 1'b1; din = all & ~one; kind = "data_missing";     end
+        1: begin k = 1'b0; din = all & ~one; kind = "data_missing_rfn"; end
+        2: begin k = 1'b0; din = all;        kind = "data_refused";     end
+        3: begin k = 1'b1; din = all;        kind = "data_complete";    end
+        4: begin k = 1'b0; din = one;        kind = "null_missing";     end
+        5: begin k = 1'b1; din = one;        kind = "null_missing_rfd"; end
+        6: begin k = 1'b1; din = {NB{1'b0}}; kind = "null_refused";     end
+        default: begin k = 1'b0; din = {NB{1'b0}}; kind = "null_complete"; end
+      endcase
+      offer(din, dval, xt, xf);
+      rule(k, din, dval);
+      wqt = r_has & r_val;
+      wqf = r_has & ~r_val;
+      $sformat(label, "bit%0d_w%b_%0s", b, w, kind);
+      step(i, label, k, xt, xf, wqt, wqf, r_ko,
+           (xt[0] & xt[1]) | (xt[0] & xt[2]) | (xt[1] & xt[2]));
+    end
+  endtask
+
   initial begin
+    if ($bits(dut.q_t) != NB || $bits(dut.q_f) != NB)
+      $fatal(1, "the register has %0d bits, the sequence is made for NB = %0d", $bits(dut.q_t), NB);
     $display("FUNC steps %0d", N);
+    $display("FUNC bits %0d", NB);
     //    i  label                                 ki x_t    x_f    q_t      q_f      ko    mj
     step( 0, "null_rfn_init",                      0, 8'h00, 8'h00, 4'b0000, 4'b0000, 1'b1, 1'b0);
     step( 1, "null_rfd",                           1, 8'h00, 8'h00, 4'b0000, 4'b0000, 1'b1, 1'b0);
@@ -75,6 +199,12 @@ module ncl_reg4_tb;
     step(15, "null_captured_4",                    0, 8'h00, 8'h00, 4'b0000, 4'b0000, 1'b1, 1'b0);
     step(16, "data_00_captured",                   1, 8'h00, 8'hFF, 4'b0000, 4'b1111, 1'b0, 1'b0);
     step(17, "null_captured_5",                    0, 8'h00, 8'h00, 4'b0000, 4'b0000, 1'b1, 1'b0);
+    // the completion of each bit alone, from step 17's state (every bit
+    // NULL, ko 1, the state the rule starts from)
+    for (ib = 0; ib < NB; ib = ib + 1)
+      for (iw = 0; iw < NW; iw = iw + 1)
+        for (ik = 0; ik < NK; ik = ik + 1)
+          bitstep(NT + (ib * NW + iw) * NK + ik, ib, iw[NB-1:0], ik);
     $display("FUNC done steps %0d mismatches %0d", N, bad);
     $finish;
   end

@@ -10,7 +10,9 @@
 #   make block-spec       corner table from spec/values.tcl; SDC + table vs spec
 #   make block-pnr        OpenROAD: floorplan, taps, PDN, place, CTS, route
 #   make block-rails      every supply pin of the routed DEF against its rail
-#   make block-func       Icarus: the routed netlist through a fixed NCL handshake
+#   make block-func       Icarus: the routed netlist through an NCL handshake
+#                         sequence (a fixed table, then each bit's completion
+#                         alone under every data word, block/ncl_reg4_tb.v)
 #   make block-rcx        OpenRCX SPEF at each corner with its rule deck
 #   make block-sta        OpenSTA at each corner (tt gates; ss is reported)
 #   make block-gds        merged GDS (Magic: kit GDS + the cells' GDS + routed DEF)
@@ -135,7 +137,13 @@ block-rails: check-env
 	@$(BLOCK_VERDICT) rails $(BLOCK_DIR)/rails.rpt | tee -a $(BLOCK_DIR)/summary.txt
 
 # functional check: Icarus on the routed netlist with the cells' Verilog
-# models and the kit's, one fixed NCL handshake sequence (BLOCK_TB)
+# models and the kit's, one NCL handshake sequence (BLOCK_TB): a fixed table,
+# then for each bit alone the DATA and NULL wavefronts that ko must wait for,
+# under every data word, with outputs from the register's rule; the verdict
+# also fails when a bit lacks one of those steps. BLOCK_NETLIST may be the
+# block's structural Verilog (block/ncl_reg4.v): the sequence does not depend
+# on placement (tests run planted completion faults that way, with no place
+# and route).
 block-func: check-env
 	@rm -rf $(BLOCK_DIR)/func; mkdir -p $(BLOCK_DIR)/func
 	@for f in '$(BLOCK_NETLIST)' '$(BLOCK_TB)' $(BLOCK_CELL_MODELS) $(BLOCK_KIT_MODELS); do \

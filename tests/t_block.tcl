@@ -53,10 +53,12 @@ proc ::tblk::make {dir target out mode args} {
 test block/make-block {
     set out [sh make -C $::T(root) --no-print-directory block]
     set sum [slurp [file join $::tblk::out summary.txt]]
+    # the functional run of the routed netlist: the fixed table's 18 steps
+    # and the per-bit completion steps (4 bits x 16 words x 8 kinds)
     foreach re {
         {cells_check: PASS}
         {verdict rails: PASS}
-        {verdict func: PASS: functional: \d+ NCL handshake steps, 0 mismatches}
+        {verdict func: PASS: functional: 530 NCL handshake steps, 0 mismatches; completion tried on each of 4 bits alone}
         {verdict sta: PASS: STA tt \(gating\)}
         {verdict magic-drc: PASS: Magic DRC drc\(full\): 0 errors}
         {verdict klayout-drc: PASS: KLayout sky130A_mr.drc \(feol beol offgrid\): 0 items}
@@ -443,7 +445,11 @@ test block/func/rails-swapped {
     file delete -force $out
     ::tblk::make $dir block-pnr $out pass
     set o [::tblk::make $dir block-func $out fail]
-    expect_true {[regexp {verdict func: MISS: functional: 18 NCL handshake steps, 8 mismatches} $o]} "8 of 18 steps miss"
+    # the steps where bit 2 holds DATA: 8 of the fixed table's 18; of each
+    # bit's 8 kinds under each of 16 words, the 4 with every bit or bit b
+    # alone holding DATA for b = 2, the 4 with every bit or all bits but b
+    # for b != 2: 8 + 16 x 4 + 3 x 16 x 4 = 264 of 530
+    expect_true {[regexp {verdict func: MISS: functional: 530 NCL handshake steps, 264 mismatches} $o]} "264 of 530 steps miss"
     set log [slurp [file join $out func func.log]]
     foreach l [split $log \n] {
         if {[regexp {MISMATCH \S+ got q_t=(\S+) q_f=(\S+) ko=(\S) mj=(\S) want q_t=(\S+) q_f=(\S+) ko=(\S) mj=(\S)} $l -> gt gf gk gm wt wf wk wm]} {
@@ -454,6 +460,183 @@ test block/func/rails-swapped {
             if {$gk ne $wk || $gm ne $wm} { error "ko or mj differs: $l" }
         }
     }
+}
+
+# ================================================================ func: completion, bit by bit
+# The functional check on the block's structural Verilog (block/ncl_reg4.v
+# of a tree copy, patched, as BLOCK_NETLIST): the sequence's outputs do not
+# depend on placement, so no place and route is run for these. The routed
+# netlist runs the same testbench in block/make-block.
+# the register's bit count, from the block's Verilog (output [N-1:0] q_t)
+proc ::tblk::nbits {} {
+    if {![regexp {\n\s*output\s+\[(\d+):0\]\s+q_t\s*;} [slurp $::tblk::v] -> m]} { error "no q_t port in $::tblk::v" }
+    return [expr {$m + 1}]
+}
+# the per-bit labels of a register of NB bits: for the bits in BITS (all when
+# empty) and the kinds KINDS, every word W for which COND (an expression of
+# $w, the word as an integer) holds
+proc ::tblk::bit_labels_of {nb bits kinds {cond 1}} {
+    if {![llength $bits]} { for {set b 0} {$b < $nb} {incr b} { lappend bits $b } }
+    set r {}
+    foreach b $bits {
+        for {set w 0} {$w < (1 << $nb)} {incr w} {
+            if {![expr $cond]} continue
+            foreach k $kinds { lappend r bit${b}_w[format %0${nb}b $w]_$k }
+        }
+    }
+    return $r
+}
+# make block-func on a tree copy with PATCH (a path under tests/: cases/...
+# through apply_case, fixtures/... with patch) applied, its Verilog as the
+# netlist. Returns {output log}.
+proc ::tblk::func_rtl {name mode {patch {}}} {
+    set dir [tree_copy block_func_$name]
+    if {[string match cases/* $patch]} {
+        apply_case $dir [string range $patch 6 end]
+    } elseif {$patch ne ""} {
+        set p [file join $::T(root) tests $patch]
+        if {![file exists $p]} { error "no such fixture: tests/$patch" }
+        sh patch -d $dir -p1 --no-backup-if-mismatch -i $p
+    }
+    set out [file join $::T(scratch) block func_$name]
+    file delete -force $out
+    set o [::tblk::make $dir block-func $out $mode BLOCK_NETLIST=[file join $dir block $::tblk::top.v]]
+    set log [file join $out func func.log]
+    return [list $o [expr {[file exists $log] ? [slurp $log] : ""}]]
+}
+# the steps of a functional log that missed: dict label -> {got want}, each
+# {q_t q_f ko mj}
+proc ::tblk::func_misses {log} {
+    set m [dict create]
+    foreach l [split $log \n] {
+        if {![string match "FUNC step * MISMATCH *" $l]} continue
+        if {![regexp {^FUNC step \d+ MISMATCH (\S+) got q_t=(\S+) q_f=(\S+) ko=(\S) mj=(\S) want q_t=(\S+) q_f=(\S+) ko=(\S) mj=(\S)$} $l -> lab gt gf gk gm wt wf wk wm]} {
+            error "unread MISMATCH line: $l"
+        }
+        dict set m $lab [list [list $gt $gf $gk $gm] [list $wt $wf $wk $wm]]
+    }
+    return $m
+}
+# the missed labels that match GLOB, sorted
+proc ::tblk::missed {m glob} { return [lsort [lsearch -all -inline -glob [dict keys $m] $glob]] }
+# the missed labels of the fixed table (not bit<b>_...), sorted
+proc ::tblk::missed_table {m} { return [lsort [lsearch -all -inline -not -regexp [dict keys $m] {^bit\d+_}]] }
+proc ::tblk::bit_labels {bits kinds {cond 1}} {
+    return [lsort [::tblk::bit_labels_of [::tblk::nbits] $bits $kinds $cond]]
+}
+# the kinds of per-bit step in which ko must wait for bit b alone
+set ::tblk::wait_kinds {data_missing data_missing_rfn data_refused null_missing null_missing_rfd null_refused}
+
+# the unchanged tree passes, with every per-bit step of each of its bits
+test block/func/rtl-passes {
+    lassign [::tblk::func_rtl rtl pass] o log
+    set nb [::tblk::nbits]
+    expect_true {[regexp "verdict func: PASS: functional: (\\d+) NCL handshake steps, 0 mismatches; completion tried on each of $nb bits alone" $o -> n]} "pass line: $o"
+    expect_eq $n [expr {18 + $nb * (1 << $nb) * [llength $bv::func_kinds]}] "steps: the table's 18, and 8 kinds of step for each bit under each word"
+    expect_true {[regexp -line "^FUNC bits $nb\$" $log]} "the log says $nb bits"
+    expect_eq [bv::func_coverage $nb [dict get [bv::func_log $log] labels]] {} "per-bit steps lacking"
+}
+# Case c-03 (tests/fixtures/c-03): the completion TH12 of bit I reads the
+# rails of bit I+1, so ko does not wait for bit I. Each of the four copies
+# fails the functional check, and only on the steps where ko must wait for
+# bit I alone (every word), only on ko; the fixed table's step 11 (bit 3
+# missing) also misses for bit 3.
+set ::tblk::c03 [lsort [glob -nocomplain -directory [file join $::T(root) tests fixtures c-03] drop_bit*.patch]]
+test block/func/c03-one-patch-a-bit {
+    expect_eq [llength $::tblk::c03] [::tblk::nbits] "c-03 patches, one a bit"
+}
+foreach p $::tblk::c03 {
+    regexp {drop_bit(\d+)} [file tail $p] -> b
+    test block/func/c03-drop-bit$b [list apply {{b} {
+        lassign [::tblk::func_rtl c03_drop_bit$b fail fixtures/c-03/drop_bit$b.patch] o log
+        expect_true {[regexp {verdict func: MISS: functional: \d+ NCL handshake steps, \d+ mismatches} $o]} "the functional verdict is a miss"
+        set m [::tblk::func_misses $log]
+        expect_eq [::tblk::missed $m bit*] [::tblk::bit_labels $b $::tblk::wait_kinds] "per-bit steps that miss"
+        expect_eq [::tblk::missed_table $m] [expr {$b == 3 ? "partial_data_bit3_missing_ko_high" : ""}] "steps of the fixed table that miss"
+        dict for {lab gw} $m {
+            lassign $gw g w
+            if {[lrange $g 0 1] ne [lrange $w 0 1] || [lindex $g 3] ne [lindex $w 3]} { error "$lab: more than ko differs: $gw" }
+        }
+    }} $b]
+}
+
+# Planted completion faults (tests/cases/block/completion_*.patch and one
+# register fault), each on the structural Verilog: each fails, and on the
+# steps named in its test (worked out from the fault and the register's
+# rule; a word condition is an expression of $w, the word as an integer).
+proc ::tblk::func_case {case} {
+    lassign [::tblk::func_rtl $case fail cases/block/$case.patch] o log
+    if {![regexp {verdict func: MISS: functional: \d+ NCL handshake steps, \d+ mismatches} $o]} {
+        error "not a functional miss: $o"
+    }
+    return [::tblk::func_misses $log]
+}
+test block/func/completion-ko-stuck-high {
+    set m [::tblk::func_case completion_ko_stuck_high]
+    # ko never falls: every complete DATA word misses (ko 1), and no step
+    # where ko must be 1 does
+    expect_eq [::tblk::missed $m *_data_complete] [::tblk::bit_labels {} data_complete] "complete DATA steps that miss"
+    dict for {lab gw} $m { if {[lindex $gw 0 2] ne "1" || [lindex $gw 1 2] ne "0"} { error "$lab: not ko 1 for 0: $gw" } }
+}
+test block/func/completion-ko-stuck-low {
+    set m [::tblk::func_case completion_ko_stuck_low]
+    expect_eq [::tblk::missed $m *_data_missing] [::tblk::bit_labels {} data_missing] "partial DATA steps that miss"
+    dict for {lab gw} $m { if {[lindex $gw 0 2] ne "0" || [lindex $gw 1 2] ne "1"} { error "$lab: not ko 0 for 1: $gw" } }
+}
+test block/func/completion-ko-inverted {
+    set m [::tblk::func_case completion_ko_inverted]
+    set nb [::tblk::nbits]
+    expect_eq [dict size $m] [expr {18 + $nb * (1 << $nb) * [llength $bv::func_kinds]}] "every step misses"
+}
+test block/func/completion-rail-dropped {
+    # uc2 reads o_f2 twice: ko does not fall on a word with bit 2 = 1, and
+    # falls on every word with bit 2 = 0
+    set m [::tblk::func_case completion_rail_dropped]
+    expect_eq [::tblk::missed $m *_data_complete] [::tblk::bit_labels {} data_complete {($w >> 2) & 1}] "complete DATA steps that miss"
+}
+test block/func/completion-rail-crossed {
+    # uc0 reads o_t0 and o_f3: with bit 0 missing ko falls when bit 3 is 0;
+    # ko does not fall on a word with bit 0 = 0 and bit 3 = 1
+    set m [::tblk::func_case completion_rail_crossed]
+    expect_eq [::tblk::missed $m bit0_*_data_missing] [::tblk::bit_labels 0 data_missing {!(($w >> 3) & 1)}] "bit 0 missing: the steps that miss"
+    expect_eq [::tblk::missed $m *_data_complete] [::tblk::bit_labels {} data_complete {!($w & 1) && (($w >> 3) & 1)}] "complete DATA steps that miss"
+    expect_eq [::tblk::missed_table $m] {} "steps of the fixed table that miss"
+}
+test block/func/completion-tree-th12 {
+    # c01 = c0 OR c1: ko falls with bit 0 or bit 1 missing, on every word;
+    # nothing else misses
+    set m [::tblk::func_case completion_tree_th12]
+    expect_eq [::tblk::missed $m *] [::tblk::bit_labels {0 1} {data_missing data_missing_rfn data_refused}] "the steps that miss"
+}
+test block/func/completion-from-register-inputs {
+    # c2 from bit 2's register inputs: ko follows the refused wavefronts of
+    # bit 2 (every word), nothing else misses
+    set m [::tblk::func_case completion_from_register_inputs]
+    expect_eq [::tblk::missed $m *] [::tblk::bit_labels 2 {data_refused null_refused}] "the steps that miss"
+}
+test block/func/register-rail-ignores-ki {
+    # ur2f takes x_f[6] whatever ki asks: bit 2's refused steps with bit 2 = 0
+    set m [::tblk::func_case func_rail_ignores_ki]
+    expect_eq [::tblk::missed $m *] [::tblk::bit_labels 2 {data_refused null_refused} {!(($w >> 2) & 1)}] "the steps that miss"
+}
+# the testbench's own guards: a step that moves ki and a bit's inputs in
+# opposite directions at once, and a bit count that is not the register's,
+# stop the run, and the check fails
+test block/func/tb-race-step {
+    lassign [::tblk::func_rtl tb_race fail cases/block/func_tb_race_step.patch] o log
+    expect_true {[regexp {verdict func: MISS: no 'FUNC done' line} $o]} "the run did not end: $o"
+    expect_true {[regexp {rule: ki falls as DATA arrives on bit 0} $log]} "the race is named"
+}
+test block/func/tb-bit-count-wrong {
+    lassign [::tblk::func_rtl tb_nb fail cases/block/func_tb_bit_count_wrong.patch] o log
+    expect_true {[regexp {verdict func: MISS: no 'FUNC steps' line} $o]} "the run did not start: $o"
+    expect_true {[regexp {the register has 4 bits, the sequence is made for NB = 3} $log]} "the widths are named"
+}
+test block/step/func-tb-truncated {
+    set d [::tblk::stepdir func_tbcut $::tblk::func_files]
+    file copy [file join $::T(root) block ${::tblk::top}_tb.v] [file join $d tb.v]
+    truncate [file join $d tb.v]
+    ::tblk::make $::T(root) block-func $d fail BLOCK_TB=[file join $d tb.v]
 }
 
 # rcx: the routed database
@@ -803,43 +986,90 @@ test block/parse/rails-report {
     }
 }
 
-# functional log
-proc ::tblk::funclog {n {bad {}} {done {}}} {
-    set t "VCD info: none\nFUNC steps $n\n"
-    for {set i 0} {$i < $n} {incr i} {
+# functional log: NHAND fixed-table steps (labels s0, s1, ...), then the
+# per-bit steps of BITS bits (every kind of bv::func_kinds under every word);
+# BAD the indices of the steps that miss; DONE replaces the done line;
+# BITSLINE replaces the "FUNC bits" line
+proc ::tblk::funclog {nhand {bad {}} {done {}} {bits 1} {bitsline {}}} {
+    set labels {}
+    for {set i 0} {$i < $nhand} {incr i} { lappend labels s$i }
+    lappend labels {*}[::tblk::bit_labels_of $bits {} $bv::func_kinds]
+    set n [llength $labels]
+    if {$bitsline eq ""} { set bitsline "FUNC bits $bits" }
+    set t "VCD info: none\nFUNC steps $n\n$bitsline\n"
+    set i 0
+    foreach lab $labels {
         if {$i in $bad} {
-            append t "FUNC step $i MISMATCH s$i got q_t=0001 q_f=0000 ko=1 mj=0 want q_t=0000 q_f=0000 ko=1 mj=0\n"
+            append t "FUNC step $i MISMATCH $lab got q_t=0001 q_f=0000 ko=1 mj=0 want q_t=0000 q_f=0000 ko=1 mj=0\n"
         } else {
-            append t "FUNC step $i ok s$i\n"
+            append t "FUNC step $i ok $lab\n"
         }
+        incr i
     }
     if {$done eq ""} { set done "FUNC done steps $n mismatches [llength $bad]" }
     append t "$done\n"
     return $t
 }
+proc ::tblk::verdict_func {name text} {
+    set f [file join $::T(scratch) block parse $name.log]
+    spit $f $text
+    return $f
+}
 test block/parse/func-all-ok {
-    set r [bv::func_log [::tblk::funclog 18]]
+    set t [::tblk::funclog 18]
+    set r [bv::func_log $t]
     expect_eq [dict get $r mismatches] 0 mismatches
-    expect_eq [dict get $r steps] 18 steps
+    expect_eq [dict get $r steps] 34 "steps: 18 of the table, 2 words x 8 kinds of one bit"
+    expect_eq [dict get $r bits] 1 bits
+    expect_eq [bv::func_coverage 1 [dict get $r labels]] {} "nothing lacking"
+    set o [sh tclsh [file join $::T(root) scripts block verdict.tcl] func [::tblk::verdict_func ok $t]]
+    expect_true {[regexp {verdict func: PASS: functional: 34 NCL handshake steps, 0 mismatches; completion tried on each of 1 bits alone} $o]} "pass line: $o"
 }
 test block/parse/func-one-step-wrong {
-    # one step of 18 misses, the rest pass: the verdict is a miss
-    foreach k {0 9 17} {
-        set f [file join $::T(scratch) block parse func1.log]
-        spit $f [::tblk::funclog 18 $k]
+    # one step of 34 misses (of the table, or of the per-bit steps), the rest
+    # pass: the verdict is a miss
+    foreach k {0 9 17 18 25 33} {
+        set f [::tblk::verdict_func func1 [::tblk::funclog 18 $k]]
         expect_eq [dict get [bv::func_log [slurp $f]] mismatches] 1 "mismatches (step $k)"
-        must_fail tclsh [file join $::T(root) scripts block verdict.tcl] func $f
+        set o [must_fail tclsh [file join $::T(root) scripts block verdict.tcl] func $f]
+        expect_true {[regexp {MISS: functional: 34 NCL handshake steps, 1 mismatches; completion tried} $o]} "the miss is the step's: $o"
     }
+}
+# the per-bit completion steps: one lacking (its label changed, every count
+# right), the rest there: the verdict is a miss naming it; for the first,
+# a middle and the last per-bit step, and on a register of 2 bits
+test block/parse/func-one-per-bit-step-lacking {
+    foreach {bits lab} {1 bit0_w0_data_missing 1 bit0_w1_data_complete 1 bit0_w1_null_complete
+                        2 bit1_w10_null_refused 2 bit0_w11_data_missing_rfn} {
+        set ok [::tblk::funclog 3 {} {} $bits]
+        set t [string map [list " $lab\n" " ${lab}x\n"] $ok]
+        expect_true {$t ne $ok} "$lab is in the log"
+        set r [bv::func_log $t]
+        expect_eq [bv::func_coverage $bits [dict get $r labels]] [list $lab] "the lacking step"
+        set o [must_fail tclsh [file join $::T(root) scripts block verdict.tcl] func [::tblk::verdict_func lack $t]]
+        expect_true {[regexp -line "MISS: functional: \\d+ NCL handshake steps, 0 mismatches; the sequence lacks 1 per-bit completion steps: $lab\$" $o]} "named: $o"
+    }
+    # a log whose bits line says 3 while its steps try 2 bits: every step of
+    # 3 bits lacks
+    set t [::tblk::funclog 3 {} {} 2 "FUNC bits 3"]
+    expect_eq [llength [bv::func_coverage 3 [dict get [bv::func_log $t] labels]]] 192 "lacking steps (every step of 3 bits: 3 x 8 words x 8 kinds)"
+    must_fail tclsh [file join $::T(root) scripts block verdict.tcl] func [::tblk::verdict_func lack2 $t]
 }
 test block/parse/func-unparsable {
     set ok [::tblk::funclog 4]
     foreach t [list "" "nothing\n" [::tblk::funclog 4 {} " "] \
                    [string map {"FUNC step 2 ok s2\n" ""} $ok] \
                    [string map {"FUNC step 1 ok s1\nFUNC step 2 ok s2\n" "FUNC step 2 ok s2\nFUNC step 1 ok s1\n"} $ok] \
-                   [::tblk::funclog 4 {} "FUNC done steps 4 mismatches 1"] \
-                   [::tblk::funclog 4 {} "FUNC done steps 5 mismatches 0"] \
-                   [string map {"FUNC steps 4\n" ""} $ok] \
-                   "FUNC steps 0\nFUNC done steps 0 mismatches 0\n" \
+                   [::tblk::funclog 4 {} "FUNC done steps 20 mismatches 1"] \
+                   [::tblk::funclog 4 {} "FUNC done steps 21 mismatches 0"] \
+                   [string map {"FUNC steps 20\n" ""} $ok] \
+                   [string map {"FUNC bits 1\n" ""} $ok] \
+                   [string map {"FUNC bits 1\n" "FUNC bits 1\nFUNC bits 1\n"} $ok] \
+                   [string map {"FUNC bits 1\nFUNC step 0 ok s0\n" "FUNC step 0 ok s0\nFUNC bits 1\n"} $ok] \
+                   [::tblk::funclog 4 {} {} 1 "FUNC bits 0"] \
+                   [::tblk::funclog 4 {} {} 1 "FUNC bits x"] \
+                   [string map {" ok s3\n" " ok s2\n"} $ok] \
+                   "FUNC steps 0\nFUNC bits 1\nFUNC done steps 0 mismatches 0\n" \
                    "$ok\nFUNC garbage\n"] {
         if {![catch {bv::func_log $t}]} { error "accepted: [string range $t 0 80]" }
     }

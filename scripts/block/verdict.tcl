@@ -283,24 +283,33 @@ proc bv::rails_report {text} {
 }
 
 # The functional check's log (block/<top>_tb.v run by vvp): "FUNC steps N",
-# one "FUNC step I ok|MISMATCH ..." line a step (I = 0..N-1 in order), and
-# "FUNC done steps N mismatches M". Returns a dict steps, mismatches, bad
-# (the MISMATCH lines). Errors when a line is missing, repeated, out of
-# order, disagrees with the counts, or the run did not reach its end.
+# "FUNC bits NB" (the register's bit count), one "FUNC step I ok|MISMATCH
+# LABEL ..." line a step (I = 0..N-1 in order), and "FUNC done steps N
+# mismatches M". Returns a dict steps, bits, mismatches, bad (the MISMATCH
+# lines), labels (each step's label, in order). Errors when a line is
+# missing, repeated, out of order, disagrees with the counts, or the run did
+# not reach its end.
 proc bv::func_log {text} {
     set steps {}
+    set bits {}
     set next 0
     set bad {}
+    set labels {}
     set done {}
     foreach l [split [string map {\r ""} $text] \n] {
         if {![string match "FUNC *" $l]} continue
         if {[regexp {^FUNC steps (\d+)$} $l -> n]} {
             if {$steps ne ""} { error "two 'FUNC steps' lines" }
             set steps $n
+        } elseif {[regexp {^FUNC bits (\d+)$} $l -> nb]} {
+            if {$bits ne ""} { error "two 'FUNC bits' lines" }
+            if {$steps eq "" || $next > 0} { error "the 'FUNC bits' line is not right after 'FUNC steps'" }
+            set bits $nb
         } elseif {[regexp {^FUNC step (\d+) (ok|MISMATCH) (\S+)} $l -> i v label]} {
             if {$steps eq ""} { error "a step before the 'FUNC steps' line" }
             if {$i != $next} { error "step $i where step $next was due" }
             incr next
+            lappend labels $label
             if {$v eq "MISMATCH"} { lappend bad $l }
         } elseif {[regexp {^FUNC done steps (\d+) mismatches (\d+)$} $l -> n m]} {
             if {$done ne ""} { error "two 'FUNC done' lines" }
@@ -310,12 +319,35 @@ proc bv::func_log {text} {
         }
     }
     if {$steps eq ""} { error "no 'FUNC steps' line (the simulation did not start)" }
+    if {$bits eq ""} { error "no 'FUNC bits' line (the register's bit count)" }
     if {$done eq ""} { error "no 'FUNC done' line (the simulation did not end)" }
     if {$steps == 0} { error "the sequence has no step" }
+    if {$bits == 0} { error "the register has no bit" }
     lassign $done n m
     if {$n != $steps || $next != $steps} { error "$next step lines, $steps steps declared, done line says $n" }
     if {$m != [llength $bad]} { error "done line says $m mismatches, log lists [llength $bad]" }
-    return [dict create steps $steps mismatches $m bad $bad]
+    if {[llength [lsort -unique $labels]] != [llength $labels]} { error "two steps with one label" }
+    return [dict create steps $steps bits $bits mismatches $m bad $bad labels $labels]
+}
+
+# The per-bit completion steps the functional check must hold (the kinds of
+# block/<top>_tb.v): for each bit b of the register and each data word w of
+# its BITS bits, a step labelled bit<b>_w<w>_<kind> (w in binary, BITS
+# digits) for every kind below. Returns the labels that LABELS lacks (empty
+# when every bit is tried alone under every word).
+set bv::func_kinds {data_missing data_missing_rfn data_refused data_complete
+                    null_missing null_missing_rfd null_refused null_complete}
+proc bv::func_coverage {bits labels} {
+    set lack {}
+    for {set b 0} {$b < $bits} {incr b} {
+        for {set w 0} {$w < (1 << $bits)} {incr w} {
+            set ws [format %0${bits}b $w]
+            foreach k $bv::func_kinds {
+                if {"bit${b}_w${ws}_$k" ni $labels} { lappend lack bit${b}_w${ws}_$k }
+            }
+        }
+    }
+    return $lack
 }
 
 proc bv::main {argv} {
@@ -355,8 +387,14 @@ proc bv::main {argv} {
             }
             func {
                 set r [bv::func_log [bv::read_file [lindex $a 0]]]
-                set ok [expr {[dict get $r mismatches] == 0}]
+                set lack [bv::func_coverage [dict get $r bits] [dict get $r labels]]
+                set ok [expr {[dict get $r mismatches] == 0 && ![llength $lack]}]
                 set msg "functional: [dict get $r steps] NCL handshake steps, [dict get $r mismatches] mismatches"
+                if {[llength $lack]} {
+                    append msg "; the sequence lacks [llength $lack] per-bit completion steps: [join [lrange $lack 0 7] { }][expr {[llength $lack] > 8 ? " ..." : ""}]"
+                } else {
+                    append msg "; completion tried on each of [dict get $r bits] bits alone"
+                }
             }
             rails {
                 set r [bv::rails_report [bv::read_file [lindex $a 0]]]
