@@ -6,23 +6,41 @@
 // compares q_t, q_f, ko and mj with the values it wants. An x or z on an
 // output is a mismatch. The sequence has two parts:
 //   steps 0..17   a fixed table written below, row by row (not a model);
-//   steps 18..    the completion of each bit alone, made from the bit count
-//                 NB: for every bit b and every data word w (the values of
-//                 all NB bits, 2^NB words, so bit b takes both values under
-//                 every pattern of the others) eight steps, from all bits
-//                 NULL with ko 1 (NB * 2^NB * 8 steps, 512 at 4 bits):
-//     data_missing      ki 1, every bit DATA (its value in w) but b (NULL):
-//                       ko waits (stays 1)
-//     data_missing_rfn  ki falls to 0, b still NULL: the other bits hold,
+//   steps 18..    the completion of every set of bits, made from the bit
+//                 count NB: each bit alone, then every set of 2 .. NB-1 bits
+//                 (every non-empty proper subset of the bits; at NB = 1 the
+//                 one bit alone). For every set m and every data word w (the
+//                 values of all NB bits, 2^NB words, so each bit of m takes
+//                 both values under every pattern of the others, and the
+//                 bits outside m take every pattern under each pattern of m)
+//                 eight steps, from all bits NULL with ko 1:
+//     data_missing      ki 1, every bit DATA (its value in w) but those of m
+//                       (NULL): ko waits (stays 1)
+//     data_missing_rfn  ki falls to 0, m still NULL: the other bits hold,
 //                       ko waits
-//     data_refused      ki 0, b's DATA arrives: the register does not take
+//     data_refused      ki 0, m's DATA arrives: the register does not take
 //                       it while ki asks for NULL, ko waits
-//     data_complete     ki 1: b taken, all bits DATA, ko falls
-//     null_missing      ki 0, every bit NULL but b (still DATA): ko waits (0)
-//     null_missing_rfd  ki rises to 1, b still DATA: ko waits
-//     null_refused      ki 1, b goes NULL: not taken while ki asks for DATA,
+//     data_complete     ki 1: m taken, all bits DATA, ko falls
+//     null_missing      ki 0, every bit NULL but those of m (still DATA):
+//                       ko waits (0)
+//     null_missing_rfd  ki rises to 1, m still DATA: ko waits
+//     null_refused      ki 1, m goes NULL: not taken while ki asks for DATA,
 //                       ko waits
-//     null_complete     ki 0: b NULL, all bits NULL, ko rises
+//     null_complete     ki 0: m NULL, all bits NULL, ko rises
+//   Each bit alone shows a completion that does not wait for that bit; the
+//   larger sets show one that waits for each bit alone but not for two or
+//   more missing (or still DATA) together, e.g. a bit's completion that
+//   reads another bit's absence. Steps: (NB + the larger sets) * 2^NB * 8,
+//   i.e. (2^NB - 2) * 2^NB * 8 for NB >= 2: 1792 at 4 bits (512 of the bits
+//   alone), 1810 with the table. Every word is kept for the larger sets as
+//   for the bits alone: a subset of the words (2^max(a, NB-a) for a set of
+//   a bits) would still give every pattern of the set and every pattern of
+//   the other bits, but not every pairing of the two (the arriving DATA with
+//   the held DATA), and saves little here: `vvp` of the whole sequence on
+//   block/ncl_reg4.v took 0.19-0.22 s user time, that of the bits alone
+//   0.03-0.07 s (three runs each, 2026-12-18 08:24 and 08:27 UTC, working
+//   tree of branch i17), less than the compile before it. The count grows as
+//   4^NB (520192 steps of the sets at 8 bits, not run).
 //   The outputs these steps want come from the NCL register's rule, not from
 //   the design: each rail of a bit takes DATA only while ki is 1 and NULL
 //   only while ki is 0 (it holds otherwise), and ko changes only when every
@@ -34,18 +52,21 @@
 //   the rule stops the run ($fatal) on such a step. The run also stops at
 //   its start when the block's q_t or q_f is not NB bits wide.
 // Output lines (read by scripts/block/verdict.tcl, mode func, which also
-// fails when a bit below NB lacks one of the eight per-bit steps for a word):
+// fails when a bit below NB, or a set of 2 .. NB-1 bits, lacks one of the
+// eight steps for a word, and when NB is more than 8):
 //   FUNC steps N
 //   FUNC bits NB
 //   FUNC step I ok LABEL  |  FUNC step I MISMATCH LABEL got ... want ...
 //   FUNC done steps N mismatches M
-//   (per-bit labels: bit<b>_w<w>_<kind>, w in binary with NB digits, bit
-//   NB-1 first, e.g. bit2_w1011_null_missing)
+//   (labels of a bit alone: bit<b>_w<w>_<kind>, w in binary with NB digits,
+//   bit NB-1 first, e.g. bit2_w1011_null_missing; of a larger set:
+//   set<m>_w<w>_<kind>, m the set as NB binary digits in the same order,
+//   e.g. set0011_w1011_data_missing for bits 0 and 1)
 //
 // Bits: bit 0 = MAJ3(x0,x1,x2), bit 1 = MAJ3(x3,x4,x5), bit 2 = x6,
 // bit 3 = x7; DATA v puts x_t = v, x_f = ~v; NULL puts both rails at 0.
-// A bit is DATA v in the per-bit steps when every input of it (BIT_IN) is
-// DATA v, and NULL when every one is NULL.
+// A bit is DATA v in the steps of the sets when every input of it (BIT_IN)
+// is DATA v, and NULL when every one is NULL.
 `timescale 1ns / 1ps
 module ncl_reg4_tb;
   reg        clk = 1'b0;
@@ -65,11 +86,26 @@ module ncl_reg4_tb;
   always #5 clk = ~clk;
 
   localparam NT = 18;                // the fixed table's steps
-  localparam NK = 8;                 // per-bit steps for each bit and word
+  localparam NK = 8;                 // steps for each set of bits and word
   localparam NW = 1 << NB;           // data words
-  localparam N  = NT + NB * NW * NK;
+  integer N = NT;                    // every step (counted at the start)
   integer bad = 0;
-  integer ib, iw, ik;
+  integer i = NT;                    // the next step
+  integer im, iw, ik;
+
+  // the number of bits in m
+  function integer ones(input [NB-1:0] m);
+    integer b;
+    begin
+      ones = 0;
+      for (b = 0; b < NB; b = b + 1) ones = ones + m[b];
+    end
+  endfunction
+
+  // the larger sets tried after the bits alone: every set of 2 .. NB-1 bits
+  function larger(input [NB-1:0] m);
+    larger = ones(m) >= 2 && ones(m) <= NB - 1;
+  endfunction
 
   task step(input integer i, input [8*48-1:0] label,
             input k, input [7:0] xt, input [7:0] xf,
@@ -137,24 +173,25 @@ module ncl_reg4_tb;
     end
   endtask
 
-  // step i: kind kn (0..NK-1) of bit b with data word w
-  task bitstep(input integer i, input integer b, input [NB-1:0] w, input integer kn);
-    reg [NB-1:0] one, all, din, dval, wqt, wqf;
+  // step i: kind kn (0..NK-1) of set m (a bit alone or a larger set) with
+  // data word w
+  task setstep(input integer i, input [NB-1:0] m, input [NB-1:0] w, input integer kn);
+    reg [NB-1:0] all, din, dval, wqt, wqf;
     reg [7:0] xt, xf;
     reg k;
     reg [8*48-1:0] label;
     reg [8*16-1:0] kind;
+    integer b;
     begin
-      one  = {{(NB-1){1'b0}}, 1'b1} << b;
       all  = {NB{1'b1}};
       dval = w;
       case (kn)
-        0: begin k = 1'b1; din = all & ~one; kind = "data_missing";     end
-        1: begin k = 1'b0; din = all & ~one; kind = "data_missing_rfn"; end
+        0: begin k = 1'b1; din = all & ~m;   kind = "data_missing";     end
+        1: begin k = 1'b0; din = all & ~m;   kind = "data_missing_rfn"; end
         2: begin k = 1'b0; din = all;        kind = "data_refused";     end
         3: begin k = 1'b1; din = all;        kind = "data_complete";    end
-        4: begin k = 1'b0; din = one;        kind = "null_missing";     end
-        5: begin k = 1'b1; din = one;        kind = "null_missing_rfd"; end
+        4: begin k = 1'b0; din = m;          kind = "null_missing";     end
+        5: begin k = 1'b1; din = m;          kind = "null_missing_rfd"; end
         6: begin k = 1'b1; din = {NB{1'b0}}; kind = "null_refused";     end
         default: begin k = 1'b0; din = {NB{1'b0}}; kind = "null_complete"; end
       endcase
@@ -162,7 +199,10 @@ module ncl_reg4_tb;
       rule(k, din, dval);
       wqt = r_has & r_val;
       wqf = r_has & ~r_val;
-      $sformat(label, "bit%0d_w%b_%0s", b, w, kind);
+      if (ones(m) == 1) begin
+        for (b = 0; b < NB; b = b + 1) if (m[b]) $sformat(label, "bit%0d_w%b_%0s", b, w, kind);
+      end else
+        $sformat(label, "set%b_w%b_%0s", m, w, kind);
       step(i, label, k, xt, xf, wqt, wqf, r_ko,
            (xt[0] & xt[1]) | (xt[0] & xt[2]) | (xt[1] & xt[2]));
     end
@@ -171,6 +211,8 @@ module ncl_reg4_tb;
   initial begin
     if ($bits(dut.q_t) != NB || $bits(dut.q_f) != NB)
       $fatal(1, "the register has %0d bits, the sequence is made for NB = %0d", $bits(dut.q_t), NB);
+    for (im = 1; im < NW; im = im + 1)
+      if (ones(im) == 1 || larger(im)) N = N + NW * NK;
     $display("FUNC steps %0d", N);
     $display("FUNC bits %0d", NB);
     //    i  label                                 ki x_t    x_f    q_t      q_f      ko    mj
@@ -200,11 +242,23 @@ module ncl_reg4_tb;
     step(16, "data_00_captured",                   1, 8'h00, 8'hFF, 4'b0000, 4'b1111, 1'b0, 1'b0);
     step(17, "null_captured_5",                    0, 8'h00, 8'h00, 4'b0000, 4'b0000, 1'b1, 1'b0);
     // the completion of each bit alone, from step 17's state (every bit
-    // NULL, ko 1, the state the rule starts from)
-    for (ib = 0; ib < NB; ib = ib + 1)
+    // NULL, ko 1, the state the rule starts from; each set's eight steps
+    // end in it)
+    for (im = 0; im < NB; im = im + 1)
       for (iw = 0; iw < NW; iw = iw + 1)
-        for (ik = 0; ik < NK; ik = ik + 1)
-          bitstep(NT + (ib * NW + iw) * NK + ik, ib, iw[NB-1:0], ik);
+        for (ik = 0; ik < NK; ik = ik + 1) begin
+          setstep(i, 1 << im, iw[NB-1:0], ik);
+          i = i + 1;
+        end
+    // then every set of 2 .. NB-1 bits, from the same state
+    for (im = 1; im < NW; im = im + 1)
+      if (larger(im))
+        for (iw = 0; iw < NW; iw = iw + 1)
+          for (ik = 0; ik < NK; ik = ik + 1) begin
+            setstep(i, im[NB-1:0], iw[NB-1:0], ik);
+            i = i + 1;
+          end
+    if (i != N) $fatal(1, "%0d steps run, %0d counted", i, N);
     $display("FUNC done steps %0d mismatches %0d", N, bad);
     $finish;
   end

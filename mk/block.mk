@@ -11,8 +11,9 @@
 #   make block-pnr        OpenROAD: floorplan, taps, PDN, place, CTS, route
 #   make block-rails      every supply pin of the routed DEF against its rail
 #   make block-func       Icarus: the routed netlist through an NCL handshake
-#                         sequence (a fixed table, then each bit's completion
-#                         alone under every data word, block/ncl_reg4_tb.v)
+#                         sequence (a fixed table, then the completion of
+#                         each bit alone and of every larger proper set of
+#                         bits, under every data word, block/ncl_reg4_tb.v)
 #   make block-rcx        OpenRCX SPEF at each corner with its rule deck
 #   make block-sta        OpenSTA at each corner (tt gates; ss is reported)
 #   make block-gds        merged GDS (Magic: kit GDS + the cells' GDS + routed DEF)
@@ -138,9 +139,10 @@ block-rails: check-env
 
 # functional check: Icarus on the routed netlist with the cells' Verilog
 # models and the kit's, one NCL handshake sequence (BLOCK_TB): a fixed table,
-# then for each bit alone the DATA and NULL wavefronts that ko must wait for,
-# under every data word, with outputs from the register's rule; the verdict
-# also fails when a bit lacks one of those steps. BLOCK_NETLIST may be the
+# then for each bit alone and each set of 2 .. NB-1 bits the DATA and NULL
+# wavefronts that ko must wait for, under every data word, with outputs from
+# the register's rule; the verdict also fails when a bit or a set lacks one
+# of those steps. BLOCK_NETLIST may be the
 # block's structural Verilog (block/ncl_reg4.v): the sequence does not depend
 # on placement (tests run planted completion faults that way, with no place
 # and route).

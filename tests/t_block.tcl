@@ -54,11 +54,13 @@ test block/make-block {
     set out [sh make -C $::T(root) --no-print-directory block]
     set sum [slurp [file join $::tblk::out summary.txt]]
     # the functional run of the routed netlist: the fixed table's 18 steps
-    # and the per-bit completion steps (4 bits x 16 words x 8 kinds)
+    # and the completion steps of every non-empty proper set of the 4 bits
+    # (4 bits alone and 10 sets of 2 or 3 bits, 14 sets x 16 words x 8
+    # kinds = 1792): 1810
     foreach re {
         {cells_check: PASS}
         {verdict rails: PASS}
-        {verdict func: PASS: functional: 530 NCL handshake steps, 0 mismatches; completion tried on each of 4 bits alone}
+        {verdict func: PASS: functional: 1810 NCL handshake steps, 0 mismatches; completion tried on every set of missing bits \(4 bits alone, 10 larger proper sets\), under every data word}
         {verdict sta: PASS: STA tt \(gating\)}
         {verdict magic-drc: PASS: Magic DRC drc\(full\): 0 errors}
         {verdict klayout-drc: PASS: KLayout sky130A_mr.drc \(feol beol offgrid\): 0 items}
@@ -445,11 +447,14 @@ test block/func/rails-swapped {
     file delete -force $out
     ::tblk::make $dir block-pnr $out pass
     set o [::tblk::make $dir block-func $out fail]
-    # the steps where bit 2 holds DATA: 8 of the fixed table's 18; of each
-    # bit's 8 kinds under each of 16 words, the 4 with every bit or bit b
-    # alone holding DATA for b = 2, the 4 with every bit or all bits but b
-    # for b != 2: 8 + 16 x 4 + 3 x 16 x 4 = 264 of 530
-    expect_true {[regexp {verdict func: MISS: functional: 530 NCL handshake steps, 264 mismatches} $o]} "264 of 530 steps miss"
+    # the steps where bit 2 holds DATA: 8 of the fixed table's 18; of the 8
+    # kinds of each set m (4 bits alone, 10 sets of 2 or 3 bits) under each
+    # of 16 words, 4: when bit 2 is in m, data_complete and the three where
+    # m alone still holds DATA (null_missing, null_missing_rfd,
+    # null_refused); when it is not, the three where all bits but m hold
+    # DATA (data_missing, data_missing_rfn, data_refused) and data_complete:
+    # 8 + 14 x 16 x 4 = 904 of 18 + 14 x 16 x 8 = 1810
+    expect_true {[regexp {verdict func: MISS: functional: 1810 NCL handshake steps, 904 mismatches} $o]} "904 of 1810 steps miss"
     set log [slurp [file join $out func func.log]]
     foreach l [split $log \n] {
         if {[regexp {MISMATCH \S+ got q_t=(\S+) q_f=(\S+) ko=(\S) mj=(\S) want q_t=(\S+) q_f=(\S+) ko=(\S) mj=(\S)} $l -> gt gf gk gm wt wf wk wm]} {
@@ -462,7 +467,7 @@ test block/func/rails-swapped {
     }
 }
 
-# ================================================================ func: completion, bit by bit
+# ================================================================ func: completion, bit by bit and set by set
 # The functional check on the block's structural Verilog (block/ncl_reg4.v
 # of a tree copy, patched, as BLOCK_NETLIST): the sequence's outputs do not
 # depend on placement, so no place and route is run for these. The routed
@@ -474,17 +479,42 @@ proc ::tblk::nbits {} {
 }
 # the per-bit labels of a register of NB bits: for the bits in BITS (all when
 # empty) and the kinds KINDS, every word W for which COND (an expression of
-# $w, the word as an integer) holds
+# $w, the word as an integer, and $m, the bit as a set, 1 << b) holds
 proc ::tblk::bit_labels_of {nb bits kinds {cond 1}} {
     if {![llength $bits]} { for {set b 0} {$b < $nb} {incr b} { lappend bits $b } }
     set r {}
     foreach b $bits {
+        set m [expr {1 << $b}]
         for {set w 0} {$w < (1 << $nb)} {incr w} {
             if {![expr $cond]} continue
             foreach k $kinds { lappend r bit${b}_w[format %0${nb}b $w]_$k }
         }
     }
     return $r
+}
+# the labels of the sets of 2 .. NB-1 bits of a register of NB bits: for the
+# sets in SETS (masks as integers; all such sets when empty) and the kinds
+# KINDS, every word W for which COND (an expression of $w, the word, and $m,
+# the set, as integers) holds
+proc ::tblk::set_labels_of {nb sets kinds {cond 1}} {
+    if {![llength $sets]} { foreach ms [bv::func_sets $nb] { lappend sets [expr 0b$ms] } }
+    set r {}
+    foreach m $sets {
+        set ms [format %0${nb}b $m]
+        set a [regexp -all 1 $ms]
+        if {$a < 2 || $a > $nb - 1} { error "set $ms is not one of 2 .. [expr {$nb - 1}] bits" }
+        for {set w 0} {$w < (1 << $nb)} {incr w} {
+            if {![expr $cond]} continue
+            foreach k $kinds { lappend r set${ms}_w[format %0${nb}b $w]_$k }
+        }
+    }
+    return $r
+}
+# the number of steps of the functional check on a register of NB bits: the
+# fixed table's 18, and 8 kinds for each bit alone and each set of 2 .. NB-1
+# bits under each word
+proc ::tblk::func_steps {nb} {
+    return [expr {18 + ($nb + [llength [bv::func_sets $nb]]) * (1 << $nb) * [llength $bv::func_kinds]}]
 }
 # make block-func on a tree copy with PATCH (a path under tests/: cases/...
 # through apply_case, fixtures/... with patch) applied, its Verilog as the
@@ -519,20 +549,35 @@ proc ::tblk::func_misses {log} {
 }
 # the missed labels that match GLOB, sorted
 proc ::tblk::missed {m glob} { return [lsort [lsearch -all -inline -glob [dict keys $m] $glob]] }
-# the missed labels of the fixed table (not bit<b>_...), sorted
-proc ::tblk::missed_table {m} { return [lsort [lsearch -all -inline -not -regexp [dict keys $m] {^bit\d+_}]] }
+# the missed labels of the fixed table (not bit<b>_... or set<m>_...), sorted
+proc ::tblk::missed_table {m} { return [lsort [lsearch -all -inline -not -regexp [dict keys $m] {^(bit\d+|set[01]+)_}]] }
 proc ::tblk::bit_labels {bits kinds {cond 1}} {
     return [lsort [::tblk::bit_labels_of [::tblk::nbits] $bits $kinds $cond]]
 }
-# the kinds of per-bit step in which ko must wait for bit b alone
+proc ::tblk::set_labels {sets kinds {cond 1}} {
+    return [lsort [::tblk::set_labels_of [::tblk::nbits] $sets $kinds $cond]]
+}
+# the labels of every bit alone and every larger set, with KINDS, for the
+# words where COND holds ($w; $m is the set as an integer, 1 << b for a bit)
+proc ::tblk::all_labels {kinds {cond 1}} {
+    set nb [::tblk::nbits]
+    set r [::tblk::set_labels_of $nb {} $kinds $cond]
+    for {set b 0} {$b < $nb} {incr b} {
+        lappend r {*}[::tblk::bit_labels_of $nb $b $kinds $cond]
+    }
+    return [lsort $r]
+}
+# the kinds of step in which ko must wait for the bit or set
 set ::tblk::wait_kinds {data_missing data_missing_rfn data_refused null_missing null_missing_rfd null_refused}
 
-# the unchanged tree passes, with every per-bit step of each of its bits
+# the unchanged tree passes, with every step of each of its bits and sets
 test block/func/rtl-passes {
     lassign [::tblk::func_rtl rtl pass] o log
     set nb [::tblk::nbits]
-    expect_true {[regexp "verdict func: PASS: functional: (\\d+) NCL handshake steps, 0 mismatches; completion tried on each of $nb bits alone" $o -> n]} "pass line: $o"
-    expect_eq $n [expr {18 + $nb * (1 << $nb) * [llength $bv::func_kinds]}] "steps: the table's 18, and 8 kinds of step for each bit under each word"
+    set ns [llength [bv::func_sets $nb]]
+    expect_true {[regexp "verdict func: PASS: functional: (\\d+) NCL handshake steps, 0 mismatches; completion tried on every set of missing bits \\($nb bits alone, $ns larger proper sets\\), under every data word" $o -> n]} "pass line: $o"
+    expect_eq $ns [expr {(1 << $nb) - 2 - $nb}] "sets of 2 .. NB-1 bits: the non-empty proper sets but the bits alone"
+    expect_eq $n [::tblk::func_steps $nb] "steps: the table's 18, and 8 kinds of step for each bit and set under each word"
     expect_true {[regexp -line "^FUNC bits $nb\$" $log]} "the log says $nb bits"
     expect_eq [bv::func_coverage $nb [dict get [bv::func_log $log] labels]] {} "per-bit steps lacking"
 }
@@ -540,7 +585,8 @@ test block/func/rtl-passes {
 # rails of bit I+1, so ko does not wait for bit I. Each of the four copies
 # fails the functional check, and only on the steps where ko must wait for
 # bit I alone (every word), only on ko; the fixed table's step 11 (bit 3
-# missing) also misses for bit 3.
+# missing) also misses for bit 3. No larger set misses: it holds a bit other
+# than I, for which ko waits.
 set ::tblk::c03 [lsort [glob -nocomplain -directory [file join $::T(root) tests fixtures c-03] drop_bit*.patch]]
 test block/func/c03-one-patch-a-bit {
     expect_eq [llength $::tblk::c03] [::tblk::nbits] "c-03 patches, one a bit"
@@ -552,6 +598,7 @@ foreach p $::tblk::c03 {
         expect_true {[regexp {verdict func: MISS: functional: \d+ NCL handshake steps, \d+ mismatches} $o]} "the functional verdict is a miss"
         set m [::tblk::func_misses $log]
         expect_eq [::tblk::missed $m bit*] [::tblk::bit_labels $b $::tblk::wait_kinds] "per-bit steps that miss"
+        expect_eq [::tblk::missed $m set*] {} "steps of larger sets that miss"
         expect_eq [::tblk::missed_table $m] [expr {$b == 3 ? "partial_data_bit3_missing_ko_high" : ""}] "steps of the fixed table that miss"
         dict for {lab gw} $m {
             lassign $gw g w
@@ -573,38 +620,41 @@ proc ::tblk::func_case {case} {
 }
 test block/func/completion-ko-stuck-high {
     set m [::tblk::func_case completion_ko_stuck_high]
-    # ko never falls: every complete DATA word misses (ko 1), and no step
-    # where ko must be 1 does
-    expect_eq [::tblk::missed $m *_data_complete] [::tblk::bit_labels {} data_complete] "complete DATA steps that miss"
+    # ko never falls: every complete DATA word misses (ko 1), of each bit
+    # and set, and no step where ko must be 1 does
+    expect_eq [::tblk::missed $m *_data_complete] [::tblk::all_labels data_complete] "complete DATA steps that miss"
     dict for {lab gw} $m { if {[lindex $gw 0 2] ne "1" || [lindex $gw 1 2] ne "0"} { error "$lab: not ko 1 for 0: $gw" } }
 }
 test block/func/completion-ko-stuck-low {
     set m [::tblk::func_case completion_ko_stuck_low]
-    expect_eq [::tblk::missed $m *_data_missing] [::tblk::bit_labels {} data_missing] "partial DATA steps that miss"
+    expect_eq [::tblk::missed $m *_data_missing] [::tblk::all_labels data_missing] "partial DATA steps that miss"
     dict for {lab gw} $m { if {[lindex $gw 0 2] ne "0" || [lindex $gw 1 2] ne "1"} { error "$lab: not ko 0 for 1: $gw" } }
 }
 test block/func/completion-ko-inverted {
     set m [::tblk::func_case completion_ko_inverted]
     set nb [::tblk::nbits]
-    expect_eq [dict size $m] [expr {18 + $nb * (1 << $nb) * [llength $bv::func_kinds]}] "every step misses"
+    expect_eq [dict size $m] [::tblk::func_steps $nb] "every step misses"
 }
 test block/func/completion-rail-dropped {
     # uc2 reads o_f2 twice: ko does not fall on a word with bit 2 = 1, and
-    # falls on every word with bit 2 = 0
+    # falls on every word with bit 2 = 0 (after each bit and set)
     set m [::tblk::func_case completion_rail_dropped]
-    expect_eq [::tblk::missed $m *_data_complete] [::tblk::bit_labels {} data_complete {($w >> 2) & 1}] "complete DATA steps that miss"
+    expect_eq [::tblk::missed $m *_data_complete] [::tblk::all_labels data_complete {($w >> 2) & 1}] "complete DATA steps that miss"
 }
 test block/func/completion-rail-crossed {
-    # uc0 reads o_t0 and o_f3: with bit 0 missing ko falls when bit 3 is 0;
-    # ko does not fall on a word with bit 0 = 0 and bit 3 = 1
+    # uc0 reads o_t0 and o_f3: with bit 0 missing ko falls when bit 3 is 0
+    # (with a larger set missing, another missing bit holds ko); ko does not
+    # fall on a word with bit 0 = 0 and bit 3 = 1
     set m [::tblk::func_case completion_rail_crossed]
     expect_eq [::tblk::missed $m bit0_*_data_missing] [::tblk::bit_labels 0 data_missing {!(($w >> 3) & 1)}] "bit 0 missing: the steps that miss"
-    expect_eq [::tblk::missed $m *_data_complete] [::tblk::bit_labels {} data_complete {!($w & 1) && (($w >> 3) & 1)}] "complete DATA steps that miss"
+    expect_eq [::tblk::missed $m set*_data_missing] {} "larger sets missing: the steps that miss"
+    expect_eq [::tblk::missed $m *_data_complete] [::tblk::all_labels data_complete {!($w & 1) && (($w >> 3) & 1)}] "complete DATA steps that miss"
     expect_eq [::tblk::missed_table $m] {} "steps of the fixed table that miss"
 }
 test block/func/completion-tree-th12 {
     # c01 = c0 OR c1: ko falls with bit 0 or bit 1 missing, on every word;
-    # nothing else misses
+    # nothing else misses (with both missing c01 is 0, with bit 2 or 3
+    # missing c23 holds ko)
     set m [::tblk::func_case completion_tree_th12]
     expect_eq [::tblk::missed $m *] [::tblk::bit_labels {0 1} {data_missing data_missing_rfn data_refused}] "the steps that miss"
 }
@@ -615,9 +665,21 @@ test block/func/completion-from-register-inputs {
     expect_eq [::tblk::missed $m *] [::tblk::bit_labels 2 {data_refused null_refused}] "the steps that miss"
 }
 test block/func/register-rail-ignores-ki {
-    # ur2f takes x_f[6] whatever ki asks: bit 2's refused steps with bit 2 = 0
+    # ur2f takes x_f[6] whatever ki asks: the refused steps of bit 2 and of
+    # each set that holds it, with bit 2 = 0
     set m [::tblk::func_case func_rail_ignores_ki]
-    expect_eq [::tblk::missed $m *] [::tblk::bit_labels 2 {data_refused null_refused} {!(($w >> 2) & 1)}] "the steps that miss"
+    expect_eq [::tblk::missed $m *] [::tblk::all_labels {data_refused null_refused} {(($m >> 2) & 1) && !(($w >> 2) & 1)}] "the steps that miss"
+}
+test block/func/completion-two-bits {
+    # c0 reads bit 1's absence and c1 bit 0's, each with c23: ko falls with
+    # bits 0 and 1 missing together while bits 2 and 3 hold DATA (set 0011,
+    # every word), on ko only; each bit alone and every other set pass
+    set m [::tblk::func_case completion_two_bits]
+    expect_eq [::tblk::missed $m *] [::tblk::set_labels 3 {data_missing data_missing_rfn data_refused}] "the steps that miss"
+    dict for {lab gw} $m {
+        lassign $gw g w
+        if {[lrange $g 0 1] ne [lrange $w 0 1] || [lindex $g 3] ne [lindex $w 3] || [lindex $g 2] ne "0"} { error "$lab: not ko 0 for 1 alone: $gw" }
+    }
 }
 # the testbench's own guards: a step that moves ki and a bit's inputs in
 # opposite directions at once, and a bit count that is not the register's,
@@ -987,13 +1049,15 @@ test block/parse/rails-report {
 }
 
 # functional log: NHAND fixed-table steps (labels s0, s1, ...), then the
-# per-bit steps of BITS bits (every kind of bv::func_kinds under every word);
-# BAD the indices of the steps that miss; DONE replaces the done line;
-# BITSLINE replaces the "FUNC bits" line
-proc ::tblk::funclog {nhand {bad {}} {done {}} {bits 1} {bitsline {}}} {
+# steps of each of BITS bits alone and (when SETS is 1) of each set of 2 ..
+# BITS-1 bits (every kind of bv::func_kinds under every word); BAD the
+# indices of the steps that miss; DONE replaces the done line; BITSLINE
+# replaces the "FUNC bits" line
+proc ::tblk::funclog {nhand {bad {}} {done {}} {bits 1} {bitsline {}} {sets 1}} {
     set labels {}
     for {set i 0} {$i < $nhand} {incr i} { lappend labels s$i }
     lappend labels {*}[::tblk::bit_labels_of $bits {} $bv::func_kinds]
+    if {$sets} { lappend labels {*}[::tblk::set_labels_of $bits {} $bv::func_kinds] }
     set n [llength $labels]
     if {$bitsline eq ""} { set bitsline "FUNC bits $bits" }
     set t "VCD info: none\nFUNC steps $n\n$bitsline\n"
@@ -1023,7 +1087,14 @@ test block/parse/func-all-ok {
     expect_eq [dict get $r bits] 1 bits
     expect_eq [bv::func_coverage 1 [dict get $r labels]] {} "nothing lacking"
     set o [sh tclsh [file join $::T(root) scripts block verdict.tcl] func [::tblk::verdict_func ok $t]]
-    expect_true {[regexp {verdict func: PASS: functional: 34 NCL handshake steps, 0 mismatches; completion tried on each of 1 bits alone} $o]} "pass line: $o"
+    expect_true {[regexp {verdict func: PASS: functional: 34 NCL handshake steps, 0 mismatches; completion tried on every set of missing bits \(1 bits alone, 0 larger proper sets\), under every data word} $o]} "pass line: $o"
+    # 3 bits: 3 alone and the 3 sets of 2 bits, 6 x 8 words x 8 kinds = 384
+    set t [::tblk::funclog 2 {} {} 3]
+    set r [bv::func_log $t]
+    expect_eq [dict get $r steps] 386 "steps: 2 of the table, 384 of the bits and sets"
+    expect_eq [bv::func_coverage 3 [dict get $r labels]] {} "nothing lacking (3 bits)"
+    set o [sh tclsh [file join $::T(root) scripts block verdict.tcl] func [::tblk::verdict_func ok3 $t]]
+    expect_true {[regexp {verdict func: PASS: functional: 386 NCL handshake steps, 0 mismatches; completion tried on every set of missing bits \(3 bits alone, 3 larger proper sets\), under every data word} $o]} "pass line (3 bits): $o"
 }
 test block/parse/func-one-step-wrong {
     # one step of 34 misses (of the table, or of the per-bit steps), the rest
@@ -1047,13 +1118,45 @@ test block/parse/func-one-per-bit-step-lacking {
         set r [bv::func_log $t]
         expect_eq [bv::func_coverage $bits [dict get $r labels]] [list $lab] "the lacking step"
         set o [must_fail tclsh [file join $::T(root) scripts block verdict.tcl] func [::tblk::verdict_func lack $t]]
-        expect_true {[regexp -line "MISS: functional: \\d+ NCL handshake steps, 0 mismatches; the sequence lacks 1 per-bit completion steps: $lab\$" $o]} "named: $o"
+        expect_true {[regexp -line "MISS: functional: \\d+ NCL handshake steps, 0 mismatches; the sequence lacks 1 completion steps: $lab\$" $o]} "named: $o"
     }
     # a log whose bits line says 3 while its steps try 2 bits: every step of
-    # 3 bits lacks
+    # 3 bits lacks (3 bits alone and 3 sets of 2 bits, x 8 words x 8 kinds)
     set t [::tblk::funclog 3 {} {} 2 "FUNC bits 3"]
-    expect_eq [llength [bv::func_coverage 3 [dict get [bv::func_log $t] labels]]] 192 "lacking steps (every step of 3 bits: 3 x 8 words x 8 kinds)"
+    expect_eq [llength [bv::func_coverage 3 [dict get [bv::func_log $t] labels]]] 384 "lacking steps (every step of 3 bits: 6 x 8 words x 8 kinds)"
     must_fail tclsh [file join $::T(root) scripts block verdict.tcl] func [::tblk::verdict_func lack2 $t]
+}
+# the steps of the sets of 2 .. NB-1 bits: one lacking (its label changed,
+# every count right), the rest there: a miss naming it, for the first, a
+# middle and the last step of the sets of a 3-bit register and a step of a
+# 4-bit one; and a log with the bits alone but no larger set (the sequence
+# before sets were tried): every step of the sets lacks
+test block/parse/func-one-set-step-lacking {
+    foreach {bits lab} {3 set011_w000_data_missing 3 set101_w010_null_refused 3 set110_w111_null_complete
+                        4 set1011_w0110_data_refused} {
+        set ok [::tblk::funclog 3 {} {} $bits]
+        set t [string map [list " $lab\n" " ${lab}x\n"] $ok]
+        expect_true {$t ne $ok} "$lab is in the log"
+        set r [bv::func_log $t]
+        expect_eq [bv::func_coverage $bits [dict get $r labels]] [list $lab] "the lacking step"
+        set o [must_fail tclsh [file join $::T(root) scripts block verdict.tcl] func [::tblk::verdict_func lack $t]]
+        expect_true {[regexp -line "MISS: functional: \\d+ NCL handshake steps, 0 mismatches; the sequence lacks 1 completion steps: $lab\$" $o]} "named: $o"
+    }
+    foreach {bits n} {3 192 4 1280} {
+        # 3 bits: 3 sets x 8 words x 8 kinds; 4 bits: 10 sets x 16 x 8
+        set t [::tblk::funclog 3 {} {} $bits {} 0]
+        set lack [bv::func_coverage $bits [dict get [bv::func_log $t] labels]]
+        expect_eq [llength $lack] $n "lacking steps of the sets ($bits bits)"
+        expect_eq [lsearch -all -inline -not -glob $lack set*] {} "only the sets' steps lack ($bits bits)"
+        set o [must_fail tclsh [file join $::T(root) scripts block verdict.tcl] func [::tblk::verdict_func lack3 $t]]
+        expect_true {[regexp "MISS: functional: \\d+ NCL handshake steps, 0 mismatches; the sequence lacks $n completion steps: set" $o]} "a miss: $o"
+    }
+    # a bit count past what the verdict enumerates (9): a miss naming it,
+    # not a long run; at 8 it enumerates (no step given: every step lacks)
+    set t [::tblk::funclog 3 {} {} 1 "FUNC bits 9"]
+    set o [must_fail tclsh [file join $::T(root) scripts block verdict.tcl] func [::tblk::verdict_func bits9 $t]]
+    expect_true {[regexp {verdict func: MISS: the log says 9 bits: the completion steps of more than 8 bits are not enumerated} $o]} "named: $o"
+    expect_eq [llength [bv::func_coverage 8 {}]] [expr {8 * ((1 << 8) - 2) * (1 << 8)}] "8 bits: every step lacks"
 }
 test block/parse/func-unparsable {
     set ok [::tblk::funclog 4]

@@ -330,20 +330,40 @@ proc bv::func_log {text} {
     return [dict create steps $steps bits $bits mismatches $m bad $bad labels $labels]
 }
 
-# The per-bit completion steps the functional check must hold (the kinds of
-# block/<top>_tb.v): for each bit b of the register and each data word w of
-# its BITS bits, a step labelled bit<b>_w<w>_<kind> (w in binary, BITS
-# digits) for every kind below. Returns the labels that LABELS lacks (empty
-# when every bit is tried alone under every word).
+# The completion steps the functional check must hold (the kinds of
+# block/<top>_tb.v), for each bit of the register's BITS bits alone and every
+# proper set of more: for each bit b and each data word w of BITS bits, a
+# step labelled bit<b>_w<w>_<kind>; for each set m of 2 .. BITS-1 bits and
+# each word w, a step labelled set<m>_w<w>_<kind> (m and w in binary, BITS
+# digits, bit BITS-1 first); each for every kind below. Returns the labels
+# that LABELS lacks (empty when every set is tried under every word). Errors
+# when BITS is more than 8: the steps, 8 x (2^BITS - 2) x 2^BITS, are not
+# enumerated (the block has 4 bits).
 set bv::func_kinds {data_missing data_missing_rfn data_refused data_complete
                     null_missing null_missing_rfd null_refused null_complete}
+# the sets of 2 .. BITS-1 bits, as BITS binary digits, in increasing order
+proc bv::func_sets {bits} {
+    set r {}
+    for {set m 1} {$m < (1 << $bits)} {incr m} {
+        set ms [format %0${bits}b $m]
+        set a [regexp -all 1 $ms]
+        if {$a >= 2 && $a <= $bits - 1} { lappend r $ms }
+    }
+    return $r
+}
 proc bv::func_coverage {bits labels} {
+    if {$bits > 8} { error "the log says $bits bits: the completion steps of more than 8 bits are not enumerated" }
+    set have [dict create]
+    foreach l $labels { dict set have $l 1 }
+    set sets {}
+    for {set b 0} {$b < $bits} {incr b} { lappend sets bit$b }
+    foreach ms [bv::func_sets $bits] { lappend sets set$ms }
     set lack {}
-    for {set b 0} {$b < $bits} {incr b} {
+    foreach s $sets {
         for {set w 0} {$w < (1 << $bits)} {incr w} {
             set ws [format %0${bits}b $w]
             foreach k $bv::func_kinds {
-                if {"bit${b}_w${ws}_$k" ni $labels} { lappend lack bit${b}_w${ws}_$k }
+                if {![dict exists $have ${s}_w${ws}_$k]} { lappend lack ${s}_w${ws}_$k }
             }
         }
     }
@@ -391,9 +411,9 @@ proc bv::main {argv} {
                 set ok [expr {[dict get $r mismatches] == 0 && ![llength $lack]}]
                 set msg "functional: [dict get $r steps] NCL handshake steps, [dict get $r mismatches] mismatches"
                 if {[llength $lack]} {
-                    append msg "; the sequence lacks [llength $lack] per-bit completion steps: [join [lrange $lack 0 7] { }][expr {[llength $lack] > 8 ? " ..." : ""}]"
+                    append msg "; the sequence lacks [llength $lack] completion steps: [join [lrange $lack 0 7] { }][expr {[llength $lack] > 8 ? " ..." : ""}]"
                 } else {
-                    append msg "; completion tried on each of [dict get $r bits] bits alone"
+                    append msg "; completion tried on every set of missing bits ([dict get $r bits] bits alone, [llength [bv::func_sets [dict get $r bits]]] larger proper sets), under every data word"
                 }
             }
             rails {
