@@ -132,7 +132,7 @@ cell, by default every cell of `CELLS`.
 | `make xor` | KLayout XOR of diffusion, poly and met1 against every `sky130_fd_sc_hd` cell, in all 8 orientations, whole cell and each row: no kit cell is equal |
 | `make sim` | ngspice on the extracted netlist with R and C at the five process corners tt (25 C, 1.80 V), ss (100 C, 1.60 V), ff (-40 C, 1.95 V), sf and fs (25 C, 1.80 V) against the Verilog model on one fixed stimulus covering every set, hold and reset change, sampled at fixed times; then, at tt and ss, every held state held 5 ms: the output must not release before all inputs are back at NULL; and, at tt and ss, every held state held again with 100 nA (spec(sim_hold_current_na)) drawn out of the state node (ZB, `state_node` of `cell.tcl`) while it is high or pushed into it while it is low: Z must stay in its band, so a state held only by leakage fails (th12 has no held state: the check does not apply) |
 | `make liberty` | a fresh characterisation of every cell; the committed Liberty within 1 % or 0.5 ps of it, entry by entry; OpenSTA reads it and reports each arc; one arc a cell re-simulated by a separate bench within 5 % or 2 ps; every entry type against the separate bench; Verilog specify delays equal to the Liberty's |
-| `make block` | the 4-bit dual-rail NCL register with completion detection (`block/ncl_reg4.v`), which instances every cell of `CELLS`, placed and routed by OpenROAD with `initialize_floorplan -additional_sites brthold_dbl`; 0 route violations, every supply pin on its rail, a functional run of the routed netlist, OpenSTA at tt, Magic `drc(full)` and the KLayout deck zero on the merged GDS, Magic extraction and Netgen LVS against the routed netlist with supply pins |
+| `make block` | the 4-bit dual-rail NCL register with completion detection (`block/ncl_reg4.v`), which instances every cell of `CELLS`, placed and routed by OpenROAD with `initialize_floorplan -additional_sites brthold_dbl`; 0 route violations, every supply pin on its rail, a functional run of the routed netlist (a fixed handshake table, then the completion of each bit alone and of every larger proper set of bits: DATA with the set missing and NULL with the set still DATA, each refused and then completed, under every data word, with the outputs the NCL register's rule gives), OpenSTA at tt, Magic `drc(full)` and the KLayout deck zero on the merged GDS, Magic extraction and Netgen LVS against the routed netlist with supply pins |
 | `make pins` | OpenROAD's detailed-router pin access on every cell, in four orientations, beside a few kit cells: each signal pin must get at least spec(pins_min_access) = 4 access points, the least any signal pin of the kit's single-drive logic cells gets in the same count (`scripts/openroad/pin_access.tcl`); on the cells committed at 4e81210 (`make pins`, 2026-12-17 00:05 UTC) every pin passes, the least being B of `th22st` with 4, and B and C of `th23cg` have 15 and 20, of `th23cglp` 9 and 10 (3 each before the redraw) |
 | `make study` | the study table below |
 | `make size CELL=c` | the sizing sweep of a rival (below) |
@@ -430,6 +430,42 @@ th23cglp), Magic `drc(full)` 0 errors, KLayout deck 0 items, LVS "Circuits
 match uniquely" with each library cell compared as its own subcircuit. The
 ss timing is reported, not
 gated: the library has no ss Liberty yet (on the unmet list).
+
+The functional check (`make block-func`, `block/ncl_reg4_tb.v`) runs the
+routed netlist in Icarus through 1810 handshake steps: the fixed table of 18
+steps, then, made from the bit count, eight steps for every non-empty proper
+set of the 4 bits (each bit alone and the 10 sets of 2 or 3 bits) under each
+of the 16 data words (14 x 16 x 8 = 1792). For each set: a DATA wavefront
+with the set's bits missing (`ko` must stay 1), `ki` falling with them still
+missing, their DATA refused while `ki` asks for NULL, then complete (`ko`
+falls); a NULL wavefront with the set's bits still DATA (`ko` must stay 0),
+`ki` rising, their NULL refused while `ki` asks for DATA, then complete (`ko`
+rises). The outputs these steps want come from the register's rule (each
+rail takes DATA only while `ki` is 1 and NULL only while `ki` is 0; `ko`
+changes only when every bit has changed), not from a simulation of the
+design. The verdict fails when a bit or a set lacks one of those steps (and
+on a log of more than 8 bits, which it does not enumerate), and the
+testbench stops when the block's `q_t` is not as wide as the bit count it
+was made for. Up to commit c2b3945 the table tried one partial wavefront
+only, and a register whose completion ignored bit 0, 1 or 2 passed it.
+
+The four patches of the case c-03 (`tests/fixtures/c-03/`: the completion
+TH12 of bit I reads bit I+1's rails) each fail that check, on the 96 steps
+where `ko` must wait for bit I alone (bit 3's also on step 11 of the table);
+the unchanged tree passes. These runs use the block's structural Verilog as
+`BLOCK_NETLIST` (no place and route). Nine more planted faults in
+`tests/cases/block/` fail the same way: `ko` stuck at 1, stuck at 0, not
+inverted, one rail of a bit dropped from its TH12, one rail taken from
+another bit, a TH12 in place of a TH22 of the tree, a TH12 reading the
+register's inputs, a register rail that ignores `ki`, and a completion of
+bits 0 and 1 made with kit gates in which each bit reports complete while
+the other is NULL (it fails on the 48 steps of the set {0, 1} and passes
+every step of each bit alone). What the check does not see is on the unmet
+list: it samples settled outputs at clock edges with unit-delay models, so a
+completion fault that shows only between edges (a glitch, an early `ko`) is
+seen only as those models order events, and no step moves `ki` and a bit's
+inputs in opposite directions at once (the testbench refuses such a step).
+The steps grow as 8 x (2^NB - 2) x 2^NB (1792 at 4 bits).
 
 ## Using brthold in OpenROAD-flow-scripts
 
