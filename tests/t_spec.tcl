@@ -209,3 +209,227 @@ test spec/sdc-proc/missing-items {
     foreach r $rows { if {[lindex $r 1] eq "(missing)" && ![lindex $r 3]} { incr missing } }
     expect_eq $missing 13 "items reported missing"
 }
+
+# ================================================================ values against the specification
+# Each value of spec/values.tcl for which the specification states a figure is
+# tied to that figure: the figure is written in tests/lib/spec_ties.tcl beside
+# a quote of the specification's own words; the quote must stand in the
+# specification, the figure in the quote, and the value must meet the figure
+# (spec/tie/KEY, one test a tie). The specification is read where the
+# reference documents lie: $BRTHOLD_REFS if set, else ../shared/references
+# beside the repository (as in CI); of the documents INDEX.md lists there, the
+# one whose title ends "— the specification". A specification that cannot be
+# found or read fails each tie (a check that cannot run fails).
+source [file join $::T(root) tests lib spec_ties.tcl]
+set ::tspec::ties $::spec_ties::rows
+# The values of spec/values.tcl that are the project's own choices: the
+# specification states no figure for them, and they are out of the ties.
+# Every key of spec/values.tcl is tied or listed here, so a new
+# value fails spec/tie/every-value-classified until it is put in one of them.
+#   corner tables: which corners, their RC decks and kit Liberty files (the
+#     corner-RC pairs are compared with the flow's table by make block-spec)
+#   the block's SDC and derates (compared with block/ncl_reg4.sdc above)
+#   the Liberty grid; the regeneration check's absolute terms of entries that
+#     are not times (the specification gives 0.5 ps, a time); the separate
+#     bench's absolute energy term (its relative terms are bounded above)
+#   the simulation gate's stimulus, sample and hold settings; the study
+#     bench's and sizing sweep's settings; the pin-access count
+# Figures the specification states that no value of spec/values.tcl holds
+# (out of these ties): the rows of 2.72 um (the Magic harness scripts check
+# each cell's height against two of them).
+set ::tspec::own_choices {
+    corners process_corners liberty_corners sim_hold_corners
+    block_clock_name block_clock_port block_clock_period block_input_delay
+    block_output_delay block_input_transition block_load block_derate_early
+    block_derate_late block_max_transition block_max_capacitance block_max_fanout
+    lib_slews lib_loads lib_max_transition
+    lib_regen_abs_cap lib_regen_abs_leak lib_regen_abs_energy lib_indep_energy_abs
+    sim_settle sim_logic_frac hold_time_ms sim_step sim_edge sim_load
+    sim_hold_step sim_hold_current_na
+    study_corners study_slew study_fanout study_load_cell study_step study_gmin
+    study_abstol study_drive_cell study_drive_stages study_hold_strength_lo
+    study_hold_strength_hi study_hold_strength_steps sweep_l sweep_w
+    size_w_min size_finger_max_n size_finger_max_p size_w_ratio size_max_fingers
+    size_keeper_l size_seed size_min_gain size_max_points size_column_pitch
+    size_site_pitch size_local_gain
+    pins_min_access pins_gen_target pins_max_runs
+}
+
+# the folder of the reference documents
+proc ::tspec::refs {} {
+    if {[info exists ::env(BRTHOLD_REFS)] && $::env(BRTHOLD_REFS) ne ""} { return $::env(BRTHOLD_REFS) }
+    return [file normalize [file join $::T(root) .. shared references]]
+}
+proc ::tspec::norm {t} { return [string trim [regsub -all {\s+} $t " "]] }
+# The specification's text, white space folded, from the reference folder
+# REFS: the document INDEX.md titles "... — the specification". Errors when
+# the index, its row or the document is missing or empty.
+proc ::tspec::specification {refs} {
+    set idx [file join $refs INDEX.md]
+    if {![file isfile $idx]} { error "no index of the reference documents at $idx" }
+    set fh [open $idx]; fconfigure $fh -encoding utf-8; set t [read $fh]; close $fh
+    set found {}
+    foreach l [split $t \n] {
+        set cols [lmap c [split $l |] {string trim $c}]
+        if {[llength $cols] < 5} continue
+        if {[string match "*\u2014 the specification" [lindex $cols 1]]} {
+            lappend found [string trim [lindex $cols 3] "` "]
+        }
+    }
+    if {[llength $found] != 1} { error "the index $idx names [llength $found] documents titled '... \u2014 the specification'" }
+    set doc [file join $refs [lindex $found 0]]
+    if {![file isfile $doc]} { error "the specification $doc (named by the index) is missing" }
+    set fh [open $doc]; fconfigure $fh -encoding utf-8; set s [::tspec::norm [read $fh]]; close $fh
+    if {$s eq ""} { error "the specification $doc is empty" }
+    return $s
+}
+# Problems of one tie (an empty list: it holds). DOC: the specification's
+# folded text; SPEC: dict of spec/values.tcl.
+proc ::tspec::tie_problems {doc spec key kind fig written quote} {
+    set p {}
+    set q [::tspec::norm $quote]
+    if {[string first $q $doc] < 0} { lappend p "the quote is not in the specification: \"$q\"" }
+    if {[string first $written $q] < 0} { lappend p "the figure '$written' is not in its quote" }
+    if {![dict exists $spec $key]} { lappend p "spec($key) is not set in spec/values.tcl"; return $p }
+    set v [dict get $spec $key]
+    switch -- $kind {
+        equal {
+            if {![string is double -strict $v]} {
+                lappend p "spec($key) = '$v' is not a number"
+            } elseif {abs($v - $fig) > 1e-12*max(1.0, abs($fig))} {
+                lappend p "spec($key) = $v, the specification's figure is $fig ($written)"
+            }
+        }
+        below {
+            if {![string is double -strict $v]} {
+                lappend p "spec($key) = '$v' is not a number"
+            } elseif {!($v < $fig)} {
+                lappend p "spec($key) = $v, not below $fig (a tolerance of 50 % or more passes an entry halved; the specification wants $written caught)"
+            }
+        }
+        corners {
+            set procs [dict create]
+            foreach {n pr t vdd} [dict get $spec process_corners] { dict set procs $n $pr }
+            set have {}
+            foreach c $v {
+                if {[dict exists $procs $c]} { lappend have [dict get $procs $c] }
+            }
+            foreach want $fig {
+                if {$want ni $have} { lappend p "spec($key) = {$v} holds no corner of process $want ($written)" }
+            }
+        }
+        match {
+            if {![string match $fig $v]} { lappend p "spec($key) = $v does not match $fig ($written)" }
+        }
+        default { lappend p "unknown kind of tie '$kind'" }
+    }
+    return $p
+}
+
+set ::tspec::tie_names {}
+foreach {key kind fig written quote} $::tspec::ties {
+    set name spec/tie/$key[expr {$kind eq "equal" ? "" : "/$kind"}]
+    lappend ::tspec::tie_names $name
+    test $name [list apply {{key kind fig written quote} {
+        set doc [::tspec::specification [::tspec::refs]]
+        set p [::tspec::tie_problems $doc [::tspec::spec_of $::T(root)] $key $kind $fig $written $quote]
+        if {[llength $p]} { error [join $p "\n"] }
+    }} $key $kind $fig $written $quote]
+}
+test spec/tie/every-value-classified {
+    set keys [dict keys [::tspec::spec_of $::T(root)]]
+    set tied [lsort -unique [lmap {k a b c d} $::tspec::ties {set k}]]
+    set p {}
+    foreach k [lsort $keys] {
+        if {$k ni $tied && $k ni $::tspec::own_choices} { lappend p "spec($k) is neither tied to the specification nor listed as the project's own choice" }
+    }
+    foreach k $::tspec::own_choices {
+        if {$k in $tied} { lappend p "$k is both tied and listed as the project's own choice" }
+        if {$k ni $keys} { lappend p "$k is listed as the project's own choice but spec/values.tcl does not set it" }
+    }
+    if {[llength [lsort -unique $::tspec::own_choices]] != [llength $::tspec::own_choices]} { lappend p "a key is listed twice" }
+    if {[llength $p]} { error [join $p "\n"] }
+}
+
+# the tie's procs on synthetic inputs: each kind just off its figure, both
+# sides; a quote or figure not found; no specification
+test spec/tie-proc/each-kind-both-sides {
+    set doc "It ends within 60 minutes. one arc within 5% of it."
+    set q "one arc within 5% of it."
+    foreach {v want} {0.05 0 0.0500001 1 0.0499999 1 0.10 1 abc 1} {
+        set n [llength [::tspec::tie_problems $doc [dict create k $v] k equal 0.05 "5%" $q]]
+        expect_eq $n $want "equal 0.05, value $v"
+    }
+    foreach {v want} {0.49 0 0.4999999 0 0.5 1 0.51 1} {
+        set n [llength [::tspec::tie_problems $doc [dict create k $v] k below 0.5 "5%" $q]]
+        expect_eq $n $want "below 0.5, value $v"
+    }
+    set pc {tt tt 25 1.8 ss ss 100 1.6 ff ff -40 1.95}
+    foreach {v want} {{tt ss} 0 {ss tt ff} 0 {tt} 1 {ss} 1 {tt ff} 1 {} 1} {
+        set n [llength [::tspec::tie_problems $doc [dict create k $v process_corners $pc] k corners {tt ss} "5%" $q]]
+        expect_eq [expr {$n > 0}] $want "corners {tt ss}, value {$v}"
+    }
+    foreach {v want} {sky130_fd_sc_hd__maj3_1 0 sky130_fd_sc_hd__maj3_2 0 sky130_fd_sc_hd__and3_1 1 nokit__maj3_1 1} {
+        set n [llength [::tspec::tie_problems $doc [dict create k $v] k match sky130_fd_sc_hd__maj3_* "5%" $q]]
+        expect_eq $n $want "match, value $v"
+    }
+    # the quote, its figure, the key
+    expect_eq [llength [::tspec::tie_problems $doc [dict create k 0.05] k equal 0.05 "5%" "one arc within 5% of that."]] 1 "a quote not in the text"
+    expect_eq [llength [::tspec::tie_problems $doc [dict create k 0.05] k equal 0.05 "2 ps" $q]] 1 "a figure not in the quote"
+    expect_eq [llength [::tspec::tie_problems $doc [dict create j 0.05] k equal 0.05 "5%" $q]] 1 "a key not set"
+    # white space folded as ::tspec::specification folds the document's: a
+    # quote across a line break is found
+    expect_eq [::tspec::tie_problems [::tspec::norm "one arc\n  within 5% of it."] [dict create k 0.05] k equal 0.05 "5%" $q] {} "a quote across a line break"
+}
+test spec/tie-proc/specification-missing-or-garbled {
+    set dir [file join $::T(scratch) spec_refs]
+    file delete -force $dir; file mkdir $dir
+    if {![catch {::tspec::specification $dir} e]} { error "no index: read" }
+    set real [::tspec::refs]
+    file copy [file join $real INDEX.md] [file join $dir INDEX.md]
+    if {![catch {::tspec::specification $dir} e]} { error "index without its document: read" }
+    expect_true {[string match "*is missing*" $e]} "the missing document is named: $e"
+    # the document present with the sentence of the 5 % / 2 ps limit garbled
+    set doc [::tspec::specification $real]
+    set fh [open [file join $real INDEX.md]]; fconfigure $fh -encoding utf-8; set t [read $fh]; close $fh
+    regexp {\u2014 the specification \|[^|]*\| `([^`]+)`} $t -> fname
+    set fh [open [file join $real $fname]]; fconfigure $fh -encoding utf-8; set s [read $fh]; close $fh
+    set g [string map {"within 5% or 2 ps" "within 5 or 2"} $s]
+    expect_true {$g ne $s} "the sentence was garbled"
+    set fh [open [file join $dir $fname] w]; fconfigure $fh -encoding utf-8; puts -nonewline $fh $g; close $fh
+    set gdoc [::tspec::specification $dir]
+    foreach {key kind fig written quote} $::tspec::ties {
+        set bad [llength [::tspec::tie_problems $gdoc [::tspec::spec_of $::T(root)] $key $kind $fig $written $quote]]
+        expect_eq [expr {$bad > 0}] [string match {*5%*2 ps*} $quote] "$key $kind against the garbled specification"
+    }
+    # an index naming two documents the specification
+    set fh [open [file join $dir INDEX.md] a]; fconfigure $fh -encoding utf-8
+    puts $fh "| Another \u2014 the specification | x | `$fname` |"; close $fh
+    if {![catch {::tspec::specification $dir} e]} { error "an index with two specifications: read" }
+    file delete -force $dir
+}
+
+# case c-04 (tests/fixtures/c-04/): each patch loosens one limit of
+# spec/values.tcl; on a copy so patched the ties (run there by the copy's own
+# test runner) fail, the loosened value's tie alone
+foreach {patch fails} {
+    resim_limit_10pct.patch spec/tie/lib_resim_rel
+    resim_abs_4ps.patch     spec/tie/lib_resim_abs
+} {
+    test spec/c-04/[file rootname $patch] [list apply {{patch fails} {
+        set t0 [clock milliseconds]
+        set dir [tree_copy spec_c04_[file rootname $patch]]
+        sh patch -d $dir -p1 --no-backup-if-mismatch -i [file join $::T(root) tests fixtures c-04 $patch]
+        set had [info exists ::env(BRTHOLD_REFS)]
+        if {$had} { set old $::env(BRTHOLD_REFS) }
+        set ::env(BRTHOLD_REFS) [::tspec::refs]
+        set code [catch {must_fail tclsh [file join $dir tests run.tcl] -only spec/tie/* t_spec} out]
+        if {$had} { set ::env(BRTHOLD_REFS) $old } else { unset ::env(BRTHOLD_REFS) }
+        if {$code} { error $out }
+        if {![regexp {(?n)^failed: (.*)$} $out -> failed]} { error "no list of failed cases in the copy's run:\n$out" }
+        expect_eq $failed $fails "cases that failed on the copy"
+        expect_true {[regexp {(?n)^(\d+) passed, 1 failed$} $out -> np] && $np >= [llength $::tspec::tie_names]} "the other ties pass on the copy"
+        set dt [expr {([clock milliseconds]-$t0)/1000.0}]
+        expect_true {$dt < 60} "within a minute ($dt s)"
+    }} $patch $fails]
+}
