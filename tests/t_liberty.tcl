@@ -562,14 +562,34 @@ test liberty/bench-greatest-side-both-orders {
     expect_eq [lg::greatest {B 0.24 C 0.21}] {B 0.24} "first greater"
 }
 
+# The terms of the comparison with the separate bench are read from
+# spec/values.tcl through lg::indep_tol (the terms the gate uses), never
+# written here: each entry type's verdict just past (1.01 x) and just inside
+# (0.99 x) its tolerance, above and below, at a bench value where the
+# relative term is the larger (four times rel/abs) and, for the types with an
+# absolute term, one where that term is (a quarter of abs/rel).
 test liberty/bench-row-tolerance-both-sides {
-    # relative term larger: 5 % of 0.2 = 10 ps > 2 ps
-    foreach {t want} {0.2099 1 0.2101 0 0.1901 1 0.1899 0} {
-        expect_eq [lindex [lg::row x $t 0.2 0.05 0.002] 4] $want "table $t vs bench 0.2"
-    }
-    # absolute term larger: 5 % of 0.02 = 1 ps < 2 ps
-    foreach {t want} {0.0219 1 0.0221 0 0.0181 1 0.0179 0} {
-        expect_eq [lindex [lg::row x $t 0.02 0.05 0.002] 4] $want "table $t vs bench 0.02"
+    global spec
+    set tol [lg::indep_tol]
+    expect_eq [dict get $tol delay] [list $spec(lib_resim_rel) $spec(lib_resim_abs)] "delay terms: lib_resim_rel, lib_resim_abs"
+    expect_eq [dict get $tol transition] [list $spec(lib_resim_rel) $spec(lib_resim_abs)] "transition terms: lib_resim_rel, lib_resim_abs"
+    expect_eq [dict get $tol energy] [list $spec(lib_indep_energy_rel) $spec(lib_indep_energy_abs)] "energy terms"
+    expect_eq [dict get $tol cap] [list $spec(lib_indep_cap_rel) 0.0] "capacitance terms"
+    expect_eq [dict get $tol leak] [list $spec(lib_indep_leak_rel) 0.0] "leakage terms"
+    dict for {kind terms} $tol {
+        lassign $terms rel abs
+        set benches [list rel [expr {$abs > 0 ? 4.0*$abs/$rel : 0.2}]]
+        if {$abs > 0} { lappend benches abs [expr {0.25*$abs/$rel}] }
+        foreach {term b} $benches {
+            set lim [expr {$term eq "rel" ? $rel*$b : $abs}]
+            expect_true {$lim == max($rel*$b, $abs)} "$kind: the $term term is the larger at $b"
+            foreach {f want} {1.01 0 0.99 1 -0.99 1 -1.01 0} {
+                set t [expr {$b + $f*$lim}]
+                set r [lg::row x $t $b $rel $abs]
+                expect_eq [lindex $r 4] $want "$kind, $term term: table $t vs bench $b ([expr {$f*100}] % of the tolerance $lim)"
+                expect_near [lindex $r 3] $lim 1e-12 0 "$kind: tolerance at $b"
+            }
+        }
     }
 }
 
@@ -627,6 +647,211 @@ test liberty/writer-reproduces-the-fresh-file {
     set raws [lmap c $::tlib::cells {file join $::T(build) liberty $c char raw.tcl}]
     sh tclsh [file join $::T(root) scripts liberty write_lib.tcl] -raw $raws -out $out
     expect_true {[lc::slurp $out] eq [lc::slurp $::tlib::fresh]} "the rewritten file equals the fresh one"
+}
+
+# ================================================================ limits of the separate bench's comparison, on the real gate
+# The cases are made from the real run (liberty/gate): the rows of the
+# comparison with the separate bench (lg::indep_rows, the gate's own proc, on
+# the committed file and the separate bench's results of that run; each row's
+# bench value must stand in that run's report, build/liberty/gate/gate.txt)
+# give one entry of each type its bench value. Its limit is max(rel x |bench|,
+# abs): for delays and transitions with the specification's figures of the
+# re-simulation limit (5 % or 2 ps, tests/lib/spec_ties.tcl; so a value of
+# spec/values.tcl loosened or tightened from them fails these cases too), for
+# the other types with the terms of spec/values.tcl (lg::indep_tol; the
+# specification states no figure for them).
+# The entry is set in a copy of the committed file to the bench value plus or
+# minus 1.01 x the tolerance (just past) or 0.99 x (just inside), and the gate
+# (gate.tcl -checks {resim indep}) judges the copy: just past fails the
+# comparison with the separate bench, that entry alone, and, for the arc the
+# re-simulation check reads (the first input's cell_rise at the first
+# operating point), that check too; just inside passes both. A table entry is
+# read by bilinear interpolation at the bench's slew and load: the grid points
+# of nonzero weight are all moved by the same amount, so the value read moves
+# by it; an entry whose grid points another row also reads is not taken.
+set ::tlib::limit_sides {past_above 1.01 inside_above 0.99 inside_below -0.99 past_below -1.01}
+source [file join $::T(root) tests lib spec_ties.tcl]
+# {rel abs} of the limit of an entry type KIND
+proc ::tlib::limit_terms {kind} {
+    if {$kind in {delay transition}} {
+        return [list [::spec_ties::figure lib_resim_rel] [::spec_ties::figure lib_resim_abs]]
+    }
+    return [dict get [lg::indep_tol] $kind]
+}
+set ::tlib::limit_rows [dict create]
+# The comparison rows of cell KEY in the real run (cached).
+proc ::tlib::real_rows {key} {
+    if {[dict exists $::tlib::limit_rows $key]} { return [dict get $::tlib::limit_rows $key] }
+    set indepf [file join $::T(build) liberty $key indep indep.tcl]
+    set report [file join $::T(build) liberty gate gate.txt]
+    foreach f [list $indepf $report] {
+        if {![file exists $f]} { error "no output of the real run: $f (the liberty/gate test makes it)" }
+    }
+    if {![info exists ::tlib::committed_tree]} { set ::tlib::committed_tree [lp::parse [lc::slurp $::tlib::committed]] }
+    set indep {}
+    source $indepf
+    set rows [lg::indep_rows $::tlib::committed_tree $indep]
+    # each row's table and bench values as the real run's report printed them
+    # (gate.tcl's fmt_row)
+    set rep [lc::slurp $report]
+    foreach r $rows {
+        lassign $r what t b
+        set line "$what: table [format %.6g $t], bench [format %.6g $b], tolerance "
+        if {[string first $line $rep] < 0} { error "the real run's report has no line '$line'" }
+    }
+    dict set ::tlib::limit_rows $key $rows
+    return $rows
+}
+# The grid points {table pin i j} a table row reads with a nonzero weight.
+proc ::tlib::row_points {cname outpin at} {
+    set tb [dict get $at table]; set p [dict get $at pin]
+    lassign [lp::arc_table $::tlib::committed_tree $cname $outpin $p $tb] i1 i2 -
+    lassign [lc::_bracket $i1 [dict get $at slew]] i a
+    lassign [lc::_bracket $i2 [dict get $at load]] j b
+    set pts {}
+    foreach di {0 1} wa [list [expr {1-$a}] $a] {
+        foreach dj {0 1} wb [list [expr {1-$b}] $b] {
+            if {$wa*$wb != 0} { lappend pts [list $tb $p [expr {$i+$di}] [expr {$j+$dj}]] }
+        }
+    }
+    return $pts
+}
+# The first row of KIND, among the cells of the run, where TERM (rel|abs) of
+# its tolerance is the larger and whose entry no other row reads; for the
+# delay with the relative term, the row the re-simulation check reads.
+# Returns {cellkey row} or an error naming what was looked at.
+proc ::tlib::limit_row {kind term} {
+    lassign [::tlib::limit_terms $kind] rel abs
+    set least ""
+    foreach key $::tlib::cells {
+        set def [lc::celldef $key]
+        set cname [dict get $def name]; set outpin [lindex [dict get $def outputs] 0]
+        set rows [::tlib::real_rows $key]
+        set cand {}
+        if {$kind eq "delay" && $term eq "rel"} {
+            set cand [list [lsearch -inline -glob -index 0 $rows "* [lindex [dict get $def inputs] 0] cell_rise *"]]
+        } else {
+            foreach r $rows { if {[dict get [lindex $r 5] kind] eq $kind} { lappend cand $r } }
+        }
+        foreach r $cand {
+            if {$r eq ""} continue
+            set b [lindex $r 2]
+            if {$least eq "" || abs($b) < $least} { set least [expr {abs($b)}] }
+            set relt [expr {$rel*abs($b)}]
+            if {$term eq "rel" ? !($relt > $abs) : !($abs > $relt)} continue
+            set at [lindex $r 5]
+            if {[dict exists $at table]} {
+                set mine [::tlib::row_points $cname $outpin $at]
+                set shared 0
+                foreach o $rows {
+                    if {$o eq $r || ![dict exists [lindex $o 5] table]} continue
+                    foreach q [::tlib::row_points $cname $outpin [lindex $o 5]] { if {$q in $mine} { set shared 1 } }
+                }
+                if {$shared} continue
+            }
+            return [list $key $r]
+        }
+    }
+    error "no $kind entry of the separate bench's run has the $term term of its tolerance the larger (rel $rel, abs $abs; least |bench| [format %.6g $least] in cells $::tlib::cells)"
+}
+# The committed file's text with the entry of row R of cell CNAME moved by DELTA.
+proc ::tlib::plant {text cname outpin r delta} {
+    set at [lindex $r 5]
+    set lines [split $text \n]
+    set c0 [lsearch -exact $lines "    cell (\"$cname\") \{"]
+    if {$c0 < 0} { error "no cell $cname in the committed file" }
+    set c1 [lsearch -exact -start $c0 $lines "    \}"]
+    set fmt {apply {{x} {format %.10f $x}}}
+    switch -- [dict get $at kind] {
+        cap {
+            set i [lsearch -glob -start $c0 $lines "*pin (\"[dict get $at pin]\") \{"]
+            if {$i >= 0} { set i [lsearch -regexp -start $i $lines "^\\s*[dict get $at attr] : "] }
+        }
+        leak {
+            if {[dict exists $at when]} {
+                set i [expr {[lsearch -exact -start $c0 $lines "            when : \"[dict get $at when]\";"] - 1}]
+            } else {
+                set i [lsearch -regexp -start $c0 $lines "^\\s*[dict get $at attr] : "]
+            }
+        }
+        default {
+            set i -1
+            set tb [dict get $at table]; set p [dict get $at pin]
+            set pts [::tlib::row_points $cname $outpin $at]
+            set cur ""
+            for {set k $c0} {$k < $c1} {incr k} {
+                set l [lindex $lines $k]
+                if {[regexp {^\s*related_pin : "(\w+)";} $l -> cur]} continue
+                if {$cur eq $p && [regexp "^\\s*$tb \\(" $l]} break
+            }
+            if {$k >= $c1} { error "no $tb related to $p in $cname" }
+            set k [lsearch -glob -start $k $lines "*values(*"]
+            set row 0
+            while {1} {
+                set l [lindex $lines $k]
+                if {![regexp {"([^"]*)"} $l -> vs]} { error "no quoted row in '$l'" }
+                set vals [lmap x [split $vs ,] {string trim $x}]
+                foreach q $pts {
+                    if {[lindex $q 2] == $row} { lset vals [lindex $q 3] [{*}$fmt [expr {[lindex $vals [lindex $q 3]] + $delta}]] }
+                }
+                regsub {"[^"]*"} $l "\"[join $vals {, }]\"" l
+                lset lines $k $l
+                if {[string match {*);*} $l]} break
+                incr k; incr row
+            }
+            return [join $lines \n]
+        }
+    }
+    if {$i < $c0 || $i >= $c1 || ![regexp {^(\s*\w+ : )([-0-9.eE+]+);$} [lindex $lines $i] -> head v]} {
+        error "no line of [dict get $at kind] entry $at in $cname"
+    }
+    lset lines $i "$head[{*}$fmt [expr {$v + $delta}]];"
+    return [join $lines \n]
+}
+# The four cases of one entry type and term on the real gate.
+proc ::tlib::limit_cases {kind term} {
+    lassign [::tlib::limit_row $kind $term] key r
+    lassign $r what t b
+    lassign [::tlib::limit_terms $kind] rel abs
+    set tol [expr {max($rel*abs($b), $abs)}]
+    set def [lc::celldef $key]
+    set cname [dict get $def name]; set outpin [lindex [dict get $def outputs] 0]
+    # the row the re-simulation check reads (gate.tcl: the first input's cell_rise)
+    set resim [expr {[lsearch -inline -glob -index 0 [::tlib::real_rows $key] "* [lindex [dict get $def inputs] 0] cell_rise *"] eq $r}]
+    set text [lc::slurp $::tlib::committed]
+    set dir [file join $::T(scratch) liberty_limits $kind-$term]
+    file delete -force $dir; file mkdir $dir
+    foreach {side f} $::tlib::limit_sides {
+        set target [expr {$b + $f*$tol}]
+        set lib [file join $dir $side.lib]
+        lc::spit $lib [::tlib::plant $text $cname $outpin $r [expr {$target - $t}]]
+        set cmd [list tclsh [file join $::T(root) scripts liberty gate.tcl] -cell $key -lib $lib \
+            -fresh [file join $::T(build) liberty $::tlib::libname.lib] \
+            -indep [file join $::T(build) liberty $key indep indep.tcl] \
+            -netlist [file join $::T(build) cells $key $cname.rc.spice] \
+            -verilog [file join $::T(root) cells $key $cname.v] -out [file join $dir gate_$side] -checks {resim indep}]
+        set past [string match past_* $side]
+        set out [expr {$past ? [must_fail {*}$cmd] : [sh {*}$cmd]}]
+        ::tlib::expect_fails $out [expr {!$past ? {} : $resim ? {resim indep} : {indep}}]
+        # the planted row is read at the target, and it alone is off the bench
+        set planted ""
+        foreach l [split $out \n] {
+            if {[string first "     ok   $what: table " $l] == 0 || [string first "     MISS $what: table " $l] == 0} { set planted $l }
+        }
+        if {![regexp {: table ([-0-9.eE+]+), bench ([-0-9.eE+]+),} $planted -> tg bg]} { error "$side: the gate printed no row '$what'" }
+        expect_near $tg $target 1e-5 1e-12 "$side: the table value the gate read"
+        set miss [lsearch -all -inline -glob [split $out \n] "     MISS *"]
+        expect_eq [llength $miss] $past "$side: rows off the separate bench ($what: bench [format %.6g $b], tolerance [format %.3g $tol], table set to [format %.6g $target])"
+        if {$past} { expect_true {[string first $what [lindex $miss 0]] >= 0} "$side: the row off is the planted one: [lindex $miss 0]" }
+    }
+    return "$key $what: bench [format %.6g $b], tolerance [format %.3g $tol]"
+}
+foreach {kind terms} {delay {rel abs} transition {rel abs} energy {rel abs} cap rel leak rel} {
+    foreach term $terms {
+        test liberty/limit/$kind-$term-term [list apply {{kind term} {
+            puts "     [::tlib::limit_cases $kind $term]"
+        }} $kind $term]
+    }
 }
 
 # ================================================================ faults on copies

@@ -37,15 +37,19 @@ proc lg::greatest {pairs} {
     return [list $bk $bv]
 }
 
-# One comparison row: {what table bench tol ok}
-proc lg::row {what table bench rel abs} {
+# One comparison row: {what table bench tol ok at}. AT names the Liberty
+# entry the table value was read from (a dict; empty when not given):
+#   kind delay|transition|energy table T pin P slew S load L  (T read at S, L)
+#   kind cap pin P attr A                                      (pin P's attribute A)
+#   kind leak when W | kind leak attr cell_leakage_power
+proc lg::row {what table bench rel abs {at {}}} {
     set t [expr {max($rel*abs($bench), $abs)}]
     set ok [expr {abs($table-$bench) <= $t}]
-    return [list $what $table $bench $t $ok]
+    return [list $what $table $bench $t $ok $at]
 }
 
 # Compare the Liberty tree with the separate bench's measures.
-# Returns a list of rows {what table bench tol ok}.
+# Returns a list of rows {what table bench tol ok at} (lg::row).
 proc lg::indep_rows {tree indep} {
     set tol [lg::indep_tol]
     set meta [dict get $indep meta]
@@ -103,7 +107,8 @@ proc lg::indep_rows {tree indep} {
                     lassign [dict get $tabs $t] i1 i2 vals
                     lassign [dict get $tol $kind] rel abs
                     lappend rows [lg::row "$pt $p $t (with $fd, after a rise with $rd) slew [format %.4f $slf] load $load" \
-                        [lc::interp2 $i1 $i2 $vals $slf $load] $v $rel $abs]
+                        [lc::interp2 $i1 $i2 $vals $slf $load] $v $rel $abs \
+                        [dict create kind $kind table $t pin $p slew $slf load $load]]
                 }
             }
             # rise: the table holds the worst of the rise assignments
@@ -117,7 +122,8 @@ proc lg::indep_rows {tree indep} {
                     lassign [dict get $tabs $t] i1 i2 vals
                     lassign [dict get $tol $kind] rel abs
                     lappend rows [lg::row "$pt $p $t (worst side $rd) slew [format %.4f $slr] load $load" \
-                        [lc::interp2 $i1 $i2 $vals $slr $load] $v $rel $abs]
+                        [lc::interp2 $i1 $i2 $vals $slr $load] $v $rel $abs \
+                        [dict create kind $kind table $t pin $p slew $slr load $load]]
                 }
             }
         }
@@ -143,7 +149,7 @@ proc lg::indep_rows {tree indep} {
         set cb [expr {$sum/$n*1e12}]
         set pn [lp::find [lindex $cellnode 3] pin $p]
         foreach a {capacitance rise_capacitance fall_capacitance} {
-            lappend rows [lg::row "pin $p $a" [lp::attr $pn $a] $cb $rel $abs]
+            lappend rows [lg::row "pin $p $a" [lp::attr $pn $a] $cb $rel $abs [dict create kind cap pin $p attr $a]]
         }
     }
     # leakage of each held state, and the mean
@@ -159,11 +165,12 @@ proc lg::indep_rows {tree indep} {
         set pw [expr {-$vdd*([dict get $h ipwr_$k]+[dict get $h ipb_$k])*1e9}]
         set when [join [concat [lmap q $inputs b $bits {expr {$b ? $q : "!$q"}}] [list [expr {$z ? $outpin : "!$outpin"}]]] &]
         if {![dict exists $lk $when]} { error "the Liberty file has no leakage_power when \"$when\"" }
-        lappend rows [lg::row "leakage $when" [dict get $lk $when] $pw $rel $abs]
+        lappend rows [lg::row "leakage $when" [dict get $lk $when] $pw $rel $abs [dict create kind leak when $when]]
         set sum [expr {$sum+$pw}]; incr n
     }
     if {$n != [dict size $lk]} { error "the Liberty file has [dict size $lk] leakage states, the bench $n" }
-    lappend rows [lg::row "cell_leakage_power (mean)" [lp::attr $cellnode cell_leakage_power] [expr {$sum/$n}] $rel $abs]
+    lappend rows [lg::row "cell_leakage_power (mean)" [lp::attr $cellnode cell_leakage_power] [expr {$sum/$n}] $rel $abs \
+                      [dict create kind leak attr cell_leakage_power]]
     return $rows
 }
 

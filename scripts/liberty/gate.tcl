@@ -187,7 +187,7 @@ proc fmt_row {r} {
     return "$what: table [format %.6g $t], bench [format %.6g $b], tolerance [format %.3g $tol]"
 }
 check resim {
-    set r [lsearch -inline -glob [indep_rows] "* [lindex $inputs 0] cell_rise *"]
+    set r [lsearch -inline -glob -index 0 [indep_rows] "* [lindex $inputs 0] cell_rise *"]
     if {$r eq ""} { error "the separate bench has no [lindex $inputs 0] cell_rise row" }
     if {![lindex $r 4]} { error [fmt_row $r] }
     return [fmt_row $r]
