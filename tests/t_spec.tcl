@@ -234,6 +234,8 @@ set ::tspec::ties $::spec_ties::rows
 #     bench's absolute energy term (its relative terms are bounded above)
 #   the simulation gate's stimulus, sample and hold settings; the study
 #     bench's and sizing sweep's settings; the pin-access count
+#   the extraction's capacitance tolerance (rc_cap_*: the tolerance of the
+#     issue that found the R+C netlist counting wire capacitance twice)
 # Figures the specification states that no value of spec/values.tcl holds
 # (out of these ties): the rows of 2.72 um (the Magic harness scripts check
 # each cell's height against two of them).
@@ -253,6 +255,7 @@ set ::tspec::own_choices {
     size_keeper_l size_seed size_min_gain size_max_points size_column_pitch
     size_site_pitch size_local_gain
     pins_min_access pins_gen_target pins_max_runs
+    rc_cap_rel rc_cap_abs
 }
 
 # the folder of the reference documents

@@ -131,13 +131,51 @@ cell, by default every cell of `CELLS`.
 | `make lefcheck` | the committed LEF equals the regenerated one (white space only normalised), and every pin rectangle lies on a shape of its own net in the GDS |
 | `make xor` | KLayout XOR of diffusion, poly and met1 against every `sky130_fd_sc_hd` cell, in all 8 orientations, whole cell and each row: no kit cell is equal |
 | `make sim` | ngspice on the extracted netlist with R and C at the five process corners tt (25 C, 1.80 V), ss (100 C, 1.60 V), ff (-40 C, 1.95 V), sf and fs (25 C, 1.80 V) against the Verilog model on one fixed stimulus covering every set, hold and reset change, sampled at fixed times; then, at tt and ss, every held state held 5 ms: the output must not release before all inputs are back at NULL; and, at tt and ss, every held state held again with 100 nA (spec(sim_hold_current_na)) drawn out of the state node (ZB, `state_node` of `cell.tcl`) while it is high or pushed into it while it is low: Z must stay in its band, so a state held only by leakage fails (th12 has no held state: the check does not apply) |
-| `make liberty` | a fresh characterisation of every cell; the committed Liberty within 1 % or 0.5 ps of it, entry by entry; OpenSTA reads it and reports each arc; one arc a cell re-simulated by a separate bench within 5 % or 2 ps; every entry type against the separate bench; Verilog specify delays equal to the Liberty's |
+| `make liberty` | a fresh characterisation of every cell; the committed Liberty within 1 % or 0.5 ps of it, entry by entry; OpenSTA reads it and reports each arc; one arc a cell re-simulated by a separate bench within 5 % or 2 ps, whichever is larger; every entry type against the separate bench (delays and transitions within 5 % or 2 ps; internal energy within 10 % or 0.5 fJ; capacitance 10 %; leakage 5 %); Verilog specify delays equal to the Liberty's |
 | `make block` | the 4-bit dual-rail NCL register with completion detection (`block/ncl_reg4.v`), which instances every cell of `CELLS`, placed and routed by OpenROAD with `initialize_floorplan -additional_sites brthold_dbl`; 0 route violations, every supply pin on its rail, a functional run of the routed netlist (a fixed handshake table, then the completion of each bit alone and of every larger proper set of bits: DATA with the set missing and NULL with the set still DATA, each refused and then completed, under every data word, with the outputs the NCL register's rule gives), OpenSTA at tt, Magic `drc(full)` and the KLayout deck zero on the merged GDS, Magic extraction and Netgen LVS against the routed netlist with supply pins |
 | `make pins` | OpenROAD's detailed-router pin access on every cell, in four orientations, beside a few kit cells: each signal pin must get at least spec(pins_min_access) = 4 access points, the least any signal pin of the kit's single-drive logic cells gets in the same count (`scripts/openroad/pin_access.tcl`); on the cells committed at 4e81210 (`make pins`, 2026-12-17 00:05 UTC) every pin passes, the least being B of `th22st` with 4, and B and C of `th23cg` have 15 and 20, of `th23cglp` 9 and 10 (3 each before the redraw) |
 | `make study` | the study table below |
 | `make size CELL=c` | the sizing sweep of a rival (below) |
 | `make size-local CELL=c` | each device group one width-grid step up and down in the cell's R+C netlist that keeps supply resistance: no step may lower the worst stage delay by more than 2 % where the cell works; a step better than that where the simulation gate could not run (ngspice's own failure) leaves the check undecided, which fails |
 | `make extract-supply CELL=c`, `make supply-r CELL=c` | an R+C extraction that keeps the supplies' resistance, each rail line a port (`<name>.rcs.spice`), and the resistance from each device's supply terminal to its rail |
+
+The limits in `spec/values.tcl` are tied to the specification. For each
+value the specification gives a figure for, `tests/lib/spec_ties.tcl` holds
+that figure next to a quote of the specification's own words, and
+`tests/t_spec.tcl` (`spec/tie/*`) checks that the quote is in the
+specification, the figure is in the quote, and the value meets the figure.
+The tied values: the regeneration check's 1 % and 0.5 ps; the re-simulation
+limit's 5 % and 2 ps; CI's 60 minutes; a typical and a slow corner among the
+simulation gate's corners; the kit's hd majority gate beside the study's
+cells; and the relative terms of the comparison with the separate bench,
+which must stay below 50 % (at 50 % or more a halved entry would pass, and
+the specification wants a factor of 2 caught). The specification is read
+from `$BRTHOLD_REFS`, or else from `../shared/references` beside the
+repository, as CI lays it out: the document `INDEX.md` there titles "… — the
+specification". If it is missing, or a quote is not found in it, the tie
+fails, so `make test` needs the reference documents beside the tree. Every
+other value of `spec/values.tcl` is the project's own choice, listed in
+`tests/t_spec.tcl`; `spec/tie/every-value-classified` fails on a value that
+is neither tied nor listed. The case c-04 (`tests/fixtures/c-04/`: 5 % -> 10
+% and 2 ps -> 4 ps, each a deliberate test bug) is applied to copies of the
+tree by `spec/c-04/*`, which run the ties there: the loosened value's tie
+fails, and it alone.
+
+The comparison with the separate bench has limit cases on the real gate
+(`liberty/limit/*` in `tests/t_liberty.tcl`), made from the test run's own
+figures: for one entry of each type of `brthold__th23st_1` (a delay, a
+transition, an internal energy, an input capacitance, a leakage), a copy of
+the committed file gets that entry set to the separate bench's value plus or
+minus 1.01 times its limit (just past) or 0.99 times (just inside), and
+`gate.tcl -checks {resim indep}` judges the copy: just past fails (1 row of
+75 off; for the delay the re-simulation check fails too), just inside
+passes. For delays and transitions the cases are set at the specification's
+5 % and 2 ps, not at `spec/values.tcl`'s, so a loosened value fails them too.
+The absolute terms (2 ps, and 0.5 fJ for energy) have no such case: a term is
+the larger only below 40 ps (5 fJ), and no delay, transition or energy of the
+library comes that low (the three `liberty/limit/*-abs-term` cases are listed
+misses, and the unmet list says so); those terms are tested on the check's
+procedure (`lg::row`) and by the tie of 2 ps to the specification.
 
 The kit-neighbour harness (`scripts/magic/harness_kit.tcl`, written to
 `build/cells/<c>/drc/harness_kit.gds`) places the cell beside every logic
