@@ -42,14 +42,27 @@ proc ::T::logfile {name} {
     return [file join $::T(scratch) logs [string map {/ _ : _} $name].log]
 }
 
+# CPU seconds of this process and of its children that have ended (utime,
+# stime, cutime, cstime of /proc/self/stat), or "" where /proc is not there
+proc ::T::cpu {} {
+    if {[catch {open /proc/self/stat} fh]} { return "" }
+    set t [read $fh]; close $fh
+    set f [regexp -all -inline {\S+} [string range $t [string last ")" $t]+2 end]]
+    return [expr {([lindex $f 11] + [lindex $f 12] + [lindex $f 13] + [lindex $f 14]) / 100.0}]
+}
+
 proc test {name body} {
     if {$::T(only) ne "" && ![string match $::T(only) $name]} return
     set ::T(current) $name
     set log [::T::logfile $name]
     set fh [open $log w]; close $fh
     set t0 [clock milliseconds]
+    set c0 [::T::cpu]
     set code [catch {uplevel #0 $body} msg]
     set dt [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]
+    set c1 [::T::cpu]
+    # the CPU time of the test and the commands it waited for
+    if {$c0 ne "" && $c1 ne ""} { append dt [format " s, cpu %.1f" [expr {$c1 - $c0}]] }
     set listed [dict exists $::T(misses) $name]
     if {$code == 0 || $code == 2} {
         if {$listed} {
