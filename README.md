@@ -260,84 +260,110 @@ The kit's rows:
 
 The stage bench drives each input the way a datapath does: an ideal 0.05 ns
 (10-90 %) ramp through two kit `sky130_fd_sc_hd__inv_1` in series (the kit's
-SPICE, on their own supply), so a cell pays for its own input capacitance;
-the output drives four kit `inv_1` inputs (9.21 fF). The stage delay runs from
-the ramp's 50 % to the output's 50 %; the pin-to-pin delay from the cell's
-input pin to its output. Both are taken on every decisive transition: each
-ordered choice of threshold-many inputs with the others at 0, and, where a
-gate has more inputs than its threshold, each order of all of them raised and
-returned first-up first-down (the partial returns); the worst is named, and
-the mean is the plain mean over those arcs. The drivers and the load are not
-counted in the cell's energy or leakage.
+SPICE, on their own supply), so a cell pays for its own input capacitance.
+The output drives 4 kit sky130_fd_sc_hd__inv_1 inputs (pin A, the kit's SPICE, outputs open, own supply; 9.21 fF by the kit tt Liberty's pin A capacitance):
+the deck holds the four instances, not a capacitor. (Up to commit c2b3945 the
+deck loaded Z with a 9.208 fF capacitor while this README said four `inv_1`
+inputs; the case c-05, `tests/fixtures/c-05/`, showed the answer turning
+over between the two. The test study/load-deck-head-readme-agree now reads
+the deck, the table's head, the committed report and this README, and fails
+when they do not say the same load.) The stage delay runs from the ramp's 50
+% to the output's 50 %; the pin-to-pin delay from the cell's input pin to its
+output. Both are taken on every decisive transition: each ordered choice of
+threshold-many inputs with the others at 0, and, where a gate has more
+inputs than its threshold, each order of all of them raised and returned
+first-up first-down (the partial returns); the worst is named, and the mean
+is the plain mean over those arcs. The drivers and the load are not counted
+in the cell's energy or leakage.
 
-Figures of `make study` at commit 0c3aa42 on 2026-12-18 01:13 UTC (363 s;
-`reports/study/study.txt` is that run's report), the cells as committed
-there; every figure but the hold strength is the same as in the run of
-`make study` inside the test run at 4e81210 (case study/make-study-runs,
-2026-12-17 23:57 UTC). tt is 25 C 1.80 V and ss 100 C 1.60 V. Every figure
-type of every row is compared with a separately written ngspice bench by
-`tests/t_study.tcl` (study/table-vs-independent-bench and
-study/hold-strength-vs-independent-bench).
+Figures of @RUN@ (`reports/study/study.txt` is that run's report), the
+cells' netlists with the C-only extraction's capacitance (the extracted
+netlist with parasitics, above) and the load of four `inv_1` inputs. Every
+figure before commit 51124f6 came from netlists that counted wire
+capacitance twice and a capacitor load, and is not comparable with these.
+tt is 25 C 1.80 V and ss 100 C 1.60 V. Every figure type of every row is
+compared with a separately written ngspice bench by `tests/t_study.tcl`
+(study/table-vs-independent-bench and study/hold-strength-vs-independent-bench).
 
 | row | corner | area um2 | stage rise worst (arc) / mean ps | stage fall worst (arc) / mean ps | pin-to-pin rise worst / mean ps | pin-to-pin fall worst / mean ps | energy fJ | leakage min / mean / max pW (worst state) | hold | hold strength (state) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `brthold__th23st_1` | tt | 30.029 | 405.4 (B rise (cycle A,B)) / 365.9 | 408.1 (A fall (return C,B,A)) / 391.0 | 319.4 / 284.2 | 337.7 / 315.7 | 43.93 | 5.37 / 49.62 / 206.60 (ABC=001 Z=1) | 11/11 states held | 14.9 uA (ABC=001 Z=0) |
-| `brthold__th23ss_1` | tt | 27.526 | 363.6 (B rise (cycle A,B)) / 314.3 | 377.8 (A fall (return C,B,A)) / 355.8 | 280.2 / 232.2 | 302.8 / 280.9 | 59.46 | 15.13 / 295.09 / 1012.11 (ABC=001 Z=1) | 11/11 states held | 9.14 uA (ABC=001 Z=0) |
-| `brthold__th23cg_1` | tt | 30.029 | 374.6 (C rise (return A,C,B)) / 343.8 | 371.7 (A fall (return B,C,A)) / 360.4 | 281.0 / 265.1 | 304.5 / 286.0 | 45.04 | 2.77 / 49.87 / 202.42 (ABC=001 Z=1) | 11/11 states held | 14.9 uA (ABC=010 Z=0) |
-| `brthold__th23cglp_1` | tt | 22.522 | 529.1 (C rise (return A,C,B)) / 498.8 | 537.9 (A fall (return B,C,A)) / 518.2 | 451.3 / 433.1 | 475.2 / 450.0 | 38.61 | 4.08 / 13.71 / 27.00 (ABC=001 Z=1) | 11/11 states held | 14.9 uA (ABC=010 Z=0) |
-| `brthold__th22st_1` | tt | 15.014 | 274.2 (B rise (cycle A,B)) / 269.9 | 268.8 (A fall (cycle A,B)) / 258.1 | 207.4 / 202.4 | 199.9 / 189.0 | 34.14 | 2.73 / 125.05 / 508.90 (AB=01 Z=1) | 6/6 states held | 22.3 uA (AB=10 Z=0) |
-| `brthold__th12_1` | tt | 12.512 | 199.8 (A rise (cycle A)) / 196.6 | 221.8 (A fall (return B,A)) / 215.3 | 142.6 / 139.7 | 158.1 / 151.7 | 28.28 | 3.12 / 182.03 / 504.60 (AB=01 Z=1) | 4/4 states held | n/a (no held state (TH12: the inputs decide every state)) |
-| `maj3_1`, kit SPICE (no junctions, no wires) | tt | 10.010 | 212.1 (B rise (return C,B,A)) / 209.6 | 362.0 (C fall (return A,C,B)) / 329.6 | 161.3 / 157.5 | 300.6 / 268.2 | 24.25 | 2.84 / 6.22 / 12.43 (ABC=011 X=1) | none (no hysteresis); follows majority in 11/11, released 3/3 partial returns | n/a (no held state (no hysteresis)) |
-| `maj3_1`, kit layout (Magic extraction) | tt | 10.010 | 276.1 (C rise (return A,C,B)) / 266.6 | 471.0 (C fall (return A,C,B)) / 427.2 | 208.9 / 203.1 | 402.0 / 359.8 | 28.96 | 2.72 / 6.11 / 12.36 (ABC=011 X=1) | none (no hysteresis); follows majority in 11/11, released 3/3 partial returns | n/a (no held state (no hysteresis)) |
-| kit TH23 = `maj3_1(Z, or3_1(A, B, C), maj3_1(A, B, C))` | tt | 26.275 | 481.4 (C rise (return A,C,B)) / 474.3 | 804.8 (A fall (cycle A,B)) / 782.3 | 404.9 / 398.8 | 731.3 / 709.5 | 69.14 | 5.95 / 15.37 / 28.97 (ABC=011 Z=1) | 11/11 states held; function and hold check (simulation gate, brthold__th23st_1's model): PASS | 112 uA (ABC=001 Z=1) |
-| kit TH22 = `maj3_1(A, B, Z)` | tt | 10.010 | 297.3 (A rise (cycle B,A)) / 294.9 | 451.9 (A fall (cycle A,B)) / 451.2 | 233.9 / 233.3 | 384.8 / 384.7 | 35.69 | 2.72 / 6.27 / 12.36 (AB=01 Z=1) | 6/6 states held; function and hold check (simulation gate, brthold__th22st_1's model): PASS | 112 uA (AB=01 Z=1) |
-| kit TH12 = `or2_1(A, B)` | tt | 6.256 | 190.6 (A rise (cycle A)) / 189.1 | 322.1 (A fall (return B,A)) / 315.5 | 139.9 / 138.4 | 261.8 / 255.1 | 25.32 | 0.35 / 2.92 / 4.26 (AB=01 Z=1) | 4/4 states held; function and hold check (simulation gate, brthold__th12_1's model): PASS | n/a (no held state (TH12: the inputs decide every state)) |
-| `brthold__th23st_1` | ss | 30.029 | 631.0 (B rise (cycle A,B)) / 565.6 | 600.3 (B fall (cycle B,A)) / 576.3 | 511.4 / 452.1 | 502.6 / 471.9 | 34.95 | 12.61 / 474.32 / 1667.93 (ABC=001 Z=1) | 11/11 states held | 7.77 uA (ABC=001 Z=0) |
-| `brthold__th23ss_1` | ss | 27.526 | 547.8 (B rise (cycle A,B)) / 466.4 | 508.9 (A fall (return C,B,A)) / 478.1 | 431.8 / 352.2 | 405.1 / 374.5 | 44.48 | 335.07 / 2347.28 / 6154.42 (ABC=001 Z=1) | 11/11 states held | 4.78 uA (ABC=001 Z=0) |
-| `brthold__th23cg_1` | ss | 30.029 | 558.3 (C rise (return A,C,B)) / 513.5 | 546.9 (A fall (return B,C,A)) / 531.7 | 428.7 / 404.0 | 454.6 / 428.8 | 35.85 | 13.90 / 474.38 / 1663.32 (ABC=001 Z=1) | 11/11 states held | 7.77 uA (ABC=010 Z=0) |
-| `brthold__th23cglp_1` | ss | 22.522 | 860.2 (C rise (return A,C,B)) / 812.2 | 847.4 (A fall (return B,C,A)) / 818.4 | 751.9 / 720.4 | 761.8 / 724.6 | 30.48 | 6.26 / 75.61 / 202.48 (ABC=001 Z=1) | 11/11 states held | 7.77 uA (ABC=010 Z=0) |
-| `brthold__th22st_1` | ss | 15.014 | 411.0 (B rise (cycle A,B)) / 403.3 | 383.6 (A fall (cycle A,B)) / 369.0 | 317.6 / 308.9 | 288.8 / 274.0 | 27.22 | 8.72 / 775.81 / 2716.54 (AB=01 Z=1) | 6/6 states held | 12.6 uA (AB=01 Z=0) |
-| `brthold__th12_1` | ss | 12.512 | 289.4 (A rise (cycle A)) / 284.1 | 317.1 (A fall (return B,A)) / 308.0 | 209.3 / 204.6 | 230.1 / 221.2 | 22.65 | 16.99 / 1155.18 / 2711.66 (AB=01 Z=1) | 4/4 states held | n/a (no held state (TH12: the inputs decide every state)) |
-| `maj3_1`, kit SPICE (no junctions, no wires) | ss | 10.010 | 326.6 (B rise (return C,B,A)) / 321.8 | 584.6 (C fall (return A,C,B)) / 532.0 | 255.6 / 249.2 | 501.3 / 448.6 | 19.02 | 1.29 / 4.22 / 7.68 (ABC=011 X=1) | none (no hysteresis); follows majority in 11/11, released 3/3 partial returns | n/a (no held state (no hysteresis)) |
-| `maj3_1`, kit layout (Magic extraction) | ss | 10.010 | 430.0 (C rise (return B,C,A)) / 417.0 | 779.2 (C fall (return A,C,B)) / 708.4 | 336.7 / 328.4 | 684.3 / 615.9 | 22.98 | 7.19 / 10.29 / 12.89 (ABC=011 X=1) | none (no hysteresis); follows majority in 11/11, released 3/3 partial returns | n/a (no held state (no hysteresis)) |
-| kit TH23 = `maj3_1(Z, or3_1(A, B, C), maj3_1(A, B, C))` | ss | 26.275 | 763.9 (C rise (return A,C,B)) / 755.7 | 1375.7 (A fall (cycle A,B)) / 1339.7 | 657.5 / 651.0 | 1274.5 / 1239.1 | 54.82 | 21.36 / 30.18 / 35.11 (ABC=011 Z=1) | 11/11 states held; function and hold check (simulation gate, brthold__th23st_1's model): PASS | 69.2 uA (ABC=001 Z=1) |
-| kit TH22 = `maj3_1(A, B, Z)` | ss | 10.010 | 460.8 (A rise (cycle B,A)) / 456.2 | 748.3 (A fall (cycle A,B)) / 746.1 | 372.7 / 370.3 | 656.0 / 655.0 | 28.21 | 7.19 / 10.26 / 12.89 (AB=01 Z=1) | 6/6 states held; function and hold check (simulation gate, brthold__th22st_1's model): PASS | 69.2 uA (AB=01 Z=1) |
-| kit TH12 = `or2_1(A, B)` | ss | 6.256 | 279.8 (A rise (cycle A)) / 277.4 | 526.7 (A fall (return B,A)) / 516.3 | 209.0 / 206.5 | 444.8 / 434.2 | 20.13 | 5.52 / 8.29 / 9.28 (AB=01 Z=1) | 4/4 states held; function and hold check (simulation gate, brthold__th12_1's model): PASS | n/a (no held state (TH12: the inputs decide every state)) |
+| `brthold__th23st_1` | tt | 30.029 | 383.3 (B rise (cycle A,B)) / 348.9 | 388.4 (A fall (cycle A,C)) / 373.3 | 306.4 / 274.7 | 320.4 / 301.5 | 41.46 | 5.38 / 49.62 / 206.60 (ABC=001 Z=1) | 11/11 states held | 14.9 uA (ABC=001 Z=0) |
+| `brthold__th23ss_1` | tt | 27.526 | 350.0 (B rise (cycle A,B)) / 302.3 | 361.6 (A fall (return C,B,A)) / 341.4 | 274.1 / 226.7 | 290.5 / 269.6 | 56.58 | 15.12 / 295.09 / 1012.11 (ABC=001 Z=1) | 11/11 states held | 9.14 uA (ABC=001 Z=0) |
+| `brthold__th23cg_1` | tt | 30.029 | 347.4 (C rise (return A,C,B)) / 321.1 | 354.2 (A fall (return B,C,A)) / 344.7 | 265.7 / 249.6 | 289.0 / 273.7 | 41.69 | 2.77 / 49.88 / 202.42 (ABC=001 Z=1) | 11/11 states held | 14.9 uA (ABC=010 Z=0) |
+| `brthold__th23cglp_1` | tt | 22.522 | 500.0 (C rise (return A,C,B)) / 474.2 | 511.7 (A fall (return B,C,A)) / 496.1 | 431.8 / 413.8 | 450.5 / 430.6 | 35.06 | 4.08 / 13.70 / 27.00 (ABC=001 Z=1) | 11/11 states held | 14.9 uA (ABC=010 Z=0) |
+| `brthold__th22st_1` | tt | 15.014 | 263.3 (B rise (cycle A,B)) / 259.1 | 259.2 (A fall (cycle A,B)) / 248.3 | 200.3 / 195.3 | 192.2 / 181.1 | 32.68 | 2.73 / 125.05 / 508.90 (AB=01 Z=1) | 6/6 states held | 22.3 uA (AB=10 Z=0) |
+| `brthold__th12_1` | tt | 12.512 | 189.1 (A rise (cycle A)) / 186.4 | 212.7 (A fall (return B,A)) / 207.0 | 133.2 / 130.9 | 149.8 / 144.1 | 26.68 | 3.12 / 182.03 / 504.60 (AB=01 Z=1) | 4/4 states held | n/a (no held state (TH12: the inputs decide every state)) |
+| `maj3_1`, kit SPICE (no junctions, no wires) | tt | 10.010 | 203.0 (B rise (return C,B,A)) / 200.7 | 347.3 (C fall (return A,C,B)) / 313.4 | 152.2 / 148.6 | 285.9 / 252.0 | 22.57 | 2.84 / 6.22 / 12.43 (ABC=011 X=1) | none (no hysteresis); follows majority in 11/11, released 3/3 partial returns | n/a (no held state (no hysteresis)) |
+| `maj3_1`, kit layout (Magic extraction) | tt | 10.010 | 265.7 (C rise (return A,C,B)) / 258.1 | 472.3 (C fall (cycle B,C)) / 425.6 | 204.5 / 199.2 | 406.5 / 360.6 | 27.79 | 2.72 / 6.11 / 12.36 (ABC=011 X=1) | none (no hysteresis); follows majority in 11/11, released 3/3 partial returns | n/a (no held state (no hysteresis)) |
+| kit TH23 = `maj3_1(Z, or3_1(A, B, C), maj3_1(A, B, C))` | tt | 26.275 | 466.9 (C rise (return A,C,B)) / 460.4 | 827.8 (A fall (cycle A,B)) / 797.5 | 397.7 / 391.4 | 757.0 / 727.9 | 66.80 | 5.95 / 15.37 / 28.97 (ABC=011 Z=1) | 11/11 states held; function and hold check (simulation gate, brthold__th23st_1's model): PASS | 112 uA (ABC=001 Z=1) |
+| kit TH22 = `maj3_1(A, B, Z)` | tt | 10.010 | 288.2 (A rise (cycle B,A)) / 286.3 | 452.3 (B fall (cycle B,A)) / 452.2 | 229.1 / 228.6 | 388.4 / 387.7 | 33.56 | 2.72 / 6.27 / 12.36 (AB=01 Z=1) | 6/6 states held; function and hold check (simulation gate, brthold__th22st_1's model): PASS | 112 uA (AB=01 Z=1) |
+| kit TH12 = `or2_1(A, B)` | tt | 6.256 | 182.7 (A rise (cycle A)) / 180.6 | 321.7 (A fall (return B,A)) / 313.5 | 133.5 / 131.5 | 262.4 / 254.1 | 23.82 | 0.35 / 2.92 / 4.26 (AB=01 Z=1) | 4/4 states held; function and hold check (simulation gate, brthold__th12_1's model): PASS | n/a (no held state (TH12: the inputs decide every state)) |
+| `brthold__th23st_1` | ss | 30.029 | 591.0 (B rise (cycle A,B)) / 533.8 | 568.8 (A fall (return B,C,A)) / 548.2 | 483.8 / 430.3 | 475.3 / 448.9 | 32.76 | 12.60 / 474.32 / 1667.93 (ABC=001 Z=1) | 11/11 states held | 7.77 uA (ABC=001 Z=0) |
+| `brthold__th23ss_1` | ss | 27.526 | 524.6 (B rise (cycle A,B)) / 445.8 | 483.3 (A fall (return C,B,A)) / 455.1 | 418.9 / 340.6 | 385.3 / 356.1 | 42.02 | 335.07 / 2347.28 / 6154.42 (ABC=001 Z=1) | 11/11 states held | 4.78 uA (ABC=001 Z=0) |
+| `brthold__th23cg_1` | ss | 30.029 | 513.0 (C rise (return A,C,B)) / 474.4 | 519.4 (A fall (return B,C,A)) / 506.7 | 399.6 / 374.8 | 430.1 / 408.9 | 32.95 | 13.90 / 474.39 / 1663.32 (ABC=001 Z=1) | 11/11 states held | 7.77 uA (ABC=010 Z=0) |
+| `brthold__th23cglp_1` | ss | 22.522 | 781.4 (C rise (return A,C,B)) / 739.6 | 802.2 (A fall (return B,C,A)) / 779.5 | 686.3 / 655.3 | 718.9 / 689.9 | 27.43 | 6.26 / 75.61 / 202.48 (ABC=001 Z=1) | 11/11 states held | 7.77 uA (ABC=010 Z=0) |
+| `brthold__th22st_1` | ss | 15.014 | 389.1 (B rise (cycle A,B)) / 381.5 | 367.9 (A fall (cycle A,B)) / 353.1 | 301.0 / 292.3 | 275.9 / 260.8 | 25.81 | 8.72 / 775.81 / 2716.54 (AB=01 Z=1) | 6/6 states held | 12.6 uA (AB=01 Z=0) |
+| `brthold__th12_1` | ss | 12.512 | 267.8 (A rise (cycle A)) / 263.4 | 302.4 (A fall (return B,A)) / 294.3 | 189.6 / 185.7 | 216.5 / 208.5 | 21.12 | 16.99 / 1155.18 / 2711.66 (AB=01 Z=1) | 4/4 states held | n/a (no held state (TH12: the inputs decide every state)) |
+| `maj3_1`, kit SPICE (no junctions, no wires) | ss | 10.010 | 306.5 (B rise (return C,B,A)) / 302.0 | 560.5 (C fall (return A,C,B)) / 505.3 | 235.5 / 229.3 | 477.2 / 421.8 | 17.43 | 1.29 / 4.22 / 7.68 (ABC=011 X=1) | none (no hysteresis); follows majority in 11/11, released 3/3 partial returns | n/a (no held state (no hysteresis)) |
+| `maj3_1`, kit layout (Magic extraction) | ss | 10.010 | 410.8 (C rise (return B,C,A)) / 399.9 | 784.8 (C fall (return A,C,B)) / 709.0 | 325.8 / 317.6 | 694.4 / 620.0 | 21.76 | 7.19 / 10.29 / 12.89 (ABC=011 X=1) | none (no hysteresis); follows majority in 11/11, released 3/3 partial returns | n/a (no held state (no hysteresis)) |
+| kit TH23 = `maj3_1(Z, or3_1(A, B, C), maj3_1(A, B, C))` | ss | 26.275 | 740.3 (C rise (return A,C,B)) / 732.4 | 1422.8 (A fall (cycle A,B)) / 1372.4 | 643.8 / 636.7 | 1325.7 / 1276.7 | 52.74 | 21.36 / 30.18 / 35.11 (ABC=011 Z=1) | 11/11 states held; function and hold check (simulation gate, brthold__th23st_1's model): PASS | 69.2 uA (ABC=001 Z=1) |
+| kit TH22 = `maj3_1(A, B, Z)` | ss | 10.010 | 443.2 (A rise (cycle B,A)) / 439.4 | 752.1 (A fall (cycle A,B)) / 751.1 | 361.0 / 358.8 | 663.1 / 663.0 | 26.24 | 7.19 / 10.26 / 12.89 (AB=01 Z=1) | 6/6 states held; function and hold check (simulation gate, brthold__th22st_1's model): PASS | 69.2 uA (AB=01 Z=1) |
+| kit TH12 = `or2_1(A, B)` | ss | 6.256 | 262.9 (A rise (cycle A)) / 259.6 | 529.1 (A fall (return B,A)) / 515.7 | 194.2 / 190.9 | 448.6 / 435.2 | 18.70 | 5.52 / 8.28 / 9.28 (AB=01 Z=1) | 4/4 states held; function and hold check (simulation gate, brthold__th12_1's model): PASS | n/a (no held state (TH12: the inputs decide every state)) |
 
 ### The answer
 
 - **Fastest TH23 after extraction: the complex gate plus feedback
-  (`th23cg`) at tt, the semi-static rival (`th23ss`) at ss, 1-2 % apart.**
-  Worst stage delay at tt: th23cg 374.6 ps, th23ss 377.8 ps (0.85 % slower),
-  the static rival th23st 408.1 ps (8.9 % slower than th23cg). At ss:
-  th23ss 547.8 ps, th23cg 558.3 ps (1.9 % slower), th23st 631.0 ps (15.2 %
-  slower than th23ss). Each is drawn at its own sweep's point and passes its
-  local check after extraction; both leads are smaller than the 2 % by
-  which the local check lets a single width step go unheeded. th23ss pays
-  in leakage: a mean of 295.1 pW at tt against 49.9 pW for th23cg and 49.6
-  pW for th23st (its reset stack is three standard-vt stacks of 0.79 um
-  against a keeper). It is the smallest of the three (27.526 um2 against
-  30.029 um2).
-  On the cells as drawn before these redraws (study at b64ecb6) th23cg led
-  too (371.0 ps at tt); the redraws moved th23ss from 490.0 to 377.8 ps and
-  th23st from 415.2 to 408.1 ps, and left th23cg 1 % slower than before
-  (unmet list).
-- **Our TH23 against the kit's TH23 built from kit cells** (804.8 ps at tt,
-  1375.7 ps at ss, 26.275 um2): worst stage delay ratio 0.465 (th23cg),
-  0.469 (th23ss), 0.507 (th23st) at tt and 0.406, 0.398, 0.459 at ss; area
-  ratio 1.143, 1.048, 1.143; energy a transition 0.65, 0.86, 0.64 of the
+  (`th23cg`), with the semi-static rival (`th23ss`) within 2.1 % at tt and
+  1.0 % at ss; that lead is no larger than what the study's choice of load
+  model and netlist moves, so the study does not tell these two apart. The
+  static rival (`th23st`) is the slowest in every case tried.**
+  Worst stage delay at tt: th23cg 354.2 ps, th23ss 361.6 ps (2.1 % slower),
+  th23st 388.4 ps (9.7 % slower than th23cg). At ss: th23cg 519.4 ps,
+  th23ss 524.6 ps (1.0 % slower), th23st 591.0 ps (13.8 % slower).
+  How far the order between th23cg and th23ss can be trusted (each from the
+  study's stage bench, worst stage delay th23cg / th23ss):
+
+  | netlist | load on Z | tt ps | ss ps | leader |
+  |---|---|---|---|---|
+  | as above (C-only capacitance) | four `inv_1` inputs (the study) | 354.2 / 361.6 | 519.4 / 524.6 | th23cg at both (2.1 %, 1.0 %) |
+  | as above | 9.21 fF capacitor | 369.5 / 377.7 | 543.5 / 537.9 | th23cg at tt (2.2 %), th23ss at ss (1.0 %) |
+  | Magic's own R+C output (commit c2b3945's `.rc.spice`) | four `inv_1` inputs | 368.0 / 362.2 | 540.7 / 534.8 | th23ss at both (1.6 %, 1.1 %) |
+  | Magic's own R+C output | 9.21 fF capacitor (the case c-05) | 374.6 / 377.4 | 558.5 / 548.0 | th23cg at tt (0.7 %), th23ss at ss (1.9 %) |
+
+  (First row: the run above. Second: the study's decks of that run with the
+  four `Xload` instances replaced by one 9.21 fF capacitor, run once by
+  hand-edited copies on 2026-12-18 at 08:40 UTC; not in CI. Third: the
+  test study/c-05-stage-delays, the study's bench on
+  `extract/<name>.rcraw.spice`, in a run on 2026-12-18 at 08:21 UTC. Fourth:
+  the case c-05's figures, made apart from this project.) So at ss the
+  order turns with the load model alone, and at tt with the netlist: both
+  leads are smaller than what a change of load model or capacitance
+  extraction moves, and smaller than the 2 % by which the local check lets
+  a single width step go unheeded. th23st is the slowest in every row
+  (9.0 to 14.2 % behind the faster of the two; the case c-05 has no figure
+  of it at ss with the capacitor).
+  th23ss pays in leakage: a mean of 295.1 pW at tt against 49.9 pW for
+  th23cg and 49.6 pW for th23st (its reset stack is three standard-vt
+  stacks of 0.79 um against a keeper), and in energy (56.58 fJ a transition
+  at tt against 41.69 and 41.46 fJ). It is the smallest of the three
+  (27.526 um2 against 30.029 um2).
+- **Our TH23 against the kit's TH23 built from kit cells** (827.8 ps at tt,
+  1422.8 ps at ss, 26.275 um2): worst stage delay ratio 0.428 (th23cg),
+  0.437 (th23ss), 0.469 (th23st) at tt and 0.365, 0.369, 0.415 at ss; area
+  ratio 1.143, 1.048, 1.143; energy a transition 0.62, 0.85, 0.62 of the
   kit's. Ours loses on leakage: mean 3.2 times the kit equivalent's
   (th23cg, th23st) and 19.2 times (th23ss). The leakage-sized th23cglp
-  (537.9 ps, 22.522 um2) is 0.668 of the kit equivalent's delay with 0.86
+  (511.7 ps, 22.522 um2) is 0.618 of the kit equivalent's delay with 0.86
   of its area and 0.89 of its mean leakage.
-- **TH22** (`th22st`) against `maj3_1(A, B, Z)`: delay ratio 0.607 at tt
-  (274.2 against 451.9 ps) and 0.549 at ss; area ratio 1.50 (15.014 against
+- **TH22** (`th22st`) against `maj3_1(A, B, Z)`: delay ratio 0.582 at tt
+  (263.3 against 452.3 ps) and 0.517 at ss; area ratio 1.50 (15.014 against
   10.010 um2); mean leakage 19.9 times the kit's (125.1 against 6.3 pW);
-  energy about equal (34.14 against 35.69 fJ).
-- **TH12** (`th12`) against `or2_1`: delay ratio 0.689 at tt (221.8 against
-  322.1 ps) and 0.602 at ss; area ratio 2.00 (12.512 against 6.256 um2, our
+  energy about equal (32.68 against 33.56 fJ).
+- **TH12** (`th12`) against `or2_1`: delay ratio 0.661 at tt (212.7 against
+  321.7 ps) and 0.572 at ss; area ratio 2.00 (12.512 against 6.256 um2, our
   double height); mean leakage 62 times (182.0 against 2.9 pW); energy 1.12
-  times. Ours loses on area, leakage and energy here and wins on delay.
+  times (26.68 against 23.82 fJ). Ours loses on area, leakage and energy
+  here and wins on delay.
 - Hold strength: the weakest held state of every TH23 and TH22 cell is
   Z = 0 with one input high, its state node high and held by the hold-0
   path (or th23ss's keeper pfet): 14.9 uA at tt and 7.77 uA at ss for
@@ -348,9 +374,13 @@ study/hold-strength-vs-independent-bench).
 - Where ours loses, the reason is the same: our reset stacks and output
   pfets are standard threshold (chosen by the sweeps for delay), and in the
   worst states (Z = 1 with one input high) one of them is off at full VDS;
-  the kit's cells use high-threshold pfets. The kit's `maj3_1`, which holds no state, is 471.0
-  ps at tt from its own layout's extraction (362.0 ps from its SPICE
-  without junctions or wires): th23cg is 0.795 of that.
+  the kit's cells use high-threshold pfets. The kit's `maj3_1`, which holds
+  no state, is 472.3 ps at tt from its own layout's extraction (347.3 ps
+  from its SPICE without junctions or wires): th23cg is 0.750 of that.
+- The sizing sweeps below and their reports were run on the netlists that
+  counted wire capacitance twice and with the capacitor load; they are the
+  records of how the drawn sizes were chosen. On the netlists and load of
+  today the local check after extraction (below) passes on each rival.
 
 ### Sizing
 
