@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797521987
+timestamp 1797581737
 << nwell >>
 rect -38 261 498 827
 << pwell >>
@@ -303,7 +303,7 @@ string FIXED_BBOX 0 0 460 1088
 string LEFclass CORE
 string LEFsite brthold_dbl
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 544 460 838
+string MASKHINTS_HVTP 76 544 384 838
 string MASKHINTS_NPC 0 819 460 893 54 818 406 819 0 195 460 269
 string MASKHINTS_NSDM 0 885 460 1126 0 -38 460 203
 string MASKHINTS_PSDM 0 271 460 817

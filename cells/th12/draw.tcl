@@ -131,13 +131,17 @@ lab Z     locali 1.525 3.40 1.695 3.57   signal $cls(Z)
 supply_labels
 
 # ---------------------------------------------------------------- properties
-# implant and hvtp extents: full-width bands as in cells/th23st, mirrored for
-# the flipped top row; hvtp in the top row only (its one pfet is hvt, the
-# NOR's pfets in the bottom row are not).
+# implant extents: full-width bands as in cells/th23st, mirrored for the
+# flipped top row.  hvtp: the top row's band (its one pfet is hvt, the NOR's
+# pfets in the bottom row are not), 0.38 um inside both side edges (the
+# state none of draw_lib's edge convention at both: the NOR's pfet MP1
+# stands 0.40 um from the left edge in the bottom row, so the hvtp cannot
+# take that row there; the inverter's hvt gate stands 1.32 um from the left
+# edge and 0.83 um from the right, its hvtp 0.18 um around it).
 # npc: the bands of scripts/magic/draw_lib.tcl (draw_props).  The VGND
 # strap's bottom poly contact stands 0.375 um inside the right edge, so its
 # npc stays 0.275 um inside (the kit's cells draw npc to their edge from
 # y 0.685 in some cells, and 0.255 um inside it from y 0.135 in conb_1: a
 # shape joined to the edge there fails beside one or the other); the top
 # one sits in the band, its npc equal to the band.
-draw_end $W 2.72 4.19
+draw_end $W [list [hvtp_band row-top 0.38 [expr {$W-0.38}]]]

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797521987
+timestamp 1797581738
 << nwell >>
 rect -38 261 590 827
 << pwell >>
@@ -401,7 +401,7 @@ string FIXED_BBOX 0 0 552 1088
 string LEFclass CORE
 string LEFsite brthold_dbl
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 544 552 838
+string MASKHINTS_HVTP 0 544 476 838 0 250 76 544
 string MASKHINTS_NPC 0 819 552 893 54 818 498 819 0 195 552 269
 string MASKHINTS_NSDM 0 885 552 1126 0 -38 552 203
 string MASKHINTS_PSDM 0 271 552 817

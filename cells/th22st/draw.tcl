@@ -181,8 +181,14 @@ lab Z     locali 0.175 3.40 0.345 3.57   signal $cls(Z)
 supply_labels
 
 # ---------------------------------------------------------------- properties
-# implant and hvtp extents: full-width bands as in cells/th23st (nsdm
-# -0.19..1.015, psdm 1.355..2.91, hvtp 1.25..2.72 in each row in the kit's hd
-# cells), mirrored for the flipped top row; hvtp in the top row only, whose
-# pfets are all hvt.
-draw_end $W 2.72 4.19
+# implant extents: full-width bands as in cells/th23st (nsdm -0.19..1.015,
+# psdm 1.355..2.91 in each row in the kit's hd cells), mirrored for the
+# flipped top row.  hvtp: the top row's band (its pfets are all hvt, the
+# bottom row's are not), from the left edge to 0.38 um inside the right one;
+# at the left edge, where the top row's hvt pfet MP6 (column ZBg) stands
+# 0.40 um from the edge, one rectangle over both rows, 0.38 um wide (the
+# state both of draw_lib's edge convention; the bottom row's first pfet
+# gate stands 1.425 um from the edge); at the right edge the state none
+# (the top row's last hvt gate ends 0.755 um from the edge, the bottom
+# row's standard one too).
+draw_end $W [list [hvtp_band both 0 0.38] [hvtp_band row-top 0 [expr {$W-0.38}]]]

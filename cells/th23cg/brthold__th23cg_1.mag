@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797549536
+timestamp 1797581738
 << nwell >>
 rect -38 261 1142 827
 << pwell >>
@@ -560,7 +560,7 @@ string FIXED_BBOX 0 0 1104 1088
 string LEFclass CORE
 string LEFsite brthold_dbl
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 250 1104 544
+string MASKHINTS_HVTP 76 250 1028 544
 string MASKHINTS_NPC 0 819 1104 893 54 818 1050 819 0 195 1104 269
 string MASKHINTS_NSDM 0 885 1104 1126 0 -38 1104 203
 string MASKHINTS_PSDM 0 271 1104 817

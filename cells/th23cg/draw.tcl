@@ -302,6 +302,10 @@ supply_labels [expr {1.065+$dx}]
 # ---------------------------------------------------------------- properties
 # implant bands as in the kit's hd cells (nsdm -0.19..1.015, psdm
 # 1.355..2.91 in each row, mirrored for the flipped top row); hvtp over the
-# bottom row's pfets (all hvt) as the kit's hvtp band (1.25..2.72); the top
-# row's one hvt pfet (MP4) gets the hvtp Magic grows around its gate.
-draw_end $W 1.25 2.72
+# bottom row's pfets (all hvt) as the kit's hvtp band (1.25..2.72), 0.38 um
+# inside both side edges (the state none of draw_lib's edge convention at
+# both: the top row's standard pfets start 0.42 um from the left edge; the
+# bottom row's hvt gates stand 1.80 um from the left edge and 0.91 um from
+# the right); the top row's one hvt pfet (MP4) gets the hvtp Magic grows
+# around its gate.
+draw_end $W [list [hvtp_band row-bottom 0.38 [expr {$W-0.38}]]]

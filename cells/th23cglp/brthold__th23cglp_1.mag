@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797547872
+timestamp 1797581739
 << nwell >>
 rect -38 261 866 827
 << pwell >>
@@ -414,7 +414,7 @@ string FIXED_BBOX 0 0 828 1088
 string LEFclass CORE
 string LEFsite brthold_dbl
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 250 828 544
+string MASKHINTS_HVTP 0 250 752 479
 string MASKHINTS_NPC 0 819 828 893 54 818 774 819 0 195 828 269
 string MASKHINTS_NSDM 0 885 828 1126 0 -38 828 203
 string MASKHINTS_PSDM 0 271 828 817

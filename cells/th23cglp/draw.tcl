@@ -232,6 +232,11 @@ supply_labels 1.065
 # ---------------------------------------------------------------- properties
 # implant bands as in the kit's hd cells (nsdm -0.19..1.015, psdm
 # 1.355..2.91 in each row, mirrored for the flipped top row); hvtp over the
-# bottom row's pfets (all hvt) as the kit's hvtp band (1.25..2.72); the top
-# row's one hvt pfet (MP4) gets the hvtp Magic grows around its gate.
-draw_end $W 1.25 2.72
+# bottom row's pfets (all hvt, gates y 1.485..1.905), y 1.25..2.395 (the
+# state lower of draw_lib's edge convention) from the left edge to 0.38 um
+# inside the right one (the state none there): at the left edge the bottom
+# row's hvt gate MP7 and the top row's standard MP1 (column c1) stand 0.42 um from
+# the edge, so the hvtp reaches the edge in the bottom row only, and stops
+# 0.38 um under the upper state's band; the top row's one hvt pfet (MP4)
+# gets the hvtp Magic grows around its gate.
+draw_end $W [list [hvtp_band lower 0 [expr {$W-0.38}]]]

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797549534
+timestamp 1797581739
 << nwell >>
 rect -38 261 1050 827
 << pwell >>
@@ -482,7 +482,7 @@ string FIXED_BBOX 0 0 1012 1088
 string LEFclass CORE
 string LEFsite brthold_dbl
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 544 316 838
+string MASKHINTS_HVTP 0 555 316 838
 string MASKHINTS_NPC 0 819 1012 893 54 818 958 819 196 770 270 818 0 195 1012 269
 string MASKHINTS_NSDM 0 885 1012 1126 0 -38 1012 203
 string MASKHINTS_PSDM 0 271 1012 817

@@ -74,8 +74,9 @@
 # to MN6's drain, and a li1 track in the band to the g1/g2 contact.  Z: the
 # output drains' li1 (pfet and nfet parts) joined by a met1 jumper over the
 # band, and a met1 track to the keeper gates' contact.  The hvt keeper pfet
-# sits at the left edge, its hvtp reaching the edge (the kit's band, y
-# 2.72-4.19, over x 0-1.58), where it meets a kit neighbour's band: the
+# sits at the left edge, its hvtp reaching the edge (y 2.775-4.19, over
+# x 0-1.58; the state upper of the edge convention in
+# scripts/magic/draw_lib.tcl), where it meets a neighbour's hvtp: the
 # hvtp Magic grows around the gate alone would stop 0.22 um from the edge,
 # under hvtp's spacing of 0.38.  The other pfets of the row are standard
 # threshold, 0.36 um or more from the keeper gate (Magic's hvtp.4 rule).
@@ -274,15 +275,12 @@ supply_labels
 # implant extents: full-width bands as in the kit's hd cells (nsdm
 # -0.19..1.015, psdm 1.355..2.91 in each row), mirrored for the flipped top
 # row.  hvtp: only the keeper pfet is hvt; its hvtp runs from the left edge
-# to 0.18 um past its gate (x 0-1.58) in the top row's band (y 2.72-4.19,
-# the kit's band mirrored, so a kit neighbour's band meets it), in place of
-# draw_lib's full-width band.
+# to 0.18 um past its gate (x 0-1.58), y 2.775..4.19 (the state upper of
+# draw_lib's edge convention: the keeper gate and the bottom row's standard
+# pfet MP1C both stand 0.40 um from the left edge, so the hvtp reaches the
+# edge in the top row only, from 0.18 um under the keeper gate; the right
+# edge is bare, the state none).
 # npc: the bands of scripts/magic/draw_lib.tcl (draw_props).  One rectangle
 # joins the npc of the keeper gates' contact (y 3.52-3.89) to the top row's
 # band (from 4.09): apart, the two are 0.2 um apart, under npc.2's 0.27.
-rename draw_props draw_props_lib
-proc draw_props {W H hvt1 hvt2 {npc {}}} {
-    draw_props_lib $W $H $hvt1 $hvt2 $npc
-    property MASKHINTS_HVTP {*}[ib 0 $hvt1 1.58 $hvt2]
-}
-draw_end $W 2.72 4.19 {{0.98 3.85 1.35 4.10}}
+draw_end $W [list [hvtp_band upper 0 1.58]] {{0.98 3.85 1.35 4.10}}

@@ -280,11 +280,16 @@ lab Z     locali 4.395 3.40 4.565 3.57    signal $cls(Z)
 supply_labels
 
 # ---------------------------------------------------------------- properties
-# implant and hvtp extents: full-width bands as in the kit's hd cells (nsdm
-# -0.19..1.015, psdm 1.355..2.91, hvtp 1.25..2.72 in each row), mirrored for
-# the flipped top row, so the cell abuts the kit tap and its own mirror;
-# only the top row's pfets are hvt.
+# implant extents: full-width bands as in the kit's hd cells (nsdm
+# -0.19..1.015, psdm 1.355..2.91 in each row), mirrored for the flipped top
+# row, so the cell abuts the kit tap and its own mirror.  hvtp: only the top
+# row's pfets are hvt (gates from y 2.955); their band runs y 2.775..4.19
+# from the left edge (the state upper of draw_lib's edge convention: the
+# top row's hvt MP7 and the bottom row's standard MP3A (column c1) both stand
+# 0.41 um from the left edge, so the hvtp reaches that edge in the top row
+# only) to 0.38 um inside the right edge (the state none there; the last
+# hvt gate ends 0.75 um from it).
 # npc: the bands of scripts/magic/draw_lib.tcl (draw_props); every poly
 # contact lies in a band or, on track T2 (y 3.72..4.09 with its npc), 0.27 um
 # or more inside the side edges.
-draw_end $W 2.72 4.19
+draw_end $W [list [hvtp_band upper 0 [expr {$W-0.38}]]]

@@ -55,11 +55,12 @@ proc draw_begin {here W} {
     load __${draw::key}_draw__
     draw_wells $W
 }
-# draw_end W HVT1 HVT2 ?NPC?: the properties (see draw_props), then save the
-# scratch cell as the cell's name and quit Magic.
-proc draw_end {W hvt1 hvt2 {npc {}}} {
+# draw_end W HVTP ?NPC?: the properties (see draw_props; HVTP the cell's hvtp
+# rectangles, NPC its extra npc rectangles), then save the scratch cell as
+# the cell's name and quit Magic.
+proc draw_end {W hvtp {npc {}}} {
     global cell
-    draw_props $W [dict get $cell height] $hvt1 $hvt2 $npc
+    draw_props $W [dict get $cell height] $hvtp $npc
     set name [dict get $cell name]
     select clear
     cellname rename __${draw::key}_draw__ $name
@@ -137,12 +138,188 @@ proc supply_labels {{vpbx 0.145}} {
     lab VNB   pwell  0.145 5.355 0.315 5.525  ground bidirectional
 }
 
+# ---------------------------------------------------------------- hvtp
+# The high-Vt implant (hvtp) of a cell is what Magic grows around its hvt
+# pfet gates (0.18 um, bridged) and the rectangles the cell's draw.tcl gives
+# draw_end (MASKHINTS_HVTP), as one.  The kit's hd cells draw it as one
+# band across their whole width, y 1.25..2.72 in a row (2.72..4.19 in a
+# flipped row; the double-height level shifters 1.25..4.19), every cell of
+# the kit, taps and fillers too: beside one of our cells, a kit cell shows
+# hvtp at its edge in every row it stands in.  Two shapes of two cells that
+# meet at a side edge only at a corner, or come closer than 0.38 um there,
+# break hvtp.1 (width 0.38) and hvtp.2 (spacing 0.38) of the kit's KLayout
+# deck; Magic's drc(full) does not check the mask hints.
+#
+# The edge convention.  Within 0.38 um of each side edge (the hvtp.2
+# spacing: a neighbour's hvtp can lie at the edge), a cell's hvtp is one of
+#   none    nothing: the hvtp stays 0.38 um or more inside the edge;
+#   both    one rectangle over both rows' pfets, y 1.25..4.19, to the edge
+#           (the kit's two row bands as one, as in its level shifters);
+#   upper   one rectangle y 2.775..4.19 to the edge (the flipped top row's
+#           pfets, whose hvt gates start at y 2.955: 0.18 um under them),
+#           nothing below 2.775;
+#   lower   one rectangle y 1.25..2.395 to the edge (the bottom row's,
+#           0.38 um under the upper one's bottom), nothing above 2.395;
+# and never the kit's band of one row alone (y 1.25..2.72 or 2.72..4.19) at
+# an edge: two of those from two cells, one in each row, meet at a corner
+# (the fault of issue 14).  Any two of the four states meet cleanly, in any
+# orientation of the two cells: none keeps 0.38 um from anything at the
+# edge; both, upper and lower, where they meet one another, overlap along
+# the edge by 1.145 um or more (merged, no neck) except upper against
+# lower, which stand 0.38 um apart (hvtp.2, at the rule); a flip (MX)
+# turns upper into 1.25..2.665 and lower into 3.045..4.19 on both cells of
+# a row alike, still 0.38 um apart.  Beside a kit cell, which draws hvtp at
+# its edge in each row it stands in, both, upper and lower merge with it
+# and none keeps its distance.  A cell takes both or none where it can;
+# upper or lower only where an hvt pfet in one row and a standard pfet in
+# the other stand within 0.56 um of the same edge (0.38 + 0.18: neither
+# none nor both fits there).  Upper and lower assume a neighbour in both
+# rows, as a filled row has (every kit cell, tap and filler draws hvtp
+# across its row): beside a kit cell in the other row alone with nothing
+# in this one, the kit's band would meet them within 0.38 um.
+#
+# hvtp never comes within 0.18 um of a standard-threshold pfet gate (the
+# design rules' hvtp.4; the kit's KLayout deck does not check it, and
+# Magic checks it between device layers only, not against the mask
+# hints): a mask hint over a standard pfet would make it an hvt one in the
+# GDS while Magic's extraction still calls it standard.
+namespace eval hvtp {
+    variable edge 0.38       ;# the strip checked at each side edge (hvtp.2)
+    variable clear 0.18      ;# hvtp to a standard pfet gate (hvtp.4)
+    variable encl 0.18       ;# Magic's grow around an hvt gate
+    # y extents of the bands (um)
+    variable band [dict create both {1.25 4.19} upper {2.775 4.19} lower {1.25 2.395} \
+                       row-top {2.72 4.19} row-bottom {1.25 2.72}]
+    # the states an edge may show (the bands allowed to reach an edge)
+    variable states {both upper lower}
+}
+# a band's rectangle from x1 to x2 (um): both, upper, lower (which may reach
+# a side edge), row-top, row-bottom (the kit's band of one row, which must
+# stay 0.38 um or more inside both side edges)
+proc hvtp_band {kind x1 x2} {
+    if {![dict exists $hvtp::band $kind]} { error "hvtp_band: no band '$kind' ([dict keys $hvtp::band])" }
+    lassign [dict get $hvtp::band $kind] y1 y2
+    return [list $x1 $y1 $x2 $y2]
+}
+# The state of a cell's hvtp at one side edge (plain Tcl, tested on its
+# own): RECTS the hvtp rectangles {x1 y1 x2 y2} (um), W the cell's width,
+# SIDE left or right.  Returns {STATE ""} with STATE none, both, upper or
+# lower, or {bad REASON}.  The rectangles are cut to the strip within
+# 0.38 um of the edge; the strip is cut into slabs at every rectangle's x;
+# every slab must be covered by the same single y interval, one of the
+# states' bands, over the whole strip (or nothing covers any of it).
+proc hvtp_edge_state {rects W side} {
+    set d $hvtp::edge
+    if {$side eq "left"} { set s0 0.0; set s1 $d } elseif {$side eq "right"} { set s0 [expr {$W - $d}]; set s1 $W } else {
+        error "hvtp_edge_state: side '$side' is not left or right"
+    }
+    set eps 1e-6
+    set cut {}
+    foreach r $rects {
+        if {[llength $r] != 4} { error "hvtp rectangle '$r' is not x1 y1 x2 y2" }
+        lassign $r x1 y1 x2 y2
+        set a [expr {max($x1, $s0)}]; set b [expr {min($x2, $s1)}]
+        if {$b - $a > $eps && $y2 - $y1 > $eps} { lappend cut [list $a $y1 $b $y2] }
+    }
+    if {![llength $cut]} { return {none ""} }
+    set xs [list $s0 $s1]
+    foreach r $cut { lappend xs [lindex $r 0] [lindex $r 2] }
+    set xs [lsort -real -unique $xs]
+    set seen ""
+    foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+        if {$xb - $xa <= $eps} continue
+        # the y intervals over this slab, merged
+        set iv {}
+        foreach r $cut {
+            lassign $r a y1 b y2
+            if {$a <= $xa + $eps && $b >= $xb - $eps} { lappend iv [list $y1 $y2] }
+        }
+        if {![llength $iv]} {
+            return [list bad "$side edge: hvtp comes within $d um of the edge without reaching it (x [format %.3f..%.3f $xa $xb] bare)"]
+        }
+        set merged {}
+        foreach v [lsort -real -index 0 $iv] {
+            lassign $v y1 y2
+            if {[llength $merged] && $y1 <= [lindex $merged end 1] + $eps} {
+                lset merged end 1 [expr {max([lindex $merged end 1], $y2)}]
+            } else {
+                lappend merged [list $y1 $y2]
+            }
+        }
+        if {[llength $merged] != 1} {
+            return [list bad "$side edge: hvtp at x [format %.3f..%.3f $xa $xb] covers [llength $merged] pieces of y, not one band"]
+        }
+        set here [format %.3f..%.3f {*}[lindex $merged 0]]
+        if {$seen eq ""} { set seen $here } elseif {$seen ne $here} {
+            return [list bad "$side edge: hvtp within $d um of the edge covers y $seen in one part and $here in another, not one rectangle to the edge"]
+        }
+    }
+    foreach st $hvtp::states {
+        if {$seen eq [format %.3f..%.3f {*}[dict get $hvtp::band $st]]} { return [list $st ""] }
+    }
+    return [list bad "$side edge: hvtp at the edge covers y $seen, not one of the convention's bands ([join [lmap st $hvtp::states {format "%s %.3f..%.3f" $st {*}[dict get $hvtp::band $st]}] {, }])"]
+}
+
+# Magic: a box (um) grown by g on each side, its paint of TYPE selected;
+# returns the selection's bounding box in um, or {} when there is none
+proc draw_select_bbox {type x1 y1 x2 y2 {g 0}} {
+    box values [u [expr {$x1-$g}]] [u [expr {$y1-$g}]] [u [expr {$x2+$g}]] [u [expr {$y2+$g}]]
+    select clear
+    select area $type
+    set got [lindex [what -list] 0]
+    if {![llength $got]} { select clear; return {} }
+    set bb [lmap v [select bbox] {format %.3f [expr {$v * 0.005}]}]
+    select clear
+    return $bb
+}
+
+# The hvtp checks of a drawn cell (Magic, at the end of the drawing): each
+# rectangle inside the cell and the pfets' band (y 1.25..4.19), none within
+# 0.18 um of a standard pfet gate (Magic's pfet paint), and each side edge
+# in one state of the convention, counting the hvtp Magic grows around hvt
+# gates within 0.56 um of the edge (the bounding box of those gates grown
+# by 0.18).  Returns {LEFT RIGHT} (the states); an error names the fault.
+proc hvtp_check {W rects} {
+    set out {}
+    foreach r $rects {
+        if {[llength $r] != 4} { error "hvtp rectangle '$r' is not x1 y1 x2 y2" }
+        lassign $r x1 y1 x2 y2
+        if {$x1 < 0 || $x2 > $W || $y1 < 1.25 || $y2 > 4.19 || $x2 <= $x1 || $y2 <= $y1} {
+            error "hvtp rectangle '$r' is not inside x 0..$W, y 1.25..4.19"
+        }
+        set bb [draw_select_bbox pfet $x1 $y1 $x2 $y2 $hvtp::clear]
+        if {[llength $bb]} {
+            error "hvtp rectangle '$r' comes within $hvtp::clear um of a standard pfet gate (at [join $bb { }]): it would cover or crowd it (hvtp.4)"
+        }
+    }
+    set near [expr {$hvtp::edge + $hvtp::encl}]
+    foreach side {left right} {
+        set all $rects
+        if {$side eq "left"} { set bb [draw_select_bbox pfethvt 0 0 $near 5.44] } else {
+            set bb [draw_select_bbox pfethvt [expr {$W - $near}] 0 $W 5.44]
+        }
+        if {[llength $bb]} {
+            lassign $bb x1 y1 x2 y2
+            set g $hvtp::encl
+            lappend all [list [expr {$x1-$g}] [expr {$y1-$g}] [expr {$x2+$g}] [expr {$y2+$g}]]
+        }
+        lassign [hvtp_edge_state $all $W $side] st why
+        if {$st eq "bad"} { error "hvtp edge convention (scripts/magic/draw_lib.tcl): $why" }
+        # the grown hvt gates must lie inside the state's band, not widen it
+        if {[llength $bb] && $st ne [lindex [hvtp_edge_state $rects $W $side] 0]} {
+            error "hvtp edge convention: an hvt gate within $near um of the $side edge needs hvtp there that the rectangles do not give"
+        }
+        lappend out $st
+    }
+    return $out
+}
+
 # ---------------------------------------------------------------- properties
 # Implant extents: full-width bands as in the kit's hd cells (nsdm
 # -0.19..1.015, psdm 1.355..2.91 in each row), mirrored for the flipped top
-# row, so the cell abuts the kit tap and its own mirror.  The hvtp band runs
-# from y hvt1 to hvt2: 2.72..4.19 covers the top row's pfets (the kit's
-# 1.25..2.72 mirrored), 1.25..2.72 the bottom row's.
+# row, so the cell abuts the kit tap and its own mirror.  hvtp: the
+# rectangles HVTP the cell gives (hvtp_band builds them), checked against
+# the edge convention above (hvtp_check); each edge's state is printed.
 #
 # Nitride poly cut (npc): Magic draws it 0.1 um around each poly contact.
 # The kit's hd logic cells draw it to both side edges in the poly-contact
@@ -163,15 +340,19 @@ proc supply_labels {{vpbx 0.145}} {
 # band: the kit draws npc to its edge from y 0.685 in some cells and 0.255 um
 # inside it from y 0.135 in conb_1, so a shape joined to the edge off the
 # band fails beside one or the other.
-proc draw_props {W H hvt1 hvt2 {npc {}}} {
+proc draw_props {W H hvtp {npc {}}} {
     global cell
+    set states [hvtp_check $W $hvtp]
+    puts "hvtp at the side edges: left [lindex $states 0], right [lindex $states 1]"
     property FIXED_BBOX [ib 0 0 $W $H]
     property LEFsite [dict get $cell site]
     property LEFclass CORE
     property LEFsymmetry "X Y"
     property MASKHINTS_NSDM {*}[ib 0 -0.19 $W 1.015] {*}[ib 0 4.425 $W 5.63]
     property MASKHINTS_PSDM {*}[ib 0 1.355 $W 4.085]
-    property MASKHINTS_HVTP {*}[ib 0 $hvt1 $W $hvt2]
+    set hv {}
+    foreach r $hvtp { lappend hv {*}[ib {*}$r] }
+    if {[llength $hv]} { property MASKHINTS_HVTP {*}$hv }
     set hints [concat [ib 0 0.975 $W 1.345] [ib 0 [expr {$H-1.345}] $W [expr {$H-0.975}]] \
                    [ib 0.27 [expr {$H-1.35}] [expr {$W-0.27}] [expr {$H-0.975}]]]
     foreach r $npc {
