@@ -5,7 +5,10 @@
 #   make drc     CELL=c   -> $(BUILD)/cells/c/drc/verdict.txt (the DRC gate:
 #                            Magic drc(full) and the kit's KLayout deck on three
 #                            harnesses: tap, array and kit neighbours), then
-#                            the rail check
+#                            the rail check; and the pair gate below
+#   make drc-pairs        -> $(BUILD)/pairs/drc/verdict.txt (the pair gate:
+#                            both decks on one harness of the library, every
+#                            cell beside every cell of $(CELLS) and CELL)
 #   make rails   CELL=c   -> $(BUILD)/cells/c/rails/rails.txt
 #   make lef-update CELL=c   copy the regenerated LEF to cells/c/<name>.lef
 # CELL defaults to each of $(CELLS).  Magic runs as
@@ -32,7 +35,7 @@ magic_step = mkdir -p $(3) && cd $(3) && \
 	$(ROOT)/scripts/magic/$(2) </dev/null >$(4) 2>&1 \
 	|| { tail -n 30 $(4); echo "FAILED: magic $(2) for $(1), log $(4)"; exit 1; }
 
-.PHONY: gds extract lef drc drc-reports rails lef-update
+.PHONY: gds extract lef drc drc-reports drc-pairs rails lef-update
 
 define layout_rules
 $(1)_NAME := $$(call cellname,$(1))
@@ -93,12 +96,50 @@ endef
 
 $(foreach c,$(sort $(CELLS) $(CELL)),$(eval $(call layout_rules,$(c))))
 
-# every DRC report of every harness (both decks), without the verdict: the
-# test run builds them at once with make -j before the per-cell gates judge
-drc-reports: $(foreach c,$(LAYOUT_CELLS),$(foreach h,$(DRC_HARNESSES),$($(c)_OUT)/drc/$(h).magic.rpt $($(c)_OUT)/drc/$(h).lyrdb))
+# ---- the pair harness of the library (scripts/magic/harness_pairs.tcl):
+# every ordered pair of PAIR_CELLS side by side in eight orientations, one
+# harness for the library (not one a cell), judged by both decks and by
+# scripts/magic/drc_pairs.tcl, which names the pair, orientation and side
+# of each error.  PAIR_CELLS: $(CELLS), and CELL when it is not one of them.
+# pairs.cells holds the list the harness was made for; it changes (and the
+# harness is made again) when the list does.
+PAIR_CELLS := $(strip $(CELLS) $(filter-out $(CELLS),$(CELL)))
+PAIR_OUT   := $(BUILD)/pairs/drc
+PAIR_NAMES  = $(foreach c,$(PAIR_CELLS),$($(c)_NAME))
+
+$(PAIR_OUT)/pairs.cells: FORCE
+	@mkdir -p $(@D)
+	@echo '$(PAIR_CELLS)' | cmp -s - $@ || echo '$(PAIR_CELLS)' > $@
+$(PAIR_OUT)/harness_pairs.gds: $(PAIR_OUT)/pairs.cells $(foreach c,$(PAIR_CELLS),$($(c)_SRC)) \
+		$(ROOT)/scripts/magic/harness_pairs.tcl $(MAGIC_LIB) | check-env
+	@rm -f $(PAIR_OUT)/harness_pairs.map
+	@$(call magic_step,,harness_pairs.tcl,$(PAIR_OUT),$(PAIR_OUT)/harness_pairs.log,BR_PAIR_CELLS='$(PAIR_CELLS)')
+$(PAIR_OUT)/harness_pairs.map: $(PAIR_OUT)/harness_pairs.gds
+	@test -s $@ || { echo "missing $@"; exit 1; }
+$(PAIR_OUT)/pairs.magic.rpt: $(PAIR_OUT)/harness_pairs.gds $(ROOT)/scripts/magic/drc.tcl
+	@$(call magic_step,,drc.tcl,$(PAIR_OUT),$(PAIR_OUT)/pairs.magic.log,BR_DRC_TARGET=$(PAIR_OUT)/harness_pairs.mag BR_DRC_REPORT=$@)
+	@echo "magic drc: $@"
+$(PAIR_OUT)/pairs.lyrdb: $(PAIR_OUT)/harness_pairs.gds $(KLAYOUT_DRC) | check-env
+	@KLAYOUT=$(KLAYOUT) BR_DRC_TIMEOUT=$(LAYOUT_TIMEOUT) $(TCLSH) $(ROOT)/scripts/klayout/drc_run.tcl \
+	  $< harness_pairs $@ $(PAIR_OUT)/pairs.klayout.sum
+PAIR_REPORTS := $(PAIR_OUT)/harness_pairs.map $(PAIR_OUT)/pairs.magic.rpt $(PAIR_OUT)/pairs.lyrdb
+drc-pairs: $(PAIR_REPORTS)
+	@$(TCLSH) $(ROOT)/scripts/magic/drc_pairs.tcl $(PAIR_OUT) $(PAIR_NAMES)
+.PHONY: FORCE
+FORCE:
+
+# every DRC report of every harness (both decks), the pair harness's too,
+# without the verdicts: the test run builds them at once with make -j before
+# the gates judge
+drc-reports: $(foreach c,$(LAYOUT_CELLS),$(foreach h,$(DRC_HARNESSES),$($(c)_OUT)/drc/$(h).magic.rpt $($(c)_OUT)/drc/$(h).lyrdb)) \
+	$(PAIR_REPORTS)
 gds:        $(foreach c,$(LAYOUT_CELLS),gds-$(c))
 extract:    $(foreach c,$(LAYOUT_CELLS),extract-$(c))
 lef:        $(foreach c,$(LAYOUT_CELLS),lef-$(c))
-drc:        $(foreach c,$(LAYOUT_CELLS),drc-$(c))
+# the DRC gate: every cell's own verdict (its three harnesses and the rail
+# check) and the pair gate's verdict on the library; make drc passes only
+# when all of them pass (with CELL=c: c's verdict and the pair gate, whose
+# harness holds c beside every cell)
+drc:        $(foreach c,$(LAYOUT_CELLS),drc-$(c)) drc-pairs
 rails:      $(foreach c,$(LAYOUT_CELLS),rails-$(c))
 lef-update: $(foreach c,$(LAYOUT_CELLS),lef-update-$(c))

@@ -1,10 +1,14 @@
 # tests/t_drc.tcl -- the layout area: DRC gate (Magic drc(full) and the kit's
 # KLayout deck on the tap harness, the abutment array and the kit-neighbour
-# harness), its report readers, the kit-neighbour map, the .mag checks, and
-# the VGND rail check.
+# harness of each cell, and on the pair harness of the library), its report
+# readers, the kit-neighbour and pair maps, the hvtp edge convention, the
+# .mag checks, and the VGND rail check.
 #
-# End-to-end cases run `make drc` / `make rails` on copies of the project
-# (tree_copy), each damaged by one patch from tests/cases/drc/ (apply_case).
+# End-to-end cases run a cell's own DRC gate (`make drc-<cell>`, the
+# per-cell part of `make drc`), `make drc-pairs` (the pair gate, the other
+# part) or `make rails` on copies of the project (tree_copy), each damaged
+# by one patch from tests/cases/drc/ (apply_case); `make drc` as a whole
+# runs on every cell in tests/t_cells.tcl.
 # Cases about the cell's own shapes build the kit-neighbour harness with a
 # few kit cells (KIT_NEIGHBOURS=$::kit_few), to keep CI short; every cell
 # runs the gate with every kit neighbour in tests/t_cells.tcl, and the
@@ -60,10 +64,12 @@ proc items_failing {args} {
     return $v
 }
 set ::allpass [items_failing]
-# make drc on a copy, with the few kit neighbours unless told otherwise
+# the cell's own DRC gate on a copy (its three harnesses and the rail
+# check; the pair harness has its own cases below), with the few kit
+# neighbours unless told otherwise
 proc drc_run {how d {kits few}} {
     set nb [expr {$kits eq "few" ? $::kit_few : $kits}]
-    $how make -C $d -j4 drc CELL=$::drc_cell "KIT_NEIGHBOURS=$nb"
+    $how make -C $d -j4 drc-$::drc_cell "KIT_NEIGHBOURS=$nb"
 }
 # the kit-neighbour table of a run: dict "KIT orient side" -> count (KLayout)
 proc kit_table {dir} {
@@ -410,4 +416,255 @@ test drc/kit_neighbour_list {
     if {![catch {kit::neighbours [file join $::T(scratch) unit none.lef]}]} { error "a missing LEF read" }
     if {![catch {kit::neighbours $::kit_lef sky130_fd_sc_hd__fill_1}]} { error "a left-out cell accepted as a neighbour" }
     expect_eq [lmap k [dict get [kit::neighbours $::kit_lef {sky130_fd_sc_hd__inv_1}] in] {lindex $k 0}] sky130_fd_sc_hd__inv_1 "ONLY keeps one"
+}
+
+# ------------------------------------------------------------ the pair harness
+# Every cell beside every cell of the library (scripts/magic/harness_pairs.tcl,
+# judged by scripts/magic/drc_pairs.tcl; make drc-pairs, part of make drc).
+# The end-to-end cases run make drc-pairs: in the project tree for the case
+# c-02 (the test run has built the harness's reports in cells/drc-reports,
+# so make only judges them), in copies for the planted cases.
+source [file join $::T(root) scripts magic drc_pairs.tcl]
+source [file join $::T(root) scripts magic draw_lib.tcl]
+
+# the verdict of a pair run: dict "map"|"magic"|"klayout" -> pass|FAIL
+proc pair_verdict {dir} {
+    set f [file join $dir verdict.txt]
+    if {![file exists $f]} { error "no verdict $f" }
+    set v [dict create]
+    foreach line [split [slurp $f] \n] {
+        if {[regexp {^\s+map\s+(pass|FAIL)} $line -> r]} { dict set v map $r }
+        if {[regexp {^\s+pairs\s+(magic|klayout)\s+(\S+)\s+(pass|FAIL)} $line -> d n r]} { dict set v $d $r }
+    }
+    if {[dict size $v] != 3} { error "verdict $f has [dict size $v] items, want 3:\n[slurp $f]" }
+    return $v
+}
+# pairs.places.txt: {placements errors}; placements a dict "orient left
+# right" -> {magic N klayout M}, errors a list of {deck orient left right
+# side edges count rules}
+proc pair_places {dir} {
+    set f [file join $dir pairs.places.txt]
+    if {![file exists $f]} { error "no placement table $f" }
+    set pl [dict create]; set errs {}
+    foreach line [split [slurp $f] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        switch -- [lindex $line 0] {
+            placement {
+                if {[llength $line] != 8} { error "$f: bad line: $line" }
+                dict set pl [lrange $line 1 3] [lrange $line 4 end]
+            }
+            error {
+                set side [lindex $line 5]
+                if {$side eq "joint"} {
+                    lappend errs [list {*}[lrange $line 1 5] [lindex $line 6] [lindex $line 7] [lindex $line 8]]
+                } else {
+                    lappend errs [list {*}[lrange $line 1 5] - [lindex $line 6] [lindex $line 7]]
+                }
+            }
+            default { error "$f: bad line: $line" }
+        }
+    }
+    return [list $pl $errs]
+}
+# the case's rows: {orient left right items_expected}; the file must be
+# whole: its header, five fields a row, a known orientation, a whole number
+proc c02_rows {} {
+    set f [file join $::T(root) tests fixtures c-02 pairs.csv]
+    set lines [split [string trim [slurp $f]] \n]
+    expect_eq [lindex $lines 0] "left_cell,right_cell,orientation_of_both,items_expected,items_at_c2b3945" "header of $f"
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set v [split [string trim $line] ,]
+        if {[llength $v] != 5} { error "$f: not five fields: $line" }
+        lassign $v a b o want was
+        if {$o ni {R0 MX MY R180}} { error "$f: unknown orientation in: $line" }
+        if {![string is integer -strict $want] || ![string is integer -strict $was]} { error "$f: not a count in: $line" }
+        lappend rows [list $o $a $b $want]
+    }
+    return $rows
+}
+# a pair run in a copy with one planted case: must fail; returns the copy's
+# pair folder
+proc pair_case {name patch} {
+    set d [drc_copy $name $patch]
+    must_fail make -C $d -j2 drc-pairs
+    return [file join $d build pairs drc]
+}
+# the failing placements of a run: sorted list of {deck orient left right side edges}
+proc pair_failing {dir} {
+    lassign [pair_places $dir] pl errs
+    return [lsort [lmap e $errs {lrange $e 0 5}]]
+}
+# every placement not in KEEP has zero errors in both decks
+proc pair_rest_zero {dir keep} {
+    lassign [pair_places $dir] pl errs
+    set n 0
+    dict for {k c} $pl {
+        if {$k in $keep} continue
+        expect_eq $c {magic 0 klayout 0} "errors at $k"
+        incr n
+    }
+    return $n
+}
+
+test drc/pairs_case_c02 {
+    sh make -s -C $::T(root) --no-print-directory -j2 drc-pairs
+    set dir [file join $::T(build) pairs drc]
+    expect_eq [pair_verdict $dir] {map pass magic pass klayout pass} "pair verdict"
+    lassign [pair_places $dir] pl errs
+    set rows [c02_rows]
+    expect_eq [llength $rows] 144 "placements in the case"
+    foreach r $rows {
+        lassign $r o a b want
+        if {![dict exists $pl [list $o $a $b]]} { error "the pair harness has no placement $o $a | $b" }
+        expect_eq [dict get $pl [list $o $a $b]] [list magic $want klayout $want] "errors at $o $a | $b"
+    }
+}
+
+# th12's hvtp reaches its right edge from y 2.77 (tests/cases/drc): only
+# where that edge meets th23cglp's left edge (its lower band, 0.375 um
+# away) does the KLayout item fail, in the four orientations that bring
+# them together; every other placement passes
+test drc/pairs_one_right_edge_fails {
+    set dir [pair_case drc_pairs_right pairs_th12_right_edge.patch]
+    expect_eq [pair_verdict $dir] {map pass magic pass klayout FAIL} "pair verdict"
+    set a brthold__th12_1; set b brthold__th23cglp_1
+    set want {}
+    foreach o {R0 MX} { lappend want [list klayout $o $a $b joint $a.right|$b.left] }
+    foreach o {MY R180} { lappend want [list klayout $o $b $a joint $b.left|$a.right] }
+    expect_eq [pair_failing $dir] [lsort $want] "failing placements"
+    lassign [pair_places $dir] pl errs
+    foreach e $errs {
+        foreach r [split [lindex $e 7] ,] { expect_true {[string match hvtp.* $r]} "an hvtp rule: $e" }
+    }
+    expect_eq [pair_rest_zero $dir {{R0 brthold__th12_1 brthold__th23cglp_1} {MX brthold__th12_1 brthold__th23cglp_1}
+                                    {MY brthold__th23cglp_1 brthold__th12_1} {R180 brthold__th23cglp_1 brthold__th12_1}}] 284 "placements at zero"
+}
+
+# th23ss's hvtp at its left edge from y 2.77: only where that edge meets
+# th23cglp's left edge, one of them mirrored beside the other (MY|R0,
+# R180|MX, either on the left), does the KLayout item fail
+test drc/pairs_one_left_edge_fails {
+    set dir [pair_case drc_pairs_left pairs_th23ss_left_edge.patch]
+    expect_eq [pair_verdict $dir] {map pass magic pass klayout FAIL} "pair verdict"
+    set a brthold__th23ss_1; set b brthold__th23cglp_1
+    set want {}; set keep {}
+    foreach o {MY|R0 R180|MX} {
+        lappend want [list klayout $o $a $b joint $a.left|$b.left] [list klayout $o $b $a joint $b.left|$a.left]
+        lappend keep [list $o $a $b] [list $o $b $a]
+    }
+    expect_eq [pair_failing $dir] [lsort $want] "failing placements"
+    expect_eq [pair_rest_zero $dir $keep] 284 "placements at zero"
+}
+
+# the gate's inputs removed or garbled: the map, both reports, the cell list
+test drc/pairs_gate_inputs_garbled {
+    sh make -s -C $::T(root) --no-print-directory -j2 drc-pairs
+    set src [file join $::T(build) pairs drc]
+    set names [lmap c [split [exec make -s -C $::T(root) --no-print-directory print-cells] " "] {
+        source [file join $::T(root) cells $c cell.tcl]; dict get $cell name }]
+    set dir [file join $::T(scratch) unit pairs_gate]
+    pairs_fresh
+    expect_eq [lindex [br_drc_pairs_gate $dir $names] 0] 1 "the reports as made pass"
+    file delete [file join $dir harness_pairs.map]; pairs_gate_fails $names "no map"
+    pairs_fresh; spit [file join $dir harness_pairs.map] [string map {" 0.000 5.440" " 0.000 5.4z0"} [slurp [file join $dir harness_pairs.map]]]
+    pairs_gate_fails $names "a garbled map line"
+    pairs_fresh; drop_line [file join $dir harness_pairs.map] {^pair MX }; pairs_gate_fails $names "a placement left out of the map"
+    pairs_fresh; set m [slurp [file join $dir harness_pairs.map]]
+    spit [file join $dir harness_pairs.map] "$m[lindex [regexp -inline -line {^pair R0 .*$} $m] 0]\n"
+    pairs_gate_fails $names "a placement twice in the map"
+    pairs_fresh; pairs_gate_fails [lrange $names 1 end] "the harness made for more cells than asked"
+    pairs_fresh; pairs_gate_fails [list {*}$names brthold__nokit_1] "a cell left out of the harness"
+    pairs_fresh; file delete [file join $dir pairs.lyrdb]; pairs_gate_fails $names "no KLayout report" klayout
+    pairs_fresh; truncate [file join $dir pairs.lyrdb]; pairs_gate_fails $names "a truncated KLayout report" klayout
+    pairs_fresh; spit [file join $dir pairs.lyrdb] [string map {harness_pairs harness_tap} [slurp [file join $dir pairs.lyrdb]]]
+    pairs_gate_fails $names "a KLayout report on another harness" klayout
+    pairs_fresh; file delete [file join $dir pairs.magic.rpt]; pairs_gate_fails $names "no Magic report" magic
+    pairs_fresh; drop_line [file join $dir pairs.magic.rpt] {^MAGIC_DRC_COUNT}; pairs_gate_fails $names "an unfinished Magic report" magic
+    pairs_fresh; spit [file join $dir pairs.magic.rpt] [string map {harness_pairs harness_kit} [slurp [file join $dir pairs.magic.rpt]]]
+    pairs_gate_fails $names "a Magic report on another harness" magic
+    # the script itself: a missing folder, no cell named
+    must_fail tclsh [file join $::T(root) scripts magic drc_pairs.tcl] [file join $dir none] brthold__th12_1
+    must_fail tclsh [file join $::T(root) scripts magic drc_pairs.tcl] $dir
+}
+
+# a fresh copy of the pair gate's inputs from SRC in DIR
+proc pairs_fresh {} {
+    upvar #0 src src dir dir
+    file delete -force $dir; file mkdir $dir
+    foreach f {harness_pairs.map pairs.magic.rpt pairs.lyrdb} { file copy [file join $src $f] [file join $dir $f] }
+}
+# the pair gate on DIR must fail, and the items FAILS with it
+proc pairs_gate_fails {names what {fails {map magic klayout}}} {
+    upvar #0 dir dir
+    lassign [br_drc_pairs_gate $dir $names] pass lines
+    expect_eq $pass 0 "$what: gate"
+    foreach k $fails {
+        set n [llength [lsearch -all -regexp $lines "^\\s+(pairs\\s+)?$k\\s.*FAIL"]]
+        if {$n != 1} { error "$what: item $k does not fail:\n[join $lines \n]" }
+    }
+}
+
+# where an error lies: the placement and side, for two unequal placements in
+# both orders of the map
+test drc/pairs_where {
+    set p1 {R0 brthold__th12_1 brthold__th23st_1 0.46 2.76 8.28 0.0 5.44}
+    set p2 {MY|R0 brthold__th23cg_1 brthold__th22st_1 12.42 17.94 20.70 0.0 5.44}
+    set p3 {R180 brthold__th12_1 brthold__th12_1 0.46 2.76 5.06 8.16 13.60}
+    foreach pl [list [list $p1 $p2 $p3] [list $p3 $p2 $p1]] {
+        expect_eq [br_pair_where $pl 2.70 2.72] {R0 brthold__th12_1 brthold__th23st_1 joint} "at the joint"
+        expect_eq [br_pair_where $pl 3.70 2.72] {R0 brthold__th12_1 brthold__th23st_1 joint} "1 um right of the joint"
+        expect_eq [br_pair_where $pl 3.80 2.72] {R0 brthold__th12_1 brthold__th23st_1 right} "inside the right cell"
+        expect_eq [br_pair_where $pl 1.70 2.72] {R0 brthold__th12_1 brthold__th23st_1 left} "inside the left cell"
+        expect_eq [br_pair_where $pl 0.10 2.72] {R0 brthold__th12_1 brthold__th23st_1 left-edge} "at the left tap"
+        expect_eq [br_pair_where $pl 8.50 2.72] {R0 brthold__th12_1 brthold__th23st_1 right-edge} "at the right tap"
+        expect_eq [br_pair_where $pl 17.90 1.0] {MY|R0 brthold__th23cg_1 brthold__th22st_1 joint} "the second placement"
+        expect_eq [br_pair_where $pl 2.76 10.0] {R180 brthold__th12_1 brthold__th12_1 joint} "the row above"
+        expect_eq [br_pair_where $pl 10.30 2.72] {- - - outside} "between placements"
+        expect_eq [br_pair_where $pl 2.76 6.80] {- - - outside} "between rows"
+    }
+    # which edges meet at the joint, as drawn
+    foreach {o want} {R0 a.right|b.left MX a.right|b.left MY a.left|b.right R180 a.left|b.right
+                      R0|MY a.right|b.right MY|R0 a.left|b.left MX|R180 a.right|b.right R180|MX a.left|b.left} {
+        expect_eq [br_pair_edges $o a b] $want "edges in $o"
+    }
+    # the map against the cells asked for
+    set pl {}
+    foreach o $::br_pair_orients { foreach a {x y} { foreach b {x y} { lappend pl [list $o $a $b 0 1 2 0 1] } } }
+    expect_eq [br_pairmap_problems $pl {x y}] {} "a whole map"
+    expect_eq [br_pairmap_problems [lrange $pl 1 end] {x y}] [list "placement missing: R0 x x"] "one left out"
+    expect_eq [br_pairmap_problems [list {*}$pl [lindex $pl 0]] {x y}] [list "placement 2 times: R0 x x"] "one twice"
+    expect_true {[llength [br_pairmap_problems $pl {x}]] == 24} "placements not asked for"
+}
+
+# the hvtp edge convention (scripts/magic/draw_lib.tcl) on rectangles: each
+# state on each side, and the limits of each band just past and just inside
+test drc/hvtp_edge_states {
+    set W 3.0
+    foreach {rects left right} {
+        {}                                           none  none
+        {{0.38 2.72 2.62 4.19}}                      none  none
+        {{0 1.25 3.0 4.19}}                          both  both
+        {{0 1.25 0.38 4.19} {0 2.72 2.62 4.19}}      both  none
+        {{0 2.775 3.0 4.19}}                         upper upper
+        {{0 1.25 2.62 2.395}}                        lower none
+        {{0.38 1.25 3.0 2.395} {1.0 2.775 2.0 4.19}} none  lower
+        {{0 2.775 1.58 4.19} {0.22 2.775 1.58 3.555}} upper none
+    } {
+        expect_eq [lindex [hvtp_edge_state $rects $W left] 0] $left "left edge of $rects"
+        expect_eq [lindex [hvtp_edge_state $rects $W right] 0] $right "right edge of $rects"
+    }
+    foreach {rects side} {
+        {{0.375 2.72 2.62 4.19}}                  left
+        {{0.38 2.72 2.625 4.19}}                  right
+        {{0 2.72 3.0 4.19}}                       left
+        {{0 1.25 3.0 2.72}}                       right
+        {{0 2.77 3.0 4.19}}                       left
+        {{0 1.25 3.0 2.40}}                       right
+        {{0 1.25 0.37 4.19} {0 2.72 2.62 4.19}}   left
+        {{0 2.775 1.58 4.19} {0 1.25 0.38 2.0}}   left
+        {{0 2.775 1.58 4.19} {0.22 2.60 1.58 3.5}} left
+    } {
+        expect_eq [lindex [hvtp_edge_state $rects $W $side] 0] bad "$side edge of $rects"
+    }
 }

@@ -2,6 +2,9 @@
 #   env BR_ROOT BR_CELL BR_OUT [BR_MAG]
 #       BR_DRC_TARGET   optional: a .mag to check (a harness); default the cell
 #       BR_DRC_REPORT   report file to write
+# BR_CELL may be empty when BR_DRC_TARGET names a harness of the library (the
+# pair harness, scripts/magic/harness_pairs.tcl); the report then names the
+# library for the cell.
 # The target is flattened first (the kit tap cells' own shapes included), so
 # errors inside instances count as well as those between them.  The report
 # holds one line per error,
@@ -12,7 +15,14 @@
 # cell has no taps, so it shows those errors: the gate checks harnesses.
 source [file join $::env(BR_ROOT) scripts magic lib.tcl]
 br::main {
-    set name [br::open_cell]
+    if {[info exists ::env(BR_CELL)] && $::env(BR_CELL) ne ""} {
+        set name [br::open_cell]
+    } else {
+        if {![info exists ::env(BR_DRC_TARGET)] || $::env(BR_DRC_TARGET) eq ""} {
+            br::fail "neither BR_CELL nor BR_DRC_TARGET is set"
+        }
+        set name "(library)"
+    }
     set report [br::env BR_DRC_REPORT]
     file mkdir [file dirname $report]
     file delete -force $report

@@ -43,23 +43,29 @@ proc br::main {body} {
 set ::br::root [br::env BR_ROOT]
 source [file join $::br::root scripts magic magcheck.tcl]
 
-# The cell's definition (sets ::cell) and its name.
-proc br::definition {} {
-    set def [file join $::br::root cells [br::env BR_CELL] cell.tcl]
+# The definition of cell KEY (a folder under cells/; default BR_CELL): sources
+# it at global level (sets ::cell) and returns its path.
+proc br::definition {{key ""}} {
+    if {$key eq ""} { set key [br::env BR_CELL] }
+    set def [file join $::br::root cells $key cell.tcl]
     if {![file exists $def]} { br::fail "no definition $def" }
     uplevel #0 [list source $def]
     return $def
 }
 
-# Check and load the cell's .mag; returns the cell name.  Fails on a missing
-# or damaged file and on ports that differ from the definition.
-proc br::open_cell {} {
-    set def [br::definition]
+# Check and load the .mag of cell KEY (default BR_CELL; BR_MAG, when set,
+# names the .mag to read for that default cell only); returns the cell name
+# and leaves the path of the .mag in ::br::mag.  Fails on a missing or
+# damaged file and on ports that differ from the definition.
+proc br::open_cell {{key ""}} {
+    set own [expr {$key eq ""}]
+    if {$own} { set key [br::env BR_CELL] }
+    set def [br::definition $key]
     set name [dict get $::cell name]
-    if {[info exists ::env(BR_MAG)] && $::env(BR_MAG) ne ""} {
+    if {$own && [info exists ::env(BR_MAG)] && $::env(BR_MAG) ne ""} {
         set mag $::env(BR_MAG)
     } else {
-        set mag [file join $::br::root cells [br::env BR_CELL] $name.mag]
+        set mag [file join $::br::root cells $key $name.mag]
     }
     set probs [br_magfile_problems $mag]
     if {[llength $probs]} { br::fail "$mag: [join $probs {; }]" }
@@ -67,7 +73,8 @@ proc br::open_cell {} {
     if {[llength $probs]} { br::fail "$mag: [join $probs {; }]" }
     if {[file rootname [file tail $mag]] ne $name} { br::fail "$mag is not named $name.mag" }
     load [file rootname $mag]
-    if {[cellname list self] ne $name} { br::fail "loaded [cellname list self], want $name" }
+    # (after a second load, `cellname list self` can still name the first cell)
+    if {[cellname list window] ne $name} { br::fail "loaded [cellname list window], want $name" }
     select top cell
     if {[catch {property FIXED_BBOX} bb] || [llength $bb] != 4} { br::fail "$name has no FIXED_BBOX" }
     set ::br::mag $mag
