@@ -557,6 +557,23 @@ test drc/pairs_one_left_edge_fails {
     expect_eq [pair_rest_zero $dir $keep] 284 "placements at zero"
 }
 
+# a fresh copy of the pair gate's inputs from SRC in DIR
+proc pairs_fresh {} {
+    upvar #0 src src dir dir
+    file delete -force $dir; file mkdir $dir
+    foreach f {harness_pairs.map pairs.magic.rpt pairs.lyrdb} { file copy [file join $src $f] [file join $dir $f] }
+}
+# the pair gate on DIR must fail, and the items FAILS with it
+proc pairs_gate_fails {names what {fails {map magic klayout}}} {
+    upvar #0 dir dir
+    lassign [br_drc_pairs_gate $dir $names] pass lines
+    expect_eq $pass 0 "$what: gate"
+    foreach k $fails {
+        set n [llength [lsearch -all -regexp $lines "^\\s+(pairs\\s+)?$k\\s.*FAIL"]]
+        if {$n != 1} { error "$what: item $k does not fail:\n[join $lines \n]" }
+    }
+}
+
 # the gate's inputs removed or garbled: the map, both reports, the cell list
 test drc/pairs_gate_inputs_garbled {
     sh make -s -C $::T(root) --no-print-directory -j2 drc-pairs
@@ -586,23 +603,6 @@ test drc/pairs_gate_inputs_garbled {
     # the script itself: a missing folder, no cell named
     must_fail tclsh [file join $::T(root) scripts magic drc_pairs.tcl] [file join $dir none] brthold__th12_1
     must_fail tclsh [file join $::T(root) scripts magic drc_pairs.tcl] $dir
-}
-
-# a fresh copy of the pair gate's inputs from SRC in DIR
-proc pairs_fresh {} {
-    upvar #0 src src dir dir
-    file delete -force $dir; file mkdir $dir
-    foreach f {harness_pairs.map pairs.magic.rpt pairs.lyrdb} { file copy [file join $src $f] [file join $dir $f] }
-}
-# the pair gate on DIR must fail, and the items FAILS with it
-proc pairs_gate_fails {names what {fails {map magic klayout}}} {
-    upvar #0 dir dir
-    lassign [br_drc_pairs_gate $dir $names] pass lines
-    expect_eq $pass 0 "$what: gate"
-    foreach k $fails {
-        set n [llength [lsearch -all -regexp $lines "^\\s+(pairs\\s+)?$k\\s.*FAIL"]]
-        if {$n != 1} { error "$what: item $k does not fail:\n[join $lines \n]" }
-    }
 }
 
 # where an error lies: the placement and side, for two unequal placements in
