@@ -7,7 +7,8 @@
 # It holds what every double-height cell draws alike: the unit helpers, the
 # scratch cell and its save (name, height and site from the cell's
 # cell.tcl), the wells, the supply rails (li1, met1 and their mcons), the
-# ports and supply labels, and the LEF and mask-hint properties.  What a cell draws
+# ports and supply labels, the hvtp edge convention and its check, and the
+# LEF and mask-hint properties.  What a cell draws
 # for itself (device columns, diffusion, poly, contacts, routing, signal
 # labels) stays in its draw.tcl.  The flow reads only the .mag files the
 # scripts write.
@@ -176,7 +177,10 @@ proc supply_labels {{vpbx 0.145}} {
 # none nor both fits there).  Upper and lower assume a neighbour in both
 # rows, as a filled row has (every kit cell, tap and filler draws hvtp
 # across its row): beside a kit cell in the other row alone with nothing
-# in this one, the kit's band would meet them within 0.38 um.
+# in this one, the kit's band would meet them within 0.38 um.  The DRC
+# gate checks the result on the GDS: every cell beside every cell of the
+# library in the pair harness (scripts/magic/harness_pairs.tcl) and beside
+# every kit logic cell in the kit-neighbour harness.
 #
 # hvtp never comes within 0.18 um of a standard-threshold pfet gate (the
 # design rules' hvtp.4; the kit's KLayout deck does not check it, and
