@@ -54,14 +54,34 @@ input of `th23ss` have met1 shapes as well (the LEF files list them). Sizes are 
 
 Every cell abuts every logic cell of `sky130_fd_sc_hd`, on either side, in
 either row, either way round (the DRC gate's kit-neighbour harness, below).
-The edges follow the kit's convention: implant bands across the whole cell
-(and hvtp bands, except in `th23ss`, whose only hvt device is the keeper
-pfet: its hvtp covers x 0..1.58 of the top row's pfets and reaches the left
-edge), and the nitride poly cut (npc) drawn to both side edges in each
+The edges follow the kit's convention: implant bands (nsdm, psdm) across the
+whole cell, and the nitride poly cut (npc) drawn to both side edges in each
 row's poly-contact band (y 0.975..1.345, mirrored 4.095..4.465 in the top
 row), where every kit cell that draws npc at its edge has it too; every
 other npc shape stays 0.27 um or more inside the side edges
-(`draw_props` in `scripts/magic/draw_lib.tcl`). The kit's own cells do not
+(`draw_props` in `scripts/magic/draw_lib.tcl`). The high-Vt implant (hvtp)
+follows one edge convention of its own (`scripts/magic/draw_lib.tcl`,
+checked when a cell is drawn): within 0.38 um of each side edge (hvtp.2) a
+cell's hvtp is *none* (it stays 0.38 um or more inside the edge), *both* (one
+rectangle over both rows' pfets, y 1.25..4.19, to the edge, as in the kit's
+double-height level shifters), *upper* (y 2.775..4.19 to the edge, nothing
+lower) or *lower* (y 1.25..2.395, nothing higher), and never the kit's band
+of one row alone: two of those from two cells, one in each row, touch at a
+corner on the middle rail and break hvtp.1 and hvtp.2 of the kit's KLayout
+deck, which Magic's `drc(full)` does not see. Up to commit c2b3945 four cells
+drew the upper row's band and two the lower row's, and 16 of the 36 ordered
+pairs broke the deck side by side (the case c-02). Any two of the four
+states meet cleanly in any orientation (upper against lower at 0.38 um, the
+rule); beside a kit cell, which draws hvtp across its row in every row it
+stands in, taps and fillers included, all four pass. Upper and lower are
+used only where an hvt pfet in one row and a standard pfet in the other
+stand within 0.56 um of the same edge, so that neither none nor both fits:
+the left edges of `th23cglp` (lower), `th23ss` and `th23st` (upper).
+`th22st` is *both* at its left edge, every other edge is *none*. hvtp keeps
+0.18 um from every standard pfet gate (the design rules' hvtp.4; neither
+deck checks it against mask hints, the draw step does): no device changed
+its threshold flavour (the devices-only netlists are the same before and
+after the redraw). The kit's own cells do not
 all agree: `o32ai_2` draws its band 0.005 um past its right edge, and
 `conb_1` keeps npc 0.255 um inside its edges below and above the band, so a
 cell's npc may neither stop short of the edge in the band nor reach the edge
@@ -126,7 +146,7 @@ cell, by default every cell of `CELLS`.
 
 | target | what it checks |
 |---|---|
-| `make drc` | Magic `drc(full)` and the kit's KLayout deck (`sky130A_mr.drc`, front-end, back-end and off-grid rules switched on) report zero on three harnesses: the cell between the kit's tap cells in both rows; an abutment array of 3 columns x 2 double rows with mirrored and flipped neighbours; and the kit-neighbour harness (below). Then the rail check (the two VGND rails are one net inside the cell) |
+| `make drc` | Magic `drc(full)` and the kit's KLayout deck (`sky130A_mr.drc`, front-end, back-end and off-grid rules switched on) report zero on three harnesses of each cell: the cell between the kit's tap cells in both rows; an abutment array of 3 columns x 2 double rows with mirrored and flipped neighbours; and the kit-neighbour harness (below); then the rail check (the two VGND rails are one net inside the cell). And on one harness of the library, the pair harness (below): every cell beside every cell. `make drc` passes only when every cell's verdict (`build/cells/<c>/drc/verdict.txt`) and the pair verdict (`build/pairs/drc/verdict.txt`) pass; `make drc CELL=c` judges c's own harnesses and the pair harness of the whole library; `make drc-pairs` the pair harness alone |
 | `make lvs` | Netgen against the hand schematic with the kit's set-up, once as set up and once with parallel merging off; "Circuits match uniquely", no property errors, empty JSON lists, and the same port order on both `.subckt` lines as the definition |
 | `make lefcheck` | the committed LEF equals the regenerated one (white space only normalised), and every pin rectangle lies on a shape of its own net in the GDS |
 | `make xor` | KLayout XOR of diffusion, poly and met1 against every `sky130_fd_sc_hd` cell, in all 8 orientations, whole cell and each row: no kit cell is equal |
@@ -201,6 +221,52 @@ still in) took 17 s to write, Magic `drc(full)` 63 s and the KLayout deck
 `make -j12 drc` over the six cells took 3 to 4 minutes, and in the test run
 at commit 3a72c51 (the other three lanes running beside it) building and
 checking every harness of every cell (`cells/drc-reports`) took 265 s.
+
+The pair harness (`scripts/magic/harness_pairs.tcl`, written to
+`build/pairs/drc/harness_pairs.gds`, judged by `scripts/magic/drc_pairs.tcl`)
+places every ordered pair of the cells of `CELLS` side by side, the left
+cell's right edge on the right cell's left edge, in eight orientations: both
+R0, MX, MY or R180, and one mirrored beside the other upright in the same
+row (R0|MY, MY|R0, MX|R180, R180|MX: OpenROAD's `optimize_mirroring`, which
+the flow's detailed placement runs, makes those, and there left edge meets
+left edge, or right meets right). Each placement stands between kit tap
+cells in both rows, so the harness is tap-legal and both decks check the
+same layout: 288 placements for the six cells, 449.42 x 62.56 um. The gate
+fails unless the placement map holds every ordered pair of the cells in
+every orientation, once, and nothing else, and both decks report zero; for
+each error it names the placement (orientation, left and right cell), the
+side (the joint, a cell's outer edge beside the tap, or inside a cell) and
+at the joint the two cell edges that meet there
+(`build/pairs/drc/pairs.places.txt` lists every placement with both decks'
+counts). A new cell joins by its name in `CELLS`, with no new code. On the
+cells of c2b3945 the harness gave 448 KLayout items (all hvtp.1 and hvtp.2)
+in 112 of the 288 placements (in the 144 same-orientation ones exactly the
+224 items in 56 placements of the case c-02, placement for placement), and
+zero in Magic; after the redraw, zero in both (`make drc-pairs` on branch
+i14 at its commits 0738eb1 and eb1280a, 2026-12-18). `make -j2 drc-pairs`
+from nothing took 10.5 s (2026-12-18 08:56 UTC, commit 22d77af).
+
+The kit-neighbour harness cannot find this fault: every cell of
+`sky130_fd_sc_hd`, taps and fillers included, draws hvtp across its whole
+width in its row, and the harness stands the same kit cell in both rows of
+the double row, so at the meeting edge the kit side shows hvtp over both
+rows' pfets, into which a one-row band of ours merges. Only two cells of
+this library, each with hvtp at the edge in one row, meet at a corner. The
+case c-02 (`tests/fixtures/c-02/pairs.csv`, copied from the issue's case):
+`drc/pairs_case_c02` checks that the pair harness holds each of its 144
+placements and that each gives its `items_expected` (0) in both decks.
+Planted cases in `tests/cases/drc/`: `pairs_th12_right_edge.patch` (hvtp at
+th12's right edge from y 2.77, 0.375 um from th23cglp's lower band) must
+fail the pair gate's KLayout item at th12.right|th23cglp.left only while
+the other 284 placements give zero; `pairs_th23ss_left_edge.patch` (hvtp at
+th23ss's left edge from y 2.77) at th23ss.left|th23cglp.left only (MY|R0
+and R180|MX). Both planted cells pass their own tap, array and kit-neighbour
+items with all 408 kit neighbours. The gate's inputs removed or garbled (map
+missing, a map line garbled, a placement left out or doubled, the harness
+made for other cells, either report missing, cut or for another harness)
+must fail it. The clean library holds the just-inside case of both: th23cglp's
+lower band and the upper bands of th23ss and th23st meet at exactly 0.38 um
+in the mixed orientations and pass.
 
 The faults made from each cell's own sources (`scripts/faults/`, `make
 faults CELL=c` writes them to `build/faults/<c>/`, `make faults-run` applies

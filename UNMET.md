@@ -17,6 +17,8 @@ when all are built and met; no release is cut while it holds a row.
 - Swap the inputs of a weighted TH34w2, LVS must fail: TH34w2 does not exist yet.
 
 ## Finds not fixed yet
+- Two different cells of this library one above the other (sharing a VGND rail, in neighbouring double rows) are checked by no DRC harness: the array harness stacks copies of one cell, the kit-neighbour harness puts kit rows above and below, and the pair harness places cells side by side only (found while mending issue 14).
+- The *upper* and *lower* hvtp edges (left edges of th23cglp, th23ss, th23st) assume a neighbour in both rows, as a filled row has: a kit cell in the other row alone, with an empty site beside the edge in this row, would stand 0.055 or 0.325 um from them (hvtp.2). Every kit cell, tap and filler draws hvtp across its row, so a block checked after filler insertion does not show it; a block checked before filling could. Moving one of the two pfets at each of those edges about 0.15 um inward would let the edge take *both* or *none*, at the cost of changing the devices' places and the extracted netlists (issue 14).
 - The specification's absolute terms have no just-past case on the real Liberty gate: 2 ps for delays and transitions, and the separate bench's 0.5 fJ for internal energy. Every delay, transition and energy the separate bench measures lies above the value where that term would be the larger (40 ps; 5 fJ for energy): the three cases `liberty/limit/*-abs-term` stay in as listed misses. These terms are tested only on the check's procedure (`lg::row`) and by the tie of `spec(lib_resim_abs)` to the specification's 2 ps (issue 18).
 - The block's functional check samples settled outputs at clock edges with unit-delay models: faults of completion that show only between edges (a glitch or an early `ko`) are seen only as those models order events, and a step that moves `ki` and a bit's inputs in opposite directions at once is not tried (the testbench refuses it; the register's behaviour under that race is not checked). Found while mending issue 17.
 - The complex-gate rival drawn at its sweep's point is not faster than its first draft: `brthold__th23cg_1` with its reset stack folded into two stacks of 0.54 um (the sweep's p4, 364.2 ps predicted at tt) measures 374.6 ps worst stage delay at tt on its R+C netlist (`make study` in the test run at 4e81210) against 371.0 ps for the first draft (reset stack 1.0 um unfolded; `make study` in the test run at b64ecb6), and 386.8 against 381.7 ps on the netlist that keeps supply resistance (`make size-local` on each, 2026-12-17, the first draft's in a build folder of its own). The sweep resizes the first draft's extraction with its wires as drawn, so it does not see the fold's longer input and ZB wires (C +0.73 fF, B +0.51 fF, ZB +0.34 fF in a C-only Magic extraction of both layouts). The local check after extraction passes (no step better by more than 2 %); a sweep on the redrawn layout, which would see the fold's wires, was not run. Every figure of this row came from netlists that counted wire capacitance twice, with a capacitor load (before commit 51124f6); the first draft was not measured again on the netlists and load of today.
