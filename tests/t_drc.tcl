@@ -167,22 +167,40 @@ test drc/kit_gap_below_rule_fails {
     foreach k $::kit_few { foreach o {normal mirrored} { lappend want [list $k $o left] } }
     expect_eq [lsort [dict keys $tab]] [lsort $want] "kit neighbours with npc.2"
 }
-# the same at exactly npc.2: beside every kit neighbour that draws its npc to
-# its edge and not past it (all but o32ai_2), the gate passes
-test drc/kit_gap_at_rule_passes {
-    set d [drc_copy drc_kit_at kit_npc_gap_at_rule.patch]
-    set nb {}
-    foreach k [dict get [kit::neighbours $::kit_lef] in] {
-        if {[lindex $k 0] ne "sky130_fd_sc_hd__o32ai_2"} { lappend nb [lindex $k 0] }
-    }
-    drc_run sh $d $nb
-    expect_items $d $::allpass
-}
-# the same beside every kit neighbour: only the mirrored o32ai_2, on the
-# cell's right, fails (its npc runs 0.005 um past its edge)
-test drc/kit_one_neighbour_one_side_fails {
+# the same at exactly npc.2, beside every kit neighbour (one run of the gate
+# on a copy, read by the two tests below; before, each test ran the whole
+# kit-neighbour harness of its own)
+proc kit_at_rule_run {} {
+    if {[info exists ::kit_at_rule_dir]} { return $::kit_at_rule_dir }
     set d [drc_copy drc_kit_one kit_npc_gap_at_rule.patch]
     drc_run must_fail $d [lmap k [dict get [kit::neighbours $::kit_lef] in] {lindex $k 0}]
+    set ::kit_at_rule_dir $d
+    return $d
+}
+# beside every kit neighbour that draws its npc to its edge and not past it
+# (all but o32ai_2) no item in either deck: the tap and array harnesses and
+# Magic's kit harness pass, and the only kit neighbour with a KLayout item is
+# o32ai_2 (the gate's table lists every neighbour and side with an item, both
+# decks)
+test drc/kit_gap_at_rule_passes {
+    set d [kit_at_rule_run]
+    set v [drc_verdict $d]
+    foreach k {{tap magic} {tap klayout} {array magic} {array klayout} {kit magic}} {
+        expect_eq [dict get $v $k] pass "verdict item ($k)"
+    }
+    set f [file join $d build cells $::drc_cell drc kit.neighbours.txt]
+    set fh [open $f]; set t [read $fh]; close $fh
+    set others {}
+    foreach line [split $t \n] {
+        if {[llength $line] == 5 && [lindex $line 0] in {magic klayout} && [lindex $line 1] ne "sky130_fd_sc_hd__o32ai_2"} { lappend others $line }
+    }
+    if {![regexp -line {^# magic: 0 errors, [1-9][0-9]* kit neighbour places} $t]} { error "the table's Magic line: $t" }
+    expect_eq $others {} "kit neighbours other than o32ai_2 with an item"
+}
+# only the mirrored o32ai_2, on the cell's right, fails (its npc runs
+# 0.005 um past its edge)
+test drc/kit_one_neighbour_one_side_fails {
+    set d [kit_at_rule_run]
     expect_items $d [items_failing {kit klayout}]
     expect_eq [dict keys [kit_table $d]] {{sky130_fd_sc_hd__o32ai_2 mirrored left}} "the one failing neighbour and side"
 }

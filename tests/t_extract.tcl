@@ -10,7 +10,6 @@
 #     limit on each side and term, and the rebuild on damaged inputs;
 #   - a planted bug: the extraction writing Magic's own R+C output.
 source [file join $::T(root) scripts lib rccap.tcl]
-source [file join $::T(root) spec values.tcl]
 namespace eval ::tx {}
 set ::tx::cells [split [exec make -s -C $::T(root) --no-print-directory print-cells] " "]
 
@@ -49,7 +48,7 @@ proc ::tx::net_totals {file} {
     return $tot
 }
 proc ::tx::within {got want} {
-    expr {abs($got - $want) <= max($::spec(rc_cap_rel) * abs($want), $::spec(rc_cap_abs))}
+    expr {abs($got - $want) <= max($::rccap::spec(rc_cap_rel) * abs($want), $::rccap::spec(rc_cap_abs))}
 }
 
 # every net of every cell (internal nets too)

@@ -627,7 +627,7 @@ test liberty/gate {
     # the extracted netlists (the layout area's target; made or brought up to date)
     foreach c $::tlib::cells { sh make -C $::T(root) --no-print-directory extract CELL=$c }
     set t0 [clock seconds]
-    set out [sh make -C $::T(root) --no-print-directory liberty]
+    set out [sh make -C $::T(root) --no-print-directory liberty LIB_JOBS=[::T::jobs]]
     ::tlib::expect_fails $out {}
     set n [expr {6*[llength $::tlib::cells]}]
     expect_true {[regexp "liberty gate: $n checks, 0 failed" $out]} "results line ($n checks for $::tlib::cells)"

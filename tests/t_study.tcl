@@ -270,7 +270,7 @@ proc sc::integral {data col t0 t1} {
     return $s
 }
 
-# Run the independent decks of several cells/corners, two at a time.
+# Run the independent decks of several cells/corners, [::T::jobs] at a time.
 # jobs: list of {cell corner}; returns a dict key -> figures.
 proc sc::run_all {jobs pdkpath} {
     set running 0; set pend {}
@@ -288,7 +288,7 @@ proc sc::run_all {jobs pdkpath} {
     set rd [file join $::T(root) scripts study rundeck.tcl]
     set ::sc::running 0; set ::sc::errs {}
     foreach p $pend {
-        while {$::sc::running >= 2} { vwait ::sc::running }
+        while {$::sc::running >= [::T::jobs]} { vwait ::sc::running }
         lassign $p cell corner d dir nm
         set ch [open "|[list [info nameofexecutable] $rd $dir $nm] 2>@1" r]
         fconfigure $ch -blocking 0
@@ -604,7 +604,7 @@ proc sc::hs_figures {cell d dir} {
     }
     return $out
 }
-# run the independent hold strength decks, two at a time; jobs {cell corner kit}
+# run the independent hold strength decks, [::T::jobs] at a time; jobs {cell corner kit}
 proc sc::hs_run_all {jobs} {
     set pend {}
     foreach j $jobs {
@@ -618,7 +618,7 @@ proc sc::hs_run_all {jobs} {
     set rd [file join $::T(root) scripts study rundeck.tcl]
     set ::sc::running 0; set ::sc::errs {}
     foreach p $pend {
-        while {$::sc::running >= 2} { vwait ::sc::running }
+        while {$::sc::running >= [::T::jobs]} { vwait ::sc::running }
         lassign $p cell corner d dir
         set ch [open "|[list [info nameofexecutable] $rd $dir hs] 2>@1" r]
         fconfigure $ch -blocking 0
@@ -1175,7 +1175,7 @@ set ::sc::report [file join $::sc::out report study.txt]
 test study/make-study-runs {
     if {![llength $::sc::cells]} { error "make print-cells names no cell" }
     file delete -force $::sc::runout $::sc::report
-    sh make -C $::T(root) --no-print-directory study STUDY_OUT=$::sc::runout STUDY_REPORT=$::sc::report
+    sh make -C $::T(root) --no-print-directory study STUDY_OUT=$::sc::runout STUDY_REPORT=$::sc::report STUDY_JOBS=[::T::jobs]
     set want study.txt
     foreach key [concat $::sc::cells maj3 $::sc::kitkeys] {
         foreach corner [study::spec study_corners] { lappend want ${key}_$corner.dict }
@@ -2095,7 +2095,7 @@ proc size_local_run {key} {
     set rep [file join $sc::out local $key.local.txt]
     file delete -force $rep
     catch {exec -ignorestderr make -C $::T(root) --no-print-directory size-local CELL=$key \
-        SIZE_LOCAL_REPORT=$rep SIZE_JOBS=2 2>@1} out
+        SIZE_LOCAL_REPORT=$rep SIZE_JOBS=[::T::jobs] 2>@1} out
     set ::size_local_out($key) $out
     return $out
 }

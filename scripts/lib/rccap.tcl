@@ -31,6 +31,9 @@
 # substrate and each other net as that extraction splits it.
 namespace eval rccap {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    # declared here: without it, `set spec(...)` in the file would write a
+    # global array spec where one exists, not this namespace's
+    variable spec
     source [file join $root spec values.tcl]
 }
 

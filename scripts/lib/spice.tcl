@@ -11,6 +11,9 @@
 # the ngspice/ one); its path comes from $PDK_ROOT and the PDK name.
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    # declared here: without it, `set spec(...)` in the file would write a
+    # global array spec where one exists, not this namespace's
+    variable spec
     source [file join $root spec values.tcl]
 }
 

@@ -109,6 +109,13 @@ proc must_fail {args} {
     return $out
 }
 
+# How many jobs a test runs at once: $JOBS where set, else the machine's
+# cores (nproc). The runners cap it at the runs they have.
+proc ::T::jobs {} {
+    if {[info exists ::env(JOBS)] && [string is integer -strict $::env(JOBS)] && $::env(JOBS) > 0} { return $::env(JOBS) }
+    return [exec nproc]
+}
+
 proc tree_copy {name} {
     set dst [file join $::T(scratch) copies $name]
     file delete -force $dst
