@@ -7,8 +7,13 @@
 #           characterisation)
 #   lane 3  the routed block, the flow drop-in (OpenROAD-flow-scripts), SDC,
 #           the cells' pin access
-#   lane 4  the study table and the sizing sweep, the supply-resistance
-#           extraction
+#   lane 4  the study table (the tests of t_study named study/*), the
+#           supply-resistance extraction
+#   lane 5  the sizing sweep and the local checks after extraction (the
+#           tests of t_study named size/*): apart from lane 4, which was the
+#           long pole of the run with them (36 of its 36 minutes on 8 cores)
+# A lane entry FILE:GLOB runs only the tests of FILE whose names match GLOB
+# (the file's own set-up code runs in each lane that names it).
 #   tclsh tests/run.tcl                     all lanes, at once
 #   tclsh tests/run.tcl -serial             all files, one after another
 #   tclsh tests/run.tcl ?-only GLOB? FILE.. these files, in this process
@@ -19,7 +24,8 @@ set lanes {
     {t_cell t_extract t_cells t_drc t_lvs t_lef t_xor t_sim}
     {t_liberty t_faults}
     {t_block t_orfs t_spec t_pins}
-    {t_study t_supply}
+    {t_study:study/* t_supply}
+    {t_study:size/*}
 }
 set files {}; set result {}; set serial 0
 for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -33,7 +39,13 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 }
 
 proc run_files {files} {
+    set only0 $::T(only)
     foreach f $files {
+        set ::T(only) $only0
+        if {[regexp {^([^:]+):(.+)$} $f -> f glob]} {
+            if {$only0 ne ""} { error "a lane entry with a test glob ($f:$glob) and -only at once" }
+            set ::T(only) $glob
+        }
         set path [file join $::T(root) tests $f.tcl]
         puts "== $f"
         if {![file exists $path]} {
@@ -41,9 +53,11 @@ proc run_files {files} {
             continue
         }
         if {[catch {uplevel #0 [list source $path]} err]} {
+            set ::T(only) $only0
             test $f/loads [list error "tests/$f.tcl did not load: $err"]
         }
     }
+    set ::T(only) $only0
 }
 
 proc write_result {path} {

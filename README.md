@@ -24,6 +24,38 @@ Debian packages the project uses when they are missing):
 `.ci/run` calls `make test` with an empty HOME, prints the unmet list
 (`UNMET.md`) first, and stops the run at the specification's 60 minutes.
 
+### What CI costs, and on what machine it fits
+
+`make test` builds every cell's views, then runs the test files in five
+lanes at once (`tests/run.tcl`: the cells' gates; the Liberty gate and the
+faults made from each cell's sources; the block, the flow drop-in, the spec
+ties and pin access; the study; the sizing and local checks), and inside a
+lane each pool of tool runs takes as many jobs as the machine has cores
+(`JOBS`, else `nproc`). Every test prints its wall time and its CPU time
+(its own and that of the commands it waited for). @CIRUNS@
+
+CI does **not** end within the specification's 60 minutes on a machine of
+2 cores, the smallest of this project's kind: the tests need about 160
+CPU-minutes, so two cores busy all the time would take 80 minutes. It fits
+on a machine of 8 cores, the kind of machine this session had and CI ran
+on. The CPU goes where the checks are: the DRC harnesses of every cell
+beside all 408 kit logic cells in both decks (`cells/drc-reports`, 1430 s
+of CPU in the run at d500f38) and the DRC fault cases on copies (800 s);
+the study and its separate bench (1155 s and 848 s, the hold strength's
+separate bench 306 s); the local check after extraction on three rivals
+(about 340 s each); the Liberty gate's fresh characterisation and separate
+bench (842 s); the simulation gate on every cell at five corners (850 s with
+its fault cases); the flow drop-in's two runs of OpenROAD-flow-scripts (526
+s). No check was dropped, sampled or skipped to save time. What was cut is
+work whose result no verdict read: the local check ran the simulation gate
+(five corners and two 5 ms holds) on every step of every device group,
+though its verdict needs the gate only on the drawn point and on a step
+better than the limit (now it runs there alone, after the delays are known;
+the report says "not run (not needed...)" for the others); two DRC fault
+cases each built and checked the whole kit-neighbour harness where one run
+answers both; and the sizing tests moved to a lane of their own, beside the
+study instead of after it. This is on the unmet list.
+
 ## What is here
 
 | path | what |
@@ -134,7 +166,16 @@ capacitance within 10 % of the case's, the comparison just past and just
 inside each side and term of its limit, and a planted bug (Magic's own R+C
 output written as it is) that must fail. The same procedure makes the kit
 cells' extractions of the study (`make kit-extract`) and the netlists that
-keep supply resistance (`make extract-supply`). Each hysteresis gate is written with its output fed
+keep supply resistance (`make extract-supply`).
+
+The Liberty file was characterised again from these netlists (`make
+liberty-commit`, 2026-12-18 08:11 to 08:31 UTC, working tree of commit
+51124f6; committed at d500f38). Its input capacitances now lie within -0.8
+to +4.2 % of the case c-01's figures (they were +6 to +31 % above them), and
+against the figures the issue's separate re-simulation gave on netlists with
+the right totals: `brthold__th23cglp_1` cell_rise A->Z at 0.01 ns and 0.5
+fF is 0.2458 ns in the file against 0.2445 ns (+0.6 %; it was 0.2671, +9
+%), rise_transition 0.1431 ns against 0.1436 ns (-0.3 %; it was +23 %). Each hysteresis gate is written with its output fed
 back in its `function` (for example `(A&B)|(A&C)|(B&C)|(Z&(A|B|C))`) and
 `dont_use : true`: a block instances the cells by name. TH34w2 and the other
 weighted gates are on the unmet list.
@@ -502,6 +543,17 @@ local checks of the cells as drawn (`reports/sizing/<rival>.local.txt`):
 | `th23ss` | p140 with set 0.54 and out p 2 x 0.60 standard vt (below); reset 3 stacks x 0.79; 11 sites (5.06 um) | 383.9 (23:24 UTC) | out n 0.42 -> 0.48, -0.61 % | PASS |
 | `th23cg` | reset 2 stacks x 0.54 with their own inner nodes; 12 sites (5.52 um) | 386.8 (23:26 UTC) | out p 1.0 -> 1.08, -0.11 % | PASS |
 
+Those figures came from netlists that counted wire capacitance twice, with a
+capacitor load (2026-12-17). The same local checks on the netlists and load
+of today (the R+C netlist with supply resistance now carries the C-only
+extraction's capacitance; Z drives four kit `inv_1` inputs), in the test
+run of a fresh clone at commit d500f38 (2026-12-18, 09:27 to 09:32 UTC,
+size/local-check-passes/<rival>): th23st drawn 401.3 ps, its best step out
+p 0.54 -> 0.60 at +0.93 % (every step slower); th23ss 366.9 ps, out n
+0.42 -> 0.48 at +0.20 %; th23cg 364.0 ps, reset p 0.54 -> 0.60 at -0.35 %:
+PASS on all three. The committed `reports/sizing/<rival>.local.txt` are the
+records of 2026-12-17; the test run writes its own (not committed).
+
 - `th23st`: the fold needed one more poly column in the bottom pfet row and
   one more site; each 0.54 um finger holds one contact a terminal where the
   1.0 um device had three, so its output pfet fingers sit 665 and 676 ohm
@@ -554,14 +606,17 @@ a TH12 a bit and a TH22 tree for completion, and a kit inverter for `ko`;
 bits 0 and 1 have a dual-rail MAJ3 stage in front built from the TH23 rivals
 (static and semi-static on bit 0, complex gate and its leakage-sized redraw on
 bit 1), with kit flip-flops at the edges so that OpenSTA has a clock. Figures
-of `make block` in the test run at commit 4e81210 (2026-12-17, 23:54 UTC,
-`build/block/summary.txt` and `pnr.log`), the rivals as redrawn: die 65.03 x
-65.03 um, cell area 963.42 um2 (utilisation 34.6 %), 0 route violations,
-1769 supply pin shapes on their rails and 0 wrong, 18 handshake steps of the
-routed netlist in Icarus with 0 mismatches, setup slack 7.262 ns and hold
-slack 0.491 ns at tt, longest NCL path 1.240 ns (to `rko/D`, through
-th23cglp), Magic `drc(full)` 0 errors, KLayout deck 0 items, LVS "Circuits
-match uniquely" with each library cell compared as its own subcircuit. The
+of `make block` in the test run of a fresh clone at commit d500f38
+(2026-12-18, about 09:01 UTC, block/make-block, `build/block/summary.txt`), the
+Liberty characterised from the netlists with the C-only extraction's
+capacitance: 353 instances, 0 route violations, 1769 supply pin shapes on
+their rails and 0 wrong, 1810 handshake steps of the routed netlist in
+Icarus with 0 mismatches, setup slack 7.262 ns and hold slack 0.488 ns at
+tt, longest NCL path 1.242 ns (to `rko/D`), Magic `drc(full)` 0 errors,
+KLayout deck 0 items, LVS "Circuits match uniquely" with each library cell
+compared as its own subcircuit. That run's cells were those of c2b3945 with
+their hvtp edges as they were then (the redraw of the hvtp edges, issue 14,
+came after; the pair harness, not the block, checks every pair of cells). The
 ss timing is reported, not
 gated: the library has no ss Liberty yet (on the unmet list).
 

@@ -16,6 +16,9 @@ when all are built and met; no release is cut while it holds a row.
 ## Faults of the specification not built
 - Swap the inputs of a weighted TH34w2, LVS must fail: TH34w2 does not exist yet.
 
+## Figures not met
+- CI within the specification's 60 minutes on a machine of 2 cores, the smallest of this project's kind: the tests need about 160 CPU-minutes (run at d500f38: 9364 s user and 248 s system CPU), so two cores would take at least 80 minutes; CI fits on a machine of 8 cores (README, "What CI costs"). Cutting it further without dropping a check needs cheaper DRC harnesses and fewer ngspice runs in the study and the Liberty gate (issue 19).
+
 ## Finds not fixed yet
 - Two different cells of this library one above the other (sharing a VGND rail, in neighbouring double rows) are checked by no DRC harness: the array harness stacks copies of one cell, the kit-neighbour harness puts kit rows above and below, and the pair harness places cells side by side only (found while mending issue 14).
 - The *upper* and *lower* hvtp edges (left edges of th23cglp, th23ss, th23st) assume a neighbour in both rows, as a filled row has: a kit cell in the other row alone, with an empty site beside the edge in this row, would stand 0.055 or 0.325 um from them (hvtp.2). Every kit cell, tap and filler draws hvtp across its row, so a block checked after filler insertion does not show it; a block checked before filling could. Moving one of the two pfets at each of those edges about 0.15 um inward would let the edge take *both* or *none*, at the cost of changing the devices' places and the extracted netlists (issue 14).
