@@ -383,7 +383,7 @@ first-up first-down (the partial returns); the worst is named, and the mean
 is the plain mean over those arcs. The drivers and the load are not counted
 in the cell's energy or leakage.
 
-Figures of @RUN@ (`reports/study/study.txt` is that run's report), the
+Figures of `make study` at commit 14ebf42 on 2026-12-18 09:51 UTC (356 s, 6 jobs; `reports/study/study.txt` is that run's report; an earlier run at 08:36 UTC on the working tree of 51124f6, before the hvtp redraw of issue 14, gave the same table), the
 cells' netlists with the C-only extraction's capacitance (the extracted
 netlist with parasitics, above) and the load of four `inv_1` inputs. Every
 figure before commit 51124f6 came from netlists that counted wire
