@@ -38,13 +38,8 @@ namespace eval rccap {
 }
 
 # a SPICE number (with a scale suffix) in SI units
-proc rccap::num {s} {
-    set s [string tolower [string trim $s]]
-    if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa]?)$} $s -> n suf]} {
-        error "not a SPICE number: '$s'"
-    }
-    return [expr {$n * [dict get {t 1e12 g 1e9 meg 1e6 k 1e3 "" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18} $suf]}]
-}
+source [file join [file dirname [info script]] spicenum.tcl]
+proc rccap::num {s} { return [::spicenum $s] }
 
 # the net of a node: Magic's extresist names sub-nodes NET.t3, NET.n0; the
 # C-only extraction writes generated names with a trailing #

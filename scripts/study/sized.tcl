@@ -17,13 +17,8 @@
 # then not merged: more junction than a folded layout would draw).
 namespace eval sized {}
 
-proc sized::num {s} {
-    set s [string tolower [string trim $s]]
-    if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa]?)$} $s -> n suf]} {
-        error "not a SPICE number: '$s'"
-    }
-    return [expr {$n * [dict get {t 1e12 g 1e9 meg 1e6 k 1e3 "" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18} $suf]}]
-}
+source [file join [file dirname [info script]] .. lib spicenum.tcl]
+proc sized::num {s} { return [::spicenum $s] }
 
 # the net a node of the R network belongs to (Magic's extresist names
 # sub-nodes NET.t3, NET.n0)

@@ -574,9 +574,11 @@ records of 2026-12-17; the test run writes its own (not committed).
   the two stacks apart for `sized::match`. The fold is slower than the first
   draft: 386.8 ps against 381.7 ps on the local check's netlist (the first
   draft's, checked in a build folder of its own), 374.6 against
-  371.0 ps in the study table. The sweep resized the first draft's
-  extraction with its wires as drawn, so it did not see the fold's longer
-  wires; this is on the unmet list.
+  371.0 ps in the study table of then (both on the netlists that counted
+  wire capacitance twice, with the capacitor load; not measured again
+  since). The sweep resized the first draft's extraction with its wires as
+  drawn, so it did not see the fold's longer wires; this is on the unmet
+  list.
 
 How `th23ss` came to its drawn sizes:
 1. The sweep on its first draft (`reports/sizing/th23ss.draft1.csv`,
