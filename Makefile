@@ -19,6 +19,13 @@ OPENROAD   ?= openroad
 STA        ?= sta
 TCLSH      ?= tclsh
 JOBS       ?= $(shell nproc)
+# The time limit of one tool run (Magic, KLayout, OpenROAD, the simulation
+# gate, the flow): the whole of CI's time, spec(ci_minutes). It stops a run
+# that hangs; a limit below CI's own turned a slow machine into failures (on
+# 2 cores pin access ran past its 600 s while nothing hung).
+ifndef TOOL_TIMEOUT
+TOOL_TIMEOUT := $(shell $(TCLSH) <<<'source $(ROOT)/spec/values.tcl; puts [expr {$$spec(ci_minutes) * 60}]' 2>/dev/null || echo 3600)
+endif
 
 # a cell's name from its definition
 cellname = $(shell $(TCLSH) $(ROOT)/scripts/lib/cellinfo.tcl $(ROOT)/cells/$(1)/cell.tcl name)

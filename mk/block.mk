@@ -117,7 +117,7 @@ block-spec: check-env
 	  '$(PDK)' '$(PDKPATH)' | tee $(BLOCK_DIR)/spec_check.rpt
 
 # a stalled router is a failure, not a wait (limit in seconds)
-BLOCK_PNR_TIMEOUT ?= 900
+BLOCK_PNR_TIMEOUT ?= $(TOOL_TIMEOUT)
 block-pnr: check-env
 	@mkdir -p $(BLOCK_DIR)
 	@rm -f $(BLOCK_ODB) $(BLOCK_DEF) $(BLOCK_NETLIST) $(BLOCK_PWR_NETLIST)
@@ -153,7 +153,7 @@ block-func: check-env
 	@$(BLOCK_RUN); run $(BLOCK_DIR)/func/iverilog.log $(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 \
 	  -s $(BLOCK_TOP)_tb -o $(BLOCK_DIR)/func/func.vvp $(BLOCK_KIT_MODELS) $(BLOCK_CELL_MODELS) \
 	  '$(BLOCK_NETLIST)' '$(BLOCK_TB)'
-	@timeout 120 $(VVP) -n $(BLOCK_DIR)/func/func.vvp > $(BLOCK_DIR)/func/func.log 2>&1 \
+	@timeout $(TOOL_TIMEOUT) $(VVP) -n $(BLOCK_DIR)/func/func.vvp > $(BLOCK_DIR)/func/func.log 2>&1 \
 	  || echo "vvp exited $$? (see $(BLOCK_DIR)/func/func.log)"
 	@$(BLOCK_VERDICT) func $(BLOCK_DIR)/func/func.log | tee -a $(BLOCK_DIR)/summary.txt \
 	  || { grep -m 20 'MISMATCH' $(BLOCK_DIR)/func/func.log; exit 1; }

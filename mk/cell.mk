@@ -17,7 +17,7 @@
 
 CELL ?=
 LAYOUT_CELLS := $(if $(CELL),$(CELL),$(CELLS))
-LAYOUT_TIMEOUT ?= 900
+LAYOUT_TIMEOUT ?= $(TOOL_TIMEOUT)
 MAGIC_LIB := $(ROOT)/scripts/magic/lib.tcl $(ROOT)/scripts/magic/magcheck.tcl
 KLAYOUT_DRC := $(ROOT)/scripts/klayout/drc_run.tcl $(ROOT)/scripts/klayout/drc_lyrdb.tcl
 # the DRC harnesses of every cell (scripts/magic/drc_gate.tcl judges each

@@ -30,7 +30,7 @@ ORFS_RESULTS    ?= $(ORFS_WORK)/results/$(ORFS_PLATFORM)/$(ORFS_TOP)/$(ORFS_VARI
 ORFS_REPORTS    ?= $(ORFS_WORK)/reports/$(ORFS_PLATFORM)/$(ORFS_TOP)/$(ORFS_VARIANT)
 ORFS_LOGS       ?= $(ORFS_WORK)/logs/$(ORFS_PLATFORM)/$(ORFS_TOP)/$(ORFS_VARIANT)
 ORFS_CDL        ?= $(ORFS_DIR)/brthold.cdl
-ORFS_TIMEOUT    ?= 1200
+ORFS_TIMEOUT    ?= $(TOOL_TIMEOUT)
 ORFS_NUM_CORES  ?= $(shell nproc)
 # the cells and their views, as the block gate names them
 ORFS_CELLS      ?= $(CELLS)
@@ -93,7 +93,7 @@ ORFS_KIT_SPICE  ?= $(PDKPATH)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spi
 ORFS_NETGEN_SETUP ?= $(PDKPATH)/libs.tech/netgen/$(PDK)_setup.tcl
 # the flow's supply nets and the kit pin names the rail check expects
 ORFS_NET_MAP    ?= VDD VPWR VSS VGND
-ORFS_CHECK_TIMEOUT ?= 1200
+ORFS_CHECK_TIMEOUT ?= $(TOOL_TIMEOUT)
 ORFS_VERDICT     = $(TCLSH) $(ROOT)/scripts/block/verdict.tcl
 ORFS_LEFS = TECH_LEF='$(ORFS_TECH_LEF)' KIT_LEF='$(ORFS_KIT_LEF)' \
             SITE_LEF='$(ORFS_SITE_LEF)' CELL_LEFS='$(ORFS_CELL_LEFS)'

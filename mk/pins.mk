@@ -26,7 +26,7 @@ PINS_SPEC      ?= $(ROOT)/spec/values.tcl
 # pin B has the least of the kit's single-drive logic cells, see spec/values.tcl)
 PINS_KIT_CELLS ?= $(addprefix sky130_fd_sc_hd__,inv_1 nand2_1 nor2_1 and3_1 maj3_1 o21ai_1 a21oi_1 dfxtp_1)
 # a run that does not end within this is a failure (seconds)
-PINS_TIMEOUT   ?= 600
+PINS_TIMEOUT   ?= $(TOOL_TIMEOUT)
 
 .PHONY: pins
 pins: check-env

@@ -20,7 +20,7 @@ SIM_STIM    ?= $(ROOT)/tests/cases/sim/$(SIM_GATE)_stimulus.txt
 SIM_MODEL   ?= $(ROOT)/cells/$(CELL)/$(SIM_NAME).v
 SIM_NETLIST ?= $(SIM_RC)
 SIM_DIR     ?= $(BUILD)/sim/$(CELL)
-SIM_TIMEOUT ?= 900
+SIM_TIMEOUT ?= $(TOOL_TIMEOUT)
 
 .PHONY: sim sim-run
 sim: check-env

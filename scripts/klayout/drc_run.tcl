@@ -19,7 +19,7 @@ set deck [file join $::env(PDK_ROOT) sky130A libs.tech klayout drc sky130A_mr.dr
 if {![file exists $deck]} { fail "no KLayout deck $deck" }
 if {![file exists $gds]} { fail "no GDS $gds" }
 set klayout [expr {[info exists ::env(KLAYOUT)] && $::env(KLAYOUT) ne "" ? $::env(KLAYOUT) : "klayout"}]
-set limit [expr {[info exists ::env(BR_DRC_TIMEOUT)] ? $::env(BR_DRC_TIMEOUT) : 900}]
+set limit [expr {[info exists ::env(BR_DRC_TIMEOUT)] ? $::env(BR_DRC_TIMEOUT) : 3600}] ;# the Makefile passes TOOL_TIMEOUT (CI's whole time)
 file mkdir [file dirname $report] [file dirname $summary]
 file delete -force $report $summary
 set log [file rootname $report].log
