@@ -32,21 +32,40 @@ faults made from each cell's sources; the block, the flow drop-in, the spec
 ties and pin access; the study; the sizing and local checks), and inside a
 lane each pool of tool runs takes as many jobs as the machine has cores
 (`JOBS`, else `nproc`). Every test prints its wall time and its CPU time
-(its own and that of the commands it waited for). @CIRUNS@
+(its own and that of the commands it waited for).
+
+Runs of fresh clones on this session's machine (8 cores, AMD EPYC, 23 GiB),
+2026-12-18, each with `shared/` beside it:
+
+| run | commit | cores | command | wall | CPU, user + system | result |
+|---|---|---|---|---|---|---|
+| 1 | d500f38 | 8, other sessions' work beside it | `CI=true bash .ci/run` | 36 min 7 s | 9612 s | 728 passed, 10 failed (a test file's global `spec` array and the study report not yet committed; both mended after) |
+| 2 | 34a2aa4 | 6 (`taskset -c 2-7`), run 3 on the other 2 | `CI=true bash .ci/run` | 37 min 29 s | 12233 s | 744 passed, 0 failed |
+| 3 | 34a2aa4 | 2 (`taskset -c 0,1`), run 2 then 4 and 5 on the other 6 | `make test`, empty HOME, no CI time limit (the tool time limits of then in force) | 1 h 40 min 28 s | 12005 s | 741 passed, 3 failed (the three pin-access tests: pin access ran past its 600 s time limit, mended in 37a6c12) |
+| 4 | ae212de | 6 (`taskset -c 2-7`), run 3 beside it | `CI=true bash .ci/run` | 37 min 31 s | 12292 s | 744 passed, 0 failed |
+| 5 | 37a6c12 | 6 (`taskset -c 2-7`), run 3 beside it for its first 21 minutes | `CI=true bash .ci/run` | 36 min 1 s | 11948 s | 744 passed, 0 failed |
+
+The CPU time of the same tests grows when every core is busy (9612 s in run
+1, 12233 s in run 2).
 
 CI does **not** end within the specification's 60 minutes on a machine of
-2 cores, the smallest of this project's kind: the tests need about 160
-CPU-minutes, so two cores busy all the time would take 80 minutes. It fits
-on a machine of 8 cores, the kind of machine this session had and CI ran
-on. The CPU goes where the checks are: the DRC harnesses of every cell
-beside all 408 kit logic cells in both decks (`cells/drc-reports`, 1430 s
-of CPU in the run at d500f38) and the DRC fault cases on copies (800 s);
+2 cores, the smallest of this project's kind: the tests need 160 to 205
+CPU-minutes, so two cores busy all the time take at least 80 minutes (run
+3: 1 h 40 min). It fits on a machine of 6 or 8 cores, the kind of machine this
+session had and its CI runs on (runs 1, 2, 4, 5: 36 to 38 minutes, each with other work on the machine). The CPU
+goes where the checks are (CPU of run 1): the DRC harnesses of every cell
+beside all 408 kit logic cells in both decks and the pair harness
+(`cells/drc-reports`, 1430 s) and the DRC fault cases on copies (797 s);
 the study and its separate bench (1155 s and 848 s, the hold strength's
-separate bench 306 s); the local check after extraction on three rivals
-(about 340 s each); the Liberty gate's fresh characterisation and separate
-bench (842 s); the simulation gate on every cell at five corners (850 s with
-its fault cases); the flow drop-in's two runs of OpenROAD-flow-scripts (526
-s). No check was dropped, sampled or skipped to save time. What was cut is
+separate bench 306 s); the local check after extraction on three rivals and
+its planted case (268 to 367 s each); the Liberty gate's fresh
+characterisation and separate bench (842 s); the simulation gate on every
+cell at five corners (334 s) and its fault cases (846 s); the flow
+drop-in's two runs of OpenROAD-flow-scripts (526 s). On 2 cores the tool
+time limits fired where nothing hung (pin access at 600 s in run 3): each
+tool run's limit is now CI's whole time, spec(ci_minutes) (`TOOL_TIMEOUT`
+in the Makefile), so only CI's own limit ends a slow run, and a run that
+hangs still ends. No check was dropped, sampled or skipped to save time. What was cut is
 work whose result no verdict read: the local check ran the simulation gate
 (five corners and two 5 ms holds) on every step of every device group,
 though its verdict needs the gate only on the drawn point and on a step

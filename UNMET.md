@@ -17,7 +17,7 @@ when all are built and met; no release is cut while it holds a row.
 - Swap the inputs of a weighted TH34w2, LVS must fail: TH34w2 does not exist yet.
 
 ## Figures not met
-- CI within the specification's 60 minutes on a machine of 2 cores, the smallest of this project's kind: the tests need about 160 CPU-minutes (run at d500f38: 9364 s user and 248 s system CPU), so two cores would take at least 80 minutes; CI fits on a machine of 8 cores (README, "What CI costs"). Cutting it further without dropping a check needs cheaper DRC harnesses and fewer ngspice runs in the study and the Liberty gate (issue 19).
+- CI within the specification's 60 minutes on a machine of 2 cores, the smallest of this project's kind: the tests need 160 to 205 CPU-minutes (9612 s in a run of 8 cores at d500f38, 12005 s in one of 2 cores at 34a2aa4), and the run on 2 cores took 1 h 40 min; CI fits on a machine of 6 or 8 cores (36 to 38 minutes; README, "What CI costs"). Cutting it further without dropping a check needs cheaper DRC harnesses (Magic's drc(full) of the flattened kit-neighbour harness above all) and fewer ngspice runs in the study and the Liberty gate (issue 19).
 
 ## Finds not fixed yet
 - Two different cells of this library one above the other (sharing a VGND rail, in neighbouring double rows) are checked by no DRC harness: the array harness stacks copies of one cell, the kit-neighbour harness puts kit rows above and below, and the pair harness places cells side by side only (found while mending issue 14).
