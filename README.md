@@ -189,8 +189,9 @@ keep supply resistance (`make extract-supply`).
 
 The Liberty file was characterised again from these netlists (`make
 liberty-commit`, 2026-12-18 08:12 to 08:23 UTC, and th23cg again 08:23 to
-08:28 after a test had overwritten its netlist during the first run; working
-tree of commit 51124f6; committed at d500f38). Its input capacitances now lie within -0.8
+08:28 after a test had overwritten its netlist during the first run; the
+extraction of the working tree committed as 51124f6; the file committed at
+d500f38). Its input capacitances now lie within -0.8
 to +4.2 % of the case c-01's figures (they were +6 to +31 % above them), and
 against the figures the issue's separate re-simulation gave on netlists with
 the right totals: `brthold__th23cglp_1` cell_rise A->Z at 0.01 ns and 0.5
