@@ -1106,12 +1106,10 @@ test block/parse/func-one-step-wrong {
         expect_true {[regexp {MISS: functional: 34 NCL handshake steps, 1 mismatches; completion tried} $o]} "the miss is the step's: $o"
     }
 }
-# the per-bit completion steps: one lacking (its label changed, every count
-# right), the rest there: the verdict is a miss naming it; for the first,
-# a middle and the last per-bit step, and on a register of 2 bits
-test block/parse/func-one-per-bit-step-lacking {
-    foreach {bits lab} {1 bit0_w0_data_missing 1 bit0_w1_data_complete 1 bit0_w1_null_complete
-                        2 bit1_w10_null_refused 2 bit0_w11_data_missing_rfn} {
+# The log of a BITS-bit register with step LAB's label changed (every count
+# right): the coverage names LAB alone as lacking, and the verdict is a miss
+# naming it.
+proc ::tblk::one_step_lacking {bits lab} {
         set ok [::tblk::funclog 3 {} {} $bits]
         set t [string map [list " $lab\n" " ${lab}x\n"] $ok]
         expect_true {$t ne $ok} "$lab is in the log"
@@ -1119,6 +1117,15 @@ test block/parse/func-one-per-bit-step-lacking {
         expect_eq [bv::func_coverage $bits [dict get $r labels]] [list $lab] "the lacking step"
         set o [must_fail tclsh [file join $::T(root) scripts block verdict.tcl] func [::tblk::verdict_func lack $t]]
         expect_true {[regexp -line "MISS: functional: \\d+ NCL handshake steps, 0 mismatches; the sequence lacks 1 completion steps: $lab\$" $o]} "named: $o"
+}
+
+# the per-bit completion steps: one lacking (its label changed, every count
+# right), the rest there: the verdict is a miss naming it; for the first,
+# a middle and the last per-bit step, and on a register of 2 bits
+test block/parse/func-one-per-bit-step-lacking {
+    foreach {bits lab} {1 bit0_w0_data_missing 1 bit0_w1_data_complete 1 bit0_w1_null_complete
+                        2 bit1_w10_null_refused 2 bit0_w11_data_missing_rfn} {
+        ::tblk::one_step_lacking $bits $lab
     }
     # a log whose bits line says 3 while its steps try 2 bits: every step of
     # 3 bits lacks (3 bits alone and 3 sets of 2 bits, x 8 words x 8 kinds)
@@ -1134,13 +1141,7 @@ test block/parse/func-one-per-bit-step-lacking {
 test block/parse/func-one-set-step-lacking {
     foreach {bits lab} {3 set011_w000_data_missing 3 set101_w010_null_refused 3 set110_w111_null_complete
                         4 set1011_w0110_data_refused} {
-        set ok [::tblk::funclog 3 {} {} $bits]
-        set t [string map [list " $lab\n" " ${lab}x\n"] $ok]
-        expect_true {$t ne $ok} "$lab is in the log"
-        set r [bv::func_log $t]
-        expect_eq [bv::func_coverage $bits [dict get $r labels]] [list $lab] "the lacking step"
-        set o [must_fail tclsh [file join $::T(root) scripts block verdict.tcl] func [::tblk::verdict_func lack $t]]
-        expect_true {[regexp -line "MISS: functional: \\d+ NCL handshake steps, 0 mismatches; the sequence lacks 1 completion steps: $lab\$" $o]} "named: $o"
+        ::tblk::one_step_lacking $bits $lab
     }
     foreach {bits n} {3 192 4 1280} {
         # 3 bits: 3 sets x 8 words x 8 kinds; 4 bits: 10 sets x 16 x 8

@@ -26,6 +26,12 @@ proc ::tx::name {c} {
 # whose two ends lie on different nets (a node's net: its name up to a final
 # .tN or .nN, without a final #); fF a net. Any C line it can't read fails.
 proc ::tx::net_totals {file} {
+    # each file read once a run (the case's rows read every cell's two files)
+    if {[info exists ::tx::totals($file)]} { return $::tx::totals($file) }
+    set ::tx::totals($file) [::tx::read_totals $file]
+    return $::tx::totals($file)
+}
+proc ::tx::read_totals {file} {
     set t [::tx::slurp $file]
     regsub -all {\n\+} $t { } t
     set in 0; set tot [dict create]; set seen 0

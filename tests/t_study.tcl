@@ -1263,7 +1263,12 @@ test study/c-05-stage-delays {
     set chans {}
     foreach w $want {
         lassign $w name corner ps
-        set key [string map {brthold__ "" _1 ""} $name]
+        set key {}
+        foreach k $::sc::cells {
+            source [file join $::T(root) cells $k cell.tcl]
+            if {[dict get $cell name] eq $name} { set key $k }
+        }
+        if {$key eq ""} { error "no cell of CELLS is named $name" }
         set raw [file join $::T(build) cells $key extract $name.rcraw.spice]
         set cell [study::ourcell $key $raw $::T(build)]
         set d [file join $dir $key $corner]

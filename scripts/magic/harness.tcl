@@ -71,11 +71,8 @@ br::main {
         tap_at $k [expr {-$tw}]
         tap_at $k $w
     }
-    cellname rename __harness_tap__ harness_tap
-    property FIXED_BBOX [list [expr {-$tw}] 0 [expr {$w + $tw}] $h]
-    cd $out
-    gds write harness_tap.gds
-    save harness_tap
+    br::write_harness __harness_tap__ harness_tap [list [expr {-$tw}] 0 [expr {$w + $tw}] $h] $out
+    puts "wrote [file join $out harness_tap.gds]"
 
     # ---- harness_array
     set ncol 3; set nrow 2
@@ -95,20 +92,6 @@ br::main {
             tap_at $k [expr {$tw + $ncol * $w}]
         }
     }
-    cellname rename __harness_array__ harness_array
-    property FIXED_BBOX [list 0 0 [expr {2 * $tw + $ncol * $w}] [expr {$nrow * $h}]]
-    gds write harness_array.gds
-    save harness_array
-
-    foreach f {harness_tap harness_array} {
-        foreach ext {mag gds} {
-            if {![file exists [file join $out $f.$ext]]} { br::fail "not written: $f.$ext" }
-        }
-        br_gds_fix_dates [file join $out $f.gds]
-        set own [br_gds_own_shapes [file join $out $f.gds] $f]
-        if {$own ne {} && $own ne {235/4}} {
-            br::fail "$f.gds: the harness cell holds shapes of its own on layers $own"
-        }
-        puts "wrote [file join $out $f.gds]"
-    }
+    br::write_harness __harness_array__ harness_array [list 0 0 [expr {2 * $tw + $ncol * $w}] [expr {$nrow * $h}]] $out
+    puts "wrote [file join $out harness_array.gds]"
 }

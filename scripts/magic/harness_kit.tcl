@@ -187,17 +187,7 @@ br::main {
         }
     }
     set hrows [expr {4*$nstrip + 2}]
-    cellname rename __harness_kit__ harness_kit
-    property FIXED_BBOX [list 0 0 $width [expr {$hrows*$ROWH}]]
-    cd $out
-    gds write harness_kit.gds
-    save harness_kit
-    foreach ext {mag gds} {
-        if {![file exists [file join $out harness_kit.$ext]]} { br::fail "not written: harness_kit.$ext" }
-    }
-    br_gds_fix_dates [file join $out harness_kit.gds]
-    set own [br_gds_own_shapes [file join $out harness_kit.gds] harness_kit]
-    if {$own ne {} && $own ne {235/4}} { br::fail "harness_kit.gds: the harness cell holds shapes of its own on layers $own" }
+    br::write_harness __harness_kit__ harness_kit [list 0 0 $width [expr {$hrows*$ROWH}]] $out
     set fh [open [file join $out harness_kit.map] w]
     puts $fh "# kit-neighbour harness of $name: [llength $kits] kit cells x 2 orientations in $nstrip strips, [format %.2f [expr {$width*0.005}]] x [format %.2f [expr {$hrows*$ROWH*0.005}]] um"
     puts $fh "# left out of the kit's cells ([llength [dict get $nb out]]):"

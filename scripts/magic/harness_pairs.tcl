@@ -126,17 +126,7 @@ br::main {
         incr r
     }
     set height [expr {$r * (2*$ROWH + $VGAP) - $VGAP}]
-    cellname rename __harness_pairs__ harness_pairs
-    property FIXED_BBOX [list 0 0 $width $height]
-    cd $out
-    gds write harness_pairs.gds
-    save harness_pairs
-    foreach ext {mag gds} {
-        if {![file exists [file join $out harness_pairs.$ext]]} { br::fail "not written: harness_pairs.$ext" }
-    }
-    br_gds_fix_dates [file join $out harness_pairs.gds]
-    set own [br_gds_own_shapes [file join $out harness_pairs.gds] harness_pairs]
-    if {$own ne {} && $own ne {235/4}} { br::fail "harness_pairs.gds: the harness cell holds shapes of its own on layers $own" }
+    br::write_harness __harness_pairs__ harness_pairs [list 0 0 $width $height] $out
     set fh [open [file join $out harness_pairs.map] w]
     puts $fh "# pair harness: [llength $pairs] ordered pairs of [llength $keys] cells ($keys) x [expr {[llength $ORIENTS]/2}] orientations, [format %.2f [expr {$width*0.005}]] x [format %.2f [expr {$height*0.005}]] um"
     puts $fh "# columns: pair, orientation (of both, or left|right), left cell, right cell, x of the left cell's left edge, of the joint, of the right cell's right edge, y1 y2 of the double row (um)"

@@ -81,6 +81,28 @@ proc br::open_cell {{key ""}} {
     return $name
 }
 
+# Write the harness being built in the loaded cell TMP as NAME (NAME.mag and
+# NAME.gds in OUT, the current folder after), its FIXED_BBOX BBOX (internal
+# units); then check both files are there, set the GDS dates, and fail when
+# the harness cell holds shapes of its own (only Magic's 235/4 boundary may
+# stand there: every shape must come from the instances). The GDS procs are
+# those of scripts/magic/gdscheck.tcl, which each harness script sources.
+proc br::write_harness {tmp name bbox out} {
+    cellname rename $tmp $name
+    property FIXED_BBOX $bbox
+    cd $out
+    gds write $name.gds
+    save $name
+    foreach ext {mag gds} {
+        if {![file exists [file join $out $name.$ext]]} { br::fail "not written: $name.$ext" }
+    }
+    br_gds_fix_dates [file join $out $name.gds]
+    set own [br_gds_own_shapes [file join $out $name.gds] $name]
+    if {$own ne {} && $own ne {235/4}} {
+        br::fail "$name.gds: the harness cell holds shapes of its own on layers $own"
+    }
+}
+
 proc br::outdir {} {
     set out [br::env BR_OUT]
     file mkdir $out

@@ -54,8 +54,8 @@ CPU-minutes, so two cores busy all the time take at least 80 minutes (run
 3: 1 h 40 min). It fits on a machine of 6 or 8 cores, the kind of machine this
 session had and its CI runs on (runs 1, 2, 4, 5: 36 to 38 minutes, each with other work on the machine). The CPU
 goes where the checks are (CPU of run 1): the DRC harnesses of every cell
-beside all 408 kit logic cells in both decks and the pair harness
-(`cells/drc-reports`, 1430 s) and the DRC fault cases on copies (797 s);
+beside all 408 kit logic cells in both decks (`cells/drc-reports`, 1430 s;
+the pair harness came after run 1 and adds about 10 s) and the DRC fault cases on copies (797 s);
 the study and its separate bench (1155 s and 848 s, the hold strength's
 separate bench 306 s); the local check after extraction on three rivals and
 its planted case (268 to 367 s each); the Liberty gate's fresh
@@ -65,15 +65,20 @@ drop-in's two runs of OpenROAD-flow-scripts (526 s). On 2 cores the tool
 time limits fired where nothing hung (pin access at 600 s in run 3): each
 tool run's limit is now CI's whole time, spec(ci_minutes) (`TOOL_TIMEOUT`
 in the Makefile), so only CI's own limit ends a slow run, and a run that
-hangs still ends. No check was dropped, sampled or skipped to save time. What was cut is
-work whose result no verdict read: the local check ran the simulation gate
-(five corners and two 5 ms holds) on every step of every device group,
-though its verdict needs the gate only on the drawn point and on a step
-better than the limit (now it runs there alone, after the delays are known;
-the report says "not run (not needed...)" for the others); two DRC fault
-cases each built and checked the whole kit-neighbour harness where one run
-answers both; and the sizing tests moved to a lane of their own, beside the
-study instead of after it. This is on the unmet list.
+hangs still ends. What was changed to save time, and how each changes what
+is checked: the local check ran the simulation gate (five corners and two 5
+ms holds) on every step of every device group; now it runs it on the drawn
+point and on each step better than the limit only, after the delays are
+known, and reports "not run (not needed...)" for the other steps. Its
+verdict is the same (a step not better than the limit was "ok" whatever the
+gate said), but those steps no longer get a gate verdict of their own. The
+two DRC fault cases at npc.2 each built and checked the whole kit-neighbour
+harness; now both read one run with all 408 neighbours: drc/kit_gap_at_rule_passes
+checks there that no neighbour but o32ai_2 has an item in either deck,
+where before it checked a separate run without o32ai_2 in the harness. The
+sizing tests moved to a lane of their own, beside the study instead of after
+it. No test was removed; the list of tests grew with these issues (671 at
+c2b3945, 744 now). This is on the unmet list.
 
 ## What is here
 
