@@ -44,6 +44,7 @@ Runs of fresh clones on this session's machine (8 cores, AMD EPYC, 23 GiB),
 | 3 | 34a2aa4 | 2 (`taskset -c 0,1`), run 2 then 4 and 5 on the other 6 | `make test`, empty HOME, no CI time limit (the tool time limits of then in force) | 1 h 40 min 28 s | 12005 s | 741 passed, 3 failed (the three pin-access tests: pin access ran past its 600 s time limit, mended in 37a6c12) |
 | 4 | ae212de | 6 (`taskset -c 2-7`), run 3 beside it | `CI=true bash .ci/run` | 37 min 31 s | 12292 s | 744 passed, 0 failed |
 | 5 | 37a6c12 | 6 (`taskset -c 2-7`), run 3 beside it for its first 21 minutes | `CI=true bash .ci/run` | 36 min 1 s | 11948 s | 744 passed, 0 failed |
+| 6 | 20265ab | 8, nothing else running | `HOME=$(mktemp -d) bash .ci/run` | 26 min 23 s | 10755 s | 744 passed, 0 failed |
 
 The CPU time of the same tests grows when every core is busy (9612 s in run
 1, 12233 s in run 2).
@@ -52,7 +53,7 @@ CI does **not** end within the specification's 60 minutes on a machine of
 2 cores, the smallest of this project's kind: the tests need 160 to 205
 CPU-minutes, so two cores busy all the time take at least 80 minutes (run
 3: 1 h 40 min). It fits on a machine of 6 or 8 cores, the kind of machine this
-session had and its CI runs on (runs 1, 2, 4, 5: 36 to 38 minutes, each with other work on the machine). The CPU
+session had and its CI runs on (run 6: 26 minutes on 8 cores alone; runs 1, 2, 4, 5: 36 to 38 minutes with other work on the machine). The CPU
 goes where the checks are (CPU of run 1): the DRC harnesses of every cell
 beside all 408 kit logic cells in both decks (`cells/drc-reports`, 1430 s;
 the pair harness came after run 1 and adds about 10 s) and the DRC fault cases on copies (797 s);
