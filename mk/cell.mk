@@ -77,7 +77,7 @@ $$($(1)_OUT)/drc/%.lyrdb: $$($(1)_OUT)/drc/harness_%.gds $(KLAYOUT_DRC) | check-
 	  $$< harness_$$* $$@ $$($(1)_OUT)/drc/$$*.klayout.sum
 
 drc-$(1): $$(foreach h,$(DRC_HARNESSES),$$($(1)_OUT)/drc/$$(h).magic.rpt $$($(1)_OUT)/drc/$$(h).lyrdb)
-	@st=0; $(TCLSH) $(ROOT)/scripts/magic/drc_gate.tcl $$($(1)_OUT)/drc || st=1; \
+	@st=0; $(TCLSH) $(ROOT)/scripts/magic/drc_gate.tcl $$($(1)_OUT)/drc $$($(1)_NAME) || st=1; \
 	 $(MAKE) --no-print-directory rails-$(1) || st=1; exit $$$$st
 
 rails-$(1): | check-env
@@ -117,7 +117,7 @@ $(PAIR_OUT)/harness_pairs.gds: $(PAIR_OUT)/pairs.cells $(foreach c,$(PAIR_CELLS)
 $(PAIR_OUT)/harness_pairs.map: $(PAIR_OUT)/harness_pairs.gds
 	@test -s $@ || { echo "missing $@"; exit 1; }
 $(PAIR_OUT)/pairs.magic.rpt: $(PAIR_OUT)/harness_pairs.gds $(ROOT)/scripts/magic/drc.tcl
-	@$(call magic_step,,drc.tcl,$(PAIR_OUT),$(PAIR_OUT)/pairs.magic.log,BR_DRC_TARGET=$(PAIR_OUT)/harness_pairs.mag BR_DRC_REPORT=$@)
+	@$(call magic_step,,drc.tcl,$(PAIR_OUT),$(PAIR_OUT)/pairs.magic.log,BR_DRC_TARGET=$(PAIR_OUT)/harness_pairs.mag BR_DRC_REPORT=$@ BR_DRC_CONTROLS='$(PAIR_CELLS)')
 	@echo "magic drc: $@"
 $(PAIR_OUT)/pairs.lyrdb: $(PAIR_OUT)/harness_pairs.gds $(KLAYOUT_DRC) | check-env
 	@KLAYOUT=$(KLAYOUT) BR_DRC_TIMEOUT=$(LAYOUT_TIMEOUT) $(TCLSH) $(ROOT)/scripts/klayout/drc_run.tcl \

@@ -54,6 +54,14 @@ set spec(lib_slews) {0.01 0.05 0.15 0.5 1.5}
 set spec(lib_loads) {0.0005 0.002 0.006 0.02 0.06}
 set spec(lib_max_transition) 1.5
 
+# Magic DRC of the cells' harnesses (scripts/magic/drc.tcl): the style the
+# gates require in every Magic report, and the rules of that style that a
+# lone cell (no tap beside it) must show in the same Magic session before a
+# report counts: the tap and latch-up rules, which drc(fast) skips and the
+# kit's KLayout deck does not have (so nothing else checks them).
+set spec(magic_drc_style)          drc(full)
+set spec(magic_drc_control_rules)  {nwell.4 LU.2 LU.3}
+
 # Gate tolerances
 set spec(lib_regen_rel)   0.01    ;# committed Liberty vs a fresh regeneration
 set spec(lib_regen_abs)   0.0005  ;# ns (0.5 ps), whichever is larger

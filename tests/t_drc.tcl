@@ -155,6 +155,18 @@ test drc/single_item_array_klayout_fails {
     expect_true {"npc.2" in $cats} "KLayout npc.2 in the array"
 }
 
+# the tap harness drawn without its taps (tests/cases/drc): the cell alone,
+# which only Magic's tap and latch-up rules flag; only (tap magic) fails
+test drc/tap_harness_without_taps_fails {
+    set d [drc_copy drc_no_taps tap_harness_no_taps.patch]
+    drc_run must_fail $d
+    expect_items $d [items_failing {tap magic}]
+    set m [br_magic_drc_read [file join $d build cells $::drc_cell drc tap.magic.rpt]]
+    foreach rule {nwell.4 LU.2 LU.3} {
+        expect_true {[llength [lsearch -all [dict get $m errors] "*($rule)*"]] > 0} "Magic $rule in the tap harness"
+    }
+}
+
 # ------------------------------------------------------------ kit neighbours
 # the bottom npc band pulled in 0.265 um from the right edge: beside each kit
 # cell on the right (its left side; mirrored, its right side turned left)
@@ -214,13 +226,18 @@ test drc/kit_map_missing_fails {
     drc_run sh $d
     set dir [file join $d build cells $::drc_cell drc]
     file delete [file join $dir harness_kit.map]
-    lassign [br_drc_gate $dir] pass lines
+    set cn [file rootname [file tail [drc_mag $d]]]
+    lassign [br_drc_gate $dir $cn] pass lines
     expect_eq $pass 0 "gate without the map"
     expect_true {[llength [lsearch -all -regexp $lines {^\s+kit\s+\S+\s+\S+\s+FAIL}]] == 2} "both kit items fail: $lines"
     # a garbled map line
     set fh [open [file join $dir harness_kit.map] w]; puts $fh "seg sky130_fd_sc_hd__inv_1 normal 0 x 1 2 3"; close $fh
-    lassign [br_drc_gate $dir] pass lines
+    lassign [br_drc_gate $dir $cn] pass lines
     expect_eq $pass 0 "gate with a garbled map"
+    expect_true {[llength [lsearch -all -regexp $lines {^\s+kit\s+\S+\s+\S+\s+FAIL}]] == 2} "both kit items fail: $lines"
+    expect_eq [llength [lsearch -all -regexp $lines {^\s+(tap|array)\s+\S+\s+\S+\s+FAIL}]] 0 "the tap and array items pass: $lines"
+    # the gate script without the cell's name
+    must_fail tclsh [file join $::T(root) scripts magic drc_gate.tcl] $dir
 }
 
 test drc/missing_mag_fails {
@@ -295,19 +312,79 @@ test drc/lyrdb_reader_rejects_unreadable {
     if {![catch {br_lyrdb_items [file join $::T(scratch) unit no_such.lyrdb]}]} { error "missing file read" }
 }
 
+set ::mhead "# Magic drc style drc(full), euclidean on\n# cell c, checked: harness_tap (flattened)\n"
 test drc/magic_report_reader {
-    set ok [write_scratch m0.rpt "# x\nMAGIC_DRC_COUNT 0\n"]
-    expect_eq [dict get [br_magic_drc_read $ok] count] 0 "zero"
-    set two [write_scratch m2.rpt "# x\nERROR poly spacing < 0.21um (poly.2) | 0 0 1 1\nERROR li.3 | 1 1 2 2\nMAGIC_DRC_COUNT 2\n"]
+    set ok [write_scratch m0.rpt "$::mhead\nMAGIC_DRC_COUNT 0\n"]
+    set d [br_magic_drc_read $ok]
+    expect_eq [dict get $d count] 0 "zero"
+    expect_eq [dict get $d style] drc(full) "style"
+    expect_eq [dict get $d cell] c "cell"
+    expect_eq [dict get $d checked] harness_tap "checked"
+    set two [write_scratch m2.rpt "${::mhead}ERROR poly spacing < 0.21um (poly.2) | 0 0 1 1\nERROR li.3 | 1 1 2 2\nCONTROL c LU.2 5\nMAGIC_DRC_COUNT 2\n"]
     expect_eq [dict get [br_magic_drc_read $two] count] 2 "two"
-    foreach {name text} {
-        unfinished.rpt "# x\nERROR a | 0 0 1 1\n"
-        mismatch.rpt "# x\nERROR a | 0 0 1 1\nMAGIC_DRC_COUNT 0\n"
-        strange.rpt "# x\nsomething else\nMAGIC_DRC_COUNT 0\n"
-        empty.rpt ""
-    } {
+    expect_eq [dict get [br_magic_drc_read $two] controls] {{c LU.2 5}} "a control line"
+    foreach {name text} [list \
+        unfinished.rpt "${::mhead}ERROR a | 0 0 1 1\n" \
+        mismatch.rpt "${::mhead}ERROR a | 0 0 1 1\nMAGIC_DRC_COUNT 0\n" \
+        strange.rpt "${::mhead}something else\nMAGIC_DRC_COUNT 0\n" \
+        empty.rpt "" \
+        nostyle.rpt "# cell c, checked: harness_tap (flattened)\nMAGIC_DRC_COUNT 0\n" \
+        emptystyle.rpt "# Magic drc style , euclidean on\n# cell c, checked: harness_tap (flattened)\nMAGIC_DRC_COUNT 0\n" \
+        twostyles.rpt "# Magic drc style drc(fast), euclidean on\n${::mhead}MAGIC_DRC_COUNT 0\n" \
+        nochecked.rpt "# Magic drc style drc(full), euclidean on\nMAGIC_DRC_COUNT 0\n" \
+        badcontrol.rpt "${::mhead}CONTROL c LU.2 five\nMAGIC_DRC_COUNT 0\n" \
+        shortcontrol.rpt "${::mhead}CONTROL c LU.2\nMAGIC_DRC_COUNT 0\n" \
+    ] {
         if {![catch {br_magic_drc_read [write_scratch $name $text]} r]} { error "$name read as $r; should fail" }
     }
+}
+
+proc proc_report_dict {} {
+    return [br_magic_drc_read [write_scratch setup0.rpt "${::mhead}MAGIC_DRC_COUNT 0\n"]]
+}
+proc ctl {pairs} { set c {}; foreach {cell rule n} $pairs { lappend c [list $cell $rule $n] }; return $c }
+# whether a Magic report counts: its style is spec(magic_drc_style) and each
+# control cell shows each rule of spec(magic_drc_control_rules); one rule of
+# one cell at zero (of two cells, each in both orders), a cell left out, a
+# cell not asked for, a line twice, another style: each fails alone
+test drc/magic_report_setup {
+    expect_eq $::br_drcspec::spec(magic_drc_style) drc(full) "the style the gates require"
+    expect_eq $::br_drcspec::spec(magic_drc_control_rules) {nwell.4 LU.2 LU.3} "the control rules"
+    set rd [proc_report_dict]
+    set full [ctl {a nwell.4 1 a LU.2 5 a LU.3 5 b nwell.4 1 b LU.2 9 b LU.3 9}]
+    foreach cells {{a b} {b a}} {
+        expect_eq [br_magic_drc_setup_problems [dict replace $rd controls $full] $cells] {} "both cells, all rules ($cells)"
+        expect_eq [br_magic_drc_setup_problems [dict replace $rd controls [lreverse $full]] $cells] {} "lines in the other order ($cells)"
+        foreach i {0 1 2 3 4 5} {
+            set c [lreplace $full $i $i [lreplace [lindex $full $i] 2 2 0]]
+            set p [br_magic_drc_setup_problems [dict replace $rd controls $c] $cells]
+            expect_eq [llength $p] 1 "control line $i at zero ($cells): $p"
+            set c [lreplace $full $i $i [lreplace [lindex $full $i] 2 2 1]]
+            expect_eq [br_magic_drc_setup_problems [dict replace $rd controls $c] $cells] {} "control line $i at one ($cells)"
+            set c [lreplace $full $i $i]
+            expect_eq [llength [br_magic_drc_setup_problems [dict replace $rd controls $c] $cells]] 1 "control line $i missing ($cells)"
+        }
+    }
+    expect_eq [llength [br_magic_drc_setup_problems [dict replace $rd controls $full] {a}]] 3 "a control cell not asked for (3 lines)"
+    expect_eq [llength [br_magic_drc_setup_problems [dict replace $rd controls $full] {a b c}]] 3 "a cell without control (3 rules)"
+    expect_eq [llength [br_magic_drc_setup_problems [dict replace $rd controls [list {*}$full [lindex $full 0]]] {a b}]] 1 "a line twice"
+    expect_eq [llength [br_magic_drc_setup_problems [dict replace $rd controls $full] {}]] 7 "no cell asked for"
+    foreach st {drc(fast) drc(routing) drc(full)x} {
+        set p [br_magic_drc_setup_problems [dict replace $rd controls $full style $st] {a b}]
+        expect_eq [llength $p] 1 "style $st: $p"
+    }
+}
+
+# the text of a Magic report as scripts/magic/drc.tcl writes it: of cell
+# CELL on harness TOP, N errors, control lines CONTROLS ({cell rule n ...};
+# by default the lone cell's nwell.4 1, LU.2 5, LU.3 5), in STYLE
+proc magic_rpt_text {cell top n {controls default} {style drc(full)}} {
+    if {$controls eq "default"} { set controls [list $cell nwell.4 1 $cell LU.2 5 $cell LU.3 5] }
+    set t "# Magic drc style $style, euclidean on\n# cell $cell, checked: $top (flattened)\n"
+    for {set i 0} {$i < $n} {incr i} { append t "ERROR rule x | 0 0 1 1\n" }
+    foreach {c r k} $controls { append t "CONTROL $c $r $k\n" }
+    append t "MAGIC_DRC_COUNT $n\n"
+    return $t
 }
 
 # the gate's verdict on a folder of synthetic reports
@@ -320,9 +397,7 @@ proc gate_dir {name spec} {
     foreach h {tap array kit} {
         set m [dict get $spec "$h magic"]
         if {$m ne "missing"} {
-            set t "# cell c, checked: harness_$h (flattened)\n"
-            for {set i 0} {$i < $m} {incr i} { append t "ERROR rule x | 0 0 1 1\n" }
-            append t "MAGIC_DRC_COUNT $m\n"
+            set t [magic_rpt_text c harness_$h $m]
             set fh [open [file join $dir $h.magic.rpt] w]; puts -nonewline $fh $t; close $fh
         }
         set k [dict get $spec "$h klayout"]
@@ -333,7 +408,7 @@ proc gate_dir {name spec} {
             set fh [open [file join $dir $h.lyrdb] w]; puts -nonewline $fh $t; close $fh
         }
     }
-    return [br_drc_gate $dir]
+    return [br_drc_gate $dir c]
 }
 
 set ::zero6 {{tap magic} 0 {tap klayout} 0 {array magic} 0 {array klayout} 0 {kit magic} 0 {kit klayout} 0}
@@ -354,8 +429,29 @@ test drc/gate_verdict_items {
     gate_dir swapped $::zero6
     set sw [file join $::T(scratch) unit gate_swapped]
     file copy -force [file join $sw array.lyrdb] [file join $sw tap.lyrdb]
-    lassign [br_drc_gate $sw] pass lines
+    lassign [br_drc_gate $sw c] pass lines
     expect_eq $pass 0 "tap report replaced by the array's fails"
+    # a report of another cell does not count
+    lassign [br_drc_gate $sw d] pass lines
+    expect_eq $pass 0 "reports of cell c judged for cell d"
+    # one harness's Magic report in another style, or with a control rule at
+    # zero, or without its control: only that item fails
+    foreach h {tap array kit} {
+        foreach {what text} [list \
+            "style drc(fast)" [magic_rpt_text c harness_$h 0 {} drc(fast)] \
+            "LU.3 at zero"    [magic_rpt_text c harness_$h 0 {c nwell.4 1 c LU.2 5 c LU.3 0}] \
+            "no control"      [magic_rpt_text c harness_$h 0 {}] \
+        ] {
+            gate_dir setup $::zero6
+            set sd [file join $::T(scratch) unit gate_setup]
+            spit [file join $sd $h.magic.rpt] $text
+            lassign [br_drc_gate $sd c] pass lines
+            expect_eq $pass 0 "$h magic, $what: the gate fails"
+            set bad [lsearch -all -inline -regexp $lines {^\s+\S+\s+\S+\s+\S+\s+FAIL}]
+            expect_eq [llength $bad] 1 "$h magic, $what: one item fails: $lines"
+            expect_true {[regexp "^\\s+$h\\s+magic\\s" [lindex $bad 0]]} "$h magic, $what: the item is ($h magic): $bad"
+        }
+    }
 }
 
 test drc/magfile_checks {
@@ -525,6 +621,29 @@ proc pair_rest_zero {dir keep} {
     return $n
 }
 
+# case c-07 (tests/fixtures/c-07, the issue's patch as filed): Magic runs the
+# cells' harnesses in drc(fast), which skips the tap and latch-up rules.  The
+# copy's cell gate fails in each Magic item (the reports name drc(fast) and
+# the lone cell's control shows none of nwell.4, LU.2, LU.3), its KLayout
+# items pass, and its pair gate fails in the Magic item.  A patch that no
+# longer applies fails the test.
+test drc/case_c07_fast_style_fails {
+    set d [drc_copy drc_c07]
+    sh patch -d $d -p1 --no-backup-if-mismatch -i [file join $::T(root) tests fixtures c-07 drc_fast_style.patch]
+    drc_run must_fail $d
+    expect_items $d [items_failing {tap magic} {array magic} {kit magic}]
+    set dd [file join $d build cells $::drc_cell drc]
+    foreach h {tap array kit} {
+        set m [br_magic_drc_read $dd/$h.magic.rpt]
+        expect_eq [dict get $m style] drc(fast) "$h: the style of the copy's run"
+        foreach c [dict get $m controls] { expect_eq [lindex $c 2] 0 "$h: the lone cell's [lindex $c 1] in drc(fast)" }
+    }
+    set v [slurp $dd/verdict.txt]
+    expect_true {[string match "*ran in the style drc(fast), not drc(full)*" $v]} "the verdict names the style:\n$v"
+    must_fail make -C $d -j2 drc-pairs
+    expect_eq [pair_verdict [file join $d build pairs drc]] {map pass magic FAIL klayout pass} "pair verdict"
+}
+
 test drc/pairs_case_c02 {
     sh make -s -C $::T(root) --no-print-directory -j2 drc-pairs
     set dir [file join $::T(build) pairs drc]
@@ -618,6 +737,12 @@ test drc/pairs_gate_inputs_garbled {
     pairs_fresh; drop_line [file join $dir pairs.magic.rpt] {^MAGIC_DRC_COUNT}; pairs_gate_fails $names "an unfinished Magic report" magic
     pairs_fresh; spit [file join $dir pairs.magic.rpt] [string map {harness_pairs harness_kit} [slurp [file join $dir pairs.magic.rpt]]]
     pairs_gate_fails $names "a Magic report on another harness" magic
+    pairs_fresh; spit [file join $dir pairs.magic.rpt] [string map {"style drc(full)" "style drc(fast)"} [slurp [file join $dir pairs.magic.rpt]]]
+    pairs_gate_fails $names "a Magic report in drc(fast)" magic
+    pairs_fresh; drop_line [file join $dir pairs.magic.rpt] "^CONTROL [lindex $names end] LU.3 "
+    pairs_gate_fails $names "one cell's LU.3 control left out" magic
+    pairs_fresh; spit [file join $dir pairs.magic.rpt] [regsub -line "^(CONTROL [lindex $names 0] nwell.4) \\d+$" [slurp [file join $dir pairs.magic.rpt]] {\1 0}]
+    pairs_gate_fails $names "one cell's nwell.4 control at zero" magic
     # the script itself: a missing folder, no cell named
     must_fail tclsh [file join $::T(root) scripts magic drc_pairs.tcl] [file join $dir none] brthold__th12_1
     must_fail tclsh [file join $::T(root) scripts magic drc_pairs.tcl] $dir

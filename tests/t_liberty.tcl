@@ -953,3 +953,32 @@ test liberty/fault/verilog-delay-off {
     set dir [::tlib::copy_with verilog_off verilog_delay_off.patch]
     ::tlib::expect_fails [::tlib::gate $dir fail] {verilog}
 }
+
+# the comment above the specify block must say what the block holds: the
+# words it had before the Liberty step wrote it ("placeholders"), and the
+# writer's words with another middle input transition, each fail the
+# verilog check alone
+test liberty/fault/verilog-comment-placeholders {
+    set dir [::tlib::copy_with verilog_placeholders verilog_comment_placeholders.patch]
+    ::tlib::expect_fails [::tlib::gate $dir fail] {verilog}
+}
+test liberty/fault/verilog-comment-slew-off {
+    set dir [::tlib::copy_with verilog_slew verilog_comment_slew_off.patch]
+    ::tlib::expect_fails [::tlib::gate $dir fail] {verilog}
+}
+
+# the writer (scripts/liberty/specify.tcl) on a model with the old comment and
+# delays off: it writes its own comment and the Liberty's delays, and leaves
+# every other line as it was; a model without the block's "specify" line fails
+test liberty/specify-writer-comment {
+    set dir [::tlib::copy_with specify_writer verilog_comment_placeholders.patch]
+    apply_case $dir liberty/verilog_delay_off.patch
+    set v [file join $dir cells $::tlib::cellkey $::tlib::cname.v]
+    set before [split [slurp $v] \n]
+    sh tclsh [file join $dir scripts liberty specify.tcl] -cell $::tlib::cellkey -lib [file join $dir lib $::tlib::libname.lib] -verilog $v
+    set after [slurp $v]
+    expect_eq $after [slurp [file join $::T(root) cells $::tlib::cellkey $::tlib::cname.v]] "the model as committed"
+    expect_eq [lg::specify_comment_of $after] [lg::specify_comment lib/$::tlib::libname.lib 0.15 0.006] "the comment"
+    spit $v [string map {"\nspecify\n" "\n"} $after]
+    must_fail tclsh [file join $dir scripts liberty specify.tcl] -cell $::tlib::cellkey -lib [file join $dir lib $::tlib::libname.lib] -verilog $v
+}

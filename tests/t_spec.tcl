@@ -236,6 +236,9 @@ set ::tspec::ties $::spec_ties::rows
 #     bench's and sizing sweep's settings; the pin-access count
 #   the extraction's capacitance tolerance (rc_cap_*: the tolerance of the
 #     issue that found the R+C netlist counting wire capacitance twice)
+#   the rules a lone cell must show in Magic's DRC session before a report
+#     counts (magic_drc_control_rules: the tap and latch-up rules of
+#     drc(full); the specification names the style, not these rules)
 # Figures the specification states that no value of spec/values.tcl holds
 # (out of these ties): the rows of 2.72 um (the Magic harness scripts check
 # each cell's height against two of them).
@@ -255,7 +258,7 @@ set ::tspec::own_choices {
     size_keeper_l size_seed size_min_gain size_max_points size_column_pitch
     size_site_pitch size_local_gain
     pins_min_access pins_gen_target pins_max_runs
-    rc_cap_rel rc_cap_abs
+    rc_cap_rel rc_cap_abs magic_drc_control_rules
 }
 
 # the folder of the reference documents

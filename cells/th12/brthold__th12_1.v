@@ -10,8 +10,9 @@
 // defined; otherwise they are supply0/supply1 nets inside the module. With
 // power pins, Z is x unless VPWR is 1 and VGND is 0.
 //
-// The specify block's delays are written from the Liberty file by the
-// Liberty area.
+// The specify block (its delays and the comment above them) is written from
+// the Liberty file by scripts/liberty/specify.tcl (make liberty-commit); the
+// rest of this file is not generated.
 
 `ifndef BRTHOLD__TH12_1_V
 `define BRTHOLD__TH12_1_V
@@ -57,9 +58,12 @@ module brthold__th12_1 (
     assign pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
     buf                    buf0 (Z, pwrgood ? th_out : 1'bx);
 
-// BEGIN specify -- delays (ns) written from the Liberty file by the Liberty
-// area: one line an input, ( min:typ:max rise , min:typ:max fall ). The
-// values below are placeholders until that area writes them.
+// BEGIN specify -- written by scripts/liberty/specify.tcl (make liberty-commit)
+// from lib/brthold__tt_025C_1v80.lib: for each input, the cell_rise and
+// cell_fall (ns) of its arc to the output at the table point of the middle
+// input transition (0.15 ns) and the middle load (0.006 pF), as
+// ( min:typ:max rise , min:typ:max fall ), the same value three times
+// (the file is one corner).
 specify
     ( A +=> Z ) = ( 0.1506903000:0.1506903000:0.1506903000 , 0.1856614000:0.1856614000:0.1856614000 ) ;
     ( B +=> Z ) = ( 0.1414925000:0.1414925000:0.1414925000 , 0.1785759000:0.1785759000:0.1785759000 ) ;

@@ -11,8 +11,9 @@
 // defined; otherwise they are supply0/supply1 nets inside the module. With
 // power pins, Z is x unless VPWR is 1 and VGND is 0.
 //
-// The specify block's delays are written from the Liberty file by the
-// Liberty area; the sim area owns the rest of this file.
+// The specify block (its delays and the comment above them) is written from
+// the Liberty file by scripts/liberty/specify.tcl (make liberty-commit); the
+// rest of this file is not generated.
 
 `ifndef BRTHOLD__TH23SS_1_V
 `define BRTHOLD__TH23SS_1_V
@@ -88,9 +89,12 @@ module brthold__th23ss_1 (
     assign pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
     buf                    buf0 (Z, pwrgood ? th_out : 1'bx);
 
-// BEGIN specify -- delays (ns) written from the Liberty file by the Liberty
-// area: one line an input, ( min:typ:max rise , min:typ:max fall ). The
-// values below are placeholders until that area writes them.
+// BEGIN specify -- written by scripts/liberty/specify.tcl (make liberty-commit)
+// from lib/brthold__tt_025C_1v80.lib: for each input, the cell_rise and
+// cell_fall (ns) of its arc to the output at the table point of the middle
+// input transition (0.15 ns) and the middle load (0.006 pF), as
+// ( min:typ:max rise , min:typ:max fall ), the same value three times
+// (the file is one corner).
 specify
     ( A +=> Z ) = ( 0.2695425000:0.2695425000:0.2695425000 , 0.3207589000:0.3207589000:0.3207589000 ) ;
     ( B +=> Z ) = ( 0.2840888000:0.2840888000:0.2840888000 , 0.3170685000:0.3170685000:0.3170685000 ) ;

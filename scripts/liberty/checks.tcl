@@ -239,6 +239,34 @@ proc lg::verilog_delays {text} {
     return $d
 }
 
+# The comment that opens a model's specify block: the lines from "// BEGIN
+# specify" to the line before "specify", as scripts/liberty/specify.tcl writes
+# them and the Liberty gate's verilog check requires them. LIBREL: the
+# Liberty file as named from the tree's root; SLEW (ns) and LOAD (pF): the
+# middle point of the tables (lg::lib_mid).
+proc lg::specify_comment {librel slew load} {
+    return [list \
+        "// BEGIN specify -- written by scripts/liberty/specify.tcl (make liberty-commit)" \
+        "// from $librel: for each input, the cell_rise and" \
+        "// cell_fall (ns) of its arc to the output at the table point of the middle" \
+        "// input transition ([format %g $slew] ns) and the middle load ([format %g $load] pF), as" \
+        "// ( min:typ:max rise , min:typ:max fall ), the same value three times" \
+        "// (the file is one corner)."]
+}
+
+# The lines of the comment that opens the specify block of the model TEXT
+# (from "// BEGIN specify" to the line before "specify"); errors when the
+# block or its "specify" line is missing.
+proc lg::specify_comment_of {text} {
+    set got {}; set in 0
+    foreach line [split $text \n] {
+        if {!$in && [regexp {^\s*// BEGIN specify} $line]} { set in 1 }
+        if {$in && [regexp {^\s*specify\s*$} $line]} { return $got }
+        if {$in} { lappend got $line }
+    }
+    error "no '// BEGIN specify' comment followed by a 'specify' line in the Verilog model"
+}
+
 # Liberty values written to the Verilog model: the table point of the middle
 # slew and the middle load. Returns dict pin -> {rise fall}.
 proc lg::lib_mid {tree cname outpin inputs} {

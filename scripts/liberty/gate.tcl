@@ -18,7 +18,8 @@
 #   resim    one arc (the first input's Z rise at the separate bench's first
 #            operating point) within max(lib_resim_rel*|bench|, lib_resim_abs)
 #   indep    every entry type against the separate bench (indep.tcl)
-#   verilog  the specify delays of the model equal the Liberty's middle point
+#   verilog  the specify delays of the model equal the Liberty's middle point,
+#            and the comment above them is the writer's (lg::specify_comment)
 # Cells of the committed file that are not in -cell are named, not checked.
 # Ends with "liberty gate: N checks, M failed" and exits 1 when M > 0.
 source [file join [file dirname [info script]] common.tcl]
@@ -216,9 +217,17 @@ check verilog {
         foreach a [split $ftrip :] { if {![string is double -strict $a] || abs($a-$lf) > 1e-9} { lappend problems "$p fall $ftrip, Liberty $lf" ; break } }
     }
     foreach k [dict keys $v] { if {$k ni $inputs} { lappend problems "specify line for unknown pin $k" } }
-    if {[llength $problems]} { error [join $problems "; "] }
     lassign [dict get $mid [lindex $inputs 0]] - - s l
-    return "specify delays equal cell_rise/cell_fall at slew $s ns, load $l pF"
+    # the comment above the block says what it holds (the writer's words,
+    # for this file and middle point)
+    set want [lg::specify_comment [lc::relpath $opt(-lib)] $s $l]
+    if {[catch {lg::specify_comment_of [lc::slurp $verilog]} got]} {
+        lappend problems $got
+    } elseif {$got ne $want} {
+        lappend problems "the comment above the specify block is not the one the writer writes for [lc::relpath $opt(-lib)] at slew $s ns, load $l pF:\n      [join $got "\n      "]"
+    }
+    if {[llength $problems]} { error [join $problems "; "] }
+    return "specify delays equal cell_rise/cell_fall at slew $s ns, load $l pF; the comment above them says so"
 }
 }
 

@@ -202,6 +202,24 @@ set r2 [f [expr {$r*1.1}]]
 lset V $i [string map [list $r $r2] [lindex $V $i]]
 patch verilog_delay_off $vrel $V "the rise delay of $P in the model's specify block 10 % above the Liberty file's ($r ns)."
 
+# the comment above the specify block: the words it had before the writer
+# wrote it (it called the delays placeholders), and the writer's words with
+# another middle input transition
+set V [lines_of $vrel]
+set a [lsearch -regexp $V {^\s*// BEGIN specify}]
+set b [lsearch -regexp -start $a $V {^\s*specify\s*$}]
+if {$a < 0 || $b < 0} { error "$vrel: no specify comment" }
+set old [list \
+    "// BEGIN specify -- delays (ns) written from the Liberty file by the Liberty" \
+    "// area: one line an input, ( min:typ:max rise , min:typ:max fall ). The" \
+    "// values below are placeholders until that area writes them."]
+patch verilog_comment_placeholders $vrel [lreplace $V $a [expr {$b-1}] {*}$old] "the comment above the model's specify block says the delays are placeholders, as it did before the Liberty step wrote it."
+set j [lsearch -regexp -start $a $V {input transition \([0-9.]+ ns\)}]
+if {$j < 0 || $j >= $b} { error "$vrel: the specify comment names no input transition" }
+regexp {input transition \(([0-9.]+) ns\)} [lindex $V $j] -> sl
+lset V $j [string map [list "($sl ns)" "([format %g [expr {$sl*2}]] ns)"] [lindex $V $j]]
+patch verilog_comment_slew_off $vrel $V "the comment above the model's specify block names an input transition twice the table's middle one ($sl ns); the delays are as written."
+
 # the writer takes the least of the two side inputs
 set W [lines_of $wrel]
 set i [lsearch -exact $W {    return [expr {max($a, $b)}]}]

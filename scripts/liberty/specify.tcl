@@ -5,7 +5,10 @@
 # lines "( P +=> Z ) = ( r:r:r , f:f:f ) ;" get, for each input P, cell_rise and
 # cell_fall of the arc P -> Z at the table point of the middle slew and the
 # middle load (the same value as min, typ and max: the file is one corner).
-# Only the delay numbers are changed; the rest of the file is left as it is.
+# The comment that opens the block (from "// BEGIN specify" to the line
+# before "specify") is written too: it says where the delays come from
+# (lg::specify_comment). The delay numbers and that comment are changed; the
+# rest of the file is left as it is.
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] libparse.tcl]
 source [file join [file dirname [info script]] checks.tcl]
@@ -26,10 +29,21 @@ if {[catch {
     set mid [lg::lib_mid $tree $cname $outpin $inputs]
     set text [lc::slurp $vfile]
     set lines [split $text \n]
-    set in 0; set done {}
+    lassign [dict get $mid [lindex $inputs 0]] - - s l
+    set comment [lg::specify_comment [lc::relpath $opt(-lib)] $s $l]
+    lg::specify_comment_of $text
+    set in 0; set done {}; set incomment 0
     set out {}
     foreach line $lines {
-        if {[regexp {^\s*// BEGIN specify} $line]} { set in 1 }
+        if {$incomment} {
+            if {![regexp {^\s*specify\s*$} $line]} continue
+            set incomment 0
+        }
+        if {[regexp {^\s*// BEGIN specify} $line]} {
+            set in 1; set incomment 1
+            lappend out {*}$comment
+            continue
+        }
         if {[regexp {^\s*// END specify} $line]} { set in 0 }
         if {$in && [regexp {^(\s*\(\s*)(\w+)(\s*\+?=>\s*)(\w+)(\s*\)\s*=\s*\().*$} $line -> a p b z c]} {
             if {$z ne $outpin || ![dict exists $mid $p]} { error "specify line for $p => $z: not an arc of $cname" }
@@ -44,7 +58,6 @@ if {[catch {
     if {$new ne $text} {
         set fh [open $vfile w]; puts -nonewline $fh $new; close $fh
     }
-    lassign [dict get $mid [lindex $inputs 0]] - - s l
     puts "specify.tcl: [lc::relpath $vfile]: delays of slew $s ns, load $l pF"
 } err]} {
     puts stderr "specify.tcl: $cellkey: $err"

@@ -1,15 +1,18 @@
 #!/usr/bin/env tclsh
 # brthold -- the DRC gate of a cell: reads the six DRC results of the cell's
 # harnesses and gives one verdict.
-#   tclsh scripts/magic/drc_gate.tcl DRCDIR
+#   tclsh scripts/magic/drc_gate.tcl DRCDIR CELLNAME
 # DRCDIR (build/cells/<cell>/drc) holds, for each harness H in {tap, array,
-# kit}:
+# kit}, of the cell CELLNAME (e.g. brthold__th23st_1):
 #   H.magic.rpt   Magic drc(full) of harness_H (scripts/magic/drc.tcl)
 #   H.lyrdb       the kit KLayout deck's report on harness_H.gds
 #                 (scripts/klayout/drc_run.tcl)
 # and harness_kit.map, where each kit neighbour stands in harness_kit.
 # Each (harness x deck) item passes only when its report is there, can be
-# read whole, is for that harness, and counts zero errors.  A missing or
+# read whole, is for that harness, and counts zero errors; a Magic report
+# counts only when it is of CELLNAME, Magic ran in spec(magic_drc_style) and
+# the lone CELLNAME showed each rule of spec(magic_drc_control_rules) in the
+# same session (scripts/magic/drcreport.tcl, br_magic_drc_setup_problems).  A missing or
 # unreadable report (or map) fails its item.  For the kit harness the
 # detail names the kit neighbours beside which the errors lie (and their
 # side), and DRCDIR/kit.neighbours.txt lists them all.  Writes
@@ -23,7 +26,7 @@ set ::br_harnesses {tap array kit}
 set ::br_decks {magic klayout}
 
 # One item: returns dict harness deck ok count detail
-proc br_drc_item {dir harness deck} {
+proc br_drc_item {dir harness deck cellname} {
     set r [dict create harness $harness deck $deck ok 0 count - detail ""]
     if {$deck eq "magic"} {
         set f [file join $dir $harness.magic.rpt]
@@ -32,6 +35,13 @@ proc br_drc_item {dir harness deck} {
         set fh [open $f]; set t [read $fh]; close $fh
         if {![regexp "checked: harness_$harness " $t]} {
             dict set r detail "$f is not a report on harness_$harness"; return $r
+        }
+        if {[dict get $d cell] ne $cellname} {
+            dict set r detail "$f is a report of [dict get $d cell], not $cellname"; return $r
+        }
+        set probs [br_magic_drc_setup_problems $d [list $cellname]]
+        if {[llength $probs]} {
+            dict set r detail "$f does not count: [join $probs {; }]"; return $r
         }
         set n [dict get $d count]
         set rules [dict create]
@@ -95,19 +105,20 @@ proc br_drc_verdict {items} {
     return [list $pass $lines]
 }
 
-proc br_drc_gate {dir} {
+proc br_drc_gate {dir cellname} {
     set items {}
     foreach h $::br_harnesses {
-        foreach d $::br_decks { lappend items [br_drc_item $dir $h $d] }
+        foreach d $::br_decks { lappend items [br_drc_item $dir $h $d $cellname] }
     }
     return [list {*}[br_drc_verdict $items] $items]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} { puts stderr "usage: drc_gate.tcl DRCDIR"; exit 1 }
+    if {[llength $argv] != 2} { puts stderr "usage: drc_gate.tcl DRCDIR CELLNAME"; exit 1 }
     set dir [file normalize [lindex $argv 0]]
+    set cellname [lindex $argv 1]
     if {![file isdirectory $dir]} { puts stderr "ERROR: no DRC folder $dir"; exit 1 }
-    lassign [br_drc_gate $dir] pass lines items
+    lassign [br_drc_gate $dir $cellname] pass lines items
     set text "DRC verdict ($dir)\n[join $lines \n]"
     # every error of the kit harness by the neighbour it lies beside
     set fh [open [file join $dir kit.neighbours.txt] w]

@@ -14,7 +14,10 @@
 # R180|MX, one mirrored beside the other), and nothing else: a harness
 # that leaves a placement out, or was made for other cells, fails the gate.  Each deck's item passes only when its
 # report is there, can be read whole, is for harness_pairs, and counts zero
-# errors.  Every error is put at the placement it lies in, and there at
+# errors; the Magic report counts only when Magic ran in
+# spec(magic_drc_style) and every cell of CELLNAME, checked alone in the same
+# session, showed each rule of spec(magic_drc_control_rules)
+# (scripts/magic/drcreport.tcl).  Every error is put at the placement it lies in, and there at
 # the joint (within 1 um of the line where the two cells meet), at the
 # outer edge of the left or right cell (within 1 um of it, beside the
 # tap), or inside the left or right cell.  Writes DRCDIR/verdict.txt (the
@@ -110,7 +113,7 @@ proc br_pair_edges {o a b} {
 
 # One deck's item: dict deck ok count detail table (table: "orient left
 # right side" -> list of rules, one a error)
-proc br_pair_item {dir deck pl} {
+proc br_pair_item {dir deck pl names} {
     set r [dict create deck $deck ok 0 count - detail "" table {}]
     if {$deck eq "magic"} {
         set f [file join $dir pairs.magic.rpt]
@@ -118,6 +121,10 @@ proc br_pair_item {dir deck pl} {
         set fh [open $f]; set t [read $fh]; close $fh
         if {![regexp {checked: harness_pairs } $t]} {
             dict set r detail "$f is not a report on harness_pairs"; return $r
+        }
+        set probs [br_magic_drc_setup_problems $d $names]
+        if {[llength $probs]} {
+            dict set r detail "$f does not count: [join $probs {; }]"; return $r
         }
         set pts {}
         foreach e [dict get $d errors] {
@@ -183,7 +190,7 @@ proc br_drc_pairs_gate {dir names} {
     set npass 0
     foreach deck {magic klayout} {
         if {$mapok} {
-            set it [br_pair_item $dir $deck $pl]
+            set it [br_pair_item $dir $deck $pl $names]
         } else {
             set it [dict create deck $deck ok 0 count - detail "no placement map to judge against" table {}]
         }

@@ -34,6 +34,8 @@ set ::spec_ties::rows {
         "Each reported figure and Liberty entry type is compared with an independent simulation tightly enough to catch a factor of 2, a swapped edge or sense, and min for max."
     sim_corners   corners {tt ss} "a typical and a slow corner"
         "ngspice on the Magic-extracted netlist with parasitics matches the Verilog model at a typical and a slow corner"
+    magic_drc_style match drc(full) "full style"
+        "Magic DRC (full style) and the kit's KLayout deck report zero errors on each cell placed between tap cells and on an abutment array"
     study_kit_cell match sky130_fd_sc_hd__maj3_* "sky130_fd_sc_hd majority gate"
         "Put the kit's sky130_fd_sc_hd majority gate beside them for comparison."
 }
