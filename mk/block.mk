@@ -168,6 +168,12 @@ block-rcx: check-env
 	  echo "rcx: corner $$c rc $$rc deck $$(basename $$deck) -> $(BLOCK_TOP).$$c.spef" | tee -a $(BLOCK_DIR)/summary.txt; \
 	done < '$(BLOCK_CORNERS)'
 
+# the STA step lists every max path (report_checks -group_path_count,
+# -endpoint_path_count) and fails when the paths listed reach either count
+# (scripts/block/sta.tcl); the routed block had 156 max paths, 48 to one
+# endpoint, at both corners (make block at 5d729b9 with issue 22's change)
+BLOCK_STA_GROUP_CAP    ?= 100000
+BLOCK_STA_ENDPOINT_CAP ?= 10000
 block-sta: check-env
 	@test -s '$(BLOCK_CORNERS)' || { echo "block-sta: no corner table $(BLOCK_CORNERS)"; exit 1; }
 	@$(BLOCK_RUN); rc=0; while read -r line; do \
@@ -178,6 +184,7 @@ block-sta: check-env
 	    STA_NETLIST='$(BLOCK_NETLIST)' STA_SDC='$(BLOCK_SDC)' \
 	    STA_SPEF=$(BLOCK_DIR)/$(BLOCK_TOP).$$c.spef STA_TOP=$(BLOCK_TOP) \
 	    STA_SUMMARY=$(BLOCK_DIR)/sta_$$c.sum STA_REPORT=$(BLOCK_DIR)/sta_$$c.rpt \
+	    STA_GROUP_CAP='$(BLOCK_STA_GROUP_CAP)' STA_ENDPOINT_CAP='$(BLOCK_STA_ENDPOINT_CAP)' \
 	    $(STA) -no_splash -exit $(ROOT)/scripts/block/sta.tcl < /dev/null || { rc=1; continue; }; \
 	  $(BLOCK_VERDICT) sta $(BLOCK_DIR)/sta_$$c.sum $$gate | tee -a $(BLOCK_DIR)/summary.txt || rc=1; \
 	done < '$(BLOCK_CORNERS)'; exit $$rc
@@ -235,5 +242,8 @@ block-summary:
 	  echo "view $$f md5 $$(md5sum < "$$f" | cut -c1-12) $$(date -r "$$f" '+%F %T')"; \
 	done >> $(BLOCK_DIR)/summary.txt
 	@grep -E '^(die_um|core_um2|cell_area|utilisation|route_viol|count)' $(BLOCK_DIR)/pnr_stats.txt >> $(BLOCK_DIR)/summary.txt
-	@grep -E '^ncl_' $(BLOCK_DIR)/sta_tt.sum >> $(BLOCK_DIR)/summary.txt || true
+	@while read -r _ c _; do \
+	  grep -E '^(max_paths|ncl_)' $(BLOCK_DIR)/sta_$$c.sum | sed "s/^/$$c: /" || \
+	    { echo "block-summary: no NCL figures in $(BLOCK_DIR)/sta_$$c.sum" >&2; exit 1; }; \
+	done < '$(BLOCK_CORNERS)' >> $(BLOCK_DIR)/summary.txt
 	@cat $(BLOCK_DIR)/summary.txt

@@ -3,7 +3,9 @@
 # the library-list check, the supply-rail check and the functional check on
 # planted faults (tests/cases/block/) and synthetic inputs; each step on a
 # removed or damaged input; the report parsers (scripts/block/verdict.tcl,
-# scripts/block/cells_check.tcl) on synthetic reports.
+# scripts/block/cells_check.tcl, scripts/block/nclpath.tcl) on synthetic
+# reports; the STA summary's NCL path figures at both corners against the
+# case c-08 (tests/fixtures/c-08), read by this file's own reader.
 # The library list is the top Makefile's $(CELLS) (or CELLS from the
 # environment): the block gate fails while a cell the block instances is not
 # in it.
@@ -75,11 +77,16 @@ test block/make-block {
         if {![string match brthold__* $m]} continue
         incr n
         if {![regexp -line "^count $m $k\$" $sum]} { error "summary lacks 'count $m $k'" }
-        if {![regexp -line "^ncl_through $m " $sum]} { error "summary has no NCL path through $m" }
+        foreach c {tt ss} {
+            if {![regexp -line "^$c: ncl_through $m " $sum]} { error "summary has no NCL path through $m at $c" }
+        }
     }
     expect_eq $n [llength $::tblk::cells] "library cells in the block"
     expect_true {[regexp -line "LVS: .* $n library cells compared as subcircuits" $sum]} "LVS names the $n cells"
-    expect_true {[regexp -line {^ncl_path rko/D } $sum]} "the completion path to ko is reported"
+    foreach c {tt ss} {
+        expect_true {[regexp -line "^$c: ncl_path rko/D " $sum]} "the completion path to ko is reported at $c"
+        expect_true {[regexp -line "^$c: max_paths \\d+ group_cap " $sum]} "the count of max paths is reported at $c"
+    }
     # the ss figures are reported and say which Liberty stood in
     if {![regexp -line {STA ss \(reported, not gating\).*the brthold Liberty is the tt one} $sum]} {
         error "the ss line does not say the tt Liberty stood in"
@@ -736,6 +743,245 @@ test block/step/sta-tt-spef-truncated {
     truncate [file join $d $::tblk::top.tt.spef]
     ::tblk::make $::T(root) block-sta $d fail
 }
+
+# ================================================================ sta: case c-08
+# The case c-08 (tests/fixtures/c-08, made apart from this project): its
+# sta_paths.tcl, run unchanged from the tree's root after make block, lists
+# every max path of the routed block at one corner (OpenSTA report_checks
+# -group_path_count 5000 -endpoint_path_count 500 -digits 4, text). The
+# reader below (this file's own, not scripts/block/nclpath.tcl) takes for
+# each path through a brthold cell its data arrival less the arrival at the
+# launching flop's Q (at the port for a path from an input port). The
+# block's summary must give the longest of them (figure, launching pin and
+# endpoint) and the STA summary of the corner the longest to each endpoint,
+# within 0.0005 ns.
+set ::tblk::c08_dir [file join $::T(root) tests fixtures c-08]
+# the routed block of `make block` at commit 5d729b9 on this machine
+# (2026-12-18): md5 of the routed Verilog and of each corner's SPEF with its
+# *DATE line left out (a second place-and-route and extraction of the same
+# tree gave the same sums); the case's table is for that block
+set ::tblk::c08_routed {
+    ncl_reg4.v       c70d1b09f0d83f4eb295d0428830a802
+    ncl_reg4.tt.spef 232fa77b8a428889a0f2afb6d98dbd31
+    ncl_reg4.ss.spef d79e4de2396de41cb0461a42b4352d48
+}
+# the case's table (tests/fixtures/c-08/README.md): longest NCL path, its
+# launching pin and endpoint
+set ::tblk::c08_table {tt {1.2420 rxf3/Q rko/D} ss {1.2756 rxf3/Q rko/D}}
+
+# The case's text output -> a list of paths {endpoint launch delay ncl}:
+# endpoint the last pin of the data path, launch the flop's Q pin (or the
+# input port), delay the data arrival less the launch arrival (ns), ncl 1
+# when a point is a pin of a brthold cell. Errors on an unread line, a
+# path without launch point, data arrival or slack, a min path, an output
+# that ends inside a path or lists no path, and when the paths reach the
+# case's counts (5000 in all, 500 to one endpoint).
+proc ::tblk::c08_read {text} {
+    set paths {}
+    set st out
+    foreach l [split $text \n] {
+        switch -- $st {
+            out {
+                if {[regexp {^Startpoint: (\S+) \((.*)\)$} $l -> start kind]} {
+                    set st head; set pins {}; set type ""
+                } elseif {[string trim $l] ne "" && ![string match "Warning *" $l]} {
+                    error "c-08 output: unread line: $l"
+                }
+            }
+            head {
+                if {[regexp {^Path Type: (\S+)$} $l -> type]} {
+                    if {$type ne "max"} { error "c-08 output: a $type path" }
+                } elseif {[regexp {^-+$} $l]} {
+                    if {$type eq ""} { error "c-08 output: a path without its type" }
+                    set st data
+                } elseif {![regexp {^(Endpoint: |Path Group: |\s*Delay\s+Time\s+Description|\s*$)} $l]} {
+                    error "c-08 output: unread line: $l"
+                }
+            }
+            data {
+                if {[regexp {^\s+(\d+\.\d+)\s+data arrival time$} $l -> arr]} {
+                    if {![llength $pins]} { error "c-08 output: a path without points" }
+                    set want [expr {[string match "input port*" $kind] ? $start : "$start/Q"}]
+                    set launch ""
+                    set ncl 0
+                    foreach p $pins {
+                        lassign $p pin cell t
+                        if {$launch eq "" && $pin eq $want} { set launch $t }
+                        if {[string match brthold__* $cell]} { set ncl 1 }
+                    }
+                    if {$launch eq ""} { error "c-08 output: the path from $start has no point $want" }
+                    set rec [list [lindex $pins end 0] $want [expr {$arr - $launch}] $ncl]
+                    set st req
+                } elseif {[regexp {^\s*-?\d+\.\d+\s+(-?\d+\.\d+) [\^v] (\S+) \((\S+)\)$} $l -> t pin cell]} {
+                    lappend pins [list $pin $cell $t]
+                } elseif {![regexp {^\s*-?\d+\.\d+\s+-?\d+\.\d+ [\^v ] (clock |input external delay$)} $l]} {
+                    error "c-08 output: unread line in a data path: $l"
+                }
+            }
+            req {
+                if {[regexp {^\s+-?\d+\.\d+\s+slack \((MET|VIOLATED)\)$} $l]} {
+                    lappend paths $rec
+                    set st out
+                }
+            }
+        }
+    }
+    if {$st ne "out"} { error "c-08 output: it ends inside a path" }
+    if {![llength $paths]} { error "c-08 output: no path" }
+    set per [dict create]
+    foreach p $paths { dict incr per [lindex $p 0] }
+    set most [tcl::mathfunc::max {*}[dict values $per]]
+    if {[llength $paths] >= 5000 || $most >= 500} {
+        error "c-08 output: [llength $paths] paths, $most to one endpoint: the case's counts reached"
+    }
+    return $paths
+}
+# the case's output at a corner (run once a corner)
+proc ::tblk::c08_output {corner} {
+    if {![info exists ::tblk::c08_out($corner)]} {
+        foreach f [list [file join $::tblk::out $::tblk::top.v] [file join $::tblk::out $::tblk::top.$corner.spef]] {
+            if {![file exists $f]} { error "no $f: make block has not run" }
+        }
+        set ::tblk::c08_out($corner) [sh sh -c {cd "$1" && CORNER="$2" exec sta -no_splash -exit "$3" < /dev/null} \
+                                          sh $::T(root) $corner [file join $::tblk::c08_dir sta_paths.tcl]]
+    }
+    return $::tblk::c08_out($corner)
+}
+# the longest NCL path of the case's paths: {delay {launch endpoint} ...}
+# of every path within 0.0005 ns of the longest; and per endpoint the
+# longest NCL path's delay (dict)
+proc ::tblk::c08_longest {paths} {
+    set per [dict create]
+    foreach p $paths {
+        lassign $p e l d ncl
+        if {$ncl && (![dict exists $per $e] || $d > [dict get $per $e])} { dict set per $e $d }
+    }
+    if {![dict size $per]} { error "c-08 output: no path through a brthold cell" }
+    set g [tcl::mathfunc::max {*}[dict values $per]]
+    set near {}
+    foreach p $paths {
+        lassign $p e l d ncl
+        if {$ncl && abs($d - $g) <= 0.0005} { lappend near [list $l $e] }
+    }
+    return [list $g $near $per]
+}
+# the block's figures at CORNER against the case's paths: the summary's
+# verdict line (SUMMARY, summary.txt) and the ncl_path lines of the
+# corner's STA summary (STASUM). Returns the differences; errors when a
+# figure is not found.
+proc ::tblk::c08_compare {corner paths summary stasum} {
+    lassign [::tblk::c08_longest $paths] g near per
+    if {![regexp -line "^verdict sta: \\S+: STA $corner \\(\[^)\]*\\): .*, longest NCL path (\\S+) ns \\((\\S+) (?:rise|fall) to (\\S+);" $summary -> d lpin ep]} {
+        error "the block summary has no longest NCL path at $corner"
+    }
+    set diffs {}
+    if {![string is double -strict $d] || abs($d - $g) > 0.0005} {
+        lappend diffs "longest NCL path: the summary's $d ns, the case's reading [format %.4f $g] ns"
+    }
+    if {[list $lpin $ep] ni $near} {
+        lappend diffs "the summary's longest NCL path $lpin to $ep is not one of the case's longest ($near)"
+    }
+    set sp [dict create]
+    foreach l [split $stasum \n] {
+        if {[regexp {^ncl_path (\S+) (\S+) } $l -> e dd]} { dict set sp $e $dd }
+    }
+    if {[lsort [dict keys $sp]] ne [lsort [dict keys $per]]} {
+        lappend diffs "endpoints of NCL paths: the summary's [lsort [dict keys $sp]], the case's [lsort [dict keys $per]]"
+    }
+    dict for {e dd} $per {
+        if {[dict exists $sp $e] && abs([dict get $sp $e] - $dd) > 0.0005} {
+            lappend diffs "$e: the summary's [dict get $sp $e] ns, the case's reading [format %.4f $dd] ns"
+        }
+    }
+    return $diffs
+}
+# 1 when the routed block is that of 5d729b9 (::tblk::c08_routed)
+proc ::tblk::c08_same_block {} {
+    foreach {f sum} $::tblk::c08_routed {
+        set t [regsub -all -line {^\*DATE .*\n} [slurp [file join $::tblk::out $f]] ""]
+        if {[lindex [exec md5sum << $t] 0] ne $sum} { return 0 }
+    }
+    return 1
+}
+test block/sta/c08-longest-ncl-path {
+    set summary [slurp [file join $::tblk::out summary.txt]]
+    foreach c {tt ss} {
+        set paths [::tblk::c08_read [::tblk::c08_output $c]]
+        set d [::tblk::c08_compare $c $paths $summary [slurp [file join $::tblk::out sta_$c.sum]]]
+        if {[llength $d]} { error "$c: [join $d {; }]" }
+    }
+    if {[::tblk::c08_same_block]} {
+        foreach c {tt ss} {
+            lassign [dict get $::tblk::c08_table $c] want lpin ep
+            lassign [::tblk::c08_longest [::tblk::c08_read [::tblk::c08_output $c]]] g near
+            expect_near $g $want 0 0.0005 "$c: the case's table"
+            expect_true {[list $lpin $ep] in $near} "$c: the case's path $lpin to $ep is a longest one ($near)"
+        }
+        puts "   c-08: the routed block is that of 5d729b9; the case's table compared too"
+    } else {
+        puts "   c-08: the routed block is not that of 5d729b9 (md5 of its Verilog or SPEF); the case's table not compared"
+    }
+}
+# the reader and the comparison on damaged inputs: each must fail
+test block/sta/c08-reader-damaged {
+    set ok [::tblk::c08_output ss]
+    set paths [::tblk::c08_read $ok]
+    foreach t [list "" "Error: cannot read build/block/ncl_reg4.v\n" \
+                   [string range $ok 0 [expr {[string length $ok] / 2}]] \
+                   [regsub {\n[^\n]*data arrival time} $ok ""] \
+                   [regsub {\n[^\n]*rxf3/Q[^\n]*} $ok ""] \
+                   [string map {"Path Type: max" "Path Type: min"} $ok] \
+                   [regsub {\n(\s+\d+\.\d+\s+\d+\.\d+ [\^v] \S+ )\(} $ok "\n\\1 ("]] {
+        if {![catch {::tblk::c08_read $t}]} { error "accepted: [string range $t 0 80]" }
+    }
+    # a summary without the corner's verdict line, or with no figure
+    set summary [slurp [file join $::tblk::out summary.txt]]
+    set sum [slurp [file join $::tblk::out sta_ss.sum]]
+    foreach s [list "" [regsub -all -line {^verdict sta: .*STA ss .*$} $summary ""] \
+                   [regsub -all {longest NCL path \S+ ns} $summary "longest NCL path ns"]] {
+        if {![catch {::tblk::c08_compare ss $paths $s $sum}]} { error "a summary without the ss figure accepted" }
+    }
+    # one endpoint's ncl_path line dropped, or its figure moved by 0.0006 ns
+    set d [::tblk::c08_compare ss $paths $summary [regsub -line {^ncl_path rqf1/D .*$} $sum ""]]
+    expect_true {[llength $d] == 1} "one endpoint dropped: $d"
+    regexp -line {^ncl_path rqf1/D (\S+) } $sum -> v
+    set d [::tblk::c08_compare ss $paths $summary [string map [list "ncl_path rqf1/D $v " "ncl_path rqf1/D [format %.5f [expr {$v + 0.0006}]] "] $sum]]
+    expect_true {[llength $d] == 1} "one endpoint off by 0.0006 ns: $d"
+    set d [::tblk::c08_compare ss $paths $summary [string map [list "ncl_path rqf1/D $v " "ncl_path rqf1/D [format %.5f [expr {$v + 0.0004}]] "] $sum]]
+    expect_eq $d {} "one endpoint off by 0.0004 ns"
+}
+# the planted bug: the STA step takes the least-slack NCL path to each
+# endpoint (tests/cases/block/sta_ncl_least_slack.patch). At ss its longest
+# NCL path is then rki/Q to rko/D, 0.43 ns short of the case's.
+test block/sta/c08-least-slack-patch {
+    set dir [tree_copy block_sta_least_slack]
+    apply_case $dir block/sta_ncl_least_slack.patch
+    set out [::tblk::stepdir sta_least_slack $::tblk::sta_files]
+    ::tblk::make $dir block-sta $out pass
+    set summary [slurp [file join $out summary.txt]]
+    set d [::tblk::c08_compare ss [::tblk::c08_read [::tblk::c08_output ss]] $summary [slurp [file join $out sta_ss.sum]]]
+    expect_true {[llength $d] > 0} "the c-08 reading disagrees at ss"
+    expect_true {[regexp {longest NCL path: the summary's 0\.84\d+ ns, the case's reading 1\.27\d+ ns} [join $d \n]]} "the least-slack figure is named: $d"
+}
+# the path counts on the real block: a cap equal to the paths listed (in
+# all, or to one endpoint) fails; one above passes
+test block/sta/path-count-cap {
+    set n 0; set most 0
+    foreach c {tt ss} {
+        set sum [slurp [file join $::tblk::out sta_$c.sum]]
+        if {![regexp -line {^max_paths (\d+) group_cap \d+ endpoint_cap \d+ most_to_one_endpoint (\d+)$} $sum -> cn cm]} {
+            error "sta_$c.sum has no max_paths line"
+        }
+        set n [expr {max($n, $cn)}]; set most [expr {max($most, $cm)}]
+    }
+    foreach {g e mode} [list $n 100000 fail [expr {$n + 1}] 100000 pass 100000 $most fail 100000 [expr {$most + 1}] pass] {
+        set out [::tblk::stepdir sta_cap $::tblk::sta_files]
+        set o [::tblk::make $::T(root) block-sta $out $mode BLOCK_STA_GROUP_CAP=$g BLOCK_STA_ENDPOINT_CAP=$e]
+        if {$mode eq "fail"} {
+            expect_true {[regexp {the enumeration may have been cut} $o]} "caps $g $e: the failure names the cap"
+        }
+    }
+}
 # gds: the routed DEF
 test block/step/gds-def-removed {
     set d [::tblk::stepdir gds_removed {}]
@@ -941,7 +1187,7 @@ test block/parse/lvs-not-returned {
     must_fail tclsh [file join $::T(root) scripts block verdict.tcl] lvs [file join $d lvs.rpt] [file join $d lvs.json] [file join $d lvs.rpt.done] brthold__th23st_1
 }
 # STA summary
-proc ::tblk::stasum {setup hold {limits {0 0 0}} {unann 0} {cc tt} {ncl {rko/D 1.8 rqt0/D 0.4}}} {
+proc ::tblk::stasum {setup hold {limits {0 0 0}} {unann 0} {cc tt} {ncl {rko/D 1.8 rqt0/D 0.4}} {maxp {156 100000 10000 48}}} {
     set t "corner tt\nkitlib k.lib\ncelllib c.lib celllib_corner $cc\nspef x.spef\n"
     set ws 1e9
     foreach {p s} $setup { append t "endpoint setup $p $s\n"; set ws [expr {min($ws,$s)}] }
@@ -951,8 +1197,10 @@ proc ::tblk::stasum {setup hold {limits {0 0 0}} {unann 0} {cc tt} {ncl {rko/D 1
     append t "worst hold $wh\n"
     lassign $limits a b c
     append t "limit max_slew $a\nlimit max_capacitance $b\nlimit max_fanout $c\nunannotated_count $unann\n"
-    foreach {ep d} $ncl { append t "ncl_path $ep $d 7.0 ur0t:brthold__th22st_1,uc0:brthold__th12_1\n" }
-    append t "ncl_through brthold__th22st_1 0.35 ur0t 1.8 7.8\n"
+    lassign $maxp n g e m
+    append t "max_paths $n group_cap $g endpoint_cap $e most_to_one_endpoint $m\n"
+    foreach {ep d} $ncl { append t "ncl_path $ep $d 7.0 rx$ep/Q fall ur0t:brthold__th22st_1,uc0:brthold__th12_1\n" }
+    append t "ncl_through brthold__th22st_1 0.35 ur0t 1.8 7.8 rko/D\n"
     return $t
 }
 test block/parse/sta-least-slack-either-order {
@@ -983,10 +1231,29 @@ test block/parse/sta-one-limit-or-annotation {
     expect_eq [llength [bv::sta_verdict [bv::sta_summary [::tblk::stasum {a 1} {a 1} {0 0 0} 1]]]] 1 "an unannotated driver"
     expect_eq [llength [bv::sta_verdict [bv::sta_summary [::tblk::stasum {a 1} {a 1} {0 0 0} 0 ss]]]] 1 "a stand-in Liberty"
 }
+# the longest NCL path of the summary: the greatest ncl_path delay, in both
+# orders, where the longest has neither the least nor the greatest slack
 test block/parse/sta-longest-ncl-path-either-order {
-    foreach order {{rko/D 1.8 rqt0/D 0.4} {rqt0/D 0.4 rko/D 1.8}} {
-        set s [bv::sta_summary [::tblk::stasum {a 1} {a 1} {0 0 0} 0 tt $order]]
-        expect_eq [dict get $s ncl_worst] {rko/D 1.8} "longest NCL path ($order)"
+    set lines {
+        "ncl_path rqt0/D 0.40000 7.50000 rxt0/Q fall um0t:brthold__th23st_1"
+        "ncl_path rko/D 1.80000 8.00000 rxf3/Q fall um1f:brthold__th23cglp_1"
+        "ncl_path rqf1/D 0.60000 9.00000 rki/Q rise ur1f:brthold__th22st_1"
+    }
+    set base [regsub -all -line {^ncl_path .*\n} [::tblk::stasum {a 1} {a 1}] ""]
+    foreach order [list $lines [lreverse $lines]] {
+        set s [bv::sta_summary "$base[join $order \n]\n"]
+        expect_eq [dict get $s ncl_longest] {rko/D 1.80000 rxf3/Q fall} "longest NCL path ([lindex $order 0 1] first)"
+        expect_eq [llength [dict get $s ncl_paths]] 3 "NCL paths read"
+    }
+}
+# the enumeration's counts: a count that reaches its cap fails (just past
+# the limit), one below it passes, for the group count and the endpoint count
+test block/parse/sta-path-count-cap {
+    foreach {maxp ok} {{99 100 10 9} 1 {100 100 10 9} 0 {101 100 10 9} 0 {99 100 10 10} 0 {5 100 10 11} 0} {
+        set t [::tblk::stasum {a 1} {a 1} {0 0 0} 0 tt {rko/D 1.8} $maxp]
+        set code [catch {bv::sta_summary $t} err]
+        if {$ok && $code} { error "counts $maxp refused: $err" }
+        if {!$ok && !$code} { error "counts $maxp (the cap reached) accepted" }
     }
 }
 test block/parse/sta-unparsable {
@@ -995,45 +1262,168 @@ test block/parse/sta-unparsable {
                    [string map {"endpoint hold a 1\n" ""} $ok] \
                    [::tblk::stasum {a 1} {a 1} {0 0 0} 0 tt {}] \
                    [regsub -all -line {^ncl_through .*$} $ok ""] \
+                   [regsub -all -line {^max_paths .*$} $ok ""] \
+                   [string map {"group_cap 100000" "group_cap x"} $ok] \
                    [string map {"ncl_path rko/D 1.8" "ncl_path rko/D x1.8"} $ok] \
+                   [string map {"rxrko/D/Q fall" "rxrko/D/Q up"} $ok] \
+                   [string map {"rxrko/D/Q fall " ""} $ok] \
+                   [string map {" 7.8 rko/D" " 7.8"} $ok] \
+                   "$ok[regsub -all -line {^(?!ncl_path rko).*$} $ok {}]" \
+                   "$ok[regsub -all -line {^(?!max_paths).*$} $ok {}]" \
                    "$ok[regsub -all -line {^(?!ncl_through).*$} $ok {}]"] {
         if {![catch {bv::sta_summary $t}]} { error "accepted: [string range $t 0 60]" }
     }
 }
-# NCL path figures from OpenSTA's JSON paths (scripts/block/nclpath.tcl)
-proc ::tblk::pt {inst cell pin t} { return [dict create instance $inst cell $cell pin $pin arrival $t] }
-proc ::tblk::jpath {} {
-    return [dict create data_arrival_time 1.5e-9 slack 8.0e-9 source_path [list \
-        [::tblk::pt rx sky130_fd_sc_hd__dfxtp_1 rx/Q 0.3e-9] \
-        [::tblk::pt ua brthold__th22st_1 ua/A 0.3e-9] [::tblk::pt ua brthold__th22st_1 ua/Z 0.5e-9] \
-        [::tblk::pt uc brthold__th12_1 uc/B 0.5e-9] [::tblk::pt uc brthold__th12_1 uc/Z 0.6e-9] \
-        [::tblk::pt ub brthold__th22st_1 ub/A 0.6e-9] [::tblk::pt ub brthold__th22st_1 ub/Z 1.5e-9] \
-        [::tblk::pt ry sky130_fd_sc_hd__dfxtp_1 ry/D 1.5e-9]]]
-}
-test block/parse/ncl-path {
-    lassign [ncl::of_path [::tblk::jpath]] delay slack stages arcs
-    expect_near $delay 1.2 1e-9 1e-9 "NCL delay: data arrival less the launch Q arrival"
-    expect_near $slack 8.0 1e-9 1e-9 slack
-    expect_eq $stages {ua:brthold__th22st_1 uc:brthold__th12_1 ub:brthold__th22st_1} stages
-    expect_near [lindex [dict get $arcs uc] 1] 0.1 1e-9 1e-9 "uc arc"
-}
-test block/parse/ncl-greatest-arc-either-order {
-    # ua 0.2 ns, ub 0.9 ns: the greatest arc of th22st is ub's, in both orders
-    lassign [ncl::of_path [::tblk::jpath]] - - - arcs
-    set rev [dict create]
-    foreach k [lreverse [dict keys $arcs]] { dict set rev $k [dict get $arcs $k] }
-    foreach a [list $arcs $rev] {
-        lassign [ncl::worst_arc $a brthold__th22st_1] inst d
-        expect_eq $inst ub "greatest th22st arc ([dict keys $a])"
-        expect_near $d 0.9 1e-9 1e-9 "its delay"
+
+# NCL path figures from OpenSTA's text report (scripts/block/nclpath.tcl),
+# on synthetic reports in the format of report_checks -format full -fields
+# {input_pins} -digits 6. A path: {START KIND SLACK POINTS}, POINTS each
+# {pin cell rise|fall time}; a flip-flop start's first point is its clock pin.
+proc ::tblk::rpt {paths} {
+    set t ""
+    foreach p $paths {
+        lassign $p start kind slack pts
+        set endpin [lindex $pts end 0]
+        set endname [expr {[string first / $endpin] > 0 ? [ncl::inst_of $endpin] : $endpin}]
+        set ekind [expr {[string first / $endpin] > 0 ? "rising edge-triggered flip-flop clocked by clk" : "output port clocked by clk"}]
+        append t "Startpoint: $start ($kind)\nEndpoint: $endname ($ekind)\nPath Group: clk\nPath Type: max\n\n"
+        append t "      Delay        Time   Description\n[string repeat - 65]\n"
+        append t [format "%11.6f %11.6f   clock clk (rise edge)\n" 0 0]
+        append t [format "%11.6f %11.6f   clock network delay (propagated)\n" 0.6 0.6]
+        set prev 0.6
+        if {[string match "input port*" $kind]} {
+            append t [format "%11.6f %11.6f v input external delay\n" 2.0 2.6]
+            set prev 2.6
+        }
+        foreach pt $pts {
+            lassign $pt pin cell rf tm
+            append t [format "%11.6f %11.6f %s %s (%s)\n" [expr {$tm - $prev}] $tm [expr {$rf eq "rise" ? "^" : "v"}] $pin $cell]
+            set prev $tm
+        }
+        append t [format "            %11.6f   data arrival time\n\n" $prev]
+        set req [expr {$prev + $slack}]
+        append t [format "%11.6f %11.6f   clock clk (rise edge)\n" 10 10]
+        append t [format "%11.6f %11.6f   clock network delay (propagated)\n" 0.5 10.5]
+        append t [format "            %11.6f ^ %s/CLK (sky130_fd_sc_hd__dfxtp_1)\n" 10.5 $endname]
+        append t [format "%11.6f %11.6f   library setup time\n" [expr {$req - 10.5}] $req]
+        append t [format "            %11.6f   data required time\n%s\n" $req [string repeat - 65]]
+        append t [format "            %11.6f   data required time\n" $req]
+        append t [format "            %11.6f   data arrival time\n%s\n" [expr {-$prev}] [string repeat - 65]]
+        append t [format "            %11.6f   slack (MET)\n\n\n" $slack]
     }
-    expect_eq [ncl::worst_arc $arcs brthold__th23st_1] {} "a master not on the path"
+    return $t
 }
-test block/parse/ncl-path-malformed {
-    set p [::tblk::jpath]
-    foreach bad [list [dict remove $p slack] [dict set p source_path {}] \
-                     [dict set p source_path [list [dict create instance a cell b]]]] {
-        if {![catch {ncl::of_path $bad}]} { error "accepted: $bad" }
+# a path from flip-flop FROM (Q transition RF at TQ) through HOPS (each {inst
+# cell tin tout}: its input A at tin, output Z at tout) to END {pin time}
+proc ::tblk::fpath {from rf tq hops end slack} {
+    set ff sky130_fd_sc_hd__dfxtp_1
+    set pts [list [list $from/CLK $ff rise 0.6] [list $from/Q $ff $rf $tq]]
+    foreach h $hops {
+        lassign $h inst cell tin tout
+        lappend pts [list $inst/A $cell $rf $tin] [list $inst/Z $cell $rf $tout]
+    }
+    lappend pts [list [lindex $end 0] $ff $rf [lindex $end 1]]
+    return [list $from "rising edge-triggered flip-flop clocked by clk" $slack $pts]
+}
+# Paths to rko/D, listed by slack as OpenSTA lists them: A has the least
+# slack (delay 0.85), B is the longest (1.28), C the shortest with the
+# greatest slack (0.50); D is longer still (2.00) but passes no brthold cell.
+# The th22st arc is greatest on C (0.30), not on the longest path B.
+proc ::tblk::pathset {} {
+    set m22 brthold__th22st_1; set m12 brthold__th12_1; set mcg brthold__th23cglp_1
+    return [list \
+        [::tblk::fpath rki rise 1.70 [list [list ur1t $m22 1.70 1.90] [list uc1 $m12 1.90 2.05]] {rko/D 2.55} 7.80] \
+        [::tblk::fpath rxf3 fall 1.28 [list [list um1f $mcg 1.28 1.70] [list ur1f $m22 1.70 1.90] [list uc1 $m12 1.90 2.00]] {rko/D 2.56} 7.90] \
+        [::tblk::fpath rx9 rise 1.50 [list [list uq $m22 1.50 1.80]] {rko/D 2.00} 8.50] \
+        [::tblk::fpath rz rise 0.60 {} {rko/D 2.60} 8.60] \
+        [::tblk::fpath rxt0 fall 1.30 [list [list ur0t $m22 1.30 1.45]] {rqt0/D 1.60} 8.00]]
+}
+test block/parse/ncl-report-read {
+    set ps [ncl::report_paths [::tblk::rpt [::tblk::pathset]]]
+    expect_eq [llength $ps] 5 "paths read"
+    set f [ncl::of_path [lindex $ps 1]]
+    expect_near [dict get $f delay] 1.28 1e-9 1e-9 "NCL delay: data arrival less the launch Q arrival"
+    expect_near [dict get $f slack] 7.90 1e-9 1e-9 slack
+    expect_eq [lrange [dict get $f launch] 0 1] {rxf3/Q fall} "the launching point"
+    expect_eq [dict get $f end] rko/D endpoint
+    expect_eq [lmap s [dict get $f stages] {lindex $s 0}] {um1f ur1f uc1} stages
+    expect_near [lindex [dict get $f stages] 2 2] 0.10 1e-9 1e-9 "uc1's arc"
+    # a path from an input port launches at the port
+    set pp [list x_t0 "input port clocked by clk" 8.0 [list [list x_t0 in rise 2.6] [list ua/A brthold__th12_1 rise 2.61] [list ua/Z brthold__th12_1 rise 2.9] [list rxt0/D sky130_fd_sc_hd__dfxtp_1 rise 2.91]]]
+    set f [ncl::of_path [lindex [ncl::report_paths [::tblk::rpt [list $pp]]] 0]]
+    expect_eq [lrange [dict get $f launch] 0 1] {x_t0 rise} "a port's launching point"
+    expect_near [dict get $f delay] 0.31 1e-9 1e-9 "its delay"
+}
+# the longest NCL path to each endpoint, in both orders of the list: not the
+# least slack (A), not the shortest or greatest slack (C), not a path
+# without a brthold cell (D)
+test block/parse/ncl-longest-either-order {
+    set ps [ncl::report_paths [::tblk::rpt [::tblk::pathset]]]
+    foreach order [list $ps [lreverse $ps]] {
+        set l [ncl::longest $order]
+        expect_eq [lsort [dict keys $l]] {rko/D rqt0/D} "endpoints with an NCL path"
+        lassign [dict get $l rko/D] d s lpin lrf st
+        expect_near $d 1.28 1e-9 1e-9 "longest NCL path to rko/D"
+        expect_near $s 7.90 1e-9 1e-9 "its slack"
+        expect_eq [list $lpin $lrf] {rxf3/Q fall} "its launch"
+        expect_eq $st {um1f:brthold__th23cglp_1 ur1f:brthold__th22st_1 uc1:brthold__th12_1} "its stages"
+    }
+}
+# per master: the greatest arc over all paths (th22st: 0.30 on C) and the
+# longest path through it (B, 1.28), in both orders
+test block/parse/ncl-through-either-order {
+    set ps [ncl::report_paths [::tblk::rpt [::tblk::pathset]]]
+    foreach order [list $ps [lreverse $ps]] {
+        set t [ncl::through $order]
+        expect_eq [dict keys $t] {brthold__th12_1 brthold__th22st_1 brthold__th23cglp_1} masters
+        lassign [dict get $t brthold__th22st_1] arc inst d s e
+        expect_near $arc 0.30 1e-9 1e-9 "greatest th22st arc"
+        expect_eq $inst uq "its instance"
+        expect_near $d 1.28 1e-9 1e-9 "longest path through th22st"
+        expect_eq $e rko/D "its endpoint"
+        lassign [dict get $t brthold__th12_1] arc inst
+        expect_near $arc 0.15 1e-9 1e-9 "greatest th12 arc (uc1 on A)"
+        lassign [dict get $t brthold__th23cglp_1] arc inst d
+        expect_near $d 1.28 1e-9 1e-9 "longest path through th23cglp"
+    }
+}
+# the enumeration reaching its counts fails: 5 paths, 4 to rko/D
+test block/parse/ncl-path-count-cap {
+    set ps [ncl::report_paths [::tblk::rpt [::tblk::pathset]]]
+    expect_eq [ncl::complete $ps 6 5] {5 4} "counts below both caps"
+    foreach {g e} {5 5 6 4 4 10} {
+        if {![catch {ncl::complete $ps $g $e}]} { error "caps $g $e reached and accepted" }
+    }
+}
+# the report against OpenSTA's path objects: the same paths pass; a
+# different count, endpoint, launching pin or a time off by more than the
+# tolerance fails
+test block/parse/ncl-report-agrees-with-objects {
+    set ps [ncl::report_paths [::tblk::rpt [::tblk::pathset]]]
+    set objs {}
+    foreach p $ps {
+        set f [ncl::of_path $p]
+        lappend objs [list [dict get $f end] [dict get $p arrival] [lindex [dict get $f launch] 0] [lindex [dict get $f launch] 2] [dict get $p slack]]
+    }
+    ncl::agree $ps $objs 1e-5
+    foreach {i k v} {1 0 rqt0/D 1 2 rki/Q 1 1 2.56002 1 3 1.28002 1 4 7.90002} {
+        set bad [lreplace $objs $i $i [lreplace [lindex $objs $i] $k $k $v]]
+        if {![catch {ncl::agree $ps $bad 1e-5}]} { error "object $i with item $k = $v accepted" }
+    }
+    if {![catch {ncl::agree $ps [lrange $objs 0 end-1] 1e-5}]} { error "one path object fewer accepted" }
+}
+test block/parse/ncl-report-malformed {
+    set ok [::tblk::rpt [::tblk::pathset]]
+    set half [string range $ok 0 [expr {[string length $ok] / 2}]]
+    set latch [list rl "positive level-sensitive latch clocked by clk" 8.0 [list [list rl/D sky130_fd_sc_hd__dlxtp_1 rise 1.0] [list rl/Q sky130_fd_sc_hd__dlxtp_1 rise 1.2] [list ry/D sky130_fd_sc_hd__dfxtp_1 rise 1.3]]]
+    foreach t [list "" "No paths found.\n" $half \
+                   [string map {"Path Type: max" "Path Type: min"} $ok] \
+                   [string map {"   clock network delay (propagated)\n" "   clock network delay (propagated)\n  what is this\n"} $ok] \
+                   [regsub {(\n\s*)2\.550000(\s+data arrival time)} $ok {\12.560000\2}] \
+                   [regsub {\n[^\n]*slack \(MET\)} $ok ""] \
+                   [regsub {\n[^\n]*rxf3/Q[^\n]*} $ok ""] \
+                   [::tblk::rpt [list $latch]]] {
+        if {![catch {ncl::report_paths $t} err]} { error "accepted: [string range $t 0 80]" }
     }
 }
 

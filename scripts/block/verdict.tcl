@@ -155,13 +155,18 @@ proc bv::lvs_verdict {report json cells} {
 # The summary written by scripts/block/sta.tcl for one corner. Returns a dict:
 #   corner, celllib_corner, setup/hold (least endpoint slack, computed here),
 #   ws_setup/ws_hold (OpenSTA's worst_slack), n_setup/n_hold (endpoints),
-#   worst_setup_pin/worst_hold_pin, limits (dict), unannotated,
-#   ncl_paths (list of {endpoint delay slack stages}), ncl_through (dict
-#   master -> {arc inst delay slack}), ncl_worst ({endpoint delay}: the
-#   greatest NCL path delay)
+#   worst_setup_pin/worst_hold_pin (the endpoint of least slack), limits
+#   (dict), unannotated, max_paths ({n group_cap endpoint_cap most}),
+#   ncl_paths (list of {endpoint delay slack launch edge stages}: the
+#   longest NCL path to each endpoint), ncl_through (dict master -> {arc
+#   inst delay slack endpoint}), ncl_longest ({endpoint delay launch edge}:
+#   the ncl_path of greatest delay, the first of equal ones). The delay of an
+#   NCL path is its data arrival less its launching point's arrival.
 # Errors on a line it cannot read, a missing item, no NCL path or NCL
-# through line, or when the least endpoint slack and OpenSTA's worst slack
-# differ by more than 0.0001 ns.
+# through line, two lines of one endpoint or master, no max_paths line or
+# one whose counts reach their caps (the enumeration may have been cut), or
+# when the least endpoint slack and OpenSTA's worst slack differ by more
+# than 0.0001 ns.
 proc bv::sta_summary {text} {
     set s [dict create limits {} n_setup 0 n_hold 0 ncl_paths {} ncl_through {}]
     foreach l [split [string map {\r ""} $text] \n] {
@@ -198,24 +203,41 @@ proc bv::sta_summary {text} {
                 if {[llength $w] != 3 || ![string is integer -strict $n]} { error "bad line: $l" }
                 dict set s limits $kind $n
             }
+            max_paths {
+                if {[llength $w] != 8 || [lindex $w 2] ne "group_cap" || [lindex $w 4] ne "endpoint_cap"
+                    || [lindex $w 6] ne "most_to_one_endpoint"} { error "bad line: $l" }
+                lassign $w - n - gcap - ecap - most
+                foreach v [list $n $gcap $ecap $most] {
+                    if {![string is integer -strict $v] || $v < 0} { error "bad line: $l" }
+                }
+                if {[dict exists $s max_paths]} { error "two max_paths lines" }
+                if {$n >= $gcap || $most >= $ecap} {
+                    error "the path enumeration reached its cap ($l): nothing proves every path was listed"
+                }
+                dict set s max_paths [list $n $gcap $ecap $most]
+            }
             ncl_path {
-                lassign $w - ep delay slack stages
-                if {[llength $w] != 5 || ![string is double -strict $delay] || ![string is double -strict $slack]} {
+                lassign $w - ep delay slack launch edge stages
+                if {[llength $w] != 7 || ![string is double -strict $delay] || ![string is double -strict $slack]
+                    || $edge ni {rise fall}} {
                     error "bad line: $l"
                 }
-                dict lappend s ncl_paths [list $ep $delay $slack [split $stages ,]]
-                if {![dict exists $s ncl_worst] || $delay > [lindex [dict get $s ncl_worst] 1]} {
-                    dict set s ncl_worst [list $ep $delay]
+                foreach p [dict get $s ncl_paths] {
+                    if {[lindex $p 0] eq $ep} { error "two ncl_path lines of $ep" }
+                }
+                dict lappend s ncl_paths [list $ep $delay $slack $launch $edge [split $stages ,]]
+                if {![dict exists $s ncl_longest] || $delay > [lindex [dict get $s ncl_longest] 1]} {
+                    dict set s ncl_longest [list $ep $delay $launch $edge]
                 }
             }
             ncl_through {
-                lassign $w - m arc inst delay slack
-                if {[llength $w] != 6 || ![string is double -strict $arc] || ![string is double -strict $delay]
+                lassign $w - m arc inst delay slack ep
+                if {[llength $w] != 7 || ![string is double -strict $arc] || ![string is double -strict $delay]
                     || ![string is double -strict $slack]} {
                     error "bad line: $l"
                 }
                 if {[dict exists $s ncl_through $m]} { error "two ncl_through lines of $m" }
-                dict set s ncl_through $m [list $arc $inst $delay $slack]
+                dict set s ncl_through $m [list $arc $inst $delay $slack $ep]
             }
             unannotated { }
             unannotated_count {
@@ -225,7 +247,7 @@ proc bv::sta_summary {text} {
             default { error "unparsed line in STA summary: $l" }
         }
     }
-    foreach k {corner celllib_corner ws_setup ws_hold unannotated} {
+    foreach k {corner celllib_corner ws_setup ws_hold unannotated max_paths} {
         if {![dict exists $s $k]} { error "STA summary has no $k" }
     }
     foreach role {setup hold} {
@@ -395,7 +417,8 @@ proc bv::main {argv} {
             sta {
                 lassign $a sumf gate
                 set s [bv::sta_summary [bv::read_file $sumf]]
-                set fig "setup [dict get $s setup] ns ([dict get $s worst_setup_pin]), hold [dict get $s hold] ns ([dict get $s worst_hold_pin]), limits [dict get $s limits], longest NCL path [lindex [dict get $s ncl_worst] 1] ns ([lindex [dict get $s ncl_worst] 0])"
+                lassign [dict get $s ncl_longest] lep ldelay llaunch ledge
+                set fig "setup slack [dict get $s setup] ns ([dict get $s worst_setup_pin]), hold slack [dict get $s hold] ns ([dict get $s worst_hold_pin]), limits [dict get $s limits], longest NCL path $ldelay ns ($llaunch $ledge to $lep; data arrival less launch arrival, greatest of [lindex [dict get $s max_paths] 0] max paths)"
                 set why [bv::sta_verdict $s]
                 if {$gate} {
                     set ok [expr {![llength $why]}]
