@@ -641,13 +641,49 @@ Liberty characterised from the netlists with the C-only extraction's
 capacitance: 353 instances, 0 route violations, 1769 supply pin shapes on
 their rails and 0 wrong, 1810 handshake steps of the routed netlist in
 Icarus with 0 mismatches, setup slack 7.262 ns and hold slack 0.488 ns at
-tt, longest NCL path 1.242 ns (to `rko/D`), Magic `drc(full)` 0 errors,
+tt, Magic `drc(full)` 0 errors,
 KLayout deck 0 items, LVS "Circuits match uniquely" with each library cell
 compared as its own subcircuit. That run's cells were those of c2b3945 with
 their hvtp edges as they were then (the redraw of the hvtp edges, issue 14,
 came after; the pair harness, not the block, checks every pair of cells). The
 ss timing is reported, not
 gated: the library has no ss Liberty yet (on the unmet list).
+
+The NCL path figures (`make block-sta`, `scripts/block/sta.tcl`): the delay
+of an NCL path is its data arrival less the arrival at its launching point
+(the launching flop's Q), and an NCL path is a max path through a brthold
+cell. The step lists every max path (OpenSTA `report_checks -path_delay max
+-group_path_count 100000 -endpoint_path_count 10000`, the counts
+`BLOCK_STA_GROUP_CAP` and `BLOCK_STA_ENDPOINT_CAP`), reads each point's
+arrival from the text report and checks each path's endpoint, launching pin
+and times against OpenSTA's path objects; it fails when the paths listed
+reach either count, since nothing then shows that every path was listed.
+The summary gives, for each endpoint, the longest NCL path to it
+(`ncl_path`), and for each brthold cell the greatest input-to-output delay
+of any of its instances on any NCL path and the longest NCL path through
+one of them (`ncl_through`; the two need not be on one path); the verdict
+line prints the longest of all. The least slack is OpenSTA's own (`worst
+setup`), a separate figure. `make block` in the test block/make-block
+(`tclsh tests/run.tcl t_block`, branch i22 at commit 729eab0, 2026-12-18,
+14:44 UTC, `build/block/summary.txt`; the routed block the same as at
+5d729b9: the same md5 of its Verilog and of its SPEF files less their
+`*DATE` lines), 156 max paths at each corner, 48 of them to `rko/D`:
+longest NCL path 1.2420 ns at tt and 1.2755 ns at ss, both from
+`rxf3/Q` (falling) through `um1f`, `ur1f`, `uc1`, `uc01` and `ucall` to
+`rko/D`. At ss the path of least slack to `rko/D`, from `rki/Q` (rising),
+is 0.848 ns (0.43 ns shorter): in OpenSTA's report of those paths at ss,
+`rki/Q` rises 1.081 ns after its clock pin and `rxf3/Q` falls 0.661 ns
+after its own, so the later launch leaves less slack on a shorter path. Up to commit
+5d729b9 the step took the least-slack path to each endpoint and printed its
+delay as the longest (issue 22): at tt the two were the same path (1.242 ns),
+at ss it printed 0.848 ns. The test `block/sta/c08-longest-ncl-path` runs the
+case c-08's own script (`tests/fixtures/c-08/sta_paths.tcl`, every max path at
+4 digits) at both corners, reads it with a reader of the test's own, and
+requires the same longest NCL path (figure, launching pin and endpoint) and
+the same longest NCL path to each endpoint within 0.0005 ns; on the routed
+block of 5d729b9 it also compares the case's table (1.2420 ns at tt,
+1.2756 ns at ss). A planted patch that takes the least-slack path again
+(`tests/cases/block/sta_ncl_least_slack.patch`) fails it at ss.
 
 The functional check (`make block-func`, `block/ncl_reg4_tb.v`) runs the
 routed netlist in Icarus through 1810 handshake steps: the fixed table of 18
