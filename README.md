@@ -657,7 +657,9 @@ cell. The step lists every max path (OpenSTA `report_checks -path_delay max
 `BLOCK_STA_GROUP_CAP` and `BLOCK_STA_ENDPOINT_CAP`), reads each point's
 arrival from the text report and checks each path's endpoint, launching pin
 and times against OpenSTA's path objects; it fails when the paths listed
-reach either count, since nothing then shows that every path was listed.
+reach either count, since nothing then shows that every path was listed,
+and on a path launched from anything but an edge-triggered flip-flop or an
+input port (a latch, say), whose launching point it does not read.
 The summary gives, for each endpoint, the longest NCL path to it
 (`ncl_path`), and for each brthold cell the greatest input-to-output delay
 of any of its instances on any NCL path and the longest NCL path through
