@@ -214,7 +214,7 @@ cell, by default every cell of `CELLS`.
 
 | target | what it checks |
 |---|---|
-| `make drc` | Magic `drc(full)` and the kit's KLayout deck (`sky130A_mr.drc`, front-end, back-end and off-grid rules switched on) report zero on three harnesses of each cell: the cell between the kit's tap cells in both rows; an abutment array of 3 columns x 2 double rows with mirrored and flipped neighbours; and the kit-neighbour harness (below); then the rail check (the two VGND rails are one net inside the cell). A Magic report counts only when Magic ran in `drc(full)` (`spec(magic_drc_style)`, read back from Magic after the check and written in the report's first line) and, in the same session and by the same procedure, the cell checked alone (no tap beside it) showed each of the tap and latch-up rules nwell.4, LU.2 and LU.3 (`spec(magic_drc_control_rules)`; `CONTROL` lines of the report): `drc(fast)` skips those rules and the KLayout deck has none, so a session that does not run them would pass any harness's taps. And on one harness of the library, the pair harness (below): every cell beside every cell. `make drc` passes only when every cell's verdict (`build/cells/<c>/drc/verdict.txt`) and the pair verdict (`build/pairs/drc/verdict.txt`) pass; `make drc CELL=c` judges c's own harnesses and the pair harness of the whole library; `make drc-pairs` the pair harness alone |
+| `make drc` | Magic `drc(full)` and the kit's KLayout deck (`sky130A_mr.drc`, front-end, back-end and off-grid rules switched on) report zero on three harnesses of each cell: the cell between the kit's tap cells in both rows; an abutment array of 3 columns x 2 double rows with mirrored and flipped neighbours; and the kit-neighbour harness (below); then the rail check (the two VGND rails are one net inside the cell). A Magic report counts only when Magic ran in `drc(full)` (`spec(magic_drc_style)`, read back from Magic after the check and written in the report's first line) and, in the same session and by the same procedure, the cell checked alone (no tap beside it) showed each of the tap and latch-up rules nwell.4, LU.2 and LU.3 (`spec(magic_drc_control_rules)`; `CONTROL` lines of the report): `drc(fast)` skips those rules and the KLayout deck has none, so a session that does not run them would pass any harness's taps. The report's "euclidean on" is the script's setting as written, not read back: Magic prints the distance measure to its log and returns nothing to the script. And on one harness of the library, the pair harness (below): every cell beside every cell. `make drc` passes only when every cell's verdict (`build/cells/<c>/drc/verdict.txt`) and the pair verdict (`build/pairs/drc/verdict.txt`) pass; `make drc CELL=c` judges c's own harnesses and the pair harness of the whole library; `make drc-pairs` the pair harness alone |
 | `make lvs` | Netgen against the hand schematic with the kit's set-up, once as set up and once with parallel merging off; "Circuits match uniquely", no property errors, empty JSON lists, and the same port order on both `.subckt` lines as the definition |
 | `make lefcheck` | the committed LEF equals the regenerated one (white space only normalised), and every pin rectangle lies on a shape of its own net in the GDS |
 | `make xor` | KLayout XOR of diffusion, poly and met1 against every `sky130_fd_sc_hd` cell, in all 8 orientations, whole cell and each row: no kit cell is equal |
