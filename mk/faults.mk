@@ -25,10 +25,11 @@ faults:
 faults-run: check-env faults
 	@$(MAKE) --no-print-directory gds extract lef CELL=$(CELL)
 	$(TCLSH) $(ROOT)/scripts/faults/run.tcl -root $(ROOT) -build $(BUILD) -cells '$(FAULTS_CELLS)' \
-	  -faults $(FAULTS_DIR) -lib '$(LIB_COMMITTED)'
+	  -faults $(FAULTS_DIR) -lib '$(LIB_COMMITTED)' -kitlib '$(LIB_KITLIB)'
 
 # the files the fault list is made from (for tests/t_faults.tcl)
 faults-vars:
 	@echo 'setup $(LVS_SETUP)'
 	@echo 'lib $(LIB_COMMITTED)'
+	@echo 'kitlib $(LIB_KITLIB)'
 .PHONY: faults-vars

@@ -4,7 +4,11 @@
 #                         separate bench (one pool of LIB_JOBS ngspice runs
 #                         over all the cells), write the fresh file, then
 #                         scripts/liberty/gate.tcl (per cell: netlist, OpenSTA,
-#                         regeneration, re-simulated arc, entry types, Verilog)
+#                         regeneration, re-simulated arc, entry types, Verilog;
+#                         area against the GDS boundary, the other entries no
+#                         simulation gives against the definition, spec values
+#                         and the kit's Liberty file)
+#   make liberty-vars     print the kit's Liberty file the gate compares with
 #   make liberty-lib      characterise and write $(BUILD)/liberty/<lib>.lib
 #                         (the cells of the run only)
 #   make liberty-commit   liberty-lib, then write lib/<lib>.lib: the cells of
@@ -31,6 +35,9 @@ LIB_NAME      = brthold__$(shell $(TCLSH) $(ROOT)/scripts/liberty/libname.tcl $(
 LIB_FRESH     = $(BUILD)/liberty/$(LIB_NAME).lib
 LIB_COMMITTED ?= $(ROOT)/lib/$(LIB_NAME).lib
 LIB_TCL      := $(ROOT)/scripts/liberty
+# the kit's hd Liberty file of the same corner (units, thresholds, defaults,
+# operating conditions: the attrs check of the gate)
+LIB_KITLIB   ?= $(PDKPATH)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(patsubst brthold__%,%,$(LIB_NAME)).lib
 
 # per cell: netlist, Verilog model, output folders
 lib_cname    = $(call cellname,$(1))
@@ -39,6 +46,7 @@ lib_netlist  = $(strip $(or $(LIB_NETLIST_$(1)),$(LIB_NETLIST),\
                  $(BUILD)/cells/$(1)/$(call lib_cname,$(1)).rc.spice)))
 LIB_NETLISTS  = $(foreach c,$(LIB_CELLS),$(call lib_netlist,$(c)))
 LIB_VERILOGS  = $(foreach c,$(LIB_CELLS),$(ROOT)/cells/$(c)/$(call lib_cname,$(c)).v)
+LIB_GDSS      = $(foreach c,$(LIB_CELLS),$(BUILD)/cells/$(c)/$(call lib_cname,$(c)).gds)
 LIB_CHARDIRS  = $(foreach c,$(LIB_CELLS),$(BUILD)/liberty/$(c)/char)
 LIB_INDEPDIRS = $(foreach c,$(LIB_CELLS),$(BUILD)/liberty/$(c)/indep)
 LIB_RAWS      = $(addsuffix /raw.tcl,$(LIB_CHARDIRS))
@@ -54,7 +62,10 @@ define lib_found_raws
 raws=""; for r in $(LIB_RAWS); do test -f $$r && raws="$$raws $$r"; done
 endef
 
-.PHONY: liberty liberty-char liberty-indep liberty-lib liberty-commit liberty-cases
+.PHONY: liberty liberty-char liberty-indep liberty-lib liberty-commit liberty-cases liberty-vars
+
+liberty-vars:
+	@echo 'kitlib $(LIB_KITLIB)'
 
 liberty-char: check-env
 	@st=0; $(lib_netlist_check); rm -rf $(LIB_CHARDIRS); \
@@ -86,7 +97,8 @@ liberty: check-env
 	   -corner $(LIB_CORNER) -char "$(LIB_CHARDIRS)" -indep "$(LIB_INDEPDIRS)" -pins $(LIB_PINS) || st=1; \
 	 $(lib_found_raws); \
 	 if test -n "$$raws"; then $(TCLSH) $(LIB_TCL)/write_lib.tcl -raw "$$raws" -out $(LIB_FRESH) || st=1; else st=1; fi; \
-	 $(TCLSH) $(LIB_TCL)/gate.tcl -cell "$(LIB_CELLS)" -lib $(LIB_COMMITTED) -fresh $(LIB_FRESH) \
+	 PYTHON_EXE='$(PYTHON_EXE)' $(TCLSH) $(LIB_TCL)/gate.tcl -cell "$(LIB_CELLS)" -lib $(LIB_COMMITTED) -fresh $(LIB_FRESH) \
 	   -indep "$(LIB_INDEPS)" -netlist "$(LIB_NETLISTS)" -verilog "$(LIB_VERILOGS)" \
+	   -gds "$(LIB_GDSS)" -kitlib '$(LIB_KITLIB)' \
 	   -sta $(STA) -out $(BUILD)/liberty/gate || st=1; \
 	 echo "liberty: $$(( $$(date +%s) - start )) s"; exit $$st

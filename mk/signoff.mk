@@ -1,6 +1,7 @@
 # Sign-off gates: LVS, LEF and XOR of one cell (CELL=<dir under cells/>).
 #   make lvs      CELL=th23st   extract (mk/cell.mk), then netgen twice and a verdict
-#   make lefcheck CELL=th23st   regenerate the LEF (mk/cell.mk), compare, check pins on shapes
+#   make lefcheck CELL=th23st   regenerate the LEF (mk/cell.mk), compare, check its figures
+#                               against the GDS, the devices-only netlist and the definition
 #   make xor      CELL=th23st   KLayout XOR of diff, poly, met1 (tap reported) against every kit hd cell
 # lvs-compare, lef-compare and xor-run do the same on files already built, and
 # take their inputs from the variables below (tests point them at other files).
@@ -47,18 +48,19 @@ SO_TECHLEF    ?= $(PDKPATH)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__no
 LEF_COMMITTED ?= $(ROOT)/cells/$(CELL)/$(SO_NAME).lef
 LEF_REGEN     ?= $(BUILD)/cells/$(CELL)/$(SO_NAME).lef
 LEF_GDS       ?= $(BUILD)/cells/$(CELL)/$(SO_NAME).gds
+LEF_NETLIST   ?= $(BUILD)/cells/$(CELL)/$(SO_NAME).lvs.spice
 LEF_OUTDIR    ?= $(SO_DIR)/lef
 PYTHON_EXE    ?= python3
 
 lefcheck: check-env
 	@st=0; for c in $(SO_CELLS); do \
-	  $(MAKE) --no-print-directory gds lef CELL=$$c && \
+	  $(MAKE) --no-print-directory gds lef extract CELL=$$c && \
 	  $(MAKE) --no-print-directory lef-compare CELL=$$c || st=1; \
 	done; exit $$st
 
 lef-compare: so-need-cell
 	PYTHON_EXE='$(PYTHON_EXE)' $(TCLSH) $(ROOT)/scripts/lef/verdict.tcl $(SO_DEF) \
-	  '$(LEF_COMMITTED)' '$(LEF_REGEN)' '$(LEF_GDS)' '$(SO_TECHLEF)' '$(LEF_OUTDIR)'
+	  '$(LEF_COMMITTED)' '$(LEF_REGEN)' '$(LEF_GDS)' '$(SO_TECHLEF)' '$(LEF_OUTDIR)' '$(LEF_NETLIST)'
 
 # --- XOR ----------------------------------------------------------------------
 # Row height: the kit's unithd site (its tech LEF). Kit cells: every cell of the

@@ -125,6 +125,13 @@ set spec(lib_indep_energy_abs) 0.0005 ;# pJ
 set spec(lib_indep_cap_rel)    0.10   ;# input capacitance (small-signal mean vs charge)
 set spec(lib_indep_leak_rel)   0.05   ;# leakage of a held state after hold_time_ms
 
+# Physical figures that no simulation gives, each checked against a reader of
+# another source than its writer's (the LEF gate, scripts/lef/verdict.tcl; the
+# Liberty gate's area check, scripts/liberty/gate.tcl). The case c-06's known
+# answers (tests/fixtures/c-06/) are given to 0.0001 um2.
+set spec(lef_antenna_abs)     0.0001 ;# um2, a LEF ANTENNAGATEAREA / ANTENNADIFFAREA against the devices-only netlist's sum
+set spec(lib_area_abs)        0.0001 ;# um2, a Liberty area against the cell's boundary in the GDS
+
 # Extraction (area cell): each net of an R+C netlist must carry the total
 # capacitance of the same net in the C-only extraction of the same layout
 # (every capacitor between the net and another net), within this fraction or

@@ -232,7 +232,7 @@ test faults/hand-cases-apply {
 
 # ---------------------------------------------------------------- the runs
 proc ::tf::run {how dir key} {
-    set cmd [faults::command $how $dir $::T(root) $::T(build) $key $::tf::librel]
+    set cmd [faults::command $how $dir $::T(root) $::T(build) $key $::tf::librel $::tf::kitlib]
     set log [::T::logfile $::T(current)]
     set fh [open $log a]; puts $fh "\$ $cmd"; close $fh
     set code [catch {exec -ignorestderr {*}$cmd 2>@1} out]

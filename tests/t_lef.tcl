@@ -1,7 +1,14 @@
 # LEF gate (make lefcheck): the comparer, parser and macro checks on synthetic
-# LEF text; the pin-on-shape checker on a synthetic GDS; then the central
-# cell and its planted faults (tests/cases/lef/).
+# LEF text; the pin-on-shape checker, the boundary reader and the routing-layer
+# cover on a synthetic GDS; the netlist reader and the antenna check on
+# synthetic netlists; then the central cell and its planted faults
+# (tests/cases/lef/, and LEF copies planted here: each figure that no
+# simulation gives, one pin or one statement off while the rest are right,
+# each side of its limit); then the case c-06 (tests/fixtures/c-06/): the
+# committed LEFs carry its known answers, and its deliberate test bug (the
+# LEF step drops every antenna statement) fails the gate on a tree copy.
 source [file join $::T(root) scripts lef lefcheck.tcl]
+source [file join $::T(root) spec values.tcl]
 
 namespace eval ::tlef {}
 set ::tlef::cell th23st
@@ -297,11 +304,12 @@ proc ::tlef::compare {dir mode args} {
     set name [name $::T(root)]
     set regen [file join $::T(root) build cells $::tlef::cell $name.lef]
     set gds [file join $::T(root) build cells $::tlef::cell $name.gds]
-    if {![file exists $regen] || ![file exists $gds]} {
-        sh make -C $::T(root) --no-print-directory gds lef CELL=$::tlef::cell
+    set netlist [file join $::T(root) build cells $::tlef::cell $name.lvs.spice]
+    if {![file exists $regen] || ![file exists $gds] || ![file exists $netlist]} {
+        sh make -C $::T(root) --no-print-directory gds lef extract CELL=$::tlef::cell
     }
     set cmd [list make -C $dir --no-print-directory lef-compare CELL=$::tlef::cell \
-                 LEF_REGEN=$regen LEF_GDS=$gds {*}$args]
+                 LEF_REGEN=$regen LEF_GDS=$gds LEF_NETLIST=$netlist {*}$args]
     if {$mode eq "pass"} { return [sh {*}$cmd] }
     return [must_fail {*}$cmd]
 }
@@ -361,9 +369,514 @@ test lef/th23st/gds-missing {
     set dir [tree_copy lef-gds-missing]
     set out [::tlef::compare $dir fail LEF_GDS=[file join $::tlef::dir nosuch.gds]]
     ::tlef::expect_line $out {^FAIL committed: pins on shapes}
+    ::tlef::expect_line $out {^FAIL committed: SIZE, ORIGIN = GDS boundary .*missing GDS}
+    ::tlef::expect_line $out {^FAIL committed: routing layers = GDS .*missing GDS}
+    ::tlef::expect_line $out {^FAIL regenerated: SIZE, ORIGIN = GDS boundary}
 }
 test lef/th23st/wrong-kit-nokit {
     set dir [tree_copy lef-nokit]
     ::tlef::compare $dir fail PDK=nokit
     must_fail make -C $::T(root) --no-print-directory lefcheck CELL=$::tlef::cell PDK=nokit
+}
+
+# ================================================================ figures no simulation gives
+# The LEF figures and where the gate reads each against a source the LEF
+# writer did not make (scripts/lef/verdict.tcl's header):
+#   SITE, CLASS, SYMMETRY, FOREIGN, height, width grid, pins and their order,
+#     DIRECTION, USE            the cell definition (cell.tcl), the kit's site
+#   SIZE, ORIGIN                the GDS boundary (235/4, scripts/lib/gdsbox.py)
+#   PORT rectangles             on a shape of their own net in the GDS
+#                               (pinshapes.py)
+#   PORT and OBS rectangles     together each routing layer of the GDS, no
+#                               more, no less (lefcover.py)
+#   ANTENNAGATEAREA, ANTENNADIFFAREA   the devices-only netlist's W x L, AD, AS
+#                               (lef::netlist_areas)
+#   any other statement         fails ("every statement judged")
+
+# A command's exit status and output (exec's catch code is 1 for any status)
+proc ::tlef::run_rc {args} {
+    set code [catch {exec -ignorestderr {*}$args 2>@1} out opts]
+    if {!$code} { return [list 0 $out] }
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] eq "CHILDSTATUS"} { return [list [lindex $ec 2] $out] }
+    error "$args: $out"
+}
+
+# ---------------------------------------------------------------- the netlist reader (synthetic)
+set ::tlef::net {* synthetic devices-only netlist (numbers made up)
+.subckt syn_cell A B VGND VNB VPB VPWR Z
+X0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.0 as=0.2 ps=1.0 w=0.42 l=0.15
+X1 Z B n1 VNB sky130_fd_pr__nfet_01v8 ad=0.05 pd=1.0 as=0.1 ps=1.0 w=0.42 l=0.15
+X2 Z A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.03 pd=1.0 as=0.04
++ ps=1.0 w=0.84 l=0.15
+X3 Z Z Z VNB sky130_fd_pr__nfet_01v8 ad=0.007 pd=1.0 as=0.011 ps=1.0 w=0.5 l=0.2
+.ends
+}
+test lef/netlist-areas/sums {
+    set a [lef::netlist_areas $::tlef::net syn_cell]
+    # A: the gates of X0 and X2 (the second on a continued line)
+    expect_near [dict get $a A gate] [expr {0.42*0.15 + 0.84*0.15}] 0 1e-12 "gate area of A"
+    expect_near [dict get $a B gate] [expr {0.42*0.15}] 0 1e-12 "gate area of B"
+    expect_near [dict get $a A diff] 0 0 1e-12 "diffusion of A"
+    # Z: drain of X1 and X2, and X3 with drain, gate and source on Z
+    expect_near [dict get $a Z diff] [expr {0.05 + 0.03 + 0.007 + 0.011}] 0 1e-12 "diffusion area of Z"
+    expect_near [dict get $a Z gate] [expr {0.5*0.2}] 0 1e-12 "gate area of Z"
+    expect_near [dict get $a n1 diff] [expr {0.1 + 0.1}] 0 1e-12 "diffusion of the inner node"
+    expect_true {![dict exists $a VPB]} "no area on the bulk"
+}
+test lef/netlist-areas/unread-fails {
+    foreach {what bad} [list \
+        "no such subcircuit"  [string map {".subckt syn_cell" ".subckt other"} $::tlef::net] \
+        "no .ends"            [string map {".ends" ""} $::tlef::net] \
+        "a device without ad" [string map {"ad=0.05 " ""} $::tlef::net] \
+        "a multiplier"        [string map {"w=0.42 l=0.15\nX1" "w=0.42 l=0.15 m=2\nX1"} $::tlef::net] \
+        "a number not read"   [string map {"as=0.2" "as=0.2u"} $::tlef::net] \
+        "a device not a fet"  [string map {"sky130_fd_pr__pfet_01v8_hvt" "sky130_fd_pr__res_generic_po"} $::tlef::net] \
+        "an R element"        [string map {".ends" "R1 A B 10\n.ends"} $::tlef::net] \
+        "an M element"        [string map {"X3 Z Z Z" "M3 Z Z Z"} $::tlef::net] \
+        "a dot line inside"   [string map {".ends" ".param x=1\n.ends"} $::tlef::net] \
+        "no transistor"       ".subckt syn_cell A\n.ends\n" \
+        "an empty text"       "" \
+    ] {
+        if {![catch {lef::netlist_areas $bad syn_cell} r]} { error "$what: read as fine ($r)" }
+    }
+}
+
+# ---------------------------------------------------------------- the antenna check (synthetic)
+# The synthetic macro's pins against made-up net areas: A carries
+# ANTENNAGATEAREA 0.126000 (above), B none, Z none.
+proc ::tlef::ant {lef areas} {
+    set m [dict get [lef::parse $lef] syn_cell]
+    return [lef::antenna_check $m $areas $::tlef::def $::spec(lef_antenna_abs)]
+}
+set ::tlef::areas_ok [dict create A {gate 0.126 diff 0.0} n1 {gate 0.0 diff 0.2}]
+test lef/antenna/synthetic-ok {
+    lassign [::tlef::ant $::tlef::lef $::tlef::areas_ok] ok d
+    expect_eq $ok 1 "antenna check ($d)"
+}
+# the tolerance is the known answers' precision or tighter
+test lef/antenna/tolerance-is-the-known-answers-precision {
+    expect_true {$::spec(lef_antenna_abs) > 0 && $::spec(lef_antenna_abs) <= 0.0001} "spec(lef_antenna_abs) $::spec(lef_antenna_abs) within (0, 0.0001] um2"
+}
+test lef/antenna/synthetic-each-side-of-the-limit {
+    set tol $::spec(lef_antenna_abs)
+    foreach {f want} {1.01 0 0.99 1 -0.99 1 -1.01 0} {
+        set v [format %.7f [expr {0.126 + $f*$tol}]]
+        lassign [::tlef::ant [string map [list "ANTENNAGATEAREA 0.126000" "ANTENNAGATEAREA $v"] $::tlef::lef] $::tlef::areas_ok] ok d
+        expect_eq $ok $want "A ANTENNAGATEAREA $v against 0.126 ($f x the limit): $d"
+    }
+    # the netlist's side moved instead
+    foreach {f want} {1.01 0 0.99 1 -0.99 1 -1.01 0} {
+        lassign [::tlef::ant $::tlef::lef [dict create A [list gate [expr {0.126 + $f*$tol}] diff 0.0]]] ok d
+        expect_eq $ok $want "netlist gate area of A 0.126 + $f x the limit: $d"
+    }
+}
+test lef/antenna/synthetic-statement-missing-extra-twice {
+    # missing: B has gate area in the netlist, no statement
+    lassign [::tlef::ant $::tlef::lef [dict merge $::tlef::areas_ok {B {gate 0.2 diff 0.0}}]] ok d
+    expect_eq $ok 0 "B without ANTENNAGATEAREA"
+    expect_true {[string match "*B no ANTENNAGATEAREA*" $d] && ![string match "*A *" $d]} "B alone is named: $d"
+    # Z has diffusion in the netlist and no ANTENNADIFFAREA
+    lassign [::tlef::ant $::tlef::lef [dict merge $::tlef::areas_ok {Z {gate 0.0 diff 0.3}}]] ok d
+    expect_eq $ok 0 "Z without ANTENNADIFFAREA: $d"
+    # extra: A's area is 0 in the netlist
+    lassign [::tlef::ant $::tlef::lef [dict create]] ok d
+    expect_eq $ok 0 "ANTENNAGATEAREA where the netlist has no gate: $d"
+    # twice
+    lassign [::tlef::ant [string map {"ANTENNAGATEAREA 0.126000 ;" "ANTENNAGATEAREA 0.126000 ;\n    ANTENNAGATEAREA 0.126000 ;"} $::tlef::lef] $::tlef::areas_ok] ok d
+    expect_eq $ok 0 "two statements: $d"
+    # with a LAYER (not read)
+    lassign [::tlef::ant [string map {"ANTENNAGATEAREA 0.126000 ;" "ANTENNAGATEAREA 0.126000 LAYER li1 ;"} $::tlef::lef] $::tlef::areas_ok] ok d
+    expect_eq $ok 0 "a statement with LAYER: $d"
+    # on a supply pin
+    lassign [::tlef::ant [string map {"USE POWER ;\n    PORT\n      LAYER met1" "USE POWER ;\n    ANTENNADIFFAREA 1.0 ;\n    PORT\n      LAYER met1"} $::tlef::lef] $::tlef::areas_ok] ok d
+    expect_eq $ok 0 "an antenna statement on VPWR: $d"
+}
+
+# ---------------------------------------------------------------- SIZE and ORIGIN against the boundary (synthetic)
+test lef/boundary/each-side-of-the-limit {
+    set m [dict get [lef::parse $::tlef::lef] syn_cell]
+    # the synthetic macro: SIZE 2.760 BY 5.440, ORIGIN 0 0
+    foreach {box want what} {
+        {0 0 2.76 5.44}        1 "equal"
+        {0 0 2.7604 5.44}      1 "width 0.4 nm off"
+        {0 0 2.7606 5.44}      0 "width 0.6 nm off"
+        {0 0 2.7596 5.44}      1 "width 0.4 nm off, below"
+        {0 0 2.7594 5.44}      0 "width 0.6 nm off, below"
+        {0 0 2.76 5.4406}      0 "height 0.6 nm off"
+        {0 0 2.30 5.44}        0 "a narrower boundary"
+        {0.46 0 3.22 5.44}     0 "the boundary moved right, ORIGIN 0 0"
+        {0.0006 0 2.7606 5.44} 0 "the boundary moved 0.6 nm"
+        {0.0004 0 2.7604 5.44} 1 "the boundary moved 0.4 nm"
+    } {
+        lassign [lef::boundary_check $m $box] ok d
+        expect_eq $ok $want "$what: $d"
+    }
+    set m2 [dict get [lef::parse [string map {"ORIGIN 0.000 0.000" "ORIGIN -0.460 0.000"} $::tlef::lef]] syn_cell]
+    lassign [lef::boundary_check $m2 {0.46 0 3.22 5.44}] ok d
+    expect_eq $ok 1 "ORIGIN -0.46 0 with the boundary from 0.46: $d"
+}
+test lef/gdsbox/synthetic-and-bad-inputs {
+    file mkdir $::tlef::dir
+    set py [::tlef::py]; set gb [file join $::T(root) scripts lib gdsbox.py]; set mk [file join $::T(root) tests cases lef mksynth.py]
+    set g [file join $::tlef::dir syn.gds]
+    sh $py $mk $g
+    expect_eq [string trim [sh $py $gb $g syn]] "boundary 0.0000 0.0000 2.3000 2.7200" "the synthetic boundary"
+    set g0 [file join $::tlef::dir syn_noboundary.gds]; sh $py $mk $g0 noboundary
+    set g2 [file join $::tlef::dir syn_twoboundaries.gds]; sh $py $mk $g2 twoboundaries
+    ::tlef::spit [file join $::tlef::dir garbled.gds] "not a GDS"
+    foreach {what args pat} [list \
+        "no boundary"     [list $g0 syn] {has no layer 235/4|holds 0 shapes} \
+        "two boundaries"  [list $g2 syn] {holds 2 shapes} \
+        "no GDS"          [list [file join $::tlef::dir nosuch.gds] syn] {cannot read} \
+        "no such cell"    [list $g nosuchcell] {no cell nosuchcell} \
+        "a garbled GDS"   [list [file join $::tlef::dir garbled.gds] syn] {cannot read} \
+        "no cell named"   [list $g] {usage} \
+    ] {
+        lassign [::tlef::run_rc $py $gb {*}$args] code out
+        expect_eq $code 2 "$what: exit code ($out)"
+        expect_true {[regexp $pat $out]} "$what: '$out' matches /$pat/"
+    }
+}
+
+# ---------------------------------------------------------------- routing layers against the GDS (synthetic)
+test lef/lefcover/synthetic {
+    file mkdir $::tlef::dir
+    set py [::tlef::py]; set lc [file join $::T(root) scripts lef lefcover.py]
+    set g [file join $::tlef::dir syn.gds]
+    sh $py [file join $::T(root) tests cases lef mksynth.py] $g
+    # every li1 and met1 shape of the synthetic GDS (mksynth.py), one line each
+    set all {
+        li1 0.2 0.5 0.5 1.5
+        li1 1.0 0.5 1.3 1.5
+        li1 1.6 0.5 1.9 1.5
+        met1 1.6 1.1 1.9 1.5
+        met1 0.0 -0.24 2.3 0.24
+        nwell -0.19 1.9 2.49 2.9
+        pwell 0.2 0.0 0.5 0.5
+    }
+    set rf [file join $::tlef::dir cover.rects]
+    set lines [split [string trim $all] \n]
+    ::tlef::spit $rf "[join $lines \n]\n"
+    set out [sh $py $lc $g syn $rf]
+    ::tlef::expect_line $out {^lefcover: 2 layers, 0 failed$}
+    # the same li1 split in two rectangles that overlap: still the same shapes
+    ::tlef::spit $rf "[join [lreplace $lines 0 0 {li1 0.2 0.5 0.5 1.0} {li1 0.2 0.9 0.5 1.5}] \n]\n"
+    sh $py $lc $g syn $rf
+    foreach {what ls pat} [list \
+        "one li1 shape left out"      [lreplace $lines 2 2]                           {^FAIL li1: drawn but not in the LEF 0.3000} \
+        "one li1 shape 5 nm short"    [lreplace $lines 2 2 {li1 1.6 0.5 1.9 1.495}]   {^FAIL li1: drawn but not in the LEF 0.0015} \
+        "an li1 shape not drawn"      [concat $lines [list {li1 2.0 0.5 2.2 1.5}]]    {^FAIL li1: .*in the LEF but not drawn 0.2000} \
+        "met1 rail 5 nm too wide"     [lreplace $lines 4 4 {met1 0.0 -0.24 2.305 0.24}] {^FAIL met1: .*in the LEF but not drawn 0.0024} \
+        "a met2 shape not drawn"      [concat $lines [list {met2 0 0 1 1}]]           {^FAIL met2: } \
+    ] {
+        ::tlef::spit $rf "[join $ls \n]\n"
+        lassign [::tlef::run_rc $py $lc $g syn $rf] code out
+        expect_eq $code 1 "$what: exit code"
+        ::tlef::expect_line $out $pat
+        expect_eq [llength [regexp -all -inline -line {^FAIL } $out]] 1 "$what: one layer fails"
+    }
+    # inputs that cannot be read: exit 2
+    foreach {what text} {"a layer not known" "poly 0 0 1 1\n" "a line of four" "li1 0 0 1\n" "no rectangle" ""} {
+        ::tlef::spit $rf $text
+        lassign [::tlef::run_rc $py $lc $g syn $rf] code out
+        expect_eq $code 2 "$what: exit code ($out)"
+    }
+    ::tlef::spit $rf "[join $lines \n]\n"
+    foreach args [list [list [file join $::tlef::dir nosuch.gds] syn $rf] [list $g nosuchcell $rf] [list $g syn [file join $::tlef::dir nosuch.rects]] [list $g syn]] {
+        lassign [::tlef::run_rc $py $lc {*}$args] code out
+        expect_eq $code 2 "bad input {$args}: exit code ($out)"
+    }
+}
+
+# ---------------------------------------------------------------- statements no term reads (synthetic)
+test lef/macro/unjudged-statements {
+    foreach {what from to} {
+        "SHAPE on a pin"          "USE GROUND ;\n    PORT\n      LAYER met1" "USE GROUND ;\n    SHAPE ABUTMENT ;\n    PORT\n      LAYER met1"
+        "PROPERTY in the macro"   "SITE syn_site ;" "SITE syn_site ;\n  PROPERTY x 1 ;"
+        "ANTENNAPARTIALMETALAREA" "ANTENNAGATEAREA 0.126000 ;" "ANTENNAGATEAREA 0.126000 ;\n    ANTENNAPARTIALMETALAREA 0.1 LAYER li1 ;"
+        "a statement in OBS"      "  OBS\n      LAYER li1 ;" "  OBS\n      DESIGNRULEWIDTH 0.1 ;\n      LAYER li1 ;"
+    } {
+        set bad [string map [list $from $to] $::tlef::lef]
+        if {$bad eq $::tlef::lef} { error "$what: the case changed nothing" }
+        ::tlef::expect_only_fail $bad {{every statement judged}}
+    }
+}
+test lef/macro/signal-use-not-signal {
+    set bad [string map {"PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;" "PIN A\n    DIRECTION INPUT ;\n    USE CLOCK ;"} $::tlef::lef]
+    if {$bad eq $::tlef::lef} { error "the case changed nothing" }
+    ::tlef::expect_only_fail $bad {{signal pins USE SIGNAL}}
+}
+
+# ---------------------------------------------------------------- the central cell, planted copies of its committed LEF
+# The gate (make lef-compare) of the central cell with a planted text as its
+# committed LEF and the main tree's regenerated LEF, GDS and netlist: returns
+# the output; MODE pass|fail is the exit the gate must give.
+proc ::tlef::planted {name text mode args} {
+    set d [file join $::tlef::dir planted]
+    set f [file join $d $name.lef]
+    ::tlef::spit $f $text
+    set cn [::tlef::name $::T(root)]
+    set b [file join $::T(root) build cells $::tlef::cell]
+    if {![file exists [file join $b $cn.lef]] || ![file exists [file join $b $cn.gds]] || ![file exists [file join $b $cn.lvs.spice]]} {
+        sh make -C $::T(root) --no-print-directory gds lef extract CELL=$::tlef::cell
+    }
+    set cmd [list make -C $::T(root) --no-print-directory lef-compare CELL=$::tlef::cell \
+        LEF_COMMITTED=$f LEF_OUTDIR=[file join $d $name.out] {*}$args]
+    return [expr {$mode eq "pass" ? [sh {*}$cmd] : [must_fail {*}$cmd]}]
+}
+proc ::tlef::committed_text {} {
+    return [slurp [file join $::T(root) cells $::tlef::cell [::tlef::name $::T(root)].lef]]
+}
+# The verdict of each term of one LEF (committed|regenerated): dict term -> PASS|FAIL
+proc ::tlef::terms {out which} {
+    set v [dict create]
+    foreach l [split $out \n] {
+        if {[regexp "^(PASS|FAIL) $which: (.+?)\\s{2,}" $l -> r t]} { dict set v $t $r }
+    }
+    if {![dict size $v]} { error "no terms of the $which LEF in the output" }
+    return $v
+}
+# Only the terms FAILING of the committed LEF fail, all its others pass (and
+# committed = regenerated fails: the text differs), and every term of the
+# regenerated LEF passes.
+proc ::tlef::expect_committed_fails {out failing} {
+    ::tlef::expect_line $out {^FAIL committed = regenerated}
+    dict for {t r} [::tlef::terms $out committed] {
+        set want [expr {$t in $failing ? "FAIL" : "PASS"}]
+        if {$r ne $want} { error "committed term '$t': $r, want $want" }
+    }
+    foreach t $failing { if {![dict exists [::tlef::terms $out committed] $t]} { error "no committed term '$t'" } }
+    dict for {t r} [::tlef::terms $out regenerated] { if {$r ne "PASS"} { error "regenerated term '$t': $r" } }
+}
+# Replace the antenna statement KIND of pin PIN in LEF text by VALUE.
+proc ::tlef::set_antenna {text pin kind value} {
+    set i [string first "  PIN $pin\n" $text]; set j [string first "  END $pin\n" $text]
+    if {$i < 0 || $j < 0} { error "no PIN $pin" }
+    set block [string range $text $i $j]
+    set nb [regsub "$kind \[0-9.\]+ ;" $block "$kind $value ;"]
+    if {$nb eq $block} { error "PIN $pin has no $kind" }
+    return "[string range $text 0 [expr {$i-1}]]$nb[string range $text [expr {$j+1}] end]"
+}
+# The netlist's areas of the central cell (the main tree's build)
+proc ::tlef::net_areas {} {
+    set cn [::tlef::name $::T(root)]
+    set f [file join $::T(root) build cells $::tlef::cell $cn.lvs.spice]
+    if {![file exists $f]} { sh make -C $::T(root) --no-print-directory extract CELL=$::tlef::cell }
+    return [lef::netlist_areas [slurp $f] $cn]
+}
+# one pin's gate area and Z's diffusion area, each side of the limit, the
+# other pins as committed: past fails the antenna term of that pin alone,
+# inside passes it
+foreach {pin kind key} {B ANTENNAGATEAREA gate Z ANTENNADIFFAREA diff} {
+    test lef/th23st/antenna-$pin-$key-each-side-of-the-limit [list apply {{pin kind key} {
+        set want [dict get [::tlef::net_areas] $pin $key]
+        foreach {side f} {past_above 1.01 inside_above 0.99 inside_below -0.99 past_below -1.01} {
+            set v [format %.6f [expr {$want + $f*$::spec(lef_antenna_abs)}]]
+            set text [::tlef::set_antenna [::tlef::committed_text] $pin $kind $v]
+            set out [::tlef::planted antenna-$pin-$key-$side $text fail]
+            if {[string match past_* $side]} {
+                ::tlef::expect_committed_fails $out {{antenna areas = netlist}}
+                set l [lsearch -inline -regexp [split $out \n] {^FAIL committed: antenna areas}]
+                expect_true {[string match "*$pin $kind $v, netlist*" $l]} "$side: the pin is named: $l"
+                expect_eq [regexp -all {netlist [a-z]+ area} $l] 1 "$side: one pin off: $l"
+            } else {
+                ::tlef::expect_committed_fails $out {}
+            }
+        }
+    }} $pin $kind $key]
+}
+test lef/th23st/antenna-statement-dropped {
+    set text [::tlef::committed_text]
+    set bad [regsub {(PIN C\n(?:[^\n]*\n){2})    ANTENNAGATEAREA [0-9.]+ ;\n} $text {\1}]
+    if {$bad eq $text} { error "the case changed nothing" }
+    set out [::tlef::planted antenna-dropped $bad fail]
+    ::tlef::expect_committed_fails $out {{antenna areas = netlist}}
+    ::tlef::expect_line $out {^FAIL committed: antenna areas = netlist .*C no ANTENNAGATEAREA}
+}
+test lef/th23st/netlist-missing-or-garbled {
+    set out [::tlef::planted netlist-missing [::tlef::committed_text] fail LEF_NETLIST=[file join $::tlef::dir nosuch.lvs.spice]]
+    ::tlef::expect_line $out {^FAIL committed: antenna areas = netlist .*cannot read the netlist}
+    ::tlef::expect_line $out {^FAIL regenerated: antenna areas = netlist}
+    set cn [::tlef::name $::T(root)]
+    set g [file join $::tlef::dir garbled.lvs.spice]
+    ::tlef::spit $g [regsub { ad=[0-9.]+} [slurp [file join $::T(root) build cells $::tlef::cell $cn.lvs.spice]] ""]
+    set out [::tlef::planted netlist-garbled [::tlef::committed_text] fail LEF_NETLIST=$g]
+    ::tlef::expect_line $out {^FAIL committed: antenna areas = netlist .*has no ad=}
+}
+test lef/th23st/size-not-the-boundary {
+    # 5.060 is a multiple of the site: only the boundary sees it
+    set text [::tlef::committed_text]
+    set bad [string map {"SIZE 5.520 BY 5.440 ;" "SIZE 5.060 BY 5.440 ;"} $text]
+    if {$bad eq $text} { error "the case changed nothing" }
+    set out [::tlef::planted size-off $bad fail]
+    ::tlef::expect_committed_fails $out {{SIZE, ORIGIN = GDS boundary}}
+}
+test lef/th23st/gds-without-boundary {
+    # a copy of the cell's GDS without its boundary: the terms that read the
+    # boundary fail, the pin and layer checks still pass
+    set cn [::tlef::name $::T(root)]
+    set src [file join $::T(root) build cells $::tlef::cell $cn.gds]
+    set g [file join $::tlef::dir noboundary.gds]
+    file mkdir $::tlef::dir
+    set py [file join $::tlef::dir strip.py]
+    ::tlef::spit $py "import sys, klayout.db as db\nly = db.Layout(); ly.read(sys.argv\[1\])\nli = ly.find_layer(235, 4)\nly.clear_layer(li)\nly.write(sys.argv\[2\])\n"
+    sh [::tlef::py] $py $src $g
+    set out [::tlef::planted noboundary [::tlef::committed_text] fail LEF_GDS=$g]
+    ::tlef::expect_line $out {^FAIL committed: SIZE, ORIGIN = GDS boundary .*cannot read the boundary}
+    ::tlef::expect_line $out {^PASS committed: pins on shapes}
+    ::tlef::expect_line $out {^PASS committed: routing layers = GDS}
+}
+test lef/th23st/obs-rect-dropped-or-extra {
+    set text [::tlef::committed_text]
+    set bad [string map {"        RECT 1.075 4.850 1.245 5.180 ;\n" ""} $text]
+    if {$bad eq $text} { error "the case changed nothing" }
+    set out [::tlef::planted obs-dropped $bad fail]
+    ::tlef::expect_committed_fails $out {{routing layers = GDS}}
+    ::tlef::expect_line $out {^FAIL committed: routing layers = GDS .*FAIL li1: drawn but not in the LEF}
+    set bad [string map {"  OBS\n" "  OBS\n      LAYER met2 ;\n        RECT 1.000 1.000 2.000 2.000 ;\n"} $text]
+    set out [::tlef::planted obs-extra $bad fail]
+    ::tlef::expect_committed_fails $out {{routing layers = GDS}}
+}
+test lef/th23st/statement-not-judged {
+    set text [::tlef::committed_text]
+    set bad [string map {"  PIN VGND\n    DIRECTION INOUT ;\n    USE GROUND ;\n" "  PIN VGND\n    DIRECTION INOUT ;\n    USE GROUND ;\n    SHAPE ABUTMENT ;\n"} $text]
+    if {$bad eq $text} { error "the case changed nothing" }
+    set out [::tlef::planted shape $bad fail]
+    ::tlef::expect_committed_fails $out {{every statement judged}}
+}
+
+# ================================================================ case c-06
+# tests/fixtures/c-06/ (copied from the shared cases): antenna_areas.csv and
+# cell_areas.csv, known answers made apart from this project's code from the
+# layouts of 5d729b9; lef_antenna_dropped.patch, a deliberate test bug (the
+# LEF step drops every antenna statement; the committed LEFs regenerated
+# with it).
+set ::tlef::c06 [file join $::T(root) tests fixtures c-06]
+proc ::tlef::csv {f} {
+    set lines [lmap l [split [string trim [slurp $f]] \n] {string trim $l}]
+    set head [split [lindex $lines 0] ,]
+    set rows {}
+    foreach l [lrange $lines 1 end] {
+        set r [split $l ,]
+        if {[llength $r] != [llength $head]} { error "$f: line '$l' has [llength $r] fields, the head [llength $head]" }
+        set d [dict create]
+        foreach h $head v $r { dict set d $h $v }
+        lappend rows $d
+    }
+    if {![llength $rows]} { error "$f has no rows" }
+    return $rows
+}
+# The cell folder of each cell name (cells/*/cell.tcl of tree DIR)
+proc ::tlef::cellkeys {dir} {
+    set k [dict create]
+    foreach d [glob -directory [file join $dir cells] -type d *] {
+        if {![file exists [file join $d cell.tcl]]} continue
+        source [file join $d cell.tcl]
+        dict set k [dict get $cell name] [file tail $d]
+    }
+    return $k
+}
+# Problems of the committed LEFs of tree DIR against the case's known answers,
+# within TOL um2: every antenna statement of the six cells is a row of
+# antenna_areas.csv (gate -> ANTENNAGATEAREA, diffusion -> ANTENNADIFFAREA)
+# and every row a statement; SIZE is cell_areas.csv's boundary.
+proc ::tlef::c06_problems {dir tol} {
+    set p {}
+    set keys [::tlef::cellkeys $dir]
+    set want [dict create]
+    foreach r [::tlef::csv [file join $::tlef::c06 antenna_areas.csv]] {
+        set kind [dict get {gate ANTENNAGATEAREA diffusion ANTENNADIFFAREA} [dict get $r kind]]
+        dict set want [dict get $r cell] "[dict get $r pin] $kind" [dict get $r um2]
+    }
+    foreach r [::tlef::csv [file join $::tlef::c06 cell_areas.csv]] {
+        set cn [dict get $r cell]
+        if {![dict exists $keys $cn]} { lappend p "$cn: no cell definition names it"; continue }
+        set m [dict get [lef::parse [slurp [file join $dir cells [dict get $keys $cn] $cn.lef]]] $cn]
+        lassign [dict get $m size] w h
+        if {abs($w - [dict get $r boundary_width_um]) >= 0.0005 || abs($h - [dict get $r boundary_height_um]) >= 0.0005} {
+            lappend p "$cn: SIZE $w BY $h, known boundary [dict get $r boundary_width_um] x [dict get $r boundary_height_um]"
+        }
+        set got [dict create]
+        dict for {pin pd} [dict get $m pins] {
+            foreach st [dict get $pd antenna] { dict set got "$pin [lindex $st 0]" [lindex $st 1] }
+        }
+        set w [expr {[dict exists $want $cn] ? [dict get $want $cn] : {}}]
+        dict for {k v} $w {
+            if {![dict exists $got $k]} { lappend p "$cn $k: missing, known $v"; continue }
+            set g [dict get $got $k]
+            if {!([string is double -strict $g] && abs($g - $v) <= $tol)} { lappend p "$cn $k: $g, known $v" }
+        }
+        dict for {k v} $got { if {![dict exists $w $k]} { lappend p "$cn $k $v: not in the known answers" } }
+    }
+    if {[lsort [dict keys $keys]] ne [lsort [lmap r [::tlef::csv [file join $::tlef::c06 cell_areas.csv]] {dict get $r cell}]]} {
+        lappend p "the cells of the tree {[lsort [dict keys $keys]]} are not those of cell_areas.csv"
+    }
+    return $p
+}
+test lef/c-06/committed-carry-the-known-answers {
+    expect_eq [::tlef::c06_problems $::T(root) $::spec(lef_antenna_abs)] {} "problems against the known answers"
+}
+# the known-answer check itself, each side of its limit: one figure of
+# antenna_areas.csv (brthold__th23st_1 B, 0.5130) written into a copy's LEF
+# at the known answer plus or minus 1.01 / 0.99 times the limit
+test lef/c-06/known-answer-check-each-side-of-the-limit {
+    set dir [tree_copy lef-c06-limit]
+    set f [file join $dir cells th23st brthold__th23st_1.lef]
+    set orig [slurp $f]
+    foreach {side fac} {past_above 1.01 inside_above 0.99 inside_below -0.99 past_below -1.01} {
+        set v [format %.6f [expr {0.5130 + $fac*$::spec(lef_antenna_abs)}]]
+        spit $f [::tlef::set_antenna $orig B ANTENNAGATEAREA $v]
+        set p [::tlef::c06_problems $dir $::spec(lef_antenna_abs)]
+        if {[string match past_* $side]} {
+            expect_eq $p [list "brthold__th23st_1 B ANTENNAGATEAREA: $v, known 0.5130"] "$side"
+        } else {
+            expect_eq $p {} "$side ($v)"
+        }
+    }
+    # a known row dropped from the LEF, and the CSV's cell missing
+    spit $f [regsub {    ANTENNADIFFAREA [0-9.]+ ;\n} $orig ""]
+    expect_eq [::tlef::c06_problems $dir $::spec(lef_antenna_abs)] [list "brthold__th23st_1 Z ANTENNADIFFAREA: missing, known 0.3235"] "Z's diffusion dropped"
+}
+# The deliberate test bug of c-06 on a tree copy: the committed LEFs lose
+# their antenna statements, and the LEF step of the copy writes none. Each
+# cell's gate on the copy (its committed LEF against the LEF its own step
+# regenerates, with the main tree's GDS and netlist: the patch leaves the
+# layouts alone) must fail on the antenna term, for the committed and the
+# regenerated LEF, while the two LEFs are equal (the only comparison CI made
+# before); and the committed LEFs miss the known answers.
+test lef/c-06/antenna-dropped-fails {
+    set dir [tree_copy lef-c06-antenna-dropped]
+    sh patch -d $dir -p1 --no-backup-if-mismatch -i [file join $::tlef::c06 lef_antenna_dropped.patch]
+    set p [::tlef::c06_problems $dir $::spec(lef_antenna_abs)]
+    expect_eq [llength $p] [llength [::tlef::csv [file join $::tlef::c06 antenna_areas.csv]]] "known answers missing in the copy: $p"
+    set keys [::tlef::cellkeys $dir]
+    expect_eq [dict size $keys] 6 "cells of the copy"
+    dict for {cn key} $keys {
+        set b [file join $::T(root) build cells $key]
+        if {![file exists [file join $b $cn.gds]] || ![file exists [file join $b $cn.lvs.spice]]} {
+            sh make -C $::T(root) --no-print-directory gds extract CELL=$key
+        }
+        sh make -C $dir --no-print-directory lef CELL=$key
+        expect_true {[string first ANTENNA [slurp [file join $dir build cells $key $cn.lef]]] < 0} "$cn: the copy's LEF step writes no antenna statement"
+        set out [must_fail make -C $dir --no-print-directory lef-compare CELL=$key \
+            LEF_GDS=[file join $b $cn.gds] LEF_NETLIST=[file join $b $cn.lvs.spice]]
+        ::tlef::expect_line $out {^PASS committed = regenerated}
+        ::tlef::expect_line $out {^FAIL committed: antenna areas = netlist .*no ANTENNAGATEAREA}
+        ::tlef::expect_line $out {^FAIL regenerated: antenna areas = netlist .*no ANTENNAGATEAREA}
+        foreach which {committed regenerated} {
+            dict for {t r} [::tlef::terms $out $which] {
+                if {$r eq "FAIL" && $t ne "antenna areas = netlist"} { error "$cn: $which term '$t' fails too" }
+            }
+        }
+    }
+}
+# the reader of the known answers: a garbled or empty file fails
+test lef/c-06/csv-reader-garbled-fails {
+    set f [file join $::tlef::dir garbled.csv]
+    foreach {what text} [list "a short line" "cell,pin,kind,um2\nbrthold__th12_1,A,gate\n" "a head alone" "cell,pin,kind,um2\n" "empty" ""] {
+        ::tlef::spit $f $text
+        if {![catch {::tlef::csv $f} r]} { error "$what: read as {$r}" }
+    }
+    if {![catch {::tlef::csv [file join $::tlef::dir nosuch.csv]}]} { error "a missing file read" }
 }

@@ -3,7 +3,13 @@
 # committed file for every cell of $(CELLS) (one fresh regeneration and one run
 # of the separate bench), then each planted fault of tests/cases/liberty/ on a
 # tree copy, judged against that one regeneration. The faults are planted in
-# brthold__th23st_1.
+# brthold__th23st_1. Then the checks of the entries no simulation gives (area
+# against the GDS boundary, attrs against the definition, spec/values.tcl and
+# the kit's Liberty file): their procs on planted copies of the committed
+# file, one cell or one entry off while the rest are right, each side of the
+# area's limit; and the case c-06 (tests/fixtures/c-06/): the committed file
+# carries its known areas, and its deliberate test bug (the writer halves
+# each area) fails the gate on a tree copy.
 source [file join $::T(root) scripts liberty common.tcl]
 source [file join $::T(root) scripts liberty libparse.tcl]
 source [file join $::T(root) scripts liberty checks.tcl]
@@ -22,6 +28,10 @@ set ::tlib::gate_ok 0
 # the cells of the library ($(CELLS) of the Makefile) and the committed file
 set ::tlib::cells [split [exec make -s -C $::T(root) --no-print-directory print-cells] " "]
 set ::tlib::committed [file join $::T(root) lib $::tlib::libname.lib]
+# the kit's Liberty file of the corner (the attrs check) and the central
+# cell's GDS (the area check)
+set ::tlib::kitlib [lindex [exec make -s -C $::T(root) --no-print-directory liberty-vars] 1]
+set ::tlib::gds [file join $::T(build) cells $::tlib::cellkey $::tlib::cname.gds]
 
 # The gate of a tree copy DIR against the one fresh regeneration and bench run.
 #   mode pass|fail; extra gate.tcl options in args
@@ -32,7 +42,7 @@ proc ::tlib::gate {dir mode args} {
     set cmd [list tclsh [file join $dir scripts liberty gate.tcl] -cell $::tlib::cellkey \
         -lib [file join $dir lib $::tlib::libname.lib] -fresh $::tlib::fresh -indep $::tlib::indep \
         -netlist $::tlib::netlist -verilog [file join $dir cells $::tlib::cellkey $::tlib::cname.v] \
-        -out [file join $dir build gate] {*}$args]
+        -gds $::tlib::gds -kitlib $::tlib::kitlib -out [file join $dir build gate] {*}$args]
     if {$mode eq "pass"} { return [sh {*}$cmd] }
     return [must_fail {*}$cmd]
 }
@@ -625,15 +635,15 @@ test liberty/verilog-specify-parse {
 # ================================================================ the gate
 test liberty/gate {
     # the extracted netlists (the layout area's target; made or brought up to date)
-    foreach c $::tlib::cells { sh make -C $::T(root) --no-print-directory extract CELL=$c }
+    foreach c $::tlib::cells { sh make -C $::T(root) --no-print-directory gds extract CELL=$c }
     set t0 [clock seconds]
     set out [sh make -C $::T(root) --no-print-directory liberty LIB_JOBS=[::T::jobs]]
     ::tlib::expect_fails $out {}
-    set n [expr {6*[llength $::tlib::cells]}]
+    set n [expr {8*[llength $::tlib::cells]}]
     expect_true {[regexp "liberty gate: $n checks, 0 failed" $out]} "results line ($n checks for $::tlib::cells)"
     foreach c $::tlib::cells {
         set cn [dict get [lc::celldef $c] name]
-        foreach k {netlist sta regen resim indep verilog} {
+        foreach k {netlist sta regen resim indep verilog area attrs} {
             expect_true {[regexp "(?n)^PASS \\($k\\) $cn:" $out]} "$k passed for $cn"
         }
     }
@@ -920,7 +930,7 @@ test liberty/fault/garbled-line {
     set dir [::tlib::copy_with garbled lib_garbled.patch]
     set out [::tlib::gate $dir fail]
     expect_true {[regexp {FAIL \(read\)} $out]} "the read fails"
-    foreach n {netlist sta regen resim indep verilog} { expect_eq [dict get [::tlib::verdicts $out] $n] FAIL "check $n" }
+    foreach n {netlist sta regen resim indep verilog area attrs} { expect_eq [dict get [::tlib::verdicts $out] $n] FAIL "check $n" }
 }
 
 test liberty/fault/liberty-removed {
@@ -952,4 +962,352 @@ test liberty/fault/committed-from-schematic {
 test liberty/fault/verilog-delay-off {
     set dir [::tlib::copy_with verilog_off verilog_delay_off.patch]
     ::tlib::expect_fails [::tlib::gate $dir fail] {verilog}
+}
+
+# ================================================================ entries no simulation gives
+# The figures of the Liberty file that no ngspice run gives, and what the gate
+# compares each with (scripts/liberty/checks.tcl, "figures no simulation
+# gives"): area with the GDS boundary (check area); footprint, dont_use,
+# leakage states, pg_pins, pins, directions, related supplies, function,
+# timing and power groups, limits and grids with the definition and
+# spec/values.tcl, the library's units, thresholds, defaults, operating
+# conditions and voltage maps with the kit's Liberty file and the corner
+# (check attrs). Both checks judge the committed file and the fresh
+# regeneration.
+
+# ---------------------------------------------------------------- area (synthetic)
+test liberty/area/check-each-side-of-the-limit {
+    global spec
+    set tol $spec(lib_area_abs)
+    expect_true {$tol > 0 && $tol <= 0.0001} "spec(lib_area_abs) $tol within (0, 0.0001] um2 (the known answers' precision)"
+    # the synthetic cell's area 1.0 against a boundary of 2 x 0.5
+    foreach {f want} {1.01 0 0.99 1 -0.99 1 -1.01 0} {
+        set a [format %.10f [expr {1.0 + $f*$tol}]]
+        set tree [lp::parse [string map [list "area : 1.0;" "area : $a;"] [::tlib::synth]]]
+        lassign [lg::area_check $tree c1 {0 0 2 0.5} $tol] ok d
+        expect_eq $ok $want "area $a against 2 x 0.5 ($f x the limit): $d"
+    }
+    # the boundary moved, the same size: passes; another size: fails
+    expect_eq [lindex [lg::area_check [lp::parse [::tlib::synth]] c1 {1 1 3 1.5} $tol] 0] 1 "a moved boundary"
+    expect_eq [lindex [lg::area_check [lp::parse [::tlib::synth]] c1 {0 0 2 0.6} $tol] 0] 0 "a taller boundary"
+    # twice, or not a number
+    expect_eq [lindex [lg::area_check [lp::parse [string map {"area : 1.0;" "area : 1.0; area : 1.0;"} [::tlib::synth]]] c1 {0 0 1 1} $tol] 0] 0 "two area attributes"
+    expect_eq [lindex [lg::area_check [lp::parse [string map {"area : 1.0;" "area : one;"} [::tlib::synth]]] c1 {0 0 1 1} $tol] 0] 0 "an area that is no number"
+    expect_eq [lindex [lg::area_check [lp::parse [string map {"area : 1.0;" ""} [::tlib::synth]]] c1 {0 0 1 1} $tol] 0] 0 "no area"
+}
+
+# ---------------------------------------------------------------- the function reader of the attrs check
+test liberty/attrs/function-reader {
+    foreach c $::tlib::cells {
+        set def [lc::celldef $c]
+        # its held states are those the arc derivation (a code of the writer's
+        # side) lists, read by another evaluator
+        set want [lmap st [la::states $def] {wl::when [dict get $def inputs] {*}$st}]
+        expect_eq [lg::held_whens $def] $want "$c held states"
+        foreach p [dict get $def inputs] { expect_eq [lg::sense $def $p] positive_unate "$c $p sense" }
+    }
+    set d [::tlib::fdef x {A B} {A&!B}]
+    expect_eq [lg::sense $d A] positive_unate "A in A&!B"
+    expect_eq [lg::sense $d B] negative_unate "B in A&!B"
+    expect_eq [lg::sense [::tlib::fdef x {A B} {(A&!B)|(!A&B)}] A] non_unate "A in A xor B"
+    expect_eq [lg::sense [::tlib::fdef x {A B} {A}] B] none "B in A"
+    expect_eq [lg::truth {(A&B)|Z} {A B Z}] {0 1 0 1 0 1 1 1} "truth table"
+    expect_eq [lg::truth {(B&A)|Z} {A B Z}] [lg::truth {(A&B)|Z} {A B Z}] "the same function written otherwise"
+    foreach {what fn} {"a + (OR in another spelling)" {A+B} "a name not a pin" {A&X} "unbalanced" {A&(B} "xor" {A^B}} {
+        if {![catch {lg::truth $fn {A B Z}} r]} { error "$what ($fn): read as {$r}" }
+    }
+}
+# the greatest load of the grid: max_capacitance (the writer's wl::greatest
+# is tested in both orders above; the check takes the greatest of
+# spec(lib_loads) by sorting)
+test liberty/attrs/max-capacitance-is-the-greatest-load {
+    global spec
+    set keep $spec(lib_loads)
+    set tree [lp::parse [lc::slurp $::tlib::committed]]
+    set def [lc::celldef $::tlib::cellkey]
+    try {
+        foreach order [list $keep [lreverse $keep]] {
+            set spec(lib_loads) $order
+            set p [lg::cell_problems $tree $::tlib::cname $def]
+            set mc [lsearch -all -inline -glob $p "*max_capacitance*"]
+            expect_eq $mc {} "max_capacitance with the loads in the order {$order}"
+        }
+        set spec(lib_loads) [lreplace $keep end end 0.07]
+        expect_true {[llength [lsearch -all -inline -glob [lg::cell_problems $tree $::tlib::cname $def] "*max_capacitance*"]] == 1} "another greatest load"
+    } finally {
+        set spec(lib_loads) $keep
+    }
+}
+
+# ---------------------------------------------------------------- attrs on planted copies of the committed file
+# TEXT with FROM replaced by TO, once, inside the cell group of CNAME
+proc ::tlib::in_cell {text cname from to} {
+    set i [string first "    cell (\"$cname\") \{" $text]
+    if {$i < 0} { error "no cell $cname" }
+    set j [string first "\n    cell (" $text [expr {$i+10}]]
+    if {$j < 0} { set j [string length $text] }
+    set k [string first $from $text $i]
+    if {$k < 0 || $k >= $j} { error "no '$from' in the cell $cname" }
+    return [string replace $text $k [expr {$k+[string length $from]-1}] $to]
+}
+# the problems of the attrs check for every cell of the run: dict cname -> problems
+proc ::tlib::attr_problems {text} {
+    global spec
+    set tree [lp::parse $text]
+    if {![info exists ::tlib::kithdr]} { set ::tlib::kithdr [lg::kit_header $::tlib::kitlib] }
+    foreach {n proc temp vdd rc kl} $spec(corners) { if {"brthold__$kl" eq [lindex $tree 0 2]} { set corner [list $n $proc $temp $vdd $rc $kl] } }
+    if {![info exists corner]} { set corner [lrange $spec(corners) 0 5] }
+    set r [dict create]
+    foreach key $::tlib::cells {
+        set def [lc::celldef $key]
+        dict set r [dict get $def name] [concat [lg::library_problems $tree $::tlib::kithdr $corner [lg::supplies $def]] [lg::cell_problems $tree [dict get $def name] $def]]
+    }
+    return $r
+}
+test liberty/attrs/committed-file-passes {
+    dict for {n p} [::tlib::attr_problems [lc::slurp $::tlib::committed]] { expect_eq $p {} "$n" }
+}
+# one entry of brthold__th23st_1 off, the other cells as committed: the
+# check names that cell alone; an entry of the library fails every cell
+set ::tlib::attr_cases {
+    cell-footprint      {cell_footprint : "brthold__th23st";}  {cell_footprint : "brthold__th23";}
+    dont-use            {dont_use : true;}                      {dont_use : false;}
+    extra-attribute     {dont_use : true;}                      {dont_use : true;
+        cell_description : "x";}
+    leakage-when        {when : "!A&!B&!C&!Z";}                 {when : "!A&!B&!C&Z";}
+    pg-type             {pg_type : "primary_power";}            {pg_type : "primary_ground";}
+    bias-pin            {related_bias_pin : "VPB";}             {related_bias_pin : "VNB";}
+    direction           {direction : "input";}                  {direction : "output";}
+    input-transition    {max_transition : 1.5000000000;}        {max_transition : 1.0000000000;}
+    power-pin           {related_power_pin : "VPWR";}           {related_power_pin : "VPB";}
+    function            {function : "(A&B)|(A&C)|(B&C)|(Z&(A|B|C))";} {function : "(A&B)|(A&C)|(B&C)";}
+    max-capacitance     {max_capacitance : 0.0600000000;}       {max_capacitance : 0.0700000000;}
+    power-down          {power_down_function : "(!VPWR + VGND)";} {power_down_function : "(!VPB + VGND)";}
+    related-pin         {related_pin : "A";
+                timing_sense} {related_pin : "B";
+                timing_sense}
+    timing-sense        {timing_sense : "positive_unate";}      {timing_sense : "negative_unate";}
+    timing-type         {timing_type : "combinational";}        {timing_type : "rising_edge";}
+    table-template      {cell_rise ("del_5x5")}                 {cell_rise ("pwr_5x5")}
+    table-index         {index_1("0.0100000000, 0.0500000000}   {index_1("0.0200000000, 0.0500000000}
+}
+foreach {name from to} $::tlib::attr_cases {
+    test liberty/attrs/one-entry-of-one-cell/$name [list apply {{from to} {
+        set text [::tlib::in_cell [lc::slurp $::tlib::committed] $::tlib::cname $from $to]
+        dict for {n p} [::tlib::attr_problems $text] {
+            if {$n eq $::tlib::cname} {
+                expect_true {[llength $p] > 0} "$n: a problem"
+            } else {
+                expect_eq $p {} "$n (not planted)"
+            }
+        }
+    }} $from $to]
+}
+# the function written otherwise, the same truth table: passes
+test liberty/attrs/function-written-otherwise-passes {
+    set text [::tlib::in_cell [lc::slurp $::tlib::committed] $::tlib::cname {function : "(A&B)|(A&C)|(B&C)|(Z&(A|B|C))";} {function : "(B&A)|(C&A)|(C&B)|(Z&(C|B|A))";}]
+    dict for {n p} [::tlib::attr_problems $text] { expect_eq $p {} $n }
+}
+set ::tlib::lib_cases {
+    time-unit        {time_unit : "1ns";}                        {time_unit : "1ps";}
+    nom-voltage      {nom_voltage : 1.8000000000;}               {nom_voltage : 1.6000000000;}
+    threshold        {slew_lower_threshold_pct_rise : 20.0000000000;} {slew_lower_threshold_pct_rise : 10.0000000000;}
+    voltage-map      {voltage_map ("VPWR", 1.8000000000);}       {voltage_map ("VPWR", 1.6000000000);}
+    oc-temperature   "\n        temperature : 25.0000000000;"    "\n        temperature : 100.0000000000;"
+    template-index   {index_2("0.0005000000, 0.0020000000, 0.0060000000, 0.0200000000, 0.0600000000");} {index_2("0.0005000000, 0.0020000000, 0.0060000000, 0.0200000000, 0.0700000000");}
+    template-variable {variable_1 : "input_net_transition";}     {variable_1 : "input_transition_time";}
+    not-in-the-kit   {revision : 1.0000000000;}                  {revision : 1.0000000000;
+    brthold_note : 1;}
+    kit-differs      {revision : 1.0000000000;}                  {revision : 1.0000000000;
+    in_place_swap_mode : "no_swap";}
+}
+foreach {name from to} $::tlib::lib_cases {
+    test liberty/attrs/library-entry/$name [list apply {{from to} {
+        set text [lc::slurp $::tlib::committed]
+        set i [string first $from $text]
+        if {$i < 0 || $i > [string first "    cell (" $text]} { error "no '$from' among the library's entries" }
+        set text [string replace $text $i [expr {$i+[string length $from]-1}] $to]
+        dict for {n p} [::tlib::attr_problems $text] { expect_true {[llength $p] > 0} "$n: a problem" }
+    }} $from $to]
+}
+test liberty/attrs/kit-file-missing-or-garbled {
+    if {![catch {lg::kit_header [file join $::T(scratch) nosuch.lib]}]} { error "a missing kit file read" }
+    set g [file join $::T(scratch) liberty_kit_garbled.lib]
+    lc::spit $g "library (\"x\") {\n    time_unit : \"1ns\";\n}\n"
+    if {![catch {lg::kit_header $g}]} { error "a kit file without cells read" }
+    lc::spit $g "library (\"x\") {\n    time_unit is 1ns;\n    cell (\"a\") {\n    }\n}\n"
+    if {![catch {lg::kit_header $g}]} { error "a garbled kit file read" }
+}
+
+# ---------------------------------------------------------------- area and attrs on the real gate
+# The gate's checks area and attrs (gate.tcl -checks {area attrs}) of every
+# cell of the run on a planted copy LIB of the committed file, with the fresh
+# regeneration of liberty/gate; returns the output. MODE pass|fail.
+proc ::tlib::phys_gate {name lib mode args} {
+    foreach f [list $::tlib::fresh] { if {![file exists $f]} { error "no fresh regeneration output $f (the liberty/gate test makes it)" } }
+    set gdss [lmap c $::tlib::cells {file join $::T(build) cells $c [dict get [lc::celldef $c] name].gds}]
+    set cmd [list tclsh [file join $::T(root) scripts liberty gate.tcl] -cell $::tlib::cells -lib $lib \
+        -fresh $::tlib::fresh -gds $gdss -kitlib $::tlib::kitlib -checks {area attrs} \
+        -out [file join $::T(scratch) liberty_phys $name] {*}$args]
+    return [expr {$mode eq "pass" ? [sh {*}$cmd] : [must_fail {*}$cmd]}]
+}
+# The verdict line of check K of cell CNAME in OUT, with the lines that
+# continue it (indented by five blanks)
+proc ::tlib::check_block {out k cname} {
+    set lines [split $out \n]
+    set i [lsearch -regexp $lines "^(PASS|FAIL) \\($k\\) $cname:"]
+    if {$i < 0} { error "no verdict of $k for $cname" }
+    set b [list [lindex $lines $i]]
+    foreach l [lrange $lines $i+1 end] { if {[string match "     *" $l]} { lappend b $l } else break }
+    return [join $b \n]
+}
+# the cells whose check K failed in OUT
+proc ::tlib::failed_cells {out k} {
+    return [lsort [lmap l [lsearch -all -inline -regexp [split $out \n] "^FAIL \\($k\\) "] {lindex [regexp -inline {^FAIL \(\w+\) (\S+):} $l] 1}]]
+}
+test liberty/area/one-cell-each-side-of-the-limit {
+    global spec
+    set box [lg::gds_box $::tlib::gds $::tlib::cname]
+    lassign $box x1 y1 x2 y2
+    set want [expr {($x2-$x1)*($y2-$y1)}]
+    set text [lc::slurp $::tlib::committed]
+    regexp {\n        area : ([0-9.]+);} [string range $text [string first "cell (\"$::tlib::cname\")" $text] end] -> cur
+    foreach {side f} $::tlib::limit_sides {
+        set a [format %.10f [expr {$want + $f*$spec(lib_area_abs)}]]
+        set lib [file join $::T(scratch) liberty_phys area_$side.lib]
+        lc::spit $lib [::tlib::in_cell $text $::tlib::cname "area : $cur;" "area : $a;"]
+        if {[string match past_* $side]} {
+            set out [::tlib::phys_gate area_$side $lib fail]
+            expect_eq [::tlib::failed_cells $out area] [list $::tlib::cname] "$side ($a): the cells whose area fails"
+            expect_true {[regexp "(?n)^FAIL \\(area\\) $::tlib::cname: committed: area (\[0-9.\]+)," $out -> got] && abs($got - $a) < 1e-9} "$side: the committed file's area is named"
+            expect_eq [::tlib::failed_cells $out attrs] {} "$side: attrs"
+        } else {
+            ::tlib::phys_gate area_$side $lib pass
+        }
+    }
+}
+test liberty/area/gds-missing-garbled-or-without-boundary {
+    set gdss [lmap c $::tlib::cells {file join $::T(build) cells $c [dict get [lc::celldef $c] name].gds}]
+    set i [lsearch $::tlib::cells $::tlib::cellkey]
+    set g0 [file join $::T(scratch) liberty_phys noboundary.gds]
+    file mkdir [file dirname $g0]
+    set py [file join $::T(scratch) liberty_phys strip.py]
+    lc::spit $py "import sys, klayout.db as db\nly = db.Layout(); ly.read(sys.argv\[1\])\nly.clear_layer(ly.find_layer(235, 4))\nly.write(sys.argv\[2\])\n"
+    sh $::env(PYTHON_EXE) $py $::tlib::gds $g0
+    set gg [file join $::T(scratch) liberty_phys garbled.gds]
+    lc::spit $gg "not a GDS"
+    foreach {what g pat} [list missing [file join $::T(scratch) nosuch.gds] {GDS is missing} noboundary $g0 {did not read} garbled $gg {did not read}] {
+        set out [::tlib::phys_gate gds_$what $::tlib::committed fail -gds [lreplace $gdss $i $i $g]]
+        expect_eq [::tlib::failed_cells $out area] [list $::tlib::cname] "$what GDS: the cells whose area fails"
+        expect_true {[regexp "(?n)^FAIL \\(area\\) $::tlib::cname: .*$pat" $out]} "$what GDS: the reason"
+    }
+}
+test liberty/attrs/one-cell-off-on-the-gate {
+    set lib [file join $::T(scratch) liberty_phys footprint.lib]
+    lc::spit $lib [::tlib::in_cell [lc::slurp $::tlib::committed] $::tlib::cname {cell_footprint : "brthold__th23st";} {cell_footprint : "brthold__th23";}]
+    set out [::tlib::phys_gate footprint $lib fail]
+    expect_eq [::tlib::failed_cells $out attrs] [list $::tlib::cname] "the cells whose attrs fail"
+    set block [::tlib::check_block $out attrs $::tlib::cname]
+    expect_true {[string first "committed: cell_footprint 'brthold__th23', want brthold__th23st" $block] >= 0} "the committed file's footprint is named in\n$block"
+    expect_true {[string first "fresh:" $block] < 0} "the fresh file (right) is not named in\n$block"
+    expect_eq [::tlib::failed_cells $out area] {} "area"
+    # no kit file: attrs cannot run and fails for every cell
+    set out [::tlib::phys_gate nokit $::tlib::committed fail -kitlib [file join $::T(scratch) nosuch.lib]]
+    expect_eq [::tlib::failed_cells $out attrs] [lsort [lmap c $::tlib::cells {dict get [lc::celldef $c] name}]] "no kit file"
+    # no fresh regeneration: both checks fail (the fresh file is judged too)
+    set out [::tlib::phys_gate nofresh $::tlib::committed fail -fresh [file join $::T(scratch) nosuch_fresh.lib]]
+    expect_eq [::tlib::failed_cells $out area] [lsort [lmap c $::tlib::cells {dict get [lc::celldef $c] name}]] "no fresh file: area"
+    expect_eq [::tlib::failed_cells $out attrs] [lsort [lmap c $::tlib::cells {dict get [lc::celldef $c] name}]] "no fresh file: attrs"
+}
+
+# ---------------------------------------------------------------- case c-06
+set ::tlib::c06 [file join $::T(root) tests fixtures c-06]
+# cell_areas.csv: dict cell -> {w h area}
+proc ::tlib::c06_areas {} {
+    set lines [split [string trim [lc::slurp [file join $::tlib::c06 cell_areas.csv]]] \n]
+    expect_eq [string trim [lindex $lines 0]] "cell,boundary_width_um,boundary_height_um,area_um2" "head of cell_areas.csv"
+    set d [dict create]
+    foreach l [lrange $lines 1 end] {
+        lassign [split [string trim $l] ,] c w h a
+        dict set d $c [list $w $h $a]
+    }
+    return $d
+}
+# Problems of the areas of a Liberty file against the known answers (TOL um2)
+proc ::tlib::c06_problems {libfile tol} {
+    set tree [lp::parse [lc::slurp $libfile]]
+    set p {}
+    set names {}
+    foreach nd [lindex $tree 0 3] { if {[lindex $nd 0] eq "group" && [lindex $nd 1] eq "cell"} { lappend names [lindex $nd 2] } }
+    dict for {c v} [::tlib::c06_areas] {
+        lassign $v w h a
+        if {$c ni $names} { lappend p "$c: not in the file"; continue }
+        set got [lp::attr [lp::find [lindex $tree 0 3] cell $c] area]
+        if {!([string is double -strict $got] && abs($got - $a) <= $tol)} { lappend p "$c: area $got, known $a" }
+    }
+    if {[lsort $names] ne [lsort [dict keys [::tlib::c06_areas]]]} { lappend p "cells {[lsort $names]}, the known answers' {[lsort [dict keys [::tlib::c06_areas]]]}" }
+    return $p
+}
+test liberty/c-06/committed-carries-the-known-areas {
+    global spec
+    # the known answers hold together: area = width x height, and each
+    # boundary is the one in the cell's GDS of this tree
+    dict for {c v} [::tlib::c06_areas] {
+        lassign $v w h a
+        expect_near [expr {$w*$h}] $a 0 0.00005 "$c: width x height of cell_areas.csv"
+        set key [file tail [wl::celldir $c]]
+        lassign [lg::gds_box [file join $::T(build) cells $key $c.gds] $c] x1 y1 x2 y2
+        expect_near [expr {$x2-$x1}] $w 0 0.0004 "$c: GDS boundary width"
+        expect_near [expr {$y2-$y1}] $h 0 0.0004 "$c: GDS boundary height"
+    }
+    expect_eq [::tlib::c06_problems $::tlib::committed $spec(lib_area_abs)] {} "the committed file against the known areas"
+    # the check itself, each side of its limit, one cell off
+    set text [lc::slurp $::tlib::committed]
+    set a [lindex [dict get [::tlib::c06_areas] $::tlib::cname] 2]
+    regexp {\n        area : ([0-9.]+);} [string range $text [string first "cell (\"$::tlib::cname\")" $text] end] -> cur
+    foreach {side f} $::tlib::limit_sides {
+        set v [format %.10f [expr {$a + $f*$spec(lib_area_abs)}]]
+        set lib [file join $::T(scratch) liberty_c06 known_$side.lib]
+        lc::spit $lib [::tlib::in_cell $text $::tlib::cname "area : $cur;" "area : $v;"]
+        set p [::tlib::c06_problems $lib $spec(lib_area_abs)]
+        if {[string match past_* $side]} {
+            expect_eq [llength $p] 1 "$side: problems $p"
+            expect_true {[regexp "^$::tlib::cname: area (\[0-9.\]+), known $a\$" [lindex $p 0] -> got] && abs($got - $v) < 1e-9} "$side: the cell and its area named: $p"
+        } else {
+            expect_eq $p {} $side
+        }
+    }
+}
+# The deliberate test bug of c-06 on a tree copy: the writer halves each area
+# and the committed file's areas are halved. The copy's writer writes the
+# fresh file from the raw measures of liberty/gate's run; the copy's gate
+# (regen, area, attrs) on its committed file and that fresh file: regen
+# passes (both halved: the only comparison CI made before), area fails for
+# every cell, in the committed file and in the fresh one; and the committed
+# areas miss the known answers.
+test liberty/c-06/area-halved-fails {
+    global spec
+    set dir [tree_copy liberty_c06_area_halved]
+    sh patch -d $dir -p1 --no-backup-if-mismatch -i [file join $::tlib::c06 lib_area_halved.patch]
+    set lib [file join $dir lib $::tlib::libname.lib]
+    expect_eq [llength [::tlib::c06_problems $lib $spec(lib_area_abs)]] [dict size [::tlib::c06_areas]] "known areas missed by the copy's committed file"
+    set raws [lmap c $::tlib::cells {file join $::T(build) liberty $c char raw.tcl}]
+    foreach r $raws { if {![file exists $r]} { error "no raw measures $r (the liberty/gate test makes them)" } }
+    set fresh [file join $dir build fresh.lib]
+    sh tclsh [file join $dir scripts liberty write_lib.tcl] -raw $raws -out $fresh
+    set gdss [lmap c $::tlib::cells {file join $::T(build) cells $c [dict get [lc::celldef $c] name].gds}]
+    set out [must_fail tclsh [file join $dir scripts liberty gate.tcl] -cell $::tlib::cells -lib $lib -fresh $fresh \
+        -gds $gdss -kitlib $::tlib::kitlib -checks {regen area attrs} -out [file join $dir build gate]]
+    set all [lsort [lmap c $::tlib::cells {dict get [lc::celldef $c] name}]]
+    expect_eq [::tlib::failed_cells $out regen] {} "regen (committed and fresh halved alike)"
+    expect_eq [::tlib::failed_cells $out attrs] {} "attrs"
+    expect_eq [::tlib::failed_cells $out area] $all "area"
+    foreach c $all {
+        lassign [dict get [::tlib::c06_areas] $c] w h a
+        set half [format %.4f [expr {$a/2.0}]]
+        set block [::tlib::check_block $out area $c]
+        foreach which {committed fresh} {
+            expect_true {[regexp "(?n)^(FAIL \\(area\\) $c: |     )$which: area (\[0-9.\]+), GDS boundary" $block -> - got] && abs($got - $a/2.0) < 1e-9} "$c: the $which file's halved area named in\n$block"
+        }
+    }
 }

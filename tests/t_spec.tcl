@@ -236,6 +236,9 @@ set ::tspec::ties $::spec_ties::rows
 #     bench's and sizing sweep's settings; the pin-access count
 #   the extraction's capacitance tolerance (rc_cap_*: the tolerance of the
 #     issue that found the R+C netlist counting wire capacitance twice)
+#   the tolerances of the LEF antenna areas and the Liberty area against their
+#     independent sources (lef_antenna_abs, lib_area_abs: the precision of
+#     the case c-06's known answers)
 # Figures the specification states that no value of spec/values.tcl holds
 # (out of these ties): the rows of 2.72 um (the Magic harness scripts check
 # each cell's height against two of them).
@@ -256,6 +259,7 @@ set ::tspec::own_choices {
     size_site_pitch size_local_gain
     pins_min_access pins_gen_target pins_max_runs
     rc_cap_rel rc_cap_abs
+    lef_antenna_abs lib_area_abs
 }
 
 # the folder of the reference documents

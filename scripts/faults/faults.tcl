@@ -582,8 +582,9 @@ proc faults::read_list {dir} {
 # ROOT/BUILD: the main tree and its build folder, whose views (extracted
 # netlist, regenerated LEF, GDS) and Liberty gate outputs (the fresh file and
 # the separate bench's results of `make liberty`) the copy is judged against;
-# LIBREL the committed Liberty file, relative.
-proc faults::command {how copy root build key librel} {
+# LIBREL the committed Liberty file, relative; KITLIB the kit's Liberty file
+# of the same corner (the Liberty gate's attrs check reads it).
+proc faults::command {how copy root build key librel {kitlib ""}} {
     set cell [celldef $root $key]
     set name [dict get $cell name]
     set cb [file join $build cells $key]
@@ -597,7 +598,8 @@ proc faults::command {how copy root build key librel} {
         }
         lef-compare {
             return [list make -C $copy --no-print-directory lef-compare CELL=$key \
-                        LEF_REGEN=[file join $cb $name.lef] LEF_GDS=[file join $cb $name.gds]]
+                        LEF_REGEN=[file join $cb $name.lef] LEF_GDS=[file join $cb $name.gds] \
+                        LEF_NETLIST=[file join $cb $name.lvs.spice]]
         }
         liberty-gate {
             set fresh [file join $build liberty [file tail $librel]]
@@ -608,7 +610,8 @@ proc faults::command {how copy root build key librel} {
             return [list tclsh [file join $copy scripts liberty gate.tcl] -cell $key \
                         -lib [file join $copy $librel] -fresh $fresh -indep $indep \
                         -netlist [file join $cb $name.rc.spice] \
-                        -verilog [file join $copy cells $key $name.v] -out [file join $copy build liberty-gate]]
+                        -verilog [file join $copy cells $key $name.v] -gds [file join $cb $name.gds] \
+                        -kitlib $kitlib -out [file join $copy build liberty-gate]]
         }
     }
     error "unknown command kind '$how'"

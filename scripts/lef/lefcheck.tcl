@@ -7,6 +7,12 @@
 #   lef::parse TEXT            dict of MACROs (see lef::parse)
 #   lef::macro_checks M DEF SITEW   list of {term ok detail} on one macro
 #   lef::site_size TEXT NAME   {width height} of "SITE NAME ... SIZE w BY h"
+#   lef::netlist_areas TEXT CELL    gate and diffusion area of each net of a
+#                              devices-only SPICE netlist (this file's own reader)
+#   lef::antenna_check M NETAREAS DEF TOL   {ok detail}: each pin's antenna
+#                              statements against the netlist's areas
+#   lef::boundary_check M BOX  {ok detail}: SIZE and ORIGIN against the cell's
+#                              boundary in the GDS (scripts/lib/gdsbox.py)
 #
 # Whitespace normalisation is the only normalisation: each line has leading and
 # trailing blanks removed and each run of blanks inside made one space; empty
@@ -52,8 +58,12 @@ proc lef::tokens {text} {
 
 # Parse the MACROs of a LEF text. Returns a dict name -> macro dict:
 #   class {CORE ...} foreign NAME origin {x y} size {w h} symmetry {X Y ...}
-#   site NAME  pins {name -> {direction D use U shape S ports {{layer {x1 y1 x2 y2}} ...}}}
+#   site NAME  pins {name -> {direction D use U shape S antenna {{KIND args} ...}
+#                             ports {{layer {x1 y1 x2 y2}} ...} other {...}}}
 #   obs {{layer rect} ...}  other {statements not understood}
+# KIND of an antenna statement: ANTENNAGATEAREA or ANTENNADIFFAREA; args the
+# words after it (a number, or a number and LAYER NAME, which
+# lef::antenna_check does not read and fails).
 # Errors on a MACRO, PIN or PORT block that does not end, a PORT holding
 # something other than LAYER and RECT statements, or a RECT that is not four
 # numbers: a pin shape that is not read cannot be checked.
@@ -87,7 +97,7 @@ proc lef::parse {text} {
             if {$w eq "PIN"} {
                 set pname [lindex $t [expr {$i+1}]]
                 set i [expr {$i+2}]
-                set p [dict create direction {} use {} shape {} ports {} other {}]
+                set p [dict create direction {} use {} shape {} antenna {} ports {} other {}]
                 set pclosed 0
                 while {$i < $n} {
                     set w [lindex $t $i]
@@ -124,6 +134,7 @@ proc lef::parse {text} {
                         DIRECTION { dict set p direction [lindex $s 1] }
                         USE       { dict set p use [lindex $s 1] }
                         SHAPE     { dict set p shape [lindex $s 1] }
+                        ANTENNAGATEAREA - ANTENNADIFFAREA { dict lappend p antenna [list [lindex $s 0] [lrange $s 1 end]] }
                         default   { dict lappend p other $s }
                     }
                 }
@@ -261,5 +272,131 @@ proc lef::macro_checks {m def sitew} {
         if {[dict exists $m pins $p] && [dict get $m pins $p direction] ne "OUTPUT"} { lappend bad "$p [dict get $m pins $p direction]" }
     }
     lappend r [list "signal pin directions" [expr {![llength $bad]}] [expr {[llength $bad] ? [join $bad "; "] : "inputs INPUT, outputs OUTPUT"}]]
+    # USE of signal pins (the definition's inputs and outputs)
+    set bad {}
+    foreach p [concat [dict get $def inputs] [dict get $def outputs]] {
+        if {[dict exists $m pins $p] && [dict get $m pins $p use] ne "SIGNAL"} { lappend bad "$p USE '[dict get $m pins $p use]'" }
+    }
+    lappend r [list "signal pins USE SIGNAL" [expr {![llength $bad]}] [expr {[llength $bad] ? [join $bad "; "] : "inputs and outputs USE SIGNAL"}]]
+    # every statement is read by a term: the macro's statements not listed
+    # above, a pin's SHAPE and its statements other than DIRECTION, USE, PORT
+    # and the antenna statements (lef::antenna_check) fail here, so a
+    # statement the writer starts to write is not passed unread
+    set bad [lmap s [dict get $m other] {join $s}]
+    dict for {p pd} [dict get $m pins] {
+        if {[dict get $pd shape] ne ""} { lappend bad "PIN $p SHAPE [dict get $pd shape]" }
+        foreach s [dict get $pd other] { lappend bad "PIN $p [join $s]" }
+    }
+    lappend r [list "every statement judged" [expr {![llength $bad]}] \
+                   [expr {[llength $bad] ? "not judged by any term: [join $bad { | }]" : "no statement outside the terms"}]]
     return $r
+}
+
+# Gate and diffusion area of each net of the cell CNAME in a devices-only
+# SPICE netlist (Magic's ext2spice output, `<name>.lvs.spice`): dict net ->
+# {gate G diff D} in um2. G is the sum of W x L of the transistors whose gate
+# is on the net; D the sum of AD of those whose drain is on it and AS of those
+# whose source is on it. Element lines are "Xn D G S B MODEL ad= pd= as= ps=
+# w= l=" with W, L in um and AD, AS in um2 (the kit's magicrc sets ext2spice
+# scale off); '+' lines continue the one before. Errors, so that the check
+# fails, on: no .subckt CNAME, an element that is not one of the kit's fets
+# (sky130_fd_pr__nfet_* / pfet_*), a value that is not a number, a parameter
+# missing or one this reader does not know (a multiplier would change the
+# sums), a dot line other than .ends inside the subcircuit.
+proc lef::netlist_areas {text cname} {
+    regsub -all {\n\+} [string map {\r ""} $text] { } text
+    set in 0; set found 0; set n 0
+    set areas [dict create]
+    foreach line [split $text \n] {
+        set l [string trim $line]
+        if {$l eq "" || [string index $l 0] eq "*"} continue
+        set w [regexp -all -inline {\S+} $l]
+        set w0 [string tolower [lindex $w 0]]
+        if {!$in} {
+            if {$w0 eq ".subckt" && [lindex $w 1] eq $cname} { set in 1; set found 1 }
+            continue
+        }
+        if {$w0 eq ".ends"} { set in 0; continue }
+        if {[string index $w0 0] eq "."} { error "netlist line not read inside .subckt $cname: '$l'" }
+        if {[string index $w0 0] ne "x" || [llength $w] < 6} { error "netlist element not read: '$l' (only the kit's fets, X lines, are read)" }
+        lassign $w name d g s b model
+        if {![regexp {^sky130_fd_pr__[np]fet_\S+$} $model]} { error "netlist element $name: model '$model' is not one of the kit's fets" }
+        set pr [dict create]
+        foreach kv [lrange $w 6 end] {
+            if {![regexp {^([A-Za-z]+)=(\S+)$} $kv -> k v]} { error "netlist element $name: '$kv' not read" }
+            set k [string tolower $k]
+            if {$k ni {ad pd as ps w l}} { error "netlist element $name: parameter '$k' is not one this reader takes" }
+            if {![string is double -strict $v]} { error "netlist element $name: $k=$v is not a number" }
+            dict set pr $k $v
+        }
+        foreach k {ad as w l} { if {![dict exists $pr $k]} { error "netlist element $name has no $k=" } }
+        foreach net [list $d $g $s] { if {![dict exists $areas $net]} { dict set areas $net [dict create gate 0.0 diff 0.0] } }
+        dict set areas $g gate [expr {[dict get $areas $g gate] + [dict get $pr w]*[dict get $pr l]}]
+        dict set areas $d diff [expr {[dict get $areas $d diff] + [dict get $pr ad]}]
+        dict set areas $s diff [expr {[dict get $areas $s diff] + [dict get $pr as]}]
+        incr n
+    }
+    if {!$found} { error "the netlist has no .subckt $cname" }
+    if {$in} { error ".subckt $cname does not end" }
+    if {!$n} { error ".subckt $cname holds no transistor" }
+    return $areas
+}
+
+# The antenna statements of a macro against the areas of a devices-only
+# netlist (lef::netlist_areas). For each signal pin (the definition's inputs
+# and outputs): ANTENNAGATEAREA once, within TOL um2 of the gate area of its
+# net, when that area is not 0, and none when it is 0; ANTENNADIFFAREA the
+# same with the diffusion area. Supply pins carry none (Magic writes none for
+# them, and the flow judges no antenna rule on supply nets). A statement with
+# more than one number (a LAYER) is not read, and fails. Returns {ok detail}.
+proc lef::antenna_check {m netareas def tol} {
+    set bad {}; set good {}
+    set signals [concat [dict get $def inputs] [dict get $def outputs]]
+    dict for {p pd} [dict get $m pins] {
+        set st [dict get $pd antenna]
+        if {$p ni $signals} {
+            if {[llength $st]} { lappend bad "$p (not a signal pin) carries [join [lmap x $st {join $x}] {, }]" }
+            continue
+        }
+        foreach {kind key} {ANTENNAGATEAREA gate ANTENNADIFFAREA diff} {
+            set want [expr {[dict exists $netareas $p] ? [dict get $netareas $p $key] : 0.0}]
+            set got [lmap x $st {expr {[lindex $x 0] eq $kind ? [lindex $x 1] : [continue]}}]
+            if {$want == 0} {
+                if {[llength $got]} { lappend bad "$p $kind [join $got {, }], but no $key area on net $p in the netlist" }
+                continue
+            }
+            if {[llength $got] != 1} {
+                lappend bad "$p [expr {[llength $got] ? "[llength $got] $kind statements" : "no $kind"}], netlist $key area [format %.6f $want] um2"
+                continue
+            }
+            set v [lindex $got 0]
+            if {[llength $v] != 1 || ![string is double -strict $v]} { lappend bad "$p $kind '$v' not read (one number wanted)"; continue }
+            if {abs($v - $want) > $tol} {
+                lappend bad "$p $kind $v, netlist $key area [format %.6f $want] um2 (off by [format %.6f [expr {$v-$want}]], limit $tol)"
+            } else {
+                lappend good "$p $key $v"
+            }
+        }
+    }
+    if {[llength $bad]} { return [list 0 [join $bad "; "]] }
+    return [list 1 "[join $good {, }] (within $tol um2 of the netlist)"]
+}
+
+# SIZE and ORIGIN of a macro against the cell's boundary BOX {x1 y1 x2 y2}
+# (um) in the GDS: SIZE is the boundary's width and height, and ORIGIN moves
+# the boundary's lower left corner to 0 0; each to 0.0005 um (the LEF's last
+# digit is 0.001 um). Returns {ok detail}.
+proc lef::boundary_check {m box} {
+    lassign $box x1 y1 x2 y2
+    lassign [dict get $m size] w h
+    lassign [dict get $m origin] ox oy
+    set bad {}
+    foreach {what v want} [list "SIZE width" $w [expr {$x2-$x1}] "SIZE height" $h [expr {$y2-$y1}] \
+                               "ORIGIN x" $ox [expr {-$x1}] "ORIGIN y" $oy [expr {-$y1}]] {
+        if {![string is double -strict $v]} { lappend bad "$what '$v' not read"; continue }
+        if {!(abs($v - $want) < 0.0005)} { lappend bad "$what $v, boundary gives [format %.4f $want]" }
+    }
+    set d "SIZE '$w BY $h', ORIGIN '$ox $oy'; GDS boundary {$box}"
+    if {[llength $bad]} { return [list 0 "[join $bad {; }] ($d)"] }
+    return [list 1 $d]
 }

@@ -1,28 +1,41 @@
 #!/usr/bin/env tclsh
 # LEF gate verdict.
-#   tclsh scripts/lef/verdict.tcl DEF COMMITTED REGEN GDS TECHLEF OUTDIR
+#   tclsh scripts/lef/verdict.tcl DEF COMMITTED REGEN GDS TECHLEF OUTDIR NETLIST
 # DEF: cells/<cell>/cell.tcl; COMMITTED: the committed LEF; REGEN: the LEF
 # regenerated from the layout; GDS: the cell's GDS (built from the same .mag);
-# TECHLEF: the kit's tech LEF (width of its unithd site); OUTDIR: work folder.
+# TECHLEF: the kit's tech LEF (width of its unithd site); OUTDIR: work folder;
+# NETLIST: the cell's devices-only extracted netlist (<name>.lvs.spice).
 # The python with the klayout module is $PYTHON_EXE.
 # Terms: the two LEFs equal after whitespace normalisation (the only
-# normalisation); for each of the two LEFs: the macro's SITE, CLASS CORE,
-# SYMMETRY, FOREIGN, ORIGIN, SIZE, pins = ports (and their order), supplies'
-# USE, signal directions; and each pin rectangle on a shape of its own net in
-# the GDS (scripts/lef/pinshapes.py). Prints one line a term, then
-# "LEF verdict: PASS|FAIL"; exits 1 on any FAIL.
+# normalisation). Then, for each of the two LEFs, every figure against a
+# source the LEF writer did not make:
+#   the cell definition (cell.tcl): SITE, CLASS CORE, SYMMETRY X Y, FOREIGN,
+#     height, width a multiple of the kit's site (its tech LEF), pins = ports
+#     and their order, supplies' USE, signal pins' DIRECTION and USE SIGNAL;
+#   the GDS, read with KLayout: SIZE and ORIGIN against the cell's boundary
+#     (prBoundary 235/4, scripts/lib/gdsbox.py); each pin rectangle on a shape
+#     of its own net (scripts/lef/pinshapes.py); on each routing layer the
+#     pins' and OBS rectangles together the layer's drawn shapes, no more and
+#     no less (scripts/lef/lefcover.py);
+#   the devices-only netlist, read by lef::netlist_areas: each signal pin's
+#     ANTENNAGATEAREA and ANTENNADIFFAREA within spec(lef_antenna_abs) um2 of
+#     the gate area (W x L) and diffusion area (AD, AS) on its net, none where
+#     that area is 0, none on the supplies;
+#   and no statement that no term reads (SHAPE, PROPERTY, ... fail).
+# Prints one line a term, then "LEF verdict: PASS|FAIL"; exits 1 on any FAIL.
 source [file join [file dirname [info script]] lefcheck.tcl]
+source [file join [file dirname [info script]] .. .. spec values.tcl]
 
-if {[llength $argv] != 6} {
-    puts stderr "usage: verdict.tcl DEF COMMITTED REGEN GDS TECHLEF OUTDIR"; exit 2
+if {[llength $argv] != 7} {
+    puts stderr "usage: verdict.tcl DEF COMMITTED REGEN GDS TECHLEF OUTDIR NETLIST"; exit 2
 }
-lassign $argv def committed regen gds techlef outdir
+lassign $argv def committed regen gds techlef outdir netlist
 file mkdir $outdir
 
 set terms {}
 proc term {name ok detail} {
     lappend ::terms [list $name $ok $detail]
-    puts [format "%s %-40s %s" [expr {$ok ? "PASS" : "FAIL"}] $name $detail]
+    puts [format "%s %-46s  %s" [expr {$ok ? "PASS" : "FAIL"}] $name $detail]
 }
 proc slurp {f} {
     if {![file exists $f]} { error "missing file $f" }
@@ -58,6 +71,26 @@ if {[dict size $texts] == 2} {
 
 # 2. macro checks and pins on shapes, for each LEF that was read
 set tool [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : ""}]
+set here [file dirname [info script]]
+# the sources the LEF writer did not make, read once: the cell's boundary in
+# the GDS, the areas of the netlist (an error text where they did not read)
+if {$tool eq ""} {
+    set box "PYTHON_EXE is not set (python with the klayout module)"; set boxok 0
+} elseif {![file exists $gds]} {
+    set box "missing GDS $gds"; set boxok 0
+} else {
+    set code [catch {exec -ignorestderr $tool [file join $here .. lib gdsbox.py] $gds $cname 2>@1} out]
+    if {!$code && [regexp {^boundary (\S+) (\S+) (\S+) (\S+)$} [string trim $out] -> a b c d]} {
+        set box [list $a $b $c $d]; set boxok 1
+    } else {
+        set box "gdsbox.py exit $code: [string trim $out]"; set boxok 0
+    }
+}
+if {[catch {lef::netlist_areas [slurp $netlist] $cname} areas]} {
+    set areasok 0
+} else {
+    set areasok 1
+}
 foreach what {committed regenerated} {
     if {![dict exists $texts $what]} continue
     if {[catch {lef::parse [dict get $texts $what]} macros]} {
@@ -74,9 +107,36 @@ foreach what {committed regenerated} {
         lassign $r name ok detail
         term "$what: $name" $ok $detail
     }
-    if {[llength [dict get $m other]]} {
-        # statements kept but not judged are listed, not hidden
-        puts "INFO $what: statements not judged: [join [lmap s [dict get $m other] {join $s}] { | }]"
+    if {$boxok} {
+        lassign [lef::boundary_check $m $box] ok detail
+        term "$what: SIZE, ORIGIN = GDS boundary" $ok $detail
+    } else {
+        term "$what: SIZE, ORIGIN = GDS boundary" 0 "cannot read the boundary: $box"
+    }
+    if {$areasok} {
+        lassign [lef::antenna_check $m $areas $cell $spec(lef_antenna_abs)] ok detail
+        term "$what: antenna areas = netlist" $ok $detail
+    } else {
+        term "$what: antenna areas = netlist" 0 "cannot read the netlist $netlist: $areas"
+    }
+    # every RECT of the pins and OBS, for the routing-layer cover
+    set cf [file join $outdir $what.rects]
+    set fh [open $cf w]
+    dict for {p pd} [dict get $m pins] {
+        foreach port [dict get $pd ports] { puts $fh "[lindex $port 0] [join [lindex $port 1]]" }
+    }
+    foreach o [dict get $m obs] { puts $fh "[lindex $o 0] [join [lindex $o 1]]" }
+    close $fh
+    if {$tool eq "" || ![file exists $gds]} {
+        term "$what: routing layers = GDS" 0 [expr {$tool eq "" ? "PYTHON_EXE is not set" : "missing GDS $gds"}]
+    } else {
+        set code [catch {exec -ignorestderr $tool [file join $here lefcover.py] $gds $cname $cf 2>@1} out]
+        set fh [open [file join $outdir $what.lefcover.txt] w]; puts $fh $out; close $fh
+        set lines [split $out \n]
+        set fails [lsearch -all -inline -regexp $lines {^FAIL }]
+        set passes [lsearch -all -inline -regexp $lines {^PASS }]
+        set ok [expr {$code == 0 && ![llength $fails] && [llength $passes] > 0 && [regexp -line {^lefcover: \d+ layers, 0 failed$} $out]}]
+        term "$what: routing layers = GDS" $ok [expr {$ok ? "[join [lmap l $passes {lindex [split [string range $l 5 end] :] 0}] {, }] as drawn" : "exit $code: [expr {[llength $fails] ? [join $fails { | }] : [string range $out 0 600]}]"}]
     }
     # pin rectangles on shapes
     set pf [file join $outdir $what.pins]

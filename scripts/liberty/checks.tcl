@@ -283,3 +283,423 @@ proc lg::regen_compare {got ref cname tol} {
     if {$ng != 1} { return [list [list "the committed file holds $ng cell groups $cname"] {0 "" "" "" ""}] }
     return [lp::compare $g $r $tol]
 }
+
+# ---------------------------------------------------------------- figures no simulation gives
+# The Liberty figures that no ngspice run gives, each against a source the
+# writer did not make (gate.tcl's checks area and attrs; the regeneration
+# check compares them only with the same writer's output):
+#   area              the cell's boundary in its GDS (scripts/lib/gdsbox.py)
+#   cell_footprint    the cell's name less its drive suffix (cell.tcl drive)
+#   dont_use          true (every cell: instanced by name, see the header)
+#   leakage when      the states the function of cell.tcl holds (own evaluator)
+#   pg_pin            the supplies of cell.tcl and their kinds
+#   pin names, direction, related_power_pin / related_ground_pin,
+#   power_down_function   the ports and supplies of cell.tcl
+#   function          the truth table of cell.tcl's function (which the
+#                     simulation gate checks the extracted cell and the
+#                     Verilog model against)
+#   timing related_pin, timing_sense, timing_type; internal_power related_pin
+#                     the inputs of cell.tcl and the unateness of its function
+#   max_capacitance, max_transition, table and template grids, template
+#                     variables      spec/values.tcl (the characterisation grid)
+#   library units, thresholds, defaults, operating conditions, voltage_map
+#                     the kit's Liberty file of the same corner, and the corner
+#                     of spec/values.tcl
+# An attribute or group these procs do not know is a problem: a figure the
+# writer starts to write is not passed unread. The numbers of the timing,
+# power, capacitance and leakage entries are the separate bench's (indep).
+
+# The boundary {x1 y1 x2 y2} (um) of cell CNAME in GDS, by scripts/lib/gdsbox.py
+# under $PYTHON_EXE (the python with the klayout module). Errors when it
+# cannot be read.
+proc lg::gds_box {gds cname} {
+    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} { error "PYTHON_EXE is not set (python with the klayout module)" }
+    if {$gds eq "" || ![file exists $gds]} { error "the cell's GDS is missing: '$gds'" }
+    set py [file join $::lg::root scripts lib gdsbox.py]
+    set code [catch {exec -ignorestderr $::env(PYTHON_EXE) $py $gds $cname 2>@1} out]
+    if {$code || ![regexp {^boundary (\S+) (\S+) (\S+) (\S+)$} [string trim $out] -> a b c d]} {
+        error "the boundary of $cname in $gds did not read (gdsbox.py exit $code): [string trim $out]"
+    }
+    return [list $a $b $c $d]
+}
+set ::lg::root [file normalize [file join [file dirname [info script]] .. ..]]
+
+# The area of cell CNAME in TREE against the boundary BOX: within TOL um2 of
+# its width x height. Returns {ok detail}.
+proc lg::area_check {tree cname box tol} {
+    lassign $box x1 y1 x2 y2
+    set want [expr {($x2-$x1)*($y2-$y1)}]
+    set c [lp::find [lindex $tree 0 3] cell $cname]
+    set as [lmap nd [lindex $c 3] {expr {[lindex $nd 1] eq "area" ? [lindex $nd 3] : [continue]}}]
+    if {[llength $as] != 1} { return [list 0 "[llength $as] area attributes"] }
+    set a [lindex $as 0]
+    if {![string is double -strict $a]} { return [list 0 "area '$a' is not a number"] }
+    set geo "GDS boundary [format %.4f [expr {$x2-$x1}]] x [format %.4f [expr {$y2-$y1}]] = [format %.4f $want] um2"
+    if {abs($a - $want) > $tol} {
+        return [list 0 "area $a, $geo (off by [format %.6f [expr {$a-$want}]], limit $tol)"]
+    }
+    return [list 1 "area $a, $geo"]
+}
+
+# A function of cell.tcl or of a Liberty file as a Tcl expression over the
+# array v. Reads names, & | ! and brackets only (cell.tcl's and this
+# library's spelling); anything else is an error.
+proc lg::fn_expr {fn names} {
+    set e ""
+    foreach tok [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|\S} $fn] {
+        switch -- $tok {
+            & { append e " && " }
+            | { append e " || " }
+            ! - ( - ) { append e $tok }
+            default {
+                if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $tok]} { error "function '$fn': '$tok' is not read (names, & | ! and brackets only)" }
+                if {$tok ni $names} { error "function '$fn' names '$tok', which is no pin of the cell" }
+                append e "\$v($tok)"
+            }
+        }
+    }
+    if {[catch {lg::fn_eval $e [concat {*}[lmap n $names {list $n 0}]]} err]} { error "function '$fn' not read: $err" }
+    return $e
+}
+proc lg::fn_eval {e vals} {
+    array set v $vals
+    return [expr {[expr $e] ? 1 : 0}]
+}
+# Every assignment of NAMES: a list of {name bit ...} lists, the first name
+# the most significant.
+proc lg::assignments {names} {
+    set n [llength $names]
+    set out {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set a {}
+        for {set i 0} {$i < $n} {incr i} { lappend a [lindex $names $i] [expr {($k >> ($n-1-$i)) & 1}] }
+        lappend out $a
+    }
+    return $out
+}
+# The truth table of a function over NAMES (a list of 0/1).
+proc lg::truth {fn names} {
+    set e [lg::fn_expr $fn $names]
+    return [lmap a [lg::assignments $names] {lg::fn_eval $e $a}]
+}
+# The held states of a cell definition as Liberty `when` texts: each input
+# vector with each value z of the output for which the function, with the
+# output at z, gives z.
+proc lg::held_whens {def} {
+    set ins [dict get $def inputs]; set out [lindex [dict get $def outputs] 0]
+    set e [lg::fn_expr [dict get $def function] [concat $ins [list $out]]]
+    set w {}
+    foreach a [lg::assignments $ins] {
+        set lits [lmap {n b} $a {expr {$b ? $n : "!$n"}}]
+        foreach z {0 1} {
+            if {[lg::fn_eval $e [concat $a [list $out $z]]] == $z} {
+                lappend w [join [concat $lits [list [expr {$z ? $out : "!$out"}]]] &]
+            }
+        }
+    }
+    return $w
+}
+# The timing sense of PIN in the function of DEF (the output read as a
+# state input): positive_unate, negative_unate, non_unate, or none when the
+# function does not depend on the pin.
+proc lg::sense {def pin} {
+    set ins [dict get $def inputs]; set out [lindex [dict get $def outputs] 0]
+    set names [concat $ins [list $out]]
+    set e [lg::fn_expr [dict get $def function] $names]
+    set others [lsearch -all -inline -not -exact $names $pin]
+    set up 0; set down 0
+    foreach a [lg::assignments $others] {
+        set f0 [lg::fn_eval $e [concat $a [list $pin 0]]]
+        set f1 [lg::fn_eval $e [concat $a [list $pin 1]]]
+        if {$f1 > $f0} { set up 1 }
+        if {$f1 < $f0} { set down 1 }
+    }
+    if {$up && $down} { return non_unate }
+    if {$up} { return positive_unate }
+    if {$down} { return negative_unate }
+    return none
+}
+
+# The supply of each kind in a definition: dict kind -> name (one of each).
+proc lg::supplies {def} {
+    set s [dict create]
+    foreach {n k} [dict get $def supplies] {
+        if {[dict exists $s $k]} { error "two supplies of kind $k in the definition" }
+        dict set s $k $n
+    }
+    foreach k {power ground nwell pwell} { if {![dict exists $s $k]} { error "the definition has no supply of kind $k" } }
+    return $s
+}
+
+# Library-level entries of the kit's Liberty file KITLIB (the text before its
+# first cell), as a parsed library node.
+proc lg::kit_header {kitlib} {
+    if {$kitlib eq "" || ![file exists $kitlib]} { error "the kit's Liberty file is missing: '$kitlib'" }
+    set fh [open $kitlib]; set t [read $fh 400000]; close $fh
+    set i [string first "\n    cell (" $t]
+    if {$i < 0} { error "no cell group in the first 400000 characters of $kitlib" }
+    return [lindex [lp::parse "[string range $t 0 $i]\}\n"] 0]
+}
+
+# Two Liberty values equal: as numbers when both are, else as texts.
+proc lg::same {a b} {
+    if {[string is double -strict $a] && [string is double -strict $b]} { return [expr {abs($a-$b) <= 1e-9*max(1.0,abs($b))}] }
+    return [expr {$a eq $b}]
+}
+proc lg::same_list {a b} {
+    if {[llength $a] != [llength $b]} { return 0 }
+    foreach x $a y $b { if {![lg::same $x $y]} { return 0 } }
+    return 1
+}
+# A quoted list of numbers ("0.01, 0.05") as a list
+proc lg::nums {arg} { return [lmap x [split [join $arg ,] ,] {string trim $x}] }
+
+# Problems of the library-level entries of TREE (everything but the cell
+# groups) against the kit's header KIT (lg::kit_header), the corner CORNER
+# {name process temp vdd rc kitlib} of spec(corners) and the supplies SUP
+# (lg::supplies). Returns a list of problems.
+proc lg::library_problems {tree kit corner sup} {
+    global spec
+    lassign $corner - - temp vdd - kitlib
+    set lib [lindex $tree 0]
+    set p {}
+    if {[lindex $lib 2] ne "brthold__$kitlib"} { lappend p "library '[lindex $lib 2]', want brthold__$kitlib" }
+    set ksimple [dict create]; set kcomplex [dict create]; set kgroups [dict create]
+    foreach nd [lindex $kit 3] {
+        lassign $nd kind name args body
+        switch -- $kind {
+            simple  { dict set ksimple $name $body }
+            complex { dict lappend kcomplex $name $args }
+            group   { dict set kgroups "$name [join $args]" $nd }
+        }
+    }
+    set vmap [dict create]
+    set templates {}
+    foreach nd [lindex $lib 3] {
+        lassign $nd kind name args body
+        switch -- $kind {
+            simple {
+                if {![dict exists $ksimple $name]} { lappend p "$name : $body is not in the kit's file, and no other source judges it"; continue }
+                if {![lg::same $body [dict get $ksimple $name]]} { lappend p "$name : $body, the kit's file [dict get $ksimple $name]" }
+                switch -- $name {
+                    nom_voltage { if {![lg::same $body $vdd]} { lappend p "nom_voltage $body, the corner's $vdd V" } }
+                    nom_temperature { if {![lg::same $body $temp]} { lappend p "nom_temperature $body, the corner's $temp C" } }
+                    default_max_transition { if {![lg::same $body $spec(lib_max_transition)]} { lappend p "default_max_transition $body, spec(lib_max_transition) $spec(lib_max_transition)" } }
+                    default_operating_conditions { if {$body ne $kitlib} { lappend p "default_operating_conditions $body, want $kitlib" } }
+                }
+            }
+            complex {
+                if {$name eq "voltage_map"} {
+                    lassign $args sn v
+                    dict set vmap $sn $v
+                    set want ""
+                    dict for {k n} $sup { if {$n eq $sn} { set want [expr {$k in {power nwell} ? $vdd : 0.0}] } }
+                    if {$want eq ""} { lappend p "voltage_map $sn: no supply of the cell definition"; continue }
+                    if {![lg::same $v $want]} { lappend p "voltage_map $sn $v, want $want" }
+                    set kv [lmap a [expr {[dict exists $kcomplex voltage_map] ? [dict get $kcomplex voltage_map] : {}}] {expr {[lindex $a 0] eq $sn ? [lindex $a 1] : [continue]}}]
+                    if {[llength $kv] != 1 || ![lg::same $v [lindex $kv 0]]} { lappend p "voltage_map $sn $v, the kit's file {$kv}" }
+                    continue
+                }
+                if {![dict exists $kcomplex $name]} { lappend p "$name ([join $args {, }]) is not in the kit's file, and no other source judges it"; continue }
+                set hit 0
+                foreach ka [dict get $kcomplex $name] { if {[lg::same_list $args $ka]} { set hit 1 } }
+                if {!$hit} { lappend p "$name ([join $args {, }]), the kit's file [join [dict get $kcomplex $name] { / }]" }
+            }
+            group {
+                switch -- $name {
+                    cell continue
+                    operating_conditions {
+                        if {$args ne [list $kitlib]} { lappend p "operating_conditions ($args), want $kitlib"; continue }
+                        if {![dict exists $kgroups "operating_conditions $kitlib"]} { lappend p "the kit's file has no operating_conditions ($kitlib)"; continue }
+                        set kg [dict get $kgroups "operating_conditions $kitlib"]
+                        foreach a [lindex $nd 3] {
+                            lassign $a ak an - av
+                            if {$ak ne "simple"} { lappend p "operating_conditions: $an not read"; continue }
+                            if {[catch {lp::attr $kg $an} kv]} { lappend p "operating_conditions: $an is not in the kit's group"; continue }
+                            if {![lg::same $av $kv]} { lappend p "operating_conditions $an $av, the kit's file $kv" }
+                            if {$an eq "voltage" && ![lg::same $av $vdd]} { lappend p "operating_conditions voltage $av, the corner's $vdd" }
+                            if {$an eq "temperature" && ![lg::same $av $temp]} { lappend p "operating_conditions temperature $av, the corner's $temp" }
+                        }
+                    }
+                    lu_table_template - power_lut_template {
+                        set want [expr {$name eq "lu_table_template" ? {input_net_transition total_output_net_capacitance} : {input_transition_time total_output_net_capacitance}}]
+                        set seen {}
+                        foreach a [lindex $nd 3] {
+                            lassign $a ak an aa av
+                            lappend seen $an
+                            switch -- $an {
+                                variable_1 { if {$av ne [lindex $want 0]} { lappend p "$name $args: variable_1 $av, want [lindex $want 0]" } }
+                                variable_2 { if {$av ne [lindex $want 1]} { lappend p "$name $args: variable_2 $av, want [lindex $want 1]" } }
+                                index_1 { if {![lg::same_list [lg::nums $aa] $spec(lib_slews)]} { lappend p "$name $args: index_1 {[lg::nums $aa]}, spec(lib_slews) {$spec(lib_slews)}" } }
+                                index_2 { if {![lg::same_list [lg::nums $aa] $spec(lib_loads)]} { lappend p "$name $args: index_2 {[lg::nums $aa]}, spec(lib_loads) {$spec(lib_loads)}" } }
+                                default { lappend p "$name $args: $an not judged" }
+                            }
+                        }
+                        if {[lsort $seen] ne {index_1 index_2 variable_1 variable_2}} { lappend p "$name $args holds {$seen}, want variable_1 variable_2 index_1 index_2 once each" }
+                        lappend templates "$name [join $args]"
+                    }
+                    default { lappend p "group $name ($args) not judged" }
+                }
+            }
+        }
+    }
+    foreach k {power ground nwell pwell} {
+        if {![dict exists $vmap [dict get $sup $k]]} { lappend p "no voltage_map of [dict get $sup $k]" }
+    }
+    return $p
+}
+
+# A group's entries: {simple-names complex-names group-nodes}
+proc lg::entries {node} {
+    set s {}; set c {}; set g {}
+    foreach nd [lindex $node 3] {
+        switch -- [lindex $nd 0] {
+            simple { lappend s [lindex $nd 1] }
+            complex { lappend c [lindex $nd 1] }
+            group { lappend g $nd }
+        }
+    }
+    return [list $s $c $g]
+}
+# The simple attributes of NODE are exactly WANT (each once), and it has no
+# complex attribute; problems are added to the list named PV.
+proc lg::exact_attrs {node want what pv} {
+    upvar 1 $pv p
+    lassign [lg::entries $node] s c
+    if {[lsort $s] ne [lsort $want]} { lappend p "$what has attributes {[lsort $s]}, want {[lsort $want]} once each" }
+    if {[llength $c]} { lappend p "$what: {$c} not judged" }
+}
+# A table group of a timing or internal_power group: its template is one of
+# the library's TEMPLATES of KIND, its grid that of spec/values.tcl, its
+# values a full table (positive where POSITIVE).
+proc lg::table_problems {tg templates kind positive what pv} {
+    global spec
+    upvar 1 $pv p
+    set tn "$kind [lindex $tg 2]"
+    if {$tn ni $templates} { lappend p "$what: template [lindex $tg 2] is no $kind of the library" }
+    lassign [lg::entries $tg] s c g
+    if {[llength $s] || [llength $g] || [lsort $c] ne {index_1 index_2 values}} { lappend p "$what holds {[concat $s $c [lmap x $g {lindex $x 1}]]}, want index_1 index_2 values"; return }
+    if {[catch {lp::table $tg} t]} { lappend p "$what: $t"; return }
+    lassign $t i1 i2 m
+    if {![lg::same_list $i1 $spec(lib_slews)]} { lappend p "$what: index_1 {$i1}, spec(lib_slews) {$spec(lib_slews)}" }
+    if {![lg::same_list $i2 $spec(lib_loads)]} { lappend p "$what: index_2 {$i2}, spec(lib_loads) {$spec(lib_loads)}" }
+    foreach r $m { foreach x $r {
+        if {![string is double -strict $x]} { lappend p "$what: value '$x' is not a number"; return }
+        if {$positive && $x <= 0} { lappend p "$what: value $x is not positive"; return }
+    } }
+}
+
+# Problems of the cell group CNAME of TREE against its definition DEF,
+# spec/values.tcl and the library's templates (all but area, which
+# lg::area_check judges, and the numbers the separate bench judges).
+proc lg::cell_problems {tree cname def} {
+    global spec
+    set p {}
+    set sup [lg::supplies $def]
+    set ins [dict get $def inputs]; set out [lindex [dict get $def outputs] 0]
+    set lib [lindex $tree 0]
+    set templates {}
+    foreach nd [lindex $lib 3] {
+        if {[lindex $nd 0] eq "group" && [lindex $nd 1] in {lu_table_template power_lut_template}} { lappend templates "[lindex $nd 1] [lindex $nd 2]" }
+    }
+    set c [lp::find [lindex $lib 3] cell $cname]
+    lassign [lg::entries $c] s cx g
+    if {[lsort $s] ne [lsort {area cell_footprint cell_leakage_power dont_use}]} { lappend p "cell attributes {[lsort $s]}, want area cell_footprint cell_leakage_power dont_use once each" }
+    if {[llength $cx]} { lappend p "cell: {$cx} not judged" }
+    set drive [dict get $def drive]
+    if {![string match "*_$drive" $cname]} { lappend p "the name $cname does not end in the drive _$drive" }
+    set fp [string range $cname 0 end-[string length "_$drive"]]
+    if {[catch {lp::attr $c cell_footprint} v] || $v ne $fp} { lappend p "cell_footprint '$v', want $fp (the name less the drive)" }
+    if {[catch {lp::attr $c dont_use} v] || $v ne "true"} { lappend p "dont_use '$v', want true" }
+    set whens {}; set pgs {}; set pins {}
+    foreach nd $g {
+        lassign $nd - gn ga
+        switch -- $gn {
+            leakage_power {
+                lg::exact_attrs $nd {value when} "leakage_power" p
+                if {![catch {lp::attr $nd when} w]} { lappend whens $w }
+            }
+            pg_pin {
+                set n [lindex $ga 0]; lappend pgs $n
+                set kind ""
+                dict for {k sn} $sup { if {$sn eq $n} { set kind $k } }
+                if {$kind eq ""} { lappend p "pg_pin $n is no supply of the definition"; continue }
+                set want [dict create voltage_name $n]
+                switch -- $kind {
+                    power  { dict set want pg_type primary_power;  dict set want related_bias_pin [dict get $sup nwell] }
+                    ground { dict set want pg_type primary_ground; dict set want related_bias_pin [dict get $sup pwell] }
+                    nwell  { dict set want pg_type nwell; dict set want physical_connection device_layer }
+                    pwell  { dict set want pg_type pwell; dict set want physical_connection device_layer }
+                }
+                lg::exact_attrs $nd [dict keys $want] "pg_pin $n" p
+                dict for {k v} $want { if {[catch {lp::attr $nd $k} got] || $got ne $v} { lappend p "pg_pin $n $k '$got', want $v" } }
+                if {[llength [lindex [lg::entries $nd] 2]]} { lappend p "pg_pin $n holds groups not judged" }
+            }
+            pin {
+                set n [lindex $ga 0]; lappend pins $n
+                set common [dict create max_transition $spec(lib_max_transition) related_ground_pin [dict get $sup ground] related_power_pin [dict get $sup power]]
+                if {$n in $ins} {
+                    lg::exact_attrs $nd {direction capacitance rise_capacitance fall_capacitance max_transition related_ground_pin related_power_pin} "pin $n" p
+                    dict set common direction input
+                    if {[llength [lindex [lg::entries $nd] 2]]} { lappend p "input pin $n holds groups not judged" }
+                    foreach a {capacitance rise_capacitance fall_capacitance} {
+                        if {[catch {lp::attr $nd $a} v] || ![string is double -strict $v] || $v <= 0} { lappend p "pin $n $a '$v' is not a positive number" }
+                    }
+                } elseif {$n eq $out} {
+                    lg::exact_attrs $nd {direction function max_capacitance max_transition related_ground_pin related_power_pin power_down_function} "pin $n" p
+                    dict set common direction output
+                    dict set common max_capacitance [lindex [lsort -real $spec(lib_loads)] end]
+                    dict set common power_down_function "(![dict get $sup power] + [dict get $sup ground])"
+                    set names [concat $ins [list $out]]
+                    if {[catch {lp::attr $nd function} f]} {
+                        lappend p "pin $n has no function"
+                    } elseif {[catch {expr {[lg::truth $f $names] eq [lg::truth [dict get $def function] $names]}} same]} {
+                        lappend p "pin $n function '$f': $same"
+                    } elseif {!$same} {
+                        lappend p "pin $n function '$f' is not the definition's [dict get $def function] (truth tables over $names differ)"
+                    }
+                    set trel {}; set prel {}
+                    foreach tg [lindex [lg::entries $nd] 2] {
+                        set tgn [lindex $tg 1]
+                        if {$tgn ni {timing internal_power}} { lappend p "pin $n: group $tgn not judged"; continue }
+                        lassign [lg::entries $tg] ts tc tgs
+                        if {[llength $tc]} { lappend p "pin $n $tgn: {$tc} not judged" }
+                        if {[catch {lp::attr $tg related_pin} rp]} { lappend p "pin $n $tgn without related_pin"; continue }
+                        if {$tgn eq "timing"} {
+                            lappend trel $rp
+                            if {[lsort $ts] ne {related_pin timing_sense timing_type}} { lappend p "timing of $rp holds {[lsort $ts]}, want related_pin timing_sense timing_type" }
+                            if {$rp in $ins} {
+                                set want [lg::sense $def $rp]
+                                if {[catch {lp::attr $tg timing_sense} v] || $v ne $want} { lappend p "timing of $rp: timing_sense '$v', the function gives $want" }
+                            }
+                            if {[catch {lp::attr $tg timing_type} v] || $v ne "combinational"} { lappend p "timing of $rp: timing_type '$v', want combinational" }
+                            set tabs [lsort [lmap x $tgs {lindex $x 1}]]
+                            if {$tabs ne {cell_fall cell_rise fall_transition rise_transition}} { lappend p "timing of $rp holds tables {$tabs}" }
+                            foreach x $tgs { lg::table_problems $x $templates lu_table_template 1 "timing of $rp [lindex $x 1]" p }
+                        } else {
+                            lappend prel $rp
+                            if {$ts ne {related_pin}} { lappend p "internal_power of $rp holds {$ts}, want related_pin" }
+                            set tabs [lsort [lmap x $tgs {lindex $x 1}]]
+                            if {$tabs ne {fall_power rise_power}} { lappend p "internal_power of $rp holds tables {$tabs}" }
+                            foreach x $tgs { lg::table_problems $x $templates power_lut_template 0 "internal_power of $rp [lindex $x 1]" p }
+                        }
+                    }
+                    if {[lsort $trel] ne [lsort $ins]} { lappend p "timing groups related to {[lsort $trel]}, want one for each input {[lsort $ins]}" }
+                    if {[lsort $prel] ne [lsort $ins]} { lappend p "internal_power groups related to {[lsort $prel]}, want one for each input {[lsort $ins]}" }
+                } else {
+                    lappend p "pin $n is no input or output of the definition"
+                    continue
+                }
+                dict for {k v} $common {
+                    if {[catch {lp::attr $nd $k} got] || ![lg::same $got $v]} { lappend p "pin $n $k '$got', want $v" }
+                }
+            }
+            default { lappend p "group $gn ($ga) not judged" }
+        }
+    }
+    if {[lsort $pgs] ne [lsort [dict values $sup]]} { lappend p "pg_pins {[lsort $pgs]}, the definition's supplies {[lsort [dict values $sup]]}" }
+    if {[lsort $pins] ne [lsort [concat $ins [list $out]]]} { lappend p "pins {[lsort $pins]}, the definition's inputs and output {[lsort [concat $ins [list $out]]]}" }
+    set want [lg::held_whens $def]
+    if {[lsort $whens] ne [lsort $want]} { lappend p "leakage states {$whens}, the function holds {$want}" }
+    return $p
+}

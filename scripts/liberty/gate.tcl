@@ -1,8 +1,11 @@
 # The Liberty gate of the cells of one run.
 #   tclsh scripts/liberty/gate.tcl -cell {c1 ...} -lib COMMITTED.lib -fresh FRESH.lib
 #         -indep {INDEP.tcl ...} -netlist {RC.spice ...} -verilog {MODEL.v ...}
-#         -out DIR ?-sta sta? ?-checks {netlist sta regen resim indep verilog}?
-# -indep, -netlist and -verilog name one file a cell, in the order of -cell.
+#         -gds {CELL.gds ...} -kitlib KIT.lib
+#         -out DIR ?-sta sta? ?-checks {netlist sta regen resim indep verilog area attrs}?
+# -indep, -netlist, -verilog and -gds name one file a cell, in the order of
+# -cell; -kitlib the kit's sky130_fd_sc_hd Liberty file of the same corner.
+# The python with the klayout module is $PYTHON_EXE (area).
 # Checks, each for each cell (each reports PASS or FAIL with the cell's name;
 # a check that cannot run fails):
 #   netlist  the extracted netlist exists, and both Liberty files name it (by
@@ -19,18 +22,27 @@
 #            operating point) within max(lib_resim_rel*|bench|, lib_resim_abs)
 #   indep    every entry type against the separate bench (indep.tcl)
 #   verilog  the specify delays of the model equal the Liberty's middle point
+#   area     the cell's area in the committed file and in the fresh
+#            regeneration within spec(lib_area_abs) um2 of its boundary in
+#            its GDS (prBoundary, read with KLayout: scripts/lib/gdsbox.py),
+#            not of the LEF the writer reads it from
+#   attrs    every other entry that no simulation gives, in the committed
+#            file and in the fresh regeneration, against the cell's
+#            definition, spec/values.tcl and the kit's Liberty file
+#            (lg::cell_problems, lg::library_problems in checks.tcl); an
+#            entry those procs do not know fails
 # Cells of the committed file that are not in -cell are named, not checked.
 # Ends with "liberty gate: N checks, M failed" and exits 1 when M > 0.
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] libparse.tcl]
 source [file join [file dirname [info script]] checks.tcl]
 
-array set opt {-cell th23st -lib "" -fresh "" -indep "" -netlist "" -verilog "" -out "" -sta sta
-               -checks {netlist sta regen resim indep verilog}}
+array set opt {-cell th23st -lib "" -fresh "" -indep "" -netlist "" -verilog "" -gds "" -kitlib "" -out "" -sta sta
+               -checks {netlist sta regen resim indep verilog area attrs}}
 array set opt $argv
 foreach k {-lib -out} { if {$opt($k) eq ""} { puts stderr "gate.tcl: $k is required"; exit 2 } }
 set cells $opt(-cell)
-foreach k {-indep -netlist -verilog} {
+foreach k {-indep -netlist -verilog -gds} {
     if {$opt($k) eq ""} { set opt($k) [lrepeat [llength $cells] ""] }
     if {[llength $opt($k)] != [llength $cells]} { puts stderr "gate.tcl: $k has [llength $opt($k)] values for [llength $cells] cells"; exit 2 }
 }
@@ -75,6 +87,24 @@ proc freshtree {} {
     return $ftree
 }
 
+# the kit's library-level entries (read once) and the corner of the
+# committed file (its library name is brthold__ and a kit file's corner name
+# of spec(corners))
+set kithdr ""
+proc kit_header {} {
+    global kithdr opt
+    if {$kithdr eq ""} { set kithdr [lg::kit_header $opt(-kitlib)] }
+    return $kithdr
+}
+proc lib_corner {tree} {
+    global spec
+    set ln [lindex $tree 0 2]
+    foreach {n proc temp vdd rc kitlib} $spec(corners) {
+        if {$ln eq "brthold__$kitlib"} { return [list $n $proc $temp $vdd $rc $kitlib] }
+    }
+    error "library $ln is brthold__ and no corner of spec(corners)"
+}
+
 proc netlist_note {text} {
     global cname
     if {![regexp "\n   $cname \\(from (\\S+)\\):" $text -> n]} { error "no note naming the netlist of $cname" }
@@ -88,7 +118,7 @@ if {$tree ne ""} {
 }
 set cnames {}
 
-foreach cellkey $cells netlist $opt(-netlist) verilog $opt(-verilog) indepf $opt(-indep) {
+foreach cellkey $cells netlist $opt(-netlist) verilog $opt(-verilog) indepf $opt(-indep) gds $opt(-gds) {
     if {[catch {lc::celldef $cellkey} cell]} {
         set cname $cellkey
         foreach n $opt(-checks) { check $n [list error $cell] }
@@ -219,6 +249,34 @@ check verilog {
     if {[llength $problems]} { error [join $problems "; "] }
     lassign [dict get $mid [lindex $inputs 0]] - - s l
     return "specify delays equal cell_rise/cell_fall at slew $s ns, load $l pF"
+}
+
+check area {
+    needtree
+    set box [lg::gds_box $gds $cname]
+    set bad {}; set good {}
+    foreach what {committed fresh} {
+        if {[catch {expr {$what eq "committed" ? $tree : [freshtree]}} t]} { lappend bad "$what: $t"; continue }
+        if {[catch {lg::area_check $t $cname $box $spec(lib_area_abs)} r]} { lappend bad "$what: $r"; continue }
+        lassign $r ok d
+        if {$ok} { lappend good "$what $d" } else { lappend bad "$what: $d" }
+    }
+    if {[llength $bad]} { error [join $bad "\n     "] }
+    return "[join $good {; }] (limit $spec(lib_area_abs) um2)"
+}
+
+check attrs {
+    needtree
+    set kit [kit_header]
+    set corner [lib_corner $tree]
+    set bad {}
+    foreach what {committed fresh} {
+        if {[catch {expr {$what eq "committed" ? $tree : [freshtree]}} t]} { lappend bad "$what: $t"; continue }
+        if {[catch {concat [lg::library_problems $t $kit $corner [lg::supplies $cell]] [lg::cell_problems $t $cname $cell]} ps]} { lappend bad "$what: $ps"; continue }
+        foreach x $ps { lappend bad "$what: $x" }
+    }
+    if {[llength $bad]} { error "[llength $bad] problems:\n     [join [lrange $bad 0 29] "\n     "]" }
+    return "committed and fresh: library entries as the kit's file and corner [lindex $corner 0]; cell entries as the definition and spec/values.tcl"
 }
 }
 

@@ -5,10 +5,17 @@
 # are copied into the new file as they are, with their notes (one cell
 # recharacterised, the others kept). Cells are written in a fixed order (by
 # name), whatever the order of the raw files.
-# The cell's area comes from its committed LEF (cells/<cell>/<name>.lef, SIZE);
-# units, thresholds and the grid are those of the kit's sky130_fd_sc_hd Liberty
-# files (time 1ns, capacitance 1pf, leakage 1nW, energy pJ = V^2 pF); nothing
-# that changes from run to run (no date, no machine path) is written.
+# The cell's area is the width x height of the SIZE of its committed LEF
+# (cells/<cell>/<name>.lef). Units, thresholds and defaults are written here
+# as those of the kit's sky130_fd_sc_hd Liberty files (time 1ns, capacitance
+# 1pf, leakage 1nW, energy pJ = V^2 pF), the grid from spec/values.tcl.
+# What checks them against a source other than this writer: the Liberty
+# gate's area check (the area against the cell's boundary in its GDS) and
+# attrs check (the other entries no simulation gives against the cell's
+# definition, spec/values.tcl and the kit's Liberty file of the corner),
+# both in scripts/liberty/gate.tcl; its regen check only compares this
+# writer's output of two runs. Nothing that changes from run to run (no date,
+# no machine path) is written.
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval wl {}

@@ -9,13 +9,15 @@ geometry. Cell "syn", 1 nm units:
   met1 68/20: rail 0..2.3 x -0.24..0.24 (text VGND on 68/5)
   nwell 64/20: -0.19..2.49 x 1.9..2.9 (text VPB on 64/5)
   pwell text VNB on 64/59 at 0.3,0.0; boundary 235/4: 0..2.3 x 0..2.72
-  usage: mksynth.py OUT.gds
+  usage: mksynth.py OUT.gds [noboundary|twoboundaries]
+  (noboundary: no shape on 235/4; twoboundaries: a second one, 2.3..2.76 x
+  0..2.72, for the boundary reader's tests, scripts/lib/gdsbox.py)
 """
 import sys
 import klayout.db as db
 
 
-def main(out):
+def main(out, variant=""):
     ly = db.Layout()
     ly.dbu = 0.001
     c = ly.create_cell("syn")
@@ -34,9 +36,14 @@ def main(out):
     box(68, 20, 0.0, -0.24, 2.3, 0.24); text(68, 5, "VGND", 0.5, 0.0)
     box(64, 20, -0.19, 1.9, 2.49, 2.9); text(64, 5, "VPB", 0.5, 2.5)
     text(64, 59, "VNB", 0.3, 0.0)
-    box(235, 4, 0.0, 0.0, 2.3, 2.72)
+    if variant != "noboundary":
+        box(235, 4, 0.0, 0.0, 2.3, 2.72)
+    if variant == "twoboundaries":
+        box(235, 4, 2.3, 0.0, 2.76, 2.72)
+    if variant not in ("", "noboundary", "twoboundaries"):
+        raise SystemExit("unknown variant %s" % variant)
     ly.write(out)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main(*sys.argv[1:3])

@@ -106,8 +106,9 @@ land in `build/`, outside git.
 All cells are double height (two 2.72 um `sky130_fd_sc_hd` rows, the upper one
 flipped): VGND on both outer rails, joined inside the cell, VPWR in the middle,
 SITE `brthold_dbl` (0.46 x 5.44 um, CLASS CORE, SYMMETRY X Y, defined in
-`tech/brthold.lef`). Signal pins are on li1; Z of every cell and each
-input of `th23ss` have met1 shapes as well (the LEF files list them). Sizes are read from the committed LEF files.
+`tech/brthold.lef`). Signal pins are on li1; Z of `th23cg`, `th23cglp` and
+`th23ss` and each input of `th23ss` have met1 shapes as well (the committed
+LEF files list them; Z of `th12`, `th22st` and `th23st` is on li1 alone). Sizes are read from the committed LEF files.
 
 Every cell abuts every logic cell of `sky130_fd_sc_hd`, on either side, in
 either row, either way round (the DRC gate's kit-neighbour harness, below).
@@ -216,10 +217,10 @@ cell, by default every cell of `CELLS`.
 |---|---|
 | `make drc` | Magic `drc(full)` and the kit's KLayout deck (`sky130A_mr.drc`, front-end, back-end and off-grid rules switched on) report zero on three harnesses of each cell: the cell between the kit's tap cells in both rows; an abutment array of 3 columns x 2 double rows with mirrored and flipped neighbours; and the kit-neighbour harness (below); then the rail check (the two VGND rails are one net inside the cell). And on one harness of the library, the pair harness (below): every cell beside every cell. `make drc` passes only when every cell's verdict (`build/cells/<c>/drc/verdict.txt`) and the pair verdict (`build/pairs/drc/verdict.txt`) pass; `make drc CELL=c` judges c's own harnesses and the pair harness of the whole library; `make drc-pairs` the pair harness alone |
 | `make lvs` | Netgen against the hand schematic with the kit's set-up, once as set up and once with parallel merging off; "Circuits match uniquely", no property errors, empty JSON lists, and the same port order on both `.subckt` lines as the definition |
-| `make lefcheck` | the committed LEF equals the regenerated one (white space only normalised), and every pin rectangle lies on a shape of its own net in the GDS |
+| `make lefcheck` | the committed LEF equals the one `make lef` regenerates (white space only normalised); then each figure of both LEFs against a source the LEF writer did not make (`scripts/lef/verdict.tcl`): SITE, CLASS, SYMMETRY, FOREIGN, height, pins, their order, DIRECTION and USE against the cell's definition (`cell.tcl`), width against the kit's site; SIZE and ORIGIN against the cell's boundary in its GDS (prBoundary 235/4, read with KLayout); every pin rectangle on a shape of its own net in the GDS; on each routing layer the pins' and OBS rectangles together exactly the GDS's shapes; each signal pin's ANTENNAGATEAREA and ANTENNADIFFAREA within 0.0001 um2 (`spec(lef_antenna_abs)`) of the sum of W x L of the gates, and of AD and AS of the drains and sources, on its net in the devices-only extracted netlist (none where that sum is 0, none on the supplies); and no statement that none of these reads (a SHAPE or PROPERTY fails). The committed LEFs carry the case c-06's known antenna areas and sizes (`tests/fixtures/c-06/`, `lef/c-06/*` in `tests/t_lef.tcl`) |
 | `make xor` | KLayout XOR of diffusion, poly and met1 against every `sky130_fd_sc_hd` cell, in all 8 orientations, whole cell and each row: no kit cell is equal |
 | `make sim` | ngspice on the extracted netlist with R and C at the five process corners tt (25 C, 1.80 V), ss (100 C, 1.60 V), ff (-40 C, 1.95 V), sf and fs (25 C, 1.80 V) against the Verilog model on one fixed stimulus covering every set, hold and reset change, sampled at fixed times; then, at tt and ss, every held state held 5 ms: the output must not release before all inputs are back at NULL; and, at tt and ss, every held state held again with 100 nA (spec(sim_hold_current_na)) drawn out of the state node (ZB, `state_node` of `cell.tcl`) while it is high or pushed into it while it is low: Z must stay in its band, so a state held only by leakage fails (th12 has no held state: the check does not apply) |
-| `make liberty` | a fresh characterisation of every cell; the committed Liberty within 1 % or 0.5 ps of it, entry by entry; OpenSTA reads it and reports each arc; one arc a cell re-simulated by a separate bench within 5 % or 2 ps, whichever is larger; every entry type against the separate bench (delays and transitions within 5 % or 2 ps; internal energy within 10 % or 0.5 fJ; capacitance 10 %; leakage 5 %); Verilog specify delays equal to the Liberty's |
+| `make liberty` | a fresh characterisation of every cell; the committed Liberty within 1 % or 0.5 ps of it, entry by entry (this compares the file with the same writer's output only); OpenSTA reads it and reports each arc; one arc a cell re-simulated by a separate bench within 5 % or 2 ps, whichever is larger; every entry type against the separate bench (delays and transitions within 5 % or 2 ps; internal energy within 10 % or 0.5 fJ; capacitance 10 %; leakage 5 %; the bench reads the tables at its own operating points, not at every point); Verilog specify delays equal to the Liberty's. The entries no simulation gives, in the committed file and in the fresh one, each against a source the writer did not make (`scripts/liberty/checks.tcl`): `area` within 0.0001 um2 (`spec(lib_area_abs)`) of the cell's boundary in its GDS (the writer takes it from the LEF's SIZE); `cell_footprint`, `dont_use`, the leakage states, the pg_pins, pins, directions, related supplies, `function` (its truth table), the timing and power groups' related pins, `timing_sense` (from the function) and `timing_type` against the cell's definition; `max_capacitance`, `max_transition` and every table's grid against `spec/values.tcl`; the library's units, thresholds, defaults, operating conditions and voltage maps against the kit's `sky130_fd_sc_hd` Liberty file of the corner and the corner of `spec/values.tcl`; an entry these checks do not know fails. The committed file carries the case c-06's known areas (`liberty/c-06/*` in `tests/t_liberty.tcl`) |
 | `make block` | the 4-bit dual-rail NCL register with completion detection (`block/ncl_reg4.v`), which instances every cell of `CELLS`, placed and routed by OpenROAD with `initialize_floorplan -additional_sites brthold_dbl`; 0 route violations, every supply pin on its rail, a functional run of the routed netlist (a fixed handshake table, then the completion of each bit alone and of every larger proper set of bits: DATA with the set missing and NULL with the set still DATA, each refused and then completed, under every data word, with the outputs the NCL register's rule gives), OpenSTA at tt, Magic `drc(full)` and the KLayout deck zero on the merged GDS, Magic extraction and Netgen LVS against the routed netlist with supply pins |
 | `make pins` | OpenROAD's detailed-router pin access on every cell, in four orientations, beside a few kit cells: each signal pin must get at least spec(pins_min_access) = 4 access points, the least any signal pin of the kit's single-drive logic cells gets in the same count (`scripts/openroad/pin_access.tcl`); on the cells committed at 4e81210 (`make pins`, 2026-12-17 00:05 UTC) every pin passes, the least being B of `th22st` with 4, and B and C of `th23cg` have 15 and 20, of `th23cglp` 9 and 10 (3 each before the redraw) |
 | `make study` | the study table below |
@@ -248,6 +249,24 @@ is neither tied nor listed. The case c-04 (`tests/fixtures/c-04/`: 5 % -> 10
 % and 2 ps -> 4 ps, each a deliberate test bug) is applied to copies of the
 tree by `spec/c-04/*`, which run the ties there: the loosened value's tie
 fails, and it alone.
+
+The case c-06 (`tests/fixtures/c-06/`, copied from the issue's case) holds
+two deliberate test bugs against 5d729b9 that passed CI then, because nothing
+in CI compared the LEF's antenna areas or the Liberty's areas with anything
+but a regeneration by the same code: the LEF step dropping every antenna
+statement (the committed LEFs regenerated with it), and the Liberty writer
+halving each area (the committed areas halved alike); and known answers made
+apart from the project's code (`antenna_areas.csv`, `cell_areas.csv`).
+`lef/c-06/antenna-dropped-fails` (`tests/t_lef.tcl`) applies the first to a
+tree copy, regenerates each cell's LEF with the copy's step and runs the
+copy's gate: committed = regenerated passes, the antenna term fails on both
+LEFs of every cell. `liberty/c-06/area-halved-fails` (`tests/t_liberty.tcl`)
+applies the second, writes the fresh file with the copy's writer from the
+run's raw measures and runs the copy's gate: regen passes, area fails on both
+files of every cell. A patch that no longer applies fails its test, and
+`lef/c-06/*` and `liberty/c-06/*` check the committed files against the
+known answers (0.0001 um2; each check has its one-figure cases just past and
+just inside that limit on both sides).
 
 The comparison with the separate bench has limit cases on the real gate
 (`liberty/limit/*` in `tests/t_liberty.tcl`), made from the test run's own
