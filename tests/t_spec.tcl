@@ -239,6 +239,9 @@ set ::tspec::ties $::spec_ties::rows
 #   the rules a lone cell must show in Magic's DRC session before a report
 #     counts (magic_drc_control_rules: the tap and latch-up rules of
 #     drc(full); the specification names the style, not these rules)
+#   the tolerances of the LEF antenna areas and the Liberty area against their
+#     independent sources (lef_antenna_abs, lib_area_abs: the precision of
+#     the case c-06's known answers)
 # Figures the specification states that no value of spec/values.tcl holds
 # (out of these ties): the rows of 2.72 um (the Magic harness scripts check
 # each cell's height against two of them).
@@ -259,6 +262,7 @@ set ::tspec::own_choices {
     size_site_pitch size_local_gain
     pins_min_access pins_gen_target pins_max_runs
     rc_cap_rel rc_cap_abs magic_drc_control_rules
+    lef_antenna_abs lib_area_abs
 }
 
 # the folder of the reference documents
