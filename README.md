@@ -267,6 +267,18 @@ files of every cell. A patch that no longer applies fails its test, and
 `lef/c-06/*` and `liberty/c-06/*` check the committed files against the
 known answers (0.0001 um2; each check has its one-figure cases just past and
 just inside that limit on both sides).
+What these sources share with the writers: the devices-only netlist the
+antenna areas are summed from is Magic's extraction, the tool that writes the
+LEF (no second extractor is run); the GDS boundary that SIZE and `area` are
+compared with is written by Magic from the same `FIXED_BBOX` the LEF's SIZE
+comes from (KLayout only reads it); `dont_use`, `timing_type combinational`,
+`CLASS CORE` and `SYMMETRY X Y` are the project's choices, checked against
+fixed values; the Liberty `function` is tied to simulation through the
+cell's definition, which the simulation gate checks the extracted cell and
+the Verilog model against; table points away from the separate bench's
+operating points are compared only with the same writer's regeneration; the
+LEF header lines `DIVIDERCHAR`, `BUSBITCHARS` and `END LIBRARY` are read by
+no check (`VERSION` by `t_cell` only).
 
 The comparison with the separate bench has limit cases on the real gate
 (`liberty/limit/*` in `tests/t_liberty.tcl`), made from the test run's own
