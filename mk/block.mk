@@ -205,9 +205,9 @@ block-drc-magic: check-env
 	@mkdir -p $(BLOCK_DIR)/drc
 	@rm -f $(BLOCK_DIR)/drc/magic.rpt
 	@$(BLOCK_RUN); cd $(BLOCK_DIR)/drc && run $(BLOCK_DIR)/drc/magic.log env IN_GDS='$(BLOCK_GDS)' \
-	  BLOCK_TOP=$(BLOCK_TOP) DRC_REPORT=$(BLOCK_DIR)/drc/magic.rpt \
+	  BLOCK_TOP=$(BLOCK_TOP) DRC_REPORT=$(BLOCK_DIR)/drc/magic.rpt BLOCK_CONTROL_CELLS='$(BLOCK_CELLNAMES)' \
 	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/scripts/block/drc_magic.tcl < /dev/null
-	@$(BLOCK_VERDICT) magic-drc $(BLOCK_DIR)/drc/magic.rpt | tee -a $(BLOCK_DIR)/summary.txt \
+	@$(BLOCK_VERDICT) magic-drc $(BLOCK_DIR)/drc/magic.rpt '$(BLOCK_CELLNAMES)' | tee -a $(BLOCK_DIR)/summary.txt \
 	  || { grep -m 20 '^error' $(BLOCK_DIR)/drc/magic.rpt; exit 1; }
 
 # the deck's report path and input must be absolute (a relative report= is

@@ -910,16 +910,19 @@ test block/sta/c08-longest-ncl-path {
         set d [::tblk::c08_compare $c $paths $summary [slurp [file join $::tblk::out sta_$c.sum]]]
         if {[llength $d]} { error "$c: [join $d {; }]" }
     }
-    if {[::tblk::c08_same_block]} {
-        foreach c {tt ss} {
-            lassign [dict get $::tblk::c08_table $c] want lpin ep
-            lassign [::tblk::c08_longest [::tblk::c08_read [::tblk::c08_output $c]]] g near
-            expect_near $g $want 0 0.0005 "$c: the case's table"
-            expect_true {[list $lpin $ep] in $near} "$c: the case's path $lpin to $ep is a longest one ($near)"
-        }
-        puts "   c-08: the routed block is that of 5d729b9; the case's table compared too"
-    } else {
-        puts "   c-08: the routed block is not that of 5d729b9 (md5 of its Verilog or SPEF); the case's table not compared"
+}
+# the case's table holds for the routed block of 5d729b9 only: this test fails
+# when the routed block is another (md5 of its Verilog or SPEF files), and
+# must then be listed in tests/misses.txt with that reason, not dropped
+test block/sta/c08-case-table {
+    if {![::tblk::c08_same_block]} {
+        error "the routed block is not that of 5d729b9 (md5 of its Verilog or SPEF): the case's table does not apply to it"
+    }
+    foreach c {tt ss} {
+        lassign [dict get $::tblk::c08_table $c] want lpin ep
+        lassign [::tblk::c08_longest [::tblk::c08_read [::tblk::c08_output $c]]] g near
+        expect_near $g $want 0 0.0005 "$c: the case's table"
+        expect_true {[list $lpin $ep] in $near} "$c: the case's path $lpin to $ep is a longest one ($near)"
     }
 }
 # the reader and the comparison on damaged inputs: each must fail
@@ -1078,24 +1081,54 @@ test block/step/lvs-gds-removed {
 }
 
 # ================================================================ report parsers
-# Magic DRC report
+# Magic DRC report: the counts, the style and the lone-cell control
+proc ::tblk::mctl {cells {zero {}}} {
+    set t ""
+    foreach c $cells {
+        foreach r {nwell.4 LU.2 LU.3} { append t "control $c $r [expr {"$c $r" in $zero ? 0 : 5}]\n" }
+    }
+    return $t
+}
 test block/parse/magic-zero {
-    expect_eq [bv::magic_drc "# x\nmagic_drc_count 0 style drc(full)\n"] 0 count
+    expect_eq [bv::magic_drc "# x\n[::tblk::mctl {a b}]magic_drc_count 0 style drc(full)\n" {a b}] 0 count
+    expect_eq [bv::magic_drc "# x\n[::tblk::mctl {b a}]magic_drc_count 0 style drc(full)\n" {a b}] 0 "count, control lines in the other order"
 }
 test block/parse/magic-one {
-    expect_eq [bv::magic_drc "error Metal1 spacing < 0.14um (met1.2) 1.0 1.0 1.1 1.1\nmagic_drc_count 1 style drc(full)\n"] 1 count
+    expect_eq [bv::magic_drc "error Metal1 spacing < 0.14um (met1.2) 1.0 1.0 1.1 1.1\n[::tblk::mctl {a}]magic_drc_count 1 style drc(full)\n" {a}] 1 count
     set f [file join $::T(scratch) block parse magic1.rpt]
-    spit $f "error Metal1 spacing < 0.14um (met1.2) 1.0 1.0 1.1 1.1\nmagic_drc_count 1 style drc(full)\n"
-    must_fail tclsh [file join $::T(root) scripts block verdict.tcl] magic-drc $f
+    spit $f "error Metal1 spacing < 0.14um (met1.2) 1.0 1.0 1.1 1.1\n[::tblk::mctl {a}]magic_drc_count 1 style drc(full)\n"
+    must_fail tclsh [file join $::T(root) scripts block verdict.tcl] magic-drc $f a
+    set f0 [file join $::T(scratch) block parse magic0.rpt]
+    spit $f0 "[::tblk::mctl {a}]magic_drc_count 0 style drc(full)\n"
+    sh tclsh [file join $::T(root) scripts block verdict.tcl] magic-drc $f0 a
+    must_fail tclsh [file join $::T(root) scripts block verdict.tcl] magic-drc $f0
 }
 test block/parse/magic-unparsable {
-    foreach t [list "garbage\nmagic_drc_count 0 style drc(full)" "" \
-                   "# only a comment" "magic_drc_count 0 style drc(fast)" \
-                   "error x\nmagic_drc_count 0 style drc(full)" \
-                   "magic_drc_count 0 style drc(full)\nmagic_drc_count 0 style drc(full)"] {
-        if {![catch {bv::magic_drc $t}]} { error "accepted: [string range $t 0 60]" }
+    set c [::tblk::mctl {a}]
+    foreach t [list "garbage\n${c}magic_drc_count 0 style drc(full)" "" \
+                   "# only a comment" "${c}magic_drc_count 0 style drc(fast)" \
+                   "error x\n${c}magic_drc_count 0 style drc(full)" \
+                   "${c}magic_drc_count 0 style drc(full)\nmagic_drc_count 0 style drc(full)" \
+                   "control a LU.2 five\n${c}magic_drc_count 0 style drc(full)"] {
+        if {![catch {bv::magic_drc $t {a}}]} { error "accepted: [string range $t 0 60]" }
     }
-    must_fail tclsh [file join $::T(root) scripts block verdict.tcl] magic-drc [file join $::T(scratch) block parse none.rpt]
+    must_fail tclsh [file join $::T(root) scripts block verdict.tcl] magic-drc [file join $::T(scratch) block parse none.rpt] a
+}
+# the control: one rule of one cell at zero (of two cells, in both orders),
+# a cell without control lines, no control at all: each fails
+test block/parse/magic-control {
+    foreach cells {{a b} {b a}} {
+        foreach c {a b} {
+            foreach r {nwell.4 LU.2 LU.3} {
+                set t "[::tblk::mctl $cells [list "$c $r"]]magic_drc_count 0 style drc(full)\n"
+                if {![catch {bv::magic_drc $t $cells} e]} { error "$c $r at zero accepted ($cells)" }
+                expect_true {[string match "*$c shows no $r*" $e]} "the failure names $c $r: $e"
+            }
+        }
+    }
+    if {![catch {bv::magic_drc "[::tblk::mctl {a}]magic_drc_count 0 style drc(full)\n" {a b}}]} { error "cell b without control accepted" }
+    if {![catch {bv::magic_drc "magic_drc_count 0 style drc(full)\n" {a}}]} { error "no control accepted" }
+    if {![catch {bv::magic_drc "[::tblk::mctl {a}]magic_drc_count 0 style drc(full)\n" {}}]} { error "no cell named accepted" }
 }
 # KLayout report database
 proc ::tblk::lyrdb {items {cats {poly.1a m1.1}} {top ncl_reg4}} {
@@ -1390,9 +1423,13 @@ test block/parse/ncl-through-either-order {
 # the enumeration reaching its counts fails: 5 paths, 4 to rko/D
 test block/parse/ncl-path-count-cap {
     set ps [ncl::report_paths [::tblk::rpt [::tblk::pathset]]]
-    expect_eq [ncl::complete $ps 6 5] {5 4} "counts below both caps"
-    foreach {g e} {5 5 6 4 4 10} {
-        if {![catch {ncl::complete $ps $g $e}]} { error "caps $g $e reached and accepted" }
+    # the paths as listed and in the other order (the endpoint with most
+    # paths first, then last)
+    foreach order [list $ps [lreverse $ps]] {
+        expect_eq [ncl::complete $order 6 5] {5 4} "counts below both caps"
+        foreach {g e} {5 5 6 4 4 10} {
+            if {![catch {ncl::complete $order $g $e}]} { error "caps $g $e reached and accepted" }
+        }
     }
 }
 # the report against OpenSTA's path objects: the same paths pass; a
@@ -1609,6 +1646,15 @@ test block/drc/magic-fast-style {
     apply_case $dir block/magic_fast_style.patch
     set d [::tblk::stepdir magic_fast_style [list $::tblk::top.gds]]
     ::tblk::make $dir block-drc-magic $d fail
+}
+# drc(fast) with the report still naming drc(full): only the lone-cell
+# control shows it, and the step must fail on it
+test block/drc/magic-fast-named-full {
+    set dir [tree_copy block_magic_fast_named_full]
+    apply_case $dir block/magic_fast_named_full.patch
+    set d [::tblk::stepdir magic_fast_named_full [list $::tblk::top.gds]]
+    set out [::tblk::make $dir block-drc-magic $d fail]
+    expect_true {[string match "*Magic did not run the tap and latch-up rules*" $out]} "the failure names the control: $out"
 }
 
 # a kit that is not on this machine

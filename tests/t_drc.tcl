@@ -155,6 +155,40 @@ test drc/single_item_array_klayout_fails {
     expect_true {"npc.2" in $cats} "KLayout npc.2 in the array"
 }
 
+# the same in drc(fast) with the report's first line still naming drc(full)
+# (tests/cases/drc): the style line passes, the lone-cell control (every rule
+# at zero) fails each Magic item
+test drc/fast_style_named_full_fails {
+    set d [drc_copy drc_fast_named_full fast_style_named_full.patch]
+    drc_run must_fail $d
+    expect_items $d [items_failing {tap magic} {array magic} {kit magic}]
+    set dd [file join $d build cells $::drc_cell drc]
+    expect_eq [dict get [br_magic_drc_read $dd/tap.magic.rpt] style] drc(full) "the style the copy's report names"
+    set v [slurp $dd/verdict.txt]
+    expect_true {[string match "*Magic did not run the tap and latch-up rules*" $v]} "the verdict names the control:\n$v"
+}
+
+# the lone-cell control of three cells against case c-07's counts (Magic
+# with the kit's magicrc on the lone cell, drc(full)): the control checks the
+# whole cell as Magic's own run of the case does
+test drc/c07_control_counts {
+    foreach {key want} {th12 {1 5 5} th22st {1 9 9} th23st {1 13 20}} {
+        source [file join $::T(root) cells $key cell.tcl]
+        set rpt [file join $::T(build) cells $key drc tap.magic.rpt]
+        sh make -s -C $::T(root) --no-print-directory $rpt
+        set got {}
+        foreach r {nwell.4 LU.2 LU.3} {
+            set n {}
+            foreach c [dict get [br_magic_drc_read $rpt] controls] {
+                if {[lindex $c 0] eq [dict get $cell name] && [lindex $c 1] eq $r} { lappend n [lindex $c 2] }
+            }
+            if {[llength $n] != 1} { error "$key: [llength $n] control lines of $r" }
+            lappend got $n
+        }
+        expect_eq $got $want "$key: nwell.4, LU.2, LU.3 of the lone cell"
+    }
+}
+
 # the tap harness drawn without its taps (tests/cases/drc): the cell alone,
 # which only Magic's tap and latch-up rules flag; only (tap magic) fails
 test drc/tap_harness_without_taps_fails {

@@ -1,7 +1,7 @@
 # verdict.tcl -- judges the reports of the block flow (gate 7).
 # Plain Tcl + tcllib json. The procs are tested directly by tests/t_block.tcl
 # on synthetic reports; the command line is what mk/block.mk runs:
-#   tclsh verdict.tcl magic-drc REPORT
+#   tclsh verdict.tcl magic-drc REPORT CELLS      (CELLS: one word, space-separated)
 #   tclsh verdict.tcl klayout-drc LYRDB TOP
 #   tclsh verdict.tcl lvs REPORT JSON DONE CELLS   (CELLS: one word, space-separated)
 #   tclsh verdict.tcl sta SUMMARY GATE(0|1)
@@ -10,6 +10,7 @@
 # Each prints one line and exits 0 on a pass, 1 on a miss; a report that is
 # missing, empty or has a line it cannot read is a miss.
 package require json
+source [file join [file dirname [file dirname [file normalize [info script]]]] magic drcreport.tcl]
 
 namespace eval bv {}
 
@@ -20,19 +21,25 @@ proc bv::read_file {path} {
     return $t
 }
 
-# Magic DRC report written by scripts/block/drc_magic.tcl: "error ..." lines
-# then one "magic_drc_count N style S" line. Returns N; errors when the count
-# line is missing, repeated or disagrees with the error lines, when the style
-# is not drc(full), or when a line is neither.
-proc bv::magic_drc {text} {
+# Magic DRC report written by scripts/block/drc_magic.tcl: "error ..." lines,
+# "control CELL RULE N" lines, then one "magic_drc_count N style S" line.
+# CELLS: the library's cell names the block holds. Returns N; errors when
+# the count line is missing, repeated or disagrees with the error lines, when
+# a line is none of these, or when the report does not count by
+# br_magic_drc_setup_problems (scripts/magic/drcreport.tcl, the rule of the
+# cells' DRC gate): its style is not spec(magic_drc_style), or a cell of
+# CELLS checked alone in the same session shows no error of a rule of
+# spec(magic_drc_control_rules).
+proc bv::magic_drc {text cells} {
     set n_err 0
     set count {}
+    set controls {}
     foreach l [split [string map {\r ""} $text] \n] {
         if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
         if {[regexp {^error (.+)$} $l]} { incr n_err; continue }
+        if {[regexp {^control (\S+) (\S+) (\d+)$} $l -> c r k]} { lappend controls [list $c $r $k]; continue }
         if {[regexp {^magic_drc_count (\d+) style (\S+)$} $l -> n style]} {
             if {$count ne ""} { error "more than one count line" }
-            if {$style ne "drc(full)"} { error "DRC style $style, not drc(full)" }
             set count $n
             continue
         }
@@ -40,6 +47,8 @@ proc bv::magic_drc {text} {
     }
     if {$count eq ""} { error "no count line in Magic DRC report" }
     if {$count != $n_err} { error "count line says $count, report lists $n_err errors" }
+    set probs [br_magic_drc_setup_problems [dict create style $style controls $controls] $cells]
+    if {[llength $probs]} { error "the Magic DRC report does not count: [join $probs {; }]" }
     return $count
 }
 
@@ -398,7 +407,8 @@ proc bv::main {argv} {
     if {[catch {
         switch -- $mode {
             magic-drc {
-                set n [bv::magic_drc [bv::read_file [lindex $a 0]]]
+                if {[llength $a] != 2} { error "usage: verdict.tcl magic-drc REPORT CELLS" }
+                set n [bv::magic_drc [bv::read_file [lindex $a 0]] [lindex $a 1]]
                 set msg "Magic DRC drc(full): $n errors"
                 set ok [expr {$n == 0}]
             }

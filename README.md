@@ -221,7 +221,7 @@ cell, by default every cell of `CELLS`.
 | `make xor` | KLayout XOR of diffusion, poly and met1 against every `sky130_fd_sc_hd` cell, in all 8 orientations, whole cell and each row: no kit cell is equal |
 | `make sim` | ngspice on the extracted netlist with R and C at the five process corners tt (25 C, 1.80 V), ss (100 C, 1.60 V), ff (-40 C, 1.95 V), sf and fs (25 C, 1.80 V) against the Verilog model on one fixed stimulus covering every set, hold and reset change, sampled at fixed times; then, at tt and ss, every held state held 5 ms: the output must not release before all inputs are back at NULL; and, at tt and ss, every held state held again with 100 nA (spec(sim_hold_current_na)) drawn out of the state node (ZB, `state_node` of `cell.tcl`) while it is high or pushed into it while it is low: Z must stay in its band, so a state held only by leakage fails (th12 has no held state: the check does not apply) |
 | `make liberty` | a fresh characterisation of every cell; the committed Liberty within 1 % or 0.5 ps of it, entry by entry (this compares the file with the same writer's output only); OpenSTA reads it and reports each arc; one arc a cell re-simulated by a separate bench within 5 % or 2 ps, whichever is larger; every entry type against the separate bench (delays and transitions within 5 % or 2 ps; internal energy within 10 % or 0.5 fJ; capacitance 10 %; leakage 5 %; the bench reads the tables at its own operating points, not at every point); Verilog specify delays equal to the Liberty's, and the comment above them the one the writer (`scripts/liberty/specify.tcl`) writes for that Liberty file and middle point. The entries no simulation gives, in the committed file and in the fresh one, each against a source the writer did not make (`scripts/liberty/checks.tcl`): `area` within 0.0001 um2 (`spec(lib_area_abs)`) of the cell's boundary in its GDS (the writer takes it from the LEF's SIZE); `cell_footprint`, `dont_use`, the leakage states, the pg_pins, pins, directions, related supplies, `function` (its truth table), the timing and power groups' related pins, `timing_sense` (from the function) and `timing_type` against the cell's definition; `max_capacitance`, `max_transition` and every table's grid against `spec/values.tcl`; the library's units, thresholds, defaults, operating conditions and voltage maps against the kit's `sky130_fd_sc_hd` Liberty file of the corner and the corner of `spec/values.tcl`; an entry these checks do not know fails. The committed file carries the case c-06's known areas (`liberty/c-06/*` in `tests/t_liberty.tcl`) |
-| `make block` | the 4-bit dual-rail NCL register with completion detection (`block/ncl_reg4.v`), which instances every cell of `CELLS`, placed and routed by OpenROAD with `initialize_floorplan -additional_sites brthold_dbl`; 0 route violations, every supply pin on its rail, a functional run of the routed netlist (a fixed handshake table, then the completion of each bit alone and of every larger proper set of bits: DATA with the set missing and NULL with the set still DATA, each refused and then completed, under every data word, with the outputs the NCL register's rule gives), OpenSTA at tt, Magic `drc(full)` and the KLayout deck zero on the merged GDS, Magic extraction and Netgen LVS against the routed netlist with supply pins |
+| `make block` | the 4-bit dual-rail NCL register with completion detection (`block/ncl_reg4.v`), which instances every cell of `CELLS`, placed and routed by OpenROAD with `initialize_floorplan -additional_sites brthold_dbl`; 0 route violations, every supply pin on its rail, a functional run of the routed netlist (a fixed handshake table, then the completion of each bit alone and of every larger proper set of bits: DATA with the set missing and NULL with the set still DATA, each refused and then completed, under every data word, with the outputs the NCL register's rule gives), OpenSTA at tt, Magic `drc(full)` and the KLayout deck zero on the merged GDS (Magic's report counts only with the lone-cell control of the cells' DRC gate: every library cell the block holds, flattened alone in the same session, shows nwell.4, LU.2 and LU.3), Magic extraction and Netgen LVS against the routed netlist with supply pins |
 | `make pins` | OpenROAD's detailed-router pin access on every cell, in four orientations, beside a few kit cells: each signal pin must get at least spec(pins_min_access) = 4 access points, the least any signal pin of the kit's single-drive logic cells gets in the same count (`scripts/openroad/pin_access.tcl`); on the cells committed at 4e81210 (`make pins`, 2026-12-17 00:05 UTC) every pin passes, the least being B of `th22st` with 4, and B and C of `th23cg` have 15 and 20, of `th23cglp` 9 and 10 (3 each before the redraw) |
 | `make study` | the study table below |
 | `make size CELL=c` | the sizing sweep of a rival (below) |
@@ -701,7 +701,9 @@ setup`), a separate figure. `make block` in the test block/make-block
 14:44 UTC, `build/block/summary.txt`; the routed block the same as at
 5d729b9: the same md5 of its Verilog and of its SPEF files less their
 `*DATE` lines), 156 max paths at each corner, 48 of them to `rko/D`:
-longest NCL path 1.2420 ns at tt and 1.2755 ns at ss, both from
+longest NCL path 1.2420 ns at tt and 1.2755 ns at ss (the step's report to
+5 decimals: 1.24203 and 1.27554 ns; the case's table, from a report to 4,
+gives 1.2756), both from
 `rxf3/Q` (falling) through `um1f`, `ur1f`, `uc1`, `uc01` and `ucall` to
 `rko/D`. At ss the path of least slack to `rko/D`, from `rki/Q` (rising),
 is 0.848 ns (0.43 ns shorter): in OpenSTA's report of those paths at ss,
@@ -713,9 +715,11 @@ at ss it printed 0.848 ns. The test `block/sta/c08-longest-ncl-path` runs the
 case c-08's own script (`tests/fixtures/c-08/sta_paths.tcl`, every max path at
 4 digits) at both corners, reads it with a reader of the test's own, and
 requires the same longest NCL path (figure, launching pin and endpoint) and
-the same longest NCL path to each endpoint within 0.0005 ns; on the routed
-block of 5d729b9 it also compares the case's table (1.2420 ns at tt,
-1.2756 ns at ss). A planted patch that takes the least-slack path again
+the same longest NCL path to each endpoint within 0.0005 ns; the test
+`block/sta/c08-case-table` compares the case's table (1.2420 ns at tt,
+1.2756 ns at ss) and fails when the routed block is not that of 5d729b9
+(md5 of its Verilog and SPEF files less their `*DATE` lines), for the table
+holds for that block only. A planted patch that takes the least-slack path again
 (`tests/cases/block/sta_ncl_least_slack.patch`) fails it at ss.
 
 The functional check (`make block-func`, `block/ncl_reg4_tb.v`) runs the
