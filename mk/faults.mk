@@ -7,6 +7,9 @@
 #                            prints "fault <cell> <fault>: caught by <gate>"
 #                            or "missed" a line, exits 1 when a fault is
 #                            missed or a twin fails
+# The gates get the kit's Liberty file (LIB_KITLIB, mk/liberty.mk) and the
+# python with the klayout module (PYTHON_EXE, mk/signoff.mk: python3 unless
+# set) as make liberty and make lefcheck give them.
 # The W/L tolerance is read from the Netgen set-up the LVS gate reads
 # ($(LVS_SETUP), mk/signoff.mk). The copies are judged against the main
 # tree's built views (make gds extract lef, done first) and, for the
@@ -25,11 +28,12 @@ faults:
 faults-run: check-env faults
 	@$(MAKE) --no-print-directory gds extract lef CELL=$(CELL)
 	$(TCLSH) $(ROOT)/scripts/faults/run.tcl -root $(ROOT) -build $(BUILD) -cells '$(FAULTS_CELLS)' \
-	  -faults $(FAULTS_DIR) -lib '$(LIB_COMMITTED)' -kitlib '$(LIB_KITLIB)'
+	  -faults $(FAULTS_DIR) -lib '$(LIB_COMMITTED)' -kitlib '$(LIB_KITLIB)' -python '$(PYTHON_EXE)'
 
 # the files the fault list is made from (for tests/t_faults.tcl)
 faults-vars:
 	@echo 'setup $(LVS_SETUP)'
 	@echo 'lib $(LIB_COMMITTED)'
 	@echo 'kitlib $(LIB_KITLIB)'
+	@echo 'python $(PYTHON_EXE)'
 .PHONY: faults-vars

@@ -4,7 +4,8 @@
 #                         separate bench (one pool of LIB_JOBS ngspice runs
 #                         over all the cells), write the fresh file, then
 #                         scripts/liberty/gate.tcl (per cell: netlist, OpenSTA,
-#                         regeneration, re-simulated arc, entry types, Verilog;
+#                         regeneration with the header's words, re-simulated
+#                         arc, entry types, Verilog;
 #                         area against the GDS boundary, the other entries no
 #                         simulation gives against the definition, spec values
 #                         and the kit's Liberty file)
@@ -13,9 +14,12 @@
 #                         (the cells of the run only)
 #   make liberty-commit   liberty-lib, then write lib/<lib>.lib: the cells of
 #                         the run, and the other cells of the committed file
-#                         as they are, in the order of their names; and write
-#                         each cell's delays into its Verilog model's specify
-#                         block
+#                         as they are (refused when the file's header words
+#                         are not those of the run's settings), in the order
+#                         of their names; and write into each cell's Verilog
+#                         model its specify block: the comment that opens it
+#                         (which file and table point the delays are from)
+#                         and the delays (scripts/liberty/specify.tcl)
 #   make liberty-cases    rewrite tests/cases/liberty/*.patch from the
 #                         committed files (after each liberty-commit); the
 #                         planted faults are on LIB_FAULT_CELL (th23st)

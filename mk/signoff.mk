@@ -1,7 +1,8 @@
 # Sign-off gates: LVS, LEF and XOR of one cell (CELL=<dir under cells/>).
 #   make lvs      CELL=th23st   extract (mk/cell.mk), then netgen twice and a verdict
 #   make lefcheck CELL=th23st   regenerate the LEF (mk/cell.mk), compare, check its figures
-#                               against the GDS, the devices-only netlist and the definition
+#                               against the GDS, the devices-only netlist, the definition
+#                               and the kit's tech LEF (scripts/lef/verdict.tcl)
 #   make xor      CELL=th23st   KLayout XOR of diff, poly, met1 (tap reported) against every kit hd cell
 # lvs-compare, lef-compare and xor-run do the same on files already built, and
 # take their inputs from the variables below (tests point them at other files).

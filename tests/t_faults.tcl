@@ -230,9 +230,45 @@ test faults/hand-cases-apply {
     if {[llength $bad]} { error "hand cases that no longer apply: [join $bad {; }]" }
 }
 
+# the python with the klayout module reaches the gates as mk/liberty.mk and
+# mk/signoff.mk give it: the Makefile's PYTHON_EXE (python3 when the
+# environment sets none), on each LEF and Liberty command; an empty one, or
+# no kit Liberty file for the Liberty gate, is refused with a message
+test faults/python-and-kitlib-reach-the-gates {
+    set out [exec env -u PYTHON_EXE make -s -C $::T(root) --no-print-directory faults-vars]
+    expect_true {[regexp -line {^python python3$} $out]} "faults-vars without PYTHON_EXE in the environment: $out"
+    set out [exec env PYTHON_EXE=/x/py make -s -C $::T(root) --no-print-directory faults-vars]
+    expect_true {[regexp -line {^python /x/py$} $out]} "faults-vars with PYTHON_EXE=/x/py: $out"
+    set key [lindex $::tf::cells 0]
+    # a build folder of the test's own, with the two files the Liberty
+    # command needs there (empty: no gate runs here)
+    set b [file join $::T(scratch) faults-python-build]
+    foreach f [list [file join $b liberty [file tail $::tf::librel]] [file join $b liberty $key indep indep.tcl]] {
+        file mkdir [file dirname $f]; close [open $f w]
+    }
+    set c [faults::command liberty-gate /copy $::T(root) $b $key $::tf::librel /kit.lib /x/py]
+    expect_eq [lrange $c 0 2] {env PYTHON_EXE=/x/py tclsh} "the Liberty gate's command"
+    expect_true {[lsearch -exact $c -kitlib] >= 0 && [lindex $c [lsearch -exact $c -kitlib]+1] eq "/kit.lib"} "-kitlib given: $c"
+    set c [faults::command lef-compare /copy $::T(root) $b $key $::tf::librel /kit.lib /x/py]
+    expect_true {"PYTHON_EXE=/x/py" in $c} "the LEF gate's command: $c"
+    foreach {what args pat} {
+        "no python"      {liberty-gate /kit.lib ""} {no python}
+        "no python, LEF" {lef-compare /kit.lib ""}  {no python}
+        "no kit file"    {liberty-gate "" /x/py}    {no kit Liberty}
+    } {
+        lassign $args how kl py
+        if {![catch {faults::command $how /copy $::T(root) $b $key $::tf::librel $kl $py} r]} { error "$what: a command was made: $r" }
+        expect_true {[regexp $pat $r]} "$what: '$r'"
+    }
+    # run.tcl without -python: refused before any gate runs
+    set code [catch {exec tclsh [file join $::T(root) scripts faults run.tcl] -root $::T(root) -build $::T(build) -cells $key \
+        -faults [file join $::T(scratch) nosuch] -lib $::tf::lib -kitlib $::tf::kitlib 2>@1} out]
+    expect_true {$code && [string match "*-python is required*" $out]} "run.tcl without -python: $out"
+}
+
 # ---------------------------------------------------------------- the runs
 proc ::tf::run {how dir key} {
-    set cmd [faults::command $how $dir $::T(root) $::T(build) $key $::tf::librel $::tf::kitlib]
+    set cmd [faults::command $how $dir $::T(root) $::T(build) $key $::tf::librel $::tf::kitlib $::tf::python]
     set log [::T::logfile $::T(current)]
     set fh [open $log a]; puts $fh "\$ $cmd"; close $fh
     set code [catch {exec -ignorestderr {*}$cmd 2>@1} out]

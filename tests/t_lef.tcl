@@ -4,7 +4,8 @@
 # synthetic netlists; then the central cell and its planted faults
 # (tests/cases/lef/, and LEF copies planted here: each figure that no
 # simulation gives, one pin or one statement off while the rest are right,
-# each side of its limit); then the case c-06 (tests/fixtures/c-06/): the
+# each side of its limit, each statement dropped or written twice, a net of a
+# netlist copy renamed); then the case c-06 (tests/fixtures/c-06/): the
 # committed LEFs carry its known answers, and its deliberate test bug (the
 # LEF step drops every antenna statement) fails the gate on a tree copy.
 source [file join $::T(root) scripts lef lefcheck.tcl]
@@ -21,6 +22,15 @@ proc ::tlef::py {} {
 }
 proc ::tlef::expect_line {out pat} {
     if {![regexp -line $pat $out]} { error "output lacks a line matching /$pat/" }
+}
+
+# A command's exit status and output (exec's catch code is 1 for any status)
+proc ::tlef::run_rc {args} {
+    set code [catch {exec -ignorestderr {*}$args 2>@1} out opts]
+    if {!$code} { return [list 0 $out] }
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] eq "CHILDSTATUS"} { return [list [lindex $ec 2] $out] }
+    error "$args: $out"
 }
 
 # A synthetic macro, written here (its numbers are made up).
@@ -46,6 +56,7 @@ MACRO syn_cell
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
         RECT 0.645 1.075 0.975 1.325 ;
@@ -87,6 +98,7 @@ MACRO syn_cell
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.100000 ;
     PORT
       LAYER li1 ;
         RECT 2.300 0.255 2.635 2.465 ;
@@ -140,7 +152,7 @@ test lef/compare/number-written-otherwise {
     expect_true {[lef::compare $::tlef::lef $b] ne ""} "a differently written number is a difference"
 }
 test lef/compare/line-missing-or-extra {
-    set b [string map {"    USE SIGNAL ;\n    PORT\n      LAYER li1 ;\n        RECT 0.645" "    PORT\n      LAYER li1 ;\n        RECT 0.645"} $::tlef::lef]
+    set b [string map {"    USE SIGNAL ;\n    ANTENNAGATEAREA 0.063000 ;" "    ANTENNAGATEAREA 0.063000 ;"} $::tlef::lef]
     expect_true {$b ne $::tlef::lef} "a line removed"
     expect_true {[lef::compare $::tlef::lef $b] ne ""} "a missing line is found"
     expect_true {[lef::compare $::tlef::lef "$::tlef::lef\n# x"] ne ""} "an extra line is found"
@@ -192,6 +204,16 @@ foreach {name from to failing} {
     vpwr-use-ground "USE POWER ;\n    PORT\n      LAYER met1" "USE GROUND ;\n    PORT\n      LAYER met1" {{supplies USE POWER/GROUND}}
     vnb-use-power   "USE GROUND ;\n    PORT\n      LAYER pwell" "USE POWER ;\n    PORT\n      LAYER pwell" {{supplies USE POWER/GROUND}}
     input-as-output "PIN B\n    DIRECTION INPUT" "PIN B\n    DIRECTION OUTPUT" {{signal pin directions}}
+    vpwr-input      "PIN VPWR\n    DIRECTION INOUT" "PIN VPWR\n    DIRECTION INPUT" {{supply pin directions}}
+    vnb-output      "PIN VNB\n    DIRECTION INOUT" "PIN VNB\n    DIRECTION OUTPUT" {{supply pin directions}}
+    vgnd-no-direction "PIN VGND\n    DIRECTION INOUT ;\n" "PIN VGND\n" {{supply pin directions}}
+    input-no-direction "PIN A\n    DIRECTION INPUT ;\n" "PIN A\n" {{signal pin directions}}
+    vpb-no-use      "PIN VPB\n    DIRECTION INOUT ;\n    USE POWER ;\n" "PIN VPB\n    DIRECTION INOUT ;\n" {{supplies USE POWER/GROUND}}
+    z-no-use        "PIN Z\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n" "PIN Z\n    DIRECTION OUTPUT ;\n" {{signal pins USE SIGNAL}}
+    class-twice     "  CLASS CORE ;\n" "  CLASS CORE ;\n  CLASS CORE ;\n" {{every statement judged}}
+    site-twice      "  SITE syn_site ;\n" "  SITE syn_site ;\n  SITE syn_site ;\n" {{every statement judged}}
+    direction-twice "PIN A\n    DIRECTION INPUT ;\n" "PIN A\n    DIRECTION INPUT ;\n    DIRECTION INPUT ;\n" {{every statement judged}}
+    use-twice       "PIN VPB\n    DIRECTION INOUT ;\n    USE POWER ;\n" "PIN VPB\n    DIRECTION INOUT ;\n    USE POWER ;\n    USE POWER ;\n" {{every statement judged}}
     pin-renamed     "PIN B\n" "PIN C\n" {{pins = ports} {supplies USE POWER/GROUND}}
 } {
     test lef/macro/$name [list apply {{from to failing} {
@@ -207,6 +229,23 @@ foreach {name from to failing} {
         }
     }} $from $to $failing]
 }
+# the supply pins' DIRECTION the check wants is the kit's: every VPWR,
+# VGND, VPB and VNB pin of the kit's hd cell LEF is DIRECTION INOUT
+test lef/macro/supply-direction-is-the-kits {
+    set f [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+    set t [::tlef::slurp $f]
+    set pins [regexp -all -inline -line {^  PIN (?:VPWR|VGND|VPB|VNB)\n(?:    [^\n]*\n)*?  END (?:VPWR|VGND|VPB|VNB)$} $t]
+    set n [llength [regexp -all -inline -line {^  PIN (?:VPWR|VGND|VPB|VNB)$} $t]]
+    expect_true {$n > 1000 && [llength $pins] == $n} "supply pins of the kit's LEF: $n, blocks read [llength $pins]"
+    set dirs {}
+    foreach b $pins {
+        set d [regexp -all -inline {\n    DIRECTION (\w+) ;} $b]
+        if {[llength $d] != 2} { error "a supply pin with [expr {[llength $d]/2}] DIRECTION statements: [string range $b 0 80]" }
+        dict incr dirs [lindex $d 1]
+    }
+    expect_eq [dict keys $dirs] [list [lef::supply_direction]] "the supply pins' directions of the kit's LEF ($dirs)"
+}
+
 test lef/macro/pin-missing {
     set i [string first "  PIN B\n" $::tlef::lef]; set j [string first "  END B\n" $::tlef::lef]
     set bad [string replace $::tlef::lef $i [expr {$j+7}]]
@@ -274,6 +313,31 @@ test lef/pinshapes/synthetic {
     close $fh
     set out [sh [::tlef::py] [file join $::T(root) scripts lef pinshapes.py] $g syn $pf]
     ::tlef::expect_line $out {^pinshapes: 6 rectangles, 0 failed}
+    ::tlef::expect_line $out {^pinshapes: 2 well labels, 0 not in a rectangle of their pin$}
+    # a well label (VNB on 64/59 at 0.3 0.0, VPB on 64/5 at 0.5 2.5) in no
+    # rectangle of its pin on that well: the port left out fails
+    set good [lmap {r want why} $cases {expr {$want eq "PASS" ? $r : [continue]}}]
+    foreach {what drop to pat} {
+        "no VNB pwell rectangle"         {VNB pwell 0.2 0.0 0.5 0.5} {}                          {^FAIL label VNB pwell 0.300 0.000: }
+        "VNB's rectangle off its label"  {VNB pwell 0.2 0.0 0.5 0.5} {VNB pwell 0.35 0.0 0.5 0.5} {^FAIL label VNB pwell 0.300 0.000: }
+        "no VPB nwell rectangle"         {VPB nwell 0 2.0 2.3 2.8}   {}                          {^FAIL label VPB nwell 0.500 2.500: }
+        "VPB's rectangle off its label"  {VPB nwell 0 2.0 2.3 2.8}   {VPB nwell 0.6 2.0 2.3 2.8} {^FAIL label VPB nwell 0.500 2.500: }
+    } {
+        set i [lsearch -exact $good $drop]
+        set rs [expr {$to eq "" ? [lreplace $good $i $i] : [lreplace $good $i $i $to]}]
+        ::tlef::spit $pf "[join $rs \n]\n"
+        lassign [::tlef::run_rc [::tlef::py] [file join $::T(root) scripts lef pinshapes.py] $g syn $pf] code out
+        expect_eq $code 1 "$what: exit code"
+        ::tlef::expect_line $out $pat
+        ::tlef::expect_line $out {^pinshapes: 2 well labels, 1 not in a rectangle of their pin$}
+    }
+    # the label on the rectangle's edge is in it; 1 nm past the edge is not
+    set i [lsearch -exact $good {VNB pwell 0.2 0.0 0.5 0.5}]
+    foreach {x1 y1 want} {0.300 0.0 0 0.301 0.0 1 0.2 0.000 0 0.2 0.001 1} {
+        ::tlef::spit $pf "[join [lreplace $good $i $i "VNB pwell $x1 $y1 0.5 0.5"] \n]\n"
+        lassign [::tlef::run_rc [::tlef::py] [file join $::T(root) scripts lef pinshapes.py] $g syn $pf] code out
+        expect_eq $code $want "VNB pwell from $x1 $y1, the label at 0.3 0.0: exit code ($out)"
+    }
 }
 test lef/pinshapes/bad-inputs {
     set g [file join $::tlef::dir syn.gds]
@@ -382,25 +446,22 @@ test lef/th23st/wrong-kit-nokit {
 # ================================================================ figures no simulation gives
 # The LEF figures and where the gate reads each against a source the LEF
 # writer did not make (scripts/lef/verdict.tcl's header):
+#   VERSION, BUSBITCHARS, DIVIDERCHAR, END LIBRARY   the kit's tech LEF
+#                               (lef::file_check)
 #   SITE, CLASS, SYMMETRY, FOREIGN, height, width grid, pins and their order,
-#     DIRECTION, USE            the cell definition (cell.tcl), the kit's site
+#     DIRECTION, USE            the cell definition (cell.tcl), the kit's site;
+#                               the supplies' DIRECTION the kit's cell LEF
 #   SIZE, ORIGIN                the GDS boundary (235/4, scripts/lib/gdsbox.py)
-#   PORT rectangles             on a shape of their own net in the GDS
-#                               (pinshapes.py)
-#   PORT and OBS rectangles     together each routing layer of the GDS, no
-#                               more, no less (lefcover.py)
+#   PORT rectangles             on a shape of their own net in the GDS, each
+#                               well label in one of its pin (pinshapes.py)
+#   PORT and OBS rectangles     together each routing layer and nwell of the
+#                               GDS, no more, no less (lefcover.py)
 #   ANTENNAGATEAREA, ANTENNADIFFAREA   the devices-only netlist's W x L, AD, AS
-#                               (lef::netlist_areas)
-#   any other statement         fails ("every statement judged")
+#                               on the net of each signal pin, which must be
+#                               a port and a net there (lef::netlist_areas,
+#                               lef::netlist_ports)
+#   any other statement, or one given twice   fails ("every statement judged")
 
-# A command's exit status and output (exec's catch code is 1 for any status)
-proc ::tlef::run_rc {args} {
-    set code [catch {exec -ignorestderr {*}$args 2>@1} out opts]
-    if {!$code} { return [list 0 $out] }
-    set ec [dict get $opts -errorcode]
-    if {[lindex $ec 0] eq "CHILDSTATUS"} { return [list [lindex $ec 2] $out] }
-    error "$args: $out"
-}
 
 # ---------------------------------------------------------------- the netlist reader (synthetic)
 set ::tlef::net {* synthetic devices-only netlist (numbers made up)
@@ -444,12 +505,23 @@ test lef/netlist-areas/unread-fails {
 
 # ---------------------------------------------------------------- the antenna check (synthetic)
 # The synthetic macro's pins against made-up net areas: A carries
-# ANTENNAGATEAREA 0.126000 (above), B none, Z none.
-proc ::tlef::ant {lef areas} {
+# ANTENNAGATEAREA 0.126000, B ANTENNAGATEAREA 0.063000, Z ANTENNADIFFAREA
+# 0.100000 (above); the .subckt's ports PORTS.
+set ::tlef::ports {A B VGND VNB VPB VPWR Z}
+proc ::tlef::ant {lef areas {ports {}}} {
+    if {$ports eq ""} { set ports $::tlef::ports }
     set m [dict get [lef::parse $lef] syn_cell]
-    return [lef::antenna_check $m $areas $::tlef::def $::spec(lef_antenna_abs)]
+    return [lef::antenna_check $m $areas $::tlef::def $::spec(lef_antenna_abs) $ports]
 }
-set ::tlef::areas_ok [dict create A {gate 0.126 diff 0.0} n1 {gate 0.0 diff 0.2}]
+set ::tlef::areas_ok [dict create A {gate 0.126 diff 0.0} B {gate 0.063 diff 0.0} Z {gate 0.0 diff 0.1} n1 {gate 0.0 diff 0.2}]
+# LEF text with the antenna statement KIND of PIN taken out
+proc ::tlef::drop_antenna {text pin kind} {
+    set i [string first "  PIN $pin\n" $text]; set j [string first "  END $pin\n" $text]
+    set block [string range $text $i $j]
+    set nb [regsub "\n    $kind \[0-9.\]+ ;" $block ""]
+    if {$nb eq $block} { error "PIN $pin has no $kind" }
+    return "[string range $text 0 [expr {$i-1}]]$nb[string range $text [expr {$j+1}] end]"
+}
 test lef/antenna/synthetic-ok {
     lassign [::tlef::ant $::tlef::lef $::tlef::areas_ok] ok d
     expect_eq $ok 1 "antenna check ($d)"
@@ -467,20 +539,20 @@ test lef/antenna/synthetic-each-side-of-the-limit {
     }
     # the netlist's side moved instead
     foreach {f want} {1.01 0 0.99 1 -0.99 1 -1.01 0} {
-        lassign [::tlef::ant $::tlef::lef [dict create A [list gate [expr {0.126 + $f*$tol}] diff 0.0]]] ok d
+        lassign [::tlef::ant $::tlef::lef [dict merge $::tlef::areas_ok [dict create A [list gate [expr {0.126 + $f*$tol}] diff 0.0]]]] ok d
         expect_eq $ok $want "netlist gate area of A 0.126 + $f x the limit: $d"
     }
 }
 test lef/antenna/synthetic-statement-missing-extra-twice {
     # missing: B has gate area in the netlist, no statement
-    lassign [::tlef::ant $::tlef::lef [dict merge $::tlef::areas_ok {B {gate 0.2 diff 0.0}}]] ok d
+    lassign [::tlef::ant [::tlef::drop_antenna $::tlef::lef B ANTENNAGATEAREA] $::tlef::areas_ok] ok d
     expect_eq $ok 0 "B without ANTENNAGATEAREA"
     expect_true {[string match "*B no ANTENNAGATEAREA*" $d] && ![string match "*A *" $d]} "B alone is named: $d"
     # Z has diffusion in the netlist and no ANTENNADIFFAREA
-    lassign [::tlef::ant $::tlef::lef [dict merge $::tlef::areas_ok {Z {gate 0.0 diff 0.3}}]] ok d
+    lassign [::tlef::ant [::tlef::drop_antenna $::tlef::lef Z ANTENNADIFFAREA] $::tlef::areas_ok] ok d
     expect_eq $ok 0 "Z without ANTENNADIFFAREA: $d"
-    # extra: A's area is 0 in the netlist
-    lassign [::tlef::ant $::tlef::lef [dict create]] ok d
+    # extra: Z has gate area 0 in the netlist and an ANTENNAGATEAREA
+    lassign [::tlef::ant [string map {"ANTENNADIFFAREA 0.100000 ;" "ANTENNADIFFAREA 0.100000 ;\n    ANTENNAGATEAREA 0.050000 ;"} $::tlef::lef] $::tlef::areas_ok] ok d
     expect_eq $ok 0 "ANTENNAGATEAREA where the netlist has no gate: $d"
     # twice
     lassign [::tlef::ant [string map {"ANTENNAGATEAREA 0.126000 ;" "ANTENNAGATEAREA 0.126000 ;\n    ANTENNAGATEAREA 0.126000 ;"} $::tlef::lef] $::tlef::areas_ok] ok d
@@ -491,6 +563,28 @@ test lef/antenna/synthetic-statement-missing-extra-twice {
     # on a supply pin
     lassign [::tlef::ant [string map {"USE POWER ;\n    PORT\n      LAYER met1" "USE POWER ;\n    ANTENNADIFFAREA 1.0 ;\n    PORT\n      LAYER met1"} $::tlef::lef] $::tlef::areas_ok] ok d
     expect_eq $ok 0 "an antenna statement on VPWR: $d"
+}
+# a signal pin of the definition must be a port and a net of the netlist, an
+# input with gate area and an output with diffusion area: a pin whose net is
+# missing or renamed is not read as area 0 (B without its statement, B's net
+# renamed, would pass so)
+test lef/antenna/synthetic-pin-not-in-the-netlist {
+    set noB [::tlef::drop_antenna $::tlef::lef B ANTENNAGATEAREA]
+    set renamed [dict create A {gate 0.126 diff 0.0} B1 {gate 0.063 diff 0.0} Z {gate 0.0 diff 0.1}]
+    set ports1 {A B1 VGND VNB VPB VPWR Z}
+    foreach {what lef areas ports pat} [list \
+        "B renamed B1 in the netlist, B without its statement" $noB $renamed $ports1 {B is no port*no device of the netlist is on a net B} \
+        "B renamed, the LEF as it is"                         $::tlef::lef $renamed $ports1 {B is no port} \
+        "B renamed among the devices only"                    $noB $renamed $::tlef::ports {no device of the netlist is on a net B} \
+        "B renamed on the .subckt line only"                  $::tlef::lef $::tlef::areas_ok $ports1 {B is no port} \
+        "Z not in the netlist, Z without its statement"       [::tlef::drop_antenna $::tlef::lef Z ANTENNADIFFAREA] [dict remove $::tlef::areas_ok Z] $::tlef::ports {no device of the netlist is on a net Z} \
+        "B a net of drains only (no gate), no statement"      $noB [dict merge $::tlef::areas_ok {B {gate 0.0 diff 0.05}}] $::tlef::ports {input B: no gate area} \
+        "Z a net of gates only (no diffusion), no statement"  [::tlef::drop_antenna $::tlef::lef Z ANTENNADIFFAREA] [dict merge $::tlef::areas_ok {Z {gate 0.05 diff 0.0}}] $::tlef::ports {output Z: no diffusion area} \
+    ] {
+        lassign [::tlef::ant $lef $areas $ports] ok d
+        expect_eq $ok 0 "$what: $d"
+        expect_true {[string match "*$pat*" $d]} "$what: '$pat' in '$d'"
+    }
 }
 
 # ---------------------------------------------------------------- SIZE and ORIGIN against the boundary (synthetic)
@@ -559,7 +653,7 @@ test lef/lefcover/synthetic {
     set lines [split [string trim $all] \n]
     ::tlef::spit $rf "[join $lines \n]\n"
     set out [sh $py $lc $g syn $rf]
-    ::tlef::expect_line $out {^lefcover: 2 layers, 0 failed$}
+    ::tlef::expect_line $out {^lefcover: 3 layers, 0 failed$}
     # the same li1 split in two rectangles that overlap: still the same shapes
     ::tlef::spit $rf "[join [lreplace $lines 0 0 {li1 0.2 0.5 0.5 1.0} {li1 0.2 0.9 0.5 1.5}] \n]\n"
     sh $py $lc $g syn $rf
@@ -569,6 +663,9 @@ test lef/lefcover/synthetic {
         "an li1 shape not drawn"      [concat $lines [list {li1 2.0 0.5 2.2 1.5}]]    {^FAIL li1: .*in the LEF but not drawn 0.2000} \
         "met1 rail 5 nm too wide"     [lreplace $lines 4 4 {met1 0.0 -0.24 2.305 0.24}] {^FAIL met1: .*in the LEF but not drawn 0.0024} \
         "a met2 shape not drawn"      [concat $lines [list {met2 0 0 1 1}]]           {^FAIL met2: } \
+        "nwell 5 nm short"            [lreplace $lines 5 5 {nwell -0.19 1.9 2.49 2.895}] {^FAIL nwell: drawn but not in the LEF 0.0134} \
+        "nwell 5 nm too wide"         [lreplace $lines 5 5 {nwell -0.195 1.9 2.49 2.9}] {^FAIL nwell: .*in the LEF but not drawn 0.0050} \
+        "no nwell rectangle"          [lreplace $lines 5 5]                           {^FAIL nwell: drawn but not in the LEF 2.6800} \
     ] {
         ::tlef::spit $rf "[join $ls \n]\n"
         lassign [::tlef::run_rc $py $lc $g syn $rf] code out
@@ -744,6 +841,152 @@ test lef/th23st/statement-not-judged {
     if {$bad eq $text} { error "the case changed nothing" }
     set out [::tlef::planted shape $bad fail]
     ::tlef::expect_committed_fails $out {{every statement judged}}
+}
+
+# ---------------------------------------------------------------- statements outside the MACRO (the committed LEF, the kit's tech LEF)
+proc ::tlef::techlef {} {
+    return [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
+}
+test lef/file/statements-outside-the-macro {
+    set text [::tlef::committed_text]
+    set tech [slurp [::tlef::techlef]]
+    lassign [lef::file_check $text $tech] ok d
+    expect_eq $ok 1 "the committed LEF: $d"
+    foreach {what from to pat} {
+        "VERSION dropped"          "VERSION 5.7 ;\n"        ""                               {0 VERSION statements}
+        "DIVIDERCHAR dropped"      "  DIVIDERCHAR \"/\" ;\n" ""                              {0 DIVIDERCHAR statements}
+        "BUSBITCHARS dropped"      "  BUSBITCHARS \"\[\]\" ;\n" ""                           {0 BUSBITCHARS statements}
+        "END LIBRARY dropped"      "END LIBRARY"            ""                               {END LIBRARY missing}
+        "VERSION twice"            "VERSION 5.7 ;\n"        "VERSION 5.7 ;\nVERSION 5.7 ;\n" {2 VERSION statements}
+        "END LIBRARY twice"        "END LIBRARY"            "END LIBRARY\nEND LIBRARY"       {END LIBRARY 2 times}
+        "another VERSION"          "VERSION 5.7 ;"          "VERSION 5.8 ;"                  {'VERSION 5.8', the tech LEF 'VERSION 5.7'}
+        "another DIVIDERCHAR"      "DIVIDERCHAR \"/\""      "DIVIDERCHAR \"|\""              {the tech LEF 'DIVIDERCHAR "/"'}
+        "a statement not judged"   "  BUSBITCHARS"          "  NOWIREEXTENSIONATPIN ON ;\n  BUSBITCHARS" {not judged by any term: 'NOWIREEXTENSIONATPIN ON'}
+        "a block not judged"       "MACRO "                 "UNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\nMACRO " {not judged by any term: 'UNITS DATABASE MICRONS 1000'}
+        "a statement after the end" "END LIBRARY"           "END LIBRARY\nVERSION 5.7 ;"     {END LIBRARY 1 times, at statement}
+        "a comment (read as none)" "VERSION 5.7 ;\n"        "VERSION 5.7 ; # \"quoted\" words\n" {}
+    } {
+        set bad [string map [list $from $to] $text]
+        if {$bad eq $text} { error "$what: the case changed nothing" }
+        lassign [lef::file_check $bad $tech] ok d
+        if {$pat eq ""} {
+            expect_eq $ok 1 "$what: $d"
+        } else {
+            expect_eq $ok 0 "$what: $d"
+            expect_true {[string first $pat $d] >= 0} "$what: '$pat' in '$d'"
+        }
+    }
+    # two MACROs
+    set i [string first "MACRO " $text]; set j [string first "END LIBRARY" $text]
+    set m [string range $text $i [expr {$j-1}]]
+    lassign [lef::file_check [string replace $text $i [expr {$j-1}] "$m[string map {brthold__th23st_1 other_1} $m]"] $tech] ok d
+    expect_eq $ok 0 "two MACROs: $d"
+    # the tech LEF without VERSION, garbled, or the LEF garbled
+    lassign [lef::file_check $text [string map {"VERSION 5.7 ;" ""} $tech]] ok d
+    expect_true {!$ok && [string match "*tech LEF has no VERSION*" $d]} "a tech LEF without VERSION: $d"
+    lassign [lef::file_check $text "VERSION 5.7\n"] ok d
+    expect_true {!$ok && [string match "*tech LEF not read*" $d]} "a garbled tech LEF: $d"
+    lassign [lef::file_check "VERSION 5.7\nMACRO x\n" $tech] ok d
+    expect_eq $ok 0 "a garbled LEF: $d"
+}
+# on the gate: a supply DIRECTION INPUT, VERSION dropped, a tech LEF missing
+test lef/th23st/supply-direction-input {
+    set text [::tlef::committed_text]
+    set bad [string map {"  PIN VPWR\n    DIRECTION INOUT ;" "  PIN VPWR\n    DIRECTION INPUT ;"} $text]
+    if {$bad eq $text} { error "the case changed nothing" }
+    set out [::tlef::planted vpwr-input $bad fail]
+    ::tlef::expect_committed_fails $out {{supply pin directions}}
+    ::tlef::expect_line $out {^FAIL committed: supply pin directions .*VPWR DIRECTION 'INPUT', want INOUT}
+}
+test lef/th23st/version-dropped {
+    set text [::tlef::committed_text]
+    set bad [string map {"VERSION 5.7 ;\n" ""} $text]
+    if {$bad eq $text} { error "the case changed nothing" }
+    set out [::tlef::planted version-dropped $bad fail]
+    ::tlef::expect_committed_fails $out {{statements outside the MACRO}}
+    set out [::tlef::planted techlef-missing $text fail SO_TECHLEF=[file join $::tlef::dir nosuch.tlef]]
+    ::tlef::expect_line $out {^FAIL kit site unithd}
+    ::tlef::expect_line $out {^FAIL committed: statements outside the MACRO .*did not read}
+}
+# a net renamed in a copy of the devices-only netlist (C -> CX: on the
+# .subckt line and the devices, on the devices only, on the .subckt line
+# only), with the committed LEF as it is and with C's ANTENNAGATEAREA
+# dropped: the antenna term fails (it passed with C's statement dropped and
+# the net renamed, the pin read as area 0)
+test lef/th23st/netlist-net-renamed {
+    set cn [::tlef::name $::T(root)]
+    set src [slurp [file join $::T(root) build cells $::tlef::cell $cn.lvs.spice]]
+    set lines [split $src \n]
+    set sub [lsearch -regexp $lines {^\.subckt }]
+    set all [regsub -all {(?n)(\s)C(\s|$)} $src {\1CX\2}]
+    set devs [join [lmap l $lines {expr {[string match .subckt* $l] ? $l : [regsub -all {(\s)C(\s|$)} $l {\1CX\2}]}}] \n]
+    set subonly [join [lreplace $lines $sub $sub [regsub {(\s)C(\s)} [lindex $lines $sub] {\1CX\2}]] \n]
+    foreach t [list $all $devs $subonly] { if {$t eq $src} { error "a renaming changed nothing" } }
+    set noC [regsub {(PIN C\n(?:[^\n]*\n){2})    ANTENNAGATEAREA [0-9.]+ ;\n} [::tlef::committed_text] {\1}]
+    foreach {what net pat} [list all $all {C is no port.*no device of the netlist is on a net C} devices $devs {no device of the netlist is on a net C} subckt $subonly {C is no port}] {
+        set f [file join $::tlef::dir renamed_$what.lvs.spice]
+        ::tlef::spit $f $net
+        foreach {lefwhat text} [list committed [::tlef::committed_text] noC $noC] {
+            set out [::tlef::planted renamed-$what-$lefwhat $text fail LEF_NETLIST=$f]
+            ::tlef::expect_line $out "^FAIL committed: antenna areas = netlist .*$pat"
+            ::tlef::expect_line $out "^FAIL regenerated: antenna areas = netlist .*$pat"
+        }
+    }
+}
+# Every statement of the committed LEF the writer could stop writing: each
+# line dropped alone, and each statement line other than LAYER and RECT
+# written twice, must fail a term of the committed LEF other than the text
+# comparison. The terms read in Tcl (parse, MACRO, statements outside the
+# MACRO, the macro checks, the antenna check against the main tree's
+# netlist, SIZE and ORIGIN against the GDS boundary) are run here; a line
+# they all pass (a LAYER or RECT line) is judged by the whole gate, for each
+# LAYER line and the first RECT after each (the other RECT lines, of the
+# same kind, are not run here: tests/t_lef.tcl's obs-rect-dropped-or-extra
+# and the c-06 cases drop others).
+test lef/th23st/every-statement-dropped-or-twice {
+    set cn [::tlef::name $::T(root)]
+    set b [file join $::T(root) build cells $::tlef::cell]
+    set ntext [slurp [file join $b $cn.lvs.spice]]
+    set areas [lef::netlist_areas $ntext $cn]; set ports [lef::netlist_ports $ntext $cn]
+    set box [string range [sh [::tlef::py] [file join $::T(root) scripts lib gdsbox.py] [file join $b $cn.gds] $cn] 9 end]
+    set tech [slurp [::tlef::techlef]]
+    source [file join $::T(root) cells $::tlef::cell cell.tcl]
+    set def $cell
+    set fails {apply {{text cn def areas ports box tech} {
+        if {[catch {lef::parse $text} macros]} { return "parse" }
+        if {![dict exists $macros $cn] || [dict size $macros] != 1} { return "MACRO" }
+        if {![lindex [lef::file_check $text $tech] 0]} { return "outside the MACRO" }
+        set m [dict get $macros $cn]
+        foreach r [lef::macro_checks $m $def 0.46] { if {![lindex $r 1]} { return [lindex $r 0] } }
+        if {![lindex [lef::antenna_check $m $areas $def $::spec(lef_antenna_abs) $ports] 0]} { return "antenna" }
+        if {![lindex [lef::boundary_check $m $box] 0]} { return "boundary" }
+        return ""
+    }}}
+    set text [::tlef::committed_text]
+    expect_eq [{*}$fails $text $cn $def $areas $ports $box $tech] "" "the committed LEF passes the Tcl terms"
+    set lines [split $text \n]
+    set bad {}; set ngate 0; set prev ""
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set l [string trim [lindex $lines $i]]
+        if {$l eq ""} continue
+        set kinds [expr {[regexp {^(LAYER|RECT) } $l] || ![string match "*;" $l] ? {dropped} : {dropped twice}}]
+        foreach how $kinds {
+            set nl [expr {$how eq "dropped" ? [lreplace $lines $i $i] : [linsert $lines $i [lindex $lines $i]]}]
+            set t [join $nl \n]
+            if {[{*}$fails $t $cn $def $areas $ports $box $tech] ne ""} continue
+            if {[string match "LAYER *" $l] || ([string match "RECT *" $l] && [string match "LAYER *" $prev])} {
+                incr ngate
+                set out [::tlef::planted sweep-$i $t fail]
+                set cf [lsearch -all -inline [dict values [::tlef::terms $out committed]] FAIL]
+                if {![llength $cf]} { lappend bad "line [expr {$i+1}] '$l' $how: no term of the committed LEF fails on the gate" }
+            } elseif {![string match "RECT *" $l]} {
+                lappend bad "line [expr {$i+1}] '$l' $how: every Tcl term passes"
+            }
+        }
+        set prev $l
+    }
+    expect_eq $bad {} "statements that no term misses"
+    expect_true {$ngate > 5} "lines judged by the whole gate: $ngate"
 }
 
 # ================================================================ case c-06

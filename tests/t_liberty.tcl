@@ -7,13 +7,16 @@
 # against the GDS boundary, attrs against the definition, spec/values.tcl and
 # the kit's Liberty file): their procs on planted copies of the committed
 # file, one cell or one entry off while the rest are right, each side of the
-# area's limit; and the case c-06 (tests/fixtures/c-06/): the committed file
+# area's limit, each entry dropped or written twice; the header's words made
+# from the run's settings (synthetic raw files) and checked by regen; and the
+# case c-06 (tests/fixtures/c-06/): the committed file
 # carries its known areas, and its deliberate test bug (the writer halves
 # each area) fails the gate on a tree copy.
 source [file join $::T(root) scripts liberty common.tcl]
 source [file join $::T(root) scripts liberty libparse.tcl]
 source [file join $::T(root) scripts liberty checks.tcl]
 source [file join $::T(root) scripts liberty write_lib.tcl]
+source [file join $::T(root) scripts liberty char.tcl]
 
 namespace eval ::tlib {}
 set ::tlib::cellkey th23st
@@ -378,6 +381,9 @@ foreach c {th12 th23st} { dict for {p a} \[la::arcs \[lc::celldef \$c\]\] { puts
 # A raw record of CELLKEY as char.tcl writes it, with made-up measures: each
 # arc bench's delays are BASE(i,j) x its factor (dict deck -> factor, or a
 # list of factors by point: {f00 f01 ...}), transitions and energies alike.
+# ::tlib::synth_meta: {key-path value ...} set in the meta after (a test
+# sets it to plant another setting; empty otherwise).
+set ::tlib::synth_meta {}
 proc ::tlib::synth_raw {cellkey factors path} {
     global spec
     set def [lc::celldef $cellkey]
@@ -386,7 +392,12 @@ proc ::tlib::synth_raw {cellkey factors path} {
     set arcs [la::decks $def]
     set meta [dict create cell [dict get $def name] cellkey $cellkey corner tt vdd 1.8 \
         netlist synthetic.rc.spice slews $slews loads $loads bench {} settle 0.5 probe_delay 0.2 \
-        window "synthetic" arcs $arcs cap_slew 0.15 cap_zalone {}]
+        window "synthetic" arcs $arcs cap_slew 0.15 cap_zalone {} \
+        thresholds $lc::thresholds leak_options [list gmin $lc::leak_gmin abstol $lc::leak_abstol] \
+        settle_rule $ch::settle_rule kload_rule $ch::kload_rule \
+        probe_at [list slew [lindex $slews 0] load [lindex $loads 0] load_big [lindex $loads end]] \
+        models [lc::pdkpath [spice::modelfile]]]
+    foreach {k v} $::tlib::synth_meta { dict set meta {*}$k $v }
     set decks [dict create]
     foreach dk $arcs {
         set n [dict get $dk deck]
@@ -530,6 +541,76 @@ test liberty/writer-keeps-the-other-cells {
     # a kept cell on another grid
     lc::spit $keep [string map {"0.0600000000\");" "0.0700000000\");"} $base]
     must_fail tclsh [file join $::T(root) scripts liberty write_lib.tcl] -raw $r3 -keep $keep -out $out
+}
+
+# the header's words and the threshold attributes are made from the
+# settings the raw file records: each setting planted otherwise in a
+# synthetic raw shows in the written file; raws of one library with unequal
+# settings, a raw without one, and a kept file written with other settings
+# are refused
+test liberty/writer-header-from-the-run-settings {
+    set dir [file join $::T(scratch) liberty_synth]
+    file mkdir $dir
+    set r0 [::tlib::synth_raw th12 {} [file join $dir hdr_base.raw.tcl]]
+    lassign [::tlib::synth_lib $::T(root) [list $r0] hdr_base] tree0 base
+    # as the run's own settings (common.tcl, char.tcl)
+    foreach l [list "point (gmin $lc::leak_gmin, abstol $lc::leak_abstol)" \
+                   "transition [dict get $lc::thresholds slew_lower]-[dict get $lc::thresholds slew_upper] % of VDD" \
+                   "S is [format %g [dict get $ch::settle_rule factor]] times" \
+                   "(models: the kit's [lc::pdkpath [spice::modelfile]], corner tt)"] {
+        expect_true {[string first $l $base] >= 0} "'$l' in the header"
+    }
+    foreach {what set words attr} {
+        gmin       {{leak_options gmin} 1e-19}       {point (gmin 1e-19, abstol}   {}
+        abstol     {{leak_options abstol} 1e-14}     {, abstol 1e-14) for}          {}
+        slew-lower {{thresholds slew_lower} 30}      {transition 30-80 % of VDD}   {slew_lower_threshold_pct_rise : 30.0000000000;}
+        slew-upper {{thresholds slew_upper} 70}      {whose 20-70 % time}           {slew_upper_threshold_pct_fall : 70.0000000000;}
+        delay      {{thresholds delay} 40}           {delay from 40 % of VDD}       {input_threshold_pct_rise : 40.0000000000;}
+        s-factor   {{settle_rule factor} 3.0}        {S is 3 times}                 {}
+        s-min      {{settle_rule min} 0.7}           {at least\n   0.7 ns}          {}
+        s-step     {{settle_rule step} 0.2}          {rounded up to 0.2 ns}         {}
+        k-base     {{kload_rule base} 30}            {K is 30, or more}             {}
+        k-factor   {{kload_rule factor} 4.0}         {   4 times the cell's greatest delay at load} {}
+        k-step     {{kload_rule step} 10}            {rounded up to 10; both}       {}
+        probe-slew {{probe_at slew} 0.05}            {input transition 0.05 ns and load} {}
+        probe-load {{probe_at load_big} 0.02}        {delay at load 0.02 pF in the probe} {}
+        cap-slew   {cap_slew 0.5}                    {input transition 0.5 ns; Z does} {}
+        models     {models sky130A/other.spice}      {(models: the kit's sky130A/other.spice,} {}
+    } {
+        set ::tlib::synth_meta $set
+        try {
+            set r [::tlib::synth_raw th12 {} [file join $dir hdr_$what.raw.tcl]]
+        } finally { set ::tlib::synth_meta {} }
+        lassign [::tlib::synth_lib $::T(root) [list $r] hdr_$what] tree text
+        expect_true {[string first [subst -nocommands -novariables $words] $text] >= 0} "$what: '$words' in the header"
+        expect_true {[string first [subst -nocommands -novariables $words] $base] < 0} "$what: '$words' not in the run with the settings as they are"
+        if {$attr ne ""} { expect_true {[string first $attr $text] >= 0} "$what: '$attr'" }
+        expect_true {[wl::prelude_of $text] ne [wl::prelude_of $base]} "$what: the header's words differ"
+        # a raw of another cell with this setting, beside the unchanged one: refused
+        set ::tlib::synth_meta $set
+        try {
+            set r2 [::tlib::synth_raw th22st {} [file join $dir hdr_${what}_22.raw.tcl]]
+        } finally { set ::tlib::synth_meta {} }
+        if {![catch {wl::library [list $r0 $r2]} e]} { error "$what: raws with unequal settings were written together" }
+        expect_true {[string match "*differ in their settings*" $e]} "$what: $e"
+        # a kept file of the other settings: refused; with its own: kept
+        set keep [file join $dir hdr_keep_$what.lib]
+        lc::spit $keep $text
+        set r3 [::tlib::synth_raw th22st {} [file join $dir hdr_${what}_k.raw.tcl]]
+        if {![catch {wl::library [list $r3] $keep} e]} { error "$what: a kept cell of other settings was kept" }
+        expect_true {[string match "*not those of this run's settings*" $e]} "$what: $e"
+        lc::spit $keep $base
+        wl::library [list $r3] $keep
+    }
+    # a raw file without a setting (written before char.tcl recorded it)
+    foreach k [wl::setting_keys] {
+        set raw {}; source $r0
+        dict unset raw meta $k
+        set f [file join $dir hdr_no_$k.raw.tcl]
+        lc::write_dict $f raw "synthetic" $raw
+        if {![catch {wl::library [list $f]} e]} { error "a raw without $k was written" }
+        expect_true {[string match "*records no $k*" $e] || [string match "*no $k*" $e] || $k in {corner slews loads}} "no $k: $e"
+    }
 }
 
 # the regeneration check of one cell among several: an entry off in another
@@ -933,6 +1014,26 @@ test liberty/fault/garbled-line {
     foreach n {netlist sta regen resim indep verilog area attrs} { expect_eq [dict get [::tlib::verdicts $out] $n] FAIL "check $n" }
 }
 
+# the header's words are checked with the entries (regen): a committed file
+# whose words name a gmin the run did not use fails regen, and regen alone;
+# a file whose header is gone fails it (and the netlist check, which reads
+# the cells' notes there)
+test liberty/fault/header-gmin {
+    set dir [::tlib::copy_with header_gmin lib_header_gmin.patch]
+    set out [::tlib::gate $dir fail]
+    ::tlib::expect_fails $out {regen}
+    expect_true {[regexp {(?n)^FAIL \(regen\) .*\n\s+the committed file's header, line [0-9]+: '   point \(gmin 1e-12, } $out]} "the line is named"
+}
+test liberty/fault/header-removed {
+    set dir [::tlib::copy_with header_removed ""]
+    set f [file join $dir lib $::tlib::libname.lib]
+    set t [lc::slurp $f]
+    lc::spit $f [string range $t [expr {[string first "*/\n" $t]+3}] end]
+    set out [::tlib::gate $dir fail]
+    ::tlib::expect_fails $out {netlist regen}
+    expect_true {[regexp {the committed file's header not read} $out]} "the header is named"
+}
+
 test liberty/fault/liberty-removed {
     set dir [::tlib::copy_with removed ""]
     file delete [file join $dir lib $::tlib::libname.lib]
@@ -1159,6 +1260,133 @@ foreach {name from to} $::tlib::lib_cases {
         dict for {n p} [::tlib::attr_problems $text] { expect_true {[llength $p] > 0} "$n: a problem" }
     }} $from $to]
 }
+# ---------------------------------------------------------------- entries the writer stops writing, or writes twice
+# The attrs check holds a fixed set of entries (lg::lib_simple, lib_complex,
+# the voltage maps, operating_conditions with lg::lib_oc_attrs, one template
+# of each kind; cell_problems the cell's): a file without one of them, or
+# with one twice, fails. The named cases below: a simple entry, a complex
+# entry, the group, an attribute inside the group, a template; every cell
+# names the entry.
+# The statements of a Liberty text among LINES from index A to B (exclusive):
+# a list of {first last} line ranges, one a statement: a line ending in '{'
+# with everything to its closing brace at the same indent, a `values(` table
+# with its continued rows, or a line of its own.
+proc ::tlib::statements {lines a b} {
+    set out {}
+    for {set i $a} {$i < $b} {incr i} {
+        set l [lindex $lines $i]
+        if {[string trim $l] eq "" || [string trim $l] eq "\}"} continue
+        if {[regexp {^(\s*)\S.*\{$} $l -> ind]} {
+            set j [lsearch -exact -start $i $lines "$ind\}"]
+            if {$j < 0 || $j >= $b} { error "line [expr {$i+1}]: the group does not end" }
+            lappend out [list $i $j]
+            continue
+        }
+        if {[regexp {^\s*values\(} $l]} {
+            set j $i
+            while {![string match {*);} [lindex $lines $j]]} { incr j }
+            lappend out [list $i $j]
+            set i $j
+            continue
+        }
+        lappend out [list $i $i]
+    }
+    return $out
+}
+# Also the statements inside each group of those (one level down, recursively)
+proc ::tlib::all_statements {lines a b} {
+    set out {}
+    foreach r [::tlib::statements $lines $a $b] {
+        lappend out $r
+        lassign $r i j
+        if {$j > $i && ![regexp {^\s*values\(} [lindex $lines $i]]} { lappend out {*}[::tlib::all_statements $lines [expr {$i+1}] $j] }
+    }
+    return $out
+}
+# The attrs problems of each cell, an error of the procs counted as one
+proc ::tlib::attr_problems_caught {text} {
+    if {[catch {::tlib::attr_problems $text} r]} {
+        return [dict create * [list "error: $r"]]
+    }
+    return $r
+}
+set ::tlib::lib_dropped {
+    simple        {    time_unit : "1ns";}                 {no time_unit among}
+    simple-2      {    nom_voltage : 1.8000000000;}        {no nom_voltage among}
+    simple-3      {    slew_lower_threshold_pct_rise : 20.0000000000;} {no slew_lower_threshold_pct_rise among}
+    simple-4      {    default_max_transition : 1.5000000000;} {no default_max_transition among}
+    complex       {    capacitive_load_unit (1.0000000000, "pf");} {no capacitive_load_unit among}
+    voltage-map   {    voltage_map ("VGND", 0.0000000000);} {no voltage_map VGND among}
+    group         "    operating_conditions (\"tt_025C_1v80\") \{\n        voltage : 1.8000000000;\n        process : 1.0000000000;\n        temperature : 25.0000000000;\n        tree_type : \"balanced_tree\";\n    \}" {no operating_conditions (tt_025C_1v80) among}
+    group-attribute "\n        temperature : 25.0000000000;" {operating_conditions (tt_025C_1v80) holds temperature 0 times}
+}
+foreach {name from want} $::tlib::lib_dropped {
+    test liberty/attrs/library-entry-dropped/$name [list apply {{from want} {
+        set text [lc::slurp $::tlib::committed]
+        set i [string first $from $text]
+        if {$i < 0 || $i > [string first "    cell (" $text]} { error "no '$from' among the library's entries" }
+        set text [string replace $text $i [expr {$i+[string length $from]-1}] ""]
+        dict for {n p} [::tlib::attr_problems $text] {
+            expect_true {[lsearch -glob $p "*$want*"] >= 0} "$n: a problem '$want' in {$p}"
+        }
+    }} $from $want]
+}
+# every statement of the library's own entries, and of the groups among
+# them, dropped one at a time and written twice one at a time: every cell
+# has a problem
+test liberty/attrs/library-every-entry-dropped-or-twice {
+    set lines [split [lc::slurp $::tlib::committed] \n]
+    set a [lsearch -regexp $lines {^library \(}]
+    set b [lsearch -regexp $lines {^    cell \(}]
+    set rs [::tlib::all_statements $lines [expr {$a+1}] $b]
+    expect_true {[llength $rs] >= 40} "statements found: [llength $rs]"
+    set bad {}
+    foreach r $rs {
+        lassign $r i j
+        set what "'[string trim [lindex $lines $i]]' (line [expr {$i+1}])"
+        foreach how {dropped twice} {
+            set nl [expr {$how eq "dropped" ? [lreplace $lines $i $j] : [concat [lrange $lines 0 $j] [lrange $lines $i end]]}]
+            dict for {n p} [::tlib::attr_problems_caught [join $nl \n]] {
+                if {![llength $p]} { lappend bad "$what $how: no problem for $n" }
+            }
+        }
+    }
+    expect_eq $bad {} "entries passed"
+}
+# every statement of one cell group (brthold__th23st_1) dropped one at a
+# time, and each one-line statement written twice: that cell has a problem,
+# the other cells none
+test liberty/attrs/cell-every-entry-dropped-or-twice {
+    set lines [split [lc::slurp $::tlib::committed] \n]
+    set a [lsearch -exact $lines "    cell (\"$::tlib::cname\") \{"]
+    set b [lsearch -exact -start $a $lines "    \}"]
+    set rs [::tlib::all_statements $lines [expr {$a+1}] $b]
+    expect_true {[llength $rs] >= 100} "statements found: [llength $rs]"
+    set bad {}
+    foreach r $rs {
+        lassign $r i j
+        set what "'[string trim [lindex $lines $i]]' (line [expr {$i+1}])"
+        set hows [expr {$i == $j ? {dropped twice} : {dropped}}]
+        # area is judged by the area check (lg::area_check: one area wanted)
+        foreach how $hows {
+            set nl [expr {$how eq "dropped" ? [lreplace $lines $i $j] : [linsert $lines $i [lindex $lines $i]]}]
+            set text [join $nl \n]
+            dict for {n p} [::tlib::attr_problems_caught $text] {
+                if {$n eq "*"} { lappend bad "$what $how: $p"; continue }
+                if {$n eq $::tlib::cname && ![llength $p]} {
+                    if {[string match "area :*" [string trim [lindex $lines $i]]]} {
+                        set box [lg::gds_box $::tlib::gds $::tlib::cname]
+                        if {![lindex [lg::area_check [lp::parse $text] $::tlib::cname $box 1e-4] 0]} continue
+                    }
+                    lappend bad "$what $how: no problem"
+                }
+                if {$n ne $::tlib::cname && [llength $p]} { lappend bad "$what $how: problems for $n: $p" }
+            }
+        }
+    }
+    expect_eq $bad {} "entries passed or blamed on another cell"
+}
+
 test liberty/attrs/kit-file-missing-or-garbled {
     if {![catch {lg::kit_header [file join $::T(scratch) nosuch.lib]}]} { error "a missing kit file read" }
     set g [file join $::T(scratch) liberty_kit_garbled.lib]

@@ -583,8 +583,13 @@ proc faults::read_list {dir} {
 # netlist, regenerated LEF, GDS) and Liberty gate outputs (the fresh file and
 # the separate bench's results of `make liberty`) the copy is judged against;
 # LIBREL the committed Liberty file, relative; KITLIB the kit's Liberty file
-# of the same corner (the Liberty gate's attrs check reads it).
-proc faults::command {how copy root build key librel {kitlib ""}} {
+# of the same corner (the Liberty gate's attrs check reads it); PYTHON the
+# python with the klayout module (PYTHON_EXE of the Makefile, mk/signoff.mk:
+# the LEF gate and the Liberty gate's area check run it), given to each gate
+# as PYTHON_EXE. An empty KITLIB or PYTHON is an error.
+proc faults::command {how copy root build key librel kitlib python} {
+    if {$python eq ""} { error "no python with the klayout module given (-python; the Makefile's PYTHON_EXE)" }
+    if {$how eq "liberty-gate" && $kitlib eq ""} { error "no kit Liberty file given (-kitlib; the Makefile's LIB_KITLIB)" }
     set cell [celldef $root $key]
     set name [dict get $cell name]
     set cb [file join $build cells $key]
@@ -599,7 +604,7 @@ proc faults::command {how copy root build key librel {kitlib ""}} {
         lef-compare {
             return [list make -C $copy --no-print-directory lef-compare CELL=$key \
                         LEF_REGEN=[file join $cb $name.lef] LEF_GDS=[file join $cb $name.gds] \
-                        LEF_NETLIST=[file join $cb $name.lvs.spice]]
+                        LEF_NETLIST=[file join $cb $name.lvs.spice] PYTHON_EXE=$python]
         }
         liberty-gate {
             set fresh [file join $build liberty [file tail $librel]]
@@ -607,7 +612,7 @@ proc faults::command {how copy root build key librel {kitlib ""}} {
             foreach f [list $fresh $indep] {
                 if {![file exists $f]} { error "no $f: the Liberty faults are judged against the outputs of `make liberty` (run it first)" }
             }
-            return [list tclsh [file join $copy scripts liberty gate.tcl] -cell $key \
+            return [list env PYTHON_EXE=$python tclsh [file join $copy scripts liberty gate.tcl] -cell $key \
                         -lib [file join $copy $librel] -fresh $fresh -indep $indep \
                         -netlist [file join $cb $name.rc.spice] \
                         -verilog [file join $copy cells $key $name.v] -gds [file join $cb $name.gds] \

@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 # Apply each fault of the lists `make faults` wrote to a copy of the tree and
 # run its gate (make faults-run):
-#   tclsh scripts/faults/run.tcl -root ROOT -build BUILD -cells {c ...} -faults DIR -lib LIBERTY -kitlib KITLIB
-# (KITLIB: the kit's Liberty file of the same corner, read by the Liberty gate)
+#   tclsh scripts/faults/run.tcl -root ROOT -build BUILD -cells {c ...} -faults DIR -lib LIBERTY -kitlib KITLIB -python PYTHON
+# (KITLIB: the kit's Liberty file of the same corner, read by the Liberty
+# gate; PYTHON: the python with the klayout module, given to the LEF and
+# Liberty gates as PYTHON_EXE; each option is required)
 # For each cell: first the gates on an unchanged copy (each must pass: a fault
 # counts as caught only against a clean start), then one copy a fault.
 # Prints one line a (cell, fault): "fault <cell> <fault>: caught by <gate>
@@ -11,12 +13,12 @@
 # Copies go to BUILD/faults-run/ (each removed after its run).
 source [file join [file dirname [info script]] faults.tcl]
 
-array set opt {-root "" -build "" -cells "" -faults "" -lib "" -kitlib ""}
+array set opt {-root "" -build "" -cells "" -faults "" -lib "" -kitlib "" -python ""}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { puts stderr "run.tcl: unknown option $k"; exit 2 }
     set opt($k) $v
 }
-foreach k {-root -build -cells -faults -lib -kitlib} {
+foreach k {-root -build -cells -faults -lib -kitlib -python} {
     if {$opt($k) eq ""} { puts stderr "run.tcl: $k is required"; exit 2 }
 }
 set root [file normalize $opt(-root)]
@@ -52,7 +54,7 @@ foreach key $opt(-cells) {
     set dir [copy_tree $key-clean]
     set clean 1
     foreach how [lsort -unique [lmap f $fl {dict get $f how}]] {
-        if {[catch {faults::command $how $dir $root $build $key $librel $opt(-kitlib)} cmd]} {
+        if {[catch {faults::command $how $dir $root $build $key $librel $opt(-kitlib) $opt(-python)} cmd]} {
             puts "fault $key clean: $how cannot run: $cmd"; set clean 0; continue
         }
         lassign [run $cmd] code out
@@ -66,7 +68,7 @@ foreach key $opt(-cells) {
         set dir [copy_tree $key-[dict get $f name]]
         lassign [run [list patch -d $dir -p1 --no-backup-if-mismatch -i [dict get $f patch]]] code out
         if {$code} { puts "fault $key [dict get $f name]: the patch does not apply: $out"; incr bad; continue }
-        if {[catch {faults::command [dict get $f how] $dir $root $build $key $librel $opt(-kitlib)} cmd]} {
+        if {[catch {faults::command [dict get $f how] $dir $root $build $key $librel $opt(-kitlib) $opt(-python)} cmd]} {
             puts "fault $key [dict get $f name]: cannot run: $cmd"; incr bad; continue
         }
         lassign [run $cmd] code out

@@ -7,10 +7,14 @@
 #   lef::parse TEXT            dict of MACROs (see lef::parse)
 #   lef::macro_checks M DEF SITEW   list of {term ok detail} on one macro
 #   lef::site_size TEXT NAME   {width height} of "SITE NAME ... SIZE w BY h"
+#   lef::top_statements TEXT   the statements outside the MACROs
+#   lef::file_check TEXT TECHTEXT   {ok detail}: the statements outside the
+#                              MACROs against the kit's tech LEF
 #   lef::netlist_areas TEXT CELL    gate and diffusion area of each net of a
 #                              devices-only SPICE netlist (this file's own reader)
-#   lef::antenna_check M NETAREAS DEF TOL   {ok detail}: each pin's antenna
-#                              statements against the netlist's areas
+#   lef::netlist_ports TEXT CELL    the ports of its .subckt line
+#   lef::antenna_check M NETAREAS DEF TOL PORTS   {ok detail}: each pin's
+#                              antenna statements against the netlist's areas
 #   lef::boundary_check M BOX  {ok detail}: SIZE and ORIGIN against the cell's
 #                              boundary in the GDS (scripts/lib/gdsbox.py)
 #
@@ -44,14 +48,16 @@ proc lef::compare {a b} {
     return ""
 }
 
-# Tokens of a LEF text: words, with ';' a token of its own; '#' comments dropped;
-# quoted strings kept as one token.
+# Tokens of a LEF text: words, with ';' a token of its own; quoted strings
+# kept as one token; a comment, from a '#' that begins a token (outside
+# quotes) to the end of its line, dropped.
 proc lef::tokens {text} {
     set toks {}
     foreach l [split [string map {\r ""} $text] \n] {
-        set i [string first # $l]
-        if {$i >= 0 && [string first \" $l] < 0} { set l [string range $l 0 [expr {$i-1}]] }
-        foreach w [regexp -all -inline {"[^"]*"|[^\s;]+|;} $l] { lappend toks $w }
+        foreach w [regexp -all -inline {"[^"]*"|#.*$|[^\s;]+|;} $l] {
+            if {[string index $w 0] eq "#"} break
+            lappend toks $w
+        }
     }
     return $toks
 }
@@ -130,6 +136,13 @@ proc lef::parse {text} {
                         continue
                     }
                     lassign [{*}$stmt $t $i] s i
+                    # a statement given twice is kept as not read (the term
+                    # "every statement judged" fails on it)
+                    set k [string tolower [lindex $s 0]]
+                    if {$k in {direction use shape} && [dict get $p $k] ne ""} {
+                        dict lappend p other [concat $s {(given twice)}]
+                        continue
+                    }
                     switch -- [lindex $s 0] {
                         DIRECTION { dict set p direction [lindex $s 1] }
                         USE       { dict set p use [lindex $s 1] }
@@ -160,6 +173,11 @@ proc lef::parse {text} {
                 continue
             }
             lassign [{*}$stmt $t $i] s i
+            set k [string tolower [lindex $s 0]]
+            if {$k in {class foreign origin size symmetry site} && [dict get $m $k] ne ""} {
+                dict lappend m other [concat $s {(given twice)}]
+                continue
+            }
             switch -- [lindex $s 0] {
                 CLASS    { dict set m class [lrange $s 1 end] }
                 FOREIGN  { dict set m foreign [lindex $s 1] }
@@ -198,6 +216,76 @@ proc lef::site_size {text name} {
     }
     error "no SITE $name"
 }
+
+# The statements of a LEF text outside its MACRO blocks, in order: each a
+# list of words (up to its ';'), "END LIBRARY" as {END LIBRARY}, the END of
+# any other block as {END name}. Errors on a MACRO that does not end.
+proc lef::top_statements {text} {
+    set t [tokens $text]
+    set n [llength $t]
+    set out {}
+    set i 0
+    while {$i < $n} {
+        set w [lindex $t $i]
+        if {$w eq "MACRO"} {
+            set name [lindex $t [expr {$i+1}]]
+            set j [expr {$i+2}]
+            while {$j < $n-1 && !([lindex $t $j] eq "END" && [lindex $t [expr {$j+1}]] eq $name)} { incr j }
+            if {$j >= $n-1} { error "MACRO $name does not end" }
+            lappend out [list MACRO $name]
+            set i [expr {$j+2}]
+            continue
+        }
+        if {$w eq "END"} {
+            lappend out [list END [lindex $t [expr {$i+1}]]]
+            incr i 2
+            continue
+        }
+        set s {}
+        while {$i < $n && [lindex $t $i] ne ";"} { lappend s [lindex $t $i]; incr i }
+        if {$i >= $n} { error "statement '[string range [join $s] 0 60]' has no ';'" }
+        incr i
+        lappend out $s
+    }
+    return $out
+}
+
+# The statements outside the MACROs of a cell's LEF TEXT against the kit's
+# tech LEF TECHTEXT: VERSION, BUSBITCHARS and DIVIDERCHAR each once, with the
+# tech LEF's values (its own first statement of each name); one MACRO; END
+# LIBRARY once, last. Any other statement there fails, and so does a missing
+# or repeated one. Returns {ok detail}.
+proc lef::file_check {text techtext} {
+    set bad {}
+    if {[catch {top_statements $text} st]} { return [list 0 "not read: $st"] }
+    if {[catch {top_statements $techtext} tst]} { return [list 0 "the tech LEF not read: $tst"] }
+    set good {}
+    foreach k {VERSION BUSBITCHARS DIVIDERCHAR} {
+        set kit [lsearch -inline -index 0 $tst $k]
+        if {[llength $kit] != 2} { lappend bad "the tech LEF has no $k statement of one value"; continue }
+        set got [lsearch -all -inline -index 0 $st $k]
+        if {[llength $got] != 1} { lappend bad "[llength $got] $k statements, want 1"; continue }
+        set got [lindex $got 0]
+        if {$got ne $kit} { lappend bad "'[join $got]', the tech LEF '[join $kit]'" } else { lappend good [join $got] }
+    }
+    set nm [llength [lsearch -all -index 0 $st MACRO]]
+    if {$nm != 1} { lappend bad "$nm MACROs, want 1" }
+    set ends [lsearch -all -exact $st {END LIBRARY}]
+    if {[llength $ends] != 1 || [lindex $ends 0] != [llength $st]-1} {
+        lappend bad "END LIBRARY [expr {[llength $ends] ? "[llength $ends] times, at statement [join [lmap e $ends {expr {$e+1}}] {, }] of [llength $st]" : "missing"}], want once, last"
+    }
+    foreach x $st {
+        if {[lindex $x 0] in {VERSION BUSBITCHARS DIVIDERCHAR MACRO} || $x eq {END LIBRARY}} continue
+        lappend bad "not judged by any term: '[join $x]'"
+    }
+    if {[llength $bad]} { return [list 0 [join $bad "; "]] }
+    return [list 1 "[join $good {, }] as the kit's tech LEF; one MACRO; END LIBRARY"]
+}
+
+# The DIRECTION of a supply pin: INOUT, as the kit's cell LEF
+# (sky130_fd_sc_hd.lef) gives every VPWR, VGND, VPB and VNB pin and Magic's
+# `lef write` writes them (tests/t_lef.tcl reads the kit's LEF for it).
+proc lef::supply_direction {} { return INOUT }
 
 # What USE a supply kind of the cell definition needs in the LEF.
 proc lef::supply_use {kind} {
@@ -263,6 +351,14 @@ proc lef::macro_checks {m def sitew} {
         if {$got ne $want} { lappend bad "$s USE '$got', want $want" }
     }
     lappend r [list "supplies USE POWER/GROUND" [expr {![llength $bad]}] [expr {[llength $bad] ? [join $bad "; "] : [dict get $def supplies]}]]
+    # supplies: DIRECTION INOUT
+    set bad {}
+    foreach {s kind} [dict get $def supplies] {
+        if {![dict exists $m pins $s]} { lappend bad "$s missing"; continue }
+        set got [dict get $m pins $s direction]
+        if {$got ne [supply_direction]} { lappend bad "$s DIRECTION '$got', want [supply_direction]" }
+    }
+    lappend r [list "supply pin directions" [expr {![llength $bad]}] [expr {[llength $bad] ? [join $bad "; "] : "supplies DIRECTION [supply_direction]"}]]
     # directions of signal pins
     set bad {}
     foreach p [dict get $def inputs] {
@@ -342,24 +438,49 @@ proc lef::netlist_areas {text cname} {
     return $areas
 }
 
+# The ports of the .subckt CNAME line of a netlist ('+' lines continue it).
+# Errors when there is none.
+proc lef::netlist_ports {text cname} {
+    regsub -all {\n\+} [string map {\r ""} $text] { } text
+    foreach line [split $text \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $cname} {
+            return [lmap x [lrange $w 2 end] {expr {[string first = $x] < 0 ? $x : [continue]}}]
+        }
+    }
+    error "the netlist has no .subckt $cname"
+}
+
 # The antenna statements of a macro against the areas of a devices-only
-# netlist (lef::netlist_areas). For each signal pin (the definition's inputs
-# and outputs): ANTENNAGATEAREA once, within TOL um2 of the gate area of its
-# net, when that area is not 0, and none when it is 0; ANTENNADIFFAREA the
-# same with the diffusion area. Supply pins carry none (Magic writes none for
-# them, and the flow judges no antenna rule on supply nets). A statement with
-# more than one number (a LAYER) is not read, and fails. Returns {ok detail}.
-proc lef::antenna_check {m netareas def tol} {
+# netlist (lef::netlist_areas) and the ports of its .subckt line PORTS. Each
+# signal pin of the definition (its inputs and outputs) must be a port and a
+# net of the netlist (a pin whose net is missing or renamed is not read as
+# area 0), each input must have gate area there and each output diffusion
+# area (every input of a cell drives a gate, every output a drain). For each
+# signal pin of the macro: ANTENNAGATEAREA once, within TOL um2 of the gate
+# area of its net, when that area is not 0, and none when it is 0;
+# ANTENNADIFFAREA the same with the diffusion area. Supply pins carry none
+# (Magic writes none for them, and the flow judges no antenna rule on supply
+# nets). A statement with more than one number (a LAYER) is not read, and
+# fails. Returns {ok detail}.
+proc lef::antenna_check {m netareas def tol ports} {
     set bad {}; set good {}
     set signals [concat [dict get $def inputs] [dict get $def outputs]]
+    foreach p $signals {
+        if {$p ni $ports} { lappend bad "$p is no port of the netlist's .subckt (ports {$ports})" }
+        if {![dict exists $netareas $p]} { lappend bad "no device of the netlist is on a net $p"; continue }
+        if {$p in [dict get $def inputs] && !([dict get $netareas $p gate] > 0)} { lappend bad "input $p: no gate area on its net in the netlist" }
+        if {$p in [dict get $def outputs] && !([dict get $netareas $p diff] > 0)} { lappend bad "output $p: no diffusion area on its net in the netlist" }
+    }
     dict for {p pd} [dict get $m pins] {
         set st [dict get $pd antenna]
         if {$p ni $signals} {
             if {[llength $st]} { lappend bad "$p (not a signal pin) carries [join [lmap x $st {join $x}] {, }]" }
             continue
         }
+        if {![dict exists $netareas $p]} continue
         foreach {kind key} {ANTENNAGATEAREA gate ANTENNADIFFAREA diff} {
-            set want [expr {[dict exists $netareas $p] ? [dict get $netareas $p $key] : 0.0}]
+            set want [dict get $netareas $p $key]
             set got [lmap x $st {expr {[lindex $x 0] eq $kind ? [lindex $x 1] : [continue]}}]
             if {$want == 0} {
                 if {[llength $got]} { lappend bad "$p $kind [join $got {, }], but no $key area on net $p in the netlist" }

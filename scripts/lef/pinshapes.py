@@ -20,6 +20,11 @@ The GDS has no pwell drawing (Magic writes only its labels, 64/59 and 122/16),
 so for a rectangle on pwell: it overlaps no nwell, overlaps the cell's box
 (from the boundary layer 235/4 or 236/0, else the bounding box), and the cell
 has a text of the pin's name on 64/59 or 122/16.
+Then each well label of the cell (a text on 64/59 or 122/16 for pwell, on
+64/5 or 64/16 for nwell) must lie in a rectangle of the pin of its name on
+that well: a port the LEF leaves out (a second pwell port of a double-height
+cell) fails here. One line "FAIL label NAME WELL X Y: ..." a label that is
+not, and "pinshapes: K well labels, L not in a rectangle of their pin".
 """
 import sys
 
@@ -165,7 +170,32 @@ def main(argv):
             nfail += 1
         print("%s %s: %s" % ("PASS" if ok else "FAIL", tag, detail))
     print("pinshapes: %d rectangles, %d failed" % (len(rects), nfail))
-    return 1 if nfail else 0
+
+    # every well label in a rectangle of its pin on that well
+    nlab = 0
+    nlfail = 0
+    for well, kinds in (("pwell", ((64, 59), (122, 16))), ("nwell", ((64, 5), (64, 16)))):
+        for l, d in kinds:
+            li = lay(l, d)
+            if li is None:
+                continue
+            it = cell.begin_shapes_rec(li)
+            while not it.at_end():
+                sh = it.shape()
+                if sh.is_text():
+                    nlab += 1
+                    name = sh.text_string
+                    p = it.trans() * sh.text_pos
+                    inside = [(x1, y1, x2, y2) for pin, layer, (x1, y1, x2, y2) in rects
+                              if pin == name and layer == well and
+                              db.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu)).contains(p)]
+                    if not inside:
+                        nlfail += 1
+                        print("FAIL label %s %s %.3f %.3f: in no %s rectangle of pin %s in the LEF"
+                              % (name, well, p.x * dbu, p.y * dbu, well, name))
+                it.next()
+    print("pinshapes: %d well labels, %d not in a rectangle of their pin" % (nlab, nlfail))
+    return 1 if (nfail or nlfail) else 0
 
 
 if __name__ == "__main__":

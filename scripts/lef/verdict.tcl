@@ -3,25 +3,35 @@
 #   tclsh scripts/lef/verdict.tcl DEF COMMITTED REGEN GDS TECHLEF OUTDIR NETLIST
 # DEF: cells/<cell>/cell.tcl; COMMITTED: the committed LEF; REGEN: the LEF
 # regenerated from the layout; GDS: the cell's GDS (built from the same .mag);
-# TECHLEF: the kit's tech LEF (width of its unithd site); OUTDIR: work folder;
+# TECHLEF: the kit's tech LEF (width of its unithd site, VERSION, BUSBITCHARS,
+# DIVIDERCHAR); OUTDIR: work folder;
 # NETLIST: the cell's devices-only extracted netlist (<name>.lvs.spice).
 # The python with the klayout module is $PYTHON_EXE.
 # Terms: the two LEFs equal after whitespace normalisation (the only
 # normalisation). Then, for each of the two LEFs, every figure against a
 # source the LEF writer did not make:
+#   the kit's tech LEF: VERSION, BUSBITCHARS, DIVIDERCHAR (each once, its
+#     values), one MACRO, END LIBRARY once and last (lef::file_check);
 #   the cell definition (cell.tcl): SITE, CLASS CORE, SYMMETRY X Y, FOREIGN,
 #     height, width a multiple of the kit's site (its tech LEF), pins = ports
-#     and their order, supplies' USE, signal pins' DIRECTION and USE SIGNAL;
+#     and their order, supplies' USE and DIRECTION (INOUT, as the kit's cell
+#     LEF), signal pins' DIRECTION and USE SIGNAL;
 #   the GDS, read with KLayout: SIZE and ORIGIN against the cell's boundary
 #     (prBoundary 235/4, scripts/lib/gdsbox.py); each pin rectangle on a shape
-#     of its own net (scripts/lef/pinshapes.py); on each routing layer the
-#     pins' and OBS rectangles together the layer's drawn shapes, no more and
-#     no less (scripts/lef/lefcover.py);
-#   the devices-only netlist, read by lef::netlist_areas: each signal pin's
+#     of its own net, and each pwell and nwell label in a rectangle of its
+#     pin on that well (scripts/lef/pinshapes.py); on each routing layer and
+#     on nwell the pins' and OBS rectangles together the layer's drawn shapes,
+#     no more and no less (scripts/lef/lefcover.py, the term "routing layers
+#     = GDS");
+#   the devices-only netlist, read by lef::netlist_areas: each signal pin of
+#     the definition a port and a net of its .subckt, each input with gate
+#     area, each output with diffusion area; each signal pin's
 #     ANTENNAGATEAREA and ANTENNADIFFAREA within spec(lef_antenna_abs) um2 of
 #     the gate area (W x L) and diffusion area (AD, AS) on its net, none where
 #     that area is 0, none on the supplies;
-#   and no statement that no term reads (SHAPE, PROPERTY, ... fail).
+#   and no statement that no term reads (SHAPE, PROPERTY, a statement given
+#   twice, one outside the MACRO other than those above fail). A statement
+#   the writer stops writing fails the term that wants it.
 # Prints one line a term, then "LEF verdict: PASS|FAIL"; exits 1 on any FAIL.
 source [file join [file dirname [info script]] lefcheck.tcl]
 source [file join [file dirname [info script]] .. .. spec values.tcl]
@@ -48,9 +58,11 @@ if {[catch {source $def; set cname [dict get $cell name]} err]} {
 } else {
     term definition 1 "$cname"
 }
-if {[catch {lef::site_size [slurp $techlef] unithd} sz]} {
-    term "kit site unithd" 0 $sz
+set techtext ""
+if {[catch {slurp $techlef} techtext] || [catch {lef::site_size $techtext unithd} sz]} {
+    term "kit site unithd" 0 [expr {[info exists sz] ? $sz : $techtext}]
     set sitew 0
+    set techtext ""
 } else {
     term "kit site unithd" 1 "[lindex $sz 0] x [lindex $sz 1] ($techlef)"
     set sitew [lindex $sz 0]
@@ -86,7 +98,7 @@ if {$tool eq ""} {
         set box "gdsbox.py exit $code: [string trim $out]"; set boxok 0
     }
 }
-if {[catch {lef::netlist_areas [slurp $netlist] $cname} areas]} {
+if {[catch {set ntext [slurp $netlist]; set ports [lef::netlist_ports $ntext $cname]; lef::netlist_areas $ntext $cname} areas]} {
     set areasok 0
 } else {
     set areasok 1
@@ -102,6 +114,12 @@ foreach what {committed regenerated} {
         continue
     }
     term "$what: MACRO $cname" [expr {[dict size $macros] == 1}] "macros {[dict keys $macros]}"
+    if {$techtext eq ""} {
+        term "$what: statements outside the MACRO" 0 "the kit's tech LEF did not read"
+    } else {
+        lassign [lef::file_check [dict get $texts $what] $techtext] ok detail
+        term "$what: statements outside the MACRO" $ok $detail
+    }
     set m [dict get $macros $cname]
     foreach r [lef::macro_checks $m $cell $sitew] {
         lassign $r name ok detail
@@ -114,7 +132,7 @@ foreach what {committed regenerated} {
         term "$what: SIZE, ORIGIN = GDS boundary" 0 "cannot read the boundary: $box"
     }
     if {$areasok} {
-        lassign [lef::antenna_check $m $areas $cell $spec(lef_antenna_abs)] ok detail
+        lassign [lef::antenna_check $m $areas $cell $spec(lef_antenna_abs) $ports] ok detail
         term "$what: antenna areas = netlist" $ok $detail
     } else {
         term "$what: antenna areas = netlist" 0 "cannot read the netlist $netlist: $areas"

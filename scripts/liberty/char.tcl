@@ -22,15 +22,18 @@
 #             Each input is an ideal linear ramp whose 20-80 % time is the slew.
 #             Measures a grid point: delay 50 %-50 %, Z's 20-80 % transition,
 #             the charge from VPWR+VPB over each event's window, and Z's level
-#             before and after each event (a wrong level is an error).
+#             before and after each event (a wrong level is an error). The
+#             thresholds are lc::thresholds (common.tcl), recorded in the raw
+#             file; the writer's attributes and words are made from that record.
 #   incap     each input alone rises then falls (others 0), slew the middle of
 #             the grid; the charge through the input's source over each edge
 #             divided by VDD is its rise and fall capacitance. Z does what the
 #             function says for that input alone (stays 0 in TH22 and TH23,
 #             follows the input in TH12); its level is checked.
 #   leak      every input vector with each state of Z the function holds for
-#             it, DC operating point with gmin 1e-21 and abstol 1e-15 (see
-#             lc::header), Z set by .nodeset; the currents of the VPWR and VPB
+#             it, DC operating point with gmin 1e-21 and abstol 1e-15
+#             (lc::leak_gmin, lc::leak_abstol, see lc::header; recorded in the
+#             raw file), Z set by .nodeset; the currents of the VPWR and VPB
 #             sources (each instance has its own VPWR, VPB, VGND and VNB source).
 source [file join [file dirname [info script]] common.tcl]
 
@@ -71,9 +74,20 @@ namespace eval ch {
     variable st
     # settling of the probe run (ns): long enough for any cell of the library
     variable probe_settle 5.0
+    # the rule of S (ns): factor x the greatest delay of the probe run at the
+    # smallest load, at least min, rounded up to step; and of K (ns a pF):
+    # base, or where factor x the greatest delay at the largest load needs
+    # more, that rounded up to step (see the timeline above). Recorded in the
+    # raw file; the writer's words on the window are made from that record.
+    variable settle_rule {factor 2.0 min 0.5 step 0.1}
+    variable kload_rule {base 25 factor 3.0 step 5}
 }
 
-proc ch::ramp {slew} { return [expr {$slew/0.6}] }   ;# 20-80 % time -> 0-100 % time
+# slew_lower-slew_upper time (the grid's input transition) -> 0-100 % time
+proc ch::ramp {slew} {
+    set t $lc::thresholds
+    return [expr {$slew/(([dict get $t slew_upper] - [dict get $t slew_lower])/100.0)}]
+}
 proc ch::n {x} { return [format %.6g $x] }
 proc ch::timeline {slew load use_fall lag settle {kload 25.0}} {
     variable T
@@ -108,10 +122,12 @@ proc ch::side_pwl {steps vdd} {
 }
 
 # The jobs of one cell; keeps what ch::finish needs in ch::st(OUT).
-proc ch::prepare {cellkey netlist corner out {settle 0.5} {probe_delay ""} {orig ""} {kload 25}} {
+proc ch::prepare {cellkey netlist corner out {settle 0.5} {probe_delay ""} {orig ""} {kload 25} {probe_at {}}} {
     global spec
     variable T
     variable st
+    variable settle_rule
+    variable kload_rule
     set cell [lc::celldef $cellkey]
     set cname [dict get $cell name]
     if {![file exists $netlist]} { error "netlist $netlist does not exist" }
@@ -130,9 +146,9 @@ proc ch::prepare {cellkey netlist corner out {settle 0.5} {probe_delay ""} {orig
     set inputs [dict get $cell inputs]
     set outpin [lindex [dict get $cell outputs] 0]
     set fn [dict get $cell function]
-    set v50 [n [expr {0.5*$vdd}]]
-    set v20 [n [expr {0.2*$vdd}]]
-    set v80 [n [expr {0.8*$vdd}]]
+    set v50 [n [expr {[lc::frac delay]*$vdd}]]
+    set v20 [n [expr {[lc::frac slew_lower]*$vdd}]]
+    set v80 [n [expr {[lc::frac slew_upper]*$vdd}]]
 
     set jobs {}
     set wanted [dict create]
@@ -143,6 +159,13 @@ proc ch::prepare {cellkey netlist corner out {settle 0.5} {probe_delay ""} {orig
         bench [array get T] settle $settle probe_delay $probe_delay kload $kload \
         window "the input's ramp, then $settle ns plus $kload ns a pF of load" \
         arcs $decks]
+    # the settings the writer's words are made from (scripts/liberty/write_lib.tcl)
+    dict set meta thresholds $lc::thresholds
+    dict set meta leak_options [list gmin $lc::leak_gmin abstol $lc::leak_abstol]
+    dict set meta settle_rule $settle_rule
+    dict set meta kload_rule $kload_rule
+    dict set meta probe_at $probe_at
+    dict set meta models [lc::pdkpath [spice::modelfile]]
 
     # -- arc decks
     foreach dk $decks {
@@ -284,7 +307,7 @@ proc ch::probe {cellkey netlist corner out} {
     set orig $netlist
     set netlist [lc::snapshot $netlist [file join $out netlist]]
     set slew [lindex $spec(lib_slews) 0]; set load [lindex $spec(lib_loads) 0]
-    set v50 [n [expr {0.5*$vdd}]]
+    set v50 [n [expr {[lc::frac delay]*$vdd}]]
     set d [deckhead "probe: every arc bench at slew $slew ns, load $load pF, settling $probe_settle ns" $netlist $corner]
     append d "VDD vp 0 $vdd\n"
     set tl [timeline $slew $load 1 1 $probe_settle]
@@ -323,12 +346,13 @@ proc ch::probe {cellkey netlist corner out} {
     }
     }
     append d ".tran 1p [n [dict get $tl end]]n 0 [n [dict get $tl tmax]]n\n.end\n"
-    set st(probe,$out) [list $cellkey [list $orig $netlist] $corner $out $want $wantbig $lbig]
+    set st(probe,$out) [list $cellkey [list $orig $netlist] $corner $out $want $wantbig $lbig \
+        [list slew $slew load $load load_big $lbig]]
     return [list probe [file join $out spice] $d [list ch::after_probe $out]]
 }
 proc ch::after_probe {out key result} {
     variable st
-    lassign $st(probe,$out) cellkey netlist corner out want wantbig lbig
+    lassign $st(probe,$out) cellkey netlist corner out want wantbig lbig probe_at
     lassign $result status text
     if {$status ne "ok"} { set st(perr,$out) "probe: $text"; return {} }
     if {[catch {lc::measures $text [concat $want $wantbig]} m]} { set st(perr,$out) "probe: $m"; return {} }
@@ -336,13 +360,20 @@ proc ch::after_probe {out key result} {
     foreach w $want { set d0 [expr {max($d0, [dict get $m $w]*1e9)}] }
     set dbig 0.0
     foreach w $wantbig { set dbig [expr {max($dbig, [dict get $m $w]*1e9)}] }
-    set settle [expr {max(0.5, ceil(2.0*$d0*10.0 - 1e-9)/10.0)}]
-    # time per pF of load in the window: 25 ns, or more where the cell's
-    # greatest delay at the largest load needs it (the window there must be
-    # at least three times that delay), rounded up to 5 ns
-    set kload [expr {max(25, int(ceil((3.0*$dbig - $settle)/$lbig/5.0 - 1e-9))*5)}]
+    variable settle_rule
+    variable kload_rule
+    dict with settle_rule {
+        set settle [expr {max($min, ceil($factor*$d0*(1.0/$step) - 1e-9)/(1.0/$step))}]
+    }
+    # time per pF of load in the window: base (25 ns), or more where the
+    # cell's greatest delay at the largest load needs it (the window there
+    # must be at least factor, three, times that delay), rounded up to step
+    # (5 ns)
+    dict with kload_rule {
+        set kload [expr {max($base, int(ceil(($factor*$dbig - $settle)/$lbig/$step - 1e-9))*$step)}]
+    }
     lassign $netlist orig copy
-    return [ch::prepare $cellkey $copy $corner $out [format %.1f $settle] [format %.4f $d0] $orig $kload]
+    return [ch::prepare $cellkey $copy $corner $out [format %.1f $settle] [format %.4f $d0] $orig $kload $probe_at]
 }
 
 # Read the logs of one cell's decks (results of lc::run_pool) and write

@@ -331,10 +331,12 @@ proc lg::regen_compare {got ref cname tol} {
 #   max_capacitance, max_transition, table and template grids, template
 #                     variables      spec/values.tcl (the characterisation grid)
 #   library units, thresholds, defaults, operating conditions, voltage_map
-#                     the kit's Liberty file of the same corner, and the corner
-#                     of spec/values.tcl
+#                     a fixed set, each once (lg::lib_simple, lg::lib_complex,
+#                     lg::lib_oc_attrs), against the kit's Liberty file of the
+#                     same corner, and the corner of spec/values.tcl
 # An attribute or group these procs do not know is a problem: a figure the
-# writer starts to write is not passed unread. The numbers of the timing,
+# writer starts to write is not passed unread. One they want that is missing
+# or given twice is a problem too: a figure the writer stops writing fails. The numbers of the timing,
 # power, capacitance and leakage entries are the separate bench's (indep).
 
 # The boundary {x1 y1 x2 y2} (um) of cell CNAME in GDS, by scripts/lib/gdsbox.py
@@ -482,10 +484,41 @@ proc lg::same_list {a b} {
 # A quoted list of numbers ("0.01, 0.05") as a list
 proc lg::nums {arg} { return [lmap x [split [join $arg ,] ,] {string trim $x}] }
 
+# The library-level entries a file of this library must hold, each exactly
+# once (a fixed set, not read from the writer: an entry the writer stops
+# writing is missing here). Each simple and complex one is also in the kit's
+# Liberty file of the corner and must have its value there:
+#   simple   the units, delay_model, revision, the default_* entries, the
+#            threshold percentages, slew_derate_from_library, nom_process,
+#            nom_temperature, nom_voltage
+#   complex  technology, capacitive_load_unit; voltage_map once for each
+#            supply of the cell definition (lg::library_problems)
+#   groups   operating_conditions (<the corner's kit name>) holding exactly
+#            voltage, process, temperature, tree_type; one lu_table_template
+#            and one power_lut_template (their contents: spec/values.tcl)
+proc lg::lib_simple {} {
+    return {
+        delay_model time_unit voltage_unit current_unit leakage_power_unit
+        pulling_resistance_unit revision
+        default_cell_leakage_power default_fanout_load default_inout_pin_cap
+        default_input_pin_cap default_output_pin_cap default_leakage_power_density
+        default_max_transition default_operating_conditions
+        nom_process nom_temperature nom_voltage
+        input_threshold_pct_fall input_threshold_pct_rise
+        output_threshold_pct_fall output_threshold_pct_rise
+        slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise
+        slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise
+        slew_derate_from_library
+    }
+}
+proc lg::lib_complex {} { return {technology capacitive_load_unit} }
+proc lg::lib_oc_attrs {} { return {voltage process temperature tree_type} }
+
 # Problems of the library-level entries of TREE (everything but the cell
-# groups) against the kit's header KIT (lg::kit_header), the corner CORNER
-# {name process temp vdd rc kitlib} of spec(corners) and the supplies SUP
-# (lg::supplies). Returns a list of problems.
+# groups) against the fixed set above, the kit's header KIT (lg::kit_header),
+# the corner CORNER {name process temp vdd rc kitlib} of spec(corners) and
+# the supplies SUP (lg::supplies). Every missing, repeated or unknown entry
+# is a problem. Returns a list of problems.
 proc lg::library_problems {tree kit corner sup} {
     global spec
     lassign $corner - - temp vdd - kitlib
@@ -501,13 +534,19 @@ proc lg::library_problems {tree kit corner sup} {
             group   { dict set kgroups "$name [join $args]" $nd }
         }
     }
+    # how often each entry of the fixed set is there
+    set count [dict create]
+    foreach n [concat [lg::lib_simple] [lg::lib_complex]] { dict set count $n 0 }
+    foreach n [dict values $sup] { dict set count "voltage_map $n" 0 }
+    foreach n {operating_conditions lu_table_template power_lut_template} { dict set count $n 0 }
     set vmap [dict create]
-    set templates {}
     foreach nd [lindex $lib 3] {
         lassign $nd kind name args body
         switch -- $kind {
             simple {
-                if {![dict exists $ksimple $name]} { lappend p "$name : $body is not in the kit's file, and no other source judges it"; continue }
+                if {$name ni [lg::lib_simple]} { lappend p "$name : $body is no entry of the library's fixed set, and no other source judges it"; continue }
+                dict incr count $name
+                if {![dict exists $ksimple $name]} { lappend p "$name : $body is not in the kit's file"; continue }
                 if {![lg::same $body [dict get $ksimple $name]]} { lappend p "$name : $body, the kit's file [dict get $ksimple $name]" }
                 switch -- $name {
                     nom_voltage { if {![lg::same $body $vdd]} { lappend p "nom_voltage $body, the corner's $vdd V" } }
@@ -519,16 +558,19 @@ proc lg::library_problems {tree kit corner sup} {
             complex {
                 if {$name eq "voltage_map"} {
                     lassign $args sn v
+                    if {![dict exists $count "voltage_map $sn"]} { lappend p "voltage_map $sn: no supply of the cell definition"; continue }
+                    dict incr count "voltage_map $sn"
                     dict set vmap $sn $v
                     set want ""
                     dict for {k n} $sup { if {$n eq $sn} { set want [expr {$k in {power nwell} ? $vdd : 0.0}] } }
-                    if {$want eq ""} { lappend p "voltage_map $sn: no supply of the cell definition"; continue }
                     if {![lg::same $v $want]} { lappend p "voltage_map $sn $v, want $want" }
                     set kv [lmap a [expr {[dict exists $kcomplex voltage_map] ? [dict get $kcomplex voltage_map] : {}}] {expr {[lindex $a 0] eq $sn ? [lindex $a 1] : [continue]}}]
                     if {[llength $kv] != 1 || ![lg::same $v [lindex $kv 0]]} { lappend p "voltage_map $sn $v, the kit's file {$kv}" }
                     continue
                 }
-                if {![dict exists $kcomplex $name]} { lappend p "$name ([join $args {, }]) is not in the kit's file, and no other source judges it"; continue }
+                if {$name ni [lg::lib_complex]} { lappend p "$name ([join $args {, }]) is no entry of the library's fixed set, and no other source judges it"; continue }
+                dict incr count $name
+                if {![dict exists $kcomplex $name]} { lappend p "$name ([join $args {, }]) is not in the kit's file"; continue }
                 set hit 0
                 foreach ka [dict get $kcomplex $name] { if {[lg::same_list $args $ka]} { set hit 1 } }
                 if {!$hit} { lappend p "$name ([join $args {, }]), the kit's file [join [dict get $kcomplex $name] { / }]" }
@@ -537,19 +579,28 @@ proc lg::library_problems {tree kit corner sup} {
                 switch -- $name {
                     cell continue
                     operating_conditions {
+                        dict incr count $name
                         if {$args ne [list $kitlib]} { lappend p "operating_conditions ($args), want $kitlib"; continue }
                         if {![dict exists $kgroups "operating_conditions $kitlib"]} { lappend p "the kit's file has no operating_conditions ($kitlib)"; continue }
                         set kg [dict get $kgroups "operating_conditions $kitlib"]
+                        set seen {}
                         foreach a [lindex $nd 3] {
                             lassign $a ak an - av
                             if {$ak ne "simple"} { lappend p "operating_conditions: $an not read"; continue }
+                            lappend seen $an
+                            if {$an ni [lg::lib_oc_attrs]} { lappend p "operating_conditions: $an is no entry of its fixed set"; continue }
                             if {[catch {lp::attr $kg $an} kv]} { lappend p "operating_conditions: $an is not in the kit's group"; continue }
                             if {![lg::same $av $kv]} { lappend p "operating_conditions $an $av, the kit's file $kv" }
                             if {$an eq "voltage" && ![lg::same $av $vdd]} { lappend p "operating_conditions voltage $av, the corner's $vdd" }
                             if {$an eq "temperature" && ![lg::same $av $temp]} { lappend p "operating_conditions temperature $av, the corner's $temp" }
                         }
+                        foreach an [lg::lib_oc_attrs] {
+                            set k [llength [lsearch -all -exact $seen $an]]
+                            if {$k != 1} { lappend p "operating_conditions ($kitlib) holds $an $k times, want once" }
+                        }
                     }
                     lu_table_template - power_lut_template {
+                        dict incr count $name
                         set want [expr {$name eq "lu_table_template" ? {input_net_transition total_output_net_capacitance} : {input_transition_time total_output_net_capacitance}}]
                         set seen {}
                         foreach a [lindex $nd 3] {
@@ -564,15 +615,18 @@ proc lg::library_problems {tree kit corner sup} {
                             }
                         }
                         if {[lsort $seen] ne {index_1 index_2 variable_1 variable_2}} { lappend p "$name $args holds {$seen}, want variable_1 variable_2 index_1 index_2 once each" }
-                        lappend templates "$name [join $args]"
                     }
                     default { lappend p "group $name ($args) not judged" }
                 }
             }
         }
     }
-    foreach k {power ground nwell pwell} {
-        if {![dict exists $vmap [dict get $sup $k]]} { lappend p "no voltage_map of [dict get $sup $k]" }
+    dict for {n k} $count {
+        if {$k == 0} {
+            lappend p "no $n[expr {$n eq "operating_conditions" ? " ($kitlib)" : ""}] among the library's entries"
+        } elseif {$k > 1} {
+            lappend p "$n $k times among the library's entries, want once"
+        }
     }
     return $p
 }

@@ -1,11 +1,25 @@
 # Shared procs of the Liberty area (characterisation, writer, gate).
 #   source scripts/liberty/common.tcl
 # Reads spec/values.tcl (array spec) and scripts/lib/spice.tcl; keeps no numbers
-# of its own except the timeline of the benches (documented where it is set).
+# of its own except the timeline of the benches, the thresholds and the
+# leakage decks' options (each documented where it is set).
 namespace eval lc {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     # ngspice runs at once (one thread each): LIB_JOBS, else 3
     variable maxpar [expr {[info exists ::env(LIB_JOBS)] && [string is integer -strict $::env(LIB_JOBS)] && $::env(LIB_JOBS) > 0 ? $::env(LIB_JOBS) : 3}]
+    # The thresholds of the characterisation (% of VDD): a delay from
+    # `delay` at the input to `delay` at the output, a transition from
+    # `slew_lower` to `slew_upper` (those of the kit's sky130_fd_sc_hd Liberty
+    # files, which the gate's attrs check compares the written attributes
+    # with); an input ramp's slew_lower-slew_upper time is the grid's input
+    # transition. char.tcl measures with them and records them in its raw
+    # file; write_lib.tcl writes the *_threshold_pct_* attributes and the
+    # header's words from that record.
+    variable thresholds {delay 50 slew_lower 20 slew_upper 80}
+    # The options of the leakage decks (mode leak of lc::header), recorded in
+    # the raw file the same way.
+    variable leak_gmin 1e-21
+    variable leak_abstol 1e-15
 }
 source [file join $lc::root scripts lib spice.tcl]
 source [file join $lc::root spec values.tcl]
@@ -41,6 +55,17 @@ proc lc::relpath {path} {
     return [file tail $p]
 }
 
+# A path of the process kit as named from $PDK_ROOT (for the words of a
+# written file: no machine path); a path outside it keeps its file name only.
+proc lc::pdkpath {path} {
+    set p [file normalize $path]
+    if {[info exists ::env(PDK_ROOT)]} {
+        set r [file normalize $::env(PDK_ROOT)]
+        if {[string first "$r/" $p] == 0} { return [string range $p [string length $r]+1 end] }
+    }
+    return [file tail $p]
+}
+
 # The subcircuit line of a netlist: returns its port list, raises if absent.
 proc lc::subckt_ports {netlist name} {
     set text [lc::slurp $netlist]
@@ -58,8 +83,9 @@ proc lc::subckt_ports {netlist name} {
 
 # The deck header of a corner with this area's options.
 #   mode tran: default gmin.
-#   mode leak: gmin 1e-21 (the default gmin adds about 1.8 pA a junction; see
-#   the ngspice section of the tool-trap notes) and abstol 1e-15. With abstol
+#   mode leak: gmin lc::leak_gmin, 1e-21 (the default gmin adds about 1.8 pA
+#   a junction; see the ngspice section of the tool-trap notes) and abstol
+#   lc::leak_abstol, 1e-15. With abstol
 #   1e-22 the operating point of the extracted netlist fails its direct Newton
 #   iteration, ngspice falls back to gmin stepping, which drops the .nodeset
 #   values: every held state came out with Z=1 in a first run; a transient with
@@ -67,13 +93,23 @@ proc lc::subckt_ports {netlist name} {
 #   1e-14) the operating point converges directly and keeps each state, and the
 #   smallest supply current measured (3e-14 A) is 30 times abstol.
 proc lc::header {corner mode} {
+    variable leak_gmin
+    variable leak_abstol
     if {$mode eq "leak"} {
-        set h [spice::header $corner 1e-21]
-        append h "\n.option abstol=1e-15"
+        set h [spice::header $corner $leak_gmin]
+        append h "\n.option abstol=$leak_abstol"
     } else {
         set h [spice::header $corner]
     }
     return $h
+}
+
+# A threshold of lc::thresholds (delay, slew_lower, slew_upper) as a fraction
+# of VDD.
+proc lc::frac {name} {
+    variable thresholds
+    if {![dict exists $thresholds $name]} { error "no threshold $name" }
+    return [expr {[dict get $thresholds $name]/100.0}]
 }
 
 # Instance line for the cell: pins by the port order of the netlist's .subckt

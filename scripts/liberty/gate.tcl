@@ -17,7 +17,9 @@
 #   regen    the cell group and the library's own entries of the committed
 #            file equal the fresh regeneration's entry by entry, same
 #            structure, numbers within max(lib_regen_rel*|fresh|, abs); the
-#            committed file holds each cell once, in the order of the names
+#            committed file holds each cell once, in the order of the names;
+#            the header's words before the cells' notes (each figure in them
+#            made from the run's settings) equal the fresh file's
 #   resim    one arc (the first input's Z rise at the separate bench's first
 #            operating point) within max(lib_resim_rel*|bench|, lib_resim_abs)
 #   indep    every entry type against the separate bench (indep.tcl)
@@ -37,6 +39,7 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] libparse.tcl]
 source [file join [file dirname [info script]] checks.tcl]
+source [file join [file dirname [info script]] write_lib.tcl]
 
 array set opt {-cell th23st -lib "" -fresh "" -indep "" -netlist "" -verilog "" -gds "" -kitlib "" -out "" -sta sta
                -checks {netlist sta regen resim indep verilog area attrs}}
@@ -193,6 +196,19 @@ check sta {
 check regen {
     needtree
     set problems [lg::cell_order $libcells]
+    # the words before the cells' notes: the writer makes each figure in
+    # them from the run's settings (wl::prelude), so the committed file's
+    # must be the fresh file's
+    need $opt(-fresh) "the fresh regeneration"
+    if {[catch {wl::prelude_of $libtext} pc]} {
+        lappend problems "the committed file's header not read: $pc"
+    } elseif {[catch {wl::prelude_of [lc::slurp $opt(-fresh)]} pf]} {
+        lappend problems "the fresh file's header not read: $pf"
+    } elseif {$pc ne $pf} {
+        set lc [split $pc \n]; set lf [split $pf \n]
+        for {set i 0} {$i < max([llength $lc], [llength $lf])} {incr i} { if {[lindex $lc $i] ne [lindex $lf $i]} break }
+        lappend problems "the committed file's header, line [expr {$i+1}]: '[lindex $lc $i]', the fresh file's (this run's settings): '[lindex $lf $i]'"
+    }
     lassign [lg::regen_compare $tree [freshtree] $cname [lg::regen_tol]] p2 worst
     lappend problems {*}$p2
     if {[llength $problems]} {

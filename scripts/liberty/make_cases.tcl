@@ -123,16 +123,22 @@ set v [entry $L timing $P cell_rise 1 2]
 patch lib_delay_halved $librel [scale_table $L timing $P cell_rise 1 2 0.5] \
     "one cell_rise value of the committed Liberty file halved ($P, slew index 1, load index 2: $v ns)."
 
-# one entry just past / just inside the regeneration tolerance (relative term)
+# one entry just past / just inside the regeneration tolerance (relative
+# term): 1.05 and 0.95 times spec(lib_regen_rel) off, each way; the words
+# name the figures of spec/values.tcl
 set v [entry $L timing $P cell_fall 4 4]
-foreach {name k what} {
-    lib_regen_rel_above_fail 1.0105 "1.05 % above (just past the 1 % tolerance)"
-    lib_regen_rel_above_pass 1.0095 "0.95 % above (just inside the 1 % tolerance)"
-    lib_regen_rel_below_fail 0.9895 "1.05 % below (just past the 1 % tolerance)"
-    lib_regen_rel_below_pass 0.9905 "0.95 % below (just inside the 1 % tolerance)"
+set rel $::spec(lib_regen_rel); set abs $::spec(lib_regen_abs)
+proc pct {x} { return [format %g [expr {$x*100.0}]] }
+if {!($rel*$v*0.95 > $abs)} { error "cell_fall ($P, 4, 4) $v ns: the relative term of the tolerance is not the larger one there" }
+foreach {name f side what} {
+    lib_regen_rel_above_fail 1.05 1  "above (just past"
+    lib_regen_rel_above_pass 0.95 1  "above (just inside"
+    lib_regen_rel_below_fail 1.05 -1 "below (just past"
+    lib_regen_rel_below_pass 0.95 -1 "below (just inside"
 } {
+    set k [format %.6f [expr {1.0 + $side*$f*$rel}]]
     patch $name $librel [scale_table $L timing $P cell_fall 4 4 $k] \
-        "one cell_fall entry ($P, slew index 4, load index 4: $v ns) set $what; at this value the relative term (1 %) is larger than the absolute one (0.5 ps)."
+        "one cell_fall entry ($P, slew index 4, load index 4: $v ns) set [pct [expr {$f*$rel}]] % $what the [pct $rel] % tolerance); at this value the relative term ([pct $rel] %) is larger than the absolute one ([format %g [expr {$abs*1000.0}]] ps)."
 }
 
 # swapped edges
@@ -194,13 +200,23 @@ set i [lsearch -regexp $sl "^   $cname \\(from "]
 lset sl $i [regsub {\(from [^)]*\)} [lindex $sl $i] "(from cells/$opt(-cell)/$cname.spice)"]
 patch lib_from_schematic $librel $sl "the note of the committed file names the hand schematic as the netlist it was characterised from."
 
+# the header's words name a gmin of the leakage runs other than the run's
+# (the default of spice::header, 1e-12)
+set hl $L
+set i [lsearch -regexp $hl {^   point \(gmin [^,]+, abstol }]
+if {$i < 0 || $i > $c0} { error "$librel: no header line naming the leakage runs' gmin" }
+regexp {gmin ([^,]+),} [lindex $hl $i] -> g
+lset hl $i [regsub {gmin [^,]+,} [lindex $hl $i] "gmin 1e-12,"]
+patch lib_header_gmin $librel $hl "the header's words name gmin 1e-12 for the leakage runs, not the run's $g; every number of the file as committed."
+
 # Verilog delay differs from the Liberty file
 set V [lines_of $vrel]
 set i [lsearch -regexp $V "^\\s*\\(\\s*$P\\s*\\+?=>"]
 regexp {=\s*\(\s*([0-9.]+):} [lindex $V $i] -> r
-set r2 [f [expr {$r*1.1}]]
+set vk 1.1
+set r2 [f [expr {$r*$vk}]]
 lset V $i [string map [list $r $r2] [lindex $V $i]]
-patch verilog_delay_off $vrel $V "the rise delay of $P in the model's specify block 10 % above the Liberty file's ($r ns)."
+patch verilog_delay_off $vrel $V "the rise delay of $P in the model's specify block [pct [expr {$vk-1}]] % above the Liberty file's ($r ns)."
 
 # the comment above the specify block: the words it had before the writer
 # wrote it (it called the delays placeholders), and the writer's words with

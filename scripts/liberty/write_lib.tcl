@@ -3,19 +3,25 @@
 #   tclsh scripts/liberty/write_lib.tcl -raw {RAW.tcl ...} ?-keep LIB? -out LIB
 # With -keep, the cells of that (committed) file that have no raw file here
 # are copied into the new file as they are, with their notes (one cell
-# recharacterised, the others kept). Cells are written in a fixed order (by
-# name), whatever the order of the raw files.
+# recharacterised, the others kept); it is refused when the kept file's words
+# before the cells' notes are not those this run's settings give (wl::prelude:
+# the kept cells were characterised otherwise). Cells are written in a fixed
+# order (by name), whatever the order of the raw files.
 # The cell's area is the width x height of the SIZE of its committed LEF
-# (cells/<cell>/<name>.lef). Units, thresholds and defaults are written here
-# as those of the kit's sky130_fd_sc_hd Liberty files (time 1ns, capacitance
-# 1pf, leakage 1nW, energy pJ = V^2 pF), the grid from spec/values.tcl.
+# (cells/<cell>/<name>.lef). Units and defaults are written here as those of
+# the kit's sky130_fd_sc_hd Liberty files (time 1ns, capacitance 1pf, leakage
+# 1nW, energy pJ = V^2 pF), the grid from spec/values.tcl. The threshold
+# attributes and every figure of the header's words (corner, models,
+# thresholds, the capacitance bench's input transition, the rule of the power
+# window, the leakage options) come from the settings char.tcl records in
+# each raw file (wl::settings), which must be the same in all of them.
 # What checks them against a source other than this writer: the Liberty
 # gate's area check (the area against the cell's boundary in its GDS) and
 # attrs check (the other entries no simulation gives against the cell's
 # definition, spec/values.tcl and the kit's Liberty file of the corner),
-# both in scripts/liberty/gate.tcl; its regen check only compares this
-# writer's output of two runs. Nothing that changes from run to run (no date,
-# no machine path) is written.
+# both in scripts/liberty/gate.tcl; its regen check compares this writer's
+# output of two runs, the header's words before the cells' notes included.
+# Nothing that changes from run to run (no date, no machine path) is written.
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval wl {}
@@ -331,10 +337,91 @@ proc wl::check_grid {name text slews loads} {
     foreach {- a} [regexp -all -inline {index_2\(("[^"]*")\)} $text] { if {$a ne $i2} { error "kept cell $name has another grid (index_2 $a)" } }
 }
 
+# The settings of a run that the header's words and the threshold
+# attributes are made from (char.tcl records them in each raw file's meta):
+# the keys, each required, each the same in every raw file of one library.
+proc wl::setting_keys {} {
+    return {corner slews loads cap_slew thresholds leak_options settle_rule kload_rule probe_at models}
+}
+proc wl::settings {meta} {
+    set d [dict create]
+    foreach k [wl::setting_keys] {
+        if {![dict exists $meta $k] || [dict get $meta $k] eq ""} { error "[dict get $meta cell]: the raw file records no $k (characterise again)" }
+        dict set d $k [dict get $meta $k]
+    }
+    foreach k {delay slew_lower slew_upper} { if {![dict exists $meta thresholds $k]} { error "[dict get $meta cell]: the raw file's thresholds have no $k" } }
+    foreach k {gmin abstol} { if {![dict exists $meta leak_options $k]} { error "[dict get $meta cell]: the raw file's leak_options have no $k" } }
+    foreach k {factor min step} { if {![dict exists $meta settle_rule $k]} { error "[dict get $meta cell]: the raw file's settle_rule has no $k" } }
+    foreach k {base factor step} { if {![dict exists $meta kload_rule $k]} { error "[dict get $meta cell]: the raw file's kload_rule has no $k" } }
+    foreach k {slew load load_big} { if {![dict exists $meta probe_at $k]} { error "[dict get $meta cell]: the raw file's probe_at has no $k" } }
+    return $d
+}
+proc wl::g {x} { return [format %g $x] }
+
+# The header's words before the cells' notes, from the settings SET
+# (wl::settings) of the run: every figure in them is one the run used.
+proc wl::prelude {set} {
+    set c [spice::corner [dict get $set corner]]
+    set libname "brthold__[dict get $c kitlib]"
+    set th [dict get $set thresholds]
+    set d [wl::g [dict get $th delay]]; set lo [wl::g [dict get $th slew_lower]]; set hi [wl::g [dict get $th slew_upper]]
+    set sr [dict get $set settle_rule]; set kr [dict get $set kload_rule]; set pa [dict get $set probe_at]
+    set lk [dict get $set leak_options]
+    set h "/* $libname -- Liberty file of the brthold library (NCL threshold gates on\n"
+    append h "   SKY130), corner [dict get $c name]: process [dict get $c process], [dict get $c temp] C, [dict get $c vdd] V.\n"
+    append h "   Written by scripts/liberty/write_lib.tcl from ngspice runs of\n"
+    append h "   scripts/liberty/char.tcl on the netlist named below for each cell\n"
+    append h "   (models: the kit's [dict get $set models], corner [dict get $c process]).\n"
+    append h "   Thresholds: delay from $d % of VDD at the input to $d % at the output;\n"
+    append h "   transition $lo-$hi % of VDD (the *_threshold_pct_* attributes below).\n"
+    append h "   Inputs are linear ramps whose $lo-$hi % time is the table's input transition.\n"
+    append h "   Arcs, from each cell's function (Z may appear in it: Z holds): a Z rise\n"
+    append h "   (cell_rise, rise_transition, rise_power) of a related pin is the pin's\n"
+    append h "   rising edge under an assignment of the other inputs where Z=0 holds with\n"
+    append h "   the pin at 0 and not with it at 1; a Z fall (cell_fall, fall_transition,\n"
+    append h "   fall_power) its falling edge where Z=1 holds with the pin at 1 and not at 0.\n"
+    append h "   Each such assignment was characterised; where a pin has several, every\n"
+    append h "   table point holds the greatest (worst) of them. The assignments of each\n"
+    append h "   pin and edge are listed below with the cell.\n"
+    append h "   Input capacitance: the charge through the input's source over one edge\n"
+    append h "   (the other inputs at 0, input transition [dict get $set cap_slew] ns; Z does what the function\n"
+    append h "   says for that input alone) divided by VDD, for the rising and the falling\n"
+    append h "   edge; capacitance is their mean.\n"
+    append h "   Internal power (pJ an event): VDD times the charge drawn from VPWR and VPB\n"
+    append h "   over the event's window (the input's ramp, then the cell's settling time S\n"
+    append h "   plus K ns a pF of load; S is [wl::g [dict get $sr factor]] times the cell's greatest delay at\n"
+    append h "   input transition [wl::g [dict get $pa slew]] ns and load [wl::g [dict get $pa load]] pF in a probe run, at least\n"
+    append h "   [wl::g [dict get $sr min]] ns, rounded up to [wl::g [dict get $sr step]] ns; K is [wl::g [dict get $kr base]], or more where\n"
+    append h "   [wl::g [dict get $kr factor]] times the cell's greatest delay at load [wl::g [dict get $pa load_big]] pF in the probe\n"
+    append h "   run needs it, rounded up to [wl::g [dict get $kr step]]; both are given\n"
+    append h "   with the cell below), less C_load VDD^2 for a Z rise\n"
+    append h "   (the energy that charges the load, which a power tool counts as\n"
+    append h "   switching power). The simulation of a grid point ends with its windows.\n"
+    append h "   Leakage (nW): VDD times the currents of VPWR and VPB at a DC operating\n"
+    append h "   point (gmin [dict get $lk gmin], abstol [dict get $lk abstol]) for every input vector and each state of\n"
+    append h "   Z the function holds for it; cell_leakage_power is their mean.\n"
+    append h "   dont_use: the cells are instanced by name; a function that feeds Z back\n"
+    append h "   (hysteresis) is one synthesis must not map to.\n"
+    append h "   Cells, in the order of their names, each with the netlist it was\n"
+    append h "   characterised from:\n"
+    return $h
+}
+# The words of a file this writer wrote before its cells' notes (the lines up
+# to the first "   <cell> (from <netlist>):"); errors when there is none.
+proc wl::prelude_of {text} {
+    set out ""
+    foreach l [split $text \n] {
+        if {[regexp {^   \S+ \(from \S+\):$} $l]} { return $out }
+        append out "$l\n"
+    }
+    error "no cell notes in the file's header"
+}
+
 proc wl::library {raws {keep ""}} {
     global spec
     set cells [dict create]
     set meta0 {}
+    set set0 {}
     foreach r $raws {
         set raw {}
         source $r
@@ -345,62 +432,35 @@ proc wl::library {raws {keep ""}} {
         foreach x $notes { lappend nl "     $x" }
         regsub -all {(?m)^(.)} $text {    \1} text
         dict set cells $cname [list $nl [string trimright $text \n]]
-        if {$meta0 eq ""} { set meta0 $meta } elseif {[dict get $meta0 slews] ne [dict get $meta slews] || [dict get $meta0 loads] ne [dict get $meta loads] || [dict get $meta0 corner] ne [dict get $meta corner] || [dict get $meta0 cap_slew] ne [dict get $meta cap_slew]} {
-            error "raw files of one library differ in corner, grid or bench"
+        set set1 [wl::settings $meta]
+        if {$meta0 eq ""} { set meta0 $meta; set set0 $set1 } elseif {$set1 ne $set0} {
+            error "raw files of one library differ in their settings (corner, grid, bench, thresholds, options): [dict get $meta0 cell] {$set0}, $cname {$set1}"
         }
     }
     if {$meta0 eq ""} { error "no raw file" }
     set slews [dict get $meta0 slews]; set loads [dict get $meta0 loads]
+    set h [wl::prelude $set0]
     set kept {}
     if {$keep ne "" && [file exists $keep]} {
-        dict for {cname nt} [wl::split_lib [lc::slurp $keep]] {
+        set ktext [lc::slurp $keep]
+        dict for {cname nt} [wl::split_lib $ktext] {
             if {[dict exists $cells $cname]} continue
             wl::check_grid $cname [lindex $nt 1] $slews $loads
             dict set cells $cname $nt
             lappend kept $cname
+        }
+        # a kept cell was characterised with the settings its file's words
+        # give: they must be this run's
+        if {[llength $kept] && [wl::prelude_of $ktext] ne $h} {
+            error "kept cells [join $kept {, }]: the words of [lc::relpath $keep] before the cells' notes are not those of this run's settings (characterise every cell)"
         }
     }
     set c [spice::corner [dict get $meta0 corner]]
     set libname "brthold__[dict get $c kitlib]"
     set vdd [dict get $c vdd]
     set ns [llength $slews]; set nl [llength $loads]
+    set th [dict get $meta0 thresholds]
 
-    set h "/* $libname -- Liberty file of the brthold library (NCL threshold gates on\n"
-    append h "   SKY130), corner [dict get $c name]: process [dict get $c process], [dict get $c temp] C, [dict get $c vdd] V.\n"
-    append h "   Written by scripts/liberty/write_lib.tcl from ngspice runs of\n"
-    append h "   scripts/liberty/char.tcl on the netlist named below for each cell\n"
-    append h "   (models: the kit's combined sky130 library, corner [dict get $c process]).\n"
-    append h "   Thresholds: delay from 50 % of VDD at the input to 50 % at the output;\n"
-    append h "   transition 20-80 % of VDD (as the kit's files state below).\n"
-    append h "   Inputs are linear ramps whose 20-80 % time is the table's input transition.\n"
-    append h "   Arcs, from each cell's function (Z may appear in it: Z holds): a Z rise\n"
-    append h "   (cell_rise, rise_transition, rise_power) of a related pin is the pin's\n"
-    append h "   rising edge under an assignment of the other inputs where Z=0 holds with\n"
-    append h "   the pin at 0 and not with it at 1; a Z fall (cell_fall, fall_transition,\n"
-    append h "   fall_power) its falling edge where Z=1 holds with the pin at 1 and not at 0.\n"
-    append h "   Each such assignment was characterised; where a pin has several, every\n"
-    append h "   table point holds the greatest (worst) of them. The assignments of each\n"
-    append h "   pin and edge are listed below with the cell.\n"
-    append h "   Input capacitance: the charge through the input's source over one edge\n"
-    append h "   (the other inputs at 0, input transition [dict get $meta0 cap_slew] ns; Z does what the function\n"
-    append h "   says for that input alone) divided by VDD, for the rising and the falling\n"
-    append h "   edge; capacitance is their mean.\n"
-    append h "   Internal power (pJ an event): VDD times the charge drawn from VPWR and VPB\n"
-    append h "   over the event's window (the input's ramp, then the cell's settling time S\n"
-    append h "   plus K ns a pF of load; S is twice the cell's greatest delay at the\n"
-    append h "   smallest slew and load in a probe run, at least 0.5 ns, rounded up to\n"
-    append h "   0.1 ns; K is 25, or more where three times the cell's greatest delay at the\n"
-    append h "   largest load in the probe run needs it, rounded up to 5; both are given\n"
-    append h "   with the cell below), less C_load VDD^2 for a Z rise\n"
-    append h "   (the energy that charges the load, which a power tool counts as\n"
-    append h "   switching power). The simulation of a grid point ends with its windows.\n"
-    append h "   Leakage (nW): VDD times the currents of VPWR and VPB at a DC operating\n"
-    append h "   point (gmin 1e-21, abstol 1e-15) for every input vector and each state of\n"
-    append h "   Z the function holds for it; cell_leakage_power is their mean.\n"
-    append h "   dont_use: the cells are instanced by name; a function that feeds Z back\n"
-    append h "   (hysteresis) is one synthesis must not map to.\n"
-    append h "   Cells, in the order of their names, each with the netlist it was\n"
-    append h "   characterised from:\n"
     foreach cname [lsort [dict keys $cells]] {
         foreach n [lindex [dict get $cells $cname] 0] { append h "$n\n" }
     }
@@ -439,10 +499,10 @@ proc wl::library {raws {keep ""}} {
     append s "    voltage_map (\"VGND\", 0.0000000000);\n"
     append s "    voltage_map (\"VNB\", 0.0000000000);\n"
     foreach k {input_threshold_pct_fall input_threshold_pct_rise output_threshold_pct_fall output_threshold_pct_rise} {
-        append s "    $k : 50.0000000000;\n"
+        append s "    $k : [wl::f [dict get $th delay]];\n"
     }
-    foreach k {slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise} { append s "    $k : 20.0000000000;\n" }
-    foreach k {slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise} { append s "    $k : 80.0000000000;\n" }
+    foreach k {slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise} { append s "    $k : [wl::f [dict get $th slew_lower]];\n" }
+    foreach k {slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise} { append s "    $k : [wl::f [dict get $th slew_upper]];\n" }
     append s "    slew_derate_from_library : 1.0000000000;\n"
     append s "    lu_table_template (\"del_${ns}x$nl\") {\n"
     append s "        variable_1 : \"input_net_transition\";\n"

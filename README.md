@@ -217,10 +217,10 @@ cell, by default every cell of `CELLS`.
 |---|---|
 | `make drc` | Magic `drc(full)` and the kit's KLayout deck (`sky130A_mr.drc`, front-end, back-end and off-grid rules switched on) report zero on three harnesses of each cell: the cell between the kit's tap cells in both rows; an abutment array of 3 columns x 2 double rows with mirrored and flipped neighbours; and the kit-neighbour harness (below); then the rail check (the two VGND rails are one net inside the cell). A Magic report counts only when Magic ran in `drc(full)` (`spec(magic_drc_style)`, read back from Magic after the check and written in the report's first line) and, in the same session and by the same procedure, the cell checked alone (no tap beside it) showed each of the tap and latch-up rules nwell.4, LU.2 and LU.3 (`spec(magic_drc_control_rules)`; `CONTROL` lines of the report): `drc(fast)` skips those rules and the KLayout deck has none, so a session that does not run them would pass any harness's taps. The report's "euclidean on" is the script's setting as written, not read back: Magic prints the distance measure to its log and returns nothing to the script. And on one harness of the library, the pair harness (below): every cell beside every cell. `make drc` passes only when every cell's verdict (`build/cells/<c>/drc/verdict.txt`) and the pair verdict (`build/pairs/drc/verdict.txt`) pass; `make drc CELL=c` judges c's own harnesses and the pair harness of the whole library; `make drc-pairs` the pair harness alone |
 | `make lvs` | Netgen against the hand schematic with the kit's set-up, once as set up and once with parallel merging off; "Circuits match uniquely", no property errors, empty JSON lists, and the same port order on both `.subckt` lines as the definition |
-| `make lefcheck` | the committed LEF equals the one `make lef` regenerates (white space only normalised); then each figure of both LEFs against a source the LEF writer did not make (`scripts/lef/verdict.tcl`): SITE, CLASS, SYMMETRY, FOREIGN, height, pins, their order, DIRECTION and USE against the cell's definition (`cell.tcl`), width against the kit's site; SIZE and ORIGIN against the cell's boundary in its GDS (prBoundary 235/4, read with KLayout); every pin rectangle on a shape of its own net in the GDS; on each routing layer the pins' and OBS rectangles together exactly the GDS's shapes; each signal pin's ANTENNAGATEAREA and ANTENNADIFFAREA within 0.0001 um2 (`spec(lef_antenna_abs)`) of the sum of W x L of the gates, and of AD and AS of the drains and sources, on its net in the devices-only extracted netlist (none where that sum is 0, none on the supplies); and no statement that none of these reads (a SHAPE or PROPERTY fails). The committed LEFs carry the case c-06's known antenna areas and sizes (`tests/fixtures/c-06/`, `lef/c-06/*` in `tests/t_lef.tcl`) |
+| `make lefcheck` | the committed LEF equals the one `make lef` regenerates (white space only normalised); then each figure of both LEFs against a source the LEF writer did not make (`scripts/lef/verdict.tcl`): `VERSION`, `BUSBITCHARS` and `DIVIDERCHAR` each once with the kit's tech LEF's values, one MACRO, `END LIBRARY` once and last; SITE, CLASS, SYMMETRY, FOREIGN, height, pins, their order, DIRECTION and USE against the cell's definition (`cell.tcl`; the supplies' DIRECTION INOUT, as every supply pin of the kit's hd LEF, which `lef/macro/supply-direction-is-the-kits` reads), width against the kit's site; SIZE and ORIGIN against the cell's boundary in its GDS (prBoundary 235/4, read with KLayout); every pin rectangle on a shape of its own net in the GDS, and each pwell and nwell label of the GDS in a rectangle of its pin on that well; on each routing layer and on nwell the pins' and OBS rectangles together exactly the GDS's shapes; each signal pin of the definition a port and a net of the devices-only extracted netlist's `.subckt`, each input with gate area and each output with diffusion area there, and its ANTENNAGATEAREA and ANTENNADIFFAREA within 0.0001 um2 (`spec(lef_antenna_abs)`) of the sum of W x L of the gates, and of AD and AS of the drains and sources, on its net (none where that sum is 0, none on the supplies); and no statement that none of these reads (a SHAPE, a PROPERTY, a statement given twice fails). Each line of the committed LEF dropped, and each statement line written twice, fails a term (`lef/th23st/every-statement-dropped-or-twice`; of the RECT lines, the first after each LAYER). The committed LEFs carry the case c-06's known antenna areas and sizes (`tests/fixtures/c-06/`, `lef/c-06/*` in `tests/t_lef.tcl`) |
 | `make xor` | KLayout XOR of diffusion, poly and met1 against every `sky130_fd_sc_hd` cell, in all 8 orientations, whole cell and each row: no kit cell is equal |
 | `make sim` | ngspice on the extracted netlist with R and C at the five process corners tt (25 C, 1.80 V), ss (100 C, 1.60 V), ff (-40 C, 1.95 V), sf and fs (25 C, 1.80 V) against the Verilog model on one fixed stimulus covering every set, hold and reset change, sampled at fixed times; then, at tt and ss, every held state held 5 ms: the output must not release before all inputs are back at NULL; and, at tt and ss, every held state held again with 100 nA (spec(sim_hold_current_na)) drawn out of the state node (ZB, `state_node` of `cell.tcl`) while it is high or pushed into it while it is low: Z must stay in its band, so a state held only by leakage fails (th12 has no held state: the check does not apply) |
-| `make liberty` | a fresh characterisation of every cell; the committed Liberty within 1 % or 0.5 ps of it, entry by entry (this compares the file with the same writer's output only); OpenSTA reads it and reports each arc; one arc a cell re-simulated by a separate bench within 5 % or 2 ps, whichever is larger; every entry type against the separate bench (delays and transitions within 5 % or 2 ps; internal energy within 10 % or 0.5 fJ; capacitance 10 %; leakage 5 %; the bench reads the tables at its own operating points, not at every point); Verilog specify delays equal to the Liberty's, and the comment above them the one the writer (`scripts/liberty/specify.tcl`) writes for that Liberty file and middle point. The entries no simulation gives, in the committed file and in the fresh one, each against a source the writer did not make (`scripts/liberty/checks.tcl`): `area` within 0.0001 um2 (`spec(lib_area_abs)`) of the cell's boundary in its GDS (the writer takes it from the LEF's SIZE); `cell_footprint`, `dont_use`, the leakage states, the pg_pins, pins, directions, related supplies, `function` (its truth table), the timing and power groups' related pins, `timing_sense` (from the function) and `timing_type` against the cell's definition; `max_capacitance`, `max_transition` and every table's grid against `spec/values.tcl`; the library's units, thresholds, defaults, operating conditions and voltage maps against the kit's `sky130_fd_sc_hd` Liberty file of the corner and the corner of `spec/values.tcl`; an entry these checks do not know fails. The committed file carries the case c-06's known areas (`liberty/c-06/*` in `tests/t_liberty.tcl`) |
+| `make liberty` | a fresh characterisation of every cell; the committed Liberty within 1 % or 0.5 ps of it, entry by entry, and its header's words before the cells' notes equal to the fresh file's (this compares the file with the same writer's output only; the writer makes every figure in those words, and the threshold attributes, from the settings `scripts/liberty/char.tcl` records in its raw files: thresholds, the leakage runs' gmin and abstol, the rule of the power window, the probe run's points, the model file, the capacitance bench's input transition); OpenSTA reads it and reports each arc; one arc a cell re-simulated by a separate bench within 5 % or 2 ps, whichever is larger; every entry type against the separate bench (delays and transitions within 5 % or 2 ps; internal energy within 10 % or 0.5 fJ; capacitance 10 %; leakage 5 %; the bench reads the tables at its own operating points, not at every point); Verilog specify delays equal to the Liberty's, and the comment above them the one the writer (`scripts/liberty/specify.tcl`) writes for that Liberty file and middle point. The entries no simulation gives, in the committed file and in the fresh one, each against a source the writer did not make (`scripts/liberty/checks.tcl`): `area` within 0.0001 um2 (`spec(lib_area_abs)`) of the cell's boundary in its GDS (the writer takes it from the LEF's SIZE); `cell_footprint`, `dont_use`, the leakage states, the pg_pins, pins, directions, related supplies, `function` (its truth table), the timing and power groups' related pins, `timing_sense` (from the function) and `timing_type` against the cell's definition; `max_capacitance`, `max_transition` and every table's grid against `spec/values.tcl`; the library's entries, a fixed set each exactly once (`lg::lib_simple`, `lg::lib_complex` in `scripts/liberty/checks.tcl`: units, `delay_model`, the thresholds, `slew_derate_from_library`, the defaults, `nom_process`/`nom_temperature`/`nom_voltage`, `technology`, a `voltage_map` for each supply, `operating_conditions` of the corner holding exactly voltage, process, temperature and `tree_type`, one template of each kind), against the kit's `sky130_fd_sc_hd` Liberty file of the corner and the corner of `spec/values.tcl`; an entry these checks do not know, one missing and one written twice fail (each statement of the library's entries and of one cell group dropped or written twice: `liberty/attrs/*-every-entry-dropped-or-twice`). The committed file carries the case c-06's known areas (`liberty/c-06/*` in `tests/t_liberty.tcl`) |
 | `make block` | the 4-bit dual-rail NCL register with completion detection (`block/ncl_reg4.v`), which instances every cell of `CELLS`, placed and routed by OpenROAD with `initialize_floorplan -additional_sites brthold_dbl`; 0 route violations, every supply pin on its rail, a functional run of the routed netlist (a fixed handshake table, then the completion of each bit alone and of every larger proper set of bits: DATA with the set missing and NULL with the set still DATA, each refused and then completed, under every data word, with the outputs the NCL register's rule gives), OpenSTA at tt, Magic `drc(full)` and the KLayout deck zero on the merged GDS, Magic extraction and Netgen LVS against the routed netlist with supply pins |
 | `make pins` | OpenROAD's detailed-router pin access on every cell, in four orientations, beside a few kit cells: each signal pin must get at least spec(pins_min_access) = 4 access points, the least any signal pin of the kit's single-drive logic cells gets in the same count (`scripts/openroad/pin_access.tcl`); on the cells committed at 4e81210 (`make pins`, 2026-12-17 00:05 UTC) every pin passes, the least being B of `th22st` with 4, and B and C of `th23cg` have 15 and 20, of `th23cglp` 9 and 10 (3 each before the redraw) |
 | `make study` | the study table below |
@@ -277,8 +277,12 @@ fixed values; the Liberty `function` is tied to simulation through the
 cell's definition, which the simulation gate checks the extracted cell and
 the Verilog model against; table points away from the separate bench's
 operating points are compared only with the same writer's regeneration; the
-LEF header lines `DIVIDERCHAR`, `BUSBITCHARS` and `END LIBRARY` are read by
-no check (`VERSION` by `t_cell` only).
+LEF's `VERSION`, `BUSBITCHARS` and `DIVIDERCHAR` are compared with the kit's
+tech LEF and the supplies' DIRECTION with the kit's cell LEF (INOUT); the
+pwell rectangles are judged against Magic's own pwell labels (the GDS draws
+no pwell); the Liberty header's figures are compared only with the same
+writer's regeneration, which makes them from the settings the
+characterisation records.
 
 The comparison with the separate bench has limit cases on the real gate
 (`liberty/limit/*` in `tests/t_liberty.tcl`), made from the test run's own
