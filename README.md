@@ -45,6 +45,8 @@ Runs of fresh clones on this session's machine (8 cores, AMD EPYC, 23 GiB),
 | 4 | ae212de | 6 (`taskset -c 2-7`), run 3 beside it | `CI=true bash .ci/run` | 37 min 31 s | 12292 s | 744 passed, 0 failed |
 | 5 | 37a6c12 | 6 (`taskset -c 2-7`), run 3 beside it for its first 21 minutes | `CI=true bash .ci/run` | 36 min 1 s | 11948 s | 744 passed, 0 failed |
 | 6 | 20265ab | 8, nothing else running | `HOME=$(mktemp -d) bash .ci/run` | 26 min 23 s | 10755 s | 744 passed, 0 failed |
+| 7 | 57b17b3 | 8, single test files of this session beside it (t_block, t_drc) | `HOME=$(mktemp -d) bash .ci/run` | 20 min 7 s | not measured | 819 passed, 0 failed |
+| 8 | 942f24b | 8, nothing else running | `HOME=$(mktemp -d) /usr/bin/time bash .ci/run` | 20 min 40 s | 7941 s | 855 passed, 0 failed |
 
 The CPU time of the same tests grows when every core is busy (9612 s in run
 1, 12233 s in run 2).
@@ -79,7 +81,7 @@ checks there that no neighbour but o32ai_2 has an item in either deck,
 where before it checked a separate run without o32ai_2 in the harness. The
 sizing tests moved to a lane of their own, beside the study instead of after
 it. No test was removed; the list of tests grew with these issues (671 at
-c2b3945, 744 now). This is on the unmet list.
+c2b3945, 744 at 20265ab, 855 at 942f24b). This is on the unmet list.
 
 ## What is here
 

@@ -25,3 +25,4 @@ when all are built and met; no release is cut while it holds a row.
 - The specification's absolute terms have no just-past case on the real Liberty gate: 2 ps for delays and transitions, and the separate bench's 0.5 fJ for internal energy. Every delay, transition and energy the separate bench measures lies above the value where that term would be the larger (40 ps; 5 fJ for energy): the three cases `liberty/limit/*-abs-term` stay in as listed misses. These terms are tested only on the check's procedure (`lg::row`) and by the tie of `spec(lib_resim_abs)` to the specification's 2 ps (issue 18).
 - The block's functional check samples settled outputs at clock edges with unit-delay models: faults of completion that show only between edges (a glitch or an early `ko`) are seen only as those models order events, and a step that moves `ki` and a bit's inputs in opposite directions at once is not tried (the testbench refuses it; the register's behaviour under that race is not checked). Found while mending issue 17.
 - The complex-gate rival drawn at its sweep's point is not faster than its first draft: `brthold__th23cg_1` with its reset stack folded into two stacks of 0.54 um (the sweep's p4, 364.2 ps predicted at tt) measures 374.6 ps worst stage delay at tt on its R+C netlist (`make study` in the test run at 4e81210) against 371.0 ps for the first draft (reset stack 1.0 um unfolded; `make study` in the test run at b64ecb6), and 386.8 against 381.7 ps on the netlist that keeps supply resistance (`make size-local` on each, 2026-12-17, the first draft's in a build folder of its own). The sweep resizes the first draft's extraction with its wires as drawn, so it does not see the fold's longer input and ZB wires (C +0.73 fF, B +0.51 fF, ZB +0.34 fF in a C-only Magic extraction of both layouts). The local check after extraction passes (no step better by more than 2 %); a sweep on the redrawn layout, which would see the fold's wires, was not run. Every figure of this row came from netlists that counted wire capacitance twice, with a capacitor load (before commit 51124f6); the first draft was not measured again on the netlists and load of today.
+- Checks that read a figure only from the tool or writer that made it (issues 23 and 24): Magic's DRC report says "euclidean on" as the script sets it, not read back (Magic prints the setting and returns nothing to the script); the antenna areas are summed from Magic's own extraction (no second extractor), and the GDS boundary that LEF SIZE and Liberty `area` are checked against is written by Magic from the same `FIXED_BBOX`; the Liberty header's settings are compared only with the same writer's regeneration from `char.tcl`'s own record of them, and its bench descriptions are fixed words; the VNB pwell ports of the LEF are checked against Magic's pwell labels only (the GDS draws no pwell).
