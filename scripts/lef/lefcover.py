@@ -18,13 +18,13 @@ then "lefcover: N layers, M failed". Exit 0 when all pass, 1 when one fails,
 2 when the check cannot run (unreadable input, a layer this script does not
 know, no rectangle at all).
 """
+import os
 import sys
 
-try:
-    import klayout.db as db
-except ImportError as e:
-    print("lefcover: cannot import klayout.db: %s" % e)
-    sys.exit(2)
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "lib"))
+from klgds import Unreadable, klayout_db, open_cell, rows  # noqa: E402
+
+db = klayout_db("lefcover")
 
 COMPARED = {"li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72, "nwell": 64}
 NOT_READ = ("pwell",)
@@ -35,38 +35,27 @@ def main(argv):
         print("usage: lefcover.py GDS CELL RECTS")
         return 2
     gds, cname, rectsf = argv[1:]
-    ly = db.Layout()
     try:
-        ly.read(gds)
-    except Exception as e:
-        print("lefcover: cannot read %s: %s" % (gds, e))
-        return 2
-    cell = ly.cell(cname)
-    if cell is None:
-        print("lefcover: no cell %s in %s" % (cname, gds))
+        ly, cell = open_cell(db, "lefcover", gds, cname)
+    except Unreadable as e:
+        print(e)
         return 2
     dbu = ly.dbu
     lef = {}
     n = 0
     try:
-        with open(rectsf) as f:
-            for ln in f:
-                w = ln.split()
-                if not w:
-                    continue
-                if len(w) != 5:
-                    raise ValueError("line not read: %r" % ln)
-                layer = w[0]
-                x1, y1, x2, y2 = [float(v) for v in w[1:]]
-                n += 1
-                if layer in NOT_READ:
-                    continue
-                if layer not in COMPARED:
-                    raise ValueError("layer %s is not one this script knows" % layer)
-                lef.setdefault(layer, db.Region()).insert(
-                    db.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu)))
-    except Exception as e:
-        print("lefcover: cannot read %s: %s" % (rectsf, e))
+        for w in rows("lefcover", rectsf, 5):
+            layer = w[0]
+            x1, y1, x2, y2 = [float(v) for v in w[1:]]
+            n += 1
+            if layer in NOT_READ:
+                continue
+            if layer not in COMPARED:
+                raise ValueError("layer %s is not one this script knows" % layer)
+            lef.setdefault(layer, db.Region()).insert(
+                db.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu)))
+    except (Unreadable, ValueError) as e:
+        print(e if isinstance(e, Unreadable) else "lefcover: cannot read %s: %s" % (rectsf, e))
         return 2
     if n == 0:
         print("lefcover: no rectangles in %s" % rectsf)

@@ -26,13 +26,13 @@ that well: a port the LEF leaves out (a second pwell port of a double-height
 cell) fails here. One line "FAIL label NAME WELL X Y: ..." a label that is
 not, and "pinshapes: K well labels, L not in a rectangle of their pin".
 """
+import os
 import sys
 
-try:
-    import klayout.db as db
-except ImportError as e:
-    print("pinshapes: cannot import klayout.db: %s" % e)
-    sys.exit(2)
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "lib"))
+from klgds import Unreadable, klayout_db, open_cell, rows  # noqa: E402
+
+db = klayout_db("pinshapes")
 
 CONDUCTORS = {"li1": 67, "met1": 68, "met2": 69, "met3": 70}
 VIAS = {"mcon": (67, 44), "via": (68, 44), "via2": (69, 44)}
@@ -44,28 +44,15 @@ def main(argv):
         print("usage: pinshapes.py GDS CELL PINS")
         return 2
     gds, cname, pinsf = argv[1:]
-    ly = db.Layout()
     try:
-        ly.read(gds)
-    except Exception as e:
-        print("pinshapes: cannot read %s: %s" % (gds, e))
-        return 2
-    cell = ly.cell(cname)
-    if cell is None:
-        print("pinshapes: no cell %s in %s" % (cname, gds))
+        ly, cell = open_cell(db, "pinshapes", gds, cname)
+    except Unreadable as e:
+        print(e)
         return 2
     try:
-        rects = []
-        with open(pinsf) as f:
-            for ln in f:
-                w = ln.split()
-                if not w:
-                    continue
-                if len(w) != 6:
-                    raise ValueError("line not read: %r" % ln)
-                rects.append((w[0], w[1], [float(v) for v in w[2:]]))
-    except Exception as e:
-        print("pinshapes: cannot read %s: %s" % (pinsf, e))
+        rects = [(w[0], w[1], [float(v) for v in w[2:]]) for w in rows("pinshapes", pinsf, 6)]
+    except (Unreadable, ValueError) as e:
+        print(e if isinstance(e, Unreadable) else "pinshapes: cannot read %s: %s" % (pinsf, e))
         return 2
     if not rects:
         print("pinshapes: no rectangles in %s" % pinsf)

@@ -13,13 +13,13 @@ and the Liberty gate (scripts/liberty/gate.tcl: area against it), a reader of
 the GDS apart from the LEF writer and the Liberty writer, which take the size
 from Magic's FIXED_BBOX through the LEF.
 """
+import os
 import sys
 
-try:
-    import klayout.db as db
-except ImportError as e:
-    print("gdsbox: cannot import klayout.db: %s" % e)
-    sys.exit(2)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from klgds import Unreadable, klayout_db, open_cell, rows  # noqa: E402
+
+db = klayout_db("gdsbox")
 
 BOUNDARY = (235, 4)
 
@@ -29,15 +29,10 @@ def main(argv):
         print("usage: gdsbox.py GDS CELL")
         return 2
     gds, cname = argv[1:]
-    ly = db.Layout()
     try:
-        ly.read(gds)
-    except Exception as e:
-        print("gdsbox: cannot read %s: %s" % (gds, e))
-        return 2
-    cell = ly.cell(cname)
-    if cell is None:
-        print("gdsbox: no cell %s in %s" % (cname, gds))
+        ly, cell = open_cell(db, "gdsbox", gds, cname)
+    except Unreadable as e:
+        print(e)
         return 2
     li = ly.find_layer(*BOUNDARY)
     if li is None:
